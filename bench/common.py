@@ -1,0 +1,127 @@
+"""Shared deck plumbing for the benches: corner, models, cells and ngspice runs."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+
+# corners of signoff/drover.limits.toml, for runs outside signoff
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 25, "rescap": "res_typical__cap_typical",
+           "res": "nom", "cap": "nom"},
+    "ss": {"process": "ss", "vdd": 1.71, "temp": 110, "rescap": "res_high__cap_high",
+           "res": "high", "cap": "high"},
+    "ff": {"process": "ff", "vdd": 1.89, "temp": 25, "rescap": "res_low__cap_low",
+           "res": "low", "cap": "low"},
+}
+
+LEAF_CELLS = ["inbuf", "stage", "pbuf", "saff", "cgate", "div8", "codecap"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner of this run: signoff's environment first, then CORNER, then tt."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt"
+    if name not in CORNERS and "SIGNOFF_VDD" not in os.environ:
+        raise BenchError(f"unknown corner {name!r}")
+    base = dict(CORNERS.get(name, CORNERS["tt"]))
+    base["name"] = name
+    if "SIGNOFF_VDD" in os.environ:
+        base["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    if "SIGNOFF_TEMP" in os.environ:
+        base["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    if os.environ.get("VDD"):
+        base["vdd"] = float(os.environ["VDD"])
+    if os.environ.get("TEMP"):
+        base["temp"] = float(os.environ["TEMP"])
+    return base
+
+
+def workdir(default_name):
+    """signoff's run folder, else build/<name>/<corner>."""
+    if os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        path = ROOT / "build" / default_name / corner()["name"]
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def header_lines(cor=None):
+    """Model and corner lines, the same set that signoff writes."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return [f".include {os.environ['SIGNOFF_HEADER']}"]
+    cor = cor or corner()
+    proc = cor["process"]
+    cont = COMBINED / "continuous"
+    lines = [
+        f"* {cor['name']}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {cont}/parameters_fet_{proc}.spice",
+        f".include {cont}/parameters_res_{cor['res']}.spice",
+        f".include {cont}/parameters_cap_{cor['cap']}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {cont}/models_{part}.spice")
+    lines += [
+        f".include {COMBINED}/corners/{proc}.spice",
+        f".include {COMBINED}/corners/{proc}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/{cor['rescap']}.spice",
+        f".include {COMBINED}/rescap/{cor['rescap']}__lin.spice",
+        ".option seed=1",
+        f".temp {cor['temp']}",
+        f".param vdd={cor['vdd']}",
+    ]
+    return lines
+
+
+def netlist_lines(cells=LEAF_CELLS):
+    """The leaf cells: signoff's netlist, else the schematics under spice/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return [f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return [f".include {ROOT / 'spice' / (cell + '.spice')}" for cell in cells]
+
+
+def parent_lines(parents):
+    return [f".include {ROOT / 'spice' / (name + '.spice')}" for name in parents]
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_ngspice(deck_text, folder, name):
+    """Write and run one deck in batch mode; any ngspice error fails the run."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(proc.stdout)
+    bad = [line for line in proc.stdout.splitlines()
+           if re.search(r"(?i)\berror\b|failed|singular matrix|timestep too small", line)]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice run {name} failed (exit {proc.returncode}): "
+                         + "; ".join(bad[:5]) + f" (log {log})")
+    return proc.stdout
+
+
+def figures(text):
+    """Every 'name = number' line of an ngspice log, the last value of each name."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
