@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+"""Closed-loop lock run: stage table, preload, then the whole core with the logic in d_cosim."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+import lockmeas as lm  # noqa: E402
+
+ROOT = common.ROOT
+STD_CELLS = common.PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+RTL_ORDER = ["drover_regs_pkg.sv", "drover_regs.sv", "drover_sync.sv", "drover_seq.sv", "drover_ctrl.sv"]
+
+LOGIC_IN = ["clk_loop", "pd_late", "h90", "h270"]
+CODE_BITS = [f"d{i}" for i in range(8, -1, -1)]
+VERNIER_BITS = [f"d{i}" for i in range(12, 8, -1)]
+
+# bench settings
+T_START = 1e-9
+T_RESET = 5e-9
+PCLK_PERIOD = 5e-9
+UPDATES = 44
+OPEN_CYCLES = 10
+
+
+def parse_frequency(text):
+    match = re.fullmatch(r"\s*([0-9.]+)\s*([kMG]?)(?:Hz)?\s*", text)
+    if not match:
+        raise common.BenchError(f"cannot read frequency {text!r}")
+    scale = {"": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def std_cells(folder, names=("sky130_fd_sc_hd__buf_2",)):
+    """Run-time copy of the few kit standard cells that model the logic's pins."""
+    text = STD_CELLS.read_text()
+    parts = []
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M)
+        if not match:
+            raise common.BenchError(f"{name} not found in {STD_CELLS}")
+        parts.append(match.group(0))
+    path = Path(folder) / "stdcells.spice"
+    path.write_text("\n\n".join(parts) + "\n")
+    return path
+
+
+def build_model(folder, sources, top, timing=False):
+    """Verilate a module into a d_cosim library in folder."""
+    folder = Path(folder)
+    args = ["ngspice", "-b", "vlnggen", "--", "--top-module", top, "-Wno-fatal"]
+    if timing:
+        args += ["--timing", "-Wno-ZERODLY"]
+    args += [str(s) for s in sources]
+    proc = subprocess.run(args, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{top}.vlnggen.log").write_text(proc.stdout)
+    # vlnggen names the library after the first .v file it is given
+    first = next(Path(s) for s in sources if str(s).endswith(".v"))
+    library = folder / f"{first.stem}.so"
+    if proc.returncode != 0 or not library.exists() or "%Error" in proc.stdout:
+        raise common.BenchError(f"vlnggen failed for {top}; see {folder / (top + '.vlnggen.log')}")
+    return library
+
+
+def logic_sources():
+    rtl = ROOT / "rtl"
+    missing = [name for name in RTL_ORDER if not (rtl / name).exists()]
+    if missing:
+        raise common.BenchError("logic sources missing: " + ", ".join(missing))
+    waivers = sorted(rtl.glob("*.vlt"))
+    return waivers + [rtl / name for name in RTL_ORDER] + [ROOT / "bench" / "cosim" / "drover_cosim.v"]
+
+
+def preload_code(table, period):
+    """Lock code from a stage table, and a preload four codes below it (above it near a band start)."""
+    if not table:
+        raise common.BenchError("empty stage table")
+    below = [code for code, line in table.items() if line * 1e-9 <= period]
+    if not below:
+        raise common.BenchError("the minimum code is already longer than one period")
+    lock = max(below, key=lambda code: table[code])
+    fine = lock & 31
+    preload = lock - 4 if fine >= 4 else lock + 4
+    return lock, preload
+
+
+def stage_table(folder, period):
+    """Line delay per code at this corner, measured now: band starts first, then the chosen band."""
+    import stage
+    starts = stage.measure_line([band << 5 for band in range(16)], folder)
+    band = max((code >> 5 for code, line in starts.items() if line * 1e-9 <= period), default=None)
+    if band is None:
+        raise common.BenchError("the minimum code is already longer than one period")
+    table = dict(starts)
+    table.update(stage.measure_line([(band << 5) | fine for fine in range(1, 32, 2)], folder))
+    return table
+
+
+def digital_sources(name_values, vdd):
+    lines = []
+    for node, value in name_values:
+        lines.append(f"v{node} {node}_a 0 {vdd if value else 0}")
+    return lines
+
+
+def deck(cor, period, preload, folder, logic_lib, behavioural=False):
+    vdd = cor["vdd"]
+    t_stop = T_START + (UPDATES * 8 + OPEN_CYCLES + 2) * period
+    step = period / 200
+    lines = ["* drover-phase closed-loop lock bench"]
+    lines += common.header_lines(cor)
+    if not behavioural:
+        lines += common.netlist_lines()
+        lines += common.parent_lines(["line", "core"])
+    lines.append(f".include {Path(folder) / 'stdcells.spice'}")
+    lines += [
+        f".param period={period}",
+        "vdd vdd 0 {vdd}",
+        "vddl vddl 0 {vdd}",
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {T_START} 100p 100p {{period/2-100p}} {{period}})",
+        "rrefsrc refsrc ref 50",
+        "cph0 ph0 0 40f",
+        "cph90 ph90 0 40f",
+        "cph180 ph180 0 40f",
+        "cph270 ph270 0 40f",
+    ]
+    outs = " ".join(f"d{i}" for i in range(13))
+    if not behavioural:
+        lines.append(f"xcore ref ph0 ph90 ph180 ph270 ph360 clk_loop pd_late h90 h270 {outs} pd_en vdd 0 core")
+    else:
+        lines += [
+            "* behavioural analog core, for debugging the logic, bridges and update timing",
+            "aref [ref] [dref] sense",
+            "acodein [" + " ".join(CODE_BITS + VERNIER_BITS + ["pd_en"]) + "] ["
+            + " ".join("b" + n for n in CODE_BITS + VERNIER_BITS + ["pd_en"]) + "] sense",
+            "abehavout [bclk_loop bpd_late bh90 bh270 bph0 bph90 bph180 bph270 bph360] "
+            "[clk_loop pd_late h90 h270 ph0 ph90 ph180 ph270 ph360] drive",
+        ]
+    lines += [
+        "* logic pins: kit standard cells, bridges with set delays and edges",
+        f".model sense adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+        f".model drive dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
+        f".model logic d_cosim simulation=\"{logic_lib}\" delay=300p",
+    ]
+    for name in LOGIC_IN:
+        lines.append(f"xin_{name} {name} 0 0 vddl vddl {name}_l sky130_fd_sc_hd__buf_2")
+    config = [("preload_en", 1)]
+    config += [(f"p{i}", (preload >> i) & 1) for i in range(8, -1, -1)]
+    lines += digital_sources(config, vdd)
+    lines += [
+        f"vpclk pclk_a 0 pulse(0 {{vdd}} 0 100p 100p {PCLK_PERIOD / 2 - 100e-12} {PCLK_PERIOD})",
+        f"vrst presetn_a 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {{vdd}})",
+    ]
+    config_nodes = ["preload_en"] + [f"p{i}" for i in range(8, -1, -1)]
+    sense_in = [f"{n}_l" for n in LOGIC_IN] + ["pclk_a", "presetn_a"] + [f"{n}_a" for n in config_nodes]
+    sense_out = [f"l_{n}" for n in LOGIC_IN] + ["l_pclk", "l_presetn"] + [f"l_{n}" for n in config_nodes]
+    lines.append(f"asense [{' '.join(sense_in)}] [{' '.join(sense_out)}] sense")
+    logic_out = [f"q_{n}" for n in CODE_BITS + VERNIER_BITS] + ["q_pd_en", "q_lock", "q_fail"]
+    if not behavioural:
+        lines.append(f"alogic [{' '.join(sense_out)}] [{' '.join(logic_out)}] logic")
+    else:
+        behav_in = ["dref"] + ["b" + n for n in CODE_BITS + VERNIER_BITS + ["pd_en"]]
+        behav_out = ["bclk_loop", "bpd_late", "bh90", "bh270", "bph0", "bph90", "bph180", "bph270", "bph360"]
+        lines.append(f"alogic [{' '.join(sense_out + behav_in)}] [{' '.join(logic_out + behav_out)}] logic")
+    pins = [f"{n}_a" for n in CODE_BITS + VERNIER_BITS] + ["pd_en_a", "lock", "fail"]
+    lines.append(f"adrive [{' '.join(logic_out)}] [{' '.join(pins)}] drive")
+    for name in CODE_BITS + VERNIER_BITS + ["pd_en"]:
+        lines.append(f"xout_{name} {name}_a 0 0 vddl vddl {name} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "rlock lock 0 1meg",
+        "rfail fail 0 1meg",
+        ".option method=trap",
+        f".tran {step} {t_stop} 0 {step}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata waves.txt v(ref) v(ph0) v(ph90) v(ph180) v(ph270) v(ph360) v(clk_loop_l) v(pd_late) "
+        "v(lock) v(fail) v(pd_en) " + " ".join(f"v({n}_a)" for n in CODE_BITS + VERNIER_BITS)
+        + " i(vdd)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def analyse(table, cor, period):
+    vdd = cor["vdd"]
+    t = table["time"]
+    clock = lm.crossings(t, table["v(clk_loop_l)"], vdd / 2)
+    pd = np.concatenate([lm.crossings(t, table["v(pd_late)"], vdd / 2, rising=r) for r in (True, False)])
+    freeze = lm.crossings(t, table["v(pd_en)"], vdd / 2, rising=False)
+    if freeze.size == 0:
+        raise common.BenchError("the loop never froze within the run")
+    t_freeze = freeze[-1]
+    lock_rise = lm.crossings(t, table["v(lock)"], vdd / 2)
+    lock_fall = lm.crossings(t, table["v(lock)"], vdd / 2, rising=False)
+    locked = lm.held_lock(lock_rise, lock_fall, t_freeze)
+    ph0 = lm.crossings(t, table["v(ph0)"], vdd / 2)
+    ph360 = lm.crossings(t, table["v(ph360)"], vdd / 2)
+    # the frozen code reaches the line at the next load edge, at most eight cycles later
+    open_start = t_freeze + 9 * period
+    if open_start + OPEN_CYCLES * period > t[-1]:
+        raise common.BenchError("the run ended before ten open-loop cycles after the freeze")
+    error = lm.frozen_error_ps(ph0, ph360, period, open_start, OPEN_CYCLES)
+    closed_stop = t_freeze - period
+    closed_mw = lm.mean_power_mw(t, table["i(vdd)"], vdd, closed_stop - 16 * 8 * period, closed_stop)
+    open_mw = lm.mean_power_mw(t, table["i(vdd)"], vdd, open_start, open_start + OPEN_CYCLES * period)
+    active = t_freeze
+    margin = lm.settle_margin_ps(pd[pd < active], clock)
+    start = lock_rise[0] - 40 * 8 * period if lock_rise.size else T_START
+    start = max(start, T_RESET + 16 * period)
+    keep = t > start
+    counts = {"ref": int(lm.rising_edges(t[keep], table["v(ref)"][keep], vdd).size)}
+    odd = 0
+    runts = 0
+    for name in ("ph0", "ph90", "ph180", "ph270", "ph360"):
+        edges = lm.rising_edges(t[keep], table[f"v({name})"][keep], vdd)
+        counts[name] = int(edges.size)
+        odd += lm.odd_intervals(edges, period)
+        runts += lm.runt_pulses(t[keep], table[f"v({name})"][keep], vdd)
+    codes = lm.sample_bits(t, [table[f"v({n}_a)"] for n in CODE_BITS], clock + period, vdd)
+    figures = {
+        "locked": locked,
+        "frozen_error_ps": error,
+        "closed_mw": closed_mw,
+        "open_mw": open_mw,
+        "pd_settle_margin_ps": margin,
+        "lock_cycles_from_start": (lock_rise[0] - T_START) / period if lock_rise.size else -1,
+        "freeze_cycles_from_start": (t_freeze - T_START) / period,
+        "odd_edge_intervals": odd,
+        "runt_pulses": runts,
+        "frozen_code": lm.code_binary(codes[-1]),
+    }
+    return figures, counts, [lm.code_binary(c) for c in codes]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", action="store_true", help="behavioural analog core")
+    args = parser.parse_args()
+    cor = common.corner()
+    fref = parse_frequency(os.environ.get("FREF", "600M"))
+    period = 1.0 / fref
+    folder = common.workdir("lock-behav" if args.behavioural else "lock")
+    started = time.process_time()
+    if args.behavioural:
+        lock, preload = 3 * 32 + 2, 3 * 32 + 6
+    else:
+        table = stage_table(folder / "table", period)
+        with open(folder / "lock_table.csv", "w") as out:
+            out.write("code,line_ns\n")
+            for code in sorted(table):
+                out.write(f"{code},{table[code]:.6f}\n")
+        lock, preload = preload_code(table, period)
+    std_cells(folder)
+    if args.behavioural:
+        cosim = ROOT / "bench" / "cosim"
+        sources = logic_sources()
+        sources = sources[:-1] + [cosim / "drover_cosim.v", cosim / "behav_analog.v", cosim / "drover_behav.v"]
+        logic_lib = build_model(folder, sources, "drover_behav", timing=True)
+    else:
+        logic_lib = build_model(folder, logic_sources(), "drover_cosim")
+    text = deck(cor, period, preload, folder, logic_lib, behavioural=args.behavioural)
+    sim_start = time.time()
+    common.run_ngspice(text, folder, "lock")
+    children = os.times()
+    waves = lm.read_table(folder / "waves.txt", ["v(ph0)", "v(ph360)", "v(pd_en)", "i(vdd)"])
+    figures, counts, codes = analyse(waves, cor, period)
+    (folder / "codes.txt").write_text("\n".join(str(c) for c in codes) + "\n")
+    print(f"table lock code {lock}, preload {preload}, edges {counts}", file=sys.stderr)
+    print(f"ngspice cpu {children.children_user + children.children_system:.0f} s, "
+          f"wall {time.time() - sim_start:.0f} s", file=sys.stderr)
+    figures["preload_code"] = preload
+    figures["table_lock_code"] = lock
+    figures["cpu_s"] = children.children_user + children.children_system + time.process_time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (common.BenchError, lm.MeasureError) as err:
+        print(f"lock bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

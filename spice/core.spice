@@ -1,0 +1,43 @@
+* drover-phase analog core: input buffer, line, divider, code register and detector
+.subckt core ref ph0 ph90 ph180 ph270 ph360 clk_loop pd_late h90 h270
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 pd_en vdd vss
+
+xinbuf ref clk vdd vss inbuf
+* clock spine to the line, pbuf0, div8 and codecap, about 60 um
+cwire_clk clk vss 6f
+
+xdiv8 clk clk_loop load sample vdd vss div8
+xcodecap clk load d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 vdd vss codecap
+* code bus to stage 1, about 30 um a bit
+cwire_c0 c0 vss 3f
+cwire_c1 c1 vss 3f
+cwire_c2 c2 vss 3f
+cwire_c3 c3 vss 3f
+cwire_c4 c4 vss 3f
+cwire_c5 c5 vss 3f
+cwire_c6 c6 vss 3f
+cwire_c7 c7 vss 3f
+cwire_c8 c8 vss 3f
+cwire_c9 c9 vss 3f
+cwire_c10 c10 vss 3f
+cwire_c11 c11 vss 3f
+cwire_c12 c12 vss 3f
+
+xline clk ph0 ph90 ph180 ph270 ph360 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 vdd vss line
+
+* detector clock and its matched 360 path
+xgate ph0 sample pd_en gclk vdd vss cgate
+xdgate ph360 vdd vdd d360 vdd vss cgate
+* gated clock to four samplers, about 60 um
+cwire_gclk gclk vss 6f
+cwire_d360 d360 vss 2f
+* 40 fF dummy beside dgate, so pbuf360 sees the load of the other phase buffers
+xdummy360 ph360 vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+
+xvref vmid vdd vss vref
+xpd gclk d360 vmid pd_q pd_late vdd vss saff
+xh90 gclk ph90 vmid h90 h90_b vdd vss saff
+xh180 gclk ph180 vmid h180 h180_b vdd vss saff
+xh270 gclk ph270 vmid h270 h270_b vdd vss saff
+.ends

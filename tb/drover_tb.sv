@@ -1,0 +1,606 @@
+module drover_tb;
+
+    import line_pkg::*;
+
+    typedef enum logic [3:0] {
+        IDLE    = 4'd0,
+        RAMP    = 4'd1,
+        WALK    = 4'd2,
+        BACK    = 4'd3,
+        SAR     = 4'd4,
+        TRACK   = 4'd5,
+        AVERAGE = 4'd6,
+        VERNIER = 4'd7,
+        FROZEN  = 4'd8,
+        FAILED  = 4'd9
+    } state_t;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       start = 1'b0;
+    logic       closed = 1'b0;
+    logic       avg128 = 1'b0;
+    logic       preload_en = 1'b0;
+    logic [8:0] preload = '0;
+    logic       pd_late, h90, h270;
+    logic [8:0] code, code_bin, avg_code;
+    logic [3:0] vernier, state;
+    logic [2:0] vernier_count, avg_vernier;
+    logic       pd_en, lock, fail, frozen, lost;
+
+    drover_seq dut (.*);
+
+    line_model line (
+        .clk(clk), .code(code), .vernier(vernier), .pd_en(pd_en),
+        .pd_late(pd_late), .h90(h90), .h270(h270)
+    );
+
+    always #5 clk = ~clk;
+
+    int failures = 0;
+    int checks = 0;
+
+    function automatic void report(input bit ok, input string text);
+        checks++;
+        if (!ok) failures++;
+        $display("%s %s", ok ? "PASS" : "FAIL", text);
+    endfunction
+
+    // fixed-seed generator, identical in every simulator
+    int unsigned seed = 32'h2545f491;
+
+    function automatic int unsigned random_below(input int unsigned n);
+        seed = seed * 32'd1664525 + 32'd1013904223;
+        return (seed >> 8) % n;
+    endfunction
+
+    // one Gray bit of coarse per code change, checked on every edge out of reset
+    int         dr4_changes = 0;
+    int         dr4_errors = 0;
+    int         dr4_errors_total = 0;
+    logic [8:0] code_seen = '0;
+
+    always @(posedge clk) begin
+        #1;
+        if (rst_n && code != code_seen) begin
+            dr4_changes++;
+            if ($countones(code[8:5] ^ code_seen[8:5]) > 1) begin
+                dr4_errors++;
+                dr4_errors_total++;
+                if (dr4_errors <= 4)
+                    $display("  dr4: coarse gray %b -> %b at %0t", code_seen[8:5], code[8:5], $time);
+            end
+        end
+        code_seen = code;
+    end
+
+    // states since the last clear
+    logic [15:0] visited = '0;
+
+    always @(posedge clk) begin
+        #1;
+        visited[state] = 1'b1;
+    end
+
+    // Every average must come from the codes of the updates just before it,
+    // all in one band, rounded half up.
+    int         average_length = 16;
+    logic [8:0] history_code [128];
+    logic [3:0] history_state [128];
+    int         history_next = 0;
+    int         average_checks = 0;
+    int         average_errors = 0;
+    int         average_errors_total = 0;
+    logic [3:0] state_seen = '0;
+
+    always @(posedge clk) begin
+        #1;
+        if (rst_n && state == VERNIER && state_seen == AVERAGE) begin
+            int sum, i;
+            bit one_band;
+            sum = 0;
+            one_band = 1'b1;
+            for (int k = 1; k <= average_length; k++) begin
+                i = (history_next - k + 128) % 128;
+                sum += int'(history_code[i]);
+                if (history_state[i] != AVERAGE || history_code[i][8:5] != avg_code[8:5])
+                    one_band = 1'b0;
+            end
+            average_checks++;
+            if (!one_band || int'(avg_code) != (sum + average_length / 2) / average_length) begin
+                average_errors++;
+                average_errors_total++;
+                if (average_errors <= 4)
+                    $display("  average: %0d from %0d codes summing to %0d, one band %0b at %0t",
+                             avg_code, average_length, sum, one_band, $time);
+            end
+        end
+        history_code[history_next] = code_bin;
+        history_state[history_next] = state;
+        history_next = (history_next + 1) % 128;
+        state_seen = state;
+    end
+
+    // bench helpers
+
+    task automatic tick(input int n = 1);
+        repeat (n) @(posedge clk);
+        #2;
+    endtask
+
+    task automatic reset_seq();
+        @(negedge clk);
+        rst_n = 1'b0;
+        tick(2);
+        @(negedge clk);
+        rst_n = 1'b1;
+        tick(1);
+    endtask
+
+    // start edge, outputs read after it
+    task automatic command(input logic closed_in, input logic avg128_in,
+                           input logic preload_en_in, input logic [8:0] preload_in);
+        @(negedge clk);
+        start = 1'b1;
+        closed = closed_in;
+        avg128 = avg128_in;
+        preload_en = preload_en_in;
+        preload = preload_in;
+        visited = '0;
+        average_length = avg128_in ? 128 : 16;
+        tick(1);
+        start = 1'b0;
+        closed = 1'b0;
+        avg128 = 1'b0;
+        preload_en = 1'b0;
+        preload = '0;
+    endtask
+
+    // updates after the start edge until lock, -1 if none
+    task automatic wait_lock(input int limit, output int updates);
+        updates = -1;
+        for (int k = 1; k <= limit; k++) begin
+            tick(1);
+            if (lock) begin
+                updates = k;
+                break;
+            end
+            if (fail) break;
+        end
+    endtask
+
+    task automatic wait_state(input state_t target, input int limit, output int updates);
+        updates = -1;
+        for (int k = 1; k <= limit; k++) begin
+            tick(1);
+            if (state == target) begin
+                updates = k;
+                break;
+            end
+        end
+    endtask
+
+    task automatic set_line(input string corner, input real period_ps, input real duty,
+                            input real offset_ps);
+        line.table_now = corner_table(corner);
+        line.period_ps = period_ps;
+        line.duty = duty;
+        line.detector_offset_ps = offset_ps;
+    endtask
+
+    function automatic real lsb_now();
+        return lsb_ps(line.table_now);
+    endfunction
+
+    function automatic real code_length(input logic [8:0] code_in, input int count);
+        return length_ps(line.table_now, code_in, count);
+    endfunction
+
+    // code that the walk and fine search settle on: the highest band that
+    // starts below the period, then the longest code in it below the period
+    function automatic logic [8:0] ideal_code(input real period_ps);
+        logic [3:0] band = 4'd0;
+        logic [4:0] fine = 5'd0;
+        for (int k = 0; k < 16; k++)
+            if (code_length({4'(k), 5'd0}, 0) < period_ps) band = 4'(k);
+        for (int f = 0; f < 32; f++)
+            if (code_length({band, 5'(f)}, 0) < period_ps) fine = 5'(f);
+        return {band, fine};
+    endfunction
+
+    // period near the given frequency whose lock code lies inside its band
+    function automatic real inner_period(input real mhz);
+        real period_ps = 1.0e6 / mhz;
+        for (int k = 0; k < 6; k++) begin
+            logic [8:0] c = ideal_code(period_ps);
+            if (c[4:0] >= 5'd4 && c[4:0] <= 5'd27) break;
+            period_ps = period_ps + 6.0 * lsb_now();
+        end
+        return period_ps;
+    endfunction
+
+    function automatic string average_text(input bit long_average);
+        return long_average ? " avg128" : "";
+    endfunction
+
+    function automatic real magnitude(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
+    function automatic real line_error();
+        return line.length_now_ps - line.period_ps;
+    endfunction
+
+    function automatic string dr4_text();
+        return $sformatf("dr4 %0d of %0d code changes", dr4_errors, dr4_changes);
+    endfunction
+
+    task automatic clear_dr4();
+        dr4_changes = 0;
+        dr4_errors = 0;
+        average_checks = 0;
+        average_errors = 0;
+    endtask
+
+    // nothing may move in FROZEN or FAILED, so the flow can gate those clocks
+    task automatic check_hold(input string name, input int updates);
+        logic [56:0] held, settled;
+        held = {code, vernier, pd_en, avg_code, avg_vernier, lock, fail, frozen, lost, state,
+                  dut.sum_q, dut.count_q};
+        tick(updates);
+        settled = {code, vernier, pd_en, avg_code, avg_vernier, lock, fail, frozen, lost, state,
+                 dut.sum_q, dut.count_q};
+        report(held == settled && !pd_en,
+               $sformatf("%s hold: no register moves in %0d updates, pd_en %0b", name, updates, pd_en));
+    endtask
+
+    // put the line at coarse 15 by a walk that fails at 50 MHz
+    task automatic park_at_top(input string corner);
+        int updates;
+        set_line(corner, 20000.0, 0.5, 0.0);
+        reset_seq();
+        command(1'b0, 1'b0, 1'b0, 9'd0);
+        wait_state(FAILED, 64, updates);
+    endtask
+
+    // cold lock and freeze
+
+    task automatic cold_case(input string corner, input int mhz, input real duty, input bit from_top,
+                             input bit long_average);
+        int   updates, frozen_updates;
+        real  offset_ps, error_ps, tolerance_ps;
+        int   budget;
+        logic [8:0] start_code;
+        string name;
+
+        offset_ps = (duty < 0.45) ? 10.0 : (duty > 0.55) ? -10.0 : 0.0;
+        if (from_top) park_at_top(corner);
+        else begin
+            set_line(corner, 1.0e6 / real'(mhz), duty, offset_ps);
+            reset_seq();
+        end
+        set_line(corner, 1.0e6 / real'(mhz), duty, offset_ps);
+        start_code = code_bin;
+        clear_dr4();
+        command(1'b0, long_average, 1'b0, 9'd0);
+        wait_lock(80, updates);
+        budget = from_top ? 376 : 256;
+        wait_state(FROZEN, long_average ? 200 : 40, frozen_updates);
+        error_ps = line_error();
+        tolerance_ps = 0.25 * lsb_now() + magnitude(offset_ps) + 0.01;
+        name = $sformatf("cold %s %0d MHz duty %0.1f%s from code %0d", corner, mhz, duty,
+                         average_text(long_average), start_code);
+        report(updates > 0 && 8 * (updates + 2) <= budget && frozen_updates > 0 && !fail
+               && magnitude(error_ps) <= tolerance_ps && dr4_errors == 0,
+               $sformatf("%s: lock %0d updates (%0d cycles with handshake, budget %0d), frozen code %0d v%0d error %0.1f ps (limit %0.1f), %s",
+                         name, updates, 8 * (updates + 2), budget, code_bin, vernier_count,
+                         error_ps, tolerance_ps, dr4_text()));
+    endtask
+
+    task automatic cold_cases();
+        string corners[3] = '{"tt", "ss", "ff"};
+        int    rates[3] = '{300, 450, 600};
+        real   duties[3] = '{0.4, 0.5, 0.6};
+        foreach (corners[i])
+            foreach (rates[j]) begin
+                foreach (duties[k]) cold_case(corners[i], rates[j], duties[k], 1'b0, 1'b0);
+                cold_case(corners[i], rates[j], 0.5, 1'b1, 1'b0);
+            end
+        cold_case("tt", 450, 0.5, 1'b0, 1'b1);
+        check_hold("frozen tt 450 MHz", 24);
+    endtask
+
+    // DR2: vernier at fractions of a code
+
+    task automatic dr2_case(input string corner, input logic [8:0] base, input real fraction,
+                            input bit long_average);
+        int  updates, frozen_updates;
+        real error_ps, average_error_ps;
+        set_line(corner, 2000.0, 0.5, 0.0);
+        line.period_ps = code_length(base, 0) + fraction * lsb_now();
+        reset_seq();
+        clear_dr4();
+        command(1'b0, long_average, 1'b0, 9'd0);
+        wait_lock(80, updates);
+        wait_state(FROZEN, long_average ? 200 : 40, frozen_updates);
+        error_ps = line.period_ps - line.length_now_ps;
+        average_error_ps = line.period_ps - code_length(avg_code, 0);
+        report(frozen_updates > 0 && error_ps >= -0.01 && error_ps <= 0.25 * lsb_now() + 0.01
+               && dr4_errors == 0,
+               $sformatf("dr2 %s code %0d + %0.1f LSB%s: frozen code %0d v%0d, period - line %0.2f ps (%0.2f LSB, limit 0.25), rounded average alone %0.2f LSB, %s",
+                         corner, base, fraction, average_text(long_average), code_bin,
+                         vernier_count, error_ps, error_ps / lsb_now(),
+                         average_error_ps / lsb_now(), dr4_text()));
+    endtask
+
+    task automatic dr2_cases();
+        real fractions[3] = '{0.1, 0.5, 0.9};
+        foreach (fractions[i]) begin
+            dr2_case("tt", {4'd5, 5'd12}, fractions[i], 1'b0);
+            dr2_case("ss", {4'd1, 5'd12}, fractions[i], 1'b0);
+            dr2_case("ff", {4'd7, 5'd12}, fractions[i], 1'b0);
+        end
+        dr2_case("tt", {4'd5, 5'd12}, 0.5, 1'b1);
+    endtask
+
+    // DR3: slow drift across a band edge in closed loop
+
+    task automatic dr3_case(input string corner, input logic [3:0] band, input real rate_lsb,
+                            input bit long_average);
+        int   updates, averages, bad_averages, bad_verniers, crossings;
+        real  edge_ps, low_ps, high_ps, worst_average, worst_vernier, error;
+        logic was_vernier;
+        logic [3:0] coarse_seen;
+        bit   no_lost = 1'b1;
+
+        set_line(corner, 2000.0, 0.5, 0.0);
+        edge_ps = code_length({band, 5'd31}, 0);
+        low_ps = edge_ps - 8.0 * lsb_now();
+        high_ps = edge_ps + 10.0 * lsb_now();
+        line.period_ps = low_ps;
+        reset_seq();
+        clear_dr4();
+        command(1'b1, long_average, 1'b0, 9'd0);
+        wait_lock(80, updates);
+        averages = 0;
+        bad_averages = 0;
+        bad_verniers = 0;
+        crossings = 0;
+        worst_average = 0.0;
+        worst_vernier = 0.0;
+        was_vernier = 1'b0;
+        coarse_seen = code_bin[8:5];
+        for (int pass = 0; pass < 2; pass++) begin
+            int steps = int'((high_ps - low_ps) / (rate_lsb * lsb_now())) + 40;
+            for (int k = 0; k < steps; k++) begin
+                real next_ps = line.period_ps + (pass == 0 ? 1.0 : -1.0) * rate_lsb * lsb_now();
+                line.period_ps = (next_ps > high_ps) ? high_ps : (next_ps < low_ps) ? low_ps : next_ps;
+                tick(1);
+                if (lost || fail || !lock) no_lost = 1'b0;
+                if (code_bin[8:5] != coarse_seen) crossings++;
+                coarse_seen = code_bin[8:5];
+
+                // a result is final on the edge that leaves VERNIER
+                if (was_vernier && state != VERNIER) begin
+                    averages++;
+                    error = (code_length(avg_code, 0) - line.period_ps) / lsb_now();
+                    if (magnitude(error) > magnitude(worst_average)) worst_average = error;
+                    if (error < -1.5 || error > 1.5) bad_averages++;
+                    error = line_error() / lsb_now();
+                    if (magnitude(error) > magnitude(worst_vernier)) worst_vernier = error;
+                    if (error < -0.5 || error > 0.25) bad_verniers++;
+                end
+                was_vernier = state == VERNIER;
+            end
+        end
+        report(updates > 0 && no_lost && averages >= 4 && bad_averages == 0 && bad_verniers == 0
+               && crossings >= 2 && average_checks == averages && average_errors == 0 && dr4_errors == 0,
+               $sformatf("dr3 %s band %0d/%0d edge, %0.3f LSB an update%s: lost %0b fail %0b, %0d band changes, %0d averages (%0d not from one band or misrounded, %0d off), worst average %0.2f LSB (limits -1.5, 1.5), worst vernier result %0.2f LSB (%0d off, limits -0.5, 0.25), %s",
+                         corner, band, band + 4'd1, rate_lsb, average_text(long_average),
+                         lost, fail, crossings, averages, average_errors, bad_averages, worst_average, worst_vernier,
+                         bad_verniers, dr4_text()));
+    endtask
+
+    task automatic dr3_cases();
+        dr3_case("ff", 4'd7, 0.02, 1'b0);
+        dr3_case("tt", 4'd4, 0.02, 1'b0);
+        dr3_case("ss", 4'd1, 0.02, 1'b0);
+        dr3_case("ff", 4'd7, 0.004, 1'b1);
+    endtask
+
+    // DR6: frequency steps in closed loop
+
+    task automatic step_case(input string label, input string corner, input real from_mhz,
+                             input real to_mhz, input real duty, output int lost_at,
+                             output int fail_at, output int relock_at, output real error_lsb);
+        int updates;
+        set_line(corner, 1.0e6 / from_mhz, duty, 0.0);
+        reset_seq();
+        clear_dr4();
+        command(1'b1, 1'b0, 1'b0, 9'd0);
+        wait_lock(80, updates);
+        tick(40);
+        lost_at = -1;
+        fail_at = -1;
+        relock_at = -1;
+        if (updates < 0 || lost) return;
+        line.period_ps = 1.0e6 / to_mhz;
+        for (int k = 1; k <= 120; k++) begin
+            tick(1);
+            if (lost && lost_at < 0) lost_at = k;
+            if (fail && fail_at < 0) fail_at = k;
+            if (lost_at > 0 && lock && relock_at < 0) relock_at = k;
+            if (relock_at > 0 && k >= relock_at + 24) break;
+        end
+        error_lsb = line_error() / lsb_now();
+        if (label != "")
+            $display("  %s %s %0.0f -> %0.0f MHz duty %0.1f: lock %0d updates, lost at %0d, fail at %0d, relock at %0d, line - period %0.2f LSB",
+                     label, corner, from_mhz, to_mhz, duty, updates, lost_at, fail_at, relock_at, error_lsb);
+    endtask
+
+    task automatic dr6_cases();
+        string corners[3] = '{"tt", "ss", "ff"};
+        real   duties[3] = '{0.4, 0.5, 0.6};
+        int    lost_at, fail_at, relock_at;
+        real   error_lsb;
+        foreach (corners[i])
+            foreach (duties[j]) begin
+                step_case("", corners[i], 300.0, 600.0, duties[j], lost_at, fail_at, relock_at, error_lsb);
+                report(lost_at > 0 && lost_at <= 2 && fail_at < 0 && relock_at > 0
+                       && error_lsb > -1.5 && error_lsb < 1.5 && h270 && !h90 && dr4_errors == 0,
+                       $sformatf("dr6 %s 300 -> 600 MHz duty %0.1f: lost after %0d updates, relock after %0d, line - period %0.2f LSB, fail %0b, %s",
+                                 corners[i], duties[j], lost_at, relock_at, error_lsb, fail, dr4_text()));
+                step_case("", corners[i], 600.0, 300.0, duties[j], lost_at, fail_at, relock_at, error_lsb);
+                report(lost_at > 0 && lost_at <= 2 && fail_at < 0 && relock_at > 0
+                       && error_lsb > -1.5 && error_lsb < 1.5 && h270 && !h90 && dr4_errors == 0,
+                       $sformatf("dr6 %s 600 -> 300 MHz duty %0.1f: lost after %0d updates, relock after %0d, line - period %0.2f LSB, fail %0b, %s",
+                                 corners[i], duties[j], lost_at, relock_at, error_lsb, fail, dr4_text()));
+            end
+    endtask
+
+    // DR11: lock near code 0 at ss, then half the frequency
+
+    task automatic dr11_cases();
+        real duties[3] = '{0.4, 0.5, 0.6};
+        int  lost_at, fail_at, relock_at;
+        real error_lsb;
+        foreach (duties[j]) begin
+            step_case("", "ss", 600.0, 300.0, duties[j], lost_at, fail_at, relock_at, error_lsb);
+            report(lost_at > 0 && fail_at < 0 && relock_at > 0 && error_lsb > -1.5 && error_lsb < 1.5,
+                   $sformatf("dr11 ss 600 -> 300 MHz duty %0.1f: lost after %0d updates, fail after %0d (none: -1), relock after %0d, line - period %0.2f LSB",
+                             duties[j], lost_at, fail_at, relock_at, error_lsb));
+        end
+    endtask
+
+    // a period beyond the line sets FAIL
+
+    task automatic fail_cases();
+        string corners[3] = '{"tt", "ss", "ff"};
+        int    updates;
+        foreach (corners[i]) begin
+            set_line(corners[i], 20000.0, 0.5, 0.0);
+            reset_seq();
+            clear_dr4();
+            command(1'b0, 1'b0, 1'b0, 9'd0);
+            wait_state(FAILED, 64, updates);
+            report(updates > 0 && fail && !lock && !pd_en && code_bin[8:5] == 4'd15 && dr4_errors == 0,
+                   $sformatf("fail %s 50 MHz: FAILED after %0d updates, fail %0b lock %0b pd_en %0b code %0d, %s",
+                             corners[i], updates, fail, lock, pd_en, code_bin, dr4_text()));
+            if (i == 0) check_hold("failed tt 50 MHz", 24);
+        end
+    endtask
+
+    // preload relocks
+
+    task automatic freeze_at(input string corner, input real period_ps);
+        int updates;
+        set_line(corner, period_ps, 0.5, 0.0);
+        reset_seq();
+        command(1'b0, 1'b0, 1'b0, 9'd0);
+        wait_state(FROZEN, 120, updates);
+    endtask
+
+    task automatic preload_case(input string corner, input real from_ps, input real to_ps,
+                                input int delta, input int limit, input string label);
+        int         updates, frozen_updates;
+        logic [8:0] target;
+        real        error_ps;
+        freeze_at(corner, from_ps);
+        line.period_ps = to_ps;
+        target = 9'(int'(ideal_code(to_ps)) + delta);
+        clear_dr4();
+        command(1'b0, 1'b0, 1'b1, target);
+        wait_lock(80, updates);
+        wait_state(FROZEN, 40, frozen_updates);
+        error_ps = line_error();
+        report(updates > 0 && updates <= limit && !visited[WALK] && !lost && frozen_updates > 0
+               && magnitude(error_ps) <= 0.25 * lsb_now() + 0.01
+               && dr4_errors == 0,
+               $sformatf("%s %s preload %0d (lock code %0d, offset %0d): lock %0d updates (%0d cycles with handshake, limit %0d updates), walk %0b, frozen error %0.1f ps, %s",
+                         label, corner, target, ideal_code(to_ps), delta, updates,
+                         8 * (updates + 2), limit, visited[WALK], error_ps, dr4_text()));
+    endtask
+
+    task automatic preload_cases();
+        string corners[3] = '{"tt", "ss", "ff"};
+        int    rates[3] = '{300, 450, 600};
+        int    deltas[5] = '{-2, -1, 0, 1, 2};
+        real   period_ps;
+        foreach (corners[i]) begin
+            set_line(corners[i], 2000.0, 0.5, 0.0);
+            foreach (rates[j]) begin
+                period_ps = inner_period(real'(rates[j]));
+                foreach (deltas[k])
+                    preload_case(corners[i], period_ps, period_ps, deltas[k], 12, "preload");
+            end
+        end
+
+        // software relock between operating points, coarse ramp included
+        foreach (corners[i]) begin
+            real slow_ps, fast_ps;
+            set_line(corners[i], 2000.0, 0.5, 0.0);
+            slow_ps = inner_period(300.0);
+            fast_ps = inner_period(600.0);
+            preload_case(corners[i], fast_ps, slow_ps, 2, 18, "relock 600 -> 300 MHz");
+            preload_case(corners[i], slow_ps, fast_ps, -2, 18, "relock 300 -> 600 MHz");
+        end
+    endtask
+
+    // a preload at the wrong harmonic is caught in TRACK held lock
+
+    task automatic harmonic_case(input string corner, input real run_mhz, input real preload_mhz);
+        int         updates, frozen_updates;
+        logic [8:0] target;
+        real        error_ps;
+        set_line(corner, 1.0e6 / preload_mhz, 0.5, 0.0);
+        target = ideal_code(1.0e6 / preload_mhz);
+        freeze_at(corner, 1.0e6 / run_mhz);
+        clear_dr4();
+        command(1'b0, 1'b0, 1'b1, target);
+        wait_lock(120, updates);
+        wait_state(FROZEN, 40, frozen_updates);
+        error_ps = line_error();
+        report(updates > 0 && lost && visited[WALK] && frozen_updates > 0 && !fail
+               && magnitude(error_ps) <= 0.25 * lsb_now() + 0.01
+               && dr4_errors == 0,
+               $sformatf("harmonic %s preload %0d (%0.0f MHz code) at %0.0f MHz: lost %0b, cold walk %0b, lock %0d updates, frozen error %0.1f ps, %s",
+                         corner, target, preload_mhz, run_mhz, lost, visited[WALK], updates,
+                         error_ps, dr4_text()));
+    endtask
+
+    task automatic harmonic_cases();
+        harmonic_case("tt", 600.0, 300.0);
+        harmonic_case("ff", 600.0, 300.0);
+        harmonic_case("tt", 300.0, 600.0);
+        harmonic_case("ss", 300.0, 600.0);
+    endtask
+
+`ifndef NO_CTRL
+    `include "drover_tb_apb.svh"
+`endif
+
+    initial begin
+        $display("drover_seq logic bench");
+        cold_cases();
+        dr2_cases();
+        dr3_cases();
+        dr6_cases();
+        dr11_cases();
+        fail_cases();
+        preload_cases();
+        harmonic_cases();
+`ifndef NO_CTRL
+        dr7_cases();
+`else
+        report(1'b0, "dr7: bench built without rtl/drover_ctrl.sv");
+`endif
+        report(dr4_errors_total == 0,
+               $sformatf("dr4 over the whole run: %0d multi-bit coarse steps", dr4_errors_total));
+        report(average_errors_total == 0,
+               $sformatf("averages over the whole run: %0d not from one band or misrounded", average_errors_total));
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
