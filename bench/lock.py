@@ -26,7 +26,7 @@ VERNIER_BITS = [f"d{i}" for i in range(12, 8, -1)]
 # bench settings
 T_START = 1e-9
 T_RESET = 5e-9
-PCLK_PERIOD = 5e-9
+PCLK_PERIOD = 2.5e-9
 UPDATES = 44
 OPEN_CYCLES = 10
 
@@ -93,14 +93,35 @@ def preload_code(table, period):
 
 
 def stage_table(folder, period):
-    """Line delay per code at this corner, measured now: band starts first, then the chosen band."""
+    """Line delay per code at this corner, measured now: a bisection over the band starts, then
+    the top of the chosen band and the codes either side of the interpolated lock point."""
     import stage
-    starts = stage.measure_line([band << 5 for band in range(16)], folder)
-    band = max((code >> 5 for code, line in starts.items() if line * 1e-9 <= period), default=None)
-    if band is None:
+
+    table = {}
+
+    def line(code):
+        if code not in table:
+            table.update(stage.measure_line([code], folder))
+        return table[code]
+
+    if line(0) * 1e-9 > period:
         raise common.BenchError("the minimum code is already longer than one period")
-    table = dict(starts)
-    table.update(stage.measure_line([(band << 5) | fine for fine in range(1, 32, 2)], folder))
+    low, high = 0, 15
+    if line(15 << 5) * 1e-9 <= period:
+        low = 15
+    while high - low > 1 and low < 15:
+        middle = (low + high) // 2
+        if line(middle << 5) * 1e-9 <= period:
+            low = middle
+        else:
+            high = middle
+    base = low << 5
+    top = line(base | 31)
+    fine = round(31 * (period * 1e9 - line(base)) / (top - line(base))) if top > line(base) else 31
+    fine = min(max(fine, 0), 31)
+    for guess in (fine - 1, fine, fine + 1):
+        if 0 <= guess <= 31:
+            line(base | guess)
     return table
 
 

@@ -15,10 +15,12 @@ FINE_CODES = 32
 COARSE_CODES = 16
 TOP_FINE = FINE_CODES - 1
 EDGE = 100e-12
-TMAX = 5e-12
+TMAX = 10e-12
+START = 0.2e-9
+LOW_PULSE = 1.2e-9
 
 # pessimistic line estimates (stage offset, cell, fine span in ns) that size each measurement pulse
-ESTIMATES = {"tt": (0.25, 0.11, 0.14), "ss": (0.4, 0.17, 0.22), "ff": (0.2, 0.09, 0.11)}
+ESTIMATES = {"tt": (0.3, 0.13, 0.25), "ss": (0.45, 0.19, 0.35), "ff": (0.25, 0.1, 0.2)}
 
 # plain capacitor estimates until the clocked blocks exist: div8 and codecap clocks on the
 # input buffer output (4 tspc and 13 flip-flop clock pins), one sampler-sized input on ph360
@@ -192,7 +194,7 @@ def line_estimate(cor, code):
 def base_lines(cor, title, source, codes):
     lines = [title] + common.header_lines(cor) + common.netlist_lines(CELLS) + common.parent_lines(["line"])
     lines += [
-        ".option method=trap",
+        ".option method=trap klu",
         "vsup vdd 0 {vdd}",
         source,
         "rsrc src ref 50",
@@ -207,20 +209,18 @@ def base_lines(cor, title, source, codes):
 
 
 def sweep_deck(cor, points):
-    """One process, one transient per code: the code loads while the input is high at the
-    operating point, then one falling and one rising edge cross the empty line."""
+    """One process, one transient per code. The code loads while the input is high at the
+    operating point, then a low pulse crosses the line and its rising edge is measured. The
+    pulse period exceeds the longest line, so no other rising edge is in the line."""
     vdd = cor["vdd"]
-    start = 0.2e-9
-    lines = base_lines(cor, "stage code sweep", f"vsrc src 0 pulse({vdd} 0 {start} {EDGE} {EDGE} 1n 1)",
+    lines = base_lines(cor, "stage code sweep",
+                       f"vsrc src 0 pulse({vdd} 0 {START} {EDGE} {EDGE} {LOW_PULSE} 1)",
                        [f"vc{bit} c{bit} 0 dc 0" for bit in range(13)])
     lines += [".control", "set num_threads=1"]
     for code, vernier in points:
-        estimate = line_estimate(cor, code)
-        low = estimate + 0.5e-9
-        stop = start + 2 * EDGE + low + estimate + 0.5e-9
+        stop = START + 2 * EDGE + LOW_PULSE + line_estimate(cor, code) + 0.3e-9
         lines += [f"alter vc{bit} dc = {level * vdd}" for bit, level in enumerate(code_bits(code, vernier))]
-        lines += [f"alter @vsrc[pulse] = [ {vdd} 0 {start} {EDGE} {EDGE} {low:.4g} 1 ]",
-                  f"tran 1p {stop:.4g} 0 {TMAX}",
+        lines += [f"tran 1p {stop:.4g} 0 {TMAX}",
                   f"wrdata code_{code}_{vernier}.txt v(ph0) v(ph360)",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -250,9 +250,9 @@ def sweep(points, folder, cor=None, jobs=1):
             wave = Waveforms(part / f"code_{code}_{vernier}.txt", ["ph0", "ph360"])
             rise = first_after(crossings(wave.time, wave["ph0"], level, "rise"), 0)
             fall = first_after(crossings(wave.time, wave["ph360"], level, "fall"), 0)
-            if fall >= rise:
-                raise BenchError(f"code {code}: the falling edge was still in the line when the rising edge "
-                                 "entered; lengthen its pulse")
+            end = first_after(crossings(wave.time, wave["ph360"], level, "rise"), fall)
+            if end - fall < LOW_PULSE / 2:
+                raise BenchError(f"code {code}: the low pulse shrank to {(end - fall) * 1e12:.0f} ps on ph360")
             result[(code, vernier)] = edge_delay(wave.time, wave["ph0"], wave["ph360"], level) * 1e9
     return result
 
@@ -271,6 +271,143 @@ def sweep_points():
         if coarse:
             codes.append(coarse * FINE_CODES + 4)
     return [(code, 0) for code in codes] + [(0, 15)]
+
+
+def gray_to_binary(value):
+    result = 0
+    while value:
+        result ^= value
+        value >>= 1
+    return result
+
+
+def tap_name(stage, tap):
+    if tap == 0:
+        return "clk" if stage == 1 else f"xline.o{stage - 1}"
+    return f"xline.xs{stage}.t{tap}"
+
+
+def select_names(stage):
+    return [f"xline.xs{stage}.xmux.{kind}{index}" for kind in ("ea", "fa", "eb", "fb") for index in range(4)]
+
+
+def lock_band(table, period):
+    """The coarse band whose fine range holds one period (the nearest band if none does)."""
+    distance = {}
+    for coarse in range(COARSE_CODES):
+        low, high = table.get(coarse * FINE_CODES), table.get(coarse * FINE_CODES + TOP_FINE)
+        if low is None or high is None:
+            continue
+        distance[coarse] = 0 if low <= period <= high else min(abs(low - period), abs(high - period))
+    if not distance:
+        raise BenchError("no band measured at both ends")
+    return min(distance, key=lambda coarse: (distance[coarse], coarse))
+
+
+def step_sequence(band):
+    """Coarse codes around a band: one up and one down step through each neighbour."""
+    if band == 0:
+        return [0, 1, 0, 1, 0]
+    if band == COARSE_CODES - 1:
+        return [band, band - 1, band, band - 1, band]
+    return [band, band + 1, band, band - 1, band]
+
+
+HOLD_CYCLES = 3
+MARGIN_PERIODS = {"margin_600": 1 / 600e6, "margin_435": 1 / 435e6}
+
+
+def margin_deck(cor, period, sequence):
+    """Input at 40 % duty, a coarse step at the top fine code every few cycles. Each change
+    reaches stage 1 at an input rising edge, while stage 1's register is closed."""
+    vdd = cor["vdd"]
+    delay = 0.3e-9
+    low = 0.6 * period - EDGE
+    rises = [delay + EDGE + low + EDGE / 2 + cycle * period for cycle in range(HOLD_CYCLES * len(sequence) + 1)]
+    changes = [rises[HOLD_CYCLES * (index + 1) - 1] for index in range(len(sequence) - 1)]
+    codes = [coarse * FINE_CODES + TOP_FINE for coarse in sequence]
+    sources = []
+    for bit in range(13):
+        levels = [code_bits(code)[bit] * vdd for code in codes]
+        points = [f"0 {levels[0]}"]
+        for when, before, after in zip(changes, levels, levels[1:]):
+            points.append(f"{when - EDGE / 2:.5g} {before} {when + EDGE / 2:.5g} {after}")
+        sources.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})")
+    lines = base_lines(cor, "stage switch margins", f"vsrc src 0 pulse({vdd} 0 {delay} {EDGE} {EDGE} {low:.5g} "
+                       f"{period:.5g})", sources)
+    taps = sorted({tap for coarse in sequence for tap in (coarse - 1, coarse, coarse + 1) if 0 <= tap < 16})
+    vectors = ["clk"] + [f"xline.o{stage}" for stage in range(1, 5)]
+    for stage in range(1, 5):
+        vectors += [tap_name(stage, tap) for tap in taps if tap] + [f"xline.xs{stage}.clk"]
+        vectors += [f"xline.k{stage}_{bit}" for bit in range(5, 9)] + select_names(stage)
+    vectors = list(dict.fromkeys(vectors))
+    stop = rises[-1]
+    lines += [".control", "set num_threads=1", f"tran 1p {stop:.5g} 0 {TMAX}",
+              "wrdata margins.txt " + " ".join(f"v({name})" for name in vectors), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors, changes, codes
+
+
+def margins_from_run(wave, vdd, changes, sequence):
+    """Up and down margins (s) of every coarse step in every stage."""
+    level = vdd / 2
+    up, down = [], []
+    edges = {}
+
+    def tap_edges(stage, tap):
+        key = (stage, tap)
+        if key not in edges:
+            values = wave[tap_name(stage, tap)]
+            edges[key] = (crossings(wave.time, values, level, "rise"), crossings(wave.time, values, level, "fall"))
+        return edges[key]
+
+    for index, when in enumerate(changes):
+        old, new = sequence[index], sequence[index + 1]
+        bit = 5 + (gray(old) ^ gray(new)).bit_length() - 1
+        arrival = when
+        for stage in range(1, 5):
+            clock = wave[f"xline.xs{stage}.clk"]
+            if value_at(wave.time, clock, arrival) > level:
+                raise BenchError(f"stage {stage} register open when its code changed at {arrival * 1e9:.3f} ns")
+            direction = "rise" if (gray(new) >> (bit - 5)) & 1 else "fall"
+            latched = first_after(crossings(wave.time, wave[f"xline.k{stage}_{bit}"], level, direction), arrival)
+            selects = []
+            for name in select_names(stage):
+                selects += [edge for kind in ("rise", "fall")
+                            for edge in crossings(wave.time, wave[name], level, kind)
+                            if latched - 0.1e-9 < edge < latched + 0.6e-9]
+            if len(selects) < 2:
+                raise BenchError(f"stage {stage}: no select change after {latched * 1e9:.3f} ns")
+            margin = step_margin("up" if new > old else "down", tap_edges(stage, old), tap_edges(stage, new), selects)
+            (up if new > old else down).append(margin)
+            arrival = latched
+    return up, down
+
+
+def fine_switch_deck(cor):
+    """Fine 0 for 200 ns with the input low, fine 31 loaded before the next rising edge."""
+    vdd = cor["vdd"]
+    sources = [f"vc{bit} c{bit} 0 pwl(0 0 100n 0 100.1n {vdd})" if bit < 5 else f"vc{bit} c{bit} 0 dc 0"
+               for bit in range(13)]
+    lines = base_lines(cor, "fine switch after a long off time",
+                       f"vsrc src 0 pulse({vdd} 0 1n {EDGE} {EDGE} {SWITCH_IDLE} 1)", sources)
+    stop = 1e-9 + SWITCH_IDLE + 2 * EDGE + line_estimate(cor, TOP_FINE) + 1e-9
+    vectors = ["clk"] + [f"xline.o{stage}" for stage in range(1, 5)]
+    lines += [".control", "set num_threads=1", f"tran 10p {stop:.5g} 0 50p",
+              "wrdata fine.txt " + " ".join(f"v({name})" for name in vectors), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+SWITCH_IDLE = 200e-9
+
+
+def fine_node_minimum(wave, vdd, after):
+    """Lowest level of each stage output once it has risen past 90 % after a time."""
+    lowest = []
+    for stage in range(1, 5):
+        values = wave[f"xline.o{stage}"]
+        start = first_after(crossings(wave.time, values, 0.9 * vdd, "rise"), after)
+        lowest.append(min(value for when, value in zip(wave.time, values) if when >= start))
+    return min(lowest)
 
 
 def write_table(path, table):
@@ -303,6 +440,34 @@ def main():
         "lsb_ps": fine_lsb(table) * 1e3,
         "vernier_step_ps": (measured[(0, 15)] - measured[(0, 0)]) / 4 * 1e3,
     }
+    decks = {}
+    for name, period in MARGIN_PERIODS.items():
+        sequence = step_sequence(lock_band(table, period * 1e9))
+        decks[name] = (margin_deck(cor, period, sequence), sequence)
+    switch_text, switch_vectors = fine_switch_deck(cor)
+
+    def run(name):
+        part = folder / name
+        part.mkdir(parents=True, exist_ok=True)
+        if name == "fine_switch":
+            common.run_ngspice(switch_text, part, name)
+            return name, Waveforms(part / "fine.txt", switch_vectors)
+        (text, vectors, _, _), _ = decks[name]
+        common.run_ngspice(text, part, name)
+        return name, Waveforms(part / "margins.txt", vectors)
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        waves = dict(pool.map(run, list(decks) + ["fine_switch"]))
+
+    up, down = [], []
+    for name, ((_, _, changes, _), sequence) in decks.items():
+        steps_up, steps_down = margins_from_run(waves[name], cor["vdd"], changes, sequence)
+        up += steps_up
+        down += steps_down
+    figures["up_margin_ps"] = worst(up, "up step") * 1e12
+    figures["down_margin_ps"] = worst(down, "down step") * 1e12
+    figures["fine_node_min_v"] = fine_node_minimum(waves["fine_switch"], cor["vdd"], 1e-9 + SWITCH_IDLE)
+
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

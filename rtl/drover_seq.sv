@@ -191,6 +191,7 @@ module drover_seq (
             avg_code_q <= '0;
             avg_vernier_q <= '0;
         end else if (restart) begin
+            // the first ramp step is taken on the command edge itself
             if (start) begin
                 closed_q <= closed;
                 avg128_q <= avg128;
@@ -235,6 +236,8 @@ module drover_seq (
                         trial_q <= 5'b10000;
                         state_q <= BACK;
                     end else if (coarse == 4'd15) begin
+                        // With no band above to end the walk, a 'too short' at
+                        // coarse 15 is searched in band 15 itself.
                         if (short) begin
                             fine_q <= 5'b10000;
                             trial_q <= 5'b10000;

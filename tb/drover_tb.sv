@@ -310,7 +310,7 @@ module drover_tb;
         check_hold("frozen tt 450 MHz", 24);
     endtask
 
-    // DR2: vernier at fractions of a code
+    // vernier at fractions of a code
 
     task automatic dr2_case(input string corner, input logic [8:0] base, input real fraction,
                             input bit long_average);
@@ -343,7 +343,7 @@ module drover_tb;
         dr2_case("tt", {4'd5, 5'd12}, 0.5, 1'b1);
     endtask
 
-    // DR3: slow drift across a band edge in closed loop
+    // slow drift across a band edge in closed loop
 
     task automatic dr3_case(input string corner, input logic [3:0] band, input real rate_lsb,
                             input bit long_average);
@@ -408,7 +408,7 @@ module drover_tb;
         dr3_case("ff", 4'd7, 0.004, 1'b1);
     endtask
 
-    // DR6: frequency steps in closed loop
+    // frequency steps in closed loop
 
     task automatic step_case(input string label, input string corner, input real from_mhz,
                              input real to_mhz, input real duty, output int lost_at,
@@ -458,7 +458,40 @@ module drover_tb;
             end
     endtask
 
-    // DR11: lock near code 0 at ss, then half the frequency
+    // steps that keep the harmonic: a long run sets LOST, a short one is tracked
+
+    task automatic run_cases();
+        string corners[3] = '{"tt", "ss", "ff"};
+        int    lost_at, fail_at, relock_at;
+        real   error_lsb;
+        foreach (corners[i]) begin
+            real base_mhz, codes;
+            set_line(corners[i], 2000.0, 0.5, 0.0);
+            base_mhz = 450.0;
+            codes = 16.0 * lsb_now();
+            step_case("", corners[i], base_mhz, 1.0e6 / (1.0e6 / base_mhz - codes), 0.5,
+                      lost_at, fail_at, relock_at, error_lsb);
+            report(lost_at >= 7 && lost_at <= 16 && fail_at < 0 && relock_at > 0
+                   && error_lsb > -1.5 && error_lsb < 1.5 && dr4_errors == 0,
+                   $sformatf("run %s 16 codes down: lost after %0d updates (expected 7 to 16), relock after %0d, line - period %0.2f LSB, %s",
+                             corners[i], lost_at, relock_at, error_lsb, dr4_text()));
+            step_case("", corners[i], base_mhz, 1.0e6 / (1.0e6 / base_mhz + codes), 0.5,
+                      lost_at, fail_at, relock_at, error_lsb);
+            report(lost_at >= 7 && lost_at <= 16 && fail_at < 0 && relock_at > 0
+                   && error_lsb > -1.5 && error_lsb < 1.5 && dr4_errors == 0,
+                   $sformatf("run %s 16 codes up: lost after %0d updates (expected 7 to 16), relock after %0d, line - period %0.2f LSB, %s",
+                             corners[i], lost_at, relock_at, error_lsb, dr4_text()));
+            codes = 4.0 * lsb_now();
+            step_case("", corners[i], base_mhz, 1.0e6 / (1.0e6 / base_mhz + codes), 0.5,
+                      lost_at, fail_at, relock_at, error_lsb);
+            report(lost_at < 0 && fail_at < 0 && lock && error_lsb > -1.5 && error_lsb < 1.5
+                   && dr4_errors == 0,
+                   $sformatf("run %s 4 codes up: lost %0b lock %0b, line - period %0.2f LSB, %s",
+                             corners[i], lost, lock, error_lsb, dr4_text()));
+        end
+    endtask
+
+    // lock near code 0 at ss, then half the frequency
 
     task automatic dr11_cases();
         real duties[3] = '{0.4, 0.5, 0.6};
@@ -546,7 +579,7 @@ module drover_tb;
         end
     endtask
 
-    // a preload at the wrong harmonic is caught in TRACK held lock
+    // a preload at the wrong harmonic is caught in TRACK before lock
 
     task automatic harmonic_case(input string corner, input real run_mhz, input real preload_mhz);
         int         updates, frozen_updates;
@@ -585,6 +618,7 @@ module drover_tb;
         dr2_cases();
         dr3_cases();
         dr6_cases();
+        run_cases();
         dr11_cases();
         fail_cases();
         preload_cases();

@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each failure met while building the design, with its cause and its fix.
+
+Logic co-simulation
+-------------------
+
+**The logic ignored the loop clock in the behavioural deck.** With the logic and the behavioural core in
+one 33-bit input vector, the sequencer never left IDLE. The ngspice shim for d_cosim sets and reads port
+bits with ``int`` shifts, so bit 32 and above are lost. Fix: no d_cosim vector is wider than 31 bits, and
+the bench's CLOSED and AVG128 settings became build parameters of the co-simulation wrapper.
+
+**Two Verilated libraries crashed ngspice.** A deck with one d_cosim instance for the logic and another for
+the behavioural core ended in a segmentation fault, because both libraries carry the same class and
+runtime names. Fix: the behavioural deck builds one library that holds both, joined only through the
+deck's bridges.
+
+Register block
+--------------
+
+**FROZEN was readable before the final AVERAGE.** FROZEN crossed into the APB clock through a plain
+two-flop synchroniser and arrived before the snapshot that carries the final average, so software could
+read a stale AVERAGE. Fix: STATUS.FROZEN reads 1 only when the current snapshot was taken while frozen
+under the current command.
+
+**Icarus cannot read the generated register block** (unpacked structs, ``automatic`` inside
+``always_comb``). Fix: the Icarus route converts the design with Yosys ``read_slang`` and
+``write_verilog`` first.
