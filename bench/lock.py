@@ -93,35 +93,21 @@ def preload_code(table, period):
 
 
 def stage_table(folder, period):
-    """Line delay per code at this corner, measured now: a bisection over the band starts, then
-    the top of the chosen band and the codes either side of the interpolated lock point."""
+    """Line delay per code at this corner, measured now: every band start, then the top of the
+    chosen band, then the codes either side of the interpolated lock point."""
     import stage
 
-    table = {}
-
-    def line(code):
-        if code not in table:
-            table.update(stage.measure_line([code], folder))
-        return table[code]
-
-    if line(0) * 1e-9 > period:
+    starts = stage.measure_line([band << 5 for band in range(16)], folder / "starts")
+    if starts[0] * 1e-9 > period:
         raise common.BenchError("the minimum code is already longer than one period")
-    low, high = 0, 15
-    if line(15 << 5) * 1e-9 <= period:
-        low = 15
-    while high - low > 1 and low < 15:
-        middle = (low + high) // 2
-        if line(middle << 5) * 1e-9 <= period:
-            low = middle
-        else:
-            high = middle
-    base = low << 5
-    top = line(base | 31)
-    fine = round(31 * (period * 1e9 - line(base)) / (top - line(base))) if top > line(base) else 31
-    fine = min(max(fine, 0), 31)
-    for guess in (fine - 1, fine, fine + 1):
-        if 0 <= guess <= 31:
-            line(base | guess)
+    band = max(code >> 5 for code, line in starts.items() if line * 1e-9 <= period)
+    base = band << 5
+    table = dict(starts)
+    table.update(stage.measure_line([base | 31], folder / "top"))
+    span = table[base | 31] - table[base]
+    guess = 31 * (period * 1e9 - table[base]) / span if span > 0 else 31
+    guess = min(max(round(guess), 1), 30)
+    table.update(stage.measure_line([base | (guess - 1), base | guess, base | (guess + 1)], folder / "band"))
     return table
 
 

@@ -208,6 +208,21 @@ def base_lines(cor, title, source, codes):
     return lines
 
 
+def high_input_nodesets(vdd):
+    """Operating-point guesses with the line input high, which the sweep's direct Newton start
+    needs at the longest codes."""
+    guesses = [("clk", vdd)]
+    for stage in range(1, 5):
+        inner = f"xline.xs{stage}"
+        guesses += [(f"{inner}.t{tap}", vdd) for tap in range(1, 17)]
+        guesses += [(f"{inner}.xd{cell}.mid", 0) for cell in range(1, 17)]
+        guesses += [(f"xline.o{stage}", vdd), (f"{inner}.mout", 0), (f"{inner}.clk", vdd)]
+        guesses += [(f"{inner}.xmux.r{group}", 0) for group in range(4)]
+        guesses += [(f"{inner}.xmux.g{group}", vdd) for group in range(4)]
+    return [".nodeset " + " ".join(f"v({node})={level}" for node, level in guesses[start:start + 8])
+            for start in range(0, len(guesses), 8)]
+
+
 def sweep_deck(cor, points):
     """One process, one transient per code. The code loads while the input is high at the
     operating point, then a low pulse crosses the line and its rising edge is measured. The
@@ -216,6 +231,7 @@ def sweep_deck(cor, points):
     lines = base_lines(cor, "stage code sweep",
                        f"vsrc src 0 pulse({vdd} 0 {START} {EDGE} {EDGE} {LOW_PULSE} 1)",
                        [f"vc{bit} c{bit} 0 dc 0" for bit in range(13)])
+    lines += high_input_nodesets(vdd)
     lines += [".control", "set num_threads=1"]
     for code, vernier in points:
         stop = START + 2 * EDGE + LOW_PULSE + line_estimate(cor, code) + 0.3e-9

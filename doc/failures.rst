@@ -16,6 +16,14 @@ the behavioural core ended in a segmentation fault, because both libraries carry
 runtime names. Fix: the behavioural deck builds one library that holds both, joined only through the
 deck's bridges.
 
+Sequencer
+---------
+
+**At ss, a 50 MHz reference never set FAIL.** The 12.4 ns line reads 'too short' above the 10 ns low
+time, so the walk and fine search ended in TRACK, where the harmonic check set LOST and restarted the
+walk, without end. Fix: a wrong harmonic pattern after a cold walk sets FAIL, because a second walk
+would find the same code.
+
 Register block
 --------------
 

@@ -62,6 +62,7 @@ xnbi3 fb3 eb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 xpbi3 fb3 eb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * leaf 4:1 gates, position p = 4j + m holds tap gray2bin(p)
+* minimum gates keep each tap's extra load near 3 fF with its wire (delay.csv pair rows +3f and +6f)
 xnl0 t0 ea0 g0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpl0 t0 fa0 g0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xnl1 t1 ea1 g0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -96,6 +97,7 @@ xnl15 t10 ea3 g3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 xpl15 t10 fa3 g3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * restoring inverters, so out is the inverted tap
+* each drives a root gate and the fine driver's 6 um of gate, near delay.csv inv 1.0/3.0 at 10 fF (39 ps tt)
 xnr0 r0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 xpr0 r0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 as=0.5655 ad=0.5655 ps=4.48 pd=4.48
 xnr1 r1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
