@@ -234,6 +234,10 @@ def main():
             out[f"{tag}_gate_mismatch_ps"] = (max(figures["gate_delay"]) - max(delays)) * 1e12
             for block, power in block_power(table, clk[starts[-2]], clk[starts[-1]], vdd).items():
                 out[f"{tag}_{block}_uw"] = power
+            for node in ("clk", "ph0", "gclk", "d360"):
+                rise, fall = wave.transition_times(table["time"], table[node], vdd)
+                out[f"{tag}_{node}_rise_ps"] = rise * 1e12
+                out[f"{tag}_{node}_fall_ps"] = fall * 1e12
         out[f"{tag}_sample_setup_ps"] = min(out.get(f"{tag}_sample_setup_ps", 1e9), setup * 1e12)
         out[f"{tag}_sample_hold_ps"] = min(out.get(f"{tag}_sample_hold_ps", 1e9), hold * 1e12)
         out[f"{tag}_load_setup_ps"] = min(out.get(f"{tag}_load_setup_ps", 1e9), load_setup * 1e12)

@@ -25,9 +25,9 @@ VERNIER_BITS = [f"d{i}" for i in range(12, 8, -1)]
 
 # bench settings
 T_START = 1e-9
-T_RESET = 5e-9
+T_RESET = 2e-9
 PCLK_PERIOD = 2.5e-9
-UPDATES = 44
+UPDATES = 56
 OPEN_CYCLES = 10
 
 
@@ -121,7 +121,9 @@ def digital_sources(name_values, vdd):
 def deck(cor, period, preload, folder, logic_lib, behavioural=False):
     vdd = cor["vdd"]
     t_stop = T_START + (UPDATES * 8 + OPEN_CYCLES + 2) * period
-    step = period / 200
+    # 50 points a cycle at most, the tool notes' figure for frequency and timing; edges get finer
+    # steps from the truncation-error control
+    step = period / 50
     lines = ["* drover-phase closed-loop lock bench"]
     lines += common.header_lines(cor)
     if not behavioural:
@@ -170,26 +172,28 @@ def deck(cor, period, preload, folder, logic_lib, behavioural=False):
     sense_in = [f"{n}_l" for n in LOGIC_IN] + ["pclk_a", "presetn_a"] + [f"{n}_a" for n in config_nodes]
     sense_out = [f"l_{n}" for n in LOGIC_IN] + ["l_pclk", "l_presetn"] + [f"l_{n}" for n in config_nodes]
     lines.append(f"asense [{' '.join(sense_in)}] [{' '.join(sense_out)}] sense")
-    logic_out = [f"q_{n}" for n in CODE_BITS + VERNIER_BITS] + ["q_pd_en", "q_lock", "q_fail"]
+    logic_out = [f"q_{n}" for n in CODE_BITS + VERNIER_BITS] + ["q_pd_en", "q_lock", "q_fail", "q_done"]
     if not behavioural:
         lines.append(f"alogic [{' '.join(sense_out)}] [{' '.join(logic_out)}] logic")
     else:
         behav_in = ["dref"] + ["b" + n for n in CODE_BITS + VERNIER_BITS + ["pd_en"]]
         behav_out = ["bclk_loop", "bpd_late", "bh90", "bh270", "bph0", "bph90", "bph180", "bph270", "bph360"]
         lines.append(f"alogic [{' '.join(sense_out + behav_in)}] [{' '.join(logic_out + behav_out)}] logic")
-    pins = [f"{n}_a" for n in CODE_BITS + VERNIER_BITS] + ["pd_en_a", "lock", "fail"]
+    pins = [f"{n}_a" for n in CODE_BITS + VERNIER_BITS] + ["pd_en_a", "lock", "fail", "done"]
     lines.append(f"adrive [{' '.join(logic_out)}] [{' '.join(pins)}] drive")
     for name in CODE_BITS + VERNIER_BITS + ["pd_en"]:
         lines.append(f"xout_{name} {name}_a 0 0 vddl vddl {name} sky130_fd_sc_hd__buf_2")
     lines += [
         "rlock lock 0 1meg",
         "rfail fail 0 1meg",
+        "rdone done 0 1meg",
         ".option method=trap",
         f".tran {step} {t_stop} 0 {step}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"stop when v(done) > {vdd / 2}",
         "run",
         "wrdata waves.txt v(ref) v(ph0) v(ph90) v(ph180) v(ph270) v(ph360) v(clk_loop_l) v(pd_late) "
         "v(lock) v(fail) v(pd_en) " + " ".join(f"v({n}_a)" for n in CODE_BITS + VERNIER_BITS)

@@ -178,3 +178,20 @@ def average(time, value, start, stop):
     points.append((stop, at(stop)))
     area = sum(0.5 * (v0 + v1) * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
+
+
+def transition_times(time, value, vdd):
+    """Worst 10-90 % rise and 90-10 % fall times over every complete edge."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    rises, falls = [], []
+    for start in crossings(time, value, low, "rise"):
+        ends = [t for t in crossings(time, value, high, "rise") if t > start]
+        if ends:
+            rises.append(ends[0] - start)
+    for start in crossings(time, value, high, "fall"):
+        ends = [t for t in crossings(time, value, low, "fall") if t > start]
+        if ends:
+            falls.append(ends[0] - start)
+    if not rises or not falls:
+        raise WaveError("no complete rising and falling edge")
+    return max(rises), max(falls)

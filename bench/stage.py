@@ -19,7 +19,7 @@ TMAX = 10e-12
 START = 0.2e-9
 LOW_PULSE = 1.2e-9
 
-# pessimistic line estimates (stage offset, cell, fine span in ns) that size each measurement pulse
+# pessimistic line estimates (stage offset, cell, fine span in ns) that set the length of each transient
 ESTIMATES = {"tt": (0.3, 0.13, 0.25), "ss": (0.45, 0.19, 0.35), "ff": (0.25, 0.1, 0.2)}
 
 # plain capacitor estimates until the clocked blocks exist: div8 and codecap clocks on the
@@ -363,8 +363,9 @@ def margin_deck(cor, period, sequence):
     return "\n".join(lines) + "\n", vectors, changes, codes
 
 
-def margins_from_run(wave, vdd, changes, sequence):
-    """Up and down margins (s) of every coarse step in every stage."""
+def margins_from_run(wave, vdd, changes, sequence, window=(0.1e-9, 0.6e-9)):
+    """Up and down margins of every coarse step in every stage, in the waveform's time unit.
+    The select crossings of a stage are taken within a window around its latched code bit."""
     level = vdd / 2
     up, down = [], []
     edges = {}
@@ -390,7 +391,7 @@ def margins_from_run(wave, vdd, changes, sequence):
             for name in select_names(stage):
                 selects += [edge for kind in ("rise", "fall")
                             for edge in crossings(wave.time, wave[name], level, kind)
-                            if latched - 0.1e-9 < edge < latched + 0.6e-9]
+                            if latched - window[0] < edge < latched + window[1]]
             if len(selects) < 2:
                 raise BenchError(f"stage {stage}: no select change after {latched * 1e9:.3f} ns")
             margin = step_margin("up" if new > old else "down", tap_edges(stage, old), tap_edges(stage, new), selects)

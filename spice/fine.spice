@@ -1,15 +1,15 @@
 .subckt fine in out f0 f1 f2 f3 f4 v vdd vss
 
 * output driver, the fine caps hang on its output
-* 1.5/4.5 lies between delay.csv inv 1.0/3.0 and 2.0/6.0 at 40 fF (97 and 59 ps tt), for the 40 fF at fine 31
-xnd out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xpd out in vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58
+* delay.csv inv 2.0/6.0 at 40 fF: 59 ps tt, for the 40 fF at fine 31
+xnd out in vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpd out in vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * switched caps, weight k is k unit cells (m=k)
 * transmission-gate switches let the plate follow the full swing, and the n and p caps are large on
 * opposite halves of it, so both output edges see about the same load
 * an off plate is held at vdd, the output level when the code changes, so switching it in shares no charge
-* unit 0.42/0.5 n and p caps set the span to 1.2 cells at tt
+* unit 0.42/0.5 n and p caps set the line span to about 1.25 of the longest cell at tt
 xnb0 fb0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpb0 fb0 f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xsn0 out f0 x0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

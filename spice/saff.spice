@@ -1,14 +1,15 @@
 .subckt saff clk d db q qb vdd vss
-* d buffer, its delay stands in for the latch's own aperture delay
+* d buffer: its delay cancels the time that db at 0.9 v needs to commit the latch,
+* within which a late rail-high d would still win
 xndba d1 d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ small load on the phase buffer
 xpdba d1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78
-xndbb di d1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ sharp edge on the wide input device
+xndbb di d1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ sharp edge on the input device
 xpdbb di d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 as=0.928 ad=0.928 ps=6.98 pd=6.98
 
 * strongarm latch, precharged while clk is low
-xntail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as wide as the pair, so it never starves the db branch
-xninp dp di tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ wide pair: db at 0.9 v must pull sn down before a late d can catch up
-xninn dn db tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xntail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as wide as the pair, so it never starves the db branch
+xninp dp di tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ pair width sets the aperture delay that the d buffer cancels
+xninn dn db tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xnlatp sp sn dp vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ small regenerating pair keeps sp and sn light
 xnlatn sn sp dn vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 xplatp sp sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
@@ -33,7 +34,7 @@ xpqbb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=
 * about 3 ua through 2 x 295 kohm (2 kohm/sq poly)
 xtop vdd vmid vss sky130_fd_pr__res_xhigh_po_0p35 l=40
 xbottom vmid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=40
-* 1.8 pf each way: four sampler inputs kick vmid by about 36 fc at every evaluate edge
+* 1.8 pf each way, so the kick of four sampler inputs at an evaluate edge stays at a few mv
 xcup vdd vmid sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdown vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends

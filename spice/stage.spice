@@ -27,9 +27,9 @@ xd16 t15 t16 vdd vss dcell
 xmux in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 cout5 cout6 cout7 cout8 mout vdd vss mux16
 xfine mout out cout0 cout1 cout2 cout3 cout4 cout9 vdd vss fine
 * register clock from the selected tap ahead of the fine load, so the switch time S leaves out the
-* fine span (up to 200 ps at ss) and the down-step margin holds at the top fine codes
-xnck clk mout vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xpck clk mout vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 as=0.5655 ad=0.5655 ps=4.48 pd=4.48
+* fine span (up to 200 ps at ss) that the output edge carries
+xnck clk mout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpck clk mout vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 xreg clk cin0 cin1 cin2 cin3 cin4 cin5 cin6 cin7 cin8 cin9 cin10 cin11 cin12 cout0 cout1 cout2 cout3 cout4 cout5 cout6 cout7 cout8 cout9 cout10 cout11 cout12 vdd vss stagereg
 
 * wire estimates, taps 15 um each to the mux, selects 30 um across it

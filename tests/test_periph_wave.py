@@ -119,6 +119,28 @@ class Average(unittest.TestCase):
             wave.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
 
 
+class Transitions(unittest.TestCase):
+    def test_known(self):
+        # 0 to 1.8 V in 100 ps, back in 50 ps: 80 ps and 40 ps from 10 to 90 %
+        time = [0.0, 100e-12, 500e-12, 550e-12, 900e-12]
+        value = [0.0, 1.8, 1.8, 0.0, 0.0]
+        rise, fall = wave.transition_times(time, value, 1.8)
+        self.assertAlmostEqual(rise / 1e-12, 80, places=6)
+        self.assertAlmostEqual(fall / 1e-12, 40, places=6)
+
+    def test_worst_both_orders(self):
+        time = [0.0, 100e-12, 500e-12, 520e-12, 900e-12, 950e-12, 1000e-12]
+        slow_first = [0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8]
+        self.assertAlmostEqual(wave.transition_times(time, slow_first, 1.8)[0] / 1e-12, 80, places=6)
+        time = [0.0, 50e-12, 500e-12, 520e-12, 900e-12, 1000e-12, 1100e-12]
+        slow_last = [0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8]
+        self.assertAlmostEqual(wave.transition_times(time, slow_last, 1.8)[0] / 1e-12, 80, places=6)
+
+    def test_no_edge(self):
+        with self.assertRaises(wave.WaveError):
+            wave.transition_times([0.0, 1.0], [0.0, 0.0], 1.8)
+
+
 class Bisect(unittest.TestCase):
     def test_threshold(self):
         early, late = wave.bisect_edge(lambda t: 1 if t < 3.3 else 0, 0.0, 10.0, 0.01, 40)

@@ -165,5 +165,61 @@ class TestMargins(unittest.TestCase):
             stage.fine_node_minimum(Wave(time, **waves), 1.8, 0.5)
 
 
+def square(time, edges, vdd=1.8):
+    """Levels of a signal that starts low and toggles at each edge time (10 ps ramps)."""
+    values = []
+    for when in time:
+        level = 0.0
+        for index, edge in enumerate(edges):
+            ramp = min(max((when - edge) / 0.01 + 0.5, 0.0), 1.0)
+            if ramp > 0:
+                level = ramp if index % 2 == 0 else 1.0 - ramp
+        values.append(level * vdd)
+    return values
+
+
+class TestRunMargins(unittest.TestCase):
+    def wave(self, select_delay):
+        """Four stages, taps 0 and 1 high from 1.0 and 1.1 ns (stage s shifted by s - 1 ns) for 0.6 ns;
+        coarse 0 to 1 at 0.5 ns in stage 1 and back at 5.5 ns, each select a fixed time after the tap."""
+        time = [index * 0.005 for index in range(2400)]
+        values = {}
+        for stage_index in range(1, 5):
+            shift = stage_index - 1
+            cycles = [1.0 + shift, 6.0 + shift]
+            taps = {0: [edge for start in cycles for edge in (start, start + 0.6)],
+                    1: [edge for start in cycles for edge in (start + 0.1, start + 0.7)]}
+            names = {0: stage.tap_name(stage_index, 0), 1: stage.tap_name(stage_index, 1)}
+            for tap, name in names.items():
+                values[name] = square(time, taps[tap])
+            changes = [start + select_delay for start in cycles]
+            values[f"xline.k{stage_index}_5"] = square(time, changes)
+            values[f"xline.xs{stage_index}.clk"] = square(time, [edge for start in cycles
+                                                                for edge in (start + 0.05, start + 0.55)])
+            for name in stage.select_names(stage_index):
+                values[name] = square(time, [edge + 0.02 for edge in changes])
+        return Wave(time, **values)
+
+    def test_known_margins(self):
+        wave = self.wave(0.3)
+        up, down = stage.margins_from_run(wave, 1.8, [0.5, 5.5], [0, 1, 0], (0.1, 0.6))
+        self.assertEqual(len(up), 4)
+        self.assertEqual(len(down), 4)
+        for margin in up:
+            self.assertAlmostEqual(margin, 0.32 - 0.1, places=2)
+        for margin in down:
+            self.assertAlmostEqual(margin, 0.6 - 0.32, places=2)
+
+    def test_late_select_gives_negative_down_margin(self):
+        up, down = stage.margins_from_run(self.wave(0.65), 1.8, [0.5, 5.5], [0, 1, 0], (0.1, 0.6))
+        self.assertLess(max(down), 0)
+        self.assertGreater(min(up), 0)
+
+    def test_open_register_raises(self):
+        wave = self.wave(0.3)
+        with self.assertRaises(BenchError):
+            stage.margins_from_run(wave, 1.8, [1.2, 5.5], [0, 1, 0], (0.1, 0.6))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -8,7 +8,7 @@ module drover_cosim #(
     parameter bit AVG128 = 1'b0
 ) (
     input  [15:0] din,
-    output [15:0] dout
+    output [16:0] dout
 );
     wire clk_loop = din[15];
     wire pd_late = din[14];
@@ -31,6 +31,9 @@ module drover_cosim #(
     reg [31:0] pwdata;
     reg [3:0] step;
     reg [3:0] wait_count;
+    reg was_enabled;
+    reg [1:0] after_freeze;
+    reg done;
 
     drover_ctrl dut (
         .clk_loop(clk_loop), .pd_late(pd_late), .h90(h90), .h270(h270),
@@ -48,7 +51,7 @@ module drover_cosim #(
             case (step)
                 4'd0: begin
                     wait_count <= wait_count + 4'd1;
-                    if (wait_count == 4'd3) step <= 4'd1;
+                    if (wait_count == 4'd1) step <= 4'd1;
                 end
                 4'd1: begin
                     psel <= 1'b1; pwrite <= 1'b1; paddr <= 3'd1;
@@ -67,5 +70,19 @@ module drover_cosim #(
         end
     end
 
-    assign dout = {code, vernier, pd_en, lock, fail};
+    // done rises on the third loop clock after the samplers stop, so that the bench can end the run
+    // once the frozen code has reached the line and ten open cycles have passed
+    always @(posedge clk_loop or negedge presetn) begin
+        if (!presetn) begin
+            was_enabled <= 1'b0; after_freeze <= 2'd0; done <= 1'b0;
+        end else begin
+            if (pd_en) was_enabled <= 1'b1;
+            if (was_enabled && !pd_en && !done) begin
+                after_freeze <= after_freeze + 2'd1;
+                if (after_freeze == 2'd2) done <= 1'b1;
+            end
+        end
+    end
+
+    assign dout = {code, vernier, pd_en, lock, fail, done};
 endmodule

@@ -1,0 +1,74 @@
+# drover-phase
+
+drover-phase is a quadrature clock generator for SKY130 at 1.8 V. It is an all-digital delay-locked
+loop that takes a 300 to 600 MHz core clock and delivers 0°, 90°, 180° and 270° edges that follow the
+period, so dynamic datapath stages keep their timing at every operating point. Four identical delay
+stages are locked to one reference period by a sense-amplifier bang-bang detector and a 9-bit code
+that synthesisable logic computes at one eighth of the reference. After lock the code is averaged,
+refined to a quarter step with a per-stage vernier and frozen, and the line runs open loop. The IP
+ships with an APB3 register block and its C header.
+
+## Block diagram
+
+```
+ref_in -> inbuf -+-> stage 1 -+-> stage 2 -+-> stage 3 -+-> stage 4 -+
+ (50 ohm,        |      ^     |      ^     |      ^     |      ^     |
+  100 ps edges)  |      +-----+------+-----+------+-----+------+     |
+                 |      each stage register passes code and vernier  |
+                 |      on, right after its own output edge          |
+                 |            |            |            |            |
+                 +-> pbuf0    pbuf90       pbuf180      pbuf270      pbuf360
+                 |     | ph0    | ph90       | ph180      | ph270      |
+                 |   cgate      h90 saff     dummy saff   h270 saff    dgate -> pd saff
+                 |     +-- gated 0-degree clock of the four samplers --+
+                 +-> div8 --> clk_loop, load window, sample window
+                 +-> codecap <-- code and vernier from the logic, loaded in S4
+
+  clk_loop, pd_late, h90, h270 --> drover_ctrl --> code, vernier, pd_en
+  pclk, APB3 <--> drover_ctrl registers; lock and fail pins
+```
+
+| Block | File | Function |
+|---|---|---|
+| inbuf | spice/inbuf.spice | input buffer from the 50 ohm source to the line, div8, codecap and pbuf0 |
+| stage | spice/stage.spice | 16 inverter-pair cells (dcell), a 4-bit Gray-ordered transmission-gate mux (mux16), five binary-weighted switched MOS capacitors plus the vernier unit (fine) and 13 static register bits (stagereg) |
+| pbuf | spice/pbuf.spice | phase buffers, each driving 40 fF and one sampler input |
+| saff | spice/saff.spice | StrongARM latch with a NAND set-reset latch; pd on 360°, h90 and h270 for the harmonic check |
+| cgate | spice/cgate.spice | latch-based clock gate of the samplers, and the matched dgate in the 360° path |
+| div8 | spice/div8.spice | self-correcting Johnson counter of TSPC flip-flops with retimed load and sample windows |
+| codecap | spice/codecap.spice | static code register loaded from the logic in the load window |
+| line, core | spice/line.spice, spice/core.spice | the four stages with their phase buffers, and the whole analog core |
+| drover_ctrl | rtl/ | sequencer, APB3 register block (generated from rtl/drover.rdl) and clock-domain crossings |
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs
+the benches at the corners of the specification and holds every figure to the locked limits. Only a
+run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are
+all listed in `signoff/pending`, and is not signed off.
+
+The benches also use ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys and the sky130A PDK under
+`$PDK_ROOT`, and Python packages pinned in `requirements.txt` (PeakRDL for the register block, NumPy for
+the measurements).
+
+## Commands
+
+Both commands do their own set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make lock CORNER=tt FREF=600M` | the closed loop on transistors at one corner, with the logic co-simulated through d_cosim and Verilator |
+| `make test` | unit tests, lint, the register-generation check, the logic benches, then `signoff run` on every configuration in `signoff/`, then the pending list |
+
+Other targets: `make lock-behav` (the same deck with a behavioural core, for debugging the logic and
+the bridges), `make stage`, `make periph-bench`, `make logic-bench`, `make regs-bench`, `make rdl`.
+
+## Documents
+
+- doc/registers.rst: register map and the activation sequence
+- doc/design_review.rst: the review findings, their fixes and the tests that cover them
+- doc/failures.rst: design failures met on the way, with cause and fix
