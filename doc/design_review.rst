@@ -56,8 +56,9 @@ carries and the test or run that covers it. A test marked *later* is not built y
      - serious
      - Each window is decoded one state early and retimed on the falling reference edge. pd_late
        settles one period before clk_loop.
-     - div8 and gate bench (one gated edge per update on S7, with margins) at every corner; the
-       settling margin of pd_late in the lock run.
+     - div8 and gate bench (``make periph-all``: one gated edge per update on S7, with the window
+       margins) at tt, ss and ff, run as a make target outside CI for its length; the settling
+       margin of pd_late (``pd_settle_margin_ps``) in every lock run in CI.
    * - DR6
      - Locked at 300 MHz in closed loop, a step to 600 MHz leaves the line at exactly 2T, which the
        periodic detector holds, and ph90 sits at 180 degrees.

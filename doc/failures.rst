@@ -3,6 +3,25 @@ Design failures
 
 Each failure met while building the design, with its cause and its fix.
 
+Detector and clock gate
+-----------------------
+
+**The detector's two inputs were 19 to 27 ps apart.** gclk drives four sampler clocks and its wire, but
+the matched 360-degree path (dgate into pd's d input) drove one input, so gclk came out later than d360
+by 21.8, 26.7 and 18.9 ps at tt, ss and ff, all of it in the frozen 0-to-360 error. Fix: four sampler
+clock inputs and the same wire estimate on d360.
+
+**The first sampler's offset was +114 ps at tt.** With a 1.5 um input pair and no buffer on d, db at
+0.9 V discharges its side slowly, so a late d still wins for about 100 ps. A wider pair brought it to
++45 ps. Fix: a two-inverter buffer on d, whose delay cancels the latch's aperture delay, and a 3 um pair
+(-4, +15 and -16 ps at tt, ss and ff).
+
+**vmid sagged at every evaluation.** With 6 um pairs and 0.2 pF on vmid, kickback pulled vmid from
+0.88 V to 0.77 to 0.83 V. Fix: 1.8 pF of MIM capacitance to each supply.
+
+**A width under the kit's minimum** (0.33 um) gave ngspice's 'could not find a valid modelname'. Fix:
+0.42 um is the least width.
+
 Logic co-simulation
 -------------------
 

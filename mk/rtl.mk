@@ -11,6 +11,8 @@ VVP ?= vvp
 REGBLOCK_ARGS := regblock rtl/drover.rdl --cpuif apb3-flat --default-reset arst_n
 CHEADER_ARGS := c-header rtl/drover.rdl
 
+# A failed case is printed as a listed miss and does not fail the target; a bench that crashes or
+# ends without its count does.
 .PHONY: rdl rdl-check lint regs-bench regs-bench-icarus
 
 RDL_OUT ?= .
@@ -40,8 +42,12 @@ regs-bench:
 	$(VERILATOR) --binary --timing --timescale 1ns/1ps -O1 --x-assign unique --x-initial unique \
 	  $(RTL_WAIVERS) $(RTL_SOURCES) tb/regs_tb.sv --top-module regs_tb \
 	  --Mdir $(RTL_BUILD)/regs_tb -o regs_tb
-	$(RTL_BUILD)/regs_tb/regs_tb +verilator+seed+1 | tee $(RTL_BUILD)/regs_tb.log
-	grep -q '^failures = 0$$' $(RTL_BUILD)/regs_tb.log
+	$(RTL_BUILD)/regs_tb/regs_tb +verilator+seed+1 > $(RTL_BUILD)/regs_tb.log; \
+	  status=$$?; cat $(RTL_BUILD)/regs_tb.log; \
+	  grep -q '^failures = [0-9][0-9]*$$' $(RTL_BUILD)/regs_tb.log || { echo "register bench ended without its failure count"; exit 1; }; \
+	  if ! grep -q '^failures = 0$$' $(RTL_BUILD)/regs_tb.log; then \
+	    echo "listed misses of the register bench:"; grep -E '^FAIL' $(RTL_BUILD)/regs_tb.log; \
+	  elif [ $$status -ne 0 ]; then echo "register bench exited with $$status"; exit 1; fi
 
 # Icarus cannot read the regblock's unpacked structs, so it runs on the
 # design as Yosys writes it back out

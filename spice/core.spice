@@ -31,7 +31,7 @@ xgate ph0 sample pd_en gclk vdd vss cgate
 xdgate ph360 vdd vdd d360 vdd vss cgate
 * gated clock to four samplers, about 60 um
 cwire_gclk gclk vss 6f
-cwire_d360 d360 vss 2f
+cwire_d360 d360 vss 6f
 * 40 fF dummy beside dgate, so pbuf360 sees the load of the other phase buffers
 xdummy360 ph360 vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 
@@ -40,4 +40,10 @@ xpd gclk d360 vmid pd_q pd_late vdd vss saff
 xh90 gclk ph90 vmid h90 h90_b vdd vss saff
 xh180 gclk ph180 vmid h180 h180_b vdd vss saff
 xh270 gclk ph270 vmid h270 h270_b vdd vss saff
+* four sampler clock inputs on d360, so that it carries the load of gclk and the two detector
+* inputs arrive together (unbalanced, gclk lagged by 19 to 27 ps)
+xload1 d360 vss vmid load1_q load1_b vdd vss saff
+xload2 d360 vss vmid load2_q load2_b vdd vss saff
+xload3 d360 vss vmid load3_q load3_b vdd vss saff
+xload4 d360 vss vmid load4_q load4_b vdd vss saff
 .ends
