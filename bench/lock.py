@@ -27,7 +27,7 @@ VERNIER_BITS = [f"d{i}" for i in range(12, 8, -1)]
 T_START = 1e-9
 T_RESET = 2e-9
 PCLK_PERIOD = 2.5e-9
-UPDATES = 56
+UPDATES = 46
 OPEN_CYCLES = 10
 
 
@@ -243,8 +243,8 @@ def analyse(table, cor, period):
     figures = {
         "locked": locked,
         "frozen_error_ps": error,
-        "closed_mw": closed_mw,
-        "open_mw": open_mw,
+        "closed_core_mw": closed_mw,
+        "open_core_mw": open_mw,
         "pd_settle_margin_ps": margin,
         "lock_cycles_from_start": (lock_rise[0] - T_START) / period if lock_rise.size else -1,
         "freeze_cycles_from_start": (t_freeze - T_START) / period,

@@ -17,10 +17,10 @@ TOP_FINE = FINE_CODES - 1
 EDGE = 100e-12
 TMAX = 10e-12
 START = 0.2e-9
-LOW_PULSE = 1.2e-9
+LOW_PULSE = 2e-9
 
 # pessimistic line estimates (stage offset, cell, fine span in ns) that set the length of each transient
-ESTIMATES = {"tt": (0.3, 0.13, 0.25), "ss": (0.45, 0.19, 0.35), "ff": (0.25, 0.1, 0.2)}
+ESTIMATES = {"tt": (0.28, 0.12, 0.22), "ss": (0.42, 0.17, 0.3), "ff": (0.22, 0.09, 0.18)}
 
 # plain capacitor estimates until the clocked blocks exist: div8 and codecap clocks on the
 # input buffer output (4 tspc and 13 flip-flop clock pins), one sampler-sized input on ph360

@@ -42,7 +42,38 @@ ref_in -> inbuf -+-> stage 1 -+-> stage 2 -+-> stage 3 -+-> stage 4 -+
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic (no layout is drawn yet) and name the run that made them. The
+sign-off run (`make test`, which runs `signoff run signoff/drover.toml`) repeats the stage and lock
+benches at tt, ss and ff and leaves its table in `build/signoff/drover/spec/table.md`; rows that it does
+not meet are listed in `signoff/pending` with their figures.
+
+| Row | Limit | tt | ff | Run | Source |
+|---|---|---|---|---|---|
+| line at the minimum code | at most 1.50 ns | 1.04 ns | 0.77 ns | `bench/stage.py` by hand, per corner | schematic |
+| line at the maximum code | at least 3.67 ns | 6.61 ns | 5.22 ns | `bench/stage.py` by hand | schematic |
+| band overlap | at least 4 codes | 4.14 | 5.39 | `bench/stage.py` by hand | schematic |
+| largest coarse cell | under 200 ps | 127.6 ps | 101.1 ps | `bench/stage.py` by hand | schematic |
+| fine node minimum after fine 0 to 31 (DR10) | | 1.68 V | 1.86 V | `bench/stage.py` by hand | schematic |
+| vernier step | | 5.9 ps | 4.8 ps | `bench/stage.py` by hand | schematic |
+| down-step switch margin at 40 % duty (DR9) | positive | -193 ps | -56 ps | `bench/stage.py` by hand | schematic |
+| lock on transistors, tt, 600 MHz | locked | see the sign-off run | | `make lock CORNER=tt FREF=600M` | schematic, logic in d_cosim |
+| lock in the behavioural deck, tt, 600 MHz | locked | locked, frozen error 0.4 ps | | `make lock-behav` | behavioural core, logic in d_cosim |
+
+Peripheral blocks (`make periph-all`, schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| gated sampler edges per update | 1 | 1 | 1 |
+| sample window setup / hold at the gate, ps | 771 / 870 | 755 / 879 | 781 / 864 |
+| load window setup / hold at codecap, ps | 641 / 1000 | 585 / 1048 | 676 / 968 |
+| cycles for div8 to recover from any state | 5 | 5 | 5 |
+| sampler offset, ps | -4.0 | +14.7 | -16.4 |
+| sampler clock to output, ps | 225 | 306 | 170 |
+| inbuf, div8 and codecap power at 600 MHz, uW | 301 | | |
+
+Logic (`make logic-bench`, RTL around a behavioural line): every case passes, with cold lock in 12 to 25
+updates from code 0 and 26 to 39 from coarse 15, and a preload within two codes locking in 5 to 7
+updates. The register bench (`make regs-bench`) passes its nine groups.
 
 ## Tools
 
