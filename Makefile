@@ -3,7 +3,7 @@ FREF ?= 600M
 PYTHON ?= python3
 export CORNER FREF
 
-.PHONY: all setup test unit lock lock-behav signoff pending clean
+.PHONY: all setup test unit lock lock-behav lock-full signoff pending clean
 
 all: test
 
@@ -18,13 +18,17 @@ build/.setup: requirements.txt
 unit: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# closed loop on transistors at one corner, through signoff's own bench runner
+# closed loop at one corner in the specification's two-run form, through signoff's bench runner
 lock: setup
 	signoff sim signoff/drover.toml lock --corner $(CORNER)
 
 # the same deck with the behavioural core, for the logic, bridges and update timing
 lock-behav: setup
 	$(PYTHON) bench/lock.py --behavioural
+
+# the whole loop on transistors in one run, over two hours of CPU at tt
+lock-full: setup
+	$(PYTHON) bench/lock.py --full
 
 signoff: setup
 	signoff run signoff/drover.toml

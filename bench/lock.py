@@ -53,10 +53,12 @@ def std_cells(folder, names=("sky130_fd_sc_hd__buf_2",)):
     return path
 
 
-def build_model(folder, sources, top, timing=False):
+def build_model(folder, sources, top, timing=False, parameters=None):
     """Verilate a module into a d_cosim library in folder."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     args = ["ngspice", "-b", "vlnggen", "--", "--top-module", top, "-Wno-fatal"]
+    args += [f"-G{name}={value}" for name, value in (parameters or {}).items()]
     if timing:
         args += ["--timing", "-Wno-ZERODLY"]
     args += [str(s) for s in sources]
@@ -109,6 +111,32 @@ def stage_table(folder, period):
     guess = min(max(round(guess), 1), 30)
     table.update(stage.measure_line([base | (guess - 1), base | guess, base | (guess + 1)], folder / "band"))
     return table
+
+
+def vernier_step_ns(code, folder):
+    """Line change when stage 1 carries its vernier unit, at one code."""
+    import stage
+
+    measured = stage.sweep([(code, 0), (code, 1)], folder)
+    return measured[(code, 1)] - measured[(code, 0)]
+
+
+def fit_core(table, lock, vernier_ns):
+    """Per-stage figures of the behavioural core (fs), exact at the lock code and the code above it."""
+    band, fine = lock >> 5, lock & 31
+    starts = [table[b << 5] for b in range(16) if (b << 5) in table]
+    if len(starts) < 2:
+        raise common.BenchError("the fit needs at least two band starts")
+    cell = (starts[-1] - starts[0]) / (4 * (len(starts) - 1))
+    if lock + 1 in table and (lock + 1) >> 5 == band:
+        unit = (table[lock + 1] - table[lock]) / 4
+    else:
+        unit = (table[(band << 5) | 31] - table[band << 5]) / (4 * 31)
+    base = table[lock] / 4 - band * cell - fine * unit
+    if min(cell, unit, base) <= 0 or vernier_ns <= 0:
+        raise common.BenchError(f"fit gave a non-positive figure: O {base} c {cell} u {unit} v {vernier_ns} ns")
+    return {"O_FS": round(base * 1e6), "C_FS": round(cell * 1e6), "U_FS": round(unit * 1e6),
+            "V_FS": round(vernier_ns * 1e6)}
 
 
 def digital_sources(name_values, vdd):
@@ -240,6 +268,7 @@ def analyse(table, cor, period):
         odd += lm.odd_intervals(edges, period)
         runts += lm.runt_pulses(t[keep], table[f"v({name})"][keep], vdd)
     codes = lm.sample_bits(t, [table[f"v({n}_a)"] for n in CODE_BITS], clock + period, vdd)
+    verniers = lm.sample_bits(t, [table[f"v({n}_a)"] for n in VERNIER_BITS], clock + period, vdd)
     figures = {
         "locked": locked,
         "frozen_error_ps": error,
@@ -251,21 +280,137 @@ def analyse(table, cor, period):
         "odd_edge_intervals": odd,
         "runt_pulses": runts,
         "frozen_code": lm.code_binary(codes[-1]),
+        "frozen_vernier_bits": verniers[-1],
     }
     return figures, counts, [lm.code_binary(c) for c in codes]
 
 
+def next_code(code):
+    """The code one step up, as the sequencer steps: fine 31 goes to fine 4 of the next band."""
+    if code & 31 == 31:
+        return ((code >> 5) + 1) << 5 | 4
+    return code + 1
+
+
+def previous_code(code):
+    """The code one step down, as the sequencer steps: fine 0 goes to fine 27 of the band below."""
+    if code == 0:
+        raise common.BenchError("no code below code 0")
+    if code & 31 == 0:
+        return ((code >> 5) - 1) << 5 | 27
+    return code - 1
+
+
+def check_deck(cor, period, codes, vernier, folder, switches, stop):
+    """Transistors alone: the code held at codes[0], then at each later code from its switch time,
+    through kit buffers."""
+    import stage
+
+    vdd = cor["vdd"]
+    levels = [stage.code_bits(code, vernier) for code in codes]
+    lines = ["* drover-phase lock check: transistors alone, started in lock"]
+    lines += common.header_lines(cor)
+    lines += common.netlist_lines()
+    lines += common.parent_lines(["line", "core"])
+    lines.append(f".include {Path(folder) / 'stdcells.spice'}")
+    lines += [
+        f".param period={period}",
+        "vdd vdd 0 {vdd}",
+        "vddl vddl 0 {vdd}",
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {T_START} 100p 100p {{period/2-100p}} {{period}})",
+        "rrefsrc refsrc ref 50",
+        "cph0 ph0 0 40f",
+        "cph90 ph90 0 40f",
+        "cph180 ph180 0 40f",
+        "cph270 ph270 0 40f",
+        "xcore ref ph0 ph90 ph180 ph270 ph360 clk_loop pd_late h90 h270 "
+        + " ".join(f"d{i}" for i in range(13)) + " pd_en vdd 0 core",
+    ]
+    for name in LOGIC_IN:
+        lines.append(f"xin_{name} {name} 0 0 vddl vddl {name}_l sky130_fd_sc_hd__buf_2")
+    for index in range(13):
+        points = [f"0 {levels[0][index] * vdd}"]
+        for when, bits in zip(switches, levels[1:]):
+            points.append(f"{when} {points[-1].split()[-1]} {when + 100e-12} {bits[index] * vdd}")
+        lines.append(f"vd{index} d{index}_a 0 pwl({' '.join(points)})")
+        lines.append(f"xout_d{index} d{index}_a 0 0 vddl vddl d{index} sky130_fd_sc_hd__buf_2")
+    lines += [
+        "vpd_en pd_en_a 0 {vdd}",
+        "xout_pd_en pd_en_a 0 0 vddl vddl pd_en sky130_fd_sc_hd__buf_2",
+        ".option method=trap",
+        f".tran {period / 50} {stop} 0 {period / 50}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata check.txt v(ref) v(ph0) v(ph90) v(ph180) v(ph270) v(ph360) v(clk_loop_l) v(pd_late) i(vdd)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def analyse_check(table, cor, period, switches):
+    """Open-loop error at the settled code, then the detector two codes below and two above it."""
+    vdd = cor["vdd"]
+    t = table["time"]
+    clock = lm.crossings(t, table["v(clk_loop_l)"], vdd / 2)
+    settled = T_START + 14 * period
+    switch = switches[0]
+    # clk_loop falls on the load edge (S4), so the first rise after the first fall that follows a
+    # switch is the update that reads the new code
+    loads = lm.crossings(t, table["v(clk_loop_l)"], vdd / 2, rising=False)
+    readings = []
+    for start, stop in ((switches[0], switches[1]), (switches[1], t[-1])):
+        load = loads[loads > start + period / 2]
+        read = clock[clock > load[0]] if load.size else load
+        if read.size == 0 or read[0] > stop:
+            raise common.BenchError("no update read the new code within its window of the check run")
+        readings.append(int(np.interp(read[0] - 50e-12, t, table["v(pd_late)"]) > vdd / 2))
+    pd_a, pd_b = readings
+    ph0 = lm.crossings(t, table["v(ph0)"], vdd / 2)
+    ph360 = lm.crossings(t, table["v(ph360)"], vdd / 2)
+    error = lm.frozen_error_ps(ph0, ph360, period, switch - 11 * period, OPEN_CYCLES)
+    power = lm.mean_power_mw(t, table["i(vdd)"], vdd, switch - 10 * period, switch)
+    keep = t > settled
+    odd = 0
+    runts = 0
+    for name in ("ph0", "ph90", "ph180", "ph270", "ph360"):
+        edges = lm.rising_edges(t[keep], table[f"v({name})"][keep], vdd)
+        odd += lm.odd_intervals(edges, period)
+        runts += lm.runt_pulses(t[keep], table[f"v({name})"][keep], vdd)
+    pd = np.concatenate([lm.crossings(t, table["v(pd_late)"], vdd / 2, rising=r) for r in (True, False)])
+    return {
+        "check_pd_late_two_below": pd_a,
+        "check_pd_late_two_above": pd_b,
+        "check_sign_ok": int(pd_a == 0 and pd_b == 1),
+        "check_odd_edge_intervals": odd,
+        "check_runt_pulses": runts,
+        "frozen_error_ps": error,
+        "closed_core_mw": power,
+        "pd_settle_margin_ps": lm.settle_margin_ps(pd, clock) if pd.size else float(period * 1e12),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", action="store_true", help="behavioural analog core")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--behavioural", action="store_true", help="whole loop with the behavioural core only")
+    mode.add_argument("--full", action="store_true", help="whole loop on transistors (over two hours at tt)")
     args = parser.parse_args()
     cor = common.corner()
     fref = parse_frequency(os.environ.get("FREF", "600M"))
     period = 1.0 / fref
-    folder = common.workdir("lock-behav" if args.behavioural else "lock")
-    started = time.process_time()
+    name = "lock-behav" if args.behavioural else "lock-full" if args.full else "lock"
+    folder = common.workdir(name)
+    cosim = ROOT / "bench" / "cosim"
+    figures = {}
+    std_cells(folder)
+
     if args.behavioural:
         lock, preload = 3 * 32 + 2, 3 * 32 + 6
+        parameters = {}
     else:
         table = stage_table(folder / "table", period)
         with open(folder / "lock_table.csv", "w") as out:
@@ -273,29 +418,55 @@ def main():
             for code in sorted(table):
                 out.write(f"{code},{table[code]:.6f}\n")
         lock, preload = preload_code(table, period)
-    std_cells(folder)
-    if args.behavioural:
-        cosim = ROOT / "bench" / "cosim"
-        sources = logic_sources()
-        sources = sources[:-1] + [cosim / "drover_cosim.v", cosim / "behav_analog.v", cosim / "drover_behav.v"]
-        logic_lib = build_model(folder, sources, "drover_behav", timing=True)
-    else:
-        logic_lib = build_model(folder, logic_sources(), "drover_cosim")
-    text = deck(cor, period, preload, folder, logic_lib, behavioural=args.behavioural)
-    sim_start = time.time()
-    common.run_ngspice(text, folder, "lock")
-    children = os.times()
-    waves = lm.read_table(folder / "waves.txt", ["v(ph0)", "v(ph360)", "v(pd_en)", "i(vdd)"])
-    figures, counts, codes = analyse(waves, cor, period)
-    (folder / "codes.txt").write_text("\n".join(str(c) for c in codes) + "\n")
-    print(f"table lock code {lock}, preload {preload}, edges {counts}", file=sys.stderr)
-    print(f"ngspice cpu {children.children_user + children.children_system:.0f} s, "
-          f"wall {time.time() - sim_start:.0f} s", file=sys.stderr)
-    figures["preload_code"] = preload
+        parameters = fit_core(table, lock, vernier_step_ns(lock, folder / "vernier"))
     figures["table_lock_code"] = lock
-    figures["cpu_s"] = children.children_user + children.children_system + time.process_time() - started
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    figures["preload_code"] = preload
+
+    if args.full:
+        logic_lib = build_model(folder, logic_sources(), "drover_cosim")
+        common.run_ngspice(deck(cor, period, preload, folder, logic_lib), folder, "lock")
+        waves = lm.read_table(folder / "waves.txt", ["v(ph0)", "v(ph360)", "v(pd_en)", "i(vdd)"])
+        result, counts, codes = analyse(waves, cor, period)
+        figures.update(result)
+    else:
+        # settling run: the logic in d_cosim around the behavioural core fitted to this corner's table
+        settle = folder / "settle"
+        sources = logic_sources()[:-1] + [cosim / "drover_cosim.v", cosim / "behav_analog.v", cosim / "drover_behav.v"]
+        logic_lib = build_model(settle, sources, "drover_behav", timing=True, parameters=parameters)
+        std_cells(settle)
+        common.run_ngspice(deck(cor, period, preload, settle, logic_lib, behavioural=True), settle, "lock")
+        waves = lm.read_table(settle / "waves.txt", ["v(ph0)", "v(ph360)", "v(pd_en)", "i(vdd)"])
+        result, counts, codes = analyse(waves, cor, period)
+        (settle / "codes.txt").write_text("\n".join(str(c) for c in codes) + "\n")
+        figures.update({f"settle_{key}": value for key, value in result.items()
+                        if key not in ("closed_core_mw", "open_core_mw")})
+        if args.behavioural:
+            figures["locked"] = result["locked"]
+            figures["behavioural_frozen_error_ps"] = result["frozen_error_ps"]
+        else:
+            # ten cycles and more on transistors alone, at the settled code and one code above it
+            code_a = result["frozen_code"]
+            vernier = result["frozen_vernier_bits"]
+            # two codes either side keep the sign check clear of the detector's offset (up to 16 ps)
+            below = previous_code(previous_code(code_a))
+            above = next_code(next_code(code_a))
+            switches = [T_START + 25 * period, T_START + 38 * period]
+            stop = T_START + 51 * period
+            text = check_deck(cor, period, [code_a, below, above], vernier, folder, switches, stop)
+            common.run_ngspice(text, folder, "check")
+            check = analyse_check(lm.read_table(folder / "check.txt", ["v(pd_late)", "i(vdd)"]), cor,
+                                  period, switches)
+            figures["check_code"] = code_a
+            figures.update(check)
+            figures["locked"] = int(result["locked"] == 1 and check["check_sign_ok"] == 1
+                                    and check["check_odd_edge_intervals"] == 0
+                                    and check["check_runt_pulses"] == 0)
+    for key, value in parameters.items():
+        figures[f"fit_{key.lower()}"] = value
+    children = os.times()
+    figures["cpu_s"] = children.children_user + children.children_system + time.process_time()
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0
 
 

@@ -25,6 +25,13 @@ clock inputs and the same wire estimate on d360.
 Logic co-simulation
 -------------------
 
+**The whole transistor loop does not fit in CI.** The closed loop holds about 1,900 devices and costs
+about 120 ms of CPU a time point (3.8 Newton iterations of 31 ms), so at tt it reached 265 ns of the
+510 ns it needs in 73 minutes. ngspice's default front end also spent 56 s expanding the kit's device
+subcircuits in every run. Fix: every run sets ``ngbehavior=hsa``, which expands them about six times
+faster with the same waveforms, the run stops three updates after the freeze, and CI uses the
+specification's two-run form, with the whole deck kept as ``make lock-full``.
+
 **The logic ignored the loop clock in the behavioural deck.** With the logic and the behavioural core in
 one 33-bit input vector, the sequencer never left IDLE. The ngspice shim for d_cosim sets and reads port
 bits with ``int`` shifts, so bit 32 and above are lost. Fix: no d_cosim vector is wider than 31 bits, and

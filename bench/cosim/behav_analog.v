@@ -1,18 +1,24 @@
 `timescale 1ps/1ps
 
 // Behavioural stand-in for the analog core, used only by the behavioural loop deck.
-module behav_analog (
+module behav_analog #(
+    // stage figures in fs, fitted by the bench to the stage table of its corner
+    parameter integer O_FS = 170000,
+    parameter integer C_FS = 80000,
+    parameter integer U_FS = 3226,
+    parameter integer V_FS = 3226
+) (
     input  [14:0] din,
     output [8:0]  dout
 );
-    // tt-like first-cut figures of the plan's budget, in ps
     localparam integer TIN = 60;
     localparam integer TPB = 80;
     localparam integer TQ = 40;
     localparam integer TSA = 120;
-    localparam real O = 170.0;
-    localparam real C = 80.0;
-    localparam real U = 100.0 / 31.0;
+    localparam real O = O_FS / 1000.0;
+    localparam real C = C_FS / 1000.0;
+    localparam real U = U_FS / 1000.0;
+    localparam real V = V_FS / 1000.0;
 
     wire ref_clk = din[14];
     wire [8:0] code_in = din[13:5];
@@ -40,7 +46,7 @@ module behav_analog (
 
     function automatic integer stage_delay(input [12:0] r, input integer vbit);
         real d;
-        d = O + C * gray2bin(r[8:5]) + U * (r[4:0] + r[9 + vbit]);
+        d = O + C * gray2bin(r[8:5]) + U * r[4:0] + V * r[9 + vbit];
         stage_delay = $rtoi(d + 0.5);
     endfunction
 

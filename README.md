@@ -56,7 +56,7 @@ not meet are listed in `signoff/pending` with their figures.
 | fine node minimum after fine 0 to 31 (DR10) | | 1.68 V | 1.86 V | `bench/stage.py` by hand | schematic |
 | vernier step | | 5.9 ps | 4.8 ps | `bench/stage.py` by hand | schematic |
 | down-step switch margin at 40 % duty (DR9) | positive | -193 ps | -56 ps | `bench/stage.py` by hand | schematic |
-| lock on transistors, tt, 600 MHz | locked | see the sign-off run | | `make lock CORNER=tt FREF=600M` | schematic, logic in d_cosim |
+| lock at 600 MHz, two-run form | locked | see the sign-off run | see the sign-off run | `make lock CORNER=tt FREF=600M` | settling run: logic in d_cosim around a behavioural core fitted to the corner's stage table; check run: schematic transistors |
 | lock in the behavioural deck, tt, 600 MHz | locked | locked, frozen error 0.4 ps | | `make lock-behav` | behavioural core, logic in d_cosim |
 
 Peripheral blocks (`make periph-all`, schematic):
@@ -92,8 +92,12 @@ Both commands do their own set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make lock CORNER=tt FREF=600M` | the closed loop on transistors at one corner, with the logic co-simulated through d_cosim and Verilator |
+| `make lock CORNER=tt FREF=600M` | the closed loop at one corner in the specification's two-run form: the stage table measured on transistors, a settling run of the logic (d_cosim and Verilator) around a behavioural core fitted to that table, then 51 reference cycles on transistors alone at the settled code and two codes either side |
 | `make test` | unit tests, lint, the register-generation check, the logic benches, then `signoff run` on every configuration in `signoff/`, then the pending list |
+
+The whole loop on transistors in one run is `make lock-full`. At tt it simulated 265 ns of the
+roughly 510 ns it needs in 73 minutes of CPU (with other runs sharing the machine), so it takes over two
+hours a corner and is not part of CI.
 
 Other targets: `make lock-behav` (the same deck with a behavioural core, for debugging the logic and
 the bridges), `make stage`, `make periph-bench`, `make logic-bench`, `make regs-bench`, `make rdl`.
