@@ -95,16 +95,31 @@ def preload_code(table, period):
 
 
 def stage_table(folder, period):
-    """Line delay per code at this corner, measured now: every band start, then the top of the
-    chosen band, then the codes either side of the interpolated lock point."""
+    """Line delay per code at this corner, measured now: a bisection over the band starts, then the
+    top of the chosen band, then the codes either side of the interpolated lock point."""
     import stage
 
-    starts = stage.measure_line([band << 5 for band in range(16)], folder / "starts")
-    if starts[0] * 1e-9 > period:
+    table = {}
+
+    def line(code):
+        if code not in table:
+            table.update(stage.measure_line([code], folder / f"code{code}"))
+        return table[code]
+
+    # bisection over the band starts, one short run each
+    if line(0) * 1e-9 > period:
         raise common.BenchError("the minimum code is already longer than one period")
-    band = max(code >> 5 for code, line in starts.items() if line * 1e-9 <= period)
+    low, high = 0, 15
+    if line(15 << 5) * 1e-9 <= period:
+        low = high
+    while high - low > 1:
+        middle = (low + high) // 2
+        if line(middle << 5) * 1e-9 <= period:
+            low = middle
+        else:
+            high = middle
+    band = low
     base = band << 5
-    table = dict(starts)
     table.update(stage.measure_line([base | 31], folder / "top"))
     span = table[base | 31] - table[base]
     guess = 31 * (period * 1e9 - table[base]) / span if span > 0 else 31
@@ -124,10 +139,10 @@ def vernier_step_ns(code, folder):
 def fit_core(table, lock, vernier_ns):
     """Per-stage figures of the behavioural core (fs), exact at the lock code and the code above it."""
     band, fine = lock >> 5, lock & 31
-    starts = [table[b << 5] for b in range(16) if (b << 5) in table]
-    if len(starts) < 2:
+    bands = sorted(b for b in range(16) if (b << 5) in table)
+    if len(bands) < 2:
         raise common.BenchError("the fit needs at least two band starts")
-    cell = (starts[-1] - starts[0]) / (4 * (len(starts) - 1))
+    cell = (table[bands[-1] << 5] - table[bands[0] << 5]) / (4 * (bands[-1] - bands[0]))
     if lock + 1 in table and (lock + 1) >> 5 == band:
         unit = (table[lock + 1] - table[lock]) / 4
     else:

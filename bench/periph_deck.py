@@ -45,6 +45,8 @@ def transient(step, stop, vectors, table, start=0.0, extra=(), tmax=None):
 
 def deck(title, cells, body, control, std_cells=False):
     lines = [title] + common.header_lines() + common.netlist_lines(cells)
+    if "saff" in cells:
+        lines += common.parent_lines(["vref"])
     if std_cells:
         lines.append(f".include {STD_CELLS}")
     return "\n".join(lines + body + control) + "\n"

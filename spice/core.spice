@@ -1,4 +1,6 @@
 * drover-phase analog core: input buffer, line, divider, code register and detector
+* the mid-supply reference is no leaf cell, so the core carries it
+.include vref.spice
 .subckt core ref ph0 ph90 ph180 ph270 ph360 clk_loop pd_late h90 h270
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 pd_en vdd vss
 

@@ -29,12 +29,3 @@ xnqbb qbx q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps
 xpqba qb sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 xpqbb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 .ends
-
-.subckt vref vmid vdd vss
-* about 3 ua through 2 x 295 kohm (2 kohm/sq poly)
-xtop vdd vmid vss sky130_fd_pr__res_xhigh_po_0p35 l=40
-xbottom vmid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=40
-* 1.8 pf each way, so the kick of four sampler inputs at an evaluate edge stays at a few mv
-xcup vdd vmid sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdown vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-.ends

@@ -48,7 +48,7 @@ if __name__ == "__main__":
 class Fit(unittest.TestCase):
     def table(self):
         # per stage: O 250 ps, c 80 ps, fine unit 4 ps
-        table = {band << 5: 4 * (0.250 + 0.080 * band) for band in range(16)}
+        table = {band << 5: 4 * (0.250 + 0.080 * band) for band in (0, 2, 3, 7, 15)}
         for fine in (9, 10, 11, 31):
             table[(2 << 5) | fine] = 4 * (0.250 + 0.080 * 2 + 0.004 * fine)
         return table
