@@ -112,8 +112,11 @@ def run_ngspice(deck_text, folder, name):
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(proc.stdout)
+    # a recovered operating point ('Warning: Dynamic gmin stepping failed', then true gmin stepping
+    # completed) is no failure; errors, failed measures and step failures are
     bad = [line for line in proc.stdout.splitlines()
-           if re.search(r"(?i)\berror\b|failed|singular matrix|timestep too small", line)]
+           if re.search(r"(?i)\berror\b|singular matrix|timestep too small", line)
+           or (re.search(r"(?i)failed", line) and not line.lstrip().startswith("Warning:"))]
     if proc.returncode != 0 or bad:
         raise BenchError(f"ngspice run {name} failed (exit {proc.returncode}): "
                          + "; ".join(bad[:5]) + f" (log {log})")

@@ -154,22 +154,11 @@ def fit_core(table, lock, vernier_ns):
             "V_FS": round(vernier_ns * 1e6)}
 
 
-def digital_sources(name_values, vdd):
-    lines = []
-    for node, value in name_values:
-        lines.append(f"v{node} {node}_a 0 {vdd if value else 0}")
-    return lines
-
-
-def deck(cor, period, preload, folder, logic_lib, behavioural=False):
-    vdd = cor["vdd"]
-    t_stop = T_START + (UPDATES * 8 + OPEN_CYCLES + 2) * period
-    # 50 points a cycle at most, the tool notes' figure for frequency and timing; edges get finer
-    # steps from the truncation-error control
-    step = period / 50
-    lines = ["* drover-phase closed-loop lock bench"]
+def bench_lines(title, cor, period, folder, transistors=True):
+    """Title, models, cells, supplies, the reference through 50 ohm and the 40 fF phase loads."""
+    lines = [title]
     lines += common.header_lines(cor)
-    if not behavioural:
+    if transistors:
         lines += common.netlist_lines()
         lines += common.parent_lines(["line", "core"])
     lines.append(f".include {Path(folder) / 'stdcells.spice'}")
@@ -184,6 +173,23 @@ def deck(cor, period, preload, folder, logic_lib, behavioural=False):
         "cph180 ph180 0 40f",
         "cph270 ph270 0 40f",
     ]
+    return lines
+
+
+def digital_sources(name_values, vdd):
+    lines = []
+    for node, value in name_values:
+        lines.append(f"v{node} {node}_a 0 {vdd if value else 0}")
+    return lines
+
+
+def deck(cor, period, preload, folder, logic_lib, behavioural=False):
+    vdd = cor["vdd"]
+    t_stop = T_START + (UPDATES * 8 + OPEN_CYCLES + 2) * period
+    # 50 points a cycle at most, the tool notes' figure for frequency and timing; edges get finer
+    # steps from the truncation-error control
+    step = period / 50
+    lines = bench_lines("* drover-phase closed-loop lock bench", cor, period, folder, not behavioural)
     outs = " ".join(f"d{i}" for i in range(13))
     if not behavioural:
         lines.append(f"xcore ref ph0 ph90 ph180 ph270 ph360 clk_loop pd_late h90 h270 {outs} pd_en vdd 0 core")
@@ -323,21 +329,8 @@ def check_deck(cor, period, codes, vernier, folder, switches, stop):
 
     vdd = cor["vdd"]
     levels = [stage.code_bits(code, vernier) for code in codes]
-    lines = ["* drover-phase lock check: transistors alone, started in lock"]
-    lines += common.header_lines(cor)
-    lines += common.netlist_lines()
-    lines += common.parent_lines(["line", "core"])
-    lines.append(f".include {Path(folder) / 'stdcells.spice'}")
+    lines = bench_lines("* drover-phase lock check: transistors alone, started in lock", cor, period, folder)
     lines += [
-        f".param period={period}",
-        "vdd vdd 0 {vdd}",
-        "vddl vddl 0 {vdd}",
-        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {T_START} 100p 100p {{period/2-100p}} {{period}})",
-        "rrefsrc refsrc ref 50",
-        "cph0 ph0 0 40f",
-        "cph90 ph90 0 40f",
-        "cph180 ph180 0 40f",
-        "cph270 ph270 0 40f",
         "xcore ref ph0 ph90 ph180 ph270 ph360 clk_loop pd_late h90 h270 "
         + " ".join(f"d{i}" for i in range(13)) + " pd_en vdd 0 core",
     ]

@@ -117,3 +117,15 @@ one enable, which leaves no input for the logic's ``pd_en``. The sample window d
 
 The samplers compare each input with ``vmid``, a mid-supply node made by a high-resistance poly divider
 in ``core``. The architecture leaves the second input of the StrongARM latch open.
+
+``mux16`` is two levels of decoded 4:1 pass gates, with restoring inverters between them, in place of
+four binary levels. The four levels made the minimum-code stage 415 ps at tt against about 170 ps. A
+Gray step of the coarse code still flips one select bit, and the mux output is the inverted tap.
+
+The fine capacitors hang on the output of the stage driver, and that node is the stage output, so
+there is no buffer after the fine load. The stage register is clocked from an inverted copy of the mux
+output, so the switch time S leaves out the fine span.
+
+The measured ss/ff delay ratio of a cell is 1.78 (1.72 for the mean cell in the line), not the 3.0 to
+3.33 that the budget assumed. The cell was therefore set near 80 ps at tt, which puts it at 109 ps at ss,
+under the budget's 150 to 190 ps.

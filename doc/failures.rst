@@ -3,6 +3,41 @@ Design failures
 
 Each failure met while building the design, with its cause and its fix.
 
+Delay stage
+-----------
+
+**The first stage was too slow at the minimum code.** A binary four-level mux, the fine driver and a
+two-inverter output buffer gave O = 415 ps at tt. Fix: decoded 4:1 pass-gate levels with restoring
+inverters, and the fine capacitors on the driver's own output (O about 261 ps at tt).
+
+**Nfet switches left the fine capacitors out of the falling edge.** The switched plate only reached
+VDD - Vth, so the fine span was 117 ps on the rising edge and 2 ps on the falling one. Fix:
+transmission-gate switches and paired n and p MOS capacitors.
+
+**Code 16 was faster than code 15.** Smaller switches on the 8 and 16 units made their capacitance
+count for less. Fix: one unit switch for each unit capacitor.
+
+**The sweep's operating point fell back to gmin stepping at long codes**, which the bench runner treats
+as a failure. Fix: nodesets for the high-input state.
+
+**The down-step margin was -200 ps at tt.** A C2MOS register clocked from the stage output had a
+279 ps clock-to-output, and its switch time included the fine span. Fix: the register is clocked from
+an inverted copy of the mux output through a pass-gate latch with clocked feedback. The margin is still
+negative at every corner and stays listed.
+
+**A long-channel keeper overpowered the latch's pass gate** (L = 1 um) or slowed its node (L = 2 um).
+Fix: clocked feedback in its place.
+
+**An instance name used twice** stopped ngspice with 'device already exists'. Fix: renamed.
+
+**A larger register clock inverter pushed the ss minimum line to 1.493 ns**, against 1.50 ns. Fix: the
+inverter went back to 0.42/1.26 um.
+
+**The measurement pulse shrank at long codes.** At ss the cell falls 19 ps slower than it rises, so a
+1.2 ns pulse came out at 599 ps at code 479. A p/n ratio of 2.25 evened the edges, but it raised the
+largest cell to 170 ps and cut the ss overlap to 2.8 codes. Fix: p/n 3 again, and a 2 ns measurement
+pulse.
+
 Detector and clock gate
 -----------------------
 
@@ -18,6 +53,10 @@ clock inputs and the same wire estimate on d360.
 
 **vmid sagged at every evaluation.** With 6 um pairs and 0.2 pF on vmid, kickback pulled vmid from
 0.88 V to 0.77 to 0.83 V. Fix: 1.8 pF of MIM capacitance to each supply.
+
+**The lock check failed under signoff with 'unknown subckt vref'.** The mid-supply divider was a second
+subcircuit in saff.spice, and signoff's netlist of a listed cell carries that cell and what the file
+includes, not its neighbours. Fix: vref has its own file, which core includes.
 
 **A width under the kit's minimum** (0.33 um) gave ngspice's 'could not find a valid modelname'. Fix:
 0.42 um is the least width.

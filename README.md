@@ -47,17 +47,21 @@ sign-off run (`make test`, which runs `signoff run signoff/drover.toml`) repeats
 benches at tt, ss and ff and leaves its table in `build/signoff/drover/spec/table.md`; rows that it does
 not meet are listed in `signoff/pending` with their figures.
 
-| Row | Limit | tt | ff | Run | Source |
-|---|---|---|---|---|---|
-| line at the minimum code | at most 1.50 ns | 1.04 ns | 0.77 ns | `bench/stage.py` by hand, per corner | schematic |
-| line at the maximum code | at least 3.67 ns | 6.61 ns | 5.22 ns | `bench/stage.py` by hand | schematic |
-| band overlap | at least 4 codes | 4.14 | 5.39 | `bench/stage.py` by hand | schematic |
-| largest coarse cell | under 200 ps | 127.6 ps | 101.1 ps | `bench/stage.py` by hand | schematic |
-| fine node minimum after fine 0 to 31 (DR10) | | 1.68 V | 1.86 V | `bench/stage.py` by hand | schematic |
-| vernier step | | 5.9 ps | 4.8 ps | `bench/stage.py` by hand | schematic |
-| down-step switch margin at 40 % duty (DR9) | positive | -193 ps | -56 ps | `bench/stage.py` by hand | schematic |
-| lock at 600 MHz, two-run form | locked | see the sign-off run | see the sign-off run | `make lock CORNER=tt FREF=600M` | settling run: logic in d_cosim around a behavioural core fitted to the corner's stage table; check run: schematic transistors |
-| lock in the behavioural deck, tt, 600 MHz | locked | locked, frozen error 0.4 ps | | `make lock-behav` | behavioural core, logic in d_cosim |
+| Row | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+| line at the minimum code | at most 1.50 ns | 1.045 ns | 1.451 ns | 0.771 ns | `bench/stage.py` by hand, per corner | schematic |
+| line at the maximum code | at least 3.67 ns | 6.34 ns | 8.64 ns | 5.00 ns | `bench/stage.py` by hand | schematic |
+| band overlap | at least 4 codes | 7.13 | 5.54 | 8.41 | `bench/stage.py` by hand | schematic |
+| largest coarse cell | under 200 ps | 108.4 ps | 146.5 ps | 86.0 ps | `bench/stage.py` by hand | schematic |
+| line LSB | | 17.1 ps | 21.7 ps | 14.5 ps | `bench/stage.py` by hand | schematic |
+| vernier step | | 5.84 ps | 7.59 ps | 4.77 ps | `bench/stage.py` by hand | schematic |
+| down-step switch margin at 40 % duty (DR9) | positive | -170 ps | about -340 ps, from a near-final netlist | -25 ps | `bench/stage.py` by hand | schematic |
+| fine node minimum after fine 0 to 31 (DR10) | clean high | 1.67 V | not run on the final netlist | 1.86 V | `bench/stage.py` by hand | schematic |
+| lock at 600 MHz, two-run form | locked | see the sign-off run | see the sign-off run | see the sign-off run | `make lock CORNER=tt FREF=600M` | settling run: logic in d_cosim around a behavioural core fitted to the corner's stage table; check run: schematic transistors |
+| lock in the behavioural deck, tt, 600 MHz | locked | locked, frozen error 0.4 ps | | | `make lock-behav` | behavioural core, logic in d_cosim |
+
+The ss/ff delay ratio of a cell (DR1) is 1.78 in the delay table (`make sizing`) and 1.72 for the mean
+cell in the line.
 
 Peripheral blocks (`make periph-all`, schematic):
 
