@@ -64,6 +64,17 @@ includes, not its neighbours. Fix: vref has its own file, which core includes.
 Logic co-simulation
 -------------------
 
+**The first lock check failed on a recovered operating point.** The bench runner treated ngspice's
+'Warning: Dynamic gmin stepping failed', which true gmin stepping then recovers, as a failed run, so
+the tt check of the sign-off run stopped with no figures. Fix: a warning line is no failure. Errors,
+failed measures, a singular matrix and a step too small still are.
+
+**Open: at ff the core's line is longer than the stage table.** The transistor check at the settled
+code 101 (three vernier units) read 'too long' even two codes below it and gave a 47 ps 0-to-360
+error, where the table put the line 12 ps under the period. The cause is not found yet. The stage
+bench loads the line with plain capacitors for the samplers, div8 and codecap, and the core with the
+blocks themselves, which is the first difference to look at.
+
 **The whole transistor loop does not fit in CI.** The closed loop holds about 1,900 devices and costs
 about 120 ms of CPU a time point (3.8 Newton iterations of 31 ms), so at tt it reached 265 ns of the
 510 ns it needs in 73 minutes. ngspice's default front end also spent 56 s expanding the kit's device
