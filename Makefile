@@ -3,7 +3,7 @@ FREF ?= 600M
 PYTHON ?= python3
 export CORNER FREF
 
-.PHONY: all setup test unit lock lock-behav lock-full signoff pending clean
+.PHONY: all setup test unit lock lock-behav lock-full logic-signoff signoff pending clean
 
 all: test
 
@@ -18,9 +18,10 @@ build/.setup: requirements.txt
 unit: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# closed loop at one corner in the specification's two-run form, through signoff's bench runner
-lock: setup
-	signoff sim signoff/drover.toml lock --corner $(CORNER)
+# closed loop at one corner: the settling run, the transistor closed loop from a preload beside an
+# open-loop check at the settled code, and the loop model from the same preload
+lock: setup model-build
+	$(PYTHON) bench/lock.py
 
 # the same deck with the behavioural core, for the logic, bridges and update timing
 lock-behav: setup
@@ -30,14 +31,20 @@ lock-behav: setup
 lock-full: setup
 	$(PYTHON) bench/lock.py --full
 
-signoff: setup
+# sign-off bench 'logic': the logic bench around the loop model and the Icarus reset test
+logic-signoff:
+	@$(MAKE) --no-print-directory logic-bench-model
+	@$(MAKE) --no-print-directory logic-reset
+
+# the model is built once here, because the lock and model benches of every corner call it at once
+signoff: setup model-build
 	signoff run signoff/drover.toml
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: setup unit lint rdl-check regs-bench logic-bench
+test: setup unit lint rdl-check regs-bench logic-bench model-test
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

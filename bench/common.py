@@ -1,8 +1,12 @@
 """Shared deck plumbing for the benches: corner, models, cells and ngspice runs."""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +23,7 @@ CORNERS = {
            "res": "low", "cap": "low"},
 }
 
-LEAF_CELLS = ["inbuf", "stage", "pbuf", "saff", "cgate", "div8", "codecap"]
+LEAF_CELLS = ["inbuf", "lgate", "stage", "pbuf", "saff", "hcheck", "cgate", "div8", "codecap"]
 
 
 class BenchError(RuntimeError):
@@ -100,6 +104,46 @@ def parent_lines(parents):
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+# a transistor run at a 5 ps step holds about 2.5 GB, so runs from every bench share a pool of slots
+SLOT_GB = 3
+SLOT_POLL_S = 2
+
+
+def slot_count():
+    """ngspice runs allowed at once on this machine: NGSPICE_SLOTS, else one a core within memory."""
+    if os.environ.get("NGSPICE_SLOTS"):
+        return max(1, int(os.environ["NGSPICE_SLOTS"]))
+    with open("/proc/meminfo") as info:
+        total_kb = next(int(line.split()[1]) for line in info if line.startswith("MemTotal:"))
+    return max(1, min(os.cpu_count() or 1, int(total_kb / 1024 ** 2 // SLOT_GB)))
+
+
+@contextlib.contextmanager
+def ngspice_slot():
+    """Hold one slot of the machine's pool for the length of a run, waiting for one if all are taken."""
+    folder = Path(os.environ.get("NGSPICE_SLOT_DIR") or Path(tempfile.gettempdir()) / "drover-ngspice-slots")
+    folder.mkdir(parents=True, exist_ok=True)
+    count = slot_count()
+    handles = [open(folder / f"slot{index}", "a") for index in range(count)]
+    try:
+        # try every slot in turn until one is free, so that a waiting run takes the first slot that
+        # any run releases rather than queueing behind one long run
+        while not any(try_lock(handle) for handle in handles):
+            time.sleep(SLOT_POLL_S)
+        yield
+    finally:
+        for handle in handles:
+            handle.close()
+
+
+def try_lock(handle):
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        return True
+    except BlockingIOError:
+        return False
+
+
 def run_ngspice(deck_text, folder, name):
     """Write and run one deck in batch mode; any ngspice error fails the run."""
     folder = Path(folder)
@@ -109,8 +153,9 @@ def run_ngspice(deck_text, folder, name):
     # ngspice's HSPICE-compatible front end expands the kit's device subcircuits about six times
     # faster than the default one; the solved waveforms are the same to the last printed digit
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with ngspice_slot():
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(proc.stdout)
     # a recovered operating point ('Warning: Dynamic gmin stepping failed', then true gmin stepping
     # completed) is no failure; errors, failed measures and step failures are

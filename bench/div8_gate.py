@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """inbuf, div8, codecap and the sampler gates at 600 and 300 MHz: update windows, gated edges, power."""
 
+import argparse
 import itertools
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +12,7 @@ import periph_wave as wave
 
 FREQUENCIES = (600e6, 300e6)
 STEPS_PER_CYCLE = 200
+MARGIN_STEP = 5e-12
 SUPPLIES = ("vdd_in", "vdd_dv", "vdd_cc", "vdd_pb", "vdd_gt", "vdd_sa", "vdd_lg", "vdd_aux")
 POWER = {"inbuf": ["vdd_in"], "div8": ["vdd_dv"], "codecap": ["vdd_cc"], "pbuf": ["vdd_pb"],
          "gates": ["vdd_gt"], "samplers": ["vdd_sa"]}
@@ -70,7 +72,7 @@ def full_deck(frequency, state, cycles):
                + [f"v(d{bit})" for bit in range(CODE_BITS)] + [f"v(q{bit})" for bit in range(CODE_BITS)]
                + [f"i(v{name})" for name in SUPPLIES])
     stop = (cycles + 2) * period
-    step = period / STEPS_PER_CYCLE
+    step = min(period / STEPS_PER_CYCLE, MARGIN_STEP)
     control = deck.transient(step, stop, vectors, "{table}")
     return deck.deck("div8 and sampler gate bench", ["inbuf", "pbuf", "saff", "cgate", "div8", "codecap"],
                      body, control, std_cells=True)
@@ -174,7 +176,10 @@ def dgate_delay(table, vdd, start):
     return [wave.edge_after(d360, edge) - edge for edge in ph360[:-1]]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    args = parser.parse_args(argv)
     cor = common.corner()
     vdd = cor["vdd"]
     folder = deck.run_folder("div8_gate")
@@ -195,7 +200,7 @@ def main():
         vectors = ["clk"] + STATE_NODES
         return name, frequency, kind, run(text, folder, name, vectors)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(one, jobs))
 
     recover_worst = 0

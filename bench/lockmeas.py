@@ -175,3 +175,46 @@ def read_table(path, names):
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
     return {name: data[:, head.index(name)] for name in head}
+
+
+def update_errors_ps(ph0_edges, ph360_edges, clock_edges, period):
+    """Signed 0 to 360 error (ps, positive when 360 is late) at the sampled edge of each update: the
+    0-degree edge one period before each loop clock rise, where the gated samplers fire."""
+    ph0_edges = np.asarray(ph0_edges, dtype=float)
+    ph360_edges = np.asarray(ph360_edges, dtype=float)
+    if ph0_edges.size == 0 or ph360_edges.size == 0:
+        raise MeasureError("no 0 or 360-degree edge")
+    errors = []
+    for clock in np.asarray(clock_edges, dtype=float):
+        target = clock - period
+        zero = ph0_edges[np.argmin(np.abs(ph0_edges - target))]
+        if abs(zero - target) > period / 2:
+            errors.append(np.nan)
+            continue
+        nearest = ph360_edges[np.argmin(np.abs(ph360_edges - zero))]
+        errors.append((nearest - zero) * 1e12 if abs(nearest - zero) <= period / 2 else np.nan)
+    return np.array(errors)
+
+
+def model_agreement(model_codes, tran_codes, model_errors, tran_errors, step_codes):
+    """Code trajectory and edge error, model against transistors, in per cent.
+
+    trajectory: RMS code difference over the updates both runs have, per code of the phase step.
+    edge: RMS difference of the per-update 0 to 360 errors, per RMS transistor error."""
+    count = min(len(model_codes), len(tran_codes), len(model_errors), len(tran_errors))
+    if count < 3:
+        raise MeasureError(f"only {count} updates to compare, 3 needed")
+    if step_codes <= 0:
+        raise MeasureError("the phase step must be at least one code")
+    codes_m = np.asarray(model_codes[:count], dtype=float)
+    codes_t = np.asarray(tran_codes[:count], dtype=float)
+    errors_m = np.asarray(model_errors[:count], dtype=float)
+    errors_t = np.asarray(tran_errors[:count], dtype=float)
+    if not (np.all(np.isfinite(errors_m)) and np.all(np.isfinite(errors_t))):
+        raise MeasureError("an update has no edge error")
+    trajectory = 100 * np.sqrt(np.mean((codes_m - codes_t) ** 2)) / step_codes
+    scale = np.sqrt(np.mean(errors_t ** 2))
+    if scale == 0:
+        raise MeasureError("the transistor run has no edge error to compare with")
+    edge = 100 * np.sqrt(np.mean((errors_m - errors_t) ** 2)) / scale
+    return float(trajectory), float(edge)

@@ -43,8 +43,8 @@ def transient(step, stop, vectors, table, start=0.0, extra=(), tmax=None):
     return lines
 
 
-def deck(title, cells, body, control, std_cells=False):
-    lines = [title] + common.header_lines() + common.netlist_lines(cells)
+def deck(title, cells, body, control, std_cells=False, cor=None):
+    lines = [title] + common.header_lines(cor) + common.netlist_lines(cells)
     if "saff" in cells:
         lines += common.parent_lines(["vref"])
     if std_cells:

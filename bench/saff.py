@@ -28,22 +28,25 @@ def saff_deck(d_time):
     body += ["xin ref clk vdd vss inbuf", "cclk clk 0 7f",
              "xpb0 clk ph0 vdd vss pbuf", "cph0 ph0 0 40f",
              "xcg ph0 vdd vdd gclk vdd vss cgate",
+             "xhc0 ph0 hc0_b hc0_i vdd vss hcheck_clock_late",
              "xinl late late_buf vdd vss inbuf", "clate late_buf 0 7f",
              "xpb360 late_buf ph360 vdd vss pbuf", "cph360 ph360 0 40f",
              "xdg ph360 vdd vdd d360 vdd vss cgate",
-             "cgclk gclk 0 3f", "cd360 d360 0 3f",
+             "xhc360 ph360 hc360_b hc360_i vdd vss hcheck_clock",
+             "cgclk gclk 0 6f", "cd360 d360 0 6f",
              "xref vmid vdd vss vref"]
 
-    # pd under test, three more samplers on gclk and three dummy clocks on d360
+    # pd under test and three more samplers on gclk; d360 carries seven sampler clocks, gclk one d pin
     body += ["xpd gclk d360 vmid q qb vdd vss saff"]
     body += [f"xgl{k} gclk vss vmid gl{k}q gl{k}qb vdd vss saff" for k in range(3)]
-    body += [f"xdm{k} d360 vss vmid dm{k}q dm{k}qb vdd vss saff" for k in range(3)]
+    body += [f"xdm{k} d360 vss vmid dm{k}q dm{k}qb vdd vss saff" for k in range(7)]
+    body += ["xgclkload vss gclk vmid gclkload_q gclkload_b vdd vss saff"]
     body += ["cq q 0 5f", "cqb qb 0 5f"]
 
     vectors = ["v(gclk)", "v(d360)", "v(q)", "v(qb)", "v(vmid)"]
     control = deck.transient(0.5e-12, (EDGE + 1.5) * PERIOD, vectors, "{table}",
                              tmax=1e-12)
-    return deck.deck("sampler timing bench", ["inbuf", "pbuf", "saff", "cgate"], body, control)
+    return deck.deck("sampler timing bench", ["inbuf", "pbuf", "saff", "cgate", "hcheck"], body, control)
 
 
 def judge(table, vdd):
@@ -113,7 +116,7 @@ def main():
     if early_end["clk_to_q"] is None:
         failures.append("q did not rise with d well ahead of clk")
 
-    figures = {"offset_ps": offset * 1e12,
+    figures = {"offset_pin_ps": offset * 1e12,
                "bracket_ps": (ends[1]["d_pin"] - ends[0]["d_pin"]) * 1e12,
                "clk_to_q_ps": (early_end["clk_to_q"] or 0.0) * 1e12,
                "meta_resolve_ps": settle * 1e12,

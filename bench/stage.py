@@ -1,4 +1,4 @@
-"""Stage bench: four stages in a line, from the input buffer to the phase buffers."""
+"""Stage bench: four stages in a line, loaded as in the core, the code entering through codecap."""
 
 import argparse
 import os
@@ -10,39 +10,44 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 from common import BenchError  # noqa: E402
 
-CELLS = ["inbuf", "stage", "pbuf"]
+CELLS = ["inbuf", "stage", "pbuf", "saff", "div8", "codecap"]
+PARENTS = ["line", "vref"]
+PHASES = (0, 90, 180, 270, 360)
 FINE_CODES = 32
 COARSE_CODES = 16
 TOP_FINE = FINE_CODES - 1
 EDGE = 100e-12
-TMAX = 10e-12
+TMAX = 5e-12
 START = 0.2e-9
-LOW_PULSE = 2e-9
+PRELOAD_LOW = 0.4e-9
+PRELOAD_GAP = 1.0e-9
+T600 = 1 / 600e6
+T300 = 1 / 300e6
 
 # pessimistic line estimates (stage offset, cell, fine span in ns) that set the length of each transient
-ESTIMATES = {"tt": (0.28, 0.12, 0.22), "ss": (0.42, 0.17, 0.3), "ff": (0.22, 0.09, 0.18)}
-
-# plain capacitor estimates until the clocked blocks exist: div8 and codecap clocks on the
-# input buffer output (4 tspc and 13 flip-flop clock pins), one sampler-sized input on ph360
-CLOCK_LOAD = "56f"
-PHASE_LOAD = "40f"
-SAMPLER_LOAD = "6f"
+ESTIMATES = {"tt": (0.30, 0.13, 0.22), "ss": (0.42, 0.18, 0.3), "ff": (0.24, 0.10, 0.18)}
 
 
 class Waveforms:
-    """Columns of an ngspice wrdata file: one time and one value column a vector."""
+    """Columns of an ngspice wrdata file: a time and a value column a vector, or one time column
+    followed by the values (wr_singlescale)."""
 
     def __init__(self, path, names):
         path = Path(path)
         if not path.exists():
             raise BenchError(f"no waveform file {path}")
         rows = []
+        width = None
         for number, line in enumerate(path.read_text().splitlines(), 1):
             parts = line.split()
             if not parts:
                 continue
-            if len(parts) != 2 * len(names):
-                raise BenchError(f"{path}:{number}: {len(parts)} columns, expected {2 * len(names)}")
+            if width is None:
+                if len(parts) not in (2 * len(names), len(names) + 1) or len(names) == 1 and len(parts) != 2:
+                    raise BenchError(f"{path}:{number}: {len(parts)} columns for {len(names)} vectors")
+                width = len(parts)
+            if len(parts) != width:
+                raise BenchError(f"{path}:{number}: {len(parts)} columns, expected {width}")
             try:
                 rows.append([float(part) for part in parts])
             except ValueError:
@@ -50,7 +55,10 @@ class Waveforms:
         if len(rows) < 3:
             raise BenchError(f"{path}: too few points")
         self.time = [row[0] for row in rows]
-        self.values = {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(names)}
+        if width == 2 * len(names):
+            self.values = {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(names)}
+        else:
+            self.values = {name: [row[index + 1] for row in rows] for index, name in enumerate(names)}
 
     def __getitem__(self, name):
         if name not in self.values:
@@ -71,17 +79,6 @@ def crossings(time, values, level, direction):
             fraction = (level - before) / (after - before)
             found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
     return found
-
-
-def value_at(time, values, when):
-    if not time[0] <= when <= time[-1]:
-        raise BenchError(f"time {when:.4g} outside the waveform")
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            span = time[index] - time[index - 1]
-            fraction = 0.0 if span == 0 else (when - time[index - 1]) / span
-            return values[index - 1] + fraction * (values[index] - values[index - 1])
-    return values[-1]
 
 
 def first_after(edges, when):
@@ -108,6 +105,14 @@ def gray(value):
     return value ^ (value >> 1)
 
 
+def gray_to_binary(value):
+    result = 0
+    while value:
+        result ^= value
+        value >>= 1
+    return result
+
+
 def code_bits(code, vernier=0):
     """Levels (0 or 1) of c0..c12 for a binary code (coarse * 32 + fine) and the vernier bits."""
     if not 0 <= code < FINE_CODES * COARSE_CODES or not 0 <= vernier < 16:
@@ -116,6 +121,28 @@ def code_bits(code, vernier=0):
     return ([(fine >> bit) & 1 for bit in range(5)] + [(gray(coarse) >> bit) & 1 for bit in range(4)]
             + [(vernier >> bit) & 1 for bit in range(4)])
 
+
+def step_up(code):
+    """The sequencer's next code up: fine 31 wraps to fine 4 of the next band."""
+    coarse, fine = divmod(code, FINE_CODES)
+    if fine < TOP_FINE:
+        return code + 1
+    if coarse == COARSE_CODES - 1:
+        raise ValueError("no code above the top")
+    return (coarse + 1) * FINE_CODES + 4
+
+
+def step_down(code):
+    """The sequencer's next code down: fine 0 wraps to fine 27 of the band below."""
+    coarse, fine = divmod(code, FINE_CODES)
+    if fine:
+        return code - 1
+    if not coarse:
+        raise ValueError("no code below the bottom")
+    return (coarse - 1) * FINE_CODES + TOP_FINE - 4
+
+
+# delay table
 
 def band_overlaps(table):
     """Overlap of each band n with band n + 1 in fine codes of band n + 1: (F - c) / (F / 31)."""
@@ -157,29 +184,65 @@ def fine_lsb(table):
     return sum(steps) / len(steps)
 
 
-def step_margin(direction, old_tap, new_tap, select_times):
-    """Margin of one coarse select change in one stage.
-
-    old_tap and new_tap are (rising edges, falling edges) of the two taps; select_times the
-    crossings of the changed select and its complement. Up: the new tap must have risen
-    before the earliest select crossing. Down: it must still be high after the latest one."""
-    old_rises, _ = old_tap
-    new_rises, new_falls = new_tap
-    early, late = min(select_times), max(select_times)
-    launch = last_before(old_rises, early)
-    if direction == "up":
-        return early - first_after(new_rises, launch)
-    if direction == "down":
-        return first_after(new_falls, last_before(new_rises, launch)) - late
-    raise ValueError(f"direction {direction!r}")
+WEIGHT_BANDS = (2, 12)
+CHECK_CODES = (5 * 32 + 21, 9 * 32 + 10, 14 * 32 + 27)
 
 
-def worst(values, name):
-    values = list(values)
-    if not values:
-        raise BenchError(f"no {name} measured")
-    return min(values)
+def table_points():
+    """Codes the full table is built from: both ends of every band and each fine bit alone in two bands."""
+    codes = []
+    for coarse in range(COARSE_CODES):
+        codes += [coarse * FINE_CODES, coarse * FINE_CODES + TOP_FINE]
+    for coarse in WEIGHT_BANDS:
+        codes += [coarse * FINE_CODES + (1 << bit) for bit in range(5)]
+    return codes
 
+
+def bit_shares(table):
+    """Each fine bit's share of its band's span, linear in the band number between the weight bands."""
+    shares = {}
+    for coarse in WEIGHT_BANDS:
+        base = coarse * FINE_CODES
+        needed = [base, base + TOP_FINE] + [base + (1 << bit) for bit in range(5)]
+        if not all(code in table for code in needed):
+            raise BenchError(f"band {coarse} lacks a fine weight code")
+        span = table[base + TOP_FINE] - table[base]
+        if span <= 0:
+            raise BenchError(f"band {coarse} is not monotonic")
+        shares[coarse] = [(table[base + (1 << bit)] - table[base]) / span for bit in range(5)]
+    return shares
+
+
+def interpolate_table(table):
+    """Line delay of all 512 codes from the band ends and the fine weights of two bands."""
+    shares = bit_shares(table)
+    low, high = WEIGHT_BANDS
+    full = {}
+    for coarse in range(COARSE_CODES):
+        base = coarse * FINE_CODES
+        if base not in table or base + TOP_FINE not in table:
+            raise BenchError(f"band {coarse} not measured at both ends")
+        span = table[base + TOP_FINE] - table[base]
+        position = (coarse - low) / (high - low)
+        weights = [span * (shares[low][bit] + position * (shares[high][bit] - shares[low][bit]))
+                   for bit in range(5)]
+        # the weights of a band need not add up to its span; spread the rest over the bits by weight
+        rest = span - sum(weights)
+        total = sum(1 << bit for bit in range(5))
+        weights = [weight + rest * (1 << bit) / total for bit, weight in enumerate(weights)]
+        for fine in range(FINE_CODES):
+            full[base + fine] = table[base] + sum(weights[bit] for bit in range(5) if fine >> bit & 1)
+    return full
+
+
+def residual(full, measured):
+    """Largest difference between the interpolated and the measured codes, in the table's unit."""
+    if not measured:
+        raise BenchError("no check code measured")
+    return max(abs(full[code] - value) for code, value in measured.items())
+
+
+# decks
 
 def corner_estimate(cor):
     return ESTIMATES.get(cor["name"], ESTIMATES["ss"])
@@ -191,85 +254,207 @@ def line_estimate(cor, code):
     return 4 * (offset + coarse * cell + fine * span / TOP_FINE) * 1e-9
 
 
-def base_lines(cor, title, source, codes):
-    lines = [title] + common.header_lines(cor) + common.netlist_lines(CELLS) + common.parent_lines(["line"])
+def base_lines(cor, title, source, code_sources):
+    """The line between inbuf and the phase loads, div8 and codecap on the clock, and the code
+    entering stage 1 through codecap with its enable held."""
+    lines = [title] + common.header_lines(cor) + common.netlist_lines(CELLS) + common.parent_lines(PARENTS)
     lines += [
         ".option method=trap klu",
         "vsup vdd 0 {vdd}",
         source,
         "rsrc src ref 50",
         "xin ref clk vdd 0 inbuf",
-        f"cclk clk 0 {CLOCK_LOAD}",
-        "xline clk ph0 ph90 ph180 ph270 ph360 " + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 line",
+        "cwclk clk 0 6f",
+        "xdiv8 clk clk_loop load sample vdd 0 div8",
+        "ven en 0 {vdd}",
+        "xcodecap clk en " + " ".join(f"d{bit}" for bit in range(13)) + " "
+        + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 codecap",
     ]
-    lines += [f"cph{phase} ph{phase} 0 {PHASE_LOAD}" for phase in (0, 90, 180, 270, 360)]
-    lines.append(f"csample ph360 0 {SAMPLER_LOAD}")
-    lines += codes
+    lines += [f"cwc{bit} c{bit} 0 3f" for bit in range(13)]
+    lines.append("xline clk ph0 ph90 ph180 ph270 ph360 " + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 line")
+    # each phase buffer drives 40 fF and one sampler input, idle with its clock low
+    lines.append("xvref vmid vdd 0 vref")
+    for phase in PHASES:
+        lines += [f"xcl{phase} ph{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4",
+                  f"xsa{phase} 0 ph{phase} vmid sq{phase} sqb{phase} vdd 0 saff"]
+    lines += code_sources
     return lines
 
 
+def clock_points(vdd, edges):
+    """PWL points of a clock that starts high, from (falling, rising) 50 % times with EDGE ramps."""
+    points = [f"0 {vdd}"]
+    last = 0.0
+    for fall, rise in edges:
+        if fall - EDGE / 2 <= last or rise - fall <= EDGE:
+            raise BenchError("clock edges out of order")
+        points += [f"{fall - EDGE / 2:.6g} {vdd}", f"{fall + EDGE / 2:.6g} 0",
+                   f"{rise - EDGE / 2:.6g} 0", f"{rise + EDGE / 2:.6g} {vdd}"]
+        last = rise + EDGE / 2
+    return points
+
+
+def clock_cycles(periods, duty, start=START):
+    """(falling, rising) 50 % times of cycles with the given periods, each starting with its fall."""
+    edges = []
+    fall = start + EDGE / 2
+    for period in periods:
+        edges.append((fall, fall + (1 - duty) * period))
+        fall += period
+    return edges
+
+
+def code_sources(vdd, changes):
+    """Sources on codecap's d pins from [(time, code, vernier)], the first at time 0."""
+    levels = [code_bits(code, vernier) for _, code, vernier in changes]
+    sources = []
+    for bit in range(13):
+        points = [f"0 {levels[0][bit] * vdd}"]
+        for (when, _, _), before, after in zip(changes[1:], levels, levels[1:]):
+            points.append(f"{when - EDGE / 2:.6g} {before[bit] * vdd} {when + EDGE / 2:.6g} {after[bit] * vdd}")
+        sources.append(f"vd{bit} d{bit} 0 pwl({' '.join(points)})")
+    return sources
+
+
 def high_input_nodesets(vdd):
-    """Operating-point guesses with the line input high, which the sweep's direct Newton start
-    needs at the longest codes."""
+    """Operating-point guesses with the line input high, which the longest codes need."""
     guesses = [("clk", vdd)]
     for stage in range(1, 5):
         inner = f"xline.xs{stage}"
         guesses += [(f"{inner}.t{tap}", vdd) for tap in range(1, 17)]
         guesses += [(f"{inner}.xd{cell}.mid", 0) for cell in range(1, 17)]
         guesses += [(f"xline.o{stage}", vdd), (f"{inner}.mout", 0), (f"{inner}.clk", vdd)]
-        guesses += [(f"{inner}.xmux.r{group}", 0) for group in range(4)]
-        guesses += [(f"{inner}.xmux.g{group}", vdd) for group in range(4)]
     return [".nodeset " + " ".join(f"v({node})={level}" for node, level in guesses[start:start + 8])
             for start in range(0, len(guesses), 8)]
 
 
-def sweep_deck(cor, points):
-    """One process, one transient per code. The code loads while the input is high at the
-    operating point, then a low pulse crosses the line and its rising edge is measured. The
-    pulse period exceeds the longest line, so no other rising edge is in the line."""
+def control(stop, vectors, name):
+    return [".control", "set num_threads=1", "set wr_singlescale", f"tran 1p {stop:.6g} 0 {TMAX}",
+            f"wrdata {name} " + " ".join(f"v({vector})" for vector in vectors), "quit", ".endc", ".end"]
+
+
+TRAIN_PERIOD = 2.4e-9
+
+
+def train_period(cor, code):
+    """Clock period for measuring a code: half of it must outlast the shrink of a pulse along the
+    line, about 600 ps over the longest line at ss."""
+    return max(TRAIN_PERIOD, 1.2e-9 + 0.25 * line_estimate(cor, code))
+
+
+def chain(points):
+    """Points in code order, with a code inserted wherever the coarse code would move by more
+    than one, so every change on the way is a fine change or one coarse step: [(code, vernier,
+    measured)]."""
+    ordered = sorted(dict.fromkeys(points))
+    steps = []
+    for code, vernier in ordered:
+        if steps:
+            last = steps[-1][0] // FINE_CODES
+            for coarse in range(last + 1, code // FINE_CODES):
+                steps.append((coarse * FINE_CODES + code % FINE_CODES, vernier, False))
+        steps.append((code, vernier, True))
+    return steps
+
+
+def codecap_nodesets(code, vernier, vdd):
+    """Operating-point guesses that put both of codecap's latches at the first code of a run."""
+    guesses = []
+    for bit, level in enumerate(code_bits(code, vernier)):
+        guesses += [(f"xcodecap.xb{bit}.m", level * vdd), (f"xcodecap.xb{bit}.mb", (1 - level) * vdd),
+                    (f"xcodecap.xb{bit}.s", (1 - level) * vdd), (f"c{bit}", level * vdd)]
+    return [".nodeset " + " ".join(f"v({node})={level}" for node, level in guesses[start:start + 8])
+            for start in range(0, len(guesses), 8)]
+
+
+def train_deck(cor, steps):
+    """A clock whose every rising edge loads the next code into codecap. Each stage takes the code
+    right after the edge has passed it, so the edge that follows crosses the line at that code.
+    A short pulse first loads the first code, and the train starts once that pulse has left the
+    line at any code, so the operating point's code does not matter; the first two train edges
+    measure the same code."""
     vdd = cor["vdd"]
-    lines = base_lines(cor, "stage code sweep",
-                       f"vsrc src 0 pulse({vdd} 0 {START} {EDGE} {EDGE} {LOW_PULSE} 1)",
-                       [f"vc{bit} c{bit} 0 dc 0" for bit in range(13)])
-    lines += high_input_nodesets(vdd)
-    lines += [".control", "set num_threads=1"]
-    for code, vernier in points:
-        stop = START + 2 * EDGE + LOW_PULSE + line_estimate(cor, code) + 0.3e-9
-        lines += [f"alter vc{bit} dc = {level * vdd}" for bit, level in enumerate(code_bits(code, vernier))]
-        lines += [f"tran 1p {stop:.4g} 0 {TMAX}",
-                  f"wrdata code_{code}_{vernier}.txt v(ph0) v(ph360)",
-                  "destroy all"]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    periods = [train_period(cor, code) for code, _, _ in steps]
+    first = START + EDGE / 2
+    start = first + PRELOAD_LOW + line_estimate(cor, FINE_CODES * COARSE_CODES - 1) + 0.5e-9
+    train = clock_cycles([max(periods[max(index - 1, 0):index + 2]) for index in range(len(steps) + 1)], 0.5,
+                         start)
+    changes = [(0, steps[0][0], steps[0][1])]
+    for index in range(1, len(steps)):
+        changes.append(((train[index - 1][1] + train[index][0]) / 2, steps[index][0], steps[index][1]))
+    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, [(first, first + PRELOAD_LOW)] + train))})"
+    lines = base_lines(cor, "stage code sweep", source, code_sources(vdd, changes))
+    lines += high_input_nodesets(vdd) + codecap_nodesets(steps[0][0], steps[0][1], vdd)
+    longest = max(line_estimate(cor, code) for code, _, _ in steps[-3:])
+    stop = train[-1][1] + EDGE + longest + 0.3e-9
+    lines += control(stop, ["ph0", "ph360"], "train.txt")
+    return "\n".join(lines) + "\n", train
+
+
+FIRST_EDGE_TOLERANCE = 7e-12
+
+
+def train_delays(wave, vdd, steps, edges):
+    """Line delay of each train edge, pairing the n-th rising edge of ph0 with the n-th of ph360
+    from the train's first falling edge on. Returns {(code, vernier): delay} of the measured steps."""
+    level = vdd / 2
+    begin = edges[0][0]
+    starts = [edge for edge in crossings(wave.time, wave["ph0"], level, "rise") if edge > begin]
+    ends = [edge for edge in crossings(wave.time, wave["ph360"], level, "rise") if edge > begin]
+    count = len(edges)
+    if len(starts) != count or len(ends) != count:
+        raise BenchError(f"{len(starts)} edges on ph0 and {len(ends)} on ph360 for {count} input edges"
+                         + (f", the last on ph360 at {ends[-1] * 1e9:.3f} ns" if ends else ""))
+    falls = crossings(wave.time, wave["ph360"], level, "fall")
+    delays = [end - start for start, end in zip(starts, ends)]
+    for end in ends[1:]:
+        if end - last_before(falls, end) < 0.3 * TRAIN_PERIOD:
+            raise BenchError(f"the low pulse before {end * 1e9:.3f} ns on ph360 shrank below "
+                             f"{0.3 * TRAIN_PERIOD * 1e12:.0f} ps")
+    if min(delays) <= 0:
+        raise BenchError("a 360 edge came before its 0 edge")
+    # a code that did not load moves its edge by at least one line LSB (14 ps at ff); the first edge
+    # after the long preload low can differ by a few ps (5.1 ps on a 6.57 ns code at ss)
+    if abs(delays[0] - delays[1]) > FIRST_EDGE_TOLERANCE:
+        raise BenchError(f"the first code did not hold: the first two edges took "
+                         f"{delays[0] * 1e9:.4f} and {delays[1] * 1e9:.4f} ns")
+    return {(code, vernier): delays[index + 1] for index, (code, vernier, measured) in enumerate(steps) if measured}
 
 
 def sweep(points, folder, cor=None, jobs=1):
     """Rising-edge line delay (ns) for (code, vernier) points, split over jobs processes."""
     cor = cor or common.corner()
     folder = Path(folder)
-    points = list(dict.fromkeys(points))
-    chunks = [points[index::jobs] for index in range(jobs) if points[index::jobs]]
+    ordered = sorted(dict.fromkeys(points))
+    if not ordered:
+        raise BenchError("no code to measure")
+    # split by simulated time, since long codes need long periods
+    cost = [train_period(cor, code) for code, _ in ordered]
+    share = sum(cost) / max(jobs, 1)
+    groups, total = [[]], 0.0
+    for point, weight in zip(ordered, cost):
+        if total >= share * len(groups) and len(groups) < jobs:
+            groups.append([])
+        groups[-1].append(point)
+        total += weight
+    chunks = [chain(group) for group in groups if group]
 
     def run(index):
         part = folder / f"sweep{index}"
         part.mkdir(parents=True, exist_ok=True)
-        common.run_ngspice(sweep_deck(cor, chunks[index]), part, "sweep")
-        return part
+        text, edges = train_deck(cor, chunks[index])
+        common.run_ngspice(text, part, "sweep")
+        wave = Waveforms(part / "train.txt", ["ph0", "ph360"])
+        try:
+            return train_delays(wave, cor["vdd"], chunks[index], edges)
+        except BenchError as error:
+            raise BenchError(f"sweep {index}: {error}") from None
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=max(jobs, 1)) as pool:
         parts = list(pool.map(run, range(len(chunks))))
-
-    level = cor["vdd"] / 2
     result = {}
-    for index, part in enumerate(parts):
-        for code, vernier in chunks[index]:
-            wave = Waveforms(part / f"code_{code}_{vernier}.txt", ["ph0", "ph360"])
-            rise = first_after(crossings(wave.time, wave["ph0"], level, "rise"), 0)
-            fall = first_after(crossings(wave.time, wave["ph360"], level, "fall"), 0)
-            end = first_after(crossings(wave.time, wave["ph360"], level, "rise"), fall)
-            if end - fall < LOW_PULSE / 2:
-                raise BenchError(f"code {code}: the low pulse shrank to {(end - fall) * 1e12:.0f} ps on ph360")
-            result[(code, vernier)] = edge_delay(wave.time, wave["ph0"], wave["ph360"], level) * 1e9
+    for part in parts:
+        result.update({key: delay * 1e9 for key, delay in part.items()})
     return result
 
 
@@ -279,22 +464,156 @@ def measure_line(codes, folder, vernier=0, jobs=1):
     return {code: measured[(code, vernier)] for code in codes}
 
 
-def sweep_points():
-    """Both ends of each band, the landing code of an up step across a band, and the vernier."""
-    codes = []
-    for coarse in range(COARSE_CODES):
-        codes += [coarse * FINE_CODES, coarse * FINE_CODES + TOP_FINE]
-        if coarse:
-            codes.append(coarse * FINE_CODES + 4)
-    return [(code, 0) for code in codes] + [(0, 15)]
+def full_table(folder, jobs=1, cor=None):
+    """Line delay in ns of all 512 codes, interpolated from the band ends and two bands' fine weights."""
+    measured = sweep([(code, 0) for code in table_points()], folder, cor, jobs)
+    return interpolate_table({code: delay for (code, _), delay in measured.items()})
 
 
-def gray_to_binary(value):
-    result = 0
-    while value:
-        result ^= value
-        value >>= 1
-    return result
+# duty and edges at a steady clock
+
+def high_fraction(time, values, level, start, stop):
+    """Mean high time over whole cycles between start and stop, as a fraction of the mean period."""
+    rises = [edge for edge in crossings(time, values, level, "rise") if start <= edge <= stop]
+    falls = crossings(time, values, level, "fall")
+    if len(rises) < 2:
+        raise BenchError("fewer than two rising edges to measure duty over")
+    highs = [first_after(falls, rise) - rise for rise in rises[:-1]]
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    return sum(highs) / len(highs) / period
+
+
+def steady_deck(cor, code, vernier, duty, period, cycles, vectors, title):
+    vdd = cor["vdd"]
+    edges = clock_cycles([period] * cycles, duty)
+    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, edges))})"
+    lines = base_lines(cor, title, source, code_sources(vdd, [(0, code, vernier)]))
+    lines += high_input_nodesets(vdd) + codecap_nodesets(code, vernier, vdd)
+    stop = edges[-1][1] + EDGE
+    lines += control(stop, vectors, "steady.txt")
+    return "\n".join(lines) + "\n", edges
+
+
+DUTY_CYCLES = 8
+
+
+def tap_duty(folder, code, duty, period, cor=None):
+    """High fraction of ph0, ph90, ph180, ph270 and ph360 for an input duty and period, over the
+    last three cycles of a steady clock."""
+    cor = cor or common.corner()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vectors = [f"ph{phase}" for phase in PHASES]
+    text, edges = steady_deck(cor, code, 0, duty, period, DUTY_CYCLES, vectors, "stage tap duty")
+    common.run_ngspice(text, folder, "duty")
+    wave = Waveforms(folder / "steady.txt", vectors)
+    start = edges[-4][1] - EDGE
+    return {name: high_fraction(wave.time, wave[name], cor["vdd"] / 2, start, wave.time[-1]) for name in vectors}
+
+
+def edge_time(time, values, low, high, direction):
+    """10 to 90 % times of every full edge in one direction. An edge is full when it is the first
+    crossing of its end level after its start level; a swing that turns back before its end level
+    leaves no edge here (the fine node's partial swings are counted apart)."""
+    if direction == "rise":
+        starts, ends = crossings(time, values, low, "rise"), crossings(time, values, high, "rise")
+    else:
+        starts, ends = crossings(time, values, high, "fall"), crossings(time, values, low, "fall")
+    times = []
+    for index, end in enumerate(ends):
+        start = last_before(starts, end)
+        if index and ends[index - 1] > start:
+            continue
+        times.append(end - start)
+    return times
+
+
+def partial_swings(time, values, low, high):
+    """Swings that turn back before the far level: a fall through high that rises through high
+    again before reaching low, or a rise through low that falls through low before reaching high."""
+    events = sorted([(when, "high", "rise") for when in crossings(time, values, high, "rise")]
+                    + [(when, "high", "fall") for when in crossings(time, values, high, "fall")]
+                    + [(when, "low", "rise") for when in crossings(time, values, low, "rise")]
+                    + [(when, "low", "fall") for when in crossings(time, values, low, "fall")])
+    turns = {("high", "fall", "rise"), ("low", "rise", "fall")}
+    return sum(1 for (_, level, first), (_, other, second) in zip(events, events[1:])
+               if level == other and (level, first, second) in turns)
+
+
+def full_edges(time, values, vdd, start, stop):
+    """Rising edges within a window: (full, partial). A full edge has gone below 10 % since the
+    last falling edge and reaches 90 % before the next one."""
+    middle = vdd / 2
+    rises = [edge for edge in crossings(time, values, middle, "rise") if start <= edge <= stop]
+    falls = crossings(time, values, middle, "fall")
+    full, partial = 0, 0
+    for rise in rises:
+        before = [edge for edge in falls if edge < rise]
+        after = [edge for edge in falls if edge > rise]
+        begin = before[-1] if before else time[0]
+        end = after[0] if after else time[-1]
+        lowest = min(value for when, value in zip(time, values) if begin <= when <= rise)
+        highest = max(value for when, value in zip(time, values) if rise <= when <= end)
+        if lowest < 0.1 * vdd and highest > 0.9 * vdd:
+            full += 1
+        else:
+            partial += 1
+    return full, partial
+
+
+EDGE_CYCLES = 9
+
+
+def fine_nodes(stage):
+    return [f"xline.o{stage}"]
+
+
+def edge_deck(cor, code):
+    vectors = ["clk", "ph0", "ph360"] + [node for stage in range(1, 5) for node in fine_nodes(stage)]
+    text, edges = steady_deck(cor, code, 15, 0.4, T600, EDGE_CYCLES, vectors, "stage edges at fine 31")
+    return text, vectors, edges
+
+
+def edge_figures(wave, vdd, edges, line_ns):
+    """Worst 10 to 90 % full edge of the fine nodes, their swings that turn back before the far
+    level, and the full-swing edge count on ph360 for the input rising edges from the third cycle on
+    whose 360 edge falls within the run."""
+    start = edges[2][1] - EDGE
+    line = line_ns * 1e-9
+    expected = [rise for _, rise in edges[2:] if rise + line + 0.3e-9 < wave.time[-1]]
+    if not expected:
+        raise BenchError("no input edge whose 360 edge lies in the run")
+    worst_edge = 0.0
+    swings = 0
+    for name in wave.values:
+        if name in ("clk", "ph0", "ph360"):
+            continue
+        swings += partial_swings(wave.time, wave[name], 0.1 * vdd, 0.9 * vdd)
+        for direction in ("rise", "fall"):
+            times = [value for value in edge_time(wave.time, wave[name], 0.1 * vdd, 0.9 * vdd, direction)]
+            if not times:
+                raise BenchError(f"no full {direction} on {name}")
+            worst_edge = max(worst_edge, max(times))
+    full, partial = full_edges(wave.time, wave["ph360"], vdd, expected[0] + line - 0.5e-9,
+                               expected[-1] + line + 0.3e-9)
+    return worst_edge, swings, full, partial, len(expected)
+
+
+# select timing
+
+def select_lines(stage, old, new):
+    """(old e, old f, new e, new f) of a coarse step that changes one select bit."""
+    position_old, position_new = gray(old), gray(new)
+    changed = position_old ^ position_new
+    if changed not in (1, 2, 4, 8):
+        raise BenchError(f"coarse {old} to {new} is not one gray step")
+    if changed < 4:
+        kind, index_old, index_new = "a", position_old & 3, position_new & 3
+    else:
+        kind, index_old, index_new = "b", position_old >> 2, position_new >> 2
+    inner = f"xline.xs{stage}"
+    return (f"{inner}.e{kind}{index_old}", f"{inner}.f{kind}{index_old}",
+            f"{inner}.e{kind}{index_new}", f"{inner}.f{kind}{index_new}")
 
 
 def tap_name(stage, tap):
@@ -303,8 +622,170 @@ def tap_name(stage, tap):
     return f"xline.xs{stage}.t{tap}"
 
 
-def select_names(stage):
-    return [f"xline.xs{stage}.xmux.{kind}{index}" for kind in ("ea", "fa", "eb", "fb") for index in range(4)]
+def gate_times(wave, level, lines, after):
+    """Times at which the old gate is off and the new gate is on, after a time."""
+    old_e, old_f, new_e, new_f = lines
+    off = max(first_after(crossings(wave.time, wave[old_e], level, "fall"), after),
+              first_after(crossings(wave.time, wave[old_f], level, "rise"), after))
+    on = min(first_after(crossings(wave.time, wave[new_e], level, "rise"), after),
+             first_after(crossings(wave.time, wave[new_f], level, "fall"), after))
+    return off, on
+
+
+def gate_margins(old_tap, new_tap, own_rises, off, on):
+    """Margins of one select change against the tap edges of the cycle it falls in.
+
+    old_tap and new_tap are (rising edges, falling edges); own_rises the rising edges at the stage
+    input. Returns (the old gate off before the old tap's next edge, the new gate on after the new
+    tap's edge, the new tap still high after the whole change)."""
+    anchor = last_before(own_rises, min(off, on))
+    old_rise = first_after(old_tap[0], anchor - 1e-15)
+    new_rise = first_after(new_tap[0], anchor - 1e-15)
+    off_margin = first_after(old_tap[1], old_rise) - off
+    on_margin = on - new_rise
+    down_margin = first_after(new_tap[1], new_rise) - max(off, on)
+    return off_margin, on_margin, down_margin
+
+
+def step_margins(wave, vdd, steps):
+    """Margins of every counted step in every stage: [(stage, old, new, off, on, down)]."""
+    level = vdd / 2
+    edges = {}
+
+    def tap_edges(stage, tap):
+        key = (stage, tap)
+        if key not in edges:
+            values = wave[tap_name(stage, tap)]
+            edges[key] = (crossings(wave.time, values, level, "rise"), crossings(wave.time, values, level, "fall"))
+        return edges[key]
+
+    found = []
+    for when, old_code, new_code, counted in steps:
+        old, new = old_code // FINE_CODES, new_code // FINE_CODES
+        if old == new or not counted:
+            continue
+        for stage in range(1, 5):
+            off, on = gate_times(wave, level, select_lines(stage, old, new), when)
+            margins = gate_margins(tap_edges(stage, old), tap_edges(stage, new), tap_edges(stage, 0)[0], off, on)
+            found.append((stage, old_code, new_code) + margins)
+    if not found:
+        raise BenchError("no coarse step measured")
+    return found
+
+
+HOLD_CYCLES = 1
+
+
+def walk_plan(table):
+    """Walk steps at fine 0, each at the shortest period at which the walk takes it."""
+    plan = [(T600, 0, True)]
+    for coarse in range(COARSE_CODES - 1):
+        period = max(T600, table[coarse * FINE_CODES] * 1e-9 + 20e-12)
+        if period > T300:
+            break
+        plan.append((period, (coarse + 1) * FINE_CODES, True))
+    return plan
+
+
+def crossing_plan(table):
+    """Band crossings at the period of each band-top line: up from fine 31 to fine 4 of the band
+    above, and down again to fine 27 of the band below. Each band is entered from the last by a
+    coarse step up to its top code."""
+    plan = []
+    for coarse in range(COARSE_CODES - 1):
+        period = table[coarse * FINE_CODES + TOP_FINE] * 1e-9
+        if not T600 <= period <= T300:
+            continue
+        top = coarse * FINE_CODES + TOP_FINE
+        landing = step_up(top)
+        plan += [(period, top, True), (period, landing, True),
+                 (period, step_down(landing - landing % FINE_CODES), True)]
+    return plan
+
+
+def plan_deck(cor, plan, duty, title):
+    """Codes loaded one every HOLD_CYCLES, each through codecap at a rising input edge, with the
+    period of its own segment. Returns the deck, its vectors and the steps (load time, old, new,
+    counted)."""
+    vdd = cor["vdd"]
+    periods = [plan[0][0]] * HOLD_CYCLES
+    for period, _, _ in plan[1:]:
+        periods += [period] * HOLD_CYCLES
+    periods += [plan[-1][0]] * 2
+    edges = clock_cycles(periods, duty)
+    changes = [(0, plan[0][1], 0)]
+    steps = []
+    for index in range(1, len(plan)):
+        load = edges[HOLD_CYCLES * index][1]
+        previous_rise = edges[HOLD_CYCLES * index - 1][1]
+        # d changes in the high half before the loading edge, while codecap's master is shut
+        change = (previous_rise + edges[HOLD_CYCLES * index][0]) / 2
+        changes.append((change, plan[index][1], 0))
+        steps.append((load, plan[index - 1][1], plan[index][1], plan[index][2]))
+    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, edges))})"
+    lines = base_lines(cor, title, source, code_sources(vdd, changes))
+    lines += high_input_nodesets(vdd) + codecap_nodesets(plan[0][1], 0, vdd)
+    vectors = ["clk"] + [f"xline.o{stage}" for stage in range(1, 5)]
+    for _, old, new, counted in steps:
+        if old // FINE_CODES == new // FINE_CODES or not counted:
+            continue
+        for stage in range(1, 5):
+            vectors += [tap_name(stage, old // FINE_CODES), tap_name(stage, new // FINE_CODES)]
+            vectors += list(select_lines(stage, old // FINE_CODES, new // FINE_CODES))
+    vectors = list(dict.fromkeys(vectors))
+    lines += control(edges[-1][1] + EDGE, vectors, "plan.txt")
+    return "\n".join(lines) + "\n", vectors, steps
+
+
+# fine switch after a long off time
+
+SWITCH_IDLE = 200e-9
+
+
+def fine_switch_deck(cor):
+    """Fine 0 for 200 ns with the input low, fine 31 loaded at the next rising edge."""
+    vdd = cor["vdd"]
+    fall = START + EDGE / 2
+    edges = [(fall, fall + PRELOAD_LOW), (fall + PRELOAD_LOW + PRELOAD_GAP, fall + PRELOAD_LOW + PRELOAD_GAP + SWITCH_IDLE)]
+    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, edges))})"
+    lines = base_lines(cor, "fine switch after a long off time", source,
+                       code_sources(vdd, [(0, 0, 0), (edges[1][0] + 100e-9, TOP_FINE, 0)]))
+    lines += high_input_nodesets(vdd) + codecap_nodesets(0, 0, vdd)
+    stop = edges[1][1] + line_estimate(cor, TOP_FINE) + 1e-9
+    vectors = ["clk"] + [node for stage in range(1, 5) for node in fine_nodes(stage)]
+    # the idle stretch carries no edge, so it runs at a coarse step and breakpoints every 5 ps keep
+    # the step fine over the last edge
+    lines += tick_source(edges[1][1] - 0.5e-9, stop)
+    lines += [".control", "set num_threads=1", "set wr_singlescale",
+              f"tran 1p {stop:.6g} 0 200p",
+              "wrdata fine.txt " + " ".join(f"v({name})" for name in vectors), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors, edges[1][1]
+
+
+def tick_source(start, stop):
+    """A dummy source whose corners every TMAX force the time step down to TMAX in a window."""
+    points = []
+    count = int((stop - start) / TMAX) + 1
+    for index in range(count):
+        points.append(f"{start + index * TMAX:.6g} {index % 2 * 1e-3}")
+    return [f"vtick tick 0 pwl(0 0 {' '.join(points)})", "rtick tick 0 1k"]
+
+
+def fine_node_minimum(wave, vdd, after):
+    """Lowest level of each stage output once it has risen past 90 % after a time."""
+    lowest = []
+    for stage in range(1, 5):
+        values = wave[f"xline.o{stage}"]
+        start = first_after(crossings(wave.time, values, 0.9 * vdd, "rise"), after)
+        lowest.append(min(value for when, value in zip(wave.time, values) if when >= start))
+    return min(lowest)
+
+
+def worst(values, name):
+    values = list(values)
+    if not values:
+        raise BenchError(f"no {name} measured")
+    return min(values)
 
 
 def lock_band(table, period):
@@ -320,113 +801,6 @@ def lock_band(table, period):
     return min(distance, key=lambda coarse: (distance[coarse], coarse))
 
 
-def step_sequence(band):
-    """Coarse codes around a band: one up and one down step through each neighbour."""
-    if band == 0:
-        return [0, 1, 0, 1, 0]
-    if band == COARSE_CODES - 1:
-        return [band, band - 1, band, band - 1, band]
-    return [band, band + 1, band, band - 1, band]
-
-
-HOLD_CYCLES = 3
-MARGIN_PERIODS = {"margin_600": 1 / 600e6, "margin_435": 1 / 435e6}
-
-
-def margin_deck(cor, period, sequence):
-    """Input at 40 % duty, a coarse step at the top fine code every few cycles. Each change
-    reaches stage 1 at an input rising edge, while stage 1's register is closed."""
-    vdd = cor["vdd"]
-    delay = 0.3e-9
-    low = 0.6 * period - EDGE
-    rises = [delay + EDGE + low + EDGE / 2 + cycle * period for cycle in range(HOLD_CYCLES * len(sequence) + 1)]
-    changes = [rises[HOLD_CYCLES * (index + 1) - 1] for index in range(len(sequence) - 1)]
-    codes = [coarse * FINE_CODES + TOP_FINE for coarse in sequence]
-    sources = []
-    for bit in range(13):
-        levels = [code_bits(code)[bit] * vdd for code in codes]
-        points = [f"0 {levels[0]}"]
-        for when, before, after in zip(changes, levels, levels[1:]):
-            points.append(f"{when - EDGE / 2:.5g} {before} {when + EDGE / 2:.5g} {after}")
-        sources.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})")
-    lines = base_lines(cor, "stage switch margins", f"vsrc src 0 pulse({vdd} 0 {delay} {EDGE} {EDGE} {low:.5g} "
-                       f"{period:.5g})", sources)
-    taps = sorted({tap for coarse in sequence for tap in (coarse - 1, coarse, coarse + 1) if 0 <= tap < 16})
-    vectors = ["clk"] + [f"xline.o{stage}" for stage in range(1, 5)]
-    for stage in range(1, 5):
-        vectors += [tap_name(stage, tap) for tap in taps if tap] + [f"xline.xs{stage}.clk"]
-        vectors += [f"xline.k{stage}_{bit}" for bit in range(5, 9)] + select_names(stage)
-    vectors = list(dict.fromkeys(vectors))
-    stop = rises[-1]
-    lines += [".control", "set num_threads=1", f"tran 1p {stop:.5g} 0 {TMAX}",
-              "wrdata margins.txt " + " ".join(f"v({name})" for name in vectors), "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", vectors, changes, codes
-
-
-def margins_from_run(wave, vdd, changes, sequence, window=(0.1e-9, 0.6e-9)):
-    """Up and down margins of every coarse step in every stage, in the waveform's time unit.
-    The select crossings of a stage are taken within a window around its latched code bit."""
-    level = vdd / 2
-    up, down = [], []
-    edges = {}
-
-    def tap_edges(stage, tap):
-        key = (stage, tap)
-        if key not in edges:
-            values = wave[tap_name(stage, tap)]
-            edges[key] = (crossings(wave.time, values, level, "rise"), crossings(wave.time, values, level, "fall"))
-        return edges[key]
-
-    for index, when in enumerate(changes):
-        old, new = sequence[index], sequence[index + 1]
-        bit = 5 + (gray(old) ^ gray(new)).bit_length() - 1
-        arrival = when
-        for stage in range(1, 5):
-            clock = wave[f"xline.xs{stage}.clk"]
-            if value_at(wave.time, clock, arrival) > level:
-                raise BenchError(f"stage {stage} register open when its code changed at {arrival * 1e9:.3f} ns")
-            direction = "rise" if (gray(new) >> (bit - 5)) & 1 else "fall"
-            latched = first_after(crossings(wave.time, wave[f"xline.k{stage}_{bit}"], level, direction), arrival)
-            selects = []
-            for name in select_names(stage):
-                selects += [edge for kind in ("rise", "fall")
-                            for edge in crossings(wave.time, wave[name], level, kind)
-                            if latched - window[0] < edge < latched + window[1]]
-            if len(selects) < 2:
-                raise BenchError(f"stage {stage}: no select change after {latched * 1e9:.3f} ns")
-            margin = step_margin("up" if new > old else "down", tap_edges(stage, old), tap_edges(stage, new), selects)
-            (up if new > old else down).append(margin)
-            arrival = latched
-    return up, down
-
-
-def fine_switch_deck(cor):
-    """Fine 0 for 200 ns with the input low, fine 31 loaded before the next rising edge."""
-    vdd = cor["vdd"]
-    sources = [f"vc{bit} c{bit} 0 pwl(0 0 100n 0 100.1n {vdd})" if bit < 5 else f"vc{bit} c{bit} 0 dc 0"
-               for bit in range(13)]
-    lines = base_lines(cor, "fine switch after a long off time",
-                       f"vsrc src 0 pulse({vdd} 0 1n {EDGE} {EDGE} {SWITCH_IDLE} 1)", sources)
-    stop = 1e-9 + SWITCH_IDLE + 2 * EDGE + line_estimate(cor, TOP_FINE) + 1e-9
-    vectors = ["clk"] + [f"xline.o{stage}" for stage in range(1, 5)]
-    lines += [".control", "set num_threads=1", f"tran 10p {stop:.5g} 0 50p",
-              "wrdata fine.txt " + " ".join(f"v({name})" for name in vectors), "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", vectors
-
-
-SWITCH_IDLE = 200e-9
-
-
-def fine_node_minimum(wave, vdd, after):
-    """Lowest level of each stage output once it has risen past 90 % after a time."""
-    lowest = []
-    for stage in range(1, 5):
-        values = wave[f"xline.o{stage}"]
-        start = first_after(crossings(wave.time, values, 0.9 * vdd, "rise"), after)
-        lowest.append(min(value for when, value in zip(wave.time, values) if when >= start))
-    return min(lowest)
-
-
 def write_table(path, table):
     with open(path, "w") as out:
         out.write("code,line_ns\n")
@@ -436,16 +810,21 @@ def write_table(path, table):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--dir", help="run folder (default: signoff's, else build/stage/<corner>)")
+    parser.add_argument("--folder", "--dir", dest="folder",
+                        help="run folder (default: signoff's, else build/stage/<corner>)")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("STAGE_JOBS", "1")))
     args = parser.parse_args()
     cor = common.corner()
-    folder = Path(args.dir) if args.dir else common.workdir("stage")
+    folder = Path(args.folder) if args.folder else common.workdir("stage")
     folder.mkdir(parents=True, exist_ok=True)
+    vdd = cor["vdd"]
 
-    measured = sweep(sweep_points(), folder, cor, args.jobs)
+    # delay table
+    points = [(code, 0) for code in table_points() + list(CHECK_CODES)] + [(0, 15)]
+    measured = sweep(points, folder, cor, args.jobs)
     table = {code: delay for (code, vernier), delay in measured.items() if vernier == 0}
-    write_table(folder / "stage_table.csv", table)
+    full = interpolate_table({code: table[code] for code in table_points()})
+    write_table(folder / "stage_table.csv", full)
     overlaps = band_overlaps(table)
     cells = coarse_cells(table)
     figures = {
@@ -456,37 +835,68 @@ def main():
         "cell_ps": sum(cells.values()) / len(cells) * 1e3,
         "lsb_ps": fine_lsb(table) * 1e3,
         "vernier_step_ps": (measured[(0, 15)] - measured[(0, 0)]) / 4 * 1e3,
+        "table_residual_ps": residual(full, {code: table[code] for code in CHECK_CODES}) * 1e3,
     }
+
+    # transients at a steady or stepped clock
+    edge_code = lock_band(table, T600 * 1e9) * FINE_CODES + TOP_FINE
     decks = {}
-    for name, period in MARGIN_PERIODS.items():
-        sequence = step_sequence(lock_band(table, period * 1e9))
-        decks[name] = (margin_deck(cor, period, sequence), sequence)
-    switch_text, switch_vectors = fine_switch_deck(cor)
+    for duty in (0.4, 0.6):
+        tag = int(duty * 100)
+        decks[f"walk{tag}"] = plan_deck(cor, walk_plan(table), duty, f"stage walk steps, {tag} % duty")
+        plan = crossing_plan(table)
+        if plan:
+            decks[f"cross{tag}"] = plan_deck(cor, plan, duty, f"stage band crossings, {tag} % duty")
+    edge_text, edge_vectors, edge_edges = edge_deck(cor, edge_code)
+    switch_text, switch_vectors, switch_rise = fine_switch_deck(cor)
 
     def run(name):
         part = folder / name
         part.mkdir(parents=True, exist_ok=True)
+        if name == "edges":
+            common.run_ngspice(edge_text, part, name)
+            return name, Waveforms(part / "steady.txt", edge_vectors)
         if name == "fine_switch":
             common.run_ngspice(switch_text, part, name)
             return name, Waveforms(part / "fine.txt", switch_vectors)
-        (text, vectors, _, _), _ = decks[name]
+        if name == "duty":
+            return name, tap_duty(part, edge_code - TOP_FINE, 0.4, T600, cor)
+        text, vectors, _ = decks[name]
         common.run_ngspice(text, part, name)
-        return name, Waveforms(part / "margins.txt", vectors)
+        return name, Waveforms(part / "plan.txt", vectors)
 
+    # longest runs first, so the two workers finish together
+    names = sorted(decks, key=lambda name: not name.startswith("cross")) + ["fine_switch", "edges", "duty"]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        waves = dict(pool.map(run, list(decks) + ["fine_switch"]))
+        results = dict(pool.map(run, names))
 
-    up, down = [], []
-    for name, ((_, _, changes, _), sequence) in decks.items():
-        steps_up, steps_down = margins_from_run(waves[name], cor["vdd"], changes, sequence)
-        up += steps_up
-        down += steps_down
-    figures["up_margin_ps"] = worst(up, "up step") * 1e12
+    off, on, down = [], [], []
+    for name in decks:
+        for stage, old, new, off_margin, on_margin, down_margin in step_margins(results[name], vdd, decks[name][2]):
+            off.append(off_margin)
+            on.append(on_margin)
+            if new < old and name.endswith("40"):
+                down.append(down_margin)
+    figures["old_gate_margin_ps"] = worst(off, "old gate margin") * 1e12
+    figures["new_gate_margin_ps"] = worst(on, "new gate margin") * 1e12
     figures["down_margin_ps"] = worst(down, "down step") * 1e12
-    figures["fine_node_min_v"] = fine_node_minimum(waves["fine_switch"], cor["vdd"], 1e-9 + SWITCH_IDLE)
+    fine_edge, swings, full_count, partial_count, expected = edge_figures(results["edges"], vdd, edge_edges,
+                                                                  measured.get((edge_code, 0), line_estimate(cor, edge_code) * 1e9))
+    figures["fine_edge_ps"] = fine_edge * 1e12
+    figures["fine_partial_swings"] = swings
+    figures["edges_full"] = full_count
+    figures["edges_expected"] = expected
+    figures["edges_lost"] = expected - full_count + partial_count
+    figures["fine_node_min_v"] = fine_node_minimum(results["fine_switch"], vdd, switch_rise)
+    for phase, fraction in results["duty"].items():
+        figures[f"duty_{phase}"] = fraction
 
+    # a lost edge is a miss of the design, judged by its own row; the run itself worked
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    if full_count < expected or partial_count:
+        print(f"stage bench: at fine 31, 600 MHz and 40 % duty ph360 gave {full_count} full edges of {expected}"
+              f" and {partial_count} partial ones", file=sys.stderr)
 
 
 if __name__ == "__main__":

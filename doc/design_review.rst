@@ -108,6 +108,171 @@ carries and the test or run that covers it. A test marked *later* is not built y
      - The budget uses about 2 fF per um of gate width, and the delay tables settle it.
      - Rows power_closed and power_open on the lock bench.
 
+Second revision
+---------------
+
+The first loop was read at every corner after it locked at tt, and the revised plan was reviewed twice more. These findings changed the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - The lock check stepped 33 ps (T/50). At ff and a fixed code its 0 to 360 degree delay wandered by 27 ps from cycle to cycle and read 47 ps long, so lock_corners and frozen_error failed. The stage bench loaded the line with plain capacitors and took its code from ideal sources.
+     - serious
+     - Every transistor deck that reads a timing steps at most 5 ps over the measured cycles, and keeps only the vectors it reads. The stage bench loads the line with the real codecap, the next stage and the phase buffers.
+     - Lock and stage benches at every corner. The first-cut core at ff, code 101 with three vernier units, read 9.96 ps of open-loop error at a 5 ps step and 11.11 ps at 2.5 ps (``make lock`` with ``--open-code``, schematic), against 47 ps at 33 ps. The second-cut core at ff, code 108, read 4.03 ps at 5 ps and 5.13 ps at
+       2.5 ps. Halving the step moved the error by 1.10 ps. With the mux16 defaults, the core at ff
+       and code 107 (``CORNER=ff bench/lock.py --open-code 107 --step-ps S``, schematic) read 9.00 ps at
+       5 ps, 7.90 ps at 2.5 ps and 7.62 ps at 1.25 ps: halving the step from 2.5 to 1.25 ps moved the
+       error by 0.28 ps, under 1 ps, and from 5 to 2.5 ps by 1.10 ps, so the benches' 5 ps step reads
+       this error about 1.4 ps long.
+   * - DR14
+     - The ss minimum line was 1.451 ns on the schematic against 1.50 ns, with no room for the wire capacitance of a drawn stage.
+     - serious
+     - A faster path for the minimum code, a stronger fine driver and less fixed junction, paid for from the ff maximum.
+     - Row line_min on the stage bench at every corner, and later on the extracted stage.
+   * - DR15
+     - At ss, fine 31 and 600 MHz with 46 % duty the fine node's edge took about 500 ps and ph360 lost whole pulses, which the SAR reads as a wrong detector decision.
+     - serious
+     - The fine node's 10 to 90 % edge stays under 200 ps at fine 31 with the vernier unit at ss.
+     - Stage bench edge time and full-swing edge count at fine 31, 600 MHz and 40 % duty at every corner. A missing edge fails the bench.
+   * - DR16
+     - The first switch margin measured a shortened high pulse, not the hazard. On an up step at ss, 510 MHz and 40 % duty the old gate turned off 6 ps before the old tap fell.
+     - serious
+     - The select change falls in a window from one cell after the stage's own edge to one cell before the old tap's next edge.
+     - Stage bench margins as gate timing against tap edges, for walk steps at fine 0 from 300 to 600 MHz and band crossings at the band-top period, at 40 and 60 % duty and every corner.
+   * - DR17
+     - At ss and 110 C with the reference stopped, the TSPC counter advanced on leakage, clk_loop toggled with no reference and the windows stuck high.
+     - serious
+     - Static storage in div8.
+     - Stopped-reference bench (``bench/stopped.py``): 20 us stopped high and low at ss and ff at 110 C, no clk_loop or window edge during the stop, a full count after the restart, and the stopped power. The planted fault that leaves out the slave keeper ([[fault]] on row stopped_edges) gave one edge during the stop at ss by hand.
+   * - DR18
+     - At ss on the 2T code with 48 to 52 % duty, h90 and h270 read the true-lock pattern, because pulse widening grows along the line and the samplers see falling edges at 2T.
+     - serious
+     - Superseded in part by DR23: the 2T case is caught by hcheck at any duty.
+     - Sampler bench at 2T, 40 to 60 % duty, every corner; logic-bench and model cases with a duty for each tap.
+   * - DR19
+     - One inverted detector reading froze a vernier setting 0.9 LSB long, and 10 MHz ripple moved the result by 1.25 LSB.
+     - serious
+     - Each vernier bit is decided by five or more of eight readings at its trial setting.
+     - Logic bench (SystemVerilog and around the model): one inverted reading in each bit and ripple on the line. Model cases ``bad_reading`` and ``ripple``.
+   * - DR20
+     - From coarse 13 to 15 at 300 MHz the ramp down and walk up took 272 to 312 reference cycles against the 256 of the reference requirements.
+     - serious
+     - Superseded by DR29. Row lock_time_reference holds lock_cycles to 255.
+     - Model bench lock_cycles over every start code of the corner.
+   * - DR21
+     - A planted ramp fault gave 26 failed checks and a passing make target. The DR4 check counted changed Gray bits, so coarse 15 to 0 in one update passed.
+     - moderate
+     - The logic bench around the model is the sign-off bench ``logic`` printing ``failures``. The DR4 check uses the binary coarse distance.
+     - The planted unheld-jump fault ([[fault]] on row logic_bench).
+   * - DR22
+     - A CTRL write right after ACTIVATE started a cold walk. AVERAGE paired a code with another setting's vernier. Clearing CLOSED never froze. dgate ran on in FROZEN.
+     - moderate
+     - The command is captured from the accepted ACTIVATE write in the pclk domain. AVERAGE is written as one setting. CLOSED reaches the loop through a synchroniser. pd_en enables dgate.
+     - Register bench (back-to-back writes, PRELOAD after ACTIVATE, AVERAGE as one setting), logic-bench cases, the bring-up check that AVERAGE equals CODE, and row power_open.
+   * - DR23
+     - A fixed harmonic sampling instant cannot keep 100 ps from every edge at true lock and at 2T over 300 to 600 MHz. Locks from 300 to 400 MHz would read as wrong.
+     - serious
+     - The samplers at the gated 0 degree edge stay for true lock, T/2, 3T and 4T. hcheck divides ph90 and ph270 by two and samples them at the rising 0 and 180 degree edges, which tells 2T at any duty. A reading counts as true lock only when both agree.
+     - Sampler bench (``bench/sampler.py``) at true lock from 300 to 600 MHz in 50 MHz steps, 2T, T/2, 3T and 4T, 40 to 60 % duty, every corner.
+   * - DR24
+     - An ACTIVATE while the code sat near coarse 15 after a failed walk started from 4.26 T at ss, where the samplers read the true-lock pattern at 4T.
+     - serious
+     - Superseded by DR29: every activation jumps to code 0 with the line held.
+     - Model cases ``activate_failing_walk`` and ``activate_after_fail``, and the same logic-bench cases.
+   * - DR25
+     - At ff the 600 MHz lock code is below the 360 degree low time at 300 MHz, so the descent ran to coarse 0 and the walk climbed back: 272 cycles.
+     - serious
+     - Superseded by DR29.
+     - Model bench lock_cycles from every lock code of the corner.
+   * - DR26
+     - The move to PRELOAD, one coarse step an update, took 25 updates after reset at ff and 300 MHz.
+     - serious
+     - Superseded by DR29: the preload is a held jump.
+     - Model bench relock_cycles from reset and from each lock code.
+   * - DR27
+     - Loading each of 512 codes through codecap on the core costs over an hour a corner at the fine step.
+     - moderate
+     - The full table comes from the stage bench with the real loads. The lock bench measures the settled code on the core and moves the model's table by that residual.
+     - ``table_residual_ps`` printed by the lock bench at every corner; the stage bench prints the worst residual of its interpolated table.
+   * - DR28
+     - codecap had no reset, so a short reset moved the line to code 0 at the next load window, after the phase clocks were back on.
+     - moderate
+     - Superseded by DR32.
+     - See DR32.
+   * - DR29
+     - The DR20 and DR24 to DR26 fixes left lock at 240 of 255 and relock at 152 of 160 cycles, and relied on readings taken while the code descended.
+     - serious
+     - lgate holds the line high while the code jumps to 0 on ACTIVATE or to PRELOAD with PRELOAD_EN, and releases it in a high half. Every other change stays one step an update.
+     - Model bench lock_cycles and relock_cycles; the jump bench (``bench/jump.py``) from code 0 to 480 and back at 300, 450 and 600 MHz, 40 and 60 % duty, every corner.
+   * - DR30
+     - line_en left the logic at an uncontrolled point of the reference cycle, and at 556 MHz with 50 % duty the gate closed on a falling edge and made a low runt.
+     - serious
+     - lgate retimes line_en on the falling reference edge, so the gate changes only at the start of a high half. A jump takes two updates.
+     - Jump bench edge counts and lgate timing margins at every corner.
+   * - DR31
+     - The held update has no sampler edge, so the release S0 acted on a stale 'too long' and the walk at ss and 600 MHz settled at 2T.
+     - serious
+     - The release S0 registers no code and ignores the samplers. The model keeps the samplers' values through a held update.
+     - Logic-bench and model case ``too_long_latched`` at ss and 600 MHz.
+   * - DR32
+     - Clearing codecap and the stage registers at reset switched every stage to tap 0 while the line ran, leaving a 0.19 ns pulse on ph270.
+     - moderate
+     - presetn clears neither. The logic leaves reset holding the line, loads code 0 once the loop runs and releases the line one update later.
+     - Logic-bench reset cases, the Icarus reset test (row logic_reset) and the phase-edge counts around resets in the stopped-reference bench.
+   * - DR33
+     - A binary-distance DR4 check fails every activation from above coarse 1, and loosening it drops DR4.
+     - moderate
+     - A change of more than one coarse step is accepted only in an update where the line is held from the S0 before the load to the S0 after it.
+     - The jump check of the logic bench around the model, and the planted unheld-jump fault.
+   * - DR34
+     - The handshake and the held jump add about 24 cycles before TRACK, so a transistor run from activation to lock takes about 32 minutes at tt.
+     - moderate
+     - The transistor closed loop starts from a PRELOAD activation four codes from the table's lock code, which the specification allows, and the jump has its own bench.
+     - The lock bench's ``cpu_s`` at every corner.
+
+Cases from a second review of the plan
+--------------------------------------
+
+Four cases were worked through the plan and the specification without simulation. Each held for the plan as it then stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Locked at 300 MHz with CLOSED set, a step to 600 MHz leaves the line at 2T. With 80 ps of gate delay, 53 % duty and 15 ps of widening a stage, h90 and h270 read the true-lock pattern.
+     - serious
+     - Held for the first revision. hcheck (DR23) catches 2T on rising edges only, and the model's taps carry measured duty and widening.
+     - Sampler bench at 2T; logic-bench and model step cases with unequal tap duty.
+   * - C2
+     - Row lock_time allowed 512 cycles where the reference requirements ask for under 256, and the cold walk from coarse 15 took 376 cycles.
+     - serious
+     - Held. Row lock_time_reference holds lock_cycles to 255, and every activation starts with the held jump (DR29).
+     - Model bench lock_cycles.
+   * - C3
+     - The TSPC divider held its state on floating nodes, so a reference gated off at 110 C could leave it in a wrong state that clocks the logic every cycle.
+     - serious
+     - Held, the same fault as DR17. div8 uses static flip-flops.
+     - Stopped-reference bench.
+   * - C4
+     - Three single readings over 24 cycles set the vernier after a 128-update average, so 40 ns of supply 1 % low at ss froze a setting 20 ps short.
+     - serious
+     - Held, the same fault as DR19. Each vernier bit takes the majority of eight readings, spread over eight updates, in place of the suggested majority over the whole averaging length.
+     - Logic-bench ripple cases and the model's ``ripple`` case.
+
 Departures from the architecture
 --------------------------------
 

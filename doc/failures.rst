@@ -38,6 +38,54 @@ inverter went back to 0.42/1.26 um.
 largest cell to 170 ps and cut the ss overlap to 2.8 codes. Fix: p/n 3 again, and a 2 ns measurement
 pulse.
 
+**Second cut: the minimum path.** The ss minimum line was 1.451 ns. A tristate root carrying the
+16-unit capacitor on the mux output raised it to 1.551 ns with a 920 ps edge at fine 31, and two fine
+drivers with the 16-unit capacitor on the inner node gave a 297 ps edge but a 1.904 ns minimum. Larger
+leaf gates alone grew the ss 0-to-1 cell to 187 ps and cut the band 0/1 overlap to 0.4 codes. Fix:
+larger restoring inverters and root gates, 0.65/1.3 um leaf gates, the second inverter of each cell
+doubled, and the fine switches sharing their output diffusion in pairs (ss minimum 1.242 ns).
+
+**Open: the fine node's edge at ss (DR15).** At fine 31 with the vernier unit the fine node's 10 to
+90 % edge was 460 and 495 ps on the first cut, 297 and 340 ps with two fine drivers (at a 1.904 ns
+minimum line), and is 544 ps on the second cut, where ph360 loses one edge of five at 600 MHz and 40 %
+duty. On one node the switched capacitors lengthen the edge by two to three times the delay they add,
+so 200 ps needs the span split over three or more nodes or another fine element. The row fine_edges
+stays listed with these three attempts.
+
+**The old select gate at ss switched late (DR16).** On the walk step from coarse 0 to 1 at 600 MHz and
+40 % duty, stage 1's old gate turned off 108 ps after its tap's next edge, and 74 ps after it once the
+decode moved ahead of the stage latches. codecap's clock-to-q was about 445 ps at ss, so the code
+reached stage 1 after its latch had opened. Sizing the slave and output stage alone gained 43 ps. Fix:
+a stronger clock-gate stack and clock inverter in codecap (clk to ck 244 to 153 ps) with a wider master
+inverter, slave pass gate and output inverter, 285 ps clock-to-q, and +113 ps of margin at ss
+(``bench/stage.py`` by hand at ss, schematic).
+
+**The table lost edges at long codes.** A pulse train at a fixed 2.4 ns period lost 8 of 24 edges at
+ss. Fix: the train's period grows with the code.
+
+**The table run started from the wrong code.** At tt the operating point did not hold the intended
+select, and the first edge took another code. Fix: a loading pulse and a gap before the train.
+
+**Open: the line loses pulses at code 480 at ss (jump bench).** At 40 % duty and 450 or 600 MHz the
+high pulse shrinks by about 170 ps a stage at the top coarse codes, and ph270 and ph360 lose whole
+pulses (14 short pulses and 42 missing edges over the jump cases). The gate itself is clean. No lock
+code lies there at those frequencies, but the jump bench runs the line there.
+
+Divider and line gate
+---------------------
+
+**The dynamic divider ran on leakage.** See DR17. Fix: static master-slave flip-flops with clocked
+keepers. With the reference stopped 20 us high and 20 us low at ss and ff at 110 C no clk_loop, window,
+line or phase edge came, and the first clk_loop after the restart came eight cycles later.
+
+**A breakpoint source made the jump bench crawl.** A PWL source with a corner every 5 ps made ngspice
+step at about 0.8 ps, because it cuts the step to a tenth of the breakpoint spacing after each corner.
+Fix: the edge-count run steps freely with KLU, and lgate's timing comes from a separate 5 ps run.
+
+**lgate's delay read 216 ps at tt.** The operating point left a select that held lclk at 0.32 V against
+the gate's weak pull-up until the first release. Fix: held starts set lclk high at the operating point,
+and the delay counts running edges only.
+
 Detector and clock gate
 -----------------------
 
@@ -69,11 +117,21 @@ Logic co-simulation
 the tt check of the sign-off run stopped with no figures. Fix: a warning line is no failure. Errors,
 failed measures, a singular matrix and a step too small still are.
 
-**Open: at ff the core's line is longer than the stage table.** The transistor check at the settled
+**At ff the core's line read 45 ps longer than the stage table.** The transistor check at the settled
 code 101 (three vernier units) read 'too long' even two codes below it and gave a 47 ps 0-to-360
-error, where the table put the line 12 ps under the period. The cause is not found yet. The stage
-bench loads the line with plain capacitors for the samplers, div8 and codecap, and the core with the
-blocks themselves, which is the first difference to look at.
+error. The cause was the time step: the check stepped at most 33 ps (T/50), and at a fixed code its
+0-to-360 delay wandered by 27 ps from cycle to cycle. The same first-cut core at code 101 read 9.96 ps
+of open-loop error at a 5 ps step and 11.11 ps at 2.5 ps (``bench/lock.py --open-code 101
+--open-vernier 7``, schematic). Fix: every transistor deck that reads a timing steps at most 5 ps, and
+keeps only the vectors that it reads, because a 5 ps step over the whole core otherwise held over 2 GB
+of node voltages a run.
+
+**A transistor closed loop from activation to lock did not fit in 30 minutes a corner.** From reset
+through the reset hold, the handshake and the jump to a declared lock and three held updates, the tt
+run took 3,953 s of CPU and had not yet declared lock after 16 updates. Fix: the closed loop starts in
+the state that a preload jump leaves at its load edge (the logic's registers written by the
+co-simulation wrapper before the first clock, with no reset), and ends at the second reversal of the
+code. The reset hold, the handshake and the jump have their own benches.
 
 **The whole transistor loop does not fit in CI.** The closed loop holds about 1,900 devices and costs
 about 120 ms of CPU a time point (3.8 Newton iterations of 31 ms), so at tt it reached 265 ns of the
@@ -100,6 +158,15 @@ time, so the walk and fine search ended in TRACK, where the harmonic check set L
 walk, without end. Fix: a wrong harmonic pattern after a cold walk sets FAIL, because a second walk
 would find the same code.
 
+**The code loaded during reset.** Clock edges in reset passed through HOLD and registered code 0 while
+the line ran, the hazard of DR32. Fix: HOLD loads only once the loop has left reset.
+
+**The DR3 drift cases miss their vernier limit.** With each vernier bit decided by eight readings the
+search takes 24 updates, and a period drifting by 0.02 LSB an update moves by about half an LSB in that
+time, so the frozen setting is up to 1.04 LSB off against the limits of -0.5 and 0.25 LSB. The cases
+stay in the SystemVerilog logic bench as listed misses. The loop model's band-drift case at tt also
+sets LOST, because the measured overlaps (up to 18 codes at tt) are much wider than the 4-code skip.
+
 Register block
 --------------
 
@@ -111,3 +178,62 @@ under the current command.
 **Icarus cannot read the generated register block** (unpacked structs, ``automatic`` inside
 ``always_comb``). Fix: the Icarus route converts the design with Yosys ``read_slang`` and
 ``write_verilog`` first.
+
+Loop model
+----------
+
+**Two live Verilated instances deadlocked on destruction.** Fix: the model keeps one instance alive at a
+time.
+
+**A stale FAIL ended runs early.** FAIL from the previous command was read before the new command had
+reached the sequencer. Fix: FAIL and LOCK count only once the command has reached HOLD.
+
+**Open: fast drift and ripple in closed loop.** A period drifting by one LSB every six updates sets LOST
+at every corner, because each vernier search holds the code for 24 updates. 25 ps peak to peak of
+10 MHz ripple moves the frozen line by 10.9 ps at tt and 8.9 ps at ff, against half an LSB, because the
+eight readings of one vernier bit span about one ripple period. These cases stay in the model bench as
+listed misses.
+
+Sign-off runs
+-------------
+
+**The sign-off run ran out of memory.** signoff starts every bench at every corner at once, and a
+transistor run at a 5 ps step holds about 2.5 GB, so fourteen runs met the kernel's out-of-memory
+killer and the stage and model benches ended with exit -9. Fix: every ngspice run of every bench takes
+a slot of a pool sized by memory (3 GB a slot) and cores. A first version made a run that found no free
+slot wait on one chosen slot, behind whatever long run held it. It now tries every slot in turn.
+
+**The stage table's first code failed its check at ss.** The two edges of the first code, which tell
+that the code loaded, differed by 5.1 ps on a 6.57 ns code against a 2 ps tolerance. A code that did not
+load moves the edge by at least one line LSB (14 ps at ff). Fix: the tolerance is 7 ps.
+
+**A stage could come up with no tap selected.** In the sign-off run's ss closed loop, ph0 ran
+but ph180 and ph360 stayed low for the whole run. Stage 2's select latches came up from the operating
+point with no tap selected, so its mux output never moved and the stage register, clocked from that
+output, never opened to take a code. Holding the line high did not help, because the held level does
+not pass a stage with no tap. Fix: mux16 has empty-select defaults, four series minimum pfets on each
+group node, gated by the four leaf lines, and four series minimum nfets on its output, gated by the
+root lines; with no line set they park the mux on the held line's levels, so the register clock
+stays high and the first load selects a tap. The stopped bench gained a power-up run (row
+powerup_edges) that forces every stage's selects empty at the operating point (no leaf line, no root
+line, neither) and counts the phase edges after the release. At tt, by hand (bench/stopped.py
+--only powerup): 88 missing edges without the defaults, 0 missing and no runt with them. With
+them the ss lock bench (signoff sim, lock bench, ss) locked: two reversals at code 15 and 16, a
+frozen error of 7.89 ps.
+
+**The power-up run ended before the line had flushed at ss.** The run stopped two cycles after its
+last hold, and at ss ph270 and ph360 had not yet taken the held level, so the judge counted 2
+missing edges (signoff sim, stopped bench, ss). Fix: the run goes on three cycles after the hold, as
+the hold run does; at ss by hand (CORNER=ss bench/stopped.py --only powerup) 0 missing, no runt.
+
+**The tt lock bench froze in the wrong band.** With the mux16 defaults the line at 600 MHz grew by
+about two line LSBs at tt, and the table's lock code became 64, the first code of band 2 (signoff sim,
+lock bench, tt). The settling run dithered at 64 and 65, read late once at 64, and crossed down to
+band 1 with the logic's fixed 5-code skip. The overlap of bands 1 and 2 is about 13.6 codes at tt, so
+code 59 was 170 ps long; the loop walked down, went LOST, searched again and froze at code 50 with 3
+vernier units. The transistor closed loop from the same preload reversed at 64 and 65, so the bench
+read `locked = 0`, and the model, its table moved by the residual read at code 50, crossed bands where
+the transistors did not. Cause: the band crossing skips a fixed number of codes while the measured
+overlaps reach 13.6 codes (the same cause as the model's band_drift miss). Not fixed yet: the crossing
+needs to land near the code of equal delay in the next band.
+

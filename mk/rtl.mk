@@ -4,6 +4,7 @@ RTL_SOURCES := rtl/drover_regs_pkg.sv rtl/drover_regs.sv rtl/drover_sync.sv $(RT
 RTL_WAIVERS := rtl/drover_regs.vlt
 PEAKRDL ?= $(PYTHON) -m peakrdl
 VERILATOR ?= verilator
+VERILATOR_JOBS ?= 2
 YOSYS ?= yosys
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -39,7 +40,7 @@ lint:
 
 regs-bench:
 	rm -rf $(RTL_BUILD)/regs_tb
-	$(VERILATOR) --binary --timing --timescale 1ns/1ps -O1 --x-assign unique --x-initial unique \
+	$(VERILATOR) --binary --build-jobs $(VERILATOR_JOBS) --timing --timescale 1ns/1ps -O1 --x-assign unique --x-initial unique \
 	  $(RTL_WAIVERS) $(RTL_SOURCES) tb/regs_tb.sv --top-module regs_tb \
 	  --Mdir $(RTL_BUILD)/regs_tb -o regs_tb
 	$(RTL_BUILD)/regs_tb/regs_tb +verilator+seed+1 > $(RTL_BUILD)/regs_tb.log; \

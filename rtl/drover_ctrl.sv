@@ -3,9 +3,12 @@ module drover_ctrl (
     input  logic        pd_late,
     input  logic        h90,
     input  logic        h270,
+    input  logic        t90,
+    input  logic        t270,
     output logic [8:0]  code,
     output logic [3:0]  vernier,
     output logic        pd_en,
+    output logic        line_en,
 
     input  logic        pclk,
     input  logic        presetn,
@@ -42,12 +45,14 @@ module drover_ctrl (
     drover_regs_pkg::drover_regs__out_t hwif_out;
 
     logic      loop_rst_n;
+    logic      activate_write;
     logic      start;
-    command_t  command_pclk;
-    command_t  command_loop;
+    command_t  command_written;
+    command_t  command;
     logic      command_idle;
     logic      command_toggle;
     logic      acknowledge_toggle;
+    logic      closed_live;
 
     logic [8:0] code_bin;
     logic [2:0] vernier_count;
@@ -84,29 +89,32 @@ module drover_ctrl (
         .clk(clk_loop), .arst_n(presetn), .rst_n(loop_rst_n)
     );
 
-    // activation command
-    assign command_pclk = '{
-        closed:     hwif_out.ctrl.closed.value,
-        avg128:     hwif_out.ctrl.avg128.value,
-        preload_en: hwif_out.ctrl.preload_en.value,
+    // activation command, captured from the accepted CTRL write itself
+    assign activate_write = psel && penable && pwrite && pready && paddr == 3'd0 && pwdata[0];
+
+    assign command_written = '{
+        closed:     pwdata[1],
+        avg128:     pwdata[2],
+        preload_en: pwdata[3],
         preload:    hwif_out.preload.code.value
     };
 
-    // The acknowledge waits until the sequencer has dropped LOCK and FROZEN,
-    // so that software never reads the previous run's status after ACK.
     drover_sync_command #(.WIDTH($bits(command_t))) u_command (
         .src_clk(pclk),
         .src_rst_n(presetn),
-        .src_pulse(hwif_out.ctrl.activate.value),
-        .src_data(command_pclk),
+        .src_take(activate_write),
+        .src_data(command_written),
         .src_idle(command_idle),
         .src_toggle(command_toggle),
+        .src_command(command),
         .dst_clk(clk_loop),
         .dst_rst_n(loop_rst_n),
-        .dst_done(!lock && !frozen),
-        .dst_pulse(start),
-        .dst_data(command_loop),
+        .dst_start(start),
         .dst_toggle(acknowledge_toggle)
+    );
+
+    drover_sync u_closed (
+        .clk(clk_loop), .rst_n(loop_rst_n), .d(hwif_out.ctrl.closed.value), .q(closed_live)
     );
 
     // sequencer
@@ -114,16 +122,20 @@ module drover_ctrl (
         .clk(clk_loop),
         .rst_n(loop_rst_n),
         .start(start),
-        .closed(command_loop.closed),
-        .avg128(command_loop.avg128),
-        .preload_en(command_loop.preload_en),
-        .preload(command_loop.preload),
+        .closed(command.closed),
+        .closed_live(closed_live),
+        .avg128(command.avg128),
+        .preload_en(command.preload_en),
+        .preload(command.preload),
         .pd_late(pd_late),
         .h90(h90),
         .h270(h270),
+        .t90(t90),
+        .t270(t270),
         .code(code),
         .vernier(vernier),
         .pd_en(pd_en),
+        .line_en(line_en),
         .code_bin(code_bin),
         .vernier_count(vernier_count),
         .avg_code(avg_code),

@@ -180,9 +180,6 @@ module drover_regs (
         if(decoded_reg_strb.ctrl && decoded_req_is_wr) begin // SW write
             next_c = (field_storage.ctrl.activate.value & ~decoded_wr_biten[0:0]) | (decoded_wr_data[0:0] & decoded_wr_biten[0:0]);
             load_next_c = '1;
-        end else begin // singlepulse clears back to 0
-            next_c = '0;
-            load_next_c = '1;
         end
         field_combo.ctrl.activate.next = next_c;
         field_combo.ctrl.activate.load_next = load_next_c;
@@ -196,7 +193,6 @@ module drover_regs (
             end
         end
     end
-    assign hwif_out.ctrl.activate.value = field_storage.ctrl.activate.value;
     // Field: drover_regs.ctrl.closed
     always_comb begin
         automatic logic [0:0] next_c;
@@ -242,7 +238,6 @@ module drover_regs (
             end
         end
     end
-    assign hwif_out.ctrl.avg128.value = field_storage.ctrl.avg128.value;
     // Field: drover_regs.ctrl.preload_en
     always_comb begin
         automatic logic [0:0] next_c;
@@ -265,7 +260,6 @@ module drover_regs (
             end
         end
     end
-    assign hwif_out.ctrl.preload_en.value = field_storage.ctrl.preload_en.value;
     // Field: drover_regs.preload.code
     always_comb begin
         automatic logic [8:0] next_c;
@@ -311,7 +305,6 @@ module drover_regs (
         automatic logic [31:0] readback_data_var;
         readback_data_var = '0;
         if(rd_mux_addr == 5'h0) begin
-            readback_data_var[0] = field_storage.ctrl.activate.value;
             readback_data_var[1] = field_storage.ctrl.closed.value;
             readback_data_var[2] = field_storage.ctrl.avg128.value;
             readback_data_var[3] = field_storage.ctrl.preload_en.value;

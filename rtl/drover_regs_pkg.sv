@@ -75,25 +75,10 @@ package drover_regs_pkg;
 
     typedef struct {
         logic value;
-    } drover_regs__ctrl__activate__out_t;
-
-    typedef struct {
-        logic value;
     } drover_regs__ctrl__closed__out_t;
 
     typedef struct {
-        logic value;
-    } drover_regs__ctrl__avg128__out_t;
-
-    typedef struct {
-        logic value;
-    } drover_regs__ctrl__preload_en__out_t;
-
-    typedef struct {
-        drover_regs__ctrl__activate__out_t activate;
         drover_regs__ctrl__closed__out_t closed;
-        drover_regs__ctrl__avg128__out_t avg128;
-        drover_regs__ctrl__preload_en__out_t preload_en;
     } drover_regs__ctrl__out_t;
 
     typedef struct {

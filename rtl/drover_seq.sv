@@ -3,15 +3,19 @@ module drover_seq (
     input  logic       rst_n,
     input  logic       start,
     input  logic       closed,
+    input  logic       closed_live,
     input  logic       avg128,
     input  logic       preload_en,
     input  logic [8:0] preload,
     input  logic       pd_late,
     input  logic       h90,
     input  logic       h270,
+    input  logic       t90,
+    input  logic       t270,
     output logic [8:0] code,
     output logic [3:0] vernier,
     output logic       pd_en,
+    output logic       line_en,
     output logic [8:0] code_bin,
     output logic [2:0] vernier_count,
     output logic [8:0] avg_code,
@@ -25,7 +29,7 @@ module drover_seq (
 
     typedef enum logic [3:0] {
         IDLE    = 4'd0,
-        RAMP    = 4'd1,
+        HOLD    = 4'd1,
         WALK    = 4'd2,
         BACK    = 4'd3,
         SAR     = 4'd4,
@@ -33,28 +37,9 @@ module drover_seq (
         AVERAGE = 4'd6,
         VERNIER = 4'd7,
         FROZEN  = 4'd8,
-        FAILED  = 4'd9
+        FAILED  = 4'd9,
+        LOAD    = 4'd10
     } state_t;
-
-    state_t      state_q;
-    logic [3:0]  gray_q;
-    logic [4:0]  fine_q;
-    logic [3:0]  vernier_q;
-    logic        pd_en_q;
-    logic        lock_q, fail_q, frozen_q, lost_q;
-    logic        closed_q, avg128_q, preload_mode_q;
-    logic [3:0]  target_q;
-    logic        seen_short_q;
-    logic [4:0]  trial_q;
-    logic [2:0]  position_q;
-    logic [4:0]  base_fine_q;
-    logic        direction_valid_q, direction_up_q;
-    logic [3:0]  run_q;
-    logic [2:0]  reversals_q;
-    logic [15:0] sum_q;
-    logic [6:0]  count_q;
-    logic [8:0]  avg_code_q;
-    logic [1:0]  avg_vernier_q;
 
     function automatic logic [3:0] bin2gray(input logic [3:0] b);
         return b ^ (b >> 1);
@@ -71,13 +56,48 @@ module drover_seq (
         return 4'((5'd1 << n) - 5'd1);
     endfunction
 
+    // line code, kept out of the reset
+    logic [3:0]  gray_q, gray_d;
+    logic [4:0]  fine_q, fine_d;
+    logic [3:0]  vernier_q, vernier_d;
+
+    // control
+    logic        running_q;
+    state_t      state_q, state_d;
+    state_t      after_q, after_d;
+    logic [8:0]  target_q, target_d;
+    logic        line_en_q, line_en_d;
+    logic        pd_en_q, pd_en_d;
+    logic        lock_q, lock_d;
+    logic        fail_q, fail_d;
+    logic        frozen_q, frozen_d;
+    logic        lost_q, lost_d;
+    logic        closed_q, closed_d;
+    logic        avg128_q, avg128_d;
+    logic        preload_mode_q, preload_mode_d;
+    logic        seen_short_q, seen_short_d;
+    logic [4:0]  trial_q, trial_d;
+    logic [2:0]  position_q, position_d;
+    logic [4:0]  base_fine_q, base_fine_d;
+    logic [2:0]  votes_q, votes_d;
+    logic [3:0]  shorts_q, shorts_d;
+    logic        direction_valid_q, direction_valid_d;
+    logic        direction_up_q, direction_up_d;
+    logic [3:0]  run_q, run_d;
+    logic [2:0]  reversals_q, reversals_d;
+    logic [15:0] sum_q, sum_d;
+    logic [6:0]  count_q, count_d;
+    logic [8:0]  mean_q, mean_d;
+    logic [8:0]  avg_code_q, avg_code_d;
+    logic [1:0]  avg_vernier_q, avg_vernier_d;
+
     logic [3:0]  coarse;
     logic        short;
     logic        harmonic_ok;
 
     assign coarse = gray2bin(gray_q);
     assign short = !pd_late;
-    assign harmonic_ok = !h90 && h270;
+    assign harmonic_ok = !h90 && h270 && t90 && !t270;
 
     // tracking step with band skip
     logic [3:0] step_coarse;
@@ -134,197 +154,220 @@ module drover_seq (
                                    : sum_total[12:4] + {8'd0, sum_total[3]};
     assign average_base = (average_code[4:0] == 5'd0) ? 5'd0 : average_code[4:0] - 5'd1;
 
-    // A wrong harmonic before lock restarts the walk after a preload, but ends
-    // in FAIL after a cold walk, which would only find the same code again.
-    logic lost_event, harmonic_fail;
+    // search ends
+    logic [4:0] search_fine;
+    logic       search_end;
 
-    assign lost_event = tracking && (lock_q || preload_mode_q)
+    assign search_fine = short ? fine_q : fine_q & ~trial_q;
+    assign search_end = {coarse, search_fine} == 9'd0 || {coarse, search_fine} == 9'd511;
+
+    // vernier vote, 8 readings a trial
+    logic       vote_done, vote_short;
+    logic [3:0] shorts_total;
+    logic [2:0] position_kept, position_next;
+
+    assign vote_done = votes_q == 3'd7;
+    assign shorts_total = shorts_q + {3'd0, short};
+    assign vote_short = shorts_total >= 4'd5;
+    assign position_kept = vote_short ? position_q : position_q & ~trial_q[2:0];
+    assign position_next = position_kept | (trial_q[2:0] >> 1);
+
+    // A wrong harmonic before lock restarts a preload with a cold walk, but
+    // ends a cold walk in FAIL, because a new walk would find the same code.
+    logic checked, lost_event, harmonic_fail;
+
+    assign checked = tracking || (state_q == VERNIER);
+    assign lost_event = checked && (lock_q || preload_mode_q)
                       && (!harmonic_ok || (lock_q && stepping && run_next == 4'd8));
     assign harmonic_fail = (state_q == TRACK) && !lock_q && !preload_mode_q && !harmonic_ok;
 
-    // ramp toward zero or the preload
-    logic       restart;
-    logic       restart_preload;
-    logic [3:0] ramp_target;
-    logic [3:0] ramp_coarse;
-    logic       ramp_done;
+    always_comb begin
+        gray_d = gray_q;
+        fine_d = fine_q;
+        vernier_d = vernier_q;
+        state_d = state_q;
+        after_d = after_q;
+        target_d = target_q;
+        line_en_d = line_en_q;
+        pd_en_d = pd_en_q;
+        lock_d = lock_q;
+        fail_d = fail_q;
+        frozen_d = frozen_q;
+        lost_d = lost_q;
+        closed_d = closed_q;
+        avg128_d = avg128_q;
+        preload_mode_d = preload_mode_q;
+        seen_short_d = seen_short_q;
+        trial_d = trial_q;
+        position_d = position_q;
+        base_fine_d = base_fine_q;
+        votes_d = votes_q;
+        shorts_d = shorts_q;
+        direction_valid_d = direction_valid_q;
+        direction_up_d = direction_up_q;
+        run_d = run_q;
+        reversals_d = reversals_q;
+        sum_d = sum_q;
+        count_d = count_q;
+        mean_d = mean_q;
+        avg_code_d = avg_code_q;
+        avg_vernier_d = avg_vernier_q;
 
-    assign restart = start || lost_event;
-    assign restart_preload = start && preload_en;
-    assign ramp_target = restart_preload ? preload[8:5]
-                       : (!restart && state_q == RAMP) ? target_q : 4'd0;
-    assign ramp_coarse = (coarse > ramp_target) ? coarse - 4'd1
-                       : (coarse < ramp_target) ? coarse + 4'd1 : coarse;
-    assign ramp_done = ramp_coarse == ramp_target;
-
-    // vernier trial
-    logic [2:0] position_kept, position_next;
-
-    assign position_kept = short ? position_q : position_q & ~trial_q[2:0];
-    assign position_next = position_kept | (trial_q[2:0] >> 1);
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state_q <= IDLE;
-            gray_q <= '0;
-            fine_q <= '0;
-            vernier_q <= '0;
-            pd_en_q <= 1'b0;
-            lock_q <= 1'b0;
-            fail_q <= 1'b0;
-            frozen_q <= 1'b0;
-            lost_q <= 1'b0;
-            closed_q <= 1'b0;
-            avg128_q <= 1'b0;
-            preload_mode_q <= 1'b0;
-            target_q <= '0;
-            seen_short_q <= 1'b0;
-            trial_q <= '0;
-            position_q <= '0;
-            base_fine_q <= '0;
-            direction_valid_q <= 1'b0;
-            direction_up_q <= 1'b0;
-            run_q <= '0;
-            reversals_q <= '0;
-            sum_q <= '0;
-            count_q <= '0;
-            avg_code_q <= '0;
-            avg_vernier_q <= '0;
-        end else if (restart) begin
-            // the first ramp step is taken on the command edge itself
+        if (start || lost_event) begin
+            // hold the line, then jump
             if (start) begin
-                closed_q <= closed;
-                avg128_q <= avg128;
-                preload_mode_q <= preload_en;
-                fail_q <= 1'b0;
-                lost_q <= 1'b0;
+                closed_d = closed;
+                avg128_d = avg128;
+                preload_mode_d = preload_en;
+                target_d = preload_en ? preload : 9'd0;
+                if (preload_en) after_d = TRACK;
+                else after_d = WALK;
+                fail_d = 1'b0;
+                lost_d = 1'b0;
             end else begin
-                preload_mode_q <= 1'b0;
-                lost_q <= 1'b1;
+                preload_mode_d = 1'b0;
+                target_d = 9'd0;
+                after_d = WALK;
+                lost_d = 1'b1;
             end
-            lock_q <= 1'b0;
-            frozen_q <= 1'b0;
-            target_q <= ramp_target;
-            gray_q <= bin2gray(ramp_coarse);
-            fine_q <= restart_preload ? preload[4:0] : 5'd0;
-            vernier_q <= '0;
-            seen_short_q <= 1'b0;
-            direction_valid_q <= 1'b0;
-            run_q <= '0;
-            reversals_q <= '0;
-            pd_en_q <= ramp_done;
-            if (!ramp_done) state_q <= RAMP;
-            else if (restart_preload) state_q <= TRACK;
-            else state_q <= WALK;
+            lock_d = 1'b0;
+            frozen_d = 1'b0;
+            line_en_d = 1'b0;
+            pd_en_d = 1'b1;
+            seen_short_d = 1'b0;
+            direction_valid_d = 1'b0;
+            run_d = '0;
+            reversals_d = '0;
+            state_d = HOLD;
         end else begin
             case (state_q)
-                RAMP: begin
-                    gray_q <= bin2gray(ramp_coarse);
-                    if (ramp_done) begin
-                        pd_en_q <= 1'b1;
-                        if (preload_mode_q) state_q <= TRACK;
-                        else state_q <= WALK;
+                // Clock edges in reset also pass through HOLD, but must leave
+                // the code alone while the line may still be running.
+                HOLD: begin
+                    if (running_q) begin
+                        gray_d = bin2gray(target_q[8:5]);
+                        fine_d = target_q[4:0];
+                        vernier_d = '0;
+                        state_d = LOAD;
                     end
                 end
 
-                // A 'too long' counts only after a 'too short', because the
-                // detector also reads 'too long' below the 360 degree low time.
+                // The samplers still hold a reading from before the jump, so
+                // the release edge leaves the code and the readings alone.
+                LOAD: begin
+                    line_en_d = 1'b1;
+                    state_d = after_q;
+                end
+
+                // 'too long' also shows below the 360 degree low time, so it
+                // ends the walk only after a 'too short'
                 WALK: begin
                     if (!short && seen_short_q) begin
-                        gray_q <= bin2gray(coarse - 4'd1);
-                        fine_q <= 5'b10000;
-                        trial_q <= 5'b10000;
-                        state_q <= BACK;
+                        gray_d = bin2gray(coarse - 4'd1);
+                        fine_d = 5'b10000;
+                        trial_d = 5'b10000;
+                        state_d = BACK;
                     end else if (coarse == 4'd15) begin
-                        // With no band above to end the walk, a 'too short' at
-                        // coarse 15 is searched in band 15 itself.
                         if (short) begin
-                            fine_q <= 5'b10000;
-                            trial_q <= 5'b10000;
-                            state_q <= SAR;
+                            fine_d = 5'b10000;
+                            trial_d = 5'b10000;
+                            state_d = SAR;
                         end else begin
-                            fail_q <= 1'b1;
-                            pd_en_q <= 1'b0;
-                            state_q <= FAILED;
+                            fail_d = 1'b1;
+                            pd_en_d = 1'b0;
+                            state_d = FAILED;
                         end
                     end else begin
-                        seen_short_q <= seen_short_q || short;
-                        gray_q <= bin2gray(coarse + 4'd1);
+                        seen_short_d = seen_short_q || short;
+                        gray_d = bin2gray(coarse + 4'd1);
                     end
                 end
 
                 BACK, SAR: begin
-                    if (trial_q[0]) begin
-                        fine_q <= short ? fine_q : fine_q & ~trial_q;
-                        state_q <= TRACK;
+                    if (!trial_q[0]) begin
+                        fine_d = search_fine | (trial_q >> 1);
+                        trial_d = trial_q >> 1;
+                        state_d = SAR;
+                    end else if (search_end) begin
+                        fine_d = search_fine;
+                        fail_d = 1'b1;
+                        pd_en_d = 1'b0;
+                        state_d = FAILED;
                     end else begin
-                        fine_q <= (short ? fine_q : fine_q & ~trial_q) | (trial_q >> 1);
-                        trial_q <= trial_q >> 1;
-                        state_q <= SAR;
+                        fine_d = search_fine;
+                        state_d = TRACK;
                     end
                 end
 
                 TRACK, AVERAGE: begin
                     if (harmonic_fail || (stepping && step_end)) begin
-                        fail_q <= 1'b1;
-                        lock_q <= 1'b0;
-                        pd_en_q <= 1'b0;
-                        state_q <= FAILED;
+                        fail_d = 1'b1;
+                        lock_d = 1'b0;
+                        pd_en_d = 1'b0;
+                        state_d = FAILED;
                     end else if (average_done) begin
-                        avg_code_q <= average_code;
-                        base_fine_q <= average_base;
-                        fine_q <= average_base + 5'd1;
-                        vernier_q <= '0;
-                        position_q <= 3'b100;
-                        trial_q <= 5'b00100;
-                        state_q <= VERNIER;
+                        mean_d = average_code;
+                        base_fine_d = average_base;
+                        fine_d = average_base + 5'd1;
+                        vernier_d = '0;
+                        position_d = 3'b100;
+                        trial_d = 5'b00100;
+                        votes_d = '0;
+                        shorts_d = '0;
+                        state_d = VERNIER;
                     end else begin
-                        gray_q <= bin2gray(step_coarse);
-                        fine_q <= step_fine;
-                        direction_valid_q <= 1'b1;
-                        direction_up_q <= short;
-                        run_q <= run_next;
+                        gray_d = bin2gray(step_coarse);
+                        fine_d = step_fine;
+                        direction_valid_d = 1'b1;
+                        direction_up_d = short;
+                        run_d = run_next;
                         if (state_q == TRACK) begin
-                            reversals_q <= reversals_next;
+                            reversals_d = reversals_next;
                             if (reversals_next == 3'd4) begin
-                                lock_q <= 1'b1;
-                                sum_q <= '0;
-                                count_q <= '0;
-                                state_q <= AVERAGE;
+                                lock_d = 1'b1;
+                                sum_d = '0;
+                                count_d = '0;
+                                state_d = AVERAGE;
                             end
                         end else if (step_skip) begin
-                            sum_q <= '0;
-                            count_q <= '0;
+                            sum_d = '0;
+                            count_d = '0;
                         end else begin
-                            sum_q <= sum_total;
-                            count_q <= count_q + 7'd1;
+                            sum_d = sum_total;
+                            count_d = count_q + 7'd1;
                         end
                     end
                 end
 
-                // quarter positions p = 0..7 over base and base + 1, p[2] on
-                // the code and p[1:0] on the vernier
+                // quarter positions 0 to 7 over base and base + 1, the top
+                // bit on the code and the low two on the vernier
                 VERNIER: begin
-                    if (trial_q[0]) begin
-                        fine_q <= base_fine_q + {4'd0, position_kept[2]};
-                        vernier_q <= thermometer(position_kept[1:0]);
-                        avg_vernier_q <= position_kept[1:0];
-                        direction_valid_q <= 1'b0;
-                        run_q <= '0;
-                        if (closed_q) begin
-                            sum_q <= '0;
-                            count_q <= '0;
-                            state_q <= AVERAGE;
+                    votes_d = votes_q + 3'd1;
+                    shorts_d = shorts_total;
+                    if (vote_done) begin
+                        shorts_d = '0;
+                        if (trial_q[0]) begin
+                            fine_d = base_fine_q + {4'd0, position_kept[2]};
+                            vernier_d = thermometer(position_kept[1:0]);
+                            avg_code_d = {coarse, base_fine_q + {4'd0, position_kept[2]}};
+                            avg_vernier_d = position_kept[1:0];
+                            direction_valid_d = 1'b0;
+                            run_d = '0;
+                            if (closed_q && closed_live) begin
+                                sum_d = '0;
+                                count_d = '0;
+                                state_d = AVERAGE;
+                            end else begin
+                                frozen_d = 1'b1;
+                                pd_en_d = 1'b0;
+                                state_d = FROZEN;
+                            end
                         end else begin
-                            frozen_q <= 1'b1;
-                            pd_en_q <= 1'b0;
-                            state_q <= FROZEN;
+                            position_d = position_next;
+                            fine_d = base_fine_q + {4'd0, position_next[2]};
+                            vernier_d = thermometer(position_next[1:0]);
+                            trial_d = trial_q >> 1;
                         end
-                    end else begin
-                        position_q <= position_next;
-                        fine_q <= base_fine_q + {4'd0, position_next[2]};
-                        vernier_q <= thermometer(position_next[1:0]);
-                        trial_q <= trial_q >> 1;
                     end
                 end
 
@@ -333,9 +376,80 @@ module drover_seq (
         end
     end
 
+    // A reset must not move the code while the line still runs, so the code
+    // has no reset and changes only in the update after the hold has begun.
+    always_ff @(posedge clk) begin
+        gray_q <= gray_d;
+        fine_q <= fine_d;
+        vernier_q <= vernier_d;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            running_q <= 1'b0;
+            state_q <= HOLD;
+            after_q <= IDLE;
+            target_q <= '0;
+            line_en_q <= 1'b0;
+            pd_en_q <= 1'b0;
+            lock_q <= 1'b0;
+            fail_q <= 1'b0;
+            frozen_q <= 1'b0;
+            lost_q <= 1'b0;
+            closed_q <= 1'b0;
+            avg128_q <= 1'b0;
+            preload_mode_q <= 1'b0;
+            seen_short_q <= 1'b0;
+            trial_q <= '0;
+            position_q <= '0;
+            base_fine_q <= '0;
+            votes_q <= '0;
+            shorts_q <= '0;
+            direction_valid_q <= 1'b0;
+            direction_up_q <= 1'b0;
+            run_q <= '0;
+            reversals_q <= '0;
+            sum_q <= '0;
+            count_q <= '0;
+            mean_q <= '0;
+            avg_code_q <= '0;
+            avg_vernier_q <= '0;
+        end else begin
+            running_q <= 1'b1;
+            state_q <= state_d;
+            after_q <= after_d;
+            target_q <= target_d;
+            line_en_q <= line_en_d;
+            pd_en_q <= pd_en_d;
+            lock_q <= lock_d;
+            fail_q <= fail_d;
+            frozen_q <= frozen_d;
+            lost_q <= lost_d;
+            closed_q <= closed_d;
+            avg128_q <= avg128_d;
+            preload_mode_q <= preload_mode_d;
+            seen_short_q <= seen_short_d;
+            trial_q <= trial_d;
+            position_q <= position_d;
+            base_fine_q <= base_fine_d;
+            votes_q <= votes_d;
+            shorts_q <= shorts_d;
+            direction_valid_q <= direction_valid_d;
+            direction_up_q <= direction_up_d;
+            run_q <= run_d;
+            reversals_q <= reversals_d;
+            sum_q <= sum_d;
+            count_q <= count_d;
+            mean_q <= mean_d;
+            avg_code_q <= avg_code_d;
+            avg_vernier_q <= avg_vernier_d;
+        end
+    end
+
     assign code = {gray_q, fine_q};
     assign vernier = vernier_q;
     assign pd_en = pd_en_q;
+    assign line_en = line_en_q;
     assign code_bin = {coarse, fine_q};
     assign vernier_count = {2'b00, vernier_q[0]} + {2'b00, vernier_q[1]} + {2'b00, vernier_q[2]};
     assign avg_code = avg_code_q;

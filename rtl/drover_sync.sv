@@ -43,33 +43,37 @@ module drover_sync_reset (
 
 endmodule
 
-// command with payload, pulse in the source domain to pulse in the destination
+// command captured in the source domain, taken by the destination within two
+// of its clock edges
 module drover_sync_command #(
     parameter int unsigned WIDTH = 1
 ) (
     input  logic             src_clk,
     input  logic             src_rst_n,
-    input  logic             src_pulse,
+    input  logic             src_take,
     input  logic [WIDTH-1:0] src_data,
     output logic             src_idle,
     output logic             src_toggle,
+    output logic [WIDTH-1:0] src_command,
 
     input  logic             dst_clk,
     input  logic             dst_rst_n,
-    input  logic             dst_done,
-    output logic             dst_pulse,
-    output logic [WIDTH-1:0] dst_data,
+    output logic             dst_start,
     output logic             dst_toggle
 );
 
     logic src_acknowledge;
     logic dst_request;
-    logic dst_seen;
 
     // request side
     always_ff @(posedge src_clk or negedge src_rst_n) begin
-        if (!src_rst_n) src_toggle <= 1'b0;
-        else if (src_pulse && src_idle) src_toggle <= ~src_toggle;
+        if (!src_rst_n) begin
+            src_toggle <= 1'b0;
+            src_command <= '0;
+        end else if (src_take && src_idle) begin
+            src_toggle <= ~src_toggle;
+            src_command <= src_data;
+        end
     end
 
     // The acknowledge takes one stage more than the status synchronisers, so
@@ -80,26 +84,21 @@ module drover_sync_command #(
 
     assign src_idle = src_acknowledge == src_toggle;
 
-    // take side
-    drover_sync u_request (
-        .clk(dst_clk), .rst_n(dst_rst_n), .d(src_toggle), .q(dst_request)
-    );
-
-    // src_data is quasi-static while a command is pending, so it is sampled
-    // once here without a synchroniser
+    // The request passes one flop only, so that the command is acted on by
+    // the second edge. Its output has a whole loop period, at least 13 ns,
+    // to settle before anything samples it. src_command stands still from
+    // the toggle until the acknowledge returns.
     always_ff @(posedge dst_clk or negedge dst_rst_n) begin
         if (!dst_rst_n) begin
-            dst_seen <= 1'b0;
-            dst_pulse <= 1'b0;
-            dst_data <= '0;
+            dst_request <= 1'b0;
             dst_toggle <= 1'b0;
         end else begin
-            dst_seen <= dst_request;
-            dst_pulse <= dst_request != dst_seen;
-            if (dst_request != dst_seen) dst_data <= src_data;
-            if (dst_done && !dst_pulse && dst_toggle != dst_seen) dst_toggle <= dst_seen;
+            dst_request <= src_toggle;
+            dst_toggle <= dst_request;
         end
     end
+
+    assign dst_start = dst_request != dst_toggle;
 
 endmodule
 

@@ -4,7 +4,7 @@ module drover_tb;
 
     typedef enum logic [3:0] {
         IDLE    = 4'd0,
-        RAMP    = 4'd1,
+        HOLD    = 4'd1,
         WALK    = 4'd2,
         BACK    = 4'd3,
         SAR     = 4'd4,
@@ -12,28 +12,32 @@ module drover_tb;
         AVERAGE = 4'd6,
         VERNIER = 4'd7,
         FROZEN  = 4'd8,
-        FAILED  = 4'd9
+        FAILED  = 4'd9,
+        LOAD    = 4'd10
     } state_t;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       closed = 1'b0;
+    logic       closed_live = 1'b0;
     logic       avg128 = 1'b0;
     logic       preload_en = 1'b0;
     logic [8:0] preload = '0;
-    logic       pd_late, h90, h270;
+    logic       pd_late, h90, h270, t90, t270;
     logic [8:0] code, code_bin, avg_code;
     logic [3:0] vernier, state;
     logic [2:0] vernier_count, avg_vernier;
-    logic       pd_en, lock, fail, frozen, lost;
+    logic       pd_en, line_en, lock, fail, frozen, lost;
 
     drover_seq dut (.*);
 
     line_model line (
-        .clk(clk), .code(code), .vernier(vernier), .pd_en(pd_en),
-        .pd_late(pd_late), .h90(h90), .h270(h270)
+        .clk(clk), .code(code), .vernier(vernier), .pd_en(pd_en), .line_en(line_en),
+        .pd_late(pd_late), .h90(h90), .h270(h270), .t90(t90), .t270(t270)
     );
+
+    jump_check jumps (.clk(clk), .code(code), .line_en(line_en));
 
     always #5 clk = ~clk;
 
@@ -54,26 +58,6 @@ module drover_tb;
         return (seed >> 8) % n;
     endfunction
 
-    // one Gray bit of coarse per code change, checked on every edge out of reset
-    int         dr4_changes = 0;
-    int         dr4_errors = 0;
-    int         dr4_errors_total = 0;
-    logic [8:0] code_seen = '0;
-
-    always @(posedge clk) begin
-        #1;
-        if (rst_n && code != code_seen) begin
-            dr4_changes++;
-            if ($countones(code[8:5] ^ code_seen[8:5]) > 1) begin
-                dr4_errors++;
-                dr4_errors_total++;
-                if (dr4_errors <= 4)
-                    $display("  dr4: coarse gray %b -> %b at %0t", code_seen[8:5], code[8:5], $time);
-            end
-        end
-        code_seen = code;
-    end
-
     // states since the last clear
     logic [15:0] visited = '0;
 
@@ -83,7 +67,8 @@ module drover_tb;
     end
 
     // Every average must come from the codes of the updates just before it,
-    // all in one band, rounded half up.
+    // all in one band, rounded half up. The setting that follows it is checked
+    // against the line by the cases.
     int         average_length = 16;
     logic [8:0] history_code [128];
     logic [3:0] history_state [128];
@@ -103,16 +88,16 @@ module drover_tb;
             for (int k = 1; k <= average_length; k++) begin
                 i = (history_next - k + 128) % 128;
                 sum += int'(history_code[i]);
-                if (history_state[i] != AVERAGE || history_code[i][8:5] != avg_code[8:5])
+                if (history_state[i] != AVERAGE || history_code[i][8:5] != dut.mean_q[8:5])
                     one_band = 1'b0;
             end
             average_checks++;
-            if (!one_band || int'(avg_code) != (sum + average_length / 2) / average_length) begin
+            if (!one_band || int'(dut.mean_q) != (sum + average_length / 2) / average_length) begin
                 average_errors++;
                 average_errors_total++;
                 if (average_errors <= 4)
                     $display("  average: %0d from %0d codes summing to %0d, one band %0b at %0t",
-                             avg_code, average_length, sum, one_band, $time);
+                             dut.mean_q, average_length, sum, one_band, $time);
             end
         end
         history_code[history_next] = code_bin;
@@ -143,6 +128,7 @@ module drover_tb;
         @(negedge clk);
         start = 1'b1;
         closed = closed_in;
+        closed_live = closed_in;
         avg128 = avg128_in;
         preload_en = preload_en_in;
         preload = preload_in;
@@ -180,12 +166,16 @@ module drover_tb;
         end
     endtask
 
+    // pulses widen by this much of a period in each stage
+    real widening = 0.01;
+
     task automatic set_line(input string corner, input real period_ps, input real duty,
                             input real offset_ps);
         line.table_now = corner_table(corner);
         line.period_ps = period_ps;
-        line.duty = duty;
+        for (int k = 0; k < 4; k++) line.tap_duty[k] = duty + widening * real'(k + 1);
         line.detector_offset_ps = offset_ps;
+        line.invert_after = -1;
     endtask
 
     function automatic real lsb_now();
@@ -232,23 +222,22 @@ module drover_tb;
     endfunction
 
     function automatic string dr4_text();
-        return $sformatf("dr4 %0d of %0d code changes", dr4_errors, dr4_changes);
+        return jumps.text();
     endfunction
 
     task automatic clear_dr4();
-        dr4_changes = 0;
-        dr4_errors = 0;
+        jumps.clear();
         average_checks = 0;
         average_errors = 0;
     endtask
 
     // nothing may move in FROZEN or FAILED, so the flow can gate those clocks
     task automatic check_hold(input string name, input int updates);
-        logic [56:0] held, settled;
-        held = {code, vernier, pd_en, avg_code, avg_vernier, lock, fail, frozen, lost, state,
+        logic [57:0] held, settled;
+        held = {code, vernier, pd_en, line_en, avg_code, avg_vernier, lock, fail, frozen, lost, state,
                   dut.sum_q, dut.count_q};
         tick(updates);
-        settled = {code, vernier, pd_en, avg_code, avg_vernier, lock, fail, frozen, lost, state,
+        settled = {code, vernier, pd_en, line_en, avg_code, avg_vernier, lock, fail, frozen, lost, state,
                  dut.sum_q, dut.count_q};
         report(held == settled && !pd_en,
                $sformatf("%s hold: no register moves in %0d updates, pd_en %0b", name, updates, pd_en));
@@ -284,14 +273,14 @@ module drover_tb;
         clear_dr4();
         command(1'b0, long_average, 1'b0, 9'd0);
         wait_lock(80, updates);
-        budget = from_top ? 376 : 256;
+        budget = 255;
         wait_state(FROZEN, long_average ? 200 : 40, frozen_updates);
         error_ps = line_error();
         tolerance_ps = 0.25 * lsb_now() + magnitude(offset_ps) + 0.01;
         name = $sformatf("cold %s %0d MHz duty %0.1f%s from code %0d", corner, mhz, duty,
                          average_text(long_average), start_code);
         report(updates > 0 && 8 * (updates + 2) <= budget && frozen_updates > 0 && !fail
-               && magnitude(error_ps) <= tolerance_ps && dr4_errors == 0,
+               && magnitude(error_ps) <= tolerance_ps && jumps.errors == 0,
                $sformatf("%s: lock %0d updates (%0d cycles with handshake, budget %0d), frozen code %0d v%0d error %0.1f ps (limit %0.1f), %s",
                          name, updates, 8 * (updates + 2), budget, code_bin, vernier_count,
                          error_ps, tolerance_ps, dr4_text()));
@@ -326,7 +315,7 @@ module drover_tb;
         error_ps = line.period_ps - line.length_now_ps;
         average_error_ps = line.period_ps - code_length(avg_code, 0);
         report(frozen_updates > 0 && error_ps >= -0.01 && error_ps <= 0.25 * lsb_now() + 0.01
-               && dr4_errors == 0,
+               && jumps.errors == 0,
                $sformatf("dr2 %s code %0d + %0.1f LSB%s: frozen code %0d v%0d, period - line %0.2f ps (%0.2f LSB, limit 0.25), rounded average alone %0.2f LSB, %s",
                          corner, base, fraction, average_text(long_average), code_bin,
                          vernier_count, error_ps, error_ps / lsb_now(),
@@ -380,12 +369,15 @@ module drover_tb;
                 if (code_bin[8:5] != coarse_seen) crossings++;
                 coarse_seen = code_bin[8:5];
 
-                // a result is final on the edge that leaves VERNIER
-                if (was_vernier && state != VERNIER) begin
-                    averages++;
-                    error = (code_length(avg_code, 0) - line.period_ps) / lsb_now();
+                // an average is taken on the edge that enters VERNIER, and
+                // its result is final on the edge that leaves it
+                if (!was_vernier && state == VERNIER) begin
+                    error = (code_length(dut.mean_q, 0) - line.period_ps) / lsb_now();
                     if (magnitude(error) > magnitude(worst_average)) worst_average = error;
                     if (error < -1.5 || error > 1.5) bad_averages++;
+                end
+                if (was_vernier && state != VERNIER) begin
+                    averages++;
                     error = line_error() / lsb_now();
                     if (magnitude(error) > magnitude(worst_vernier)) worst_vernier = error;
                     if (error < -0.5 || error > 0.25) bad_verniers++;
@@ -394,10 +386,10 @@ module drover_tb;
             end
         end
         report(updates > 0 && no_lost && averages >= 4 && bad_averages == 0 && bad_verniers == 0
-               && crossings >= 2 && average_checks == averages && average_errors == 0 && dr4_errors == 0,
-               $sformatf("dr3 %s band %0d/%0d edge, %0.3f LSB an update%s: lost %0b fail %0b, %0d band changes, %0d averages (%0d not from one band or misrounded, %0d off), worst average %0.2f LSB (limits -1.5, 1.5), worst vernier result %0.2f LSB (%0d off, limits -0.5, 0.25), %s",
+               && crossings >= 2 && average_checks >= averages && average_checks <= averages + 1 && average_errors == 0 && jumps.errors == 0,
+               $sformatf("dr3 %s band %0d/%0d edge, %0.3f LSB an update%s: lost %0b fail %0b, %0d band changes, %0d averages checked and %0d vernier results (%0d not from one band or misrounded, %0d off), worst average %0.2f LSB (limits -1.5, 1.5), worst vernier result %0.2f LSB (%0d off, limits -0.5, 0.25), %s",
                          corner, band, band + 4'd1, rate_lsb, average_text(long_average),
-                         lost, fail, crossings, averages, average_errors, bad_averages, worst_average, worst_vernier,
+                         lost, fail, crossings, average_checks, averages, average_errors, bad_averages, worst_average, worst_vernier,
                          bad_verniers, dr4_text()));
     endtask
 
@@ -410,10 +402,14 @@ module drover_tb;
 
     // frequency steps in closed loop
 
+    // samplers' reading of the first update after a step, {h90, h270, t90, t270}
+    logic [3:0] step_reading;
+
     task automatic step_case(input string label, input string corner, input real from_mhz,
                              input real to_mhz, input real duty, output int lost_at,
                              output int fail_at, output int relock_at, output real error_lsb);
         int updates;
+        step_reading = 'x;
         set_line(corner, 1.0e6 / from_mhz, duty, 0.0);
         reset_seq();
         clear_dr4();
@@ -427,6 +423,7 @@ module drover_tb;
         line.period_ps = 1.0e6 / to_mhz;
         for (int k = 1; k <= 120; k++) begin
             tick(1);
+            if (k == 1) step_reading = {h90, h270, t90, t270};
             if (lost && lost_at < 0) lost_at = k;
             if (fail && fail_at < 0) fail_at = k;
             if (lost_at > 0 && lock && relock_at < 0) relock_at = k;
@@ -440,22 +437,32 @@ module drover_tb;
 
     task automatic dr6_cases();
         string corners[3] = '{"tt", "ss", "ff"};
-        real   duties[3] = '{0.4, 0.5, 0.6};
+        real   duties[4] = '{0.4, 0.5, 0.54, 0.6};
         int    lost_at, fail_at, relock_at;
         real   error_lsb;
+        int    blind = 0;
         foreach (corners[i])
             foreach (duties[j]) begin
                 step_case("", corners[i], 300.0, 600.0, duties[j], lost_at, fail_at, relock_at, error_lsb);
+                if (step_reading[3:2] == 2'b01) blind++;
                 report(lost_at > 0 && lost_at <= 2 && fail_at < 0 && relock_at > 0
-                       && error_lsb > -1.5 && error_lsb < 1.5 && h270 && !h90 && dr4_errors == 0,
-                       $sformatf("dr6 %s 300 -> 600 MHz duty %0.1f: lost after %0d updates, relock after %0d, line - period %0.2f LSB, fail %0b, %s",
-                                 corners[i], duties[j], lost_at, relock_at, error_lsb, fail, dr4_text()));
+                       && error_lsb > -1.5 && error_lsb < 1.5 && h270 && !h90 && t90 && !t270
+                       && jumps.errors == 0,
+                       $sformatf("dr6 %s 300 -> 600 MHz duty %0.2f: reading at 2T h90 %0b h270 %0b t90 %0b t270 %0b, lost after %0d updates, relock after %0d, line - period %0.2f LSB, fail %0b, %s",
+                                 corners[i], duties[j], step_reading[3], step_reading[2], step_reading[1],
+                                 step_reading[0], lost_at, relock_at, error_lsb, fail, dr4_text()));
                 step_case("", corners[i], 600.0, 300.0, duties[j], lost_at, fail_at, relock_at, error_lsb);
                 report(lost_at > 0 && lost_at <= 2 && fail_at < 0 && relock_at > 0
-                       && error_lsb > -1.5 && error_lsb < 1.5 && h270 && !h90 && dr4_errors == 0,
-                       $sformatf("dr6 %s 600 -> 300 MHz duty %0.1f: lost after %0d updates, relock after %0d, line - period %0.2f LSB, fail %0b, %s",
-                                 corners[i], duties[j], lost_at, relock_at, error_lsb, fail, dr4_text()));
+                       && error_lsb > -1.5 && error_lsb < 1.5 && h270 && !h90 && t90 && !t270
+                       && jumps.errors == 0,
+                       $sformatf("dr6 %s 600 -> 300 MHz duty %0.2f: reading at T/2 h90 %0b h270 %0b t90 %0b t270 %0b, lost after %0d updates, relock after %0d, line - period %0.2f LSB, fail %0b, %s",
+                                 corners[i], duties[j], step_reading[3], step_reading[2], step_reading[1],
+                                 step_reading[0], lost_at, relock_at, error_lsb, fail, dr4_text()));
             end
+
+        // the line must show the case that h90 and h270 alone miss
+        report(blind > 0, $sformatf("dr18 %0d of the 300 -> 600 MHz steps read the true-lock pattern on h90 and h270 at 2T, caught by t90 and t270 alone",
+                                    blind));
     endtask
 
     // steps that keep the harmonic: a long run sets LOST, a short one is tracked
@@ -472,20 +479,20 @@ module drover_tb;
             step_case("", corners[i], base_mhz, 1.0e6 / (1.0e6 / base_mhz - codes), 0.5,
                       lost_at, fail_at, relock_at, error_lsb);
             report(lost_at >= 7 && lost_at <= 16 && fail_at < 0 && relock_at > 0
-                   && error_lsb > -1.5 && error_lsb < 1.5 && dr4_errors == 0,
+                   && error_lsb > -1.5 && error_lsb < 1.5 && jumps.errors == 0,
                    $sformatf("run %s 16 codes down: lost after %0d updates (expected 7 to 16), relock after %0d, line - period %0.2f LSB, %s",
                              corners[i], lost_at, relock_at, error_lsb, dr4_text()));
             step_case("", corners[i], base_mhz, 1.0e6 / (1.0e6 / base_mhz + codes), 0.5,
                       lost_at, fail_at, relock_at, error_lsb);
             report(lost_at >= 7 && lost_at <= 16 && fail_at < 0 && relock_at > 0
-                   && error_lsb > -1.5 && error_lsb < 1.5 && dr4_errors == 0,
+                   && error_lsb > -1.5 && error_lsb < 1.5 && jumps.errors == 0,
                    $sformatf("run %s 16 codes up: lost after %0d updates (expected 7 to 16), relock after %0d, line - period %0.2f LSB, %s",
                              corners[i], lost_at, relock_at, error_lsb, dr4_text()));
             codes = 4.0 * lsb_now();
             step_case("", corners[i], base_mhz, 1.0e6 / (1.0e6 / base_mhz + codes), 0.5,
                       lost_at, fail_at, relock_at, error_lsb);
             report(lost_at < 0 && fail_at < 0 && lock && error_lsb > -1.5 && error_lsb < 1.5
-                   && dr4_errors == 0,
+                   && jumps.errors == 0,
                    $sformatf("run %s 4 codes up: lost %0b lock %0b, line - period %0.2f LSB, %s",
                              corners[i], lost, lock, error_lsb, dr4_text()));
         end
@@ -516,7 +523,7 @@ module drover_tb;
             clear_dr4();
             command(1'b0, 1'b0, 1'b0, 9'd0);
             wait_state(FAILED, 64, updates);
-            report(updates > 0 && fail && !lock && !pd_en && code_bin[8:5] == 4'd15 && dr4_errors == 0,
+            report(updates > 0 && fail && !lock && !pd_en && code_bin[8:5] == 4'd15 && jumps.errors == 0,
                    $sformatf("fail %s 50 MHz: FAILED after %0d updates, fail %0b lock %0b pd_en %0b code %0d, %s",
                              corners[i], updates, fail, lock, pd_en, code_bin, dr4_text()));
             if (i == 0) check_hold("failed tt 50 MHz", 24);
@@ -548,8 +555,8 @@ module drover_tb;
         error_ps = line_error();
         report(updates > 0 && updates <= limit && !visited[WALK] && !lost && frozen_updates > 0
                && magnitude(error_ps) <= 0.25 * lsb_now() + 0.01
-               && dr4_errors == 0,
-               $sformatf("%s %s preload %0d (lock code %0d, offset %0d): lock %0d updates (%0d cycles with handshake, limit %0d updates), walk %0b, frozen error %0.1f ps, %s",
+               && jumps.errors == 0,
+               $sformatf("%s %s preload %0d (lock code %0d, offset %0d): lock %0d updates (%0d cycles with handshake, limit %0d updates, 160 cycles), walk %0b, frozen error %0.1f ps, %s",
                          label, corner, target, ideal_code(to_ps), delta, updates,
                          8 * (updates + 2), limit, visited[WALK], error_ps, dr4_text()));
     endtask
@@ -564,7 +571,7 @@ module drover_tb;
             foreach (rates[j]) begin
                 period_ps = inner_period(real'(rates[j]));
                 foreach (deltas[k])
-                    preload_case(corners[i], period_ps, period_ps, deltas[k], 12, "preload");
+                    preload_case(corners[i], period_ps, period_ps, deltas[k], 18, "preload");
             end
         end
 
@@ -595,7 +602,7 @@ module drover_tb;
         error_ps = line_error();
         report(updates > 0 && lost && visited[WALK] && frozen_updates > 0 && !fail
                && magnitude(error_ps) <= 0.25 * lsb_now() + 0.01
-               && dr4_errors == 0,
+               && jumps.errors == 0,
                $sformatf("harmonic %s preload %0d (%0.0f MHz code) at %0.0f MHz: lost %0b, cold walk %0b, lock %0d updates, frozen error %0.1f ps, %s",
                          corner, target, preload_mhz, run_mhz, lost, visited[WALK], updates,
                          error_ps, dr4_text()));
@@ -606,6 +613,155 @@ module drover_tb;
         harmonic_case("ff", 600.0, 300.0);
         harmonic_case("tt", 300.0, 600.0);
         harmonic_case("ss", 300.0, 600.0);
+    endtask
+
+    // the held jump, edge by edge
+
+    task automatic jump_case(input string label, input bit preload_en_in, input logic [8:0] target);
+        logic [8:0] old_code;
+        logic [4:0] line_seen;
+        bit         ok;
+        old_code = code;
+        clear_dr4();
+        @(negedge clk);
+        start = 1'b1;
+        closed = 1'b0;
+        closed_live = 1'b0;
+        preload_en = preload_en_in;
+        preload = target;
+        visited = '0;
+        average_length = 16;
+        tick(1);
+        start = 1'b0;
+        preload_en = 1'b0;
+        preload = '0;
+        ok = !line_en && code == old_code && state == HOLD;
+        line_seen = {line_en, 4'd0};
+        tick(1);
+        ok &= !line_en && code_bin == target && state == LOAD;
+        line_seen[3] = line_en;
+        tick(1);
+        ok &= line_en && code_bin == target && state == (preload_en_in ? TRACK : WALK);
+        line_seen[2] = line_en;
+        tick(1);
+        line_seen[1] = line_en;
+        report(ok && jumps.errors == 0 && jumps.jumps <= 1,
+               $sformatf("jump %s from code %0d to %0d: line_en after the command edge and the two next %b, code %0d, state %0d, %s",
+                         label, {gray2bin(old_code[8:5]), old_code[4:0]}, target, line_seen[4:2], code_bin, state,
+                         dr4_text()));
+    endtask
+
+    task automatic jump_cases();
+        int updates;
+        park_at_top("tt");
+        set_line("tt", 1.0e6 / 450.0, 0.5, 0.0);
+        jump_case("cold, from the top after FAIL", 1'b0, 9'd0);
+        wait_state(FROZEN, 80, updates);
+        jump_case("to a preload while frozen", 1'b1, 9'd300);
+        tick(3);
+        jump_case("cold while tracking", 1'b0, 9'd0);
+        tick(2);
+        jump_case("to a preload during the walk", 1'b1, 9'd480);
+        wait_lock(40, updates);
+    endtask
+
+    // the release edge must not act on the reading left from before the jump
+
+    task automatic dr31_case(input logic stale);
+        int    updates, frozen_updates;
+        real   error_ps;
+        string reading;
+        reading = stale ? "too long" : "too short";
+        freeze_at("ss", 1.0e6 / 300.0);
+        set_line("ss", 1.0e6 / 600.0, 0.5, 0.0);
+        line.pd_late = stale;
+        clear_dr4();
+        command(1'b0, 1'b0, 1'b0, 9'd0);
+        wait_lock(80, updates);
+        wait_state(FROZEN, 40, frozen_updates);
+        error_ps = line_error();
+        report(updates > 0 && frozen_updates > 0 && !fail && magnitude(error_ps) <= 0.25 * lsb_now() + 0.01
+               && jumps.errors == 0,
+               $sformatf("dr31 ss 600 MHz, only coarse 0 in the first 'too short' window, '%s' left in the latch: lock %0d updates, frozen code %0d v%0d, line - period %0.1f ps, fail %0b, %s",
+                         reading, updates, code_bin, vernier_count, error_ps, fail,
+                         dr4_text()));
+    endtask
+
+    // one inverted detector reading during the vernier search
+
+    task automatic dr19_case(input string corner, input logic [8:0] base, input real fraction,
+                             input int bit_index, input int reading);
+        int  updates, frozen_updates;
+        real error_ps;
+        set_line(corner, 2000.0, 0.5, 0.0);
+        line.period_ps = code_length(base, 0) + fraction * lsb_now();
+        reset_seq();
+        clear_dr4();
+        command(1'b0, 1'b0, 1'b0, 9'd0);
+        wait_state(VERNIER, 120, updates);
+
+        // readings of the vernier search begin with the sample after this edge
+        line.invert_after = 8 * bit_index + reading;
+        wait_state(FROZEN, 40, frozen_updates);
+        error_ps = line.period_ps - line.length_now_ps;
+        report(updates > 0 && frozen_updates > 0 && line.invert_after < 0
+               && error_ps >= -0.01 && error_ps <= 0.25 * lsb_now() + 0.01 && jumps.errors == 0,
+               $sformatf("dr19 %s code %0d + %0.1f LSB, reading %0d of vernier bit %0d inverted: frozen code %0d v%0d, period - line %0.2f LSB (limits 0, 0.25), %s",
+                         corner, base, fraction, reading + 1, 2 - bit_index, code_bin, vernier_count,
+                         error_ps / lsb_now(), dr4_text()));
+    endtask
+
+    task automatic dr19_cases();
+        real fractions[3] = '{0.1, 0.5, 0.9};
+        foreach (fractions[i]) begin
+            dr19_case("tt", {4'd5, 5'd12}, fractions[i], 0, 0);
+            dr19_case("tt", {4'd5, 5'd12}, fractions[i], 1, 4);
+            dr19_case("tt", {4'd5, 5'd12}, fractions[i], 2, 7);
+        end
+        dr19_case("ss", {4'd1, 5'd12}, 0.5, 0, 3);
+        dr19_case("ff", {4'd7, 5'd12}, 0.5, 2, 0);
+    endtask
+
+    // reset in the middle of a run, at a phase off the clock edges
+
+    task automatic reset_case(input state_t during);
+        int         updates;
+        logic [8:0] old_code;
+        bit         held, kept, loaded, released, idle;
+        set_line("tt", 1.0e6 / 450.0, 0.5, 0.0);
+        reset_seq();
+        command(1'b1, 1'b0, 1'b0, 9'd0);
+        wait_state(during, 120, updates);
+        tick(1);
+        clear_dr4();
+        old_code = code;
+        @(negedge clk);
+        #1.3;
+        rst_n = 1'b0;
+        #0.1;
+        held = !line_en && !pd_en && !lock && state == HOLD;
+        tick(1);
+        kept = code == old_code && !line_en;
+        @(negedge clk);
+        rst_n = 1'b1;
+        tick(1);
+        kept &= code == old_code && !line_en;
+        tick(1);
+        loaded = code_bin == 9'd0 && vernier == 4'd0 && !line_en;
+        tick(1);
+        released = line_en && code_bin == 9'd0;
+        tick(4);
+        idle = state == IDLE && line_en && !pd_en && !lock && !fail && !frozen && code_bin == 9'd0;
+        report(updates > 0 && held && kept && loaded && released && idle && jumps.errors == 0,
+               $sformatf("reset in state %0d from code %0d: line held at once %0b, code kept in reset and one edge after %0b, code 0 loaded held on the second edge %0b, released on the third %0b, idle after %0b, %s",
+                         during, old_code, held, kept, loaded, released, idle, dr4_text()));
+    endtask
+
+    task automatic reset_cases();
+        reset_case(WALK);
+        reset_case(SAR);
+        reset_case(AVERAGE);
+        reset_case(VERNIER);
     endtask
 
 `ifndef NO_CTRL
@@ -623,13 +779,26 @@ module drover_tb;
         fail_cases();
         preload_cases();
         harmonic_cases();
+        jump_cases();
+        dr31_case(1'b1);
+        dr31_case(1'b0);
+        dr19_cases();
+        reset_cases();
 `ifndef NO_CTRL
         dr7_cases();
+        lock_time_cases();
+        activate_during_cases();
+        command_write_case("back-to-back CTRL writes, ACTIVATE with PRELOAD_EN then 0", 1'b1);
+        command_write_case("writes before ACK, ACTIVATE with AVG128 then PRELOAD", 1'b0);
+        closed_clear_case();
+        ctrl_reset_case();
+        report(ctrl_jumps.errors_total == 0,
+               $sformatf("jump check over the whole run of drover_ctrl: %0d errors", ctrl_jumps.errors_total));
 `else
         report(1'b0, "dr7: bench built without rtl/drover_ctrl.sv");
 `endif
-        report(dr4_errors_total == 0,
-               $sformatf("dr4 over the whole run: %0d multi-bit coarse steps", dr4_errors_total));
+        report(jumps.errors_total == 0,
+               $sformatf("jump check over the whole run of drover_seq: %0d errors", jumps.errors_total));
         report(average_errors_total == 0,
                $sformatf("averages over the whole run: %0d not from one band or misrounded", average_errors_total));
         $display("checks = %0d", checks);

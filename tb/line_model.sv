@@ -51,27 +51,42 @@ module line_model (
     input  logic [8:0] code,
     input  logic [3:0] vernier,
     input  logic       pd_en,
+    input  logic       line_en,
     output logic       pd_late,
     output logic       h90,
-    output logic       h270
+    output logic       h270,
+    output logic       t90,
+    output logic       t270
 );
 
     import line_pkg::*;
 
     table_t table_now;
     real    period_ps;
-    real    duty;
     real    detector_offset_ps;
+    real    gate_delay_ps;
     real    length_now_ps;
+
+    // duty of ph90, ph180, ph270 and ph360; pulses widen along the line
+    real    tap_duty [4];
+
+    // counts samples down to one that is read inverted, none when negative
+    int     invert_after;
+    int     samples;
 
     initial begin
         table_now = corner_table("tt");
         period_ps = 2222.0;
-        duty = 0.5;
         detector_offset_ps = 0.0;
+        gate_delay_ps = 100.0;
+        for (int k = 0; k < 4; k++) tap_duty[k] = 0.5;
+        invert_after = -1;
+        samples = 0;
         pd_late = 1'b1;
         h90 = 1'b0;
         h270 = 1'b0;
+        t90 = 1'b0;
+        t270 = 1'b0;
     end
 
     always_comb length_now_ps = length_ps(table_now, {gray2bin(code[8:5]), code[4:0]},
@@ -79,18 +94,92 @@ module line_model (
                                           + int'(vernier[2]) + int'(vernier[3]));
 
     // The samplers fire once in the middle of an update, after codecap and the
-    // stage registers have taken the code of the last clock edge, and hold
-    // their outputs while pd_en is low.
+    // stage registers have taken the code of the last clock edge. They hold
+    // their outputs while pd_en is low, and while the line is held, which
+    // leaves them no edge.
     always @(negedge clk) begin
-        real high_ps;
-        high_ps = duty * period_ps;
-        if (pd_en) begin
-            real x;
+        if (pd_en && line_en) begin
+            real x, a, b, c;
+            logic late;
+
+            // detector, 360 degrees against the next 0 degree edge
             x = wrap(length_now_ps - detector_offset_ps, period_ps);
-            pd_late <= !(x > period_ps - high_ps && x < period_ps);
-            h90 <= wrap(-0.25 * length_now_ps, period_ps) < high_ps;
-            h270 <= wrap(-0.75 * length_now_ps, period_ps) < high_ps;
+            late = !(x > period_ps - tap_duty[3] * period_ps && x < period_ps);
+            if (invert_after == 0) late = !late;
+            if (invert_after >= 0) invert_after--;
+            pd_late <= late;
+            samples++;
+
+            // ph90 and ph270 at the gated 0 degree edge
+            h90 <= wrap(gate_delay_ps - 0.25 * length_now_ps, period_ps) < tap_duty[0] * period_ps;
+            h270 <= wrap(gate_delay_ps - 0.75 * length_now_ps, period_ps) < tap_duty[2] * period_ps;
+
+            // rising ph90 and ph270 edges between a rising 0 and the next 180
+            a = wrap(0.5 * length_now_ps, period_ps);
+            b = wrap(0.25 * length_now_ps, period_ps);
+            c = wrap(0.75 * length_now_ps, period_ps);
+            t90 <= b > 0.0 && b <= a;
+            t270 <= c > 0.0 && c <= a;
         end
     end
+
+endmodule
+
+// every change of the coarse code by more than one step must fall in an
+// update with the line held from the edge before it to the edge after it,
+// and the edge that releases the line must leave the code alone
+module jump_check (
+    input  logic       clk,
+    input  logic [8:0] code,
+    input  logic       line_en
+);
+
+    import line_pkg::*;
+
+    int         changes = 0;
+    int         jumps = 0;
+    int         errors = 0;
+    int         errors_total = 0;
+    logic [8:0] code_seen = '0;
+    logic       line_en_seen = 1'b0;
+    bit         started = 1'b0;
+
+    function automatic int distance(input logic [3:0] a, input logic [3:0] b);
+        int d = int'(gray2bin(a)) - int'(gray2bin(b));
+        return d < 0 ? -d : d;
+    endfunction
+
+    always @(posedge clk) begin
+        #1;
+        if (started && !$isunknown(code) && !$isunknown(code_seen) && code != code_seen) begin
+            bit bad;
+            changes++;
+            bad = line_en && !line_en_seen;
+            if (distance(code[8:5], code_seen[8:5]) > 1) begin
+                jumps++;
+                if (line_en_seen || line_en) bad = 1'b1;
+            end
+            if (bad) begin
+                errors++;
+                errors_total++;
+                if (errors <= 4)
+                    $display("  jump check: coarse %0d -> %0d with line_en %0b then %0b at %0t",
+                             gray2bin(code_seen[8:5]), gray2bin(code[8:5]), line_en_seen, line_en, $time);
+            end
+        end
+        started = 1'b1;
+        code_seen = code;
+        line_en_seen = line_en;
+    end
+
+    function automatic void clear();
+        changes = 0;
+        jumps = 0;
+        errors = 0;
+    endfunction
+
+    function automatic string text();
+        return $sformatf("jump check %0d errors in %0d code changes (%0d held jumps)", errors, changes, jumps);
+    endfunction
 
 endmodule

@@ -45,9 +45,12 @@ module regs_tb;
     logic        pd_late;
     logic        h90 = 1'b0;
     logic        h270 = 1'b1;
+    logic        t90 = 1'b1;
+    logic        t270 = 1'b0;
     logic [8:0]  code;
     logic [3:0]  vernier;
     logic        pd_en;
+    logic        line_en;
     logic        lock;
     logic        fail;
 
@@ -218,15 +221,20 @@ module regs_tb;
         check(in_history(2, {8'd0, data[11:8]}, stamp), $sformatf("STATE %0d not in the loop history", data[11:8]));
     endtask
 
+    // cold walk seen since the flag was cleared
+    logic walked = 1'b0;
+
+    always @(posedge clk_loop) if (dut.state == 4'd2) walked = 1'b1;
+
     // command monitor, on the sequencer's inputs {closed, avg128, preload_en, preload}
     always @(negedge clk_loop) begin
         if (dut.start) begin
             starts++;
             check(starts <= activations, "start without an activation");
-            check(dut.command_loop[11] == expect_closed, "CLOSED differs from the activating write");
-            check(dut.command_loop[10] == expect_avg128, "AVG128 differs from the activating write");
-            check(dut.command_loop[9] == expect_preload_en, "PRELOAD_EN differs from the activating write");
-            check(dut.command_loop[8:0] == expect_preload, "PRELOAD differs from the activating write");
+            check(dut.command[11] == expect_closed, "CLOSED differs from the activating write");
+            check(dut.command[10] == expect_avg128, "AVG128 differs from the activating write");
+            check(dut.command[9] == expect_preload_en, "PRELOAD_EN differs from the activating write");
+            check(dut.command[8:0] == expect_preload, "PRELOAD differs from the activating write");
         end
     end
 
@@ -265,11 +273,18 @@ module regs_tb;
 
         // reset
         group_begin("reset values");
+        // The code has no reset, and is loaded only once the loop reset is
+        // released. Icarus 13 reads $isunknown of a concatenation as 1, so the
+        // reduction XOR stands in for it.
         repeat (5) @(posedge pclk);
-        check(!$isunknown({code, vernier, pd_en, lock, fail, prdata, pready}), "unknown output in reset");
+        check((^{pd_en, line_en, lock, fail, prdata, pready}) !== 1'bx,
+              $sformatf("unknown output in reset: pd_en %b line_en %b lock %b fail %b prdata %h pready %b",
+                        pd_en, line_en, lock, fail, prdata, pready));
         #1 presetn = 1'b1;
         repeat (20) @(posedge clk_loop);
-        check(!$isunknown({code, vernier, pd_en, lock, fail, prdata, pready}), "unknown output after reset");
+        check((^{code, vernier, pd_en, line_en, lock, fail, prdata, pready}) !== 1'bx,
+              $sformatf("unknown output after reset: code %b vernier %b pd_en %b line_en %b lock %b fail %b prdata %h pready %b",
+                        code, vernier, pd_en, line_en, lock, fail, prdata, pready));
         read_expect(CTRL, 32'hffff_ffff, 32'h0);
         read_expect(PRELOAD, 32'hffff_ffff, 32'h0);
         read_expect(STATUS, 32'h1f, 32'h10);
@@ -390,6 +405,68 @@ module regs_tb;
             end
         end
         check(starts == activations, $sformatf("%0d starts for %0d activations", starts, activations));
+        group_end();
+
+        // a CTRL write right behind ACTIVATE must not turn a relock into a cold walk
+        group_begin("back-to-back CTRL writes");
+        begin
+            int starts_before;
+            set_loop_clock();
+            target = 9'd200;
+            activate(1'b0, 1'b0, 1'b0, 9'h000);
+            poll_status(FROZEN_BIT, 1'b1, "FROZEN");
+            starts_before = starts;
+            expect_closed = 1'b0;
+            expect_avg128 = 1'b0;
+            expect_preload_en = 1'b1;
+            expect_preload = 9'd198;
+            walked = 1'b0;
+            apb_write(PRELOAD, 32'd198);
+            apb_write(CTRL, ACTIVATE | PRELOAD_EN);
+            apb_write(CTRL, 32'h0);
+            apb_write(CTRL, AVG128 | CLOSED);
+            apb_write(CTRL, 32'h0);
+            poll_status(ACK_BIT, 1'b1, "ACK");
+            poll_status(FROZEN_BIT, 1'b1, "FROZEN");
+            check(starts == starts_before + 1, $sformatf("%0d starts for one activation", starts - starts_before));
+            check(!walked, "cold walk after ACTIVATE with PRELOAD_EN");
+        end
+        group_end();
+
+        group_begin("PRELOAD written right after ACTIVATE");
+        begin
+            int starts_before;
+            starts_before = starts;
+            expect_preload_en = 1'b1;
+            expect_preload = 9'd202;
+            walked = 1'b0;
+            apb_write(PRELOAD, 32'd202);
+            apb_write(CTRL, ACTIVATE | PRELOAD_EN);
+            apb_write(PRELOAD, 32'd17);
+            poll_status(ACK_BIT, 1'b1, "ACK");
+            poll_status(FROZEN_BIT, 1'b1, "FROZEN");
+            check(starts == starts_before + 1, $sformatf("%0d starts for one activation", starts - starts_before));
+            check(!walked, "cold walk after ACTIVATE with PRELOAD_EN");
+            read_expect(PRELOAD, 32'hffff_ffff, 32'd17);
+        end
+        group_end();
+
+        // AVERAGE holds one setting: after the freeze it equals CODE
+        group_begin("AVERAGE as one setting");
+        for (int i = 0; i < 6; i++) begin
+            logic [31:0] live;
+            set_loop_clock();
+            target = 9'(40 + random_below(400));
+            activate(1'b0, 1'b0, i % 2 == 1, 9'(int'(target) - 2));
+            poll_status(FROZEN_BIT, 1'b1, "FROZEN");
+            apb_read(AVERAGE, data, stamp);
+            apb_read(CODE, live, stamp);
+            check(data[11:0] == live[11:0],
+                  $sformatf("AVERAGE 0x%03h differs from the frozen CODE 0x%03h", data[11:0], live[11:0]));
+            check(data[11:0] == {dut.avg_vernier, dut.avg_code} && dut.avg_code == dut.code_bin
+                  && dut.avg_vernier == dut.vernier_count,
+                  $sformatf("AVERAGE 0x%03h is not the loop's frozen setting", data[11:0]));
+        end
         group_end();
 
         group_begin("readbacks while running");

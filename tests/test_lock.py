@@ -67,46 +67,105 @@ class Fit(unittest.TestCase):
             lock.fit_core(self.table(), (2 << 5) | 10, -0.001)
 
 
-class NextCode(unittest.TestCase):
-    def test_steps(self):
-        self.assertEqual(lock.next_code(5), 6)
-        self.assertEqual(lock.next_code(31), 36)
-        self.assertEqual(lock.next_code((3 << 5) | 31), (4 << 5) | 4)
+class Closed(unittest.TestCase):
+    """A synthetic closed-loop run: the line held, then codes 100, 101, 102, 101, 102 one update each,
+    with 360 late by 30, 20, 10, 20 and 10 ps in the sampled cycle of each update."""
 
-
-class Check(unittest.TestCase):
-    def waves(self, late_from, offset):
+    def waves(self, lock_falls=False):
         import numpy as np
         period = 1 / 600e6
-        stop = lock.T_START + 51 * period
-        t = np.arange(0, stop, 1e-12)
+        vdd = 1.8
+        release = lock.T_START + 16 * period
+        t = np.arange(0, lock.T_START + 60 * period, 1e-12)
 
-        def square(delay, cycle):
+        def square(delay, cycle, start=0.0):
             phase = np.mod(t - delay, cycle)
-            return np.where((t >= delay) & (phase < cycle / 2), 1.8, 0.0)
+            return np.where((t >= start) & (phase < cycle / 2), vdd, np.where(t < start, vdd, 0.0))
 
-        table = {"time": t, "v(ref)": square(lock.T_START, period), "v(ph0)": square(lock.T_START, period),
-                 "v(clk_loop_l)": square(lock.T_START, 8 * period),
-                 "v(pd_late)": np.where(t > late_from, 1.8, 0.0), "i(vdd)": np.full_like(t, -1e-3)}
+        clock = square(lock.T_START, 8 * period)
+        rises = lock.T_START + 8 * period * np.arange(1, 8)
+        codes = [0, 0, 100, 101, 102, 101, 102, 102]
+        lates = [0, 0, 30e-12, 20e-12, 10e-12, 20e-12, 10e-12, 10e-12]
+        bits = {name: np.zeros_like(t) for name in lock.CODE_BITS}
+        ph360 = np.zeros_like(t)
+        previous = 0.0
+        for index, stop in enumerate(list(rises) + [t[-1] + 1e-12]):
+            span = (t >= previous) & (t < stop)
+            word = lm_word(codes[index])
+            for bit, name in enumerate(lock.CODE_BITS):
+                bits[name][span] = vdd * ((word >> (8 - bit)) & 1)
+            ph360[span] = square(lock.T_START + lates[index], period, release)[span]
+            previous = stop
+        lock_level = np.where(t > rises[3] + 0.1e-9, vdd, 0.0)
+        if lock_falls:
+            lock_level = np.where(t > rises[4] + 0.1e-9, 0.0, lock_level)
+        table = {"time": t, "v(clk_loop_l)": clock, "v(ph0)": square(lock.T_START, period, release),
+                 "v(ph360)": ph360, "v(lock)": lock_level, "v(line_en)": np.where(t > release - 1e-9, vdd, 0.0),
+                 "v(pd_late)": np.zeros_like(t), "i(vdd)": np.full_like(t, -1e-3)}
         for name in ("ph90", "ph180", "ph270"):
-            table[f"v({name})"] = square(lock.T_START + period / 4, period)
-        table["v(ph360)"] = square(lock.T_START + offset, period)
+            table[f"v({name})"] = square(lock.T_START + period / 4, period, release)
+        for name in lock.CODE_BITS:
+            table[f"v({name}_a)"] = bits[name]
         return table, period
 
     def test_known_answer(self):
-        period = 1 / 600e6
-        switches = [lock.T_START + 25 * period, lock.T_START + 38 * period]
-        table, period = self.waves(switches[1] + 2 * period, 10e-12)
-        result = lock.analyse_check(table, common.CORNERS["tt"], period, switches)
-        self.assertEqual((result["check_pd_late_two_below"], result["check_pd_late_two_above"]), (0, 1))
-        self.assertEqual(result["check_sign_ok"], 1)
-        self.assertAlmostEqual(result["frozen_error_ps"], 10.0, delta=0.5)
-        self.assertAlmostEqual(result["closed_core_mw"], 1.8, places=3)
-        self.assertEqual(result["check_odd_edge_intervals"], 0)
+        table, period = self.waves()
+        figures, codes, errors = lock.analyse_closed(table, common.CORNERS["tt"], period, 100, 101)
+        self.assertEqual(codes[:4], [100, 101, 102, 101])
+        for got, want in zip(errors[:4], [30, 20, 10, 20]):
+            self.assertAlmostEqual(got, want, delta=1.0)
+        self.assertEqual(figures["closed_reversals"], 2)
+        self.assertEqual(figures["closed_first_reversal_update"], 2)
+        self.assertEqual(figures["closed_reversed_near_settled"], 1)
+        self.assertEqual(figures["closed_odd_edge_intervals"], 0)
+        self.assertAlmostEqual(figures["closed_core_mw"], 1.8, places=3)
 
-    def test_wrong_sign(self):
-        period = 1 / 600e6
-        switches = [lock.T_START + 25 * period, lock.T_START + 38 * period]
-        table, period = self.waves(0.0, 10e-12)
-        result = lock.analyse_check(table, common.CORNERS["tt"], period, switches)
-        self.assertEqual(result["check_sign_ok"], 0)
+    def test_far_from_the_settled_code(self):
+        table, period = self.waves()
+        figures, _, _ = lock.analyse_closed(table, common.CORNERS["tt"], period, 100, 97)
+        self.assertEqual(figures["closed_reversed_near_settled"], 0)
+
+    def test_no_preload(self):
+        table, period = self.waves()
+        with self.assertRaises(common.BenchError):
+            lock.analyse_closed(table, common.CORNERS["tt"], period, 300, 101)
+
+
+def lm_word(code):
+    """Deck word of a binary code: coarse in Gray above the fine bits."""
+    coarse, fine = code >> 5, code & 31
+    return ((coarse ^ (coarse >> 1)) << 5) | fine
+
+class Reversals(unittest.TestCase):
+    def test_turns(self):
+        self.assertEqual(lock.reversals([38, 39, 40, 41, 40, 40, 41, 40]), [3, 5, 6])
+        self.assertEqual(lock.reversals([5, 4, 3, 4]), [2])
+        self.assertEqual(lock.reversals([5, 5, 5]), [])
+
+
+class ModelFiles(unittest.TestCase):
+    cases = Path(__file__).resolve().parent / "cases"
+
+    def test_trajectory_from_the_first_reading(self):
+        codes, errors = lock.model_trajectory(self.cases / "lock_model_trajectory.txt", 60)
+        self.assertEqual(codes, [60, 59, 58])
+        self.assertEqual(errors, [75.0, 55.5, -20.25])
+
+    def test_trajectory_wrong_preload_or_garbled(self):
+        with self.assertRaises(common.BenchError):
+            lock.model_trajectory(self.cases / "lock_model_trajectory.txt", 61)
+        with self.assertRaises(common.BenchError):
+            lock.model_trajectory(self.cases / "lock_model_trajectory_garbled.txt", 60)
+
+    def test_table_shift_and_line(self):
+        text = "vernier_step_ps 6.0\ncode 0 1000.0\ncode 1 1020.0\nend\n"
+        self.assertAlmostEqual(lock.table_line_ps(text, 1, 0b0101), 1032.0)
+        shifted = lock.shifted_params(text, -12.5)
+        self.assertAlmostEqual(lock.table_line_ps(shifted, 0, 0), 987.5)
+        self.assertAlmostEqual(lock.table_line_ps(shifted, 1, 0), 1007.5)
+
+    def test_table_missing(self):
+        with self.assertRaises(common.BenchError):
+            lock.shifted_params("vernier_step_ps 6.0\nend\n", 1.0)
+        with self.assertRaises(common.BenchError):
+            lock.table_line_ps("code 0 1000.0\n", 0, 0)

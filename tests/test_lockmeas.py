@@ -169,3 +169,48 @@ class Table(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class UpdateErrors(unittest.TestCase):
+    def test_known_error_and_sign(self):
+        period = 1e-9
+        ph0 = np.arange(20) * period
+        late = lm.update_errors_ps(ph0, ph0 + 30e-12, [8.3e-9, 16.3e-9], period)
+        np.testing.assert_allclose(late, [30, 30], atol=1e-6)
+        early = lm.update_errors_ps(ph0, ph0 - 12e-12, [8.3e-9], period)
+        np.testing.assert_allclose(early, [-12], atol=1e-6)
+
+    def test_picks_the_sampled_cycle(self):
+        period = 1e-9
+        ph0 = np.arange(20) * period
+        ph360 = ph0.copy()
+        ph360[7] += 20e-12
+        np.testing.assert_allclose(lm.update_errors_ps(ph0, ph360, [8.0e-9], period), [20], atol=1e-6)
+
+    def test_missing_edges(self):
+        with self.assertRaises(lm.MeasureError):
+            lm.update_errors_ps([], [1e-9], [2e-9], 1e-9)
+
+
+class ModelAgreement(unittest.TestCase):
+    def test_equal_runs(self):
+        self.assertEqual(lm.model_agreement([1, 2, 3], [1, 2, 3], [40, 20, -5], [40, 20, -5], 4), (0.0, 0.0))
+
+    def test_known_answer(self):
+        trajectory, edge = lm.model_agreement([0, 1, 2, 3], [0, 1, 2, 2], [10, 10, 10, 10], [20, 20, 20, 20], 4)
+        self.assertAlmostEqual(trajectory, 12.5)
+        self.assertAlmostEqual(edge, 50.0)
+
+    def test_both_orders(self):
+        one = lm.model_agreement([0, 1, 2], [0, 1, 3], [5, 6, 7], [5, 6, 9], 2)
+        other = lm.model_agreement([0, 1, 3], [0, 1, 2], [5, 6, 9], [5, 6, 7], 2)
+        self.assertAlmostEqual(one[0], other[0])
+        self.assertNotAlmostEqual(one[1], other[1])
+
+    def test_short_or_garbled(self):
+        with self.assertRaises(lm.MeasureError):
+            lm.model_agreement([1, 2], [1, 2], [1, 2], [1, 2], 4)
+        with self.assertRaises(lm.MeasureError):
+            lm.model_agreement([1, 2, 3], [1, 2, 3], [1, np.nan, 2], [1, 2, 3], 4)
+        with self.assertRaises(lm.MeasureError):
+            lm.model_agreement([1, 2, 3], [1, 2, 3], [1, 2, 3], [1, 2, 3], 0)

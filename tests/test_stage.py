@@ -58,6 +58,12 @@ class TestEdges(unittest.TestCase):
         with self.assertRaises(BenchError):
             stage.Waveforms(CASES / "stage_wave.txt", ["ph0"])
 
+    def test_single_time_column(self):
+        wave = stage.Waveforms(CASES / "stage_single_scale.txt", ["ph0", "ph360"])
+        self.assertAlmostEqual(stage.edge_delay(wave.time, wave["ph0"], wave["ph360"], 0.9) * 1e9, 0.1)
+        with self.assertRaises(BenchError):
+            stage.Waveforms(CASES / "stage_single_scale.txt", ["ph0", "ph90", "ph360"])
+
     def test_missing_edge_raises(self):
         with self.assertRaises(BenchError):
             stage.edge_delay([0.0, 1.0, 2.0], [0.0, 1.8, 1.8], [0.0, 0.0, 0.0], 0.9)
@@ -118,31 +124,83 @@ class TestTable(unittest.TestCase):
         self.assertEqual(stage.lock_band(table, 4 * 0.3 + 4 * 0.1 * 3 + 0.1), 3)
         self.assertEqual(stage.lock_band(table, 0.5), 0)
         self.assertEqual(stage.lock_band(table, 100.0), 15)
-        self.assertEqual(stage.step_sequence(0), [0, 1, 0, 1, 0])
-        self.assertEqual(stage.step_sequence(15), [15, 14, 15, 14, 15])
 
-
-class TestMargins(unittest.TestCase):
-    def test_up_step(self):
-        # old tap rises at 1.0, the new one a cell later at 1.1, select moves at 1.40 to 1.45
-        old = ([1.0, 3.0], [1.67, 3.67])
-        new = ([1.1, 3.1], [1.77, 3.77])
-        self.assertAlmostEqual(stage.step_margin("up", old, new, [1.45, 1.40]), 0.30)
-        self.assertAlmostEqual(stage.step_margin("up", old, new, [1.05, 1.08]), -0.05)
-
-    def test_down_step(self):
-        old = ([1.0, 3.0], [1.667, 3.667])
-        new = ([0.9, 2.9], [1.567, 3.567])
-        self.assertAlmostEqual(stage.step_margin("down", old, new, [1.40, 1.45]), 0.117)
-        self.assertAlmostEqual(stage.step_margin("down", old, new, [1.45, 1.60]), -0.033)
-
-    def test_margin_without_edges_raises(self):
+    def test_interpolated_table(self):
+        # fine bit b adds (b + 1) * 0.01 ns; the band span is the sum of the bits
+        table = {}
+        for coarse in range(16):
+            start = 1.0 + 0.4 * coarse
+            for fine in range(32):
+                table[coarse * 32 + fine] = start + sum((bit + 1) * 0.01 for bit in range(5) if fine >> bit & 1)
+        measured = {code: table[code] for code in stage.table_points()}
+        full = stage.interpolate_table(measured)
+        self.assertEqual(len(full), 512)
+        for code in (0, 37, 300, 511, 5 * 32 + 21):
+            self.assertAlmostEqual(full[code], table[code])
+        self.assertAlmostEqual(stage.residual(full, {37: table[37] + 0.002, 300: table[300] - 0.005}), 0.005)
         with self.assertRaises(BenchError):
-            stage.step_margin("up", ([], []), ([1.1], [1.8]), [1.4])
+            stage.residual(full, {})
+        del measured[2 * 32 + 4]
         with self.assertRaises(BenchError):
-            stage.step_margin("up", ([1.0], [1.7]), ([0.5], [0.9]), [1.4])
+            stage.interpolate_table(measured)
+
+
+class TestCodes2(unittest.TestCase):
+    def test_band_wrap(self):
+        self.assertEqual(stage.step_up(31), 36)
+        self.assertEqual(stage.step_up(40), 41)
+        self.assertEqual(stage.step_down(64), 59)
+        self.assertEqual(stage.step_down(65), 64)
         with self.assertRaises(ValueError):
-            stage.step_margin("sideways", ([1.0], [1.7]), ([1.1], [1.8]), [1.4])
+            stage.step_down(0)
+        with self.assertRaises(ValueError):
+            stage.step_up(511)
+
+    def test_chain_steps_one_band_at_a_time(self):
+        steps = stage.chain([(100, 0), (5, 0), (5, 15)])
+        self.assertEqual(steps, [(5, 0, True), (5, 15, True), (36, 0, False), (68, 0, False), (100, 0, True)])
+        for (code, _, _), (after, _, _) in zip(steps, steps[1:]):
+            self.assertLessEqual(after // 32 - code // 32, 1)
+
+    def test_select_lines(self):
+        # coarse 1 to 2 is gray 01 to 11, a leaf step; coarse 3 to 4 is gray 0010 to 0110, a group step
+        self.assertEqual(stage.select_lines(2, 1, 2),
+                         ("xline.xs2.ea1", "xline.xs2.fa1", "xline.xs2.ea3", "xline.xs2.fa3"))
+        self.assertEqual(stage.select_lines(1, 4, 3),
+                         ("xline.xs1.eb1", "xline.xs1.fb1", "xline.xs1.eb0", "xline.xs1.fb0"))
+        with self.assertRaises(BenchError):
+            stage.select_lines(1, 0, 2)
+
+
+class TestGateMargins(unittest.TestCase):
+    # stage input rises at 1.0 and 3.0; old tap high 1.1 to 1.8, new tap high 1.2 to 1.9
+    own = [1.0, 3.0]
+    old = ([1.1, 3.1], [1.8, 3.8])
+    new = ([1.2, 3.2], [1.9, 3.9])
+
+    def test_known_answer(self):
+        off, on, down = stage.gate_margins(self.old, self.new, self.own, 1.5, 1.45)
+        self.assertAlmostEqual(off, 0.3)
+        self.assertAlmostEqual(on, 0.25)
+        self.assertAlmostEqual(down, 0.4)
+
+    def test_late_and_early_gates_go_negative(self):
+        off, on, _ = stage.gate_margins(self.old, self.new, self.own, 1.85, 1.7)
+        self.assertAlmostEqual(off, -0.05)
+        _, on, _ = stage.gate_margins(self.old, self.new, self.own, 1.3, 1.15)
+        self.assertAlmostEqual(on, -0.05)
+
+    def test_tap_zero_is_the_stage_input(self):
+        own = ([1.0, 3.0], [1.7, 3.7])
+        off, on, down = stage.gate_margins(self.old, own, own[0], 1.5, 1.5)
+        self.assertAlmostEqual(on, 0.5)
+        self.assertAlmostEqual(down, 0.2)
+
+    def test_missing_edges_raise(self):
+        with self.assertRaises(BenchError):
+            stage.gate_margins(self.old, self.new, [], 1.5, 1.45)
+        with self.assertRaises(BenchError):
+            stage.gate_margins((self.old[0], []), self.new, self.own, 1.5, 1.45)
 
     def test_worst_in_both_orders(self):
         self.assertEqual(stage.worst([3.0, -1.0, 2.0], "x"), -1.0)
@@ -150,6 +208,77 @@ class TestMargins(unittest.TestCase):
         with self.assertRaises(BenchError):
             stage.worst([], "x")
 
+
+def square(time, edges, vdd=1.8, high=1.0):
+    """Levels of a signal that starts low and toggles at each edge time (10 ps ramps)."""
+    values = []
+    for when in time:
+        level = 0.0
+        for index, edge in enumerate(edges):
+            ramp = min(max((when - edge) / 0.01 + 0.5, 0.0), 1.0)
+            if ramp > 0:
+                level = ramp * high if index % 2 == 0 else (1.0 - ramp) * high
+        values.append(level * vdd)
+    return values
+
+
+class TestSteadyClock(unittest.TestCase):
+    time = [index * 0.005 for index in range(2001)]
+
+    def test_high_fraction(self):
+        # period 2, high for 0.8
+        edges = [edge for start in range(5) for edge in (0.5 + 2 * start, 1.3 + 2 * start)]
+        values = square(self.time, edges)
+        self.assertAlmostEqual(stage.high_fraction(self.time, values, 0.9, 0.0, 10.0), 0.4, places=3)
+        with self.assertRaises(BenchError):
+            stage.high_fraction(self.time, values, 0.9, 9.0, 10.0)
+
+    def test_full_and_partial_edges(self):
+        full = square(self.time, [1.0, 2.0, 3.0, 4.0, 7.0, 8.0])
+        runt = square(self.time, [5.0, 5.3], high=0.7)
+        values = [a + b for a, b in zip(full, runt)]
+        self.assertEqual(stage.full_edges(self.time, values, 1.8, 0.0, 10.0), (3, 1))
+        self.assertEqual(stage.full_edges(self.time, full, 1.8, 0.0, 10.0), (3, 0))
+
+    def test_edge_time(self):
+        # a 1 ns linear ramp takes 0.8 ns from 10 to 90 %
+        ramp = [min(max(when - 2.0, 0.0), 1.0) * 1.8 for when in self.time]
+        self.assertAlmostEqual(stage.edge_time(self.time, ramp, 0.18, 1.62, "rise")[0], 0.8, places=6)
+        self.assertEqual(stage.edge_time(self.time, ramp, 0.18, 1.62, "fall"), [])
+
+    def piecewise(self, points):
+        """Linear between (time, volts) points."""
+        values = []
+        for when in self.time:
+            for (t0, v0), (t1, v1) in zip(points, points[1:]):
+                if t0 <= when <= t1:
+                    values.append(v0 + (v1 - v0) * (when - t0) / (t1 - t0))
+                    break
+        return values
+
+    def test_edge_time_skips_a_swing_that_turns_back(self):
+        # full rise over 1 ns, a dip to 0.9 V and back, then a full fall over 0.5 ns: the dip's
+        # rise must not pair with the first rise's 10 % crossing (that gave several ns before)
+        wave = self.piecewise([(0.0, 0.0), (1.0, 0.0), (2.0, 1.8), (3.0, 1.8), (3.5, 0.9), (4.0, 1.8),
+                               (6.0, 1.8), (6.5, 0.0), (10.0, 0.0)])
+        rises = stage.edge_time(self.time, wave, 0.18, 1.62, "rise")
+        falls = stage.edge_time(self.time, wave, 0.18, 1.62, "fall")
+        self.assertEqual(len(rises), 1)
+        self.assertAlmostEqual(rises[0], 0.8, places=6)
+        self.assertEqual(len(falls), 1)
+        self.assertAlmostEqual(falls[0], 0.4, places=6)
+        self.assertEqual(stage.partial_swings(self.time, wave, 0.18, 1.62), 1)
+
+    def test_partial_swings_both_ways(self):
+        # a high pulse that stops at 1.0 V, then a full pulse with a low dip that stops at 0.8 V
+        wave = self.piecewise([(0.0, 0.0), (1.0, 1.0), (2.0, 0.0), (3.0, 1.8), (4.0, 1.8), (4.5, 0.8),
+                               (5.0, 1.8), (6.0, 0.0), (10.0, 0.0)])
+        self.assertEqual(stage.partial_swings(self.time, wave, 0.18, 1.62), 2)
+        clean = self.piecewise([(0.0, 0.0), (3.0, 1.8), (6.0, 0.0), (10.0, 0.0)])
+        self.assertEqual(stage.partial_swings(self.time, clean, 0.18, 1.62), 0)
+
+
+class TestFineSwitch(unittest.TestCase):
     def test_fine_node_minimum(self):
         time = [index * 0.1 for index in range(10)]
         high = [0.0, 0.0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8]
@@ -165,61 +294,57 @@ class TestMargins(unittest.TestCase):
             stage.fine_node_minimum(Wave(time, **waves), 1.8, 0.5)
 
 
-def square(time, edges, vdd=1.8):
-    """Levels of a signal that starts low and toggles at each edge time (10 ps ramps)."""
-    values = []
-    for when in time:
-        level = 0.0
-        for index, edge in enumerate(edges):
-            ramp = min(max((when - edge) / 0.01 + 0.5, 0.0), 1.0)
-            if ramp > 0:
-                level = ramp if index % 2 == 0 else 1.0 - ramp
-        values.append(level * vdd)
-    return values
+class TestTrain(unittest.TestCase):
+    # input falls and rises; the waves below rise on ph0 at 1, 3, 5 and 7
+    edges = [(0.5, 1.0), (2.5, 3.0), (4.5, 5.0), (6.5, 7.0)]
 
+    def wave(self, starts, ends):
+        time = [index * 0.005 for index in range(4001)]
+        return Wave(time, ph0=square(time, [edge for start in starts for edge in (start - 1.0, start)]),
+                    ph360=square(time, [edge for end in ends for edge in (end - 1.0, end)]))
 
-class TestRunMargins(unittest.TestCase):
-    def wave(self, select_delay):
-        """Four stages, taps 0 and 1 high from 1.0 and 1.1 ns (stage s shifted by s - 1 ns) for 0.6 ns;
-        coarse 0 to 1 at 0.5 ns in stage 1 and back at 5.5 ns, each select a fixed time after the tap."""
-        time = [index * 0.005 for index in range(2400)]
-        values = {}
-        for stage_index in range(1, 5):
-            shift = stage_index - 1
-            cycles = [1.0 + shift, 6.0 + shift]
-            taps = {0: [edge for start in cycles for edge in (start, start + 0.6)],
-                    1: [edge for start in cycles for edge in (start + 0.1, start + 0.7)]}
-            names = {0: stage.tap_name(stage_index, 0), 1: stage.tap_name(stage_index, 1)}
-            for tap, name in names.items():
-                values[name] = square(time, taps[tap])
-            changes = [start + select_delay for start in cycles]
-            values[f"xline.k{stage_index}_5"] = square(time, changes)
-            values[f"xline.xs{stage_index}.clk"] = square(time, [edge for start in cycles
-                                                                for edge in (start + 0.05, start + 0.55)])
-            for name in stage.select_names(stage_index):
-                values[name] = square(time, [edge + 0.02 for edge in changes])
-        return Wave(time, **values)
+    def test_pairs_edges_in_order(self):
+        steps = [(0, 0, True), (31, 0, True), (32, 0, False)]
+        wave = self.wave([2.0, 4.0, 6.0, 8.0], [3.5, 5.5, 7.9, 9.7])
+        delays = stage.train_delays(wave, 1.8, steps, self.edges)
+        self.assertEqual(set(delays), {(0, 0), (31, 0)})
+        self.assertAlmostEqual(delays[(0, 0)], 1.5, places=6)
+        self.assertAlmostEqual(delays[(31, 0)], 1.9, places=6)
 
-    def test_known_margins(self):
-        wave = self.wave(0.3)
-        up, down = stage.margins_from_run(wave, 1.8, [0.5, 5.5], [0, 1, 0], (0.1, 0.6))
-        self.assertEqual(len(up), 4)
-        self.assertEqual(len(down), 4)
-        for margin in up:
-            self.assertAlmostEqual(margin, 0.32 - 0.1, places=2)
-        for margin in down:
-            self.assertAlmostEqual(margin, 0.6 - 0.32, places=2)
-
-    def test_late_select_gives_negative_down_margin(self):
-        up, down = stage.margins_from_run(self.wave(0.65), 1.8, [0.5, 5.5], [0, 1, 0], (0.1, 0.6))
-        self.assertLess(max(down), 0)
-        self.assertGreater(min(up), 0)
-
-    def test_open_register_raises(self):
-        wave = self.wave(0.3)
+    def test_lost_edge_and_wrong_start_raise(self):
+        steps = [(0, 0, True), (31, 0, True), (32, 0, False)]
         with self.assertRaises(BenchError):
-            stage.margins_from_run(wave, 1.8, [1.2, 5.5], [0, 1, 0], (0.1, 0.6))
+            stage.train_delays(self.wave([2.0, 4.0, 6.0, 8.0], [3.5, 5.5, 7.9]), 1.8, steps, self.edges)
+        with self.assertRaises(BenchError):
+            stage.train_delays(self.wave([2.0, 4.0, 6.0, 8.0], [3.6, 5.5, 7.9, 9.7]), 1.8, steps, self.edges)
 
+    def test_first_code_within_a_few_ps(self):
+        steps = [(0, 0, True), (31, 0, True), (32, 0, False)]
+        ns = 1e-9
+        edges = [(0.5 * ns, 1.0 * ns), (2.5 * ns, 3.0 * ns), (4.5 * ns, 5.0 * ns), (6.5 * ns, 7.0 * ns)]
+        time = [index * 1e-12 for index in range(10001)]
+
+        def wave(first):
+            starts = [2.0 * ns, 4.0 * ns, 6.0 * ns, 8.0 * ns]
+            ends = [2.0 * ns + first, 5.5 * ns, 7.9 * ns, 9.7 * ns]
+            scale = 1e-9
+            return Wave(time, ph0=square([t / scale for t in time], [e / scale for t in starts for e in (t - ns, t)]),
+                        ph360=square([t / scale for t in time], [e / scale for t in ends for e in (t - ns, t)]))
+
+        delays = stage.train_delays(wave(1.505 * ns), 1.8, steps, edges)
+        self.assertAlmostEqual(delays[(0, 0)], 1.5 * ns, delta=1e-12)
+        with self.assertRaises(BenchError):
+            stage.train_delays(wave(1.52 * ns), 1.8, steps, edges)
+
+    def test_edges_before_the_train_are_left_out(self):
+        steps = [(0, 0, True), (31, 0, True), (32, 0, False)]
+        time = [index * 0.005 for index in range(4001)]
+        wave = Wave(time, ph0=square(time, [0.1, 0.3, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]),
+                    ph360=square(time, [0.2, 0.4, 2.5, 3.5, 4.5, 5.5, 6.9, 7.9, 8.7, 9.7]))
+        delays = stage.train_delays(wave, 1.8, steps, self.edges)
+        self.assertAlmostEqual(delays[(31, 0)], 1.9, places=6)
+        with self.assertRaises(BenchError):
+            stage.train_delays(wave, 1.8, steps, [(0.05, 1.0)] + self.edges[1:])
 
 if __name__ == "__main__":
     unittest.main()

@@ -8,24 +8,27 @@ module behav_analog #(
     parameter integer U_FS = 3226,
     parameter integer V_FS = 3226
 ) (
-    input  [14:0] din,
-    output [8:0]  dout
+    input  [15:0] din,
+    output [10:0] dout
 );
     localparam integer TIN = 60;
     localparam integer TPB = 80;
     localparam integer TQ = 40;
     localparam integer TSA = 120;
+    localparam integer TGATE = 30;
     localparam real O = O_FS / 1000.0;
     localparam real C = C_FS / 1000.0;
     localparam real U = U_FS / 1000.0;
     localparam real V = V_FS / 1000.0;
 
-    wire ref_clk = din[14];
-    wire [8:0] code_in = din[13:5];
-    wire [3:0] vernier_in = din[4:1];
-    wire pd_en = din[0];
+    wire ref_clk = din[15];
+    wire [8:0] code_in = din[14:6];
+    wire [3:0] vernier_in = din[5:2];
+    wire pd_en = din[1];
+    wire line_en = din[0];
 
-    reg clk, clk_loop, pd_late, h90, h270;
+    reg clk, gated, hold, clk_loop, pd_late, h90, h270, t90, t270;
+    reg div90, div270, at0_90, at0_270, at180_90, at180_270;
     reg ph0, ph90, ph180, ph270, ph360;
     reg s1, s2, s3, s4;
     reg [2:0] state;
@@ -33,7 +36,8 @@ module behav_analog #(
     integer d1, d2, d3, d4;
 
     initial begin
-        clk = 0; clk_loop = 0; pd_late = 0; h90 = 0; h270 = 1;
+        clk = 0; gated = 1; hold = 1; clk_loop = 0; pd_late = 0; h90 = 0; h270 = 1; t90 = 1; t270 = 0;
+        div90 = 0; div270 = 0; at0_90 = 0; at0_270 = 0; at180_90 = 0; at180_270 = 0;
         ph0 = 0; ph90 = 0; ph180 = 0; ph270 = 0; ph360 = 0;
         s1 = 0; s2 = 0; s3 = 0; s4 = 0;
         state = 3'd7; cap = 0; r1 = 0; r2 = 0; r3 = 0; r4 = 0;
@@ -53,6 +57,10 @@ module behav_analog #(
     // inbuf
     always @(ref_clk) clk <= #(TIN) ref_clk;
 
+    // lgate: the enable is retimed on the falling edge, and the held line stays high
+    always @(negedge clk) hold <= !line_en;
+    always @(clk or hold) gated <= #(TGATE) clk || hold;
+
     // div8 and codecap
     always @(posedge clk) begin
         state <= state + 3'd1;
@@ -61,7 +69,7 @@ module behav_analog #(
     end
 
     // four stages, each register taking the code right after its own rising edge
-    always @(clk) begin d1 = stage_delay(r1, 0); s1 <= #(d1) clk; end
+    always @(gated) begin d1 = stage_delay(r1, 0); s1 <= #(d1) gated; end
     always @(s1) begin d2 = stage_delay(r2, 1); s2 <= #(d2) s1; end
     always @(s2) begin d3 = stage_delay(r3, 2); s3 <= #(d3) s2; end
     always @(s3) begin d4 = stage_delay(r4, 3); s4 <= #(d4) s3; end
@@ -71,11 +79,16 @@ module behav_analog #(
     always @(posedge s4) r4 <= r3;
 
     // phase buffers
-    always @(clk) ph0 <= #(TPB) clk;
+    always @(gated) ph0 <= #(TPB) gated;
     always @(s1) ph90 <= #(TPB) s1;
     always @(s2) ph180 <= #(TPB) s2;
     always @(s3) ph270 <= #(TPB) s3;
     always @(s4) ph360 <= #(TPB) s4;
+
+    // hcheck: ph90 and ph270 halved, sampled at the rising 0 and 180 degree edges
+    always @(posedge ph90) div90 <= !div90;
+    always @(posedge ph270) div270 <= !div270;
+    always @(posedge ph180) begin at180_90 <= div90; at180_270 <= div270; end
 
     // gated samplers on the 0 degree edge of S7
     always @(posedge ph0) begin
@@ -83,8 +96,12 @@ module behav_analog #(
             pd_late <= #(TSA) !ph360;
             h90 <= #(TSA) ph90;
             h270 <= #(TSA) ph270;
+            t90 <= #(TSA) at0_90 != at180_90;
+            t270 <= #(TSA) at0_270 != at180_270;
         end
+        at0_90 <= div90;
+        at0_270 <= div270;
     end
 
-    assign dout = {clk_loop, pd_late, h90, h270, ph0, ph90, ph180, ph270, ph360};
+    assign dout = {clk_loop, pd_late, h90, h270, t90, t270, ph0, ph90, ph180, ph270, ph360};
 endmodule

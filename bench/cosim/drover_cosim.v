@@ -1,29 +1,36 @@
 `timescale 1ps/1ps
 
 // drover_ctrl with a bench-side APB host that writes PRELOAD, then CTRL, once after reset.
-// The ngspice shim packs a vector with int shifts, so no vector may exceed 31 bits: CLOSED and
-// AVG128 are build parameters (-G) rather than inputs.
+// The ngspice shim packs a vector with int shifts, so no vector may exceed 31 bits: the command
+// (CLOSED, AVG128, PRELOAD_EN, PRELOAD) is a set of build parameters (-G) rather than inputs.
 module drover_cosim #(
     parameter bit CLOSED = 1'b0,
-    parameter bit AVG128 = 1'b0
+    parameter bit AVG128 = 1'b0,
+    parameter bit PRELOAD_EN = 1'b1,
+    parameter integer PRELOAD = 0,
+    // 0: done after the freeze; n: done n loop clocks after LOCK rises, or at the n-th reversal of
+    // the code's direction, whichever comes first
+    parameter integer STOP_AFTER_LOCK = 0,
+    // 1: no reset and no APB command; the loop starts in the state that a PRELOAD jump leaves at its
+    // load edge (line held, code at PRELOAD), so that a transistor run spends no time on the reset
+    // hold, the handshake and the jump, which have their own benches
+    parameter bit PRESET = 1'b0
 ) (
-    input  [15:0] din,
-    output [16:0] dout
+    input  [7:0]  din,
+    output [17:0] dout
 );
-    wire clk_loop = din[15];
-    wire pd_late = din[14];
-    wire h90 = din[13];
-    wire h270 = din[12];
-    wire pclk = din[11];
-    wire presetn = din[10];
-    wire preload_en = din[9];
-    wire [8:0] preload = din[8:0];
-    wire closed = CLOSED;
-    wire avg128 = AVG128;
+    wire clk_loop = din[7];
+    wire pd_late = din[6];
+    wire h90 = din[5];
+    wire h270 = din[4];
+    wire t90 = din[3];
+    wire t270 = din[2];
+    wire pclk = din[1];
+    wire presetn = din[0];
 
     wire [8:0] code;
     wire [3:0] vernier;
-    wire pd_en, lock, fail, pready;
+    wire pd_en, line_en, lock, fail, pready;
     wire [31:0] prdata;
 
     reg psel, penable, pwrite;
@@ -32,15 +39,42 @@ module drover_cosim #(
     reg [3:0] step;
     reg [3:0] wait_count;
     reg was_enabled;
-    reg [1:0] after_freeze;
+    reg [7:0] after;
+    reg [3:0] reversals;
+    reg [8:0] last_code;
+    reg last_up, moved, have_last;
     reg done;
 
+    wire [3:0] coarse_bin = {code[8], code[8] ^ code[7], code[8] ^ code[7] ^ code[6],
+                             code[8] ^ code[7] ^ code[6] ^ code[5]};
+    wire [8:0] code_bin = {coarse_bin, code[4:0]};
+
     drover_ctrl dut (
-        .clk_loop(clk_loop), .pd_late(pd_late), .h90(h90), .h270(h270),
-        .code(code), .vernier(vernier), .pd_en(pd_en),
-        .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
+        .clk_loop(clk_loop), .pd_late(pd_late), .h90(h90), .h270(h270), .t90(t90), .t270(t270),
+        .code(code), .vernier(vernier), .pd_en(pd_en), .line_en(line_en),
+        .pclk(pclk), .presetn(presetn || PRESET), .psel(psel), .penable(penable), .pwrite(pwrite),
         .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
         .lock(lock), .fail(fail));
+
+    // preset state, written once before the first clock edge
+    initial begin
+        if (PRESET) begin
+            dut.u_loop_reset.chain = 2'b11;
+            dut.u_seq.running_q = 1'b1;
+            // LOAD, then TRACK; the bench writes the sequencer's enum codes as numbers
+            /* verilator lint_off ENUMVALUE */
+            dut.u_seq.state_q = 4'd10;
+            dut.u_seq.after_q = 4'd5;
+            /* verilator lint_on ENUMVALUE */
+            dut.u_seq.target_q = 9'(PRELOAD);
+            dut.u_seq.gray_q = 4'(PRELOAD >> 5) ^ 4'(PRELOAD >> 6);
+            dut.u_seq.fine_q = 5'(PRELOAD);
+            dut.u_seq.vernier_q = 4'd0;
+            dut.u_seq.line_en_q = 1'b0;
+            dut.u_seq.pd_en_q = 1'b1;
+            dut.u_seq.preload_mode_q = 1'b1;
+        end
+    end
 
     // host sequence: idle, PRELOAD write, CTRL write, done
     always @(posedge pclk or negedge presetn) begin
@@ -51,17 +85,18 @@ module drover_cosim #(
             case (step)
                 4'd0: begin
                     wait_count <= wait_count + 4'd1;
-                    if (wait_count == 4'd1) step <= 4'd1;
+                    if (PRESET) step <= 4'd7;
+                    else if (wait_count == 4'd1) step <= 4'd1;
                 end
                 4'd1: begin
                     psel <= 1'b1; pwrite <= 1'b1; paddr <= 3'd1;
-                    pwdata <= {23'd0, preload}; step <= 4'd2;
+                    pwdata <= PRELOAD & 32'h1ff; step <= 4'd2;
                 end
                 4'd2: begin penable <= 1'b1; step <= 4'd3; end
                 4'd3: if (pready) begin psel <= 1'b0; penable <= 1'b0; step <= 4'd4; end
                 4'd4: begin
                     psel <= 1'b1; pwrite <= 1'b1; paddr <= 3'd0;
-                    pwdata <= {28'd0, preload_en, avg128, closed, 1'b1}; step <= 4'd5;
+                    pwdata <= {28'd0, PRELOAD_EN, AVG128, CLOSED, 1'b1}; step <= 4'd5;
                 end
                 4'd5: begin penable <= 1'b1; step <= 4'd6; end
                 4'd6: if (pready) begin psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0; step <= 4'd7; end
@@ -70,19 +105,36 @@ module drover_cosim #(
         end
     end
 
-    // done rises on the third loop clock after the samplers stop, so that the bench can end the run
-    // once the frozen code has reached the line and ten open cycles have passed
+    // done ends the run: on the third loop clock after the samplers stop, once the frozen code has
+    // reached the line, or a set number of loop clocks after LOCK rises
     always @(posedge clk_loop or negedge presetn) begin
         if (!presetn) begin
-            was_enabled <= 1'b0; after_freeze <= 2'd0; done <= 1'b0;
-        end else begin
+            was_enabled <= 1'b0; after <= 8'd0; done <= 1'b0;
+            reversals <= 4'd0; last_code <= 9'd0; last_up <= 1'b0; moved <= 1'b0; have_last <= 1'b0;
+        end else if (STOP_AFTER_LOCK == 0) begin
             if (pd_en) was_enabled <= 1'b1;
             if (was_enabled && !pd_en && !done) begin
-                after_freeze <= after_freeze + 2'd1;
-                if (after_freeze == 2'd2) done <= 1'b1;
+                after <= after + 8'd1;
+                if (after == 8'd2) done <= 1'b1;
             end
+        end else if (!done) begin
+            if (lock || after != 8'd0) begin
+                after <= after + 8'd1;
+                if (after == 8'(STOP_AFTER_LOCK - 1)) done <= 1'b1;
+            end
+            // the first edge after reset only records the code
+            if (line_en && have_last && code_bin != last_code) begin
+                if (moved && (code_bin > last_code) != last_up) begin
+                    reversals <= reversals + 4'd1;
+                    if (reversals + 4'd1 == 4'(STOP_AFTER_LOCK)) done <= 1'b1;
+                end
+                moved <= 1'b1;
+                last_up <= code_bin > last_code;
+            end
+            last_code <= code_bin;
+            have_last <= 1'b1;
         end
     end
 
-    assign dout = {code, vernier, pd_en, lock, fail, done};
+    assign dout = {code, vernier, pd_en, line_en, lock, fail, done};
 endmodule

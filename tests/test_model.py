@@ -1,0 +1,135 @@
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import model  # noqa: E402
+from common import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build" / "model"
+
+
+def linear_table():
+    return {code: (1045 + 4 * 79.4 * (code >> 5) + 4 * 132.5 * (code & 31) / 31) / 1e3 for code in range(512)}
+
+
+def run_model(*args):
+    return subprocess.run([str(BUILD / "model")] + [str(arg) for arg in args], stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+
+
+class TestModelBuild(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        proc = subprocess.run(["make", "--no-print-directory", "-s", "model-build"], cwd=ROOT,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if proc.returncode != 0:
+            raise AssertionError("make model-build failed:\n" + proc.stdout[-2000:])
+
+    def test_known_answers(self):
+        proc = subprocess.run([str(BUILD / "test_model")], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True)
+        self.assertIn("failures = 0", proc.stdout, proc.stdout)
+        self.assertEqual(proc.returncode, 0)
+
+    def test_bench_file_locks_at_one_period(self):
+        proc = run_model("--params", CASES / "model_params_linear.txt", "--case", "cold16")
+        self.assertEqual(proc.returncode, 0, proc.stdout)
+        self.assertIn("case cold16 PASS", proc.stdout)
+
+    def test_garbled_short_and_missing_files_fail(self):
+        for name in ("model_params_garbled.txt", "model_params_short.txt", "model_params_absent.txt"):
+            proc = run_model("--params", CASES / name, "--case", "cold16")
+            self.assertEqual(proc.returncode, 2, name)
+            self.assertNotIn("PASS", proc.stdout)
+
+    def test_trajectory_file_from_a_preload(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder) / "trajectory.txt"
+            proc = run_model("--params", CASES / "model_params_linear.txt", "--case", "preload", "--preload", 45,
+                             "--out", out)
+            self.assertEqual(proc.returncode, 0, proc.stdout)
+            rows = [line.split() for line in out.read_text().splitlines()[1:]]
+        self.assertGreater(len(rows), 20)
+        tracking = [row for row in rows if row[2] == "TRACK"]
+        self.assertEqual(int(tracking[0][5]), 45)
+        # tracking moves the code by one per update once the preload is in the line
+        codes = [int(row[3]) for row in rows if row[2] == "TRACK"]
+        self.assertTrue(codes and all(abs(b - a) <= 1 for a, b in zip(codes, codes[1:])))
+        self.assertLess(abs(float(rows[-1][7]) - (-4.0)), 6.84)
+
+
+class TestParameterFile(unittest.TestCase):
+    def duties(self):
+        return {name: 0.5 for name in model.PHASES}
+
+    def test_widening_follows_duty(self):
+        duties = self.duties()
+        duties["ph270"] = 0.53
+        text = model.format_params("tt", linear_table(), 5.8, -4, 98, duties, 0.5, 1666.667)
+        self.assertIn("tap 270 0.530000 50.0000", text)
+        self.assertIn("code 511 ", text)
+        self.assertTrue(text.endswith("end\n"))
+
+    def test_table_in_ps(self):
+        text = model.format_params("tt", linear_table(), 5.8, -4, 98, self.duties(), 0.5, 1666.667)
+        self.assertIn("code 0 1045.0000", text)
+
+    def test_incomplete_or_bad_values_fail(self):
+        table = linear_table()
+        del table[511]
+        with self.assertRaises(BenchError):
+            model.format_params("tt", table, 5.8, -4, 98, self.duties(), 0.5, 1666.667)
+        with self.assertRaises(BenchError):
+            model.format_params("tt", linear_table(), math.nan, -4, 98, self.duties(), 0.5, 1666.667)
+
+    def test_lock_code_by_delay(self):
+        table = {code: 10.0 for code in range(512)}
+        table[40], table[70] = 1.60, 1.65
+        self.assertEqual(model.lock_code(table, 1.6667), 70)
+        table[40], table[70] = 1.65, 1.60
+        self.assertEqual(model.lock_code(table, 1.6667), 40)
+        with self.assertRaises(BenchError):
+            model.lock_code(table, 1.0)
+
+
+class TestModelOutput(unittest.TestCase):
+    def test_worst_rows_in_both_orders(self):
+        text = (CASES / "model_rows.txt").read_text()
+        expected = {"lock_cycles": 150, "relock_cycles": 90, "fail_50mhz": 1, "jumps_unheld": 0}
+        self.assertEqual(model.figures_from_rows(text), expected)
+        reversed_text = "\n".join(reversed(text.splitlines()))
+        self.assertEqual(model.figures_from_rows(reversed_text), expected)
+
+    def test_missing_or_garbled_rows_fail(self):
+        text = (CASES / "model_rows.txt").read_text()
+        without_relock = "\n".join(line for line in text.splitlines() if not line.startswith("relock"))
+        with self.assertRaises(BenchError):
+            model.figures_from_rows(without_relock)
+        with self.assertRaises(BenchError):
+            model.figures_from_rows(text.replace("fail=1", "fail=yes"))
+        with self.assertRaises(BenchError):
+            model.figures_from_rows("")
+
+    def test_case_outcome(self):
+        self.assertEqual(model.case_outcome("cold16", 0, "case cold16 PASS\n"), "PASS")
+        self.assertEqual(model.case_outcome("cold16", 1, "case cold16 MISS\n"), "MISS")
+        for code, text in ((0, ""), (2, "case cold16 PASS\n"), (0, "case cold16 MISS\n"), (1, "case other MISS\n")):
+            with self.assertRaises(BenchError):
+                model.case_outcome("cold16", code, text)
+
+    def test_bringup_count(self):
+        self.assertEqual(model.bringup_failures(0, "PASS a\nbringup_failures = 2\n"), 2)
+        with self.assertRaises(BenchError):
+            model.bringup_failures(0, "PASS a\n")
+        with self.assertRaises(BenchError):
+            model.bringup_failures(134, "bringup_failures = 0\n")
+
+
+if __name__ == "__main__":
+    unittest.main()

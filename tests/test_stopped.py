@@ -1,0 +1,167 @@
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import jump  # noqa: E402
+import periph_wave as wave  # noqa: E402
+import stopped  # noqa: E402
+
+VDD = 1.8
+PS = 1e-12
+STOP = 40e-9
+STOPS = ((6, "high", STOP), (13, "low", STOP))
+
+
+def wave_from(changes, stop, start=0, step=5 * PS, edge=40 * PS, partial=()):
+    """Levels toggling at the given 50 % times with linear edges; partial holds (time, peak share)
+    excursions that turn back."""
+    grid = [k * step for k in range(int(stop / step) + 1)]
+    values = []
+    for t in grid:
+        level = float(start)
+        for when in sorted(changes):
+            if t >= when + edge / 2:
+                level = 1.0 - level
+            elif t > when - edge / 2:
+                share = (t - (when - edge / 2)) / edge
+                level = level + share * ((1.0 - level) - level)
+                break
+            else:
+                break
+        for when, peak in partial:
+            if abs(t - when) < edge:
+                bump = peak * (1 - abs(t - when) / edge)
+                level = level + bump if level < 0.5 else level - bump
+        values.append(level * VDD)
+    return grid, values
+
+
+def divider_table(skip_at=None, glitch=False, step=10 * PS):
+    """Ideal divider outputs around two short stops; skip_at drops one state after that edge."""
+    edges = jump.clock_edges(stopped.FREQUENCY, stopped.DUTY, 40, STOPS)
+    stop = edges[-1][1] + 0.5e-9
+    state = jump.START_STATE
+    loop, load, sample, gclk = [], [], [], []
+    for number, (rise, fall) in enumerate(edges, start=1):
+        state = (state + (2 if number == skip_at else 1)) % 8
+        if state == 0:
+            loop.append(rise + 100 * PS)
+        if state == 4:
+            loop.append(rise + 100 * PS)
+            load.append(fall + 80 * PS)
+        if state == 3:
+            load.append(fall + 80 * PS)
+        if state == 6:
+            sample.append(fall + 80 * PS)
+        if state == 7:
+            sample.append(fall + 80 * PS)
+            gclk += [rise + 140 * PS, fall + 140 * PS]
+    # S5 at the start: clk_loop low, windows closed
+    table = {}
+    grid, table["clk"] = wave_from([t for pair in edges for t in pair], stop, step=step)
+    table["time"] = grid
+    table["clk_loop"] = wave_from(loop + ([edges[5][0] + 5e-9, edges[5][0] + 6e-9] if glitch else []),
+                                  stop, step=step)[1]
+    table["load"] = wave_from(load, stop, step=step)[1]
+    table["sample"] = wave_from(sample, stop, step=step)[1]
+    table["gclk"] = wave_from(gclk, stop, step=step)[1]
+    lclk = [t + 30 * PS for pair in edges for t in pair]
+    table["lclk"] = wave_from(lclk, stop, step=step)[1]
+    for index, name in enumerate(jump.PHASES):
+        table[name] = wave_from([t + 0.2e-9 * index for t in lclk], stop, step=step)[1]
+    return table, edges
+
+
+class StopJudge(unittest.TestCase):
+    def test_clean(self):
+        table, edges = divider_table()
+        found = stopped.judge_stop(table, VDD, edges, STOPS)
+        self.assertEqual(found["edges_in_stop"], 0)
+        self.assertEqual(set(found["counts"]), {8})
+        self.assertEqual(set(found["gated"]), {1})
+        setup, hold = wave.worst_margins(found["load"])
+        period = 1 / stopped.FREQUENCY
+        self.assertAlmostEqual(setup / PS, period / 2 / PS - 80, delta=2)
+        self.assertAlmostEqual(hold / PS, period / 2 / PS + 80, delta=2)
+
+    def test_glitch_in_stop(self):
+        table, edges = divider_table(glitch=True)
+        with self.assertRaises(wave.WaveError):
+            stopped.judge_stop(table, VDD, edges, STOPS)
+
+    def test_lost_state(self):
+        table, edges = divider_table(skip_at=8)
+        with self.assertRaises(wave.WaveError):
+            stopped.judge_stop(table, VDD, edges, STOPS)
+
+    def test_missing_vector(self):
+        table, edges = divider_table()
+        del table["gclk"]
+        with self.assertRaises(KeyError):
+            stopped.judge_stop(table, VDD, edges, STOPS)
+
+
+class Spans(unittest.TestCase):
+    def test_stop_spans(self):
+        edges = jump.clock_edges(500e6, 0.5, 20, STOPS)
+        spans = stopped.stop_spans(edges, STOPS)
+        self.assertEqual([level for _, _, level in spans], ["high", "low"])
+        self.assertAlmostEqual(spans[0][1] - spans[0][0], STOP + 1e-9)
+        self.assertAlmostEqual(spans[1][1] - spans[1][0], STOP + 1e-9)
+
+    def test_power(self):
+        table = {"time": [0.0, 1e-6, 2e-6], "i(vdd)": [-1e-6, -3e-6, -1e-6]}
+        found = stopped.stopped_power(table, 1.8, [(0.0, 2e-6, "high"), (0.0, 1e-6, "low")])
+        self.assertEqual([level for level, _ in found], ["high", "low"])
+        self.assertAlmostEqual(found[0][1], 1.8 * 3.2 / 1.4, delta=0.01)
+        self.assertGreater(found[0][1], found[1][1])
+
+    def test_power_outside_run(self):
+        table = {"time": [0.0, 1e-6], "i(vdd)": [-1e-6, -1e-6]}
+        with self.assertRaises(wave.WaveError):
+            stopped.stopped_power(table, 1.8, [(0.0, 4e-6, "high")])
+
+
+class Holds(unittest.TestCase):
+    def test_hold_events(self):
+        edges = jump.clock_edges(stopped.FREQUENCY, stopped.DUTY, 80)
+        events, last = stopped.hold_events(edges)
+        self.assertEqual(len(events), 2 * len(stopped.HOLD_PHASES) + 2)
+        self.assertEqual([level for _, level in events[:3]], [1, 0, 1])
+        self.assertEqual(events[-1][1], 0)
+        self.assertTrue(all(b[0] > a[0] for a, b in zip(events, events[1:])))
+        self.assertLessEqual(last, len(edges))
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class PowerUpTest(unittest.TestCase):
+    def test_settled_keeps_the_table_from_start(self):
+        table = {"time": [0.0, 1.0, 2.0, 3.0], "ph0": [0.0, 1.8, 0.0, 1.8]}
+        kept = stopped.settled(table, 1.5)
+        self.assertEqual(kept["time"], [2.0, 3.0])
+        self.assertEqual(kept["ph0"], [0.0, 1.8])
+
+    def test_settled_fails_outside_the_run(self):
+        table = {"time": [0.0, 1.0], "ph0": [0.0, 1.8]}
+        with self.assertRaises(wave.WaveError):
+            stopped.settled(table, 2.0)
+        with self.assertRaises(wave.WaveError):
+            stopped.settled(table, -1.0)
+
+    def test_empty_select_ics_clear_the_named_levels(self):
+        ics = stopped.empty_select_ics(VDD, ("leaf", "root"))
+        self.assertIn("v(xline.xs1.xreg.xa3)=0", ics)
+        self.assertIn("v(xline.xs1.xmux.g0)=0", ics)
+        self.assertNotIn("v(xline.xs1.xreg.xb0)=0", ics)
+        self.assertIn("v(xline.xs2.xreg.xb0)=0", ics)
+        self.assertIn("v(xline.xs2.mout)=1.8", ics)
+        self.assertNotIn("v(xline.xs2.xreg.xa0)=0", ics)
+
+    def test_empty_select_ics_reject_an_unknown_state(self):
+        with self.assertRaises(ValueError):
+            stopped.empty_select_ics(VDD, ("leaf", "nothing"))
