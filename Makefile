@@ -44,8 +44,17 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: setup unit lint rdl-check regs-bench logic-bench model-test
-	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# each step prints its wall and CPU time; the sign-off verdict sets the exit status, and the pending
+# list is printed after it either way
+TEST_STEPS := unit lint rdl-check regs-bench logic-bench model-test
+TIMED = /usr/bin/time -f "step $(1): %e s wall, %U s user, %S s system"
+
+test: setup
+	@for step in $(TEST_STEPS); do \
+	  $(call TIMED,$$step) $(MAKE) --no-print-directory $$step || exit 1; \
+	done
+	@$(call TIMED,signoff) $(MAKE) --no-print-directory signoff; status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

@@ -110,12 +110,13 @@ SLOT_POLL_S = 2
 
 
 def slot_count():
-    """ngspice runs allowed at once on this machine: NGSPICE_SLOTS, else one a core within memory."""
+    """ngspice runs allowed at once: NGSPICE_SLOTS, else one a core that this process may use (as
+    taskset limits it), within memory."""
     if os.environ.get("NGSPICE_SLOTS"):
         return max(1, int(os.environ["NGSPICE_SLOTS"]))
     with open("/proc/meminfo") as info:
         total_kb = next(int(line.split()[1]) for line in info if line.startswith("MemTotal:"))
-    return max(1, min(os.cpu_count() or 1, int(total_kb / 1024 ** 2 // SLOT_GB)))
+    return max(1, min(len(os.sched_getaffinity(0)), int(total_kb / 1024 ** 2 // SLOT_GB)))
 
 
 @contextlib.contextmanager

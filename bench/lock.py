@@ -6,8 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,20 +29,22 @@ T_RESET = 2e-9
 PCLK_PERIOD = 2.5e-9
 UPDATES = 80
 OPEN_CYCLES = 10
-# transistor closed loop: updates simulated at most, and the reversals of the code that end it
-CLOSED_UPDATES = 14
-CLOSED_REVERSALS = 2
-# how far from the settled code the transistor loop may reverse
-REVERSAL_CODES = 2
-# codes measured for the model around the preload and the lock code
-TRAJECTORY_MARGIN = 3
-# open-loop check: cycles with the line held while codecap loads, before the line runs
-HOLD_CYCLES = 16
-# the stage table's window around the estimated lock point, and the band overlap that the estimate takes
-WINDOW = 7
-ESTIMATED_OVERLAP = 6
-# a timing read to a few picoseconds needs a step of 5 ps or less over the measured cycles
+# transistor closed loop from TRACK: updates simulated at most, and loop clocks after LOCK rises
+# that end it (two whole updates with LOCK held)
+CLOSED_UPDATES = 16
+CLOSED_AFTER_LOCK = 2
+# the closed loop starts this many codes below the lock code
+START_OFFSET = 2
+# the lock code is taken this far inside its band, so that the closed loop never crosses a band edge
+BAND_MARGIN = 2
+# open-loop check: cycles with the line held, with codecap already at the code from the operating
+# point, and cycles after the release before the measured ones
+HOLD_CYCLES = 3
+OPEN_SETTLE_CYCLES = 3
+# a timing read to a few picoseconds needs a step of 5 ps or less over the measured cycles; the
+# closed loop may take 7 ps, which read 1.4 ps longer than 5 ps on the core at ff
 MAX_STEP = 5e-12
+CLOSED_STEP = 7e-12
 
 
 def parse_frequency(text):
@@ -97,52 +97,61 @@ def logic_sources():
     return waivers + [rtl / name for name in RTL_ORDER] + [ROOT / "bench" / "cosim" / "drover_cosim.v"]
 
 
-def preload_code(table, period):
-    """Lock code from a stage table, and a preload four codes below it (above it near a band start)."""
-    if not table:
-        raise common.BenchError("empty stage table")
-    below = [code for code, line in table.items() if line * 1e-9 <= period]
-    if not below:
-        raise common.BenchError("the minimum code is already longer than one period")
-    lock = max(below, key=lambda code: table[code])
-    fine = lock & 31
-    preload = lock - 4 if fine >= 4 else lock + 4
-    return lock, preload
+def band_position(ends, period):
+    """The band whose fine range holds a quarter period deepest inside it, and the fine position
+    there, from per-stage delays at fine 0 and 31 of every band: (band, fine)."""
+    quarter = period * 1e9 / 4
+    best = None
+    for band in range(16):
+        low, high = ends.get(band << 5), ends.get((band << 5) | 31)
+        if low is None or high is None:
+            continue
+        if high <= low:
+            raise common.BenchError(f"band {band} is not monotonic")
+        if not low <= quarter <= high:
+            continue
+        fine = 31 * (quarter - low) / (high - low)
+        depth = min(fine, 31 - fine)
+        if best is None or depth > best[2]:
+            best = (band, fine, depth)
+    if best is None:
+        raise common.BenchError(f"no band holds a {quarter * 1e3:.1f} ps stage")
+    return best[0], best[1]
 
 
-def stage_table(folder, period, jobs=2):
-    """Line delay per code at this corner, measured now in two sweeps: every band start, then the
-    top of the chosen band and a window of codes around the estimated lock point, with the vernier
-    unit switched in at the middle of the window. Returns the table and the vernier step (ns)."""
+def band_table(ends, band):
+    """Per-stage delay of every code of a band, linear between its fine 0 and fine 31."""
+    low, high = ends[band << 5], ends[(band << 5) | 31]
+    return {(band << 5) | fine: low + (high - low) * fine / 31 for fine in range(32)}
+
+
+def lock_point(table, period, band):
+    """Lock code (the longest code of the band whose line, four stages, fits in one period, kept
+    BAND_MARGIN codes inside the band) and the closed loop's start code START_OFFSET below it."""
+    codes = [code for code in table if code >> 5 == band]
+    if not codes:
+        raise common.BenchError(f"no code of band {band} measured")
+    fitting = [code for code in codes if 4 * table[code] * 1e-9 <= period]
+    if not fitting:
+        raise common.BenchError(f"every measured code of band {band} is longer than one period")
+    lock = max(fitting, key=lambda code: table[code])
+    fine = min(max(lock & 31, START_OFFSET + BAND_MARGIN), 31 - BAND_MARGIN)
+    lock = (band << 5) | fine
+    return lock, lock - START_OFFSET
+
+
+def stage_ends(folder, period, cor):
+    """Per-stage delay (ns) of one stage in the line at fine 0 and 31 of every band, and with its
+    vernier unit at code 0, in one run. Returns the band that holds the lock point deepest, a table
+    of the band ends and every code of that band (linear between its ends) and the vernier unit (ns). The closed loop then
+    reads the line itself at the codes near lock."""
     import stage
 
-    table = stage.measure_line([band << 5 for band in range(16)], folder / "starts", jobs=jobs)
-    if table[0] * 1e-9 > period:
-        raise common.BenchError("the minimum code is already longer than one period")
-    band = max(band for band in range(16) if table[band << 5] * 1e-9 <= period)
-    base = band << 5
-    neighbour = band + 1 if band < 15 else band - 1
-    cell = abs(table[neighbour << 5] - table[base])
-    lsb = cell / (31 - ESTIMATED_OVERLAP)
-    guess = min(max(round((period * 1e9 - table[base]) / lsb), 0), 31)
-    low, high = max(guess - WINDOW, 0), min(guess + WINDOW, 31)
-    vernier = None
-    for attempt in range(3):
-        points = [(base | fine, 0) for fine in range(low, high + 1) if (base | fine) not in table]
-        points.append((base | 31, 0))
-        if vernier is None:
-            points.append((base | guess, 1))
-        measured = stage.sweep(points, folder / f"window{attempt}", jobs=jobs)
-        table.update({code: line for (code, bits), line in measured.items() if bits == 0})
-        if vernier is None:
-            vernier = measured[(base | guess, 1)] - table[base | guess]
-        fitting = [code for code in table if code >> 5 == band and table[code] * 1e-9 <= period]
-        lock = max(fitting, key=lambda code: table[code])
-        # the lock point must lie inside the window, not at its upper edge
-        if (lock & 31) < high or high == 31:
-            return table, vernier
-        low, high = high + 1, min(high + 2 * WINDOW, 31)
-    raise common.BenchError("the lock point stayed outside the measured window")
+    points = [(band << 5 | fine, 0) for band in range(16) for fine in (0, 31)] + [(0, 1)]
+    measured = stage.stage_sweep(points, folder, cor)
+    ends = {code: delay for (code, bits), delay in measured.items() if bits == 0}
+    band, _ = band_position(ends, period)
+    return band, {**ends, **band_table(ends, band)}, measured[(0, 1)] - measured[(0, 0)]
 
 
 def fit_core(table, lock, vernier_ns):
@@ -192,16 +201,18 @@ def saved_run(table, nodes):
     return [f"save {' '.join(vectors)} vdd#branch", "run", f"wrdata {table} {' '.join(vectors)} i(vdd)"]
 
 
-def deck(cor, period, folder, logic_lib, behavioural=False, updates=UPDATES):
+def deck(cor, period, folder, logic_lib, behavioural=False, updates=UPDATES, step=None, code=None, preset=False):
     vdd = cor["vdd"]
     t_stop = T_START + (updates * 8 + OPEN_CYCLES + 2) * period
     # the behavioural core has no analog timing to resolve; the transistors get the fine step
-    step = period / 50 if behavioural else time_step(period)
+    step = period / 50 if behavioural else step or time_step(period)
     lines = bench_lines("* drover-phase closed-loop lock bench", cor, period, folder, not behavioural)
     outs = " ".join(f"d{i}" for i in range(13))
     line_pins = CODE_BITS + VERNIER_BITS + ["pd_en", "line_en"]
     if not behavioural:
         lines.append(f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(LOGIC_IN)} {outs} pd_en line_en vdd 0 core")
+        if code is not None:
+            lines += codecap_nodesets(code, 0, vdd)
     else:
         lines += [
             "* behavioural analog core, for debugging the logic, bridges and update timing",
@@ -218,8 +229,11 @@ def deck(cor, period, folder, logic_lib, behavioural=False, updates=UPDATES):
     ]
     for name in LOGIC_IN:
         lines.append(f"xin_{name} {name} 0 0 vddl vddl {name}_l sky130_fd_sc_hd__buf_2")
+    # a preset run writes no register, so pclk stays low: its edges only add breakpoints, and one that
+    # fell a rounding error away from another stopped a run with 'timestep too small'
+    pclk = "0" if preset else f"pulse(0 {{vdd}} 0 100p 100p {PCLK_PERIOD / 2 - 100e-12} {PCLK_PERIOD})"
     lines += [
-        f"vpclk pclk_a 0 pulse(0 {{vdd}} 0 100p 100p {PCLK_PERIOD / 2 - 100e-12} {PCLK_PERIOD})",
+        f"vpclk pclk_a 0 {pclk}",
         f"vrst presetn_a 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {{vdd}})",
     ]
     sense_in = [f"{n}_l" for n in LOGIC_IN] + ["pclk_a", "presetn_a"]
@@ -248,6 +262,10 @@ def deck(cor, period, folder, logic_lib, behavioural=False, updates=UPDATES):
         "set wr_vecnames",
         f"stop when v(done) > {vdd / 2}",
     ]
+    if not behavioural:
+        # ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices, which made the closed loop
+        # several times slower than the same core without them; the step limit holds the timing
+        lines.append("set xtrtol=7")
     lines += saved_run("waves.txt", ["ref"] + PHASES + ["clk_loop_l", "pd_late", "lock", "fail", "pd_en", "line_en",
                                                          "done"] + [f"{n}_a" for n in CODE_BITS + VERNIER_BITS])
     lines += [
@@ -314,34 +332,45 @@ def time_step(period, limit=MAX_STEP):
     return min(period / 50, limit)
 
 
-def check_deck(cor, period, codes, vernier, folder, switches, stop, step=None):
-    """Transistors alone: the code held at codes[0], then at each later code from its switch time,
-    through kit buffers."""
+def codecap_nodesets(code, vernier, vdd):
+    """Operating-point guesses that put codecap in the core at a code, so that the stage registers,
+    open while the line is held high, take it before the first edge."""
+    import stage
+
+    guesses = []
+    for bit, level in enumerate(stage.code_bits(code, vernier)):
+        guesses += [(f"xcore.xcodecap.xb{bit}.m", level * vdd), (f"xcore.xcodecap.xb{bit}.mb", (1 - level) * vdd),
+                    (f"xcore.xcodecap.xb{bit}.s", (1 - level) * vdd), (f"xcore.c{bit}", level * vdd),
+                    (f"d{bit}", level * vdd)]
+    return [".nodeset " + " ".join(f"v({node})={level:g}" for node, level in guesses[start:start + 8])
+            for start in range(0, len(guesses), 8)]
+
+
+def check_deck(cor, period, code, vernier, folder, stop, step=None):
+    """Transistors alone at a fixed code and vernier, through kit buffers, with the line held for
+    the first cycles."""
     import stage
 
     vdd = cor["vdd"]
-    levels = [stage.code_bits(code, vernier) for code in codes]
-    lines = bench_lines("* drover-phase lock check: transistors alone, started in lock", cor, period, folder)
+    levels = stage.code_bits(code, vernier)
+    lines = bench_lines("* drover-phase open-loop check: transistors alone at a fixed code", cor, period, folder)
     lines += [
         f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(LOGIC_IN)} "
         + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core",
     ]
+    lines += codecap_nodesets(code, vernier, vdd)
     for name in LOGIC_IN:
         lines.append(f"xin_{name} {name} 0 0 vddl vddl {name}_l sky130_fd_sc_hd__buf_2")
     for index in range(13):
-        points = [f"0 {levels[0][index] * vdd}"]
-        for when, bits in zip(switches, levels[1:]):
-            points.append(f"{when} {points[-1].split()[-1]} {when + 100e-12} {bits[index] * vdd}")
-        lines.append(f"vd{index} d{index}_a 0 pwl({' '.join(points)})")
+        lines.append(f"vd{index} d{index}_a 0 {levels[index] * vdd:g}")
         lines.append(f"xout_d{index} d{index}_a 0 0 vddl vddl d{index} sky130_fd_sc_hd__buf_2")
+    release = T_START + HOLD_CYCLES * period
     lines += [
         "vpd_en pd_en_a 0 {vdd}",
         "xout_pd_en pd_en_a 0 0 vddl vddl pd_en sky130_fd_sc_hd__buf_2",
-        # the line is held for the first updates, as the logic holds it out of reset, so that every
-        # stage register is open while codecap loads the code; a stage register that comes up from the
-        # operating point with no tap selected would otherwise never see a clock edge
-        f"vline_en line_en_a 0 pwl(0 0 {HOLD_CYCLES * period + T_START} 0 "
-        f"{HOLD_CYCLES * period + T_START + 100e-12} {{vdd}})",
+        # the line is held at first, as the logic holds it out of reset: every stage register is then
+        # open and takes codecap's code, which the operating point already holds
+        f"vline_en line_en_a 0 pwl(0 0 {release} 0 {release + 100e-12} {{vdd}})",
         "xout_line_en line_en_a 0 0 vddl vddl line_en sky130_fd_sc_hd__buf_2",
         ".option method=trap",
         f".tran {step or time_step(period)} {stop} 0 {step or time_step(period)}",
@@ -350,7 +379,7 @@ def check_deck(cor, period, codes, vernier, folder, switches, stop, step=None):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    lines += saved_run("check.txt", ["ref", "ph0", "ph90", "ph180", "ph270", "ph360", "clk_loop_l", "pd_late"])
+    lines += saved_run("check.txt", ["ref"] + PHASES + ["clk_loop_l", "pd_late"])
     lines += [
         ".endc",
         ".end",
@@ -372,9 +401,9 @@ def reversals(codes):
     return found
 
 
-def analyse_closed(table, cor, period, preload, settled):
-    """The transistor closed loop from a preload: the code and 0 to 360 error of each update from the
-    first that reads the preload, its reversals against the settled code, and its edges."""
+def analyse_closed(table, cor, period, start):
+    """The transistor closed loop from TRACK: the code and 0 to 360 error of each update from the
+    first that reads the start code, the declared lock and how long it held, and the edges."""
     vdd = cor["vdd"]
     t = table["time"]
     clock = lm.crossings(t, table["v(clk_loop_l)"], vdd / 2)
@@ -388,12 +417,22 @@ def analyse_closed(table, cor, period, preload, settled):
     # the code registered at one loop clock is sampled one period before the next
     errors = lm.update_errors_ps(ph0, ph360, clock[1:], period)
     codes = codes[:len(errors)]
-    if preload not in codes:
-        raise common.BenchError(f"no update read the preload code {preload}")
-    first = codes.index(preload)
+    if start not in codes:
+        raise common.BenchError(f"no update read the start code {start}")
+    first = codes.index(start)
     codes, errors = codes[first:], list(errors[first:])
-    turns = reversals(codes)
-    near = bool(turns) and all(abs(code - settled) <= REVERSAL_CODES for code in codes[turns[0]:])
+
+    # lock must rise once and stay up over at least two whole updates to the end of the run
+    rises = lm.crossings(t, table["v(lock)"], vdd / 2)
+    falls = lm.crossings(t, table["v(lock)"], vdd / 2, rising=False)
+    held_updates = 0
+    lock_update = -1
+    if rises.size:
+        later = falls[falls > rises[-1]]
+        if later.size == 0:
+            held_updates = int(np.sum(clock > rises[-1]))
+            lock_update = int(np.sum(clock[first + 1:] < rises[-1]))
+
     # the edges are counted from two cycles after the release, once the held level has left the line
     keep = t > release[-1] + 2 * period
     odd = 0
@@ -406,9 +445,10 @@ def analyse_closed(table, cor, period, preload, settled):
     last = clock[clock < t[-1]]
     power = lm.mean_power_mw(t, table["i(vdd)"], vdd, last[-3], last[-1]) if last.size >= 3 else float("nan")
     figures = {
-        "closed_reversals": len(turns),
-        "closed_first_reversal_update": turns[0] if turns else -1,
-        "closed_reversed_near_settled": int(len(turns) >= CLOSED_REVERSALS and near),
+        "closed_locked": int(held_updates >= 2 and odd == 0 and runts == 0),
+        "closed_lock_update": lock_update,
+        "closed_held_updates": held_updates,
+        "closed_reversals": len(reversals(codes)),
         "closed_odd_edge_intervals": odd,
         "closed_runt_pulses": runts,
         "closed_core_mw": power,
@@ -417,12 +457,31 @@ def analyse_closed(table, cor, period, preload, settled):
     return figures, codes, errors
 
 
-def settle(cor, period, preload, folder, parameters):
-    """The logic in d_cosim around the behavioural core fitted to this corner, from the preload to
-    the freeze."""
+def line_residual_ps(table, period, codes, errors):
+    """Mean of the transistor line (one period plus the update's 0 to 360 error) less four times
+    the one-stage delay, over the updates whose code the table holds."""
+    pairs = [(period * 1e12 + error) - 4e3 * table[code]
+             for code, error in zip(codes, errors) if code in table and np.isfinite(error)]
+    if not pairs:
+        raise common.BenchError("no closed-loop update at a code of the one-stage table")
+    return float(np.mean(pairs))
+
+
+def core_line(period, codes, errors):
+    """Line delay (ns) of each code that the closed loop visited, the mean over its updates."""
+    seen = {}
+    for code, error in zip(codes, errors):
+        if np.isfinite(error):
+            seen.setdefault(code, []).append(period * 1e9 + error * 1e-3)
+    return {code: float(np.mean(values)) for code, values in seen.items()}
+
+
+def settle(cor, period, start, folder, parameters):
+    """The logic in d_cosim around the behavioural core fitted to this corner, from TRACK at the
+    start code through the freeze."""
     cosim = ROOT / "bench" / "cosim"
     sources = logic_sources()[:-1] + [cosim / "drover_cosim.v", cosim / "behav_analog.v", cosim / "drover_behav.v"]
-    parameters = dict(parameters, PRELOAD=preload, PRELOAD_EN=1, PRESET=1)
+    parameters = dict(parameters, PRELOAD=start, PRELOAD_EN=1, PRESET=1)
     logic_lib = build_model(folder, sources, "drover_behav", timing=True, parameters=parameters)
     std_cells(folder)
     common.run_ngspice(deck(cor, period, folder, logic_lib, behavioural=True), folder, "lock")
@@ -432,47 +491,18 @@ def settle(cor, period, preload, folder, parameters):
     return result
 
 
-def closed_loop(cor, period, preload, folder, stop):
-    """Every block on transistors with the logic in d_cosim, from a preload activation."""
-    parameters = {"PRELOAD": preload, "PRELOAD_EN": 1, "STOP_AFTER_LOCK": stop, "PRESET": 1}
+def closed_loop(cor, period, start, folder, step=CLOSED_STEP):
+    """Every block on transistors with the logic in d_cosim, from TRACK at the start code to two
+    updates after LOCK."""
+    parameters = {"PRELOAD": start, "PRELOAD_EN": 1, "STOP_AFTER_LOCK": CLOSED_AFTER_LOCK, "PRESET": 1}
     logic_lib = build_model(folder, logic_sources(), "drover_cosim", parameters=parameters)
     std_cells(folder)
-    common.run_ngspice(deck(cor, period, folder, logic_lib, updates=CLOSED_UPDATES), folder, "lock")
-    return lm.read_table(folder / "waves.txt", ["v(ph0)", "v(ph360)", "v(line_en)", "i(vdd)"])
+    common.run_ngspice(deck(cor, period, folder, logic_lib, updates=CLOSED_UPDATES, step=step, code=start,
+                            preset=True), folder, "lock")
+    return lm.read_table(folder / "waves.txt", ["v(ph0)", "v(ph360)", "v(line_en)", "v(lock)", "i(vdd)"])
 
 
-def shifted_params(text, residual_ps):
-    """The model's parameter text with every line delay moved by the residual measured on the core."""
-    lines = []
-    count = 0
-    for line in text.splitlines():
-        parts = line.split()
-        if parts and parts[0] == "code":
-            if len(parts) != 3:
-                raise common.BenchError(f"cannot read parameter line {line!r}")
-            line = f"code {parts[1]} {float(parts[2]) + residual_ps:.4f}"
-            count += 1
-        lines.append(line)
-    if count == 0:
-        raise common.BenchError("the model parameters hold no delay table")
-    return "\n".join(lines) + "\n"
-
-
-def table_line_ps(text, code, vernier_bits):
-    """Line delay of a code and its vernier bits in the model's parameter text."""
-    values = {}
-    for line in text.splitlines():
-        parts = line.split()
-        if len(parts) == 3 and parts[0] == "code" and int(parts[1]) == code:
-            values["line"] = float(parts[2])
-        elif len(parts) == 2 and parts[0] == "vernier_step_ps":
-            values["vernier"] = float(parts[1])
-    if len(values) != 2:
-        raise common.BenchError(f"the model parameters lack code {code} or the vernier step")
-    return values["line"] + bin(vernier_bits).count("1") * values["vernier"]
-
-
-def model_trajectory(path, preload):
+def model_trajectory(path, start):
     """Codes in the line and their 0 to 360 errors from the model's preload case, one row per
     update from the first reading after the release."""
     rows = []
@@ -487,66 +517,74 @@ def model_trajectory(path, preload):
     if release is None or release + 1 >= len(rows):
         raise common.BenchError(f"{path}: the model never released the line")
     after = rows[release + 1:]
-    if int(after[0]["line_code"]) != preload:
-        raise common.BenchError(f"{path}: the first reading is at code {after[0]['line_code']}, not the preload")
+    if int(after[0]["line_code"]) != start:
+        raise common.BenchError(f"{path}: the first reading is at code {after[0]['line_code']}, not the start code")
     return [int(row["line_code"]) for row in after], [float(row["error_ps"]) for row in after]
 
 
-def loop_model_parameters(cor, folder, table, fit, lock, preload, period):
-    """The model's parameters at this corner from short runs of the blocks' own benches: the codes
-    that the comparison visits measured on the stage bench, the rest of the table from the fitted
-    stage figures, the detector and the tap duties."""
+def loop_model_parameters(cor, folder, line, fit, duties, period):
+    """The model's parameters at this corner: the line measured near lock, the rest of the table from
+    the fitted stage figures, the detector's offset and gate delay, and the tap duties."""
     import model as loop_model
     import sampler
-    import stage
 
     folder.mkdir(parents=True, exist_ok=True)
-    low, high = min(lock, preload) - TRAJECTORY_MARGIN, max(lock, preload) + TRAJECTORY_MARGIN
-    visited = [code for code in range(max(low, 0), min(high, 511) + 1) if code not in table]
-    measured = dict(table)
-    if visited:
-        measured.update(stage.measure_line(visited, folder / "codes"))
     cell, unit, base = fit["C_FS"] * 1e-6, fit["U_FS"] * 1e-6, fit["O_FS"] * 1e-6
-    full = {code: measured.get(code, 4 * (base + (code >> 5) * cell + (code & 31) * unit))
-            for code in range(512)}
+    full = {code: line.get(code, 4 * (base + (code >> 5) * cell + (code & 31) * unit)) for code in range(512)}
     detector = sampler.measure_detector(folder / "detector", cor)
-    duties = stage.tap_duty(folder / "duty", lock, 0.5, period, cor)
-    return loop_model.format_params(cor["name"], full, fit["V_FS"] * 1e-3, detector["offset_ps"],
+    text = loop_model.format_params(cor["name"], full, fit["V_FS"] * 1e-3, detector["offset_ps"],
                                     detector["gate_delay_ps"], duties, 0.5, period * 1e12)
+    return text, detector
 
 
-def compare_with_model(text, period, preload, lock, folder, codes, errors, check_code, check_vernier, check_error):
-    """The loop model from the same preload with this corner's parameters, the table moved by the
-    residual measured on the core at the settled code."""
+def compare_with_model(text, period, start, lock, folder, codes, errors):
+    """The loop model from the same start code with this corner's parameters, against the transistor
+    closed loop, update by update."""
     import model as loop_model
 
-    residual = check_error - (table_line_ps(text, check_code, check_vernier) - period * 1e12)
     params = folder / "params.txt"
-    params.write_text(shifted_params(text, residual))
+    params.write_text(text)
     binary = Path(os.environ.get("MODEL_BIN") or ROOT / "build" / "model").resolve()
     loop_model.build(binary)
     trajectory = folder / "trajectory.txt"
-    code, output = loop_model.run(binary / "model", ["--params", params, "--case", "preload", "--preload", preload,
+    code, output = loop_model.run(binary / "model", ["--params", params, "--case", "preload", "--preload", start,
                                                       "--fref", f"{1 / period:.6f}", "--out", trajectory],
                                   folder / "model.log")
     if not trajectory.exists():
         raise common.BenchError(f"the model wrote no trajectory (exit {code})")
-    model_codes, model_errors = model_trajectory(trajectory, preload)
-    start = next((index for index, error in enumerate(errors) if np.isfinite(error)), None)
-    if start is None:
+    model_codes, model_errors = model_trajectory(trajectory, start)
+    first = next((index for index, error in enumerate(errors) if np.isfinite(error)), None)
+    if first is None:
         raise common.BenchError("no transistor update has a 0 to 360 error")
-    tran_codes, tran_errors = codes[start:], errors[start:]
+    tran_codes, tran_errors = codes[first:], errors[first:]
     count = min(len(tran_codes), len(model_codes))
     trajectory_pct, edge_pct = lm.model_agreement(model_codes[:count], tran_codes[:count],
                                                   model_errors[:count], tran_errors[:count],
-                                                  abs(preload - lock))
+                                                  max(abs(start - lock), 1))
     with open(folder / "compare.csv", "w") as out:
         out.write("update,model_code,transistor_code,model_error_ps,transistor_error_ps\n")
         for index in range(count):
             out.write(f"{index},{model_codes[index]},{tran_codes[index]},{model_errors[index]:.3f},"
                       f"{tran_errors[index]:.3f}\n")
-    return {"trajectory_pct": trajectory_pct, "edge_pct": edge_pct, "table_residual_ps": residual,
-            "compared_updates": count}
+    return {"trajectory_pct": trajectory_pct, "edge_pct": edge_pct, "compared_updates": count}
+
+
+class Clock:
+    """CPU seconds of this process and its children, by phase of the bench."""
+
+    def __init__(self):
+        self.spent = {}
+        self.last = self.now()
+
+    @staticmethod
+    def now():
+        times = os.times()
+        return times.user + times.system + times.children_user + times.children_system
+
+    def lap(self, name):
+        now = self.now()
+        self.spent[name] = now - self.last
+        self.last = now
 
 
 def main():
@@ -556,7 +594,8 @@ def main():
     mode.add_argument("--full", action="store_true", help="whole loop on transistors to the freeze (hours)")
     parser.add_argument("--open-code", type=int, help="only the open-loop error at this code")
     parser.add_argument("--open-vernier", type=int, default=0, help="vernier bits with --open-code")
-    parser.add_argument("--step-ps", type=float, default=MAX_STEP * 1e12, help="largest time step")
+    parser.add_argument("--step-ps", type=float, help="largest time step of the transistor run")
+    parser.add_argument("--start-code", type=int, help="only the closed loop, from TRACK at this code")
     args = parser.parse_args()
     cor = common.corner()
     fref = parse_frequency(os.environ.get("FREF", "600M"))
@@ -565,97 +604,129 @@ def main():
     folder = common.workdir(name) / f"{fref / 1e6:g}MHz"
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
+    clock = Clock()
 
     if args.open_code is not None:
-        step = args.step_ps * 1e-12
-        folder = folder / f"open{args.open_code}_{args.open_vernier}_{args.step_ps:g}ps"
+        step = (args.step_ps or MAX_STEP * 1e12) * 1e-12
+        folder = folder / f"open{args.open_code}_{args.open_vernier}_{step * 1e12:g}ps"
         error = open_check(cor, period, args.open_code, args.open_vernier, folder, step)["frozen_error_ps"]
         print(f"open_code = {args.open_code}")
         print(f"open_vernier_bits = {args.open_vernier}")
-        print(f"step_ps = {args.step_ps:g}")
+        print(f"step_ps = {step * 1e12:g}")
         print(f"open_error_ps = {error:.6g}")
         return 0
 
-    phase("stage table")
-    if args.behavioural:
-        lock, preload = 3 * 32 + 2, 3 * 32 + 6
-        parameters = {}
-    else:
-        table, vernier_ns = stage_table(folder / "table", period)
-        with open(folder / "lock_table.csv", "w") as out:
-            out.write("code,line_ns\n")
-            for code in sorted(table):
-                out.write(f"{code},{table[code]:.6f}\n")
-        lock, preload = preload_code(table, period)
-        parameters = fit_core(table, lock, vernier_ns)
-    figures["table_lock_code"] = lock
-    figures["preload_code"] = preload
+    if args.start_code is not None and not args.full:
+        step = (args.step_ps or CLOSED_STEP * 1e12) * 1e-12
+        phase(f"closed loop on transistors from TRACK at code {args.start_code}, {step * 1e12:g} ps step")
+        waves = closed_loop(cor, period, args.start_code, folder / f"closed{args.start_code}", step)
+        closed, codes, errors = analyse_closed(waves, cor, period, args.start_code)
+        figures.update(closed)
+        clock.lap("closed")
+        print("closed-loop codes: " + " ".join(str(code) for code in codes))
+        print("closed-loop errors, ps: " + " ".join(f"{error:.1f}" for error in errors))
+        return report(figures, clock)
 
-    if args.full:
-        phase("whole loop on transistors, preload to freeze")
-        parameters = {"PRELOAD": preload, "PRELOAD_EN": 1}
-        logic_lib = build_model(folder, logic_sources(), "drover_cosim", parameters=parameters)
-        std_cells(folder)
-        common.run_ngspice(deck(cor, period, folder, logic_lib), folder, "lock")
-        waves = lm.read_table(folder / "waves.txt", ["v(ph0)", "v(ph360)", "v(pd_en)", "i(vdd)"])
-        result, counts, codes = analyse(waves, cor, period)
-        figures.update(result)
-        return report(figures)
-
-    phase("settling run: logic in d_cosim, behavioural core")
-    result = settle(cor, period, preload, folder / "settle", parameters)
-    figures.update({f"settle_{key}": value for key, value in result.items()
-                    if key not in ("closed_core_mw", "open_core_mw")})
     if args.behavioural:
+        phase("settling run: logic in d_cosim, behavioural core")
+        result = settle(cor, period, 3 * 32 + 6, folder / "settle", {})
+        figures.update({f"settle_{key}": value for key, value in result.items()
+                        if key not in ("closed_core_mw", "open_core_mw")})
         figures["locked"] = result["locked"]
         figures["behavioural_frozen_error_ps"] = result["frozen_error_ps"]
         return report(figures)
 
-    # the closed loop and the open-loop check are independent transistor runs
-    phase("transistor runs: closed loop from the preload, open loop at the settled code")
-    code_a = result["frozen_code"]
-    vernier = result["frozen_vernier_bits"]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        closed_job = pool.submit(closed_loop, cor, period, preload, folder / "closed", CLOSED_REVERSALS)
-        open_job = pool.submit(open_check, cor, period, code_a, vernier, folder / "open")
-        check = open_job.result()
-        phase("open-loop check done; model parameters measured beside the closed loop")
-        model_job = pool.submit(loop_model_parameters, cor, folder / "model", table, parameters, lock, preload,
-                                period)
-        waves = closed_job.result()
-        model_text = model_job.result()
-    closed, codes, errors = analyse_closed(waves, cor, period, preload, code_a)
+    if args.full and args.start_code is not None:
+        figures["start_code"] = args.start_code
+        return full_loop(cor, period, args.start_code, folder, figures, clock)
+
+    phase("one-stage table at the band ends")
+    band, table, vernier_ns = stage_ends(folder / "table", period, cor)
+    with open(folder / "stage_band.csv", "w") as out:
+        out.write("code,stage_ns\n")
+        for code in sorted(table):
+            out.write(f"{code},{table[code]:.6f}\n")
+    lock, start = lock_point(table, period, band)
+    figures["table_lock_code"] = lock
+    figures["start_code"] = start
+    figures["stage_vernier_ps"] = vernier_ns * 1e3
+    clock.lap("table")
+
+    if args.full:
+        return full_loop(cor, period, start, folder, figures, clock)
+
+    phase(f"closed loop on transistors from TRACK at code {start}, {CLOSED_STEP * 1e12:g} ps step")
+    waves = closed_loop(cor, period, start, folder / "closed")
+    closed, codes, errors = analyse_closed(waves, cor, period, start)
+    figures.update(closed)
     with open(folder / "closed_trajectory.csv", "w") as out:
         out.write("update,code,error_ps\n")
         for index, (code, error) in enumerate(zip(codes, errors)):
             out.write(f"{index},{code},{error:.3f}\n")
-    figures.update(closed)
-    figures.update(check)
-    figures["check_code"] = code_a
-    phase("loop model from the same preload")
-    figures.update(compare_with_model(model_text, period, preload, lock, folder / "model", codes, errors, code_a,
-                                      vernier, check["check_signed_error_ps"]))
-    figures["locked"] = int(result["locked"] == 1 and closed["closed_reversed_near_settled"] == 1
-                            and closed["closed_odd_edge_intervals"] == 0 and closed["closed_runt_pulses"] == 0
-                            and check["check_odd_edge_intervals"] == 0 and check["check_runt_pulses"] == 0)
+    residual = line_residual_ps(table, period, codes, errors)
+    figures["table_residual_ps"] = residual
+    # the band moved by the residual, and the line read on the core wherever the closed loop went
+    line = {code: 4 * delay + residual * 1e-3 for code, delay in table.items()}
+    line.update(core_line(period, codes, errors))
+    clock.lap("closed")
+
+    phase("settling run: logic in d_cosim around the core fitted to the table and the residual")
+    parameters = fit_core(line, lock, vernier_ns)
+    result = settle(cor, period, start, folder / "settle", parameters)
+    figures.update({f"settle_{key}": value for key, value in result.items()
+                    if key not in ("closed_core_mw", "open_core_mw")})
     for key, value in parameters.items():
         figures[f"fit_{key.lower()}"] = value
-    return report(figures)
+    clock.lap("settle")
+
+    frozen, vernier = result["frozen_code"], result["frozen_vernier_bits"]
+    phase(f"open loop on transistors at the frozen code {frozen}, vernier bits {vernier:04b}")
+    check = open_check(cor, period, frozen, vernier, folder / "open")
+    figures.update({key: value for key, value in check.items() if key != "duties"})
+    clock.lap("open")
+
+    phase("loop model from the same start code")
+    text, detector = loop_model_parameters(cor, folder / "model", line, parameters, check["duties"], period)
+    figures["detector_offset_ps"] = detector["offset_ps"]
+    figures["detector_gate_delay_ps"] = detector["gate_delay_ps"]
+    figures.update(compare_with_model(text, period, start, lock, folder / "model", codes, errors))
+    clock.lap("model")
+
+    figures["locked"] = int(closed["closed_locked"] == 1 and check["check_odd_edge_intervals"] == 0
+                            and check["check_runt_pulses"] == 0)
+    return report(figures, clock)
+
+
+def full_loop(cor, period, start, folder, figures, clock):
+    """The whole loop on transistors, from a PRELOAD activation at the start code through the freeze."""
+    phase(f"whole loop on transistors, preload activation at code {start} to the freeze")
+    parameters = {"PRELOAD": start, "PRELOAD_EN": 1}
+    logic_lib = build_model(folder, logic_sources(), "drover_cosim", parameters=parameters)
+    std_cells(folder)
+    common.run_ngspice(deck(cor, period, folder, logic_lib), folder, "lock")
+    waves = lm.read_table(folder / "waves.txt", ["v(ph0)", "v(ph360)", "v(pd_en)", "i(vdd)"])
+    result, counts, codes = analyse(waves, cor, period)
+    figures.update(result)
+    (folder / "codes.txt").write_text("\n".join(str(code) for code in codes) + "\n")
+    clock.lap("full")
+    return report(figures, clock)
 
 
 def open_check(cor, period, code, vernier, folder, step=None):
-    """Ten open-loop cycles on transistors at the settled code: error, power and edge counts."""
+    """Ten open-loop cycles on transistors at a code: error, power, tap duties and edge counts."""
+    import stage
+
     folder.mkdir(parents=True, exist_ok=True)
     std_cells(folder)
-    stop = T_START + (HOLD_CYCLES + 4 + OPEN_CYCLES + 1) * period
-    common.run_ngspice(check_deck(cor, period, [code], vernier, folder, [], stop, step), folder, "check")
+    start = T_START + (HOLD_CYCLES + OPEN_SETTLE_CYCLES) * period
+    stop = start + (OPEN_CYCLES + 1) * period
+    common.run_ngspice(check_deck(cor, period, code, vernier, folder, stop, step), folder, "check")
     table = lm.read_table(folder / "check.txt", ["v(ph0)", "v(ph360)", "i(vdd)"])
     vdd = cor["vdd"]
     t = table["time"]
-    start = T_START + (HOLD_CYCLES + 4) * period
     ph0 = lm.crossings(t, table["v(ph0)"], vdd / 2)
     ph360 = lm.crossings(t, table["v(ph360)"], vdd / 2)
-    keep = t > T_START + (HOLD_CYCLES + 2) * period
+    keep = t > T_START + (HOLD_CYCLES + 1) * period
     odd = 0
     runts = 0
     for name in PHASES:
@@ -663,12 +734,14 @@ def open_check(cor, period, code, vernier, folder, step=None):
         odd += lm.odd_intervals(edges, period)
         runts += lm.runt_pulses(t[keep], table[f"v({name})"][keep], vdd)
     signed = lm.update_errors_ps(ph0, ph360, ph0[(ph0 > start)][:OPEN_CYCLES] + period, period)
+    duties = {name: stage.high_fraction(t, table[f"v({name})"], vdd / 2, start, stop) for name in PHASES}
     return {
         "frozen_error_ps": lm.frozen_error_ps(ph0, ph360, period, start, OPEN_CYCLES),
         "check_signed_error_ps": float(np.mean(signed)),
         "open_core_mw": lm.mean_power_mw(t, table["i(vdd)"], vdd, start, start + OPEN_CYCLES * period),
         "check_odd_edge_intervals": odd,
         "check_runt_pulses": runts,
+        "duties": duties,
     }
 
 
@@ -676,9 +749,11 @@ def phase(text):
     print(f"lock bench: {text}", file=sys.stderr, flush=True)
 
 
-def report(figures):
-    children = os.times()
-    figures["cpu_s"] = children.children_user + children.children_system + time.process_time()
+def report(figures, clock=None):
+    if clock is not None:
+        for name, seconds in clock.spent.items():
+            figures[f"cpu_{name}_s"] = seconds
+    figures["cpu_s"] = Clock.now()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     print(summary(figures))
@@ -688,7 +763,7 @@ def report(figures):
 def summary(figures):
     """One closing line for a person following the run."""
     parts = []
-    for label, key, unit in (("locked", "locked", ""), ("first reversal", "closed_first_reversal_update", ""),
+    for label, key, unit in (("locked", "locked", ""), ("lock update", "closed_lock_update", ""),
                              ("settled code", "settle_frozen_code", ""), ("vernier bits", "settle_frozen_vernier_bits", ""),
                              ("frozen error", "frozen_error_ps", " ps"), ("closed core", "closed_core_mw", " mW"),
                              ("open core", "open_core_mw", " mW"), ("model trajectory", "trajectory_pct", " %"),

@@ -200,8 +200,8 @@ The first loop was read at every corner after it locked at tt, and the revised p
    * - DR27
      - Loading each of 512 codes through codecap on the core costs over an hour a corner at the fine step.
      - moderate
-     - The full table comes from the stage bench with the real loads. The lock bench measures the settled code on the core and moves the model's table by that residual.
-     - ``table_residual_ps`` printed by the lock bench at every corner; the stage bench prints the worst residual of its interpolated table.
+     - The full table comes from one stage in the line with its real loads. The lock bench reads the line on the core at the codes its closed loop visits near lock and moves its table by that residual (DR35 keeps the core codes to those).
+     - ``table_residual_ps`` printed by the lock bench at every corner.
    * - DR28
      - codecap had no reset, so a short reset moved the line to code 0 at the next load window, after the phase clocks were back on.
      - moderate
@@ -235,8 +235,33 @@ The first loop was read at every corner after it locked at tt, and the revised p
    * - DR34
      - The handshake and the held jump add about 24 cycles before TRACK, so a transistor run from activation to lock takes about 32 minutes at tt.
      - moderate
-     - The transistor closed loop starts from a PRELOAD activation four codes from the table's lock code, which the specification allows, and the jump has its own bench.
+     - The transistor closed loop starts in TRACK from preset codes and logic state, which the specification allows, two codes below the lock code (DR37), and the jump has its own bench.
      - The lock bench's ``cpu_s`` at every corner.
+   * - DR35
+     - The second cut ran past CI's 120 minutes three times: a 5 ps step in every timing deck, a whole-line table of about 50 codes in three benches, lock runs of 105 to 118 CPU-minutes a corner, sweeps at every corner and faults that repeat their row at every corner after all else.
+     - serious
+     - A CPU budget for CI counted on two cores. One stage table a corner, only the codes near lock measured on the core, sweeps as recorded make targets with one short case each in CI, faults on short benches, and each bench's time-out at about twice its measured time.
+     - The two-core CI run and the bench CPU table in the README.
+   * - DR36
+     - A 42-code whole-line table in bench model costs 15 to 18 CPU-minutes a corner, and the fault on a model row repeats it at every corner.
+     - serious
+     - Bench model measures one stage in the line, with its register, codecap and the next stage as load, at the codes that the model reads.
+     - Bench model's CPU in the README's budget table.
+   * - DR37
+     - Bench lock did not fit, and the two-run form stood in where the direct closed loop fits in 30 minutes.
+     - serious
+     - The lock rows come from the closed loop on transistors from TRACK, two codes below the lock code of a one-stage table, to a declared lock and two held updates at a 7 ps step. Ten open-loop cycles at the settling run's frozen code, at 5 ps, give the frozen error.
+     - Bench lock's CPU a corner and lock_corners at every corner.
+   * - DR38
+     - With four faults on two cores, the fault on a model row runs bench model three times in series, past its nested time-out.
+     - serious
+     - Bench model is kept to a few CPU-minutes a corner, and the two-core time counts half the CPU of the other checks plus the longest fault.
+     - The two-core CI time in the README.
+   * - DR39
+     - The stage rows are figures of bench stage, and some benches had no line in the budget.
+     - serious
+     - Bench stage reads the line at codes 0 and 511 only and one stage at the band ends. Every bench has a line in the budget table.
+     - The README's budget table.
 
 Cases from a second review of the plan
 --------------------------------------

@@ -237,3 +237,18 @@ the transistors did not. Cause: the band crossing skips a fixed number of codes 
 overlaps reach 13.6 codes (the same cause as the model's band_drift miss). Not fixed yet: the crossing
 needs to land near the code of equal delay in the next band.
 
+
+**CI ran past its 120 minutes (DR35).** The second cut's sign-off run took over two hours on eight
+cores: every lock bench measured a whole-line table three times and ran 105 to 118 CPU-minutes a corner,
+the stage and model benches measured about 45 whole-line codes each, and the faults repeated their rows
+at every corner after everything else. Fix: one-stage tables, the lock rows from a direct closed loop
+from TRACK near lock, sweeps moved to recorded make targets, and bench time-outs at about twice their
+measured time (README, CI budget).
+
+**The transistor closed loop crawled and then stopped.** From TRACK at code 47 at tt, 7 ps step, the
+run spent 25 CPU-minutes on its first 29 ns and stopped with 'timestep too small' at 28.75 ns, on a
+pclk edge. ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which made the core's steps
+far shorter than the 7 ps limit, and the pclk pulse source, which a preset run does not use, put a
+breakpoint a rounding error away from another. Fix: the transistor decks set ``xtrtol=7``, the value
+of every deck without XSPICE devices (6.8 s of CPU a simulated ns over the first 40 ns), and a preset
+run holds pclk low.

@@ -9,24 +9,86 @@ import lock  # noqa: E402
 PERIOD = 1 / 600e6
 
 
-class Preload(unittest.TestCase):
-    def test_four_below(self):
-        table = {0: 1.0, 96: 1.60, 102: 1.66, 103: 1.67, 104: 1.68}
-        self.assertEqual(lock.preload_code(table, PERIOD), (102, 98))
+def band_ends(starts, span=0.120):
+    """Per-stage delays at fine 0 and 31 of bands with the given fine-0 delays (ns)."""
+    ends = {}
+    for band, low in starts.items():
+        ends[band << 5] = low
+        ends[(band << 5) | 31] = low + span
+    return ends
 
-    def test_order_does_not_matter(self):
-        table = {104: 1.68, 0: 1.0, 103: 1.67, 102: 1.66, 96: 1.60}
-        self.assertEqual(lock.preload_code(table, PERIOD), (102, 98))
 
-    def test_near_band_start_goes_above(self):
-        table = {0: 1.0, 64: 1.65, 65: 1.70}
-        self.assertEqual(lock.preload_code(table, PERIOD), (64, 68))
+class LockPoint(unittest.TestCase):
+    def test_deepest_band(self):
+        # a quarter period at 600 MHz is 416.7 ps: 22.4 codes into band 1, 1.7 into band 2
+        band, fine = lock.band_position(band_ends({0: 0.25, 1: 0.33, 2: 0.41, 3: 0.49}), PERIOD)
+        self.assertEqual(band, 1)
+        self.assertAlmostEqual(fine, 22.39, places=2)
 
-    def test_unreachable(self):
+    def test_deeper_band_above(self):
+        # now 12.1 codes into band 2 and 8.6 into band 1: the higher band wins
+        band, fine = lock.band_position(band_ends({1: 0.33, 2: 0.37, 3: 0.49}), PERIOD)
+        self.assertEqual(band, 2)
+        self.assertAlmostEqual(fine, 12.06, places=2)
+
+    def test_no_band_or_garbled(self):
         with self.assertRaises(common.BenchError):
-            lock.preload_code({0: 1.9, 1: 2.0}, PERIOD)
+            lock.band_position(band_ends({0: 0.10, 1: 0.20}), PERIOD)
         with self.assertRaises(common.BenchError):
-            lock.preload_code({}, PERIOD)
+            lock.band_position({}, PERIOD)
+        with self.assertRaises(common.BenchError):
+            lock.band_position({32: 0.45, 63: 0.40}, PERIOD)
+
+    def test_lock_and_start(self):
+        table = {(1 << 5) | fine: 0.33 + 0.0039 * fine for fine in range(18, 27)}
+        self.assertEqual(lock.lock_point(table, PERIOD, 1), (54, 52))
+
+    def test_kept_inside_the_band(self):
+        table = {(2 << 5) | fine: 0.41 + 0.0039 * fine for fine in range(0, 4)}
+        self.assertEqual(lock.lock_point(table, PERIOD, 2), (68, 66))
+        table = {(1 << 5) | fine: 0.30 + 0.0039 * fine for fine in range(26, 32)}
+        self.assertEqual(lock.lock_point(table, PERIOD, 1), (61, 59))
+
+    def test_nothing_fits(self):
+        with self.assertRaises(common.BenchError):
+            lock.lock_point({40: 0.5, 41: 0.51}, PERIOD, 1)
+        with self.assertRaises(common.BenchError):
+            lock.lock_point({40: 0.3}, PERIOD, 2)
+
+
+class BandTable(unittest.TestCase):
+    def test_linear_between_the_ends(self):
+        table = lock.band_table(band_ends({2: 0.41}), 2)
+        self.assertEqual(len(table), 32)
+        self.assertAlmostEqual(table[64], 0.41)
+        self.assertAlmostEqual(table[95], 0.53)
+        self.assertAlmostEqual(table[64 + 10], 0.41 + 0.12 * 10 / 31)
+
+    def test_band_not_measured(self):
+        with self.assertRaises(KeyError):
+            lock.band_table(band_ends({1: 0.33}), 2)
+
+
+class CoreLine(unittest.TestCase):
+    def test_mean_over_the_updates(self):
+        import math
+        line = lock.core_line(PERIOD, [49, 50, 49, 50, 51], [-8.0, 8.0, -10.0, 6.0, math.nan])
+        self.assertEqual(sorted(line), [49, 50])
+        self.assertAlmostEqual(line[49], PERIOD * 1e9 - 0.009, places=9)
+        self.assertAlmostEqual(line[50], PERIOD * 1e9 + 0.007, places=9)
+
+
+class Residual(unittest.TestCase):
+    def test_known_answer(self):
+        import math
+        table = {100: 0.4150, 101: 0.4170}
+        # lines of 1666.67 - 10 and + 2 ps against 4 x stage of 1660 and 1668 ps
+        got = lock.line_residual_ps(table, PERIOD, [100, 101, 102], [-10.0, 2.0, math.nan])
+        self.assertAlmostEqual(got, ((1656.667 - 1660) + (1668.667 - 1668)) / 2, places=2)
+
+    def test_no_code_of_the_table(self):
+        with self.assertRaises(common.BenchError):
+            lock.line_residual_ps({100: 0.415}, PERIOD, [101], [3.0])
 
 
 class Frequency(unittest.TestCase):
@@ -110,25 +172,27 @@ class Closed(unittest.TestCase):
 
     def test_known_answer(self):
         table, period = self.waves()
-        figures, codes, errors = lock.analyse_closed(table, common.CORNERS["tt"], period, 100, 101)
+        figures, codes, errors = lock.analyse_closed(table, common.CORNERS["tt"], period, 100)
         self.assertEqual(codes[:4], [100, 101, 102, 101])
         for got, want in zip(errors[:4], [30, 20, 10, 20]):
             self.assertAlmostEqual(got, want, delta=1.0)
         self.assertEqual(figures["closed_reversals"], 2)
-        self.assertEqual(figures["closed_first_reversal_update"], 2)
-        self.assertEqual(figures["closed_reversed_near_settled"], 1)
+        self.assertEqual(figures["closed_locked"], 1)
+        self.assertEqual(figures["closed_held_updates"], 3)
+        self.assertEqual(figures["closed_lock_update"], 2)
         self.assertEqual(figures["closed_odd_edge_intervals"], 0)
         self.assertAlmostEqual(figures["closed_core_mw"], 1.8, places=3)
 
-    def test_far_from_the_settled_code(self):
-        table, period = self.waves()
-        figures, _, _ = lock.analyse_closed(table, common.CORNERS["tt"], period, 100, 97)
-        self.assertEqual(figures["closed_reversed_near_settled"], 0)
+    def test_lock_that_falls(self):
+        table, period = self.waves(lock_falls=True)
+        figures, _, _ = lock.analyse_closed(table, common.CORNERS["tt"], period, 100)
+        self.assertEqual(figures["closed_locked"], 0)
+        self.assertEqual(figures["closed_held_updates"], 0)
 
-    def test_no_preload(self):
+    def test_no_start_code(self):
         table, period = self.waves()
         with self.assertRaises(common.BenchError):
-            lock.analyse_closed(table, common.CORNERS["tt"], period, 300, 101)
+            lock.analyse_closed(table, common.CORNERS["tt"], period, 300)
 
 
 def lm_word(code):
@@ -156,16 +220,3 @@ class ModelFiles(unittest.TestCase):
             lock.model_trajectory(self.cases / "lock_model_trajectory.txt", 61)
         with self.assertRaises(common.BenchError):
             lock.model_trajectory(self.cases / "lock_model_trajectory_garbled.txt", 60)
-
-    def test_table_shift_and_line(self):
-        text = "vernier_step_ps 6.0\ncode 0 1000.0\ncode 1 1020.0\nend\n"
-        self.assertAlmostEqual(lock.table_line_ps(text, 1, 0b0101), 1032.0)
-        shifted = lock.shifted_params(text, -12.5)
-        self.assertAlmostEqual(lock.table_line_ps(shifted, 0, 0), 987.5)
-        self.assertAlmostEqual(lock.table_line_ps(shifted, 1, 0), 1007.5)
-
-    def test_table_missing(self):
-        with self.assertRaises(common.BenchError):
-            lock.shifted_params("vernier_step_ps 6.0\nend\n", 1.0)
-        with self.assertRaises(common.BenchError):
-            lock.table_line_ps("code 0 1000.0\n", 0, 0)

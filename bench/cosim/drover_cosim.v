@@ -8,8 +8,7 @@ module drover_cosim #(
     parameter bit AVG128 = 1'b0,
     parameter bit PRELOAD_EN = 1'b1,
     parameter integer PRELOAD = 0,
-    // 0: done after the freeze; n: done n loop clocks after LOCK rises, or at the n-th reversal of
-    // the code's direction, whichever comes first
+    // 0: done after the freeze; n: done n loop clocks after LOCK rises
     parameter integer STOP_AFTER_LOCK = 0,
     // 1: no reset and no APB command; the loop starts in the state that a PRELOAD jump leaves at its
     // load edge (line held, code at PRELOAD), so that a transistor run spends no time on the reset
@@ -40,14 +39,7 @@ module drover_cosim #(
     reg [3:0] wait_count;
     reg was_enabled;
     reg [7:0] after;
-    reg [3:0] reversals;
-    reg [8:0] last_code;
-    reg last_up, moved, have_last;
     reg done;
-
-    wire [3:0] coarse_bin = {code[8], code[8] ^ code[7], code[8] ^ code[7] ^ code[6],
-                             code[8] ^ code[7] ^ code[6] ^ code[5]};
-    wire [8:0] code_bin = {coarse_bin, code[4:0]};
 
     drover_ctrl dut (
         .clk_loop(clk_loop), .pd_late(pd_late), .h90(h90), .h270(h270), .t90(t90), .t270(t270),
@@ -105,34 +97,20 @@ module drover_cosim #(
         end
     end
 
-    // done ends the run: on the third loop clock after the samplers stop, once the frozen code has
+    // done ends the run on the third loop clock after the samplers stop, once the frozen code has
     // reached the line, or a set number of loop clocks after LOCK rises
     always @(posedge clk_loop or negedge presetn) begin
         if (!presetn) begin
             was_enabled <= 1'b0; after <= 8'd0; done <= 1'b0;
-            reversals <= 4'd0; last_code <= 9'd0; last_up <= 1'b0; moved <= 1'b0; have_last <= 1'b0;
         end else if (STOP_AFTER_LOCK == 0) begin
             if (pd_en) was_enabled <= 1'b1;
             if (was_enabled && !pd_en && !done) begin
                 after <= after + 8'd1;
                 if (after == 8'd2) done <= 1'b1;
             end
-        end else if (!done) begin
-            if (lock || after != 8'd0) begin
-                after <= after + 8'd1;
-                if (after == 8'(STOP_AFTER_LOCK - 1)) done <= 1'b1;
-            end
-            // the first edge after reset only records the code
-            if (line_en && have_last && code_bin != last_code) begin
-                if (moved && (code_bin > last_code) != last_up) begin
-                    reversals <= reversals + 4'd1;
-                    if (reversals + 4'd1 == 4'(STOP_AFTER_LOCK)) done <= 1'b1;
-                end
-                moved <= 1'b1;
-                last_up <= code_bin > last_code;
-            end
-            last_code <= code_bin;
-            have_last <= 1'b1;
+        end else if (!done && (lock || after != 8'd0)) begin
+            after <= after + 8'd1;
+            if (after == 8'(STOP_AFTER_LOCK - 1)) done <= 1'b1;
         end
     end
 
