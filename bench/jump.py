@@ -162,7 +162,6 @@ def jump_events(edges, frequency):
 def jump_deck(frequency, duty):
     edges = clock_edges(frequency, duty, s0_edge(8) + 2)
     en, code, stop = jump_events(edges, frequency)
-    period = 1 / frequency
     body = core_body(edges, en, code) + [".option klu"]
     vectors = (["v(clk)", "v(lclk)", "v(line_en)", "v(xlgate.pass)", "v(clk_loop)", "v(load)"]
                + [f"v({name})" for name in PHASES]
@@ -292,11 +291,12 @@ def judge(table, vdd, period, duty, en_events):
         raise wave.WaveError("the run does not end held")
 
     # counts between releases: every lclk edge reaches every phase, and every phase ends held high
-    missing = 0
+    missing_spans = []
     extra = 0
     bounds = [span[1] for span in spans[:-1]] + [time[-1]]
     for start, stop in zip(bounds, bounds[1:]):
         ref = count_edges(edges["lclk"], start, stop)
+        missing = 0
         for name in PHASES:
             got = count_edges(edges[name], start, stop)
             for want, have in zip(ref, got):
@@ -304,6 +304,7 @@ def judge(table, vdd, period, duty, en_events):
                 extra += max(0, have - want)
             if level_at(edges[name], stop, 1) != 1:
                 missing += 1
+        missing_spans.append(missing)
 
     # the gate changes inside a high half only
     clk_rises = wave.crossings(time, table["clk"], vdd / 2, "rise")
@@ -336,8 +337,8 @@ def judge(table, vdd, period, duty, en_events):
             raise wave.WaveError(f"lclk never falls after the release at {when:.4g}")
         release_cycles.append((fall - when) / period)
 
-    return {"runts": runts, "cuts": cuts, "missing": missing, "extra": extra, "timing": timing,
-            "release_cycles": release_cycles, "spans": spans}
+    return {"runts": runts, "cuts": cuts, "missing": sum(missing_spans), "missing_spans": missing_spans,
+            "extra": extra, "timing": timing, "release_cycles": release_cycles, "spans": spans}
 
 
 def margin_deck(frequency, duty):

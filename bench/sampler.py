@@ -21,6 +21,12 @@ KINDS = {"lock": 1.0, "2t": 2.0, "half": 0.5, "3t": 3.0, "4t": 4.0}
 MEGAHERTZ = {"lock": range(300, 601, 50), "2t": range(450, 601, 50), "half": range(300, 401, 50),
              "3t": range(300, 601, 50), "4t": range(300, 601, 50)}
 DUTIES = (0.4, 0.5, 0.6)
+
+# the short form runs the case of least margin of each kind in the sweep: at true lock ph270 falls
+# (duty - 0.25) T after 0 degrees, at T/2 ph270 falls (duty - 0.625) T after it, and at 2T the
+# divided check has least room at the shortest period and the longest high pulse
+SHORT_CASES = (("lock", 600e6, 0.4), ("2t", 600e6, 0.6), ("half", 400e6, 0.6))
+
 WIDENING = 15 * PS
 
 LOCK_PATTERN = (0, 1, 1, 0)
@@ -335,37 +341,31 @@ def hcheck_power(folder, cor, frequency=600e6):
     return found
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--widening", type=float, default=WIDENING / PS, help="pulse widening a stage, ps")
-    parser.add_argument("--kinds", default=",".join(KINDS), help="case kinds, comma separated")
-    parser.add_argument("--no-detector", action="store_true", help="skip the offset bisection")
-    args = parser.parse_args(argv)
-    cor = common.corner()
-    kinds = [kind for kind in args.kinds.split(",") if kind]
-    widening = args.widening * PS
-    folder = deck.run_folder("sampler")
-    if widening != WIDENING:
-        folder = folder / f"widening{args.widening:g}"
-        folder.mkdir(parents=True, exist_ok=True)
+def short_cases(widening=WIDENING):
+    return [Case(kind, frequency, duty, widening) for kind, frequency, duty in SHORT_CASES]
 
-    started = clock.monotonic()
+
+def run_cases(selected, folder, cor):
+    """Judge every case; a case that cannot be judged is listed, never counted as a pass."""
     rows, failures = [], []
-    for case in cases(cor["name"], widening, kinds):
+    for case in selected:
         try:
             result = run_case(case, folder, cor)
         except (wave.WaveError, common.BenchError) as exc:
             failures.append(f"{case.name}: {exc}")
             continue
         rows.append((case.kind, result))
-        wrong = pattern_wrong(case.kind, result["pattern"])
         print(f"{case.name}_pattern = {''.join(str(bit) for bit in result['pattern'])}")
         print(f"{case.name}_pd_late = {result['pd_late']}")
         print(f"{case.name}_margin_ps = {kind_margin(case.kind, result) / PS:.1f}")
         print(f"{case.name}_settle_ps = {result['settle'] / PS:.1f}")
-        if wrong:
+        if pattern_wrong(case.kind, result["pattern"]):
             failures.append(f"{case.name}: pattern {result['pattern']} does not tell it from true lock")
+    return rows, failures
 
+
+def summary(rows, expected):
+    """Worst margins of each kind and the wrong patterns, which stand only when every case ran."""
     figures = {}
     if rows:
         for kind, margin in worst_by_kind(rows).items():
@@ -376,8 +376,36 @@ def main(argv=None):
         figures["wrong_patterns"] = sum(pattern_wrong(kind, result["pattern"]) for kind, result in rows)
         figures["gate_delay_max_ps"] = max(result["gate_delay"] for _, result in rows) / PS
         figures["settle_min_ps"] = min(result["settle"] for _, result in rows) / PS
-    figures["failed_cases"] = len(failures) - figures.get("wrong_patterns", 0)
-    if not args.no_detector:
+    figures["failed_cases"] = expected - len(rows)
+    if figures["failed_cases"]:
+        figures.pop("wrong_patterns", None)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--sweep", action="store_true",
+                        help="every case over the band and 40, 50 and 60 %% duty instead of the short cases")
+    parser.add_argument("--detector", action="store_true", help="add the offset bisection and hcheck power")
+    parser.add_argument("--widening", type=float, default=WIDENING / PS, help="pulse widening a stage, ps")
+    parser.add_argument("--kinds", default=",".join(KINDS), help="case kinds of the sweep, comma separated")
+    args = parser.parse_args(argv)
+    cor = common.corner()
+    widening = args.widening * PS
+    folder = deck.run_folder("sampler")
+    if widening != WIDENING:
+        folder = folder / f"widening{args.widening:g}"
+        folder.mkdir(parents=True, exist_ok=True)
+    if args.sweep:
+        kinds = [kind for kind in args.kinds.split(",") if kind]
+        selected = cases(cor["name"], widening, kinds)
+    else:
+        selected = short_cases(widening)
+
+    started = clock.monotonic()
+    rows, failures = run_cases(selected, folder, cor)
+    figures = summary(rows, len(selected))
+    if args.detector:
         try:
             figures.update(measure_detector(folder / "detector", cor))
             figures.update(hcheck_power(folder / "power", cor))
@@ -391,7 +419,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     for failure in failures:
         print(f"FAIL {failure}", file=sys.stderr)
-    return 1 if failures or not rows else 0
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Reference stopped high and low: divider and window edges, stopped power, and line holds at
-several phases of the reference."""
+the phases of the reference where lgate's retiming decides."""
 
 import argparse
 import sys
@@ -17,20 +17,28 @@ FREQUENCY = 600e6
 DUTY = 0.5
 STOP = 20e-6
 RUN_STEP = 20e-12
-STOP_STEP = 50e-9
 SETTLE = 10e-9
 WINDOW_MARGIN = 200e-12
 
-# stop high in S3 of the second update (load decoded, retiming flip-flop open) and low in S6
-# of the third, after the sample window has opened
-STOPS = ((jump.s0_edge(2) + 3, "high", STOP), (jump.s0_edge(3) + 6, "low", STOP))
-LAST_EDGE = jump.s0_edge(5) + 1
+# the stop run counts edges and checks windows against a wide margin, so the running cycles step
+# under truncation control alone; the maximum step bounds only the steps of the stops, where
+# nothing switches after the first few nanoseconds, and both 20 us stops cost about 200 points
+STOP_STEP = 1e-6
 
-# holds at several phases of the reference, as shares of a period after a source rising edge;
-# clk reaches lgate about 0.1 ns after the source, so 0.55 to 0.57 straddle its falling edge
-HOLD_PHASES = ((0.0, 0.3), (0.25, 0.55), (0.55, 0.75), (0.56, 0.02), (0.57, 0.56), (0.75, 0.57))
+# stop high in S3 of the first update (load decoded, retiming flip-flop open) and low in S6 of the
+# same update, after the sample window has opened; the run ends when the next update starts
+STOPS = ((jump.s0_edge(1) + 3, "high", STOP), (jump.s0_edge(1) + 6, "low", STOP))
+LAST_EDGE = jump.s0_edge(2) + 1
+
+# holds as shares of a period after a source rising edge; clk reaches lgate about 0.1 ns after
+# the source, so 0.55 to 0.57 straddle the falling edge on which lgate retimes line_en
+HOLD_PHASES = ((0.55, 0.57), (0.56, 0.56), (0.57, 0.55))
+HOLD_PHASES_ALL = ((0.0, 0.3), (0.25, 0.55), (0.55, 0.75), (0.56, 0.02), (0.57, 0.56), (0.75, 0.57))
 HOLD_CYCLES = 3
-HOLD_SPACING = 7
+HOLD_SPACING = 6
+
+# the first release runs past the first load (S4 of the first update) before the first hold
+POWERUP_CYCLES = 6
 
 OUTPUTS = ["clk_loop", "load", "sample"]
 BREAKDOWN = ("inbuf", "lgate", "line", "div8", "codecap", "samplers")
@@ -48,22 +56,28 @@ def stop_spans(edges, stops):
     return found
 
 
+def core_pins():
+    return ("xcore ref ph0 ph90 ph180 ph270 ph360 clk_loop pd_late h90 h270 t90 t270 "
+            + " ".join(f"d{bit}" for bit in range(jump.CODE_BITS)) + " pd_en line_en vdd vss core")
+
+
+def core_state(state, vdd):
+    """Node levels of a known start: div8 in state, codecap at code 0, lgate holding the line high."""
+    levels = wave.JOHNSON[state]
+    nodes = [(f"xcore.xdiv8.r{k}", levels[k] * vdd) for k in range(4)]
+    nodes += [(f"xcore.xcodecap.xb{bit}.s", vdd) for bit in range(jump.CODE_BITS)]
+    return nodes + [("xcore.xlgate.a", 0), ("xcore.xlgate.b", vdd), ("xcore.xlgate.c", 0), ("xcore.lclk", vdd)]
+
+
 def core_lines(edges, en_events, vdd):
     """The whole core, with the logic's pins driven from bench sources at code 0, and 40 fF on
     each phase output that the core does not load itself."""
     body = [deck.supply("vdd"), "vss vss 0 0"] + jump.ref_source(edges, vdd)
-    pins = ("xcore ref ph0 ph90 ph180 ph270 ph360 clk_loop pd_late h90 h270 t90 t270 "
-            + " ".join(f"d{bit}" for bit in range(jump.CODE_BITS)) + " pd_en line_en vdd vss core")
-    body += [pins] + [f"cl{name} {name} vss 40f" for name in jump.PHASES[:-1]]
+    body += [core_pins()] + [f"cl{name} {name} vss 40f" for name in jump.PHASES[:-1]]
     body += ["cwire_loop clk_loop vss 5f", "vpd_en pd_en_src 0 {vdd}", "rpd_en pd_en_src pd_en 50"]
     body += jump.pwl("line_en", "line_en", en_events, vdd, 0)
-    for bit in range(jump.CODE_BITS):
-        body += [f"vd{bit} d{bit} 0 0"]
-
-    state = wave.JOHNSON[jump.START_STATE]
-    ics = [f"v(xcore.xdiv8.r{k})={state[k] * vdd:g}" for k in range(4)]
-    ics += [f"v(xcore.xcodecap.xb{bit}.s)={vdd:g}" for bit in range(jump.CODE_BITS)]
-    ics += ["v(xcore.xlgate.a)=0", f"v(xcore.xlgate.b)={vdd:g}", "v(xcore.xlgate.c)=0", f"v(xcore.lclk)={vdd:g}"]
+    body += [f"vd{bit} d{bit} 0 0" for bit in range(jump.CODE_BITS)]
+    ics = [f"v({node})={level:g}" for node, level in core_state(jump.START_STATE, vdd)]
     return body + [".ic " + " ".join(ics)]
 
 
@@ -117,7 +131,7 @@ def judge_stop(table, vdd, edges, stops):
     clk = wave.crossings(time, table["clk"], vdd / 2, "rise")
     loop = wave.crossings(time, table["clk_loop"], vdd / 2, "rise")
     period = 1 / FREQUENCY
-    if len(loop) < 3:
+    if len(loop) < 2:
         raise wave.WaveError(f"only {len(loop)} clk_loop rises")
     starts = []
     for rise in loop:
@@ -157,12 +171,12 @@ def stopped_power(table, vdd, spans, supply="i(vdd)"):
     return found
 
 
-def hold_events(edges, phases=HOLD_PHASES):
-    """line_en events: release after the first update starts, then one hold per phase pair and a
-    last hold that flushes the line."""
+def line_events(edges, phases):
+    """line_en events of the line run: the power-up release in the first update, a hold and a
+    release at each pair of phases, and a last hold that flushes the line."""
     period = 1 / FREQUENCY
     events = [(edges[jump.s0_edge(1) - 1][0] + jump.LOGIC_DELAY, 1)]
-    edge = jump.s0_edge(1) + 4
+    edge = jump.s0_edge(1) + POWERUP_CYCLES
     for fall_phase, rise_phase in phases:
         events.append((edges[edge - 1][0] + fall_phase * period, 0))
         events.append((edges[edge + HOLD_CYCLES - 1][0] + rise_phase * period, 1))
@@ -174,29 +188,10 @@ def hold_events(edges, phases=HOLD_PHASES):
 LINE_VECTORS = ["clk", "lclk", "line_en", "xlgate.pass"] + jump.PHASES
 
 
-def line_deck(cor, title, edges, events, stop, extra_ics=()):
-    """The core without samplers, line_en driven by events, run to stop: the hold and power-up runs."""
-    body = jump.core_body(edges, events, [], extra_ics=extra_ics) + [".option klu"]
-    control = deck.transient(RUN_STEP, stop, [f"v({name})" for name in LINE_VECTORS], "{table}",
-                             tmax=jump.COARSE_STEP)
-    cells = ["inbuf", "lgate", "stage", "pbuf", "div8", "codecap"]
-    lines = [title] + common.header_lines(cor) + common.netlist_lines(cells)
-    lines += common.parent_lines(["line"])
-    return "\n".join(lines + body + control) + "\n"
-
-
-def hold_deck(cor):
-    count = jump.s0_edge(1) + 4 + HOLD_SPACING * (len(HOLD_PHASES) + 1) + 2
-    edges = jump.clock_edges(FREQUENCY, DUTY, count)
-    events, last = hold_events(edges)
-    return line_deck(cor, "line holds at several reference phases", edges, events, edges[last - 1][0]), events
-
-
 # power-up with empty selects: each stage comes up from the operating point in one of the states
 # that leave its mux without a driven output, the line held as the logic holds it out of reset
 #   stage 1: no leaf line set, its group nodes low; stage 2: no root line set, its output high;
 #   stage 3: neither set; stage 4: no leaf line set
-POWERUP_CYCLES = 12
 POWERUP_STATES = ("leaf", "root", "both", "leaf")
 
 
@@ -229,118 +224,123 @@ def settled(table, start):
     return {name: [values[index] for index in keep] for name, values in table.items()}
 
 
-def powerup_deck(cor):
-    """The line from power-up with empty selects, held through the first update, released, and
-    held again after POWERUP_CYCLES cycles; the run goes on HOLD_CYCLES cycles, as the hold run
-    does, so that the last edge crosses the line at ss and every edge count closes."""
-    count = jump.s0_edge(1) + POWERUP_CYCLES + HOLD_CYCLES
+def line_deck(cor, phases):
+    """inbuf, lgate, the line, div8 and codecap from power-up with empty selects, line_en driven
+    through the power-up release and the holds; the run ends HOLD_CYCLES after the last hold, so
+    that the last edge crosses the line at ss and every edge count closes."""
+    count = jump.s0_edge(1) + POWERUP_CYCLES + HOLD_SPACING * len(phases) + HOLD_CYCLES + 1
     edges = jump.clock_edges(FREQUENCY, DUTY, count)
-    release = edges[jump.s0_edge(1) - 1][0] + jump.LOGIC_DELAY
-    events = [(release, 1), (edges[jump.s0_edge(1) + POWERUP_CYCLES - 1][0], 0)]
-    text = line_deck(cor, "power-up with empty stage selects", edges, events, edges[-1][0],
-                     extra_ics=empty_select_ics(cor["vdd"]))
-    return text, events
+    events, last = line_events(edges, phases)
+    body = jump.core_body(edges, events, [], extra_ics=empty_select_ics(cor["vdd"])) + [".option klu"]
+    control = deck.transient(RUN_STEP, edges[last - 1][0], [f"v({name})" for name in LINE_VECTORS],
+                             "{table}", tmax=jump.COARSE_STEP)
+    cells = ["inbuf", "lgate", "stage", "pbuf", "div8", "codecap"]
+    lines = ["power-up with empty stage selects, then holds at several reference phases"]
+    lines += common.header_lines(cor) + common.netlist_lines(cells) + common.parent_lines(["line"])
+    return "\n".join(lines + body + control) + "\n", events
 
 
-def line_run(name, text, folder, events, vdd, start=None):
-    """Simulate a line deck and judge its phase edges against the line_en events, from start on."""
-    table = deck.simulate(text.replace("{table}", f"{name}.txt"), folder, name, LINE_VECTORS)
-    if start is not None:
-        table = settled(table, start)
-    return jump.judge(table, vdd, 1 / FREQUENCY, DUTY, events)
+def judge_line(table, vdd, events):
+    """Runts over every release and hold, missing edges after the power-up release and after the
+    later releases, from two periods before the power-up release on."""
+    result = jump.judge(settled(table, events[0][0] - 2 / FREQUENCY), vdd, 1 / FREQUENCY, DUTY, events)
+    spans = result["missing_spans"]
+    if len(spans) != sum(1 for _, level in events if level == 1):
+        raise wave.WaveError(f"{len(spans)} released spans for {len(events)} line_en events")
+    return {"hold_runts": result["runts"] + result["cuts"] + result["extra"],
+            "powerup_missing_edges": spans[0], "hold_missing_edges": sum(spans[1:]),
+            "hold_release_cycles": max(result["release_cycles"]),
+            "outside_high_half": sum(1 for item in result["timing"]
+                                     if item["after_rise"] <= 0 or item["before_fall"] <= 0)}
+
+
+def run_stop(cor, folder, out, failures, over):
+    vdd = cor["vdd"]
+    text, edges = stop_deck(cor)
+    began = clock.time()
+    try:
+        table = core_table(deck.simulate(text.replace("{table}", "stop.txt"), folder, "stop",
+                                         ["xcore.clk", "xcore.lclk", "xcore.gclk", "xcore.load",
+                                          "xcore.sample", "clk_loop", "i(vvdd)"] + jump.PHASES))
+        out["stop_seconds"] = clock.time() - began
+        found = judge_stop(table, vdd, edges, STOPS)
+        power = stopped_power(table, vdd, stop_spans(edges, STOPS))
+    except (wave.WaveError, common.BenchError) as exc:
+        failures.append(f"stop run: {exc}")
+        return
+    for level, value in power:
+        out[f"stopped_{level}_uw"] = value
+    out["stopped_uw"] = max(value for _, value in power)
+    out["stopped_edges"] = found["edges_in_stop"]
+    out["stopped_cycles_min"] = min(found["counts"])
+    out["stopped_cycles_max"] = max(found["counts"])
+    narrow = [pair for pair in found["load"] + found["sample"] if min(pair) < WINDOW_MARGIN]
+    out["stopped_narrow_windows"] = len(narrow)
+    if narrow:
+        failures.append(f"{len(narrow)} load or sample windows within {WINDOW_MARGIN * 1e12:.0f} ps of their edge")
+    out["stopped_gated_min"] = min(found["gated"])
+    out["stopped_gated_max"] = max(found["gated"])
+    if found["edges_in_stop"]:
+        over.append(f"stopped_edges: {found['edges_in_stop']} edges while the reference was stopped")
+    if set(found["counts"]) != {8}:
+        failures.append(f"clk cycles between clk_loop rises {sorted(set(found['counts']))}, 8 expected")
+    if set(found["gated"]) != {1}:
+        failures.append(f"gated sampler edges per update {sorted(set(found['gated']))}, 1 expected")
+
+
+def run_line(cor, folder, out, failures, over, phases):
+    text, events = line_deck(cor, phases)
+    began = clock.time()
+    try:
+        table = deck.simulate(text.replace("{table}", "line.txt"), folder, "line", LINE_VECTORS)
+        out["line_seconds"] = clock.time() - began
+        found = judge_line(table, cor["vdd"], events)
+    except (wave.WaveError, common.BenchError) as exc:
+        failures.append(f"line run: {exc}")
+        return
+    out.update({name: value for name, value in found.items() if name != "outside_high_half"})
+    if found["hold_runts"]:
+        over.append(f"hold_runts: {found['hold_runts']} runts or extra edges")
+    if found["powerup_missing_edges"]:
+        over.append(f"powerup_missing_edges: {found['powerup_missing_edges']} missing edges after the release")
+    if found["hold_missing_edges"]:
+        failures.append(f"line run: {found['hold_missing_edges']} missing edges after the holds")
+    if found["outside_high_half"]:
+        failures.append("the gate changed outside a high half")
+
+
+def run_breakdown(cor, folder, out, failures):
+    text, edges = stop_deck(cor, breakdown=True)
+    try:
+        table = deck.simulate(text.replace("{table}", "breakdown.txt"), folder, "breakdown",
+                              [f"i(v{name})" for name in jump.SUPPLIES])
+        for supply, block in zip(jump.SUPPLIES, BREAKDOWN):
+            for level, value in stopped_power(table, cor["vdd"], stop_spans(edges, STOPS), f"i(v{supply})"):
+                out[f"stopped_{level}_{block}_uw"] = value
+    except (wave.WaveError, common.BenchError) as exc:
+        failures.append(f"breakdown run: {exc}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--only", choices=("stop", "hold", "powerup", "breakdown"), help="one run")
+    parser.add_argument("--only", choices=("stop", "line", "breakdown"), help="one run")
+    parser.add_argument("--all-phases", action="store_true",
+                        help="hold and release at six phases of the reference instead of the three at its falling edge")
     args = parser.parse_args(argv)
     cor = common.corner()
-    vdd = cor["vdd"]
     folder = deck.run_folder("stopped")
     # failures end the bench with exit 1; a figure that a row of the specification judges only
     # goes to over, so that signoff reads its value and fails the row
     failures = []
     over = []
     out = {}
-
+    phases = HOLD_PHASES_ALL if args.all_phases else HOLD_PHASES
     if args.only in (None, "stop"):
-        text, edges = stop_deck(cor)
-        began = clock.time()
-        try:
-            table = core_table(deck.simulate(text.replace("{table}", "stop.txt"), folder, "stop",
-                                             ["xcore.clk", "xcore.lclk", "xcore.gclk", "xcore.load",
-                                              "xcore.sample", "clk_loop", "i(vvdd)"] + jump.PHASES))
-            out["stop_seconds"] = clock.time() - began
-            found = judge_stop(table, vdd, edges, STOPS)
-            power = stopped_power(table, vdd, stop_spans(edges, STOPS))
-        except (wave.WaveError, common.BenchError) as exc:
-            failures.append(f"stop run: {exc}")
-        else:
-            out["stopped_edges"] = found["edges_in_stop"]
-            out["stopped_cycles_min"] = min(found["counts"])
-            out["stopped_cycles_max"] = max(found["counts"])
-            # the step is coarse here, so the windows are checked against a wide margin, not printed
-            narrow = [pair for pair in found["load"] + found["sample"] if min(pair) < WINDOW_MARGIN]
-            out["stopped_narrow_windows"] = len(narrow)
-            if narrow:
-                failures.append(f"{len(narrow)} load or sample windows within {WINDOW_MARGIN * 1e12:.0f} ps of their edge")
-            out["stopped_gated_min"] = min(found["gated"])
-            out["stopped_gated_max"] = max(found["gated"])
-            for level, value in power:
-                out[f"stopped_{level}_uw"] = value
-            out["stopped_uw"] = max(value for _, value in power)
-            if found["edges_in_stop"]:
-                over.append(f"stopped_edges: {found['edges_in_stop']} edges while the reference was stopped")
-            if set(found["counts"]) != {8}:
-                failures.append(f"clk cycles between clk_loop rises {sorted(set(found['counts']))}, 8 expected")
-            if set(found["gated"]) != {1}:
-                failures.append(f"gated sampler edges per update {sorted(set(found['gated']))}, 1 expected")
-
+        run_stop(cor, folder, out, failures, over)
+    if args.only in (None, "line"):
+        run_line(cor, folder, out, failures, over, phases)
     if args.only == "breakdown":
-        text, edges = stop_deck(cor, breakdown=True)
-        try:
-            table = deck.simulate(text.replace("{table}", "breakdown.txt"), folder, "breakdown",
-                                  [f"i(v{name})" for name in jump.SUPPLIES])
-            for supply, block in zip(jump.SUPPLIES, BREAKDOWN):
-                for level, value in stopped_power(table, vdd, stop_spans(edges, STOPS), f"i(v{supply})"):
-                    out[f"stopped_{level}_{block}_uw"] = value
-        except (wave.WaveError, common.BenchError) as exc:
-            failures.append(f"breakdown run: {exc}")
-
-    if args.only in (None, "hold"):
-        text, events = hold_deck(cor)
-        began = clock.time()
-        try:
-            result = line_run("hold", text, folder, events, vdd)
-            out["hold_seconds"] = clock.time() - began
-        except (wave.WaveError, common.BenchError) as exc:
-            failures.append(f"hold run: {exc}")
-        else:
-            out["hold_runts"] = result["runts"] + result["cuts"] + result["extra"]
-            out["hold_missing_edges"] = result["missing"]
-            out["hold_release_cycles"] = max(result["release_cycles"])
-            if out["hold_runts"]:
-                over.append(f"hold_runts: {out['hold_runts']} runts or extra edges")
-            if result["missing"]:
-                failures.append(f"hold run: {result['missing']} missing edges")
-            if any(item["after_rise"] <= 0 or item["before_fall"] <= 0 for item in result["timing"]):
-                failures.append("the gate changed outside a high half")
-
-    if args.only in (None, "powerup"):
-        text, events = powerup_deck(cor)
-        began = clock.time()
-        try:
-            result = line_run("powerup", text, folder, events, vdd, start=events[0][0] - 2 / FREQUENCY)
-            out["powerup_seconds"] = clock.time() - began
-        except (wave.WaveError, common.BenchError) as exc:
-            failures.append(f"power-up run: {exc}")
-        else:
-            out["powerup_missing_edges"] = result["missing"]
-            out["powerup_runts"] = result["runts"] + result["cuts"] + result["extra"]
-            if result["missing"]:
-                over.append(f"powerup_missing_edges: {result['missing']} missing edges after the release")
-            if out["powerup_runts"]:
-                failures.append(f"power-up with empty selects: {out['powerup_runts']} runts or extra edges")
+        run_breakdown(cor, folder, out, failures)
 
     for name, value in out.items():
         print(f"{name} = {value:.6g}")

@@ -101,7 +101,7 @@ class GateTiming(unittest.TestCase):
             jump.gate_timing([1.0], [1.5], [0.5], [0.2])
 
 
-def jump_table(period=1.6e-9, duty=0.5, missing_phase=None, late_gate=False):
+def jump_table(period=1.6e-9, duty=0.5, missing_phase=None, late_gate=False, missing_at=4):
     """Ideal clk, lclk gated by pass, and five phases delayed by 0.3 ns a stage."""
     stop = 30 * period
     rises = [(k + 1) * period for k in range(29)]
@@ -124,7 +124,7 @@ def jump_table(period=1.6e-9, duty=0.5, missing_phase=None, late_gate=False):
     for index, name in enumerate(jump.PHASES):
         delayed = [t + 0.3e-9 * index for t in lclk_edges]
         if name == missing_phase:
-            delayed = delayed[:4] + delayed[6:]
+            delayed = delayed[:missing_at] + delayed[missing_at + 2:]
         table[name] = wave_from(delayed, stop, start=1)[1]
     return table, en
 
@@ -145,6 +145,12 @@ class Judge(unittest.TestCase):
         table, en = jump_table(missing_phase="ph270")
         result = jump.judge(table, VDD, 1.6e-9, 0.5, en)
         self.assertEqual(result["missing"], 2)
+        self.assertEqual(result["missing_spans"], [2, 0])
+
+    def test_missing_edges_in_the_second_span(self):
+        table, en = jump_table(missing_phase="ph90", missing_at=20)
+        result = jump.judge(table, VDD, 1.6e-9, 0.5, en)
+        self.assertEqual(result["missing_spans"], [0, 2])
 
     def test_late_gate_is_near_the_fall(self):
         table, en = jump_table(late_gate=True)

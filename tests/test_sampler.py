@@ -209,6 +209,36 @@ class Detector(unittest.TestCase):
             sampler.hcheck_power(self.folder, dict(sampler.common.CORNERS["tt"], name="tt"))
 
 
+class Summary(unittest.TestCase):
+    def row(self, kind, pattern, margin, gate=100):
+        return (kind, {"pattern": pattern, "margin_h90": margin * PS, "margin_h270": 400 * PS,
+                       "margin_t90": margin * PS, "margin_t270": 500 * PS, "margin_t90_divided": 300 * PS,
+                       "margin_t270_divided": 350 * PS, "gate_delay": gate * PS, "settle": 900 * PS})
+
+    def test_known_figures(self):
+        rows = [self.row("lock", (0, 1, 1, 0), 120, gate=110), self.row("half", (0, 1, 0, 0), 200)]
+        figures = sampler.summary(rows, 2)
+        self.assertEqual(figures["wrong_patterns"], 1)
+        self.assertEqual(figures["failed_cases"], 0)
+        self.assertAlmostEqual(figures["margin_lock_ps"], 120)
+        self.assertAlmostEqual(figures["margin_half_ps"], 200)
+        self.assertAlmostEqual(figures["margin_lock_divided_ps"], 300)
+        self.assertAlmostEqual(figures["gate_delay_max_ps"], 110)
+
+    def test_case_that_did_not_run_leaves_no_pattern_figure(self):
+        figures = sampler.summary([self.row("lock", (0, 1, 1, 0), 120)], 3)
+        self.assertEqual(figures["failed_cases"], 2)
+        self.assertNotIn("wrong_patterns", figures)
+        self.assertNotIn("wrong_patterns", sampler.summary([], 3))
+
+    def test_short_cases_one_of_each_kind(self):
+        found = sampler.short_cases()
+        self.assertEqual(sorted(case.kind for case in found), ["2t", "half", "lock"])
+        names = {case.name for case in found}
+        self.assertIn("lock_600mhz_duty40", names)
+        self.assertIn("half_400mhz_duty60", names)
+
+
 class Cases(unittest.TestCase):
     def test_reach_of_the_line(self):
         kinds = {(case.kind, round(case.frequency / 1e6)) for case in sampler.cases("ff")}

@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import jump  # noqa: E402
 import periph_wave as wave  # noqa: E402
 import stopped  # noqa: E402
+from tests.test_jump import jump_table  # noqa: E402
 
 VDD = 1.8
 PS = 1e-12
@@ -125,14 +126,60 @@ class Spans(unittest.TestCase):
 
 
 class Holds(unittest.TestCase):
-    def test_hold_events(self):
-        edges = jump.clock_edges(stopped.FREQUENCY, stopped.DUTY, 80)
-        events, last = stopped.hold_events(edges)
+    def test_line_events(self):
+        edges = jump.clock_edges(stopped.FREQUENCY, stopped.DUTY, 60)
+        period = 1 / stopped.FREQUENCY
+        events, last = stopped.line_events(edges, stopped.HOLD_PHASES)
         self.assertEqual(len(events), 2 * len(stopped.HOLD_PHASES) + 2)
-        self.assertEqual([level for _, level in events[:3]], [1, 0, 1])
-        self.assertEqual(events[-1][1], 0)
+        self.assertEqual([level for _, level in events], [1] + [0, 1] * len(stopped.HOLD_PHASES) + [0])
         self.assertTrue(all(b[0] > a[0] for a, b in zip(events, events[1:])))
+        first_hold = edges[jump.s0_edge(1) + stopped.POWERUP_CYCLES - 1][0] + 0.55 * period
+        self.assertAlmostEqual(events[1][0], first_hold)
+        self.assertAlmostEqual(events[2][0] - events[1][0], (stopped.HOLD_CYCLES + 0.02) * period)
         self.assertLessEqual(last, len(edges))
+
+    def test_three_phases_straddle_the_falling_edge(self):
+        holds = sorted(fall for fall, _ in stopped.HOLD_PHASES)
+        releases = sorted(rise for _, rise in stopped.HOLD_PHASES)
+        self.assertEqual(holds, [0.55, 0.56, 0.57])
+        self.assertEqual(releases, [0.55, 0.56, 0.57])
+
+
+class LineJudge(unittest.TestCase):
+    """The line run's figures from a stand-in table whose first release is the power-up one."""
+
+    def judge(self, **faults):
+        table, en = jump_table(period=1 / stopped.FREQUENCY, **faults)
+        return stopped.judge_line(table, VDD, en)
+
+    def test_clean(self):
+        found = self.judge()
+        self.assertEqual((found["hold_runts"], found["powerup_missing_edges"], found["hold_missing_edges"]),
+                         (0, 0, 0))
+        self.assertEqual(found["outside_high_half"], 0)
+        self.assertTrue(1.0 < found["hold_release_cycles"] < 2.5)
+
+    def test_missing_after_power_up(self):
+        found = self.judge(missing_phase="ph270")
+        self.assertEqual((found["powerup_missing_edges"], found["hold_missing_edges"]), (2, 0))
+
+    def test_missing_after_a_hold(self):
+        found = self.judge(missing_phase="ph90", missing_at=20)
+        self.assertEqual((found["powerup_missing_edges"], found["hold_missing_edges"]), (0, 2))
+
+    def test_gate_at_the_fall(self):
+        self.assertEqual(self.judge(late_gate=True)["outside_high_half"], 0)
+
+    def test_missing_vector(self):
+        table, en = jump_table(period=1 / stopped.FREQUENCY)
+        del table["xlgate.pass"]
+        with self.assertRaises(KeyError):
+            stopped.judge_line(table, VDD, en)
+
+    def test_events_that_do_not_match(self):
+        table, en = jump_table(period=1 / stopped.FREQUENCY)
+        with self.assertRaises(wave.WaveError):
+            stopped.judge_line(table, VDD, en[:2])
 
 
 if __name__ == "__main__":
