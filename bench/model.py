@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Loop model bench: the corner's core measured in ngspice, then the C++ loop model and the bring-up code."""
+"""Loop model bench: one stage, the detector and the tap duties measured in ngspice at the corner, then
+the C++ loop model and the bring-up code."""
 
 import argparse
 import math
@@ -8,7 +9,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -57,8 +57,21 @@ def lock_code(table_ns, period_ns):
     return max(fitting, key=lambda code: table_ns[code])
 
 
+def line_table(measured):
+    """The line's 512-code table (ns) as four stages, and the vernier unit (ps), from one stage's
+    delays {(code, vernier): ns}."""
+    import stage
+
+    if (VERNIER_CODE, 1) not in measured or (VERNIER_CODE, 0) not in measured:
+        raise BenchError(f"no vernier pair at code {VERNIER_CODE}")
+    single = stage.interpolate_weights({code: delay for (code, vernier), delay in measured.items() if vernier == 0})
+    return ({code: 4 * delay for code, delay in single.items()},
+            (measured[(VERNIER_CODE, 1)] - measured[(VERNIER_CODE, 0)]) * 1e3)
+
+
 def measure(folder, cor):
-    """Delay table, vernier step, detector and tap duties at one corner, each from its own bench."""
+    """Delay table, vernier step, detector and tap duties at one corner, one run after another. The
+    table is four times one stage in the line."""
     import sampler
     import stage
 
@@ -71,17 +84,9 @@ def measure(folder, cor):
         timing[key] = time.time() - started
         return result
 
-    # the vernier step and the detector do not depend on the table, so they run beside it; the
-    # tap duty is measured at the table's lock code, after it
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        table_job = pool.submit(timed, "table", stage.full_table, folder / "table", jobs=2, cor=cor)
-        vernier_job = pool.submit(timed, "vernier", stage.sweep, [(VERNIER_CODE, 0), (VERNIER_CODE, 15)],
-                                  folder / "vernier", cor)
-        detector_job = pool.submit(timed, "detector", sampler.measure_detector, folder / "detector", cor)
-        table = table_job.result()
-        vernier = vernier_job.result()
-        detector = detector_job.result()
-    vernier_ps = (vernier[(VERNIER_CODE, 15)] - vernier[(VERNIER_CODE, 0)]) / 4 * 1e3
+    points = [(code, 0) for code in stage.weight_points()] + [(VERNIER_CODE, 1)]
+    table, vernier_ps = line_table(timed("stage", stage.stage_sweep, points, folder / "stage", cor))
+    detector = timed("detector", sampler.measure_detector, folder / "detector", cor)
 
     period_ns = 1e9 / DUTY_FREQUENCY
     duties = timed("duty", stage.tap_duty, folder / "duty", lock_code(table, period_ns), 0.5, period_ns * 1e-9, cor)

@@ -1,9 +1,9 @@
-"""Stage bench: four stages in a line, loaded as in the core, the code entering through codecap."""
+"""Stage bench: one stage in the line and the whole line, loaded as in the core, the code entering
+through codecap."""
 
 import argparse
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -24,8 +24,10 @@ PRELOAD_GAP = 1.0e-9
 T600 = 1 / 600e6
 T300 = 1 / 300e6
 
-# pessimistic line estimates (stage offset, cell, fine span in ns) that set the length of each transient
-ESTIMATES = {"tt": (0.30, 0.13, 0.22), "ss": (0.42, 0.18, 0.3), "ff": (0.24, 0.10, 0.18)}
+# stage estimates (offset, cell, fine span in ns) that set the length of each transient, about 10 %
+# over the schematic's stage at fine 0 and 20 % over the largest line; the edge counts of the line's
+# trains and the register check of one stage's train catch an estimate that is short
+ESTIMATES = {"tt": (0.26, 0.105, 0.17), "ss": (0.36, 0.135, 0.22), "ff": (0.20, 0.075, 0.13)}
 
 
 class Waveforms:
@@ -248,10 +250,14 @@ def corner_estimate(cor):
     return ESTIMATES.get(cor["name"], ESTIMATES["ss"])
 
 
-def line_estimate(cor, code):
+def stage_estimate(cor, code):
     offset, cell, span = corner_estimate(cor)
     coarse, fine = divmod(code, FINE_CODES)
-    return 4 * (offset + coarse * cell + fine * span / TOP_FINE) * 1e-9
+    return (offset + coarse * cell + fine * span / TOP_FINE) * 1e-9
+
+
+def line_estimate(cor, code):
+    return 4 * stage_estimate(cor, code)
 
 
 def base_lines(cor, title, source, code_sources):
@@ -394,41 +400,44 @@ def train_deck(cor, steps):
 FIRST_EDGE_TOLERANCE = 7e-12
 
 
-def train_delays(wave, vdd, steps, edges):
-    """Line delay of each train edge, pairing the n-th rising edge of ph0 with the n-th of ph360
-    from the train's first falling edge on. Returns {(code, vernier): delay} of the measured steps."""
+def train_delays(wave, vdd, steps, edges, start="ph0", end="ph360", low=0.3 * TRAIN_PERIOD, lead=0):
+    """Delay of each train edge, pairing the n-th rising edge of start with the n-th of end from
+    the train's first falling edge on; every low pulse on end must last at least low. The first
+    lead edges only settle the line at the first code. Returns {(code, vernier): delay} of the
+    measured steps."""
     level = vdd / 2
     begin = edges[0][0]
-    starts = [edge for edge in crossings(wave.time, wave["ph0"], level, "rise") if edge > begin]
-    ends = [edge for edge in crossings(wave.time, wave["ph360"], level, "rise") if edge > begin]
+    starts = [edge for edge in crossings(wave.time, wave[start], level, "rise") if edge > begin]
+    ends = [edge for edge in crossings(wave.time, wave[end], level, "rise") if edge > begin]
     count = len(edges)
     if len(starts) != count or len(ends) != count:
-        raise BenchError(f"{len(starts)} edges on ph0 and {len(ends)} on ph360 for {count} input edges"
-                         + (f", the last on ph360 at {ends[-1] * 1e9:.3f} ns" if ends else ""))
-    falls = crossings(wave.time, wave["ph360"], level, "fall")
-    delays = [end - start for start, end in zip(starts, ends)]
-    for end in ends[1:]:
-        if end - last_before(falls, end) < 0.3 * TRAIN_PERIOD:
-            raise BenchError(f"the low pulse before {end * 1e9:.3f} ns on ph360 shrank below "
-                             f"{0.3 * TRAIN_PERIOD * 1e12:.0f} ps")
+        raise BenchError(f"{len(starts)} edges on {start} and {len(ends)} on {end} for {count} input edges"
+                         + (f", the last on {end} at {ends[-1] * 1e9:.3f} ns" if ends else ""))
+    falls = crossings(wave.time, wave[end], level, "fall")
+    delays = [stop - launch for launch, stop in zip(starts, ends)]
+    for stop in ends[1:]:
+        if stop - last_before(falls, stop) < low:
+            raise BenchError(f"the low pulse before {stop * 1e9:.3f} ns on {end} shrank below "
+                             f"{low * 1e12:.0f} ps")
     if min(delays) <= 0:
-        raise BenchError("a 360 edge came before its 0 edge")
+        raise BenchError(f"an edge on {end} came before its edge on {start}")
     # a code that did not load moves its edge by at least one line LSB (14 ps at ff); the first edge
     # after the long preload low can differ by a few ps (5.1 ps on a 6.57 ns code at ss)
-    if abs(delays[0] - delays[1]) > FIRST_EDGE_TOLERANCE:
-        raise BenchError(f"the first code did not hold: the first two edges took "
-                         f"{delays[0] * 1e9:.4f} and {delays[1] * 1e9:.4f} ns")
-    return {(code, vernier): delays[index + 1] for index, (code, vernier, measured) in enumerate(steps) if measured}
+    if abs(delays[lead] - delays[lead + 1]) > FIRST_EDGE_TOLERANCE:
+        raise BenchError(f"the first code did not hold: its edges took "
+                         f"{delays[lead] * 1e9:.4f} and {delays[lead + 1] * 1e9:.4f} ns")
+    return {(code, vernier): delays[lead + index + 1]
+            for index, (code, vernier, measured) in enumerate(steps) if measured}
 
 
 def sweep(points, folder, cor=None, jobs=1):
-    """Rising-edge line delay (ns) for (code, vernier) points, split over jobs processes."""
+    """Rising-edge line delay (ns) for (code, vernier) points, split into jobs runs of about equal
+    simulated time that run one after another."""
     cor = cor or common.corner()
     folder = Path(folder)
     ordered = sorted(dict.fromkeys(points))
     if not ordered:
         raise BenchError("no code to measure")
-    # split by simulated time, since long codes need long periods
     cost = [train_period(cor, code) for code, _ in ordered]
     share = sum(cost) / max(jobs, 1)
     groups, total = [[]], 0.0
@@ -437,25 +446,57 @@ def sweep(points, folder, cor=None, jobs=1):
             groups.append([])
         groups[-1].append(point)
         total += weight
-    chunks = [chain(group) for group in groups if group]
-
-    def run(index):
+    result = {}
+    for index, group in enumerate(group for group in groups if group):
+        steps = chain(group)
         part = folder / f"sweep{index}"
         part.mkdir(parents=True, exist_ok=True)
-        text, edges = train_deck(cor, chunks[index])
+        text, edges = train_deck(cor, steps)
         common.run_ngspice(text, part, "sweep")
         wave = Waveforms(part / "train.txt", ["ph0", "ph360"])
         try:
-            return train_delays(wave, cor["vdd"], chunks[index], edges)
+            delays = train_delays(wave, cor["vdd"], steps, edges)
         except BenchError as error:
             raise BenchError(f"sweep {index}: {error}") from None
-
-    with ThreadPoolExecutor(max_workers=max(jobs, 1)) as pool:
-        parts = list(pool.map(run, range(len(chunks))))
-    result = {}
-    for part in parts:
-        result.update({key: delay * 1e9 for key, delay in part.items()})
+        result.update({key: delay * 1e9 for key, delay in delays.items()})
     return result
+
+
+def ends_deck(cor):
+    """The train at code 511, then one load down to code 0. A step down is clean in every stage,
+    because the stage input that tap 0 selects is still high when the select changes. The pulse
+    after the loading edge is held high until that edge has left the line at 511, so the falling
+    edge behind it, at code 0, cannot catch it up."""
+    vdd = cor["vdd"]
+    top = FINE_CODES * COARSE_CODES - 1
+    period = train_period(cor, top)
+    first = START + EDGE / 2
+    start = first + PRELOAD_LOW + line_estimate(cor, top) + 0.5e-9
+    # a falling input edge at 22.51 ns stopped the tt run on 'timestep too small' at that corner of
+    # the source, and the same run 1.3 ps later went through
+    hold = line_estimate(cor, top) - line_estimate(cor, 0) + period / 2 + 1.3e-12
+    # 511 is read on an edge that loads no new code: at ff the edge that loaded code 0 came 15 ps
+    # earlier than the one before it, more than a line LSB, as the stages switched behind it
+    train = [(start + index * period, start + (index + 0.5) * period) for index in range(4)]
+    train.append((train[3][1] + hold, train[3][1] + hold + period / 2))
+    steps = [(top, 0, True), (top, 0, False), (0, 0, True)]
+    changes = [(0, top, 0), ((train[2][1] + train[3][0]) / 2, 0, 0)]
+    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, [(first, first + PRELOAD_LOW)] + train))})"
+    lines = base_lines(cor, "line at both ends", source, code_sources(vdd, changes))
+    lines += high_input_nodesets(vdd) + codecap_nodesets(top, 0, vdd)
+    lines += control(train[-1][1] + EDGE + line_estimate(cor, 0) + 0.3e-9, ["ph0", "ph360"], "train.txt")
+    return "\n".join(lines) + "\n", steps, train
+
+
+def line_ends(folder, cor=None):
+    """Rising-edge line delay (ns) at codes 0 and 511, in one run."""
+    cor = cor or common.corner()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, steps, edges = ends_deck(cor)
+    common.run_ngspice(text, folder, "ends")
+    delays = train_delays(Waveforms(folder / "train.txt", ["ph0", "ph360"]), cor["vdd"], steps, edges, lead=1)
+    return {code: delays[(code, 0)] * 1e9 for code, _, measured in steps if measured}
 
 
 def measure_line(codes, folder, vernier=0, jobs=1):
@@ -468,6 +509,210 @@ def full_table(folder, jobs=1, cor=None):
     """Line delay in ns of all 512 codes, interpolated from the band ends and two bands' fine weights."""
     measured = sweep([(code, 0) for code in table_points()], folder, cor, jobs)
     return interpolate_table({code: delay for (code, _), delay in measured.items()})
+
+
+# one stage in the line
+
+STAGE_HIGH = 0.7e-9
+SHRINK = 0.15
+STAGE_GAP = 0.15e-9
+# the line runs at half a 600 MHz period or longer, and a shorter low time moved fine 31 by 6 ps at tt
+STAGE_LOW = T600 / 2
+
+
+def stage_lines(cor, title, source, code_sources, fed):
+    """Stage xs1 with the next stage xs2, which takes xs1's code, as its load. Fed, xs1 is the line's
+    stage 2: stage xs0 takes the code from codecap and drives xs1, because the inner stages take the
+    slow edge of the fine node ahead of them. Otherwise xs1 is stage 1, on the clock with codecap and
+    div8. Every stage node carries a phase buffer into 40 fF."""
+    first = "in" if fed else "clk"
+    lines = [title] + common.header_lines(cor) + common.netlist_lines(CELLS)
+    lines += [
+        ".option method=trap klu",
+        "vsup vdd 0 {vdd}",
+        source,
+        "rsrc src ref 50",
+        "xin ref clk vdd 0 inbuf",
+        "cwclk clk 0 6f",
+        "ven en 0 {vdd}",
+        "xcodecap clk en " + " ".join(f"d{bit}" for bit in range(13)) + " "
+        + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 codecap",
+    ]
+    lines += [f"cwc{bit} c{bit} 0 3f" for bit in range(13)]
+    codes = [f"c{bit}" for bit in range(13)]
+    if fed:
+        # xs0 drives xs1 as stage 1 drives stage 2, so xs1 takes the slow edge of a fine node at its
+        # own code and vernier bit; a fine block on an inverter in its place read fine spans 11 % short
+        lines += ["xs0 clk in " + " ".join(codes) + " " + " ".join(f"k0_{bit}" for bit in range(13)) + " vdd 0 stage",
+                  "cwin in 0 3f"] + [f"cwk0_{bit} k0_{bit} 0 3f" for bit in range(13)]
+        codes = [f"k0_{bit}" for bit in range(13)]
+    else:
+        lines.append("xdiv8 clk clk_loop load sample vdd 0 div8")
+    rotated = [f"k1_{bit}" for bit in (0, 1, 2, 3, 4, 5, 6, 7, 8, 10, 11, 12, 9)]
+    lines += [
+        f"xs1 {first} o1 " + " ".join(codes) + " "
+        + " ".join(f"k1_{bit}" for bit in range(13)) + " vdd 0 stage",
+        "xs2 o1 o2 " + " ".join(rotated) + " " + " ".join(f"k2_{bit}" for bit in range(13)) + " vdd 0 stage",
+        "cwo1 o1 0 3f",
+        "cwo2 o2 0 3f",
+    ]
+    lines += [f"cwk{stage}_{bit} k{stage}_{bit} 0 3f" for stage in (1, 2) for bit in range(13)]
+    # the idle samplers of the line are left out, since they load only the phase buffers' outputs
+    for index, node in enumerate((first, "o1", "o2")):
+        lines += [f"xpb{index} {node} p{index} vdd 0 pbuf",
+                  f"xcl{index} p{index} 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4"]
+    lines += code_sources
+    return lines
+
+
+def stage_nodesets(code, vernier, vdd, stages=("xs1", "xs2")):
+    """Operating-point guesses with the stage inputs high, and codecap at the first code."""
+    guesses = [("clk", vdd)]
+    for inner in stages:
+        guesses += [(f"{inner}.t{tap}", vdd) for tap in range(1, 17)]
+        guesses += [(f"{inner}.xd{cell}.mid", 0) for cell in range(1, 17)]
+        guesses += [(f"{inner}.mout", 0), (f"{inner}.clk", vdd)]
+    guesses += [("o1", vdd), ("o2", vdd)]
+    lines = [".nodeset " + " ".join(f"v({node})={level}" for node, level in guesses[start:start + 8])
+             for start in range(0, len(guesses), 8)]
+    return lines + codecap_nodesets(code, vernier, vdd)
+
+
+def stage_low(cor, steps, index):
+    """Low time ahead of train edge index. Its falling edge crosses the stages at the code of the edge
+    before, and every stage latch must have shut on it before the next code arrives, so the low time
+    outlasts a stage's delay at the neighbouring codes, and half a 600 MHz period."""
+    codes = [code for code, _, _ in steps[max(index - 2, 0):index + 1]]
+    return max(STAGE_LOW, max(stage_estimate(cor, code) for code in codes) + STAGE_GAP)
+
+
+STAGE_VECTORS = ["p0", "p1", "xs1.mout", "xs2.mout"] + [f"k1_{bit}" for bit in range(13)] + [
+    f"k2_{bit}" for bit in range(9)]
+
+
+def stage_high(cor, steps, index):
+    """High time after train edge index. A high pulse shrinks in every cell it crosses, because the
+    cells fall slower than they rise (about 19 ps a cell at ss), and it crosses three stages."""
+    _, cell, _ = corner_estimate(cor)
+    coarse = max(code // FINE_CODES for code, _, _ in steps[max(index - 1, 0):index + 1])
+    return STAGE_HIGH + 3 * SHRINK * coarse * cell * 1e-9
+
+
+def stage_train_deck(cor, steps):
+    """The train of train_deck on xs0 to xs2: a short pulse loads the first code, and every rising
+    edge of the train loads the next one. With the input high the stage latches are open, so the
+    operating point holds the first code and the preload only waits for three stages at that code."""
+    vdd = cor["vdd"]
+    first = START + EDGE / 2
+    start = first + PRELOAD_LOW + 3 * stage_estimate(cor, steps[0][0]) + 0.5e-9
+    train = []
+    fall = start
+    for index in range(len(steps) + 1):
+        rise = fall + stage_low(cor, steps, index)
+        train.append((fall, rise))
+        fall = rise + stage_high(cor, steps, index)
+    changes = [(0, steps[0][0], steps[0][1])]
+    for index in range(1, len(steps)):
+        changes.append(((train[index - 1][1] + train[index][0]) / 2, steps[index][0], steps[index][1]))
+    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, [(first, first + PRELOAD_LOW)] + train))})"
+    lines = stage_lines(cor, "one stage code sweep", source, code_sources(vdd, changes), True)
+    lines += stage_nodesets(steps[0][0], steps[0][1], vdd, ("xs0", "xs1", "xs2"))
+    longest = max(stage_estimate(cor, code) for code, _, _ in steps[-3:])
+    stop = train[-1][1] + EDGE + 3 * longest + 0.3e-9
+    lines += control(stop, STAGE_VECTORS, "train.txt")
+    return "\n".join(lines) + "\n", train
+
+
+def level_at(time, values, when):
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            fraction = (when - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    raise BenchError(f"no level at {when:.4g}")
+
+
+REGISTER_LEAD = 10e-12
+
+
+def check_registers(wave, vdd, steps, edges, mout, nodes, width):
+    """Each train edge must meet the code of its step in a stage register: the register's outputs are
+    read just before the edge reaches the mux output, where the latch opens. The first two edges
+    take the first step."""
+    begin = edges[0][0]
+    falls = [edge for edge in crossings(wave.time, wave[mout], vdd / 2, "fall") if edge > begin]
+    if len(falls) != len(edges):
+        raise BenchError(f"{len(falls)} edges on {mout} for {len(edges)} input edges")
+    expected = [steps[0]] + list(steps)
+    for index, (when, (code, vernier, _)) in enumerate(zip(falls, expected)):
+        read = [int(level_at(wave.time, wave[node], when - REGISTER_LEAD) > vdd / 2) for node in nodes]
+        if read != code_bits(code, vernier)[:width]:
+            raise BenchError(f"edge {index} met {read} in {nodes[0].split('_')[0]} for code {code} "
+                             f"vernier {vernier}")
+
+
+def stage_sweep(points, folder, cor=None):
+    """Rising-edge delay (ns) of one stage in the line for (code, vernier) points, from the phase
+    buffer on its input to the one on its output, in one run. The stage uses vernier bit 0."""
+    cor = cor or common.corner()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ordered = sorted(dict.fromkeys(points))
+    if not ordered:
+        raise BenchError("no code to measure")
+    steps = chain(ordered)
+    text, edges = stage_train_deck(cor, steps)
+    common.run_ngspice(text, folder, "stage")
+    wave = Waveforms(folder / "train.txt", STAGE_VECTORS)
+    vdd = cor["vdd"]
+    check_registers(wave, vdd, steps, edges, "xs1.mout", [f"k1_{bit}" for bit in range(13)], 13)
+    check_registers(wave, vdd, steps, edges, "xs2.mout", [f"k2_{bit}" for bit in range(9)], 9)
+    low = 0.5 * min(rise - fall for fall, rise in edges)
+    delays = train_delays(wave, vdd, steps, edges, "p0", "p1", low)
+    return {key: delay * 1e9 for key, delay in delays.items()}
+
+
+def band_points():
+    """Fine 0 and fine 31 of every band."""
+    return [coarse * FINE_CODES + fine for coarse in range(COARSE_CODES) for fine in (0, TOP_FINE)]
+
+
+def weight_points():
+    """Codes the model's table is built from: fine 0 of every band, and each fine bit alone and fine 31
+    in the two weight bands."""
+    codes = [coarse * FINE_CODES for coarse in range(COARSE_CODES)]
+    for coarse in WEIGHT_BANDS:
+        codes += [coarse * FINE_CODES + (1 << bit) for bit in range(5)] + [coarse * FINE_CODES + TOP_FINE]
+    return codes
+
+
+def interpolate_weights(table):
+    """Delay of all 512 codes from fine 0 of every band and the fine weights of the two weight bands.
+    As in interpolate_table, a bit's weight and the rest that the bits leave of the span of fine 31
+    are linear in the band number, and the rest is spread over the bits by weight."""
+    low, high = WEIGHT_BANDS
+    weights, rests = {}, {}
+    for coarse in WEIGHT_BANDS:
+        base = coarse * FINE_CODES
+        needed = [base, base + TOP_FINE] + [base + (1 << bit) for bit in range(5)]
+        if not all(code in table for code in needed):
+            raise BenchError(f"band {coarse} lacks a fine weight code")
+        if table[base + TOP_FINE] <= table[base]:
+            raise BenchError(f"band {coarse} is not monotonic")
+        weights[coarse] = [table[base + (1 << bit)] - table[base] for bit in range(5)]
+        rests[coarse] = table[base + TOP_FINE] - table[base] - sum(weights[coarse])
+    total = sum(1 << bit for bit in range(5))
+    full = {}
+    for coarse in range(COARSE_CODES):
+        base = coarse * FINE_CODES
+        if base not in table:
+            raise BenchError(f"band {coarse} not measured at fine 0")
+        position = (coarse - low) / (high - low)
+        rest = rests[low] + position * (rests[high] - rests[low])
+        band = [weights[low][bit] + position * (weights[high][bit] - weights[low][bit]) + rest * (1 << bit) / total
+                for bit in range(5)]
+        for fine in range(FINE_CODES):
+            full[base + fine] = table[base] + sum(band[bit] for bit in range(5) if fine >> bit & 1)
+    return full
 
 
 # duty and edges at a steady clock
@@ -494,7 +739,7 @@ def steady_deck(cor, code, vernier, duty, period, cycles, vectors, title):
     return "\n".join(lines) + "\n", edges
 
 
-DUTY_CYCLES = 8
+DUTY_CYCLES = 6
 
 
 def tap_duty(folder, code, duty, period, cor=None):
@@ -576,11 +821,11 @@ def edge_deck(cor, code):
 
 def edge_figures(wave, vdd, edges, line_ns):
     """Worst 10 to 90 % full edge of the fine nodes, their swings that turn back before the far
-    level, and the full-swing edge count on ph360 for the input rising edges from the third cycle on
-    whose 360 edge falls within the run."""
-    start = edges[2][1] - EDGE
+    level, and the full-swing edge count on ph360 for the ph0 rising edges from the third input
+    cycle on whose 360 edge falls within the run."""
     line = line_ns * 1e-9
-    expected = [rise for _, rise in edges[2:] if rise + line + 0.3e-9 < wave.time[-1]]
+    starts = [edge for edge in crossings(wave.time, wave["ph0"], vdd / 2, "rise") if edge > edges[2][1] - EDGE]
+    expected = [start for start in starts if start + line + 0.3e-9 < wave.time[-1]]
     if not expected:
         raise BenchError("no input edge whose 360 edge lies in the run")
     worst_edge = 0.0
@@ -601,7 +846,11 @@ def edge_figures(wave, vdd, edges, line_ns):
 
 # select timing
 
-def select_lines(stage, old, new):
+LINE_NODES = {"inner": "xline.xs{}", "inputs": {1: "clk", 2: "xline.o1", 3: "xline.o2", 4: "xline.o3"}}
+STAGE_NODES = {"inner": "xs{}", "inputs": {1: "clk", 2: "o1"}}
+
+
+def select_lines(stage, old, new, nodes=LINE_NODES):
     """(old e, old f, new e, new f) of a coarse step that changes one select bit."""
     position_old, position_new = gray(old), gray(new)
     changed = position_old ^ position_new
@@ -611,15 +860,15 @@ def select_lines(stage, old, new):
         kind, index_old, index_new = "a", position_old & 3, position_new & 3
     else:
         kind, index_old, index_new = "b", position_old >> 2, position_new >> 2
-    inner = f"xline.xs{stage}"
+    inner = nodes["inner"].format(stage)
     return (f"{inner}.e{kind}{index_old}", f"{inner}.f{kind}{index_old}",
             f"{inner}.e{kind}{index_new}", f"{inner}.f{kind}{index_new}")
 
 
-def tap_name(stage, tap):
+def tap_name(stage, tap, nodes=LINE_NODES):
     if tap == 0:
-        return "clk" if stage == 1 else f"xline.o{stage - 1}"
-    return f"xline.xs{stage}.t{tap}"
+        return nodes["inputs"][stage]
+    return nodes["inner"].format(stage) + f".t{tap}"
 
 
 def gate_times(wave, level, lines, after):
@@ -647,7 +896,7 @@ def gate_margins(old_tap, new_tap, own_rises, off, on):
     return off_margin, on_margin, down_margin
 
 
-def step_margins(wave, vdd, steps):
+def step_margins(wave, vdd, steps, nodes=LINE_NODES):
     """Margins of every counted step in every stage: [(stage, old, new, off, on, down)]."""
     level = vdd / 2
     edges = {}
@@ -655,7 +904,7 @@ def step_margins(wave, vdd, steps):
     def tap_edges(stage, tap):
         key = (stage, tap)
         if key not in edges:
-            values = wave[tap_name(stage, tap)]
+            values = wave[tap_name(stage, tap, nodes)]
             edges[key] = (crossings(wave.time, values, level, "rise"), crossings(wave.time, values, level, "fall"))
         return edges[key]
 
@@ -664,8 +913,8 @@ def step_margins(wave, vdd, steps):
         old, new = old_code // FINE_CODES, new_code // FINE_CODES
         if old == new or not counted:
             continue
-        for stage in range(1, 5):
-            off, on = gate_times(wave, level, select_lines(stage, old, new), when)
+        for stage in nodes["inputs"]:
+            off, on = gate_times(wave, level, select_lines(stage, old, new, nodes), when)
             margins = gate_margins(tap_edges(stage, old), tap_edges(stage, new), tap_edges(stage, 0)[0], off, on)
             found.append((stage, old_code, new_code) + margins)
     if not found:
@@ -703,11 +952,28 @@ def crossing_plan(table):
     return plan
 
 
-def plan_deck(cor, plan, duty, title):
+def margin_plan(table):
+    """The walk steps taken at 600 MHz and the band crossing at the shortest band-top period, which
+    leave the least time between a select change and the taps' next edges. The crossing's band is
+    entered by uncounted steps."""
+    walk = [step for step in walk_plan(table) if step[0] == T600]
+    crossing = crossing_plan(table)[:3]
+    if not crossing:
+        raise BenchError("no band top lies between 300 and 600 MHz")
+    period, top, _ = crossing[0]
+    last = walk[-1][1] // FINE_CODES
+    target = top // FINE_CODES
+    direction = 1 if target > last else -1
+    entry = [(period, coarse * FINE_CODES + TOP_FINE, False) for coarse in range(last + direction, target, direction)]
+    return walk + entry + [(period, top, False)] + crossing[1:]
+
+
+def plan_deck(cor, plan, duty, title, one=False):
     """Codes loaded one every HOLD_CYCLES, each through codecap at a rising input edge, with the
-    period of its own segment. Returns the deck, its vectors and the steps (load time, old, new,
-    counted)."""
+    period of its own segment, on the line or on one stage in stage 1's place. Returns the deck, its
+    vectors and the steps (load time, old, new, counted)."""
     vdd = cor["vdd"]
+    nodes = STAGE_NODES if one else LINE_NODES
     periods = [plan[0][0]] * HOLD_CYCLES
     for period, _, _ in plan[1:]:
         periods += [period] * HOLD_CYCLES
@@ -723,15 +989,20 @@ def plan_deck(cor, plan, duty, title):
         changes.append((change, plan[index][1], 0))
         steps.append((load, plan[index - 1][1], plan[index][1], plan[index][2]))
     source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, edges))})"
-    lines = base_lines(cor, title, source, code_sources(vdd, changes))
-    lines += high_input_nodesets(vdd) + codecap_nodesets(plan[0][1], 0, vdd)
-    vectors = ["clk"] + [f"xline.o{stage}" for stage in range(1, 5)]
+    if one:
+        lines = stage_lines(cor, title, source, code_sources(vdd, changes), False)
+        lines += stage_nodesets(plan[0][1], 0, vdd)
+        vectors = ["clk", "o1", "o2"]
+    else:
+        lines = base_lines(cor, title, source, code_sources(vdd, changes))
+        lines += high_input_nodesets(vdd) + codecap_nodesets(plan[0][1], 0, vdd)
+        vectors = ["clk"] + [f"xline.o{stage}" for stage in range(1, 5)]
     for _, old, new, counted in steps:
         if old // FINE_CODES == new // FINE_CODES or not counted:
             continue
-        for stage in range(1, 5):
-            vectors += [tap_name(stage, old // FINE_CODES), tap_name(stage, new // FINE_CODES)]
-            vectors += list(select_lines(stage, old // FINE_CODES, new // FINE_CODES))
+        for stage in nodes["inputs"]:
+            vectors += [tap_name(stage, old // FINE_CODES, nodes), tap_name(stage, new // FINE_CODES, nodes)]
+            vectors += list(select_lines(stage, old // FINE_CODES, new // FINE_CODES, nodes))
     vectors = list(dict.fromkeys(vectors))
     lines += control(edges[-1][1] + EDGE, vectors, "plan.txt")
     return "\n".join(lines) + "\n", vectors, steps
@@ -740,19 +1011,21 @@ def plan_deck(cor, plan, duty, title):
 # fine switch after a long off time
 
 SWITCH_IDLE = 200e-9
+SWITCH_NODES = ["in", "o1", "o2"]
 
 
 def fine_switch_deck(cor):
-    """Fine 0 for 200 ns with the input low, fine 31 loaded at the next rising edge."""
+    """Stages xs0 to xs2 at fine 0 for 200 ns with the input low, fine 31 loaded at the next rising
+    edge."""
     vdd = cor["vdd"]
     fall = START + EDGE / 2
     edges = [(fall, fall + PRELOAD_LOW), (fall + PRELOAD_LOW + PRELOAD_GAP, fall + PRELOAD_LOW + PRELOAD_GAP + SWITCH_IDLE)]
     source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, edges))})"
-    lines = base_lines(cor, "fine switch after a long off time", source,
-                       code_sources(vdd, [(0, 0, 0), (edges[1][0] + 100e-9, TOP_FINE, 0)]))
-    lines += high_input_nodesets(vdd) + codecap_nodesets(0, 0, vdd)
-    stop = edges[1][1] + line_estimate(cor, TOP_FINE) + 1e-9
-    vectors = ["clk"] + [node for stage in range(1, 5) for node in fine_nodes(stage)]
+    codes = code_sources(vdd, [(0, 0, 0), (edges[1][0] + 100e-9, TOP_FINE, 0)])
+    lines = stage_lines(cor, "fine switch after a long off time", source, codes, True)
+    lines += stage_nodesets(0, 0, vdd, ("xs0", "xs1", "xs2"))
+    stop = edges[1][1] + 3 * stage_estimate(cor, TOP_FINE) + 1e-9
+    vectors = ["clk"] + SWITCH_NODES
     # the idle stretch carries no edge, so it runs at a coarse step and breakpoints every 5 ps keep
     # the step fine over the last edge
     lines += tick_source(edges[1][1] - 0.5e-9, stop)
@@ -771,11 +1044,11 @@ def tick_source(start, stop):
     return [f"vtick tick 0 pwl(0 0 {' '.join(points)})", "rtick tick 0 1k"]
 
 
-def fine_node_minimum(wave, vdd, after):
+def fine_node_minimum(wave, vdd, after, nodes=tuple(f"xline.o{stage}" for stage in range(1, 5))):
     """Lowest level of each stage output once it has risen past 90 % after a time."""
     lowest = []
-    for stage in range(1, 5):
-        values = wave[f"xline.o{stage}"]
+    for node in nodes:
+        values = wave[node]
         start = first_after(crossings(wave.time, values, 0.9 * vdd, "rise"), after)
         lowest.append(min(value for when, value in zip(wave.time, values) if when >= start))
     return min(lowest)
@@ -808,89 +1081,183 @@ def write_table(path, table):
             out.write(f"{code},{table[code]:.5f}\n")
 
 
+def stage_figures(measured):
+    """Figures of one stage at fine 0 and fine 31 of every band and the vernier unit at code 0. The
+    line's table is taken as four stages."""
+    table = {code: delay for (code, vernier), delay in measured.items() if vernier == 0}
+    line = {code: 4 * delay for code, delay in table.items()}
+    cells = coarse_cells(line)
+    return line, {
+        "overlap_codes": min(band_overlaps(line).values()),
+        "coarse_cell_ps": max(cells.values()) * 1e3,
+        "cell_ps": sum(cells.values()) / len(cells) * 1e3,
+        "lsb_ps": fine_lsb(line) * 1e3,
+        "stage_lsb_ps": fine_lsb(line) / 4 * 1e3,
+        "vernier_step_ps": (measured[(0, 1)] - measured[(0, 0)]) * 1e3,
+    }
+
+
+def margin_figures(results):
+    """Worst select margins over the plan runs {(duty, name): (steps, margins)}: both gates at every
+    duty, the down steps at 40 %."""
+    off, on, down = [], [], []
+    for (duty, _), (_, margins) in results.items():
+        for _, old, new, off_margin, on_margin, down_margin in margins:
+            off.append(off_margin)
+            on.append(on_margin)
+            if new < old and duty == 40:
+                down.append(down_margin)
+    return {"old_gate_margin_ps": worst(off, "old gate margin") * 1e12,
+            "new_gate_margin_ps": worst(on, "new gate margin") * 1e12,
+            "down_margin_ps": worst(down, "down step") * 1e12}
+
+
+def read_table(path):
+    table = {}
+    for number, row in enumerate(Path(path).read_text().splitlines()[1:], 2):
+        try:
+            code, delay = row.split(",")
+            table[int(code)] = float(delay)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a code and a delay") from None
+    return table
+
+
+def table_full(folder, cor, bands):
+    """The line at every code of the given bands, one run a band, against four times one stage."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "line_table.csv"
+    line = read_table(path) if path.exists() else {}
+    for band in bands:
+        codes = range(band * FINE_CODES, (band + 1) * FINE_CODES)
+        if all(code in line for code in codes):
+            continue
+        started = time.time()
+        measured = sweep([(code, 0) for code in codes], folder / f"band{band}", cor)
+        line.update({code: delay for (code, _), delay in measured.items()})
+        write_table(path, line)
+        print(f"band {band}: {time.time() - started:.0f} s", flush=True)
+    points = [(code, 0) for code in sorted(set(band_points() + weight_points()))]
+    single = stage_sweep(points, folder / "stage", cor)
+    four = {code: 4 * delay for code, delay in interpolate_weights(
+        {code: delay for (code, _), delay in single.items()}).items()}
+    differences = {code: four[code] - line[code] for code in line}
+    worst_code = max(differences, key=lambda code: abs(differences[code]))
+    print(f"line codes measured = {len(line)}")
+    print(f"one_stage_residual_ps = {differences[worst_code] * 1e3:.4g} (code {worst_code})")
+    print(f"one_stage_offset_ps = {sum(differences.values()) / len(differences) * 1e3:.4g}")
+    if all(code in line for code in table_points()):
+        full = interpolate_table({code: line[code] for code in table_points()})
+        print(f"table_residual_ps = {residual(full, line) * 1e3:.4g}")
+    if len(line) == FINE_CODES * COARSE_CODES:
+        cells = coarse_cells(line)
+        print(f"overlap_codes = {min(band_overlaps(line).values()):.4g}")
+        print(f"coarse_cell_ps = {max(cells.values()) * 1e3:.4g}")
+        steps = [line[code + 1] - line[code] for code in line if code + 1 in line and (code + 1) % FINE_CODES]
+        print(f"fine_step_min_ps = {min(steps) * 1e3:.4g}")
+
+
+def margins_full(folder, cor):
+    """Every walk step and every band crossing on the line at 40 and 60 % duty, in all four stages."""
+    points = [(code, 0) for code in band_points()]
+    line = {code: 4 * delay for (code, _), delay in stage_sweep(points, folder / "stage", cor).items()}
+    results = {}
+    for duty in (40, 60):
+        for name, plan in (("walk", walk_plan(line)), ("cross", crossing_plan(line))):
+            started = time.time()
+            text, vectors, steps = plan_deck(cor, plan, duty / 100, f"stage {name} steps, {duty} % duty")
+            part = folder / f"{name}{duty}"
+            part.mkdir(parents=True, exist_ok=True)
+            common.run_ngspice(text, part, name)
+            margins = step_margins(Waveforms(part / "plan.txt", vectors), cor["vdd"], steps)
+            results[(duty, name)] = (steps, margins)
+            for stage, old, new, off, on, down in margins:
+                print(f"{name} {duty} % stage {stage} {old} to {new}: old gate {off * 1e12:.0f} ps, "
+                      f"new gate {on * 1e12:.0f} ps, down {down * 1e12:.0f} ps", flush=True)
+            print(f"{name} at {duty} %: {time.time() - started:.0f} s", flush=True)
+    for name, value in margin_figures(results).items():
+        print(f"{name} = {value:.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", "--dir", dest="folder",
                         help="run folder (default: signoff's, else build/stage/<corner>)")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("STAGE_JOBS", "1")))
+    parser.add_argument("--table-full", metavar="BANDS", nargs="?", const="0-15",
+                        help="the line at every code of the bands (first-last), outside CI")
+    parser.add_argument("--margins-full", action="store_true",
+                        help="every walk step and band crossing on the line, outside CI")
     args = parser.parse_args()
     cor = common.corner()
     folder = Path(args.folder) if args.folder else common.workdir("stage")
     folder.mkdir(parents=True, exist_ok=True)
+    if args.table_full:
+        first, _, last = args.table_full.partition("-")
+        table_full(folder, cor, range(int(first), int(last or first) + 1))
+        return
+    if args.margins_full:
+        margins_full(folder, cor)
+        return
     vdd = cor["vdd"]
+    timing = {}
 
-    # delay table
-    points = [(code, 0) for code in table_points() + list(CHECK_CODES)] + [(0, 15)]
-    measured = sweep(points, folder, cor, args.jobs)
-    table = {code: delay for (code, vernier), delay in measured.items() if vernier == 0}
-    full = interpolate_table({code: table[code] for code in table_points()})
-    write_table(folder / "stage_table.csv", full)
-    overlaps = band_overlaps(table)
-    cells = coarse_cells(table)
-    figures = {
-        "line_min_ns": table[0],
-        "line_max_ns": table[FINE_CODES * COARSE_CODES - 1],
-        "overlap_codes": min(overlaps.values()),
-        "coarse_cell_ps": max(cells.values()) * 1e3,
-        "cell_ps": sum(cells.values()) / len(cells) * 1e3,
-        "lsb_ps": fine_lsb(table) * 1e3,
-        "vernier_step_ps": (measured[(0, 15)] - measured[(0, 0)]) / 4 * 1e3,
-        "table_residual_ps": residual(full, {code: table[code] for code in CHECK_CODES}) * 1e3,
-    }
+    def timed(name, job, *arguments):
+        started = time.time()
+        result = job(*arguments)
+        timing[name] = time.time() - started
+        return result
 
-    # transients at a steady or stepped clock
-    edge_code = lock_band(table, T600 * 1e9) * FINE_CODES + TOP_FINE
-    decks = {}
-    for duty in (0.4, 0.6):
-        tag = int(duty * 100)
-        decks[f"walk{tag}"] = plan_deck(cor, walk_plan(table), duty, f"stage walk steps, {tag} % duty")
-        plan = crossing_plan(table)
-        if plan:
-            decks[f"cross{tag}"] = plan_deck(cor, plan, duty, f"stage band crossings, {tag} % duty")
-    edge_text, edge_vectors, edge_edges = edge_deck(cor, edge_code)
-    switch_text, switch_vectors, switch_rise = fine_switch_deck(cor)
+    # one stage at the band ends, the line at both ends
+    points = [(code, 0) for code in band_points()] + [(0, 1)]
+    measured = timed("stage", stage_sweep, points, folder / "stage", cor)
+    line_table, figures = stage_figures(measured)
+    write_table(folder / "stage_table.csv", {code: delay / 4 for code, delay in line_table.items()})
+    line = timed("line", line_ends, folder / "line", cor)
+    figures["line_min_ns"] = line[0]
+    figures["line_max_ns"] = line[FINE_CODES * COARSE_CODES - 1]
+    ends = {code: line_table[code] - delay for code, delay in line.items()}
+    figures["one_stage_residual_min_ps"] = ends[0] * 1e3
+    figures["one_stage_residual_max_ps"] = ends[FINE_CODES * COARSE_CODES - 1] * 1e3
+    figures["one_stage_residual_ps"] = max(ends.values(), key=abs) * 1e3
 
-    def run(name):
-        part = folder / name
+    # select margins on one stage in stage 1's place, where codecap's clock to output counts most
+    plan = margin_plan(line_table)
+    results = {}
+    for duty in (40, 60):
+        text, vectors, steps = plan_deck(cor, plan, duty / 100, f"stage select margins, {duty} % duty", one=True)
+        part = folder / f"margins{duty}"
         part.mkdir(parents=True, exist_ok=True)
-        if name == "edges":
-            common.run_ngspice(edge_text, part, name)
-            return name, Waveforms(part / "steady.txt", edge_vectors)
-        if name == "fine_switch":
-            common.run_ngspice(switch_text, part, name)
-            return name, Waveforms(part / "fine.txt", switch_vectors)
-        if name == "duty":
-            return name, tap_duty(part, edge_code - TOP_FINE, 0.4, T600, cor)
-        text, vectors, _ = decks[name]
-        common.run_ngspice(text, part, name)
-        return name, Waveforms(part / "plan.txt", vectors)
+        timed(f"margins{duty}", common.run_ngspice, text, part, f"margins{duty}")
+        wave = Waveforms(part / "plan.txt", vectors)
+        results[(duty, "margins")] = (steps, step_margins(wave, vdd, steps, STAGE_NODES))
+    figures.update(margin_figures(results))
 
-    # longest runs first, so the two workers finish together
-    names = sorted(decks, key=lambda name: not name.startswith("cross")) + ["fine_switch", "edges", "duty"]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(pool.map(run, names))
-
-    off, on, down = [], [], []
-    for name in decks:
-        for stage, old, new, off_margin, on_margin, down_margin in step_margins(results[name], vdd, decks[name][2]):
-            off.append(off_margin)
-            on.append(on_margin)
-            if new < old and name.endswith("40"):
-                down.append(down_margin)
-    figures["old_gate_margin_ps"] = worst(off, "old gate margin") * 1e12
-    figures["new_gate_margin_ps"] = worst(on, "new gate margin") * 1e12
-    figures["down_margin_ps"] = worst(down, "down step") * 1e12
-    fine_edge, swings, full_count, partial_count, expected = edge_figures(results["edges"], vdd, edge_edges,
-                                                                  measured.get((edge_code, 0), line_estimate(cor, edge_code) * 1e9))
+    # fine edge on the line at fine 31 with the vernier unit
+    edge_code = lock_band(line_table, T600 * 1e9) * FINE_CODES + TOP_FINE
+    text, vectors, edges = edge_deck(cor, edge_code)
+    part = folder / "edges"
+    part.mkdir(parents=True, exist_ok=True)
+    timed("edges", common.run_ngspice, text, part, "edges")
+    fine_edge, swings, full_count, partial_count, expected = edge_figures(
+        Waveforms(part / "steady.txt", vectors), vdd, edges, line_table[edge_code])
     figures["fine_edge_ps"] = fine_edge * 1e12
     figures["fine_partial_swings"] = swings
     figures["edges_full"] = full_count
     figures["edges_expected"] = expected
     figures["edges_lost"] = expected - full_count + partial_count
-    figures["fine_node_min_v"] = fine_node_minimum(results["fine_switch"], vdd, switch_rise)
-    for phase, fraction in results["duty"].items():
-        figures[f"duty_{phase}"] = fraction
 
+    # charge sharing after a long off time
+    text, vectors, rise = fine_switch_deck(cor)
+    part = folder / "fine_switch"
+    part.mkdir(parents=True, exist_ok=True)
+    timed("fine_switch", common.run_ngspice, text, part, "fine_switch")
+    figures["fine_node_min_v"] = fine_node_minimum(Waveforms(part / "fine.txt", vectors), vdd, rise, SWITCH_NODES)
+
+    print("measured at " + cor["name"] + ": " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in timing.items()))
+    for (duty, _), (_, margins) in results.items():
+        for stage, old, new, off_margin, on_margin, down_margin in margins:
+            print(f"xs{stage} {old} to {new} at {duty} % duty: old gate {off_margin * 1e12:.0f} ps, "
+                  f"new gate {on_margin * 1e12:.0f} ps, down {down_margin * 1e12:.0f} ps")
     # a lost edge is a miss of the design, judged by its own row; the run itself worked
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -21,19 +21,19 @@ Short cases in the sign-off
      - The four phase buffers, the detector and hcheck, fed from sources as by a line at true lock
        (600 MHz, 40 % duty), at 2T (600 MHz, 60 %) and at T/2 (400 MHz, 60 %).
      - 5 ps
-   * - ``stopped``, stop run
+   * - ``stopped`` (``bench/stopped.py --only stop``)
      - The whole core from S5 at code 0. The reference stops for 20 us high in S3 and for 20 us low
        in S6 of the first update, and the run ends as the second update starts. It counts clk_loop,
        window, line and phase edges during each stop, the clk cycles across both stops, one load and
        one sample window around their edges, and reads the mean supply power over each stop.
      - truncation error alone, at most 1 us
-   * - ``stopped``, line run
+   * - ``hold`` (``bench/stopped.py --only line``)
      - inbuf, lgate, the line, div8 and codecap from power-up with the selects of every stage empty,
        released in the first update and held again after six cycles, then held and released at 0.55,
        0.56 and 0.57 of the period after a source rising edge. It counts runts and missing phase edges.
      - at most 40 ps
 
-The two runs of the stopped bench count edges and check the windows against a 200 ps margin, so
+The stop and line runs count edges and check the windows against a 200 ps margin, so
 neither reads a timing to a few picoseconds. The stop run has no step limit while switching, and
 1 us steps hold the cost of both 20 us stops to about 200 time points, most of them in the first
 20 ns of each stop. A shorter stop would save little, since the steps in the middle of a stop are few.
@@ -55,7 +55,7 @@ within 1 ps of 50 % at tt and ff. The 3T and 4T cases stay in the sweep only.
      - 18.9
      - 18.6
      - 21.1
-   * - ``stopped`` (stop run and line run)
+   * - ``stopped`` and ``hold`` (stop run and line run)
      - 126.7
      - 110.1
      - 161.9

@@ -1,7 +1,8 @@
 STAGE_CORNERS ?= tt ss ff
-STAGE_JOBS ?= 2
+STAGE_RUN ?= build/stage
+STAGE_BANDS ?= 0-15
 
-.PHONY: stage stage-all stage-bench stage-test sizing
+.PHONY: stage stage-all stage-bench stage-table-full stage-margins stage-test sizing
 
 stage:
 	signoff sim signoff/drover.toml stage --corner $(CORNER)
@@ -11,7 +12,14 @@ stage-all:
 
 # the bench alone, outside signoff, in build/stage/<corner>
 stage-bench:
-	CORNER=$(CORNER) $(PYTHON) bench/stage.py --jobs $(STAGE_JOBS)
+	CORNER=$(CORNER) $(PYTHON) bench/stage.py --folder $(STAGE_RUN)/$(CORNER)
+
+# sweeps outside CI, recorded in doc/stage_sweeps.rst; a band already in line_table.csv is kept
+stage-table-full:
+	CORNER=$(CORNER) $(PYTHON) bench/stage.py --folder $(STAGE_RUN)/table-full/$(CORNER) --table-full $(STAGE_BANDS)
+
+stage-margins:
+	CORNER=$(CORNER) $(PYTHON) bench/stage.py --folder $(STAGE_RUN)/margins/$(CORNER) --margins-full
 
 stage-test:
 	$(PYTHON) -m unittest tests.test_stage

@@ -88,6 +88,25 @@ class TestParameterFile(unittest.TestCase):
         with self.assertRaises(BenchError):
             model.format_params("tt", linear_table(), math.nan, -4, 98, self.duties(), 0.5, 1666.667)
 
+    def test_line_table_is_four_stages(self):
+        # a stage of 250 ps plus 80 ps a band and fine bits worth 1, 2, 4, 8 and 16 ps
+        measured = {}
+        for code in set(range(0, 512, 32)) | {band * 32 + fine for band in (2, 12) for fine in (1, 2, 4, 8, 16, 31)}:
+            measured[(code, 0)] = 0.25 + 0.08 * (code >> 5) + (code & 31) * 1e-3
+        measured[(model.VERNIER_CODE, 1)] = measured[(model.VERNIER_CODE, 0)] + 0.0055
+        table, vernier_ps = model.line_table(measured)
+        self.assertEqual(sorted(table), list(range(512)))
+        self.assertAlmostEqual(table[0], 1.0)
+        self.assertAlmostEqual(table[5 * 32 + 21], 4 * (0.25 + 0.4 + 0.021))
+        self.assertAlmostEqual(vernier_ps, 5.5)
+        del measured[(model.VERNIER_CODE, 1)]
+        with self.assertRaises(BenchError):
+            model.line_table(measured)
+        measured[(model.VERNIER_CODE, 1)] = 0.3
+        del measured[(7 * 32, 0)]
+        with self.assertRaises(BenchError):
+            model.line_table(measured)
+
     def test_lock_code_by_delay(self):
         table = {code: 10.0 for code in range(512)}
         table[40], table[70] = 1.60, 1.65

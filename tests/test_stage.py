@@ -336,6 +336,22 @@ class TestTrain(unittest.TestCase):
         with self.assertRaises(BenchError):
             stage.train_delays(wave(1.52 * ns), 1.8, steps, edges)
 
+    def test_lead_edge_settles_the_first_code(self):
+        # the first edge reads 1.3 ns, far from the 1.5 ns of the next two at the first code
+        steps = [(0, 0, True), (31, 0, True)]
+        ns = 1e-9
+        edges = [(0.5 * ns, 1.0 * ns), (2.5 * ns, 3.0 * ns), (4.5 * ns, 5.0 * ns), (6.5 * ns, 7.0 * ns)]
+        time = [index * 1e-12 for index in range(10001)]
+        starts = [2.0 * ns, 4.0 * ns, 6.0 * ns, 8.0 * ns]
+        ends = [3.3 * ns, 5.5 * ns, 7.502 * ns, 9.9 * ns]
+        wave = Wave(time, ph0=square([t * 1e9 for t in time], [e * 1e9 for t in starts for e in (t - ns, t)]),
+                    ph360=square([t * 1e9 for t in time], [e * 1e9 for t in ends for e in (t - ns, t)]))
+        delays = stage.train_delays(wave, 1.8, steps, edges, lead=1)
+        self.assertAlmostEqual(delays[(0, 0)], 1.502 * ns, delta=1e-12)
+        self.assertAlmostEqual(delays[(31, 0)], 1.9 * ns, delta=1e-12)
+        with self.assertRaises(BenchError):
+            stage.train_delays(wave, 1.8, steps, edges)
+
     def test_edges_before_the_train_are_left_out(self):
         steps = [(0, 0, True), (31, 0, True), (32, 0, False)]
         time = [index * 0.005 for index in range(4001)]
@@ -345,6 +361,190 @@ class TestTrain(unittest.TestCase):
         self.assertAlmostEqual(delays[(31, 0)], 1.9, places=6)
         with self.assertRaises(BenchError):
             stage.train_delays(wave, 1.8, steps, [(0.05, 1.0)] + self.edges[1:])
+
+
+class TestOneStage(unittest.TestCase):
+    def weighted(self):
+        """Stage delay (ns) with fine bit b worth (b + 1) * (1 + band / 10) ps and 3 ps of rest at fine 31."""
+        table = {}
+        for coarse in range(16):
+            for fine in range(32):
+                weights = [(bit + 1) * (1 + coarse / 10) * 1e-3 for bit in range(5)]
+                extra = 3e-3 * sum(1 << bit for bit in range(5) if fine >> bit & 1) / 31
+                table[coarse * 32 + fine] = 0.25 + 0.08 * coarse + sum(
+                    weight for bit, weight in enumerate(weights) if fine >> bit & 1) + extra
+        return table
+
+    def test_weights_known_answer(self):
+        table = self.weighted()
+        full = stage.interpolate_weights({code: table[code] for code in stage.weight_points()})
+        self.assertEqual(len(full), 512)
+        for code in (0, 31, 37, 5 * 32 + 21, 300, 511):
+            self.assertAlmostEqual(full[code], table[code], places=9)
+
+    def test_weights_need_every_band_and_bit(self):
+        table = self.weighted()
+        measured = {code: table[code] for code in stage.weight_points()}
+        for code in (7 * 32, 12 * 32 + 8, 2 * 32 + 31):
+            partial = dict(measured)
+            del partial[code]
+            with self.assertRaises(BenchError):
+                stage.interpolate_weights(partial)
+        measured[2 * 32 + 31] = measured[2 * 32] - 0.001
+        with self.assertRaises(BenchError):
+            stage.interpolate_weights(measured)
+
+    def test_points(self):
+        self.assertEqual(len(stage.band_points()), 32)
+        self.assertIn(15 * 32 + 31, stage.band_points())
+        weights = stage.weight_points()
+        self.assertEqual(len(weights), 28)
+        self.assertIn(12 * 32 + 16, weights)
+        self.assertNotIn(3 * 32 + 31, weights)
+
+    def test_figures_of_four_stages(self):
+        cells = [0.08] * 15
+        cells[6] = 0.1
+        for order in (cells, cells[::-1]):
+            table = linear_table(0.25, 0.08, 0.12, order)
+            measured = {(code, 0): table[code] / 4 for code in stage.band_points()}
+            measured[(0, 1)] = measured[(0, 0)] + 0.006
+            line, figures = stage.stage_figures(measured)
+            self.assertAlmostEqual(line[511], table[511])
+            self.assertAlmostEqual(figures["coarse_cell_ps"], 100)
+            self.assertAlmostEqual(figures["overlap_codes"], (0.12 - 0.1) / (0.12 / 31))
+            self.assertAlmostEqual(figures["lsb_ps"], 4 * 120 / 31)
+            self.assertAlmostEqual(figures["stage_lsb_ps"], 120 / 31)
+            self.assertAlmostEqual(figures["vernier_step_ps"], 6)
+        del measured[(0, 1)]
+        with self.assertRaises(KeyError):
+            stage.stage_figures(measured)
+
+    def test_low_time(self):
+        cor = {"name": "tt"}
+        steps = [(0, 0, True), (31, 0, True), (480, 0, True), (481, 0, True)]
+        self.assertAlmostEqual(stage.stage_low(cor, steps, 0) * 1e12, stage.T600 / 2 * 1e12)
+        longest = (stage.stage_estimate(cor, 481) + stage.STAGE_GAP) * 1e12
+        self.assertAlmostEqual(longest, 260 + 15 * 105 + 170 / 31 + 150)
+        self.assertAlmostEqual(stage.stage_low(cor, steps, 4) * 1e12, longest)
+        self.assertAlmostEqual(stage.stage_low(cor, steps, 3) * 1e12, longest)
+        self.assertAlmostEqual(stage.stage_low(cor, steps, 2) * 1e12, longest - 170 / 31)
+        self.assertGreater(stage.stage_estimate({"name": "ss"}, 481), stage.stage_estimate(cor, 481))
+
+    def test_high_time_grows_with_the_coarse_code(self):
+        # 19 ps a cell at ss over three stages at coarse 15
+        steps = [(0, 0, True), (31, 0, True), (480, 0, True), (481, 0, True)]
+        for name, shrink in (("tt", 0.15 * 105), ("ss", 0.15 * 135)):
+            cor = {"name": name}
+            highs = [stage.stage_high(cor, steps, index) * 1e12 for index in range(5)]
+            self.assertAlmostEqual(highs[0], 700)
+            self.assertAlmostEqual(highs[1], 700)
+            for high in highs[2:]:
+                self.assertAlmostEqual(high, 700 + 3 * 15 * shrink)
+
+
+class TestRegisters(unittest.TestCase):
+    steps = [(0, 0, True), (1, 0, True)]
+    edges = [(1.0, 2.0), (3.0, 4.0), (5.0, 6.0)]
+    time = [index * 0.01 for index in range(1001)]
+
+    def wave(self, falls, bit0):
+        mout = [1.8 - value for value in square(self.time, [edge for fall in falls for edge in (fall, fall + 0.5)])]
+        return Wave(self.time, mout=mout, k0=square(self.time, bit0), k1=[0.0] * len(self.time))
+
+    def test_codes_met(self):
+        # bit 0 rises at 5.0, after the second edge's read at 4.2 and before the third's at 6.2
+        wave = self.wave([2.2, 4.2, 6.2], [5.0])
+        stage.check_registers(wave, 1.8, self.steps, self.edges, "mout", ["k0", "k1"], 2)
+
+    def test_early_or_late_code_raises(self):
+        for bit0 in ([4.0], [7.0]):
+            with self.assertRaises(BenchError):
+                stage.check_registers(self.wave([2.2, 4.2, 6.2], bit0), 1.8, self.steps, self.edges,
+                                      "mout", ["k0", "k1"], 2)
+
+    def test_missing_edge_raises(self):
+        with self.assertRaises(BenchError):
+            stage.check_registers(self.wave([2.2, 4.2], [5.0]), 1.8, self.steps, self.edges, "mout", ["k0", "k1"], 2)
+
+
+class TestMarginPlan(unittest.TestCase):
+    def test_walk_at_600_mhz_then_the_first_crossing(self):
+        # fine-0 lines 1.0, 1.32, 1.64 and 1.96 ns: the walk takes coarse 0 to 3 at 600 MHz; band 1's
+        # top (1.92 ns) is the first at 600 MHz or longer, entered from band 3 through band 2
+        table = linear_table(0.25, 0.08, 0.15)
+        plan = stage.margin_plan(table)
+        top = table[63] * 1e-9
+        self.assertEqual(plan, [(stage.T600, 0, True), (stage.T600, 32, True), (stage.T600, 64, True),
+                                (stage.T600, 96, True), (top, 95, False), (top, 63, False), (top, 68, True),
+                                (top, 59, True)])
+        for (_, code, _), (_, after, _) in zip(plan, plan[1:]):
+            self.assertLessEqual(abs(after // 32 - code // 32), 1)
+
+    def test_no_crossing_in_range_raises(self):
+        with self.assertRaises(BenchError):
+            stage.margin_plan(linear_table(0.05, 0.005, 0.01))
+
+    def test_worst_margins_in_both_orders(self):
+        low = [(1, 0, 32, 30e-12, 50e-12, 200e-12), (2, 0, 32, 40e-12, 20e-12, 300e-12)]
+        down = [(1, 100, 91, 90e-12, 80e-12, -10e-12)]
+        for margins in (low + down, (low + down)[::-1]):
+            figures = stage.margin_figures({(40, "a"): (None, margins), (60, "a"): (None, margins[:1])})
+            self.assertAlmostEqual(figures["old_gate_margin_ps"], 30)
+            self.assertAlmostEqual(figures["new_gate_margin_ps"], 20)
+            self.assertAlmostEqual(figures["down_margin_ps"], -10)
+        # a down step counts at 40 % only
+        with self.assertRaises(BenchError):
+            stage.margin_figures({(60, "a"): (None, down), (40, "a"): (None, low)})
+
+
+def pulses(time, rises, high, peaks=None):
+    """Pulses of a given high time with 20 ps ramps; peaks gives a lower top for some pulses."""
+    peaks = peaks or {}
+    values = []
+    for when in time:
+        level = 0.0
+        for index, rise in enumerate(rises):
+            top = peaks.get(index, 1.8)
+            up = min(max((when - rise) / 20e-12 + 0.5, 0.0), 1.0)
+            down = min(max((when - rise - high) / 20e-12 + 0.5, 0.0), 1.0)
+            level = max(level, top * (up - down))
+        values.append(level)
+    return values
+
+
+class TestFineEdges(unittest.TestCase):
+    # input rises every 2 ns from 1.05 ns, ph0 0.05 ns later, a 1.5 ns line, the run ends at 14.5 ns;
+    # ph0 edges from 5.1 to 11.1 ns have their 360 edge in the run
+    time = [index * 5e-12 for index in range(2901)]
+    edges = stage.clock_cycles([2e-9] * 7, 0.5, start=0.0)
+    starts = [1.1e-9 + 2e-9 * index for index in range(7)]
+
+    def wave(self, ends, peaks=None):
+        ph0 = pulses(self.time, self.starts, 1e-9)
+        return Wave(self.time, clk=ph0, ph0=ph0, ph360=pulses(self.time, ends, 1e-9, peaks),
+                    **{"xline.o1": ph0})
+
+    def test_all_edges(self):
+        ends = [start + 1.5e-9 for start in self.starts]
+        fine, swings, full, partial, expected = stage.edge_figures(self.wave(ends), 1.8, self.edges, 1.5)
+        self.assertAlmostEqual(fine * 1e12, 16, places=3)
+        self.assertEqual((swings, full, partial, expected), (0, 4, 0, 4))
+        # a line estimate 60 ps short or long counts the same edges
+        for line in (1.44, 1.56):
+            self.assertEqual(stage.edge_figures(self.wave(ends), 1.8, self.edges, line)[2:], (4, 0, 4))
+
+    def test_lost_and_runt_edges(self):
+        ends = [start + 1.5e-9 for start in self.starts]
+        del ends[3]
+        self.assertEqual(stage.edge_figures(self.wave(ends), 1.8, self.edges, 1.5)[2:], (3, 0, 4))
+        ends = [start + 1.5e-9 for start in self.starts]
+        self.assertEqual(stage.edge_figures(self.wave(ends, {4: 1.2}), 1.8, self.edges, 1.5)[2:], (3, 1, 4))
+
+    def test_no_edge_in_the_run_raises(self):
+        with self.assertRaises(BenchError):
+            stage.edge_figures(self.wave([]), 1.8, self.edges, 20.0)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -1,0 +1,185 @@
+Stage sweeps
+============
+
+The four stages of the line are identical, so CI measures one stage in the line and reads the whole
+line only at codes 0 and 511. The measured stage (``xs1``) stands in the place of the line's stage 2.
+Stage ``xs0`` takes each code from codecap and drives ``xs1``, and stage ``xs2`` takes its code from
+``xs1`` and loads it, so the measured stage sees the slow edge of the fine node ahead of it, its own
+register and the next stage, as stages 2 to 4 of the line do. A stage delay is read on rising edges
+from the phase buffer on the stage input to the one on its output, with every code loaded through
+codecap one edge ahead. The registers of ``xs1`` and ``xs2`` are read back at every edge, and a code
+that reached a stage one edge early or late fails the run. Every timing deck steps at most 5 ps.
+
+The line's table is taken as four stages. Stage 1 of the line is driven by the input buffer's sharp
+edge, so four stages read about 20 ps long at fine 0, and the residual at codes 0 and 511 is printed
+as ``one_stage_residual_ps``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - Bench
+     - Runs, one after another
+     - Figures
+   * - stage (CI)
+     - One stage at fine 0 and fine 31 of every band and the vernier unit at code 0. The line at
+       code 511, then one load down to code 0. The select margins on one stage in stage 1's place
+       at 40 and 60 % duty, over the walk steps taken at 600 MHz and the band crossing at the
+       shortest band-top period. The line at fine 31 with the vernier unit, 600 MHz and 40 % duty.
+       Stages ``xs0`` to ``xs2`` switched from fine 0 to fine 31 after 200 ns off.
+     - ``line_min_ns``, ``line_max_ns``, ``overlap_codes``, ``coarse_cell_ps``, ``cell_ps``,
+       ``lsb_ps`` (line), ``stage_lsb_ps``, ``vernier_step_ps``, ``one_stage_residual_ps``, the
+       gate and down margins, ``fine_edge_ps``, ``edges_lost``, ``fine_node_min_v``
+   * - model (CI)
+     - One stage at fine 0 of every band, at each fine bit alone and at fine 31 in bands 2 and 12,
+       and the vernier unit at code 0. The detector's bisection. The tap duty of the line at the
+       table's 600 MHz lock code over six cycles.
+     - the model's parameter file, then its rows
+   * - ``make stage-table-full``
+     - The line at every code of ``STAGE_BANDS`` (default 0-15), one run a band, then one stage at
+       the codes of both CI benches.
+     - ``line_table.csv``, the residual of four stages against the line
+   * - ``make stage-margins``
+     - Every walk step and every band crossing on the line at 40 and 60 % duty, in all four stages.
+     - every margin, and the worst of each kind
+
+Both sweeps take ``CORNER`` and write under ``build/stage``. A band already in ``line_table.csv`` is
+not run again, so the table can be built a few bands at a time.
+
+Stage and line
+--------------
+
+Four stages were compared with the line at tt. The first one-stage deck fed ``xs1`` from a ``fine``
+block at the same code, driven by an inverter. It read the line within 6 ps at codes 0, 31 and 511,
+but its fine span was 475 ps in band 7 against 535 ps on the line, so it put the least band overlap
+at 3.85 codes where the line has 6.91. The deck with ``xs0`` as the driver reads the line within
+20 ps in bands 7, 8 and 15 and at code 0, and the overlap of bands 7 and 8 at 6.20 codes. In band 0,
+where tap 0 passes the slow input edge straight to the fine driver, it reads fine 31 67 ps short.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - Code
+     - Line, ns
+     - Four stages, fine block ahead
+     - Four stages, ``xs0`` ahead
+     - Line run
+   * - 0
+     - 0.9317
+     - 0.9571
+     - 0.9510
+     - line ends
+   * - 31
+     - 1.5665
+     - 1.5724
+     - 1.4994
+     - band 0 train, by hand
+   * - 224
+     - 3.1637
+     - 3.1836
+     - 3.1827
+     - band 7
+   * - 255
+     - 3.6989
+     - 3.6585
+     - 3.7030
+     - band 7
+   * - 256
+     - 3.5779
+     - 3.5984
+     - 3.5976
+     - band 8
+   * - 287
+     - 4.1207
+     - 4.0824
+     - 4.1241
+     - band 8
+   * - 511
+     - 6.3012
+     - 6.3031
+     - 6.3062
+     - line ends
+
+The fine-block deck is no longer used. Code 31 was read on the line in a two-code train at a 2.4 ns
+period, the other codes in the runs listed below.
+
+Runs
+----
+
+Every run below is schematic, on this machine, with its CPU time from ``/usr/bin/time`` (user and
+system of the bench and its ngspice runs). Other benches shared the machine, which lengthened CPU
+time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 6 10 54
+
+   * - Command
+     - Corner
+     - CPU
+     - Result
+   * - ``make stage-table-full CORNER=tt STAGE_BANDS=7-8``
+     - tt
+     - 1241 s
+     - Bands 7 and 8 of the line (508 and 549 s), then the one-stage sweep of the fine-block deck.
+       Band 7 spans 535 ps and band 8 543 ps, and the overlap of bands 7 and 8 is 6.91 codes. The
+       fine steps lie between 15.4 and 23.6 ps, the largest at fine 15 to 16. Four stages of the
+       fine-block deck were 25.1 ps short at code 287.
+
+The CI benches were timed in the same way. Their figures at each corner are in the table that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 6 10 54
+
+   * - Command
+     - Corner
+     - CPU
+     - Result
+   * - ``CORNER=tt python3 bench/stage.py --folder build/h1/stage_tt2``
+     - tt
+     - 708 s
+     - One stage 325 s, line ends 142 s, margins 75 s, fine edge 106 s, fine switch 60 s.
+       ``overlap_codes`` 6.20, ``coarse_cell_ps`` 103.7, line 0.9317 and 6.301 ns, residual
+       19.3 ps at code 0 and 5.1 ps at 511, old and new gate 234 and 384 ps, down step 202 ps,
+       fine edge 334 ps with 5 of 5 edges, fine node minimum 1.621 V.
+   * - ``CORNER=ss python3 bench/stage.py --folder build/h1/stage_ss``
+     - ss
+     - 671 s
+     - One stage 324 s, line ends 148 s, margins 54 s, fine edge 82 s, fine switch 63 s.
+       ``overlap_codes`` 3.77, below the row's 4 (the line read 4.29 in its last whole-line table,
+       and four stages read the band 7 to 8 overlap 0.7 codes short at tt), ``coarse_cell_ps``
+       145.5, line 1.255 and 8.772 ns, residual 26.4 ps at code 0 and 8.1 ps at 511, old and new
+       gate 106 and 499 ps, down step -34 ps (``xs2``, band 1 down to fine 27 of band 0), fine edge
+       544 ps with 5 of 5 full edges on ph360 and 6 partial swings on the fine nodes, fine node
+       minimum 1.54 V.
+   * - ``CORNER=ff python3 bench/stage.py --folder build/h1/stage_ff``
+     - ff
+     - 369 s, failed
+     - One stage 265 s. The line-ends run stopped the bench: the first two edges at code 511 took
+       4.9391 and 4.9243 ns, 15 ps apart against the 7 ps that the first-code check allows. The
+       same run with a 0.5 ns longer period, and with a 35 % longer wait before the train, read the
+       same two edges within 0.4 ps of these.
+   * - ``CORNER=tt python3 bench/model.py --dir build/h1/model_tt2``
+     - tt
+     - 440 s
+     - One stage 290 s, detector 75 s, duty 68 s. Lock 184 cycles, relock 144, fail flag 1,
+       bring-up failures 0, band_drift and fast_drift missed.
+   * - ``CORNER=ss python3 bench/model.py --dir build/h1/model_ss2``
+     - ss
+     - 415 s
+     - One stage 278 s, detector 74 s, duty 54 s. Lock 160 cycles, relock 88, fail flag 1,
+       bring-up failures 0, no case missed.
+   * - ``CORNER=ff python3 bench/model.py --dir build/h1/model_ff2``
+     - ff
+     - 383 s
+     - One stage 242 s, detector 74 s, duty 59 s. Lock 208 cycles, relock 144, fail flag 1,
+       bring-up failures 0, no case missed.
+
+Not run
+-------
+
+``make stage-margins`` was not run at any corner, so the CI margins rest on the claim that the steps
+at the shortest period hold the least margin. ``make stage-table-full`` ran bands 7 and 8 at tt only.
+The whole table at every corner is about 16 runs of 500 to 550 s each.
