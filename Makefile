@@ -27,9 +27,10 @@ lock: setup model-build
 lock-behav: setup
 	$(PYTHON) bench/lock.py --behavioural
 
-# the whole loop on transistors in one run, over two hours of CPU at tt
+# the whole loop on transistors from a preload activation to the freeze, hours of CPU a corner;
+# START=code skips the one-stage table and activates there
 lock-full: setup
-	$(PYTHON) bench/lock.py --full
+	$(PYTHON) bench/lock.py --full $(if $(START),--start-code $(START))
 
 # sign-off bench 'logic': the logic bench around the loop model and the Icarus reset test
 logic-signoff:

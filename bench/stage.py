@@ -164,6 +164,21 @@ def band_overlaps(table):
     return overlaps
 
 
+def least_overlap_pair(table):
+    """The lower band of the adjacent pair with the least overlap."""
+    overlaps = band_overlaps(table)
+    return min(overlaps, key=lambda coarse: (overlaps[coarse], coarse))
+
+
+def pair_codes(coarse):
+    """Codes that give the overlap of bands coarse and coarse + 1: the top of the lower band and
+    both ends of the upper one."""
+    if not 0 <= coarse < COARSE_CODES - 1:
+        raise BenchError(f"no band above band {coarse}")
+    return [coarse * FINE_CODES, coarse * FINE_CODES + TOP_FINE, (coarse + 1) * FINE_CODES,
+            (coarse + 1) * FINE_CODES + TOP_FINE]
+
+
 def coarse_cells(table):
     """Per-stage coarse cell delay of each band step, from the fine-0 codes of the line."""
     cells = {}
@@ -1219,6 +1234,16 @@ def main():
     figures["one_stage_residual_min_ps"] = ends[0] * 1e3
     figures["one_stage_residual_max_ps"] = ends[FINE_CODES * COARSE_CODES - 1] * 1e3
     figures["one_stage_residual_ps"] = max(ends.values(), key=abs) * 1e3
+
+    # the overlap row is the line's: the pair of bands with the least overlap on one stage is read
+    # on the line, because four stages of stage 2's kind read the tt overlap of bands 7 and 8 about
+    # 0.7 codes short of the line
+    figures["stage_overlap_codes"] = figures["overlap_codes"]
+    pair = least_overlap_pair(line_table)
+    codes = pair_codes(pair)
+    measured_pair = timed("overlap", measure_line, codes, folder / "overlap")
+    figures["overlap_codes"] = band_overlaps(measured_pair)[pair]
+    figures["overlap_band"] = pair
 
     # select margins on one stage in stage 1's place, where codecap's clock to output counts most
     plan = margin_plan(line_table)

@@ -548,3 +548,27 @@ class TestFineEdges(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TestOverlapPair(unittest.TestCase):
+    @staticmethod
+    def line(overlaps, span=0.5):
+        # band n starts where band n - 1 ends less its overlap, in fine steps of span / 31
+        table, start = {}, 1.0
+        for coarse in range(len(overlaps) + 1):
+            table[coarse * 32], table[coarse * 32 + 31] = start, start + span
+            if coarse < len(overlaps):
+                start += span - overlaps[coarse] * span / 31
+        return table
+
+    def test_least_pair_in_both_orders(self):
+        self.assertEqual(stage.least_overlap_pair(self.line([7.0, 3.8, 6.0])), 1)
+        self.assertEqual(stage.least_overlap_pair(self.line([3.8, 7.0, 6.0])), 0)
+        self.assertAlmostEqual(stage.band_overlaps(self.line([7.0, 3.8, 6.0]))[1], 3.8)
+
+    def test_pair_codes(self):
+        self.assertEqual(stage.pair_codes(7), [224, 255, 256, 287])
+        with self.assertRaises(BenchError):
+            stage.pair_codes(15)
+        with self.assertRaises(BenchError):
+            stage.least_overlap_pair({0: 1.0, 31: 1.5})

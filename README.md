@@ -52,81 +52,22 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-Delay stage, second cut (`bench/stage.py --jobs 2`, schematic; tt and ff by hand before mux16 gained
-its empty-select defaults, ss from `signoff sim signoff/drover.toml stage --corner ss` with them):
+RESULTS_TABLES
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| line at the minimum code | at most 1.50 ns | 0.923 ns | 1.256 ns | 0.712 ns |
-| line at the maximum code | at least 3.67 ns | 6.273 ns | 8.774 ns | 4.915 ns |
-| band overlap | at least 4 codes | 7.17 | 4.29 | 7.90 |
-| largest coarse cell | under 200 ps | 101.6 ps | 146 ps | 80.2 ps |
-| old select gate before the old tap's edge (DR16) | positive | 126 ps | 107 ps (-74 ps before the faster codecap) | 237 ps |
-| new select gate after the new tap's edge (DR16) | positive | 358 ps | 483 ps | 279 ps |
-| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 544 ps on full edges, and stage 3's node turns back 6 times short of full swing (the full-edge measure applied by hand to that run's waveform, which the old measure read as 10.5 ns) | 279 ps |
-| ph360 edges at fine 31, 600 MHz, 40 % duty (DR15) | 5 of 5 | 5 | 4 | 5 |
-| down-step margin at 40 % duty (DR9) | | 199 ps | -33 ps | 260 ps |
-| fine node minimum after fine 0 to 31 (DR10) | | 1.621 V | 1.54 V | 1.702 V |
-| mean cell, line LSB, vernier step | | 80.3, 17.37, 5.43 ps | 113.9, 22.24, 6.87 ps | 62.6, 14.34, 4.44 ps |
-| worst residual of the interpolated table | | 4.97 ps | 11.7 ps | 10.5 ps |
+## CI budget
 
-Closed loop (the lock bench, `signoff sim signoff/drover.toml lock --corner …` at 600 MHz, schematic,
-with the mux16 empty-select defaults; the settling run is the logic in d_cosim around a behavioural core
-fitted to the corner's stage table, the closed loop and the open-loop check are all transistors with the
-logic in d_cosim):
+CI runs `make test` on a clean clone. The sign-off runs one simulation a core, and runs each fault as a
+nested run of its row at every corner after every other check, so on two cores its wall time is about
+half the CPU of the benches plus the longest fault. Each bench's `minutes` in `signoff/drover.toml` is
+about twice its measured time on one core.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| lock code of the measured table; preload | 64; 68 | 15; 11 | 105; 101 |
-| settling run's frozen code, vernier bits | 50, 0011 (after LOST, see below) | 15, 0000 | 105, 0000 |
-| transistor closed loop, code per update | 68, 67, 66, 65, 64, 65, 64 | 11 to 15, 16, 15, 16 | 101 to 107, 106, 107 |
-| `locked` | 0 | 1 | 1 |
-| open-loop 0° to 360° error at the settled code | 15.48 ps (code 50) | 7.89 ps | 19.68 ps |
-| core power, closed / open loop (logic not included) | 4.95 / 5.47 mW | 5.07 / 4.99 mW | 5.82 / 5.76 mW |
-| model against transistors, code trajectory / edge error | 80.2 % / 290.6 % | 0 % / 15.6 % | 0 % / 0.09 % |
-| table residual on the core | 13.05 ps (at code 50) | 20.85 ps | -5.31 ps |
-| CPU time of the bench | 6,296 s | 6,618 s | 7,066 s |
+BUDGET_TABLE
 
-At tt the lock code fell on the first code of band 2. The settling run read late there, crossed down
-to band 1 with the logic's fixed 5-code skip into an overlap of about 13.6 codes (code 59 is 170 ps
-long), went LOST, searched again and froze at code 50. The transistor closed loop reversed at 64 and
-65 and stayed in band 2, so the check at the settled code and the model, whose table was moved by the
-residual read at code 50, describe another band; lock_typical and lock_corners are unmet at tt and
-listed in `signoff/pending` (doc/failures.rst).
-
-Loop model (`python3 bench/model.py` at each corner, model with parameters from schematic runs in the
-same bench run, 13 frequencies from 300 to 600 MHz and 8 write phases):
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| cold lock, worst from the ACTIVATE write | at most 255 cycles | 184 | 160 | 208 |
-| relock from a preload within 2 codes | at most 160 cycles | 88 | 88 | 104 |
-| 50 MHz reference ends in FAIL | 1 | 1 | 1 | 1 |
-| failed bring-up steps | 0 | 0 | 0 | 0 |
-| model cases missed (listed) | | 3 | 1 | 2 |
-
-Peripheral blocks (`bench/div8_gate.py`, `bench/stopped.py`, `bench/jump.py` by hand, schematic):
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| gated sampler edges per update | 1 | 1 | 1 |
-| sample window setup / hold at the gate, ps | 646 / 936 | 586 / 970 | 689 / 917 |
-| load window setup / hold at codecap, ps | 518 / 1066 | 419 / 1140 | 584 / 1022 |
-| cycles for div8 to recover from any state | 5 | 5 | 5 |
-| inbuf, div8 and codecap power at 600 MHz, uW | 285 | 263 | 320 |
-| edges during a 20 us stop, high and low, at 110 C | | 0 | 0 |
-| stopped power of the whole core at 110 C, uW | | 6.05 | 106.6 |
-| lgate delay, ps | 26 to 28 | 37.5 | 20.5 |
-| jump from code 0 to 480 and back: runts / missing edges | 0 / 0 | 14 / 42 | 0 / 0 |
-
-The ss jump misses come from the line at code 480, where a 40 % duty pulse at 450 and 600 MHz shrinks
-by about 170 ps a stage. The gate itself makes no runt.
-
-Logic (`make logic-bench`, `make logic-bench-model`, `make regs-bench`, `make logic-reset`): the logic
-bench around the loop model passes its 35 cases on fixed tt-like and ss-like parameter sets, with cold
-lock in 131 to 162 reference cycles and relock in 81 to 82. The SystemVerilog bench around a behavioural
-line passes every case except the four DR3 drift cases, listed as misses (see doc/failures.rst). The
-register bench passes its twelve groups, and the Icarus reset test finds no unknown output.
+The sweeps that left CI are make targets whose runs are recorded in `doc/stage_sweeps.rst`,
+`doc/peripheral_sweeps.rst` and `doc/lock_runs.rst`: the whole line table at every code
+(`make stage-table-full`), the switch margins over every walk step (`make stage-margins`), the sampler
+sweep (`make sampler-sweep`), the 20 us stopped-reference runs at 110 °C (`make stopped`), the held jump
+sweep (`make jump`) and the whole loop on transistors (`make lock-full`).
 
 ## Tools
 
@@ -145,21 +86,24 @@ Every command does its own set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make lock CORNER=tt FREF=600M` | the closed loop at one corner: the stage table measured now, a settling run of the logic (d_cosim and Verilator) around a behavioural core fitted to it, then on transistors with the logic in d_cosim a closed loop from four codes off to the second reversal beside an open-loop check at the settled code, and the loop model from the same preload; it prints a line as each phase starts and ends with a summary |
+| `make lock CORNER=tt FREF=600M` | the closed loop at one corner: one stage at the band ends picks the lock code, the whole core on transistors with the logic in d_cosim runs from TRACK two codes below it to a declared lock and two held updates, a settling run of the logic around a behavioural core fitted to the line read on the core gives the frozen code, ten open-loop cycles on transistors give the frozen error, and the loop model runs from the same start; it prints a line as each phase starts and ends with a summary |
 | `make model CORNER=tt` | the loop model's parameters measured at the corner, then its cases, lock and relock sweeps and the bring-up run, update by update |
 | `make bringup CORNER=tt` | the C bring-up code compiled with g++ against the loop model and run at the corner |
 | `make test` | unit tests, lint, the register-generation check, the logic benches, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
-The whole loop on transistors from a preload to the freeze is `make lock-full`. With the vernier search
-taking eight readings a bit it needs about 60 updates, over two hours of CPU a corner, and is not part
-of CI.
+The whole loop on transistors from a preload activation to the freeze is `make lock-full`. With the
+vernier search taking eight readings a bit it needs about 50 updates, hours of CPU a corner, and is
+not part of CI (doc/lock_runs.rst).
 
 Other targets: `make lock-behav` (the same deck with a behavioural core, for debugging the logic and
-the bridges), `make stage`, `make periph-bench`, `make stopped`, `make jump`, `make logic-bench`,
-`make logic-bench-model`, `make regs-bench`, `make logic-reset`, `make rdl`.
+the bridges), `make stage`, `make stage-table-full`, `make stage-margins`, `make sampler-sweep`,
+`make periph-bench`, `make stopped`, `make jump`, `make logic-bench`, `make logic-bench-model`,
+`make regs-bench`, `make logic-reset`, `make rdl`.
 
 ## Documents
 
 - doc/registers.rst: register map, the activation sequence and the bring-up code
 - doc/design_review.rst: the review findings, their fixes and the tests that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
+- doc/lock_runs.rst, doc/stage_sweeps.rst, doc/peripheral_sweeps.rst: the runs and sweeps kept outside
+  CI, with their CPU time and results
