@@ -28,3 +28,60 @@ check at ff, 600 MHz, code 105 with no vernier unit (``CORNER=ff python3 bench/l
 
 The two read 1.43 ps apart. The earlier record at ff, code 107, read 9.00, 7.90 and 7.62 ps at 5, 2.5
 and 1.25 ps, so halving the step below 5 ps moves the frozen error by about 1.1 ps and then 0.3 ps.
+
+Lock bench by corner
+--------------------
+
+The lock bench (``CORNER=X python3 bench/lock.py``, 600 MHz) was run at each corner outside the
+sign-off, one corner at a time on a shared machine. The tt run took its lock code from an earlier form
+of the one-stage table, which also measured a window of fine codes (326 s against 281 s at ss for the
+band ends alone); the closed loop and what follows are the same. The sign-off run's figures are in the
+README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock code of the one-stage table; start code
+     - 49; 47
+     - 17; 15
+     - 106; 104
+   * - closed loop: update of the declared lock, held updates
+     - 7, 2
+     - 5, 2
+     - 7, 2
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - frozen code and vernier bits of the settling run
+     - 49, 0000
+     - 15, 0000
+     - 106, 0000
+   * - ``frozen_error_ps`` (ten open-loop cycles, 5 ps step)
+     - 9.10
+     - 7.99
+     - 5.27
+   * - core power closed / open, mW
+     - 5.46 / 5.44
+     - 5.07 / 5.00
+     - 5.83 / 5.78
+   * - ``table_residual_ps`` (line on the core less four stages)
+     - 5.2
+     - 57.4
+     - 2.8
+   * - model against transistors, trajectory / edge
+     - 0 % / 2.10 %
+     - 0 % / 0.06 %
+     - 0 % / 0.005 %
+   * - CPU: table, closed loop, settling, open loop, model; total
+     - 326, 1068, 52, 303, 79; 1829 s
+     - 281, 787, 51, 289, 73; 1482 s
+     - 241, 1041, 55, 313, 79; 1728 s
+
+At ss the lock code lies in band 0, where one stage of stage 2's kind reads the line's fine 31 about
+67 ps short (doc/stage_sweeps.rst), so the residual is large there; the closed loop reads the line on
+the core itself at the codes near lock, and the settling run is fitted to those.

@@ -12,7 +12,9 @@ that reached a stage one edge early or late fails the run. Every timing deck ste
 
 The line's table is taken as four stages. Stage 1 of the line is driven by the input buffer's sharp
 edge, so four stages read about 20 ps long at fine 0, and the residual at codes 0 and 511 is printed
-as ``one_stage_residual_ps``.
+as ``one_stage_residual_ps``. The least band overlap is read on the line itself, at the four codes of
+the pair of bands with the least overlap on one stage, because four stages of stage 2's kind read the
+overlap up to 0.7 codes short of the line.
 
 .. list-table::
    :header-rows: 1
@@ -148,19 +150,30 @@ The CI benches were timed in the same way. Their figures at each corner are in t
      - ss
      - 671 s
      - One stage 324 s, line ends 148 s, margins 54 s, fine edge 82 s, fine switch 63 s.
-       ``overlap_codes`` 3.77, below the row's 4 (the line read 4.29 in its last whole-line table,
-       and four stages read the band 7 to 8 overlap 0.7 codes short at tt), ``coarse_cell_ps``
-       145.5, line 1.255 and 8.772 ns, residual 26.4 ps at code 0 and 8.1 ps at 511, old and new
-       gate 106 and 499 ps, down step -34 ps (``xs2``, band 1 down to fine 27 of band 0), fine edge
-       544 ps with 5 of 5 full edges on ph360 and 6 partial swings on the fine nodes, fine node
-       minimum 1.54 V.
+       ``overlap_codes`` 3.77 on one stage (bands 7 and 8), ``coarse_cell_ps`` 145.5, line 1.255 and
+       8.772 ns, residual 26.4 ps at code 0 and 8.1 ps at 511, old and new gate 106 and 499 ps, down
+       step -34 ps (``xs2``, band 1 down to fine 27 of band 0), fine edge 544 ps with 5 of 5 full
+       edges on ph360 and 6 partial swings on the fine nodes, fine node minimum 1.54 V.
+   * - ``CORNER=ss python3 bench/stage.py --folder build/me/stagess``
+     - ss
+     - 810 s
+     - The bench as CI runs it, with the line read at the four codes of the pair with the least
+       one-stage overlap (154 s). ``overlap_codes`` 4.24 on the line at bands 7 and 8, where one stage
+       reads 3.77. The other figures as in the run above.
    * - ``CORNER=ff python3 bench/stage.py --folder build/h1/stage_ff``
      - ff
      - 369 s, failed
      - One stage 265 s. The line-ends run stopped the bench: the first two edges at code 511 took
        4.9391 and 4.9243 ns, 15 ps apart against the 7 ps that the first-code check allows. The
-       same run with a 0.5 ns longer period, and with a 35 % longer wait before the train, read the
-       same two edges within 0.4 ps of these.
+       second of them loads code 0.
+   * - ``CORNER=ff python3 bench/stage.py --folder build/me/stageff``
+     - ff
+     - 596 s
+     - With 511 read on the edge before the loading one, before the overlap pair was read on the
+       line. One stage 246 s, line ends 126 s, margins 83 s, fine edge 94 s, fine switch 55 s.
+       ``overlap_codes`` 7.19 on one stage, ``coarse_cell_ps`` 81.7, line 0.719 and 4.939 ns, residual
+       15.3 ps at code 0, old and new gate 321 and 288 ps, down step 262 ps, fine edge 280 ps with
+       5 of 5 edges, fine node minimum 1.702 V.
    * - ``CORNER=tt python3 bench/model.py --dir build/h1/model_tt2``
      - tt
      - 440 s
