@@ -303,13 +303,7 @@ def analyse(table, cor, period):
     start = max(start, T_RESET + 16 * period)
     keep = t > start
     counts = {"ref": int(lm.rising_edges(t[keep], table["v(ref)"][keep], vdd).size)}
-    odd = 0
-    runts = 0
-    for name in ("ph0", "ph90", "ph180", "ph270", "ph360"):
-        edges = lm.rising_edges(t[keep], table[f"v({name})"][keep], vdd)
-        counts[name] = int(edges.size)
-        odd += lm.odd_intervals(edges, period)
-        runts += lm.runt_pulses(t[keep], table[f"v({name})"][keep], vdd)
+    odd, runts = phase_faults(table, keep, vdd, period, counts)
     codes = lm.sample_bits(t, [table[f"v({n}_a)"] for n in CODE_BITS], clock + period, vdd)
     verniers = lm.sample_bits(t, [table[f"v({n}_a)"] for n in VERNIER_BITS], clock + period, vdd)
     figures = {
@@ -326,6 +320,21 @@ def analyse(table, cor, period):
         "frozen_vernier_bits": verniers[-1],
     }
     return figures, counts, [lm.code_binary(c) for c in codes]
+
+
+def phase_faults(table, keep, vdd, period, counts=None):
+    """Odd edge intervals and runt pulses over the five phase outputs where keep is set; counts, when
+    given, gains each phase's rising edge count."""
+    t = table["time"][keep]
+    odd = runts = 0
+    for name in PHASES:
+        volts = table[f"v({name})"][keep]
+        edges = lm.rising_edges(t, volts, vdd)
+        if counts is not None:
+            counts[name] = int(edges.size)
+        odd += lm.odd_intervals(edges, period)
+        runts += lm.runt_pulses(t, volts, vdd)
+    return odd, runts
 
 
 def time_step(period, limit=MAX_STEP):
@@ -434,13 +443,7 @@ def analyse_closed(table, cor, period, start):
             lock_update = int(np.sum(clock[first + 1:] < rises[-1]))
 
     # the edges are counted from two cycles after the release, once the held level has left the line
-    keep = t > release[-1] + 2 * period
-    odd = 0
-    runts = 0
-    for name in PHASES:
-        edges = lm.rising_edges(t[keep], table[f"v({name})"][keep], vdd)
-        odd += lm.odd_intervals(edges, period)
-        runts += lm.runt_pulses(t[keep], table[f"v({name})"][keep], vdd)
+    odd, runts = phase_faults(table, t > release[-1] + 2 * period, vdd, period)
     pd = np.concatenate([lm.crossings(t, table["v(pd_late)"], vdd / 2, rising=r) for r in (True, False)])
     last = clock[clock < t[-1]]
     power = lm.mean_power_mw(t, table["i(vdd)"], vdd, last[-3], last[-1]) if last.size >= 3 else float("nan")
@@ -726,13 +729,7 @@ def open_check(cor, period, code, vernier, folder, step=None):
     t = table["time"]
     ph0 = lm.crossings(t, table["v(ph0)"], vdd / 2)
     ph360 = lm.crossings(t, table["v(ph360)"], vdd / 2)
-    keep = t > T_START + (HOLD_CYCLES + 1) * period
-    odd = 0
-    runts = 0
-    for name in PHASES:
-        edges = lm.rising_edges(t[keep], table[f"v({name})"][keep], vdd)
-        odd += lm.odd_intervals(edges, period)
-        runts += lm.runt_pulses(t[keep], table[f"v({name})"][keep], vdd)
+    odd, runts = phase_faults(table, t > T_START + (HOLD_CYCLES + 1) * period, vdd, period)
     signed = lm.update_errors_ps(ph0, ph360, ph0[(ph0 > start)][:OPEN_CYCLES] + period, period)
     duties = {name: stage.high_fraction(t, table[f"v({name})"], vdd / 2, start, stop) for name in PHASES}
     return {
