@@ -225,8 +225,58 @@ period on one stage, read the old gate 234, 106 and 321 ps and the new gate 384,
 ss and ff, so on the whole line the least old-gate margin lies up to 62 ps lower than the CI figure,
 at other steps or stages than the CI bench runs.
 
+Whole line table at tt
+----------------------
+
+The line at every code at tt ran as four runs side by side, one for each quarter of the bands
+(``CORNER=tt python3 bench/stage.py --folder build/stage/table-full/tt-A-B --table-full A-B``, the
+command of ``make stage-table-full`` with ``STAGE_BANDS=A-B``), 2716, 2751, 2867 and 3208 s of CPU,
+11,542 s in all, 500 to 800 s a band. Every band is monotonic. The line runs from 0.933 ns at code 0
+to 6.306 ns at 511, the largest coarse cell is 105.1 ps, and the fine steps lie between 5.5 and
+34.1 ps. The band overlaps, in fine codes of the upper band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bands
+     - 0/1
+     - 1/2
+     - 2/3
+     - 3/4
+     - 4/5
+     - 5/6
+     - 6/7
+     - 7/8
+     - 8/9
+     - 9/10
+     - 10/11
+     - 11/12
+     - 12/13
+     - 13/14
+     - 14/15
+   * - Overlap
+     - 12.33
+     - 13.51
+     - 13.79
+     - 6.97
+     - 13.87
+     - 14.13
+     - 19.28
+     - 6.91
+     - 8.93
+     - 14.01
+     - 14.06
+     - 8.08
+     - 14.11
+     - 14.26
+     - 19.30
+
+The least is at bands 7 and 8, the pair that the CI bench reads on the line (6.66 codes there, from a
+four-code train), and the largest, 19.3 codes, at bands 6/7 and 14/15.
+Four stages of the one-stage deck read the line 19 to 20 ps long at the band starts of bands 7, 8 and
+15, and 87 ps short at code 31.
+
 Not run
 -------
 
-``make stage-table-full`` ran bands 7 and 8 at tt only. The whole table at every corner is about 16
-runs of 500 to 550 s each.
+``make stage-table-full`` has not been run at ss or ff.
