@@ -85,3 +85,36 @@ README.
 At ss the lock code lies in band 0, where one stage of stage 2's kind reads the line's fine 31 about
 67 ps short (doc/stage_sweeps.rst), so the residual is large there; the closed loop reads the line on
 the core itself at the codes near lock, and the settling run is fitted to those.
+
+Whole loop on transistors
+-------------------------
+
+``make lock-full CORNER=tt START=48`` (``bench/lock.py --full --start-code 48``) runs every block on
+transistors with the logic in d_cosim from reset: the APB writes of PRELOAD (code 48) and CTRL with
+PRELOAD_EN, the handshake, the held jump to code 48, TRACK, the 16-update average, the vernier search of
+eight readings a bit and the freeze, to three loop clocks after the samplers stop, at a 5 ps step at
+600 MHz. The start code is the lock bench's at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - ``locked`` (LOCK held from its rise to the freeze)
+     - 1
+   * - LOCK rise, from the reference's first edge
+     - 96.6 cycles
+   * - freeze (pd_en falls)
+     - 416.6 cycles
+   * - frozen code and vernier bits
+     - 49, 0111
+   * - frozen 0-to-360 error, ten open-loop cycles after the freeze
+     - 2.93 ps
+   * - core power, closed / open loop
+     - 5.45 / 5.07 mW
+   * - odd edge intervals, runt pulses
+     - 0, 0
+   * - CPU
+     - 8,865 s (2 h 28 min wall, one ngspice run)
+
+ss and ff were not run.
