@@ -146,7 +146,7 @@ about twice its measured time on one core.
 | sampler | true lock, 2T and T/2, one case each | 28 / 25 / 26 s | 2 | 1.3 min |
 | stopped | the core with the reference stopped 20 us high and 20 us low | 67 / 54 / 86 s | 3 | 3.5 min |
 | hold | the line at power-up and at three holds | 96 / 83 / 101 s | 5 | 4.7 min |
-| logic | the logic bench around the model and the Icarus reset test | 9 s, 17 s under its fault (no corners) | 1 | 0.2 min |
+| logic | the logic bench around the model and the Icarus reset test | 9 s, 17 s under its fault (no corners) | 3 | 0.2 min |
 | faults | the fine bank fault reruns bench model, the divider fault bench stopped, the unheld-jump fault bench logic, each at every corner | | | about 24 min (18.5 min of wall time) |
 | total | | | | 194 min |
 
