@@ -7,36 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import jump  # noqa: E402
 import periph_wave as wave  # noqa: E402
 import stopped  # noqa: E402
-from tests.test_jump import jump_table  # noqa: E402
+from tests.test_jump import jump_table, wave_from  # noqa: E402
 
 VDD = 1.8
 PS = 1e-12
 STOP = 40e-9
 STOPS = ((6, "high", STOP), (13, "low", STOP))
-
-
-def wave_from(changes, stop, start=0, step=5 * PS, edge=40 * PS, partial=()):
-    """Levels toggling at the given 50 % times with linear edges; partial holds (time, peak share)
-    excursions that turn back."""
-    grid = [k * step for k in range(int(stop / step) + 1)]
-    values = []
-    for t in grid:
-        level = float(start)
-        for when in sorted(changes):
-            if t >= when + edge / 2:
-                level = 1.0 - level
-            elif t > when - edge / 2:
-                share = (t - (when - edge / 2)) / edge
-                level = level + share * ((1.0 - level) - level)
-                break
-            else:
-                break
-        for when, peak in partial:
-            if abs(t - when) < edge:
-                bump = peak * (1 - abs(t - when) / edge)
-                level = level + bump if level < 0.5 else level - bump
-        values.append(level * VDD)
-    return grid, values
 
 
 def divider_table(skip_at=None, glitch=False, step=10 * PS):
