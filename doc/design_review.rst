@@ -81,8 +81,9 @@ carries and the test or run that covers it. A test marked *later* is not built y
      - The lock run is timed at one corner first. Faults aim at the stage and sampler benches.
      - The CPU time printed by the lock bench at each corner (``cpu_s``). The whole transistor deck
        (``make lock-full``) reached 265 ns of about 510 ns in 73 minutes of CPU at tt, at about
-       1,900 devices and 120 ms a time point, so the specification's two-run form stands in for it
-       in CI.
+       1,900 devices and 120 ms a time point. CI runs the closed loop directly from TRACK near lock
+       (DR37), 17 to 20 CPU-minutes a corner at a 7 ps step, and ``make lock-full`` took 8,865 s of
+       CPU at tt with ``xtrtol=7`` (doc/lock_runs.rst).
    * - DR9
      - The fine capacitors load mostly one side, so at ss near 435 MHz with 40 % input duty the taps
        of stage 4 stay high for 450 to 520 ps against a switch time near 514 ps.
