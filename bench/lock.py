@@ -342,17 +342,12 @@ def time_step(period, limit=MAX_STEP):
 
 
 def codecap_nodesets(code, vernier, vdd):
-    """Operating-point guesses that put codecap in the core at a code, so that the stage registers,
-    open while the line is held high, take it before the first edge."""
+    """Operating-point guesses that put codecap in the core, and its inputs, at a code, so that the
+    stage registers, open while the line is held high, take it before the first edge."""
     import stage
 
-    guesses = []
-    for bit, level in enumerate(stage.code_bits(code, vernier)):
-        guesses += [(f"xcore.xcodecap.xb{bit}.m", level * vdd), (f"xcore.xcodecap.xb{bit}.mb", (1 - level) * vdd),
-                    (f"xcore.xcodecap.xb{bit}.s", (1 - level) * vdd), (f"xcore.c{bit}", level * vdd),
-                    (f"d{bit}", level * vdd)]
-    return [".nodeset " + " ".join(f"v({node})={level:g}" for node, level in guesses[start:start + 8])
-            for start in range(0, len(guesses), 8)]
+    inputs = " ".join(f"v(d{bit})={level * vdd:g}" for bit, level in enumerate(stage.code_bits(code, vernier)))
+    return stage.codecap_nodesets(code, vernier, vdd, prefix="xcore.") + [f".nodeset {inputs}"]
 
 
 def check_deck(cor, period, code, vernier, folder, stop, step=None):

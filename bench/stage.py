@@ -378,12 +378,13 @@ def chain(points):
     return steps
 
 
-def codecap_nodesets(code, vernier, vdd):
-    """Operating-point guesses that put both of codecap's latches at the first code of a run."""
+def codecap_nodesets(code, vernier, vdd, prefix=""):
+    """Operating-point guesses that put both of codecap's latches at the first code of a run; prefix
+    names the instance that holds codecap and its outputs, if any."""
     guesses = []
     for bit, level in enumerate(code_bits(code, vernier)):
-        guesses += [(f"xcodecap.xb{bit}.m", level * vdd), (f"xcodecap.xb{bit}.mb", (1 - level) * vdd),
-                    (f"xcodecap.xb{bit}.s", (1 - level) * vdd), (f"c{bit}", level * vdd)]
+        guesses += [(f"{prefix}xcodecap.xb{bit}.m", level * vdd), (f"{prefix}xcodecap.xb{bit}.mb", (1 - level) * vdd),
+                    (f"{prefix}xcodecap.xb{bit}.s", (1 - level) * vdd), (f"{prefix}c{bit}", level * vdd)]
     return [".nodeset " + " ".join(f"v({node})={level}" for node, level in guesses[start:start + 8])
             for start in range(0, len(guesses), 8)]
 
