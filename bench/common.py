@@ -104,8 +104,9 @@ def parent_lines(parents):
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-# a transistor run at a 5 ps step holds about 2.5 GB, so runs from every bench share a pool of slots
-SLOT_GB = 3
+# runs from every bench share a pool of slots; the largest run of the sign-off held 2.3 GB, and a
+# pool smaller than signoff's one bench a core would make a bench's time-out count its wait for a slot
+SLOT_GB = 2.5
 SLOT_POLL_S = 2
 
 

@@ -201,7 +201,10 @@ Sign-off runs
 transistor run at a 5 ps step holds about 2.5 GB, so fourteen runs met the kernel's out-of-memory
 killer and the stage and model benches ended with exit -9. Fix: every ngspice run of every bench takes
 a slot of a pool sized by memory (3 GB a slot) and cores. A first version made a run that found no free
-slot wait on one chosen slot, behind whatever long run held it. It now tries every slot in turn.
+slot wait on one chosen slot, behind whatever long run held it. It now tries every slot in turn. The
+pool now counts the cores that the process may use and 2.5 GB a slot, since the largest run of the
+two-core sign-off held 2.3 GB: with 3 GB a slot an eight-core machine had seven slots for signoff's
+eight benches at once, and a short bench's time-out would have counted its wait for a slot.
 
 **The stage table's first code failed its check at ss.** The two edges of the first code, which tell
 that the code loaded, differed by 5.1 ps on a 6.57 ns code against a 2 ps tolerance. A code that did not
