@@ -171,8 +171,8 @@ def least_overlap_pair(table):
 
 
 def pair_codes(coarse):
-    """Codes that give the overlap of bands coarse and coarse + 1: the top of the lower band and
-    both ends of the upper one."""
+    """Codes that give the overlap of bands coarse and coarse + 1: both ends of each band, as
+    band_overlaps takes them."""
     if not 0 <= coarse < COARSE_CODES - 1:
         raise BenchError(f"no band above band {coarse}")
     return [coarse * FINE_CODES, coarse * FINE_CODES + TOP_FINE, (coarse + 1) * FINE_CODES,
