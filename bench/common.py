@@ -7,6 +7,7 @@ import re
 import subprocess
 import tempfile
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,6 +59,15 @@ def workdir(default_name):
     return path
 
 
+def spice_options():
+    """The [spice] options of signoff/drover.toml, which signoff writes into its header."""
+    with open(ROOT / "signoff" / "drover.toml", "rb") as config:
+        options = tomllib.load(config).get("spice", {}).get("options")
+    if not options:
+        raise BenchError("signoff/drover.toml has no [spice] options")
+    return options
+
+
 def header_lines(cor=None):
     """Model and corner lines, the same set that signoff writes."""
     if os.environ.get("SIGNOFF_HEADER"):
@@ -83,7 +93,7 @@ def header_lines(cor=None):
         f".include {COMBINED}/corners/{proc}/specialized_cells.spice",
         f".include {COMBINED}/rescap/{cor['rescap']}.spice",
         f".include {COMBINED}/rescap/{cor['rescap']}__lin.spice",
-        ".option seed=1",
+        f".option seed=1 {spice_options()}",
         f".temp {cor['temp']}",
         f".param vdd={cor['vdd']}",
     ]

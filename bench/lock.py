@@ -2,6 +2,7 @@
 """Closed-loop lock run: stage table, preload, then the whole core with the logic in d_cosim."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -13,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 import lockmeas as lm  # noqa: E402
+import sampler  # noqa: E402
 
 ROOT = common.ROOT
 STD_CELLS = common.PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -140,16 +142,74 @@ def lock_point(table, period, band):
     return lock, lock - START_OFFSET
 
 
-def stage_ends(folder, period, cor):
-    """Per-stage delay (ns) of one stage in the line at fine 0 and 31 of every band, and with its
-    vernier unit at code 0, in one run. Returns the band that holds the lock point deepest, a table
-    of the band ends and every code of that band (linear between its ends) and the vernier unit (ns). The closed loop then
-    reads the line itself at the codes near lock."""
+# the stage bench's estimates of the band ends ran 4 to 21 % long of the one-stage table at every
+# corner (lock bench, 600 MHz, 2026-12-22): scaled by ESTIMATE_SCALE they lie within ESTIMATE_SPREAD
+ESTIMATE_SCALE = 0.87
+ESTIMATE_SPREAD = 0.1
+
+
+def near_bands(cor, period):
+    """Bands whose estimated one-stage range, scaled and widened by ESTIMATE_SPREAD, holds a
+    quarter period; the nearest end band if none does."""
     import stage
 
-    points = [(band << 5 | fine, 0) for band in range(16) for fine in (0, 31)] + [(0, 1)]
-    measured = stage.stage_sweep(points, folder, cor)
+    quarter = period / 4
+    low = [ESTIMATE_SCALE * stage.stage_estimate(cor, band << 5) for band in range(16)]
+    high = [ESTIMATE_SCALE * stage.stage_estimate(cor, (band << 5) | 31) for band in range(16)]
+    hits = {band for band in range(16) if low[band] * (1 - ESTIMATE_SPREAD) <= quarter
+            <= high[band] * (1 + ESTIMATE_SPREAD)}
+    return hits or {0 if quarter < low[0] else 15}
+
+
+def holding_bands(ends, period):
+    """Measured bands whose fine range holds a quarter period."""
+    quarter = period * 1e9 / 4
+    return [band for band in range(16) if (band << 5) in ends and ((band << 5) | 31) in ends
+            and ends[band << 5] <= quarter <= ends[(band << 5) | 31]]
+
+
+# the widest overlap of neighbouring bands on the whole line table at tt is 19 codes
+# (doc/stage_sweeps.rst); a neighbour is measured where it could overlap by up to MAX_OVERLAP
+MAX_OVERLAP = 20
+
+
+def bands_to_add(ends, period):
+    """Bands still to measure: a neighbour of a band that holds a quarter period, where the
+    neighbour could hold it deeper (within MAX_OVERLAP codes of the band's end, more than half of it
+    past the end's fine position); every band left if no measured band holds it."""
+    quarter = period * 1e9 / 4
+    measured = {band for band in range(16) if (band << 5) in ends}
+    holding = holding_bands(ends, period)
+    if not holding:
+        return set(range(16)) - measured
+    more = set()
+    for band in holding:
+        low, high = ends[band << 5], ends[(band << 5) | 31]
+        fine = 31 * (quarter - low) / (high - low)
+        if fine < MAX_OVERLAP / 2 and band > 0:
+            more.add(band - 1)
+        if fine > 31 - MAX_OVERLAP / 2 and band < 15:
+            more.add(band + 1)
+    return more - measured
+
+
+def stage_ends(folder, period, cor):
+    """Per-stage delay (ns) of one stage in the line at fine 0 and 31 of the bands near a quarter
+    period, and with its vernier unit at code 0, in one run, and a second run for any neighbour
+    that may hold the quarter period deeper. Returns the band that holds the lock point deepest,
+    a table of the band ends and every code of that band (linear between its ends), and the vernier
+    unit (ns). The closed loop then reads the line itself at the codes near lock."""
+    import stage
+
+    bands = near_bands(cor, period)
+    points = [(band << 5 | fine, 0) for band in sorted(bands) for fine in (0, 31)] + [(0, 0), (0, 1)]
+    measured = stage.stage_sweep(points, folder / "near", cor)
     ends = {code: delay for (code, bits), delay in measured.items() if bits == 0}
+    more = bands_to_add(ends, period)
+    if more:
+        extra = stage.stage_sweep([(band << 5 | fine, 0) for band in sorted(more) for fine in (0, 31)],
+                                  folder / "more", cor)
+        ends.update({code: delay for (code, bits), delay in extra.items() if bits == 0})
     band, _ = band_position(ends, period)
     return band, {**ends, **band_table(ends, band)}, measured[(0, 1)] - measured[(0, 0)]
 
@@ -520,16 +580,15 @@ def model_trajectory(path, start):
     return [int(row["line_code"]) for row in after], [float(row["error_ps"]) for row in after]
 
 
-def loop_model_parameters(cor, folder, line, fit, duties, period):
+def loop_model_parameters(cor, folder, line, fit, duties, period, detector):
     """The model's parameters at this corner: the line measured near lock, the rest of the table from
-    the fitted stage figures, the detector's offset and gate delay, and the tap duties."""
+    the fitted stage figures, the detector's offset and gate delay (sampler.measure_detector), and
+    the tap duties."""
     import model as loop_model
-    import sampler
 
     folder.mkdir(parents=True, exist_ok=True)
     cell, unit, base = fit["C_FS"] * 1e-6, fit["U_FS"] * 1e-6, fit["O_FS"] * 1e-6
     full = {code: line.get(code, 4 * (base + (code >> 5) * cell + (code & 31) * unit)) for code in range(512)}
-    detector = sampler.measure_detector(folder / "detector", cor)
     text = loop_model.format_params(cor["name"], full, fit["V_FS"] * 1e-3, detector["offset_ps"],
                                     detector["gate_delay_ps"], duties, 0.5, period * 1e12)
     return text, detector
@@ -638,7 +697,27 @@ def main():
         figures["start_code"] = args.start_code
         return full_loop(cor, period, args.start_code, folder, figures, clock)
 
-    phase("one-stage table at the band ends")
+    if args.full:
+        phase("one-stage table at the band ends near a quarter period")
+        band, table, _ = stage_ends(folder / "table", period, cor)
+        lock, start = lock_point(table, period, band)
+        figures["start_code"] = start
+        clock.lap("table")
+        return full_loop(cor, period, start, folder, figures, clock)
+
+    # the detector's runs need nothing of the others, so they take a slot of the pool beside them;
+    # their CPU counts in the phase that is running when they end
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    detector_run = pool.submit(sampler.measure_detector, folder / "model" / "detector", cor)
+    try:
+        return lock_runs(cor, period, folder, figures, clock, detector_run)
+    finally:
+        pool.shutdown(wait=True)
+
+
+def lock_runs(cor, period, folder, figures, clock, detector_run):
+    """The table, the closed loop, the settling run, the open-loop check and the loop model."""
+    phase("one-stage table at the band ends near a quarter period")
     band, table, vernier_ns = stage_ends(folder / "table", period, cor)
     with open(folder / "stage_band.csv", "w") as out:
         out.write("code,stage_ns\n")
@@ -649,9 +728,6 @@ def main():
     figures["start_code"] = start
     figures["stage_vernier_ps"] = vernier_ns * 1e3
     clock.lap("table")
-
-    if args.full:
-        return full_loop(cor, period, start, folder, figures, clock)
 
     phase(f"closed loop on transistors from TRACK at code {start}, {CLOSED_STEP * 1e12:g} ps step")
     waves = closed_loop(cor, period, start, folder / "closed")
@@ -684,7 +760,9 @@ def main():
     clock.lap("open")
 
     phase("loop model from the same start code")
-    text, detector = loop_model_parameters(cor, folder / "model", line, parameters, check["duties"], period)
+    detector = detector_run.result()
+    text, detector = loop_model_parameters(cor, folder / "model", line, parameters, check["duties"], period,
+                                           detector)
     figures["detector_offset_ps"] = detector["offset_ps"]
     figures["detector_gate_delay_ps"] = detector["gate_delay_ps"]
     figures.update(compare_with_model(text, period, start, lock, folder / "model", codes, errors))

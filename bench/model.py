@@ -3,6 +3,7 @@
 the C++ loop model and the bring-up code."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -20,6 +21,9 @@ CODES = 512
 PHASES = ["ph0", "ph90", "ph180", "ph270", "ph360"]
 DUTY_FREQUENCY = 600e6
 VERNIER_CODE = 0
+# the stage table runs as two halves of about the same simulated length (39 and 38 ns at tt): the
+# bands below SPLIT_BAND, and the rest with the upper weight band
+SPLIT_BAND = 12
 CASES = ["cold16", "cold128", "band_drift", "fast_drift", "step_300_600", "step_600_300", "step_600_300_lost_first",
          "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched"]
 
@@ -51,10 +55,33 @@ def format_params(corner, table_ns, vernier_ps, offset_ps, gate_ps, duties, duty
 
 def lock_code(table_ns, period_ns):
     """Longest code whose line fits in one period."""
-    fitting = [code for code in range(CODES) if table_ns[code] <= period_ns]
+    fitting = [code for code in table_ns if table_ns[code] <= period_ns]
     if not fitting:
         raise BenchError(f"no code fits in {period_ns:.3f} ns")
     return max(fitting, key=lambda code: table_ns[code])
+
+
+def lower_table(measured):
+    """The line (ns, four stages) at every code of the bands below SPLIT_BAND, from one stage's delays
+    {(code, vernier): ns} at fine 0 of those bands and at the fine bits and fine 31 of the lower weight
+    band, whose fine weights every band takes here. The lock code at 600 MHz lies in these bands at
+    every corner."""
+    import stage
+
+    band = stage.WEIGHT_BANDS[0]
+    single = {code: delay for (code, vernier), delay in measured.items() if vernier == 0}
+    needed = [band << 5 | fine for fine in (0, 1, 2, 4, 8, 16, 31)]
+    missing = [code for code in needed if code not in single]
+    if missing:
+        raise BenchError(f"the lower table lacks codes {missing}")
+    bases = {coarse: single[coarse << 5] for coarse in range(SPLIT_BAND) if coarse << 5 in single}
+    if len(bases) != SPLIT_BAND:
+        raise BenchError(f"the lower table has fine 0 of {len(bases)} bands, not {SPLIT_BAND}")
+    weights = [single[band << 5 | 1 << bit] - single[band << 5] for bit in range(5)]
+    rest = single[band << 5 | 31] - single[band << 5] - sum(weights)
+    shares = [weight + rest * (1 << bit) / 31 for bit, weight in enumerate(weights)]
+    return {coarse << 5 | fine: 4 * (base + sum(shares[bit] for bit in range(5) if fine >> bit & 1))
+            for coarse, base in bases.items() for fine in range(32)}
 
 
 def line_table(measured):
@@ -70,8 +97,8 @@ def line_table(measured):
 
 
 def measure(folder, cor):
-    """Delay table, vernier step, detector and tap duties at one corner, one run after another. The
-    table is four times one stage in the line."""
+    """Delay table, vernier step, detector and tap duties at one corner. The table is four times one
+    stage in the line."""
     import sampler
     import stage
 
@@ -85,11 +112,23 @@ def measure(folder, cor):
         return result
 
     points = [(code, 0) for code in stage.weight_points()] + [(VERNIER_CODE, 1)]
-    table, vernier_ps = line_table(timed("stage", stage.stage_sweep, points, folder / "stage", cor))
-    detector = timed("detector", sampler.measure_detector, folder / "detector", cor)
-
+    low = [point for point in points if point[0] >> 5 < SPLIT_BAND]
+    high = [point for point in points if point[0] >> 5 >= SPLIT_BAND]
     period_ns = 1e9 / DUTY_FREQUENCY
-    duties = timed("duty", stage.tap_duty, folder / "duty", lock_code(table, period_ns), 0.5, period_ns * 1e-9, cor)
+    # the two halves of the stage table and the detector need nothing of each other, so each takes
+    # a slot of the pool, and the bench's wall time shrinks where cores are free; the duty run starts
+    # at the lock code of the lower half and runs again if the whole table moves the lock code
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        detector_run = pool.submit(timed, "detector", sampler.measure_detector, folder / "detector", cor)
+        high_run = pool.submit(timed, "stage_high", stage.stage_sweep, high, folder / "stage_high", cor)
+        measured = timed("stage_low", stage.stage_sweep, low, folder / "stage_low", cor)
+        guess = lock_code(lower_table(measured), period_ns)
+        duties = timed("duty", stage.tap_duty, folder / "duty", guess, 0.5, period_ns * 1e-9, cor)
+        table, vernier_ps = line_table({**measured, **high_run.result()})
+        detector = detector_run.result()
+    code = lock_code(table, period_ns)
+    if code != guess:
+        duties = timed("duty_again", stage.tap_duty, folder / "duty_again", code, 0.5, period_ns * 1e-9, cor)
 
     missing = [name for name in PHASES if name not in duties]
     if missing:

@@ -241,7 +241,7 @@ The first loop was read at every corner after it locked at tt, and the revised p
    * - DR35
      - The second cut ran past CI's 120 minutes three times: a 5 ps step in every timing deck, a whole-line table of about 50 codes in three benches, lock runs of 105 to 118 CPU-minutes a corner, sweeps at every corner and faults that repeat their row at every corner after all else.
      - serious
-     - A CPU budget for CI counted on two cores. One stage table a corner, only the codes near lock measured on the core, sweeps as recorded make targets with one short case each in CI, faults on short benches, and each bench's time-out at about twice its measured time.
+     - A CPU budget for CI counted on two cores. One stage table a corner, only the codes near lock measured on the core, sweeps as recorded make targets with one short case each in CI, faults on short benches, and each bench's time-out at about twice its measured time. Every deck runs with KLU and device bypass, which read the core's 0-to-360 delay within 0.2 ps for under half the CPU (doc/lock_runs.rst).
      - The two-core CI run and the bench CPU table in the README.
    * - DR36
      - A 42-code whole-line table in bench model costs 15 to 18 CPU-minutes a corner, and the fault on a model row repeats it at every corner.
@@ -251,12 +251,12 @@ The first loop was read at every corner after it locked at tt, and the revised p
    * - DR37
      - Bench lock did not fit, and the two-run form stood in where the direct closed loop fits in 30 minutes.
      - serious
-     - The lock rows come from the closed loop on transistors from TRACK, two codes below the lock code of a one-stage table, to a declared lock and two held updates at a 7 ps step. Ten open-loop cycles at the settling run's frozen code, at 5 ps, give the frozen error.
+     - The lock rows come from the closed loop on transistors from TRACK, two codes below the lock code of a one-stage table of the band ends near a quarter period, to a declared lock and two held updates at a 7 ps step. Ten open-loop cycles at the settling run's frozen code, at 5 ps, give the frozen error. The detector's runs for the loop model go beside the others.
      - Bench lock's CPU a corner and lock_corners at every corner.
    * - DR38
      - With four faults on two cores, the fault on a model row runs bench model three times in series, past its nested time-out.
      - serious
-     - Bench model is kept to a few CPU-minutes a corner, and the two-core time counts half the CPU of the other checks plus the longest fault.
+     - Bench model is kept to a few CPU-minutes a corner and runs the two halves of its stage table and the detector at once, so that under the fault each corner takes both cores; the two-core time counts half the CPU of the other checks plus the longest fault.
      - The two-core CI time in the README.
    * - DR39
      - The stage rows are figures of bench stage, and some benches had no line in the budget.

@@ -29,6 +29,42 @@ check at ff, 600 MHz, code 105 with no vernier unit (``CORNER=ff python3 bench/l
 The two read 1.43 ps apart. The earlier record at ff, code 107, read 9.00, 7.90 and 7.62 ps at 5, 2.5
 and 1.25 ps, so halving the step below 5 ps moves the frozen error by about 1.1 ps and then 0.3 ps.
 
+Solver options
+--------------
+
+Every deck takes ``.option method=trap bypass=1 klu`` from ``[spice]`` of ``signoff/drover.toml``
+(signoff writes it into its header, and ``bench/common.py`` reads it from there for runs outside
+signoff). The same open-loop deck as above (ff, 600 MHz, code 105, no vernier unit, 5 ps step, 17
+cycles) was run by hand with each pair of options, ngspice alone on a core, two or three runs at once
+on an otherwise idle machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver, bypass
+     - 0-to-360 error
+     - CPU
+   * - default (sparse), off
+     - 19.661 ps
+     - 455 s
+   * - default (sparse), on
+     - 19.775 ps
+     - 343 and 381 s (two runs)
+   * - KLU, off
+     - 19.676 ps
+     - 244 s
+   * - KLU, on
+     - 19.794 ps
+     - 206 and 214 s (two runs)
+
+KLU with bypass reads 0.13 ps from the default solver without it, for under half the CPU. The
+closed loop at tt from TRACK at code 47 (7 ps step, ``CORNER=tt python3 bench/lock.py --start-code
+47``) read the same codes and 0-to-360 errors within 0.1 ps with and without the two options (47, 48,
+49, 50, then 49 and 50 in turn; -50.7, -25.4, -8.8 and 7.7 ps), and took 688 CPU-seconds with them,
+against 1,068 s in the earlier run without. One stage's delays at seven codes read within 0.2 ps
+with bypass and without it, both with KLU, for 81 against 127 CPU-seconds. A ``.noise`` deck, which
+KLU breaks, must set ``.option sparse`` for itself.
+
 Lock bench by corner
 --------------------
 

@@ -56,6 +56,32 @@ class LockPoint(unittest.TestCase):
             lock.lock_point({40: 0.3}, PERIOD, 2)
 
 
+class NearBands(unittest.TestCase):
+    def test_estimate_picks_the_bands(self):
+        # the tt estimate, scaled by 0.87: band 1 spans 318 to 465 ps and band 2 409 to 557 ps, and
+        # a quarter period at 600 MHz (416.7 ps) lies in both; at 300 MHz (833 ps) in bands 5 to 7
+        tt = dict(common.CORNERS["tt"], name="tt")
+        self.assertEqual(lock.near_bands(tt, PERIOD), {1, 2})
+        self.assertEqual(lock.near_bands(tt, 1 / 300e6), {5, 6, 7})
+        self.assertEqual(lock.near_bands(tt, 1 / 5e9), {0})
+        self.assertEqual(lock.near_bands(tt, 1 / 50e6), {15})
+
+    def test_neighbour_that_could_hold_deeper(self):
+        # 416.7 ps lies 4.4 codes into band 2 (0.40 to 0.52 ns): band 1 may hold it deeper
+        self.assertEqual(lock.bands_to_add(band_ends({2: 0.40, 3: 0.50}), PERIOD), {1})
+        # 27.5 codes into band 2 (0.31 to 0.43): band 3, whichever way the bands are given
+        self.assertEqual(lock.bands_to_add(band_ends({1: 0.20, 2: 0.31}), PERIOD), {3})
+        self.assertEqual(lock.bands_to_add(band_ends({2: 0.31, 1: 0.20}), PERIOD), {3})
+        # 15.5 codes into band 2: neither neighbour can hold it deeper
+        self.assertEqual(lock.bands_to_add(band_ends({2: 0.3567}), PERIOD), set())
+        # measured neighbours are not measured again
+        self.assertEqual(lock.bands_to_add(band_ends({1: 0.30, 2: 0.40, 3: 0.50}), PERIOD), set())
+
+    def test_nothing_holds_the_quarter(self):
+        self.assertEqual(lock.bands_to_add(band_ends({0: 0.10, 1: 0.20}), PERIOD), set(range(2, 16)))
+        self.assertEqual(lock.bands_to_add({}, PERIOD), set(range(16)))
+
+
 class BandTable(unittest.TestCase):
     def test_linear_between_the_ends(self):
         table = lock.band_table(band_ends({2: 0.41}), 2)

@@ -107,6 +107,28 @@ class TestParameterFile(unittest.TestCase):
         with self.assertRaises(BenchError):
             model.line_table(measured)
 
+    def test_lower_table_takes_the_lower_weights(self):
+        # fine bits worth 1, 2, 4, 8 and 16 ps in band 2 and twice that in band 12: the lower table
+        # gives every band the weights of band 2, and the whole table half way for band 7
+        measured = {}
+        for code in set(range(0, 512, 32)) | {band * 32 + fine for band in (2, 12) for fine in (1, 2, 4, 8, 16, 31)}:
+            scale = 2 if code >> 5 == 12 else 1
+            measured[(code, 0)] = 0.25 + 0.08 * (code >> 5) + scale * (code & 31) * 1e-3
+        measured[(model.VERNIER_CODE, 1)] = measured[(model.VERNIER_CODE, 0)] + 0.0055
+        lower = model.lower_table({key: value for key, value in measured.items() if key[0] >> 5 < model.SPLIT_BAND})
+        self.assertEqual(sorted(lower), list(range(model.SPLIT_BAND * 32)))
+        self.assertAlmostEqual(lower[7 * 32 + 21], 4 * (0.25 + 0.56 + 0.021))
+        whole, _ = model.line_table(measured)
+        self.assertAlmostEqual(whole[7 * 32 + 21], 4 * (0.25 + 0.56 + 1.5 * 0.021))
+        self.assertEqual(model.lock_code(lower, 4 * 0.4155), 2 * 32 + 5)
+        del measured[(2 * 32 + 8, 0)]
+        with self.assertRaises(BenchError):
+            model.lower_table(measured)
+        measured[(2 * 32 + 8, 0)] = 0.418
+        del measured[(3 * 32, 0)]
+        with self.assertRaises(BenchError):
+            model.lower_table(measured)
+
     def test_lock_code_by_delay(self):
         table = {code: 10.0 for code in range(512)}
         table[40], table[70] = 1.60, 1.65
