@@ -31,21 +31,41 @@ class BenchError(RuntimeError):
     pass
 
 
+# passives of an RC override: the res and cap parameter files and the rescap corner file
+PASSIVES = {"low": ("low", "low", "res_low__cap_low"), "typical": ("nom", "nom", "res_typical__cap_typical"),
+            "high": ("high", "high", "res_high__cap_high")}
+
+
 def corner():
-    """The corner of this run: signoff's environment first, then CORNER, then tt."""
+    """The corner of this run: signoff's environment first, then CORNER, then tt. Outside signoff,
+    VDD, TEMP and RC (low, typical or high passives) move a corner off its definition, for the
+    crossings of the ranges; such a corner is named after what moved (ff_110c_1.71v, ss_rclow), and
+    a bench that keys an estimate on the name takes its slowest one."""
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt"
-    if name not in CORNERS and "SIGNOFF_VDD" not in os.environ:
+    if name not in CORNERS and not os.environ.get("SIGNOFF_VDD"):
         raise BenchError(f"unknown corner {name!r}")
     base = dict(CORNERS.get(name, CORNERS["tt"]))
     base["name"] = name
-    if "SIGNOFF_VDD" in os.environ:
+    if os.environ.get("SIGNOFF_VDD"):
         base["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    if "SIGNOFF_TEMP" in os.environ:
+    if os.environ.get("SIGNOFF_TEMP"):
         base["temp"] = float(os.environ["SIGNOFF_TEMP"])
-    if os.environ.get("VDD"):
-        base["vdd"] = float(os.environ["VDD"])
+    if os.environ.get("SIGNOFF_CORNER"):
+        return base
+    moved = []
     if os.environ.get("TEMP"):
         base["temp"] = float(os.environ["TEMP"])
+        moved.append(f"{base['temp']:g}c")
+    if os.environ.get("VDD"):
+        base["vdd"] = float(os.environ["VDD"])
+        moved.append(f"{base['vdd']:g}v")
+    if os.environ.get("RC"):
+        if os.environ["RC"] not in PASSIVES:
+            raise BenchError(f"unknown passives {os.environ['RC']!r}: low, typical or high")
+        base["res"], base["cap"], base["rescap"] = PASSIVES[os.environ["RC"]]
+        moved.append(f"rc{os.environ['RC']}")
+    if moved:
+        base["name"] = "_".join([name] + moved)
     return base
 
 

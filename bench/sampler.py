@@ -71,7 +71,8 @@ def cases(cor_name, widening=WIDENING, kinds=tuple(KINDS)):
     for kind in kinds:
         for megahertz in MEGAHERTZ[kind]:
             frequency = megahertz * 1e6
-            if KINDS[kind] > 2 and KINDS[kind] / frequency > LINE_MAX[cor_name]:
+            # a corner moved off its definition takes the longest line, so no case is left out
+            if KINDS[kind] > 2 and KINDS[kind] / frequency > LINE_MAX.get(cor_name, LINE_MAX["ss"]):
                 continue
             found += [Case(kind, frequency, duty, widening) for duty in DUTIES]
     return found

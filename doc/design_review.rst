@@ -299,6 +299,24 @@ Four cases were worked through the plan and the specification without simulation
      - Held, the same fault as DR19. Each vernier bit takes the majority of eight readings, spread over eight updates, in place of the suggested majority over the whole averaging length.
      - Logic-bench ripple cases and the model's ``ripple`` case.
 
+Cases found in simulation
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - DR3's skip to fine 4 of the next band (fine 27 of the band below) assumed overlaps of 4 to 9 codes. The line table at tt (``make stage-table-full``, schematic) has overlaps of 6.9 to 19.3 codes, lowest at bands 3/4, 7/8 and 11/12 and highest at 6/7 and 14/15, and the ss line reads 4.24 at 7/8. A skip across 6/7 at tt therefore shortens the line by about 15 line LSBs (about 260 ps, 56 degrees at 600 MHz) on an output that LOCK calls locked, and the walk back takes about 15 updates in one direction, so LOST fires. No fixed landing keeps the walk under eight updates both ways over a 4-to-19-code spread.
+     - serious
+     - None yet. The fix must make the crossing land near the code of equal delay: coarse cells evened out so every overlap lies a few codes above the guaranteed four, or a landing that follows the overlap of each band pair.
+     - The model's band_drift case at tt (LOST after the skip), a listed miss in ``signoff/pending`` (model-cases).
+
 Departures from the architecture
 --------------------------------
 

@@ -249,7 +249,10 @@ cores: every lock bench measured a whole-line table three times and ran 105 to 1
 the stage and model benches measured about 45 whole-line codes each, and the faults repeated their rows
 at every corner after everything else. Fix: one-stage tables, the lock rows from a direct closed loop
 from TRACK near lock, sweeps moved to recorded make targets, and bench time-outs at about twice their
-measured time (README, CI budget).
+measured time. That CI still took 1 h 56 min and 194 CPU-minutes on two cores. Fix: KLU and device
+bypass in every deck (the core's CPU about halved), the lock bench's table cut to the band ends near
+a quarter period, and bench model's decks run side by side; the clean-clone CI of d2cba4d took 1 h 08
+min and 124 CPU-minutes on two cores (README, CI budget).
 
 **The transistor closed loop crawled and then stopped.** From TRACK at code 47 at tt, 7 ps step, the
 run spent 25 CPU-minutes on its first 29 ns and stopped with 'timestep too small' at 28.75 ns, on a

@@ -62,7 +62,8 @@ closed loop at tt from TRACK at code 47 (7 ps step, ``CORNER=tt python3 bench/lo
 47``) read the same codes and 0-to-360 errors within 0.1 ps with and without the two options (47, 48,
 49, 50, then 49 and 50 in turn; -50.7, -25.4, -8.8 and 7.7 ps), and took 688 CPU-seconds with them,
 against 1,068 s in the earlier run without. One stage's delays at seven codes read within 0.2 ps
-with bypass and without it, both with KLU, for 81 against 127 CPU-seconds. A ``.noise`` deck, which
+with bypass and without it, both with KLU, and the model bench's one-stage run at 29 codes (tt) took
+224 CPU-seconds with bypass against 269 without, the two run side by side. A ``.noise`` deck, which
 KLU breaks, must set ``.option sparse`` for itself.
 
 Lock bench by corner
@@ -121,6 +122,61 @@ README.
 At ss the lock code lies in band 0, where one stage of stage 2's kind reads the line's fine 31 about
 67 ps short (doc/stage_sweeps.rst), so the residual is large there; the closed loop reads the line on
 the core itself at the codes near lock, and the settling run is fitted to those.
+
+Lock bench at 300 MHz
+---------------------
+
+``make lock CORNER=X FREF=300M`` (``bench/lock.py`` at 300 MHz, KLU and bypass, 7 ps step in the
+closed loop and 5 ps in the open-loop check), schematic, each corner on a core of its own with one
+ngspice run at a time, beside other runs on the machine's other cores (a sign-off run at tt, the
+crossings at ss and ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock code of the one-stage table; start code
+     - 213; 211
+     - 132; 130
+     - 305; 303
+   * - closed loop: update of the declared lock, held updates, reversals
+     - 7, 2, 5
+     - 5, 2, 5
+     - 6, 2, 5
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - frozen code and vernier bits of the settling run
+     - 212, 0111
+     - 130, 0000
+     - 303, 0011
+   * - ``frozen_error_ps`` (ten open-loop cycles)
+     - 7.66
+     - 4.42
+     - 15.89
+   * - core power closed / open, mW
+     - 2.80 / 2.79
+     - 2.34 / 2.34
+     - 3.02 / 3.02
+   * - ``table_residual_ps``
+     - 9.6
+     - 6.2
+     - 15.2
+   * - model against transistors, trajectory / edge
+     - 0 % / 0.044 %
+     - 0 % / 0.039 %
+     - 0 % / 0.011 %
+   * - CPU: table, closed loop, settling, open loop; total
+     - 154, 1,091, 52, 362; 1,659 s
+     - 97, 799, 48, 284; 1,228 s
+     - 197, 880, 46, 294; 1,416 s
+
+Every corner locks at 300 MHz, with frozen errors well inside the 40 ps that row frozen_error sets at
+600 MHz. The CPU of the table phase includes the detector's runs, which go beside it.
 
 Whole loop on transistors
 -------------------------

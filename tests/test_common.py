@@ -49,3 +49,37 @@ class Slots(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+CLEAR = {name: "" for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "CORNER", "VDD", "TEMP", "RC")}
+
+
+class Corner(unittest.TestCase):
+    def corner(self, **values):
+        with mock.patch.dict(os.environ, dict(CLEAR, **values)):
+            return common.corner()
+
+    def test_defined_corner(self):
+        ff = self.corner(CORNER="ff")
+        self.assertEqual((ff["name"], ff["vdd"], ff["temp"], ff["rescap"]), ("ff", 1.89, 25, "res_low__cap_low"))
+
+    def test_crossings_are_named_after_what_moved(self):
+        hot = self.corner(CORNER="ff", TEMP="110", VDD="1.71")
+        self.assertEqual((hot["name"], hot["process"], hot["vdd"], hot["temp"]), ("ff_110c_1.71v", "ff", 1.71, 110))
+        cold = self.corner(CORNER="ss", TEMP="25")
+        self.assertEqual((cold["name"], cold["vdd"], cold["temp"]), ("ss_25c", 1.71, 25))
+        passives = self.corner(CORNER="ss", RC="low")
+        self.assertEqual((passives["name"], passives["res"], passives["cap"], passives["rescap"]),
+                         ("ss_rclow", "low", "low", "res_low__cap_low"))
+        passives = self.corner(CORNER="ff", RC="high")
+        self.assertEqual((passives["name"], passives["rescap"]), ("ff_rchigh", "res_high__cap_high"))
+
+    def test_signoff_corner_is_not_moved(self):
+        run = self.corner(SIGNOFF_CORNER="ss", SIGNOFF_VDD="1.71", SIGNOFF_TEMP="110", TEMP="25", RC="low")
+        self.assertEqual((run["name"], run["temp"], run["rescap"]), ("ss", 110, "res_high__cap_high"))
+
+    def test_unknown_names_fail(self):
+        with self.assertRaises(common.BenchError):
+            self.corner(CORNER="nokit")
+        with self.assertRaises(common.BenchError):
+            self.corner(CORNER="tt", RC="medium")

@@ -52,7 +52,7 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-The figures below come from the sign-off run of the clean-clone CI (commit 4ee37b9, two cores,
+The figures below come from the sign-off run of the clean-clone CI (commit d2cba4d, two cores,
 `taskset -c 0,1`), schematic, unless a row names another run.
 
 Delay stage (bench `stage`: one stage in the line at fine 0 and 31 of every band, the line at codes 0
@@ -61,23 +61,23 @@ and 511 and at the four codes of the pair of bands with the least one-stage over
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | line at the minimum code | at most 1.50 ns | 0.932 ns | 1.255 ns | 0.719 ns |
-| line at the maximum code | at least 3.67 ns | 6.306 ns | 8.774 ns | 4.939 ns |
-| band overlap, on the line (bands 7 and 8) | at least 4 codes | 6.66 | 4.24 | 7.45 |
-| band overlap, on one stage | | 6.20 | 3.77 | 7.19 |
-| largest coarse cell | under 200 ps | 103.7 ps | 145.5 ps | 81.7 ps |
+| line at the maximum code | at least 3.67 ns | 6.305 ns | 8.773 ns | 4.939 ns |
+| band overlap, on the line (bands 7 and 8) | at least 4 codes | 6.64 | 4.24 | 7.43 |
+| band overlap, on one stage | | 6.17 | 3.79 | 7.17 |
+| largest coarse cell | under 200 ps | 103.8 ps | 145.4 ps | 81.7 ps |
 | old select gate before the old tap's edge (DR16) | positive | 234 ps | 106 ps | 321 ps |
 | new select gate after the new tap's edge (DR16) | positive | 384 ps | 499 ps | 288 ps |
-| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 544 ps, 6 partial swings | 280 ps |
+| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 542 ps, 6 partial swings | 280 ps |
 | ph360 edges lost at fine 31, 600 MHz, 40 % duty (DR15) | 0 | 0 | 0 | 0 |
-| down-step margin at 40 % duty (DR9) | | 202 ps | -34 ps | 262 ps |
+| down-step margin at 40 % duty (DR9) | | 202 ps | -34 ps | 263 ps |
 | fine node minimum after fine 0 to 31 (DR10) | | 1.621 V | 1.540 V | 1.702 V |
-| mean cell, line LSB, vernier step | | 80.6, 17.2, 5.59 ps | 113.9, 21.9, 7.08 ps | 62.8, 14.2, 4.52 ps |
-| four stages less the line at code 0 | | 19.3 ps | 26.4 ps | 15.3 ps |
+| mean cell, line LSB, vernier step | | 80.6, 17.2, 5.56 ps | 113.9, 21.9, 7.08 ps | 62.8, 14.2, 4.53 ps |
+| four stages less the line at code 0 | | 19.2 ps | 26.3 ps | 15.3 ps |
 
 `make stage-margins` ran every walk step and band crossing on the whole line at every corner; its
 least margins are positive and lie up to 62 ps under the figures above (doc/stage_sweeps.rst).
 
-Closed loop (bench `lock`, 600 MHz: one stage at the band ends picks the lock code, the whole core on
+Closed loop (bench `lock`, 600 MHz: one stage at the band ends near a quarter period picks the lock code, the whole core on
 transistors with the logic in d_cosim runs from TRACK two codes below it at a 7 ps step to a declared
 lock and two held updates, a settling run of the logic around a behavioural core fitted to the line read
 on the core gives the frozen code, and ten open-loop cycles on transistors at a 5 ps step give the
@@ -89,11 +89,11 @@ frozen error):
 | closed loop: update of the declared lock | 6 | 5 | 7 |
 | `locked` (row lock_typical at tt, lock_corners) | 1 | 1 | 1 |
 | frozen code and vernier bits of the settling run | 49, 0001 | 15, 0000 | 106, 0000 |
-| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 5.10 ps | 7.99 ps | 5.27 ps |
-| core power, closed / open loop (logic not included) | 5.46 / 5.46 mW | 5.07 / 5.00 mW | 5.83 / 5.78 mW |
-| line on the core less four stages near lock | 9.1 ps | 57.4 ps | 2.8 ps |
-| model against transistors, code trajectory / edge error | 0 % / 0.016 % | 0 % / 0.060 % | 0 % / 0.005 % |
-| CPU of the bench | 2,010 s | 1,860 s | 2,011 s |
+| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 5.31 ps | 8.18 ps | 5.43 ps |
+| core power, closed / open loop (logic not included) | 5.46 / 5.46 mW | 5.07 / 5.00 mW | 5.83 / 5.82 mW |
+| line on the core less four stages near lock | 9.4 ps | 57.6 ps | 2.8 ps |
+| model against transistors, code trajectory / edge error | 0 % / 0.061 % | 0 % / 0.081 % | 0 % / 0.029 % |
+| CPU of the bench | 815 s | 742 s | 832 s |
 
 At ss the lock code lies in band 0, where one stage of stage 2's kind reads the line's fine 31 well
 short (doc/stage_sweeps.rst), hence the large residual; the settling run is fitted to the line read on
@@ -109,16 +109,20 @@ phases):
 | relock from a preload within 2 codes | at most 160 cycles | 144 | 88 | 144 |
 | 50 MHz reference ends in FAIL | 1 | 1 | 1 | 1 |
 | failed bring-up steps | 0 | 0 | 0 | 0 |
-| model cases missed (listed) | | 2 (band_drift, fast_drift) | 0 | 0 |
+| model cases missed (listed) | | 2 (band_drift, fast_drift) | 0 | 1 (ripple) |
+
+At ff the ripple case froze 9.0 ps from its clean run, against half the mean line LSB (7.1 ps); in the CI of
+4ee37b9 it passed, on a table that lay up to 0.5 ps longer. band_drift at tt goes LOST after a band
+skip (doc/design_review.rst, S1).
 
 Peripheral blocks (benches `sampler`, `stopped` and `hold`):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | harmonic patterns that fail to tell true lock from 2T or T/2 | 0 | 0 | 0 |
-| sampler margin at true lock (600 MHz, 40 %), 2T (600 MHz, 60 %), T/2 (400 MHz, 60 %), ps | 137, 799, 118 | 149, 798, 164 | 101, 803, 91 |
+| sampler margin at true lock (600 MHz, 40 %), 2T (600 MHz, 60 %), T/2 (400 MHz, 60 %), ps | 137, 799, 118 | 149, 801, 164 | 102, 810, 91 |
 | edges while the reference is stopped 20 us high and 20 us low | 0 | 0 | 0 |
-| stopped power of the whole core (stretch row, at most 20 uW) | 5.67 uW | 6.04 uW | 10.18 uW |
+| stopped power of the whole core (stretch row, at most 20 uW) | 5.67 uW | 6.03 uW | 10.18 uW |
 | runts at power-up and at holds at 0.55 to 0.57 of the period | 0 | 0 | 0 |
 | phase edges missing after the power-up release | 0 | 0 | 0 |
 
@@ -132,38 +136,44 @@ around a behavioural line (`make logic-bench`) misses its four DR3 drift cases, 
 
 ## CI budget
 
-CI runs `make test` on a clean clone. The sign-off runs one simulation a core, and runs each fault as a
+CI runs `make test` on a clean clone. The sign-off runs one bench a core, and runs each fault as a
 nested run of its row at every corner after every other check, so on two cores its wall time is about
-half the CPU of the benches plus the longest fault. Each bench's `minutes` in `signoff/drover.toml` is
-about twice its measured time on one core.
+half the CPU of the benches plus the faults. Every ngspice run of a CI takes a slot of one pool with a
+slot a core, so benches that run several decks at once (model, and lock's detector beside its closed
+loop) use a core that would otherwise wait. Every deck runs with KLU and device bypass
+(doc/lock_runs.rst). Each bench's `minutes` in `signoff/drover.toml` is about twice its measured time.
 
-| Bench | What CI runs | CPU a corner, tt / ss / ff | `minutes` | CPU total |
+| Bench | What CI runs | Time a corner, tt / ss / ff | `minutes` | CPU total |
 |---|---|---|---|---|
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, model tests | | | 2 min |
-| stage | one stage at fine 0 and 31 of every band, the line at codes 0 and 511 and at the least-overlap pair, switch margins, fine edge, fine switch | 846 / 861 / 832 s | 28 | 42 min |
-| model | one stage at 29 codes, the detector, the tap duty, the model's cases and rows | 443 / 429 / 367 s | 15 | 21 min |
-| lock | one stage at the band ends, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector and the model | 2,014 / 1,864 / 2,013 s | 66 | 98 min |
-| sampler | true lock, 2T and T/2, one case each | 28 / 25 / 26 s | 2 | 1.3 min |
-| stopped | the core with the reference stopped 20 us high and 20 us low | 67 / 54 / 86 s | 3 | 3.5 min |
-| hold | the line at power-up and at three holds | 96 / 83 / 101 s | 5 | 4.7 min |
-| logic | the logic bench around the model and the Icarus reset test | 9 s, 17 s under its fault (no corners) | 3 | 0.2 min |
-| faults | the fine bank fault reruns bench model, the divider fault bench stopped, the unheld-jump fault bench logic, each at every corner | | | about 24 min (18.5 min of wall time) |
-| total | | | | 194 min |
+| stage | one stage at fine 0 and 31 of every band, the line at codes 0 and 511 and at the least-overlap pair, switch margins, fine edge, fine switch | 781 / 803 / 645 s | 24 | 37 min |
+| model | one stage at 29 codes in two halves beside the detector, the tap duty, the model's cases and rows | 339 / 434 / 284 s of wall time; about 400 s of CPU | 12 | 20 min |
+| lock | one stage at the band ends near a quarter period, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector beside them, and the model | 815 / 742 / 832 s of CPU | 32 | 40 min |
+| sampler | true lock, 2T and T/2, one case each | 13 / 13 / 14 s | 2 | 0.7 min |
+| stopped | the core with the reference stopped 20 us high and 20 us low | 55 / 40 / 41 s | 3 | 2.3 min |
+| hold | the line at power-up and at three holds | 65 / 49 / 68 s | 5 | 3.1 min |
+| logic | the logic bench around the model and the Icarus reset test | 9 s (no corners) | 3 | 0.2 min |
+| faults | the fine bank fault reruns bench model, the divider fault bench stopped, the unheld-jump fault bench logic, each at every corner | | | about 19 min (717 s of wall time) |
+| total | | | | 124 min |
 
-The figures are the wall times of each bench run in the sign-off logs of the clean-clone CI of commit
-4ee37b9 (`taskset -c 0,1 /usr/bin/time bash .ci/run`), where every run had a core of its own, and the
-lock bench's own CPU count. Other runs shared the machine's remaining six cores during that CI. The
-run took 1 h 56 min of wall time and 194 minutes of CPU on two cores, against the plan's 80 minutes and
-140 CPU-minutes: the three lock runs alone take 98 CPU-minutes, and bench lock, the last of the large
-benches that signoff starts, left one core idle for 20 minutes while its ff run finished. This stays
-listed in `signoff/pending` (ci-time). On the eight-core machine CI runs on, the longest chain is one
-lock run and the faults.
+The run named here is the clean-clone CI of commit d2cba4d (`taskset -c 0,1 /usr/bin/time bash
+.ci/run`, with ../shared beside the clone and an empty HOME): exit 0, SIGNOFF OPEN, 1 h 08 min of wall
+time (4,076 s) and 124 minutes of CPU (7,278 s user and 152 s system), against the plan's 80 minutes
+and 140 CPU-minutes. Each bench's time is the wall time of its run in the sign-off logs, for benches
+that run one ngspice deck at a time, and the lock bench's own CPU count. The model bench runs three
+decks at once, so its wall time includes waits for a slot; its CPU was about 380 to 420 s a corner
+when run alone at tt and ss. The faults' CPU is the rest of the total. One other ngspice run (the
+lock bench at tt and 300 MHz) used another core of the machine for the first 30 minutes of the CI.
+bench lock, the last large bench that signoff starts, left one core idle for about seven minutes while
+its ff run finished.
 
 The sweeps that left CI are make targets whose runs are recorded in `doc/stage_sweeps.rst`,
 `doc/peripheral_sweeps.rst` and `doc/lock_runs.rst`: the whole line table at every code
 (`make stage-table-full`), the switch margins over every walk step (`make stage-margins`), the sampler
 sweep (`make sampler-sweep`), the 20 us stopped-reference runs at 110 °C (`make stopped`), the held jump
-sweep (`make jump`) and the whole loop on transistors (`make lock-full`).
+sweep (`make jump`), the whole loop on transistors (`make lock-full`), the lock bench at 300 MHz
+(`make lock FREF=300M`, doc/lock_runs.rst) and each block's shortest bench at the crossings of the
+ranges (`make -k -j4 crossings`, doc/crossings.rst).
 
 ## Tools
 
@@ -202,5 +212,6 @@ the bridges), `make stage`, `make stage-table-full`, `make stage-margins`, `make
 - doc/registers.rst: register map, the activation sequence and the bring-up code
 - doc/design_review.rst: the review findings, their fixes and the tests that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
+- doc/crossings.rst: each block's shortest bench at the crossings of the ranges
 - doc/lock_runs.rst, doc/stage_sweeps.rst, doc/peripheral_sweeps.rst: the runs and sweeps kept outside
   CI, with their CPU time and results
