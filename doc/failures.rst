@@ -280,3 +280,15 @@ the 16-unit capacitors on the 8-unit switch node read relock in 128, 128 and 96 
 under 160, although the table shows the fault (bit 3 about three times its weight, bit 4 almost none).
 At ss the bring-up run then fails one step and six model cases miss. Fix: the fault is aimed at the
 bring-up row, which it fails at ss.
+
+**A band skip moved a locked output by 15 LSB (S1).** The skip to fine 4 of the next band assumed overlaps
+of 4 to 9 codes, and the schematic line has 5 to 20 (tt 7 to 19). The coarse cells run from 56 to 104 ps
+a stage at tt, because a leaf select opens one gate in each group, so four taps drive an open gate and
+its group node. A band whose tap has few loaded taps ahead of it starts early, and one with many
+starts late. A one-stage deck at tt with a tap driver in each cell, so that the chain never sees the
+mux (``dcell`` with a third inverter on its inner node), evened the cells to 76 to 97.5 ps, but the
+step from band 0 (the stage input, with no driver) to band 1 grew to 157 ps at ss and left 1.8 codes of
+overlap there, under the four the specification asks, and a larger first inverter cut the fine span by
+8 %. Fix: the logic lands each skip on the code of about equal delay, from a per-pair table that
+``sizing/landing.py`` takes from the tables at tt, ss and ff (doc/design_review.rst, S1). The stage is
+unchanged.

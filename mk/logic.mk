@@ -6,7 +6,11 @@ VERILATOR ?= verilator
 VERILATOR_JOBS ?= 2
 IVERILOG ?= iverilog
 
-.PHONY: lint-seq logic-bench
+.PHONY: lint-seq logic-bench landing-check
+
+# the band landings in the sequencer, the model and the bench against the line tables they come from
+landing-check:
+	$(PYTHON) sizing/landing.py --check
 
 # the sequencer alone must also elaborate in Icarus, which cannot read the regblock
 lint-seq:

@@ -1,4 +1,5 @@
 #include "cases.h"
+#include "landing.h"
 
 #include <algorithm>
 #include <cmath>
@@ -31,15 +32,15 @@ std::string bits(unsigned value, int width) {
     return text;
 }
 
-// one tracking step as the logic takes it, skipping the band overlap
+// one tracking step as the logic takes it, skipping to the code of about equal delay
 int step_code(int code, int direction) {
     int coarse = code >> 5, fine = code & 31;
     if (direction > 0) {
         if (fine < 31) return code + 1;
-        return coarse < 15 ? ((coarse + 1) << 5) | 4 : code;
+        return coarse < 15 ? ((coarse + 1) << 5) | int(LANDING[coarse]) : code;
     }
     if (fine > 0) return code - 1;
-    return coarse > 0 ? ((coarse - 1) << 5) | 27 : code;
+    return coarse > 0 ? ((coarse - 1) << 5) | int(31 - LANDING[coarse - 1]) : code;
 }
 
 double lock_error(const Loop& loop, const Params& params) {
@@ -182,11 +183,18 @@ void band_drift(Context& context, int updates_per_lsb) {
 
     double over = (high - low) / lsb * updates_per_lsb * 8 * low;
     bool lost = false, failed = false, crossed_up = false, crossed_down = false;
+    unsigned last_code = start.frozen.code;
+    double largest_move = 0;
     auto watch = [&](const Update& update) {
         lost = lost || update.lost;
         failed = failed || update.fail;
         if ((update.line.code >> 5) == unsigned(band + 1)) crossed_up = true;
         if (crossed_up && (update.line.code >> 5) == unsigned(band)) crossed_down = true;
+        bool tracking = update.state == TRACK || update.state == AVERAGING;
+        if (tracking && !update.held && (update.line.code >> 5) != (last_code >> 5))
+            largest_move = std::max(largest_move,
+                                    std::fabs(params.line_ps[update.line.code] - params.line_ps[last_code]) / lsb);
+        last_code = update.line.code;
         return false;
     };
     long updates = long(over / (8 * low)) + 40;
@@ -195,7 +203,11 @@ void band_drift(Context& context, int updates_per_lsb) {
     loop.core.ramp_period(low, over);
     run_until(loop, watch, updates);
     context.note(format("period %.1f to %.1f ps and back, one LSB in %d updates", low, high, updates_per_lsb));
+    context.note(format("largest line move at a band change %.2f LSB", largest_move));
     context.check(crossed_up && crossed_down, "the code crossed the band edge both ways");
+    // A skip that lands far from the code of equal delay is a phase step on a locked output. Four
+    // LSB is half the run that sets LOST.
+    context.check(largest_move <= 4.0, "the line moved by 4 LSB or less at each band change");
     context.check(!lost, "no LOST");
     context.check(!failed, "no FAIL");
     context.check(loop.lock(), "locked at the end");

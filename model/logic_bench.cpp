@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "cases.h"
+#include "landing.h"
 #include "verilated.h"
 
 using namespace drover;
@@ -23,15 +24,15 @@ const int MESSAGES_KEPT = 3;
 unsigned coarse_of(unsigned code) { return code >> 5; }
 unsigned fine_of(unsigned code) { return code & 31; }
 
-// tracking step of the logic, which skips the band overlap
+// tracking step of the logic, which skips to the code of about equal delay
 unsigned track_step(unsigned code, int direction) {
     unsigned coarse = coarse_of(code), fine = fine_of(code);
     if (direction > 0) {
         if (fine < 31) return code + 1;
-        return coarse < 15 ? ((coarse + 1) << 5) | 4 : code;
+        return coarse < 15 ? ((coarse + 1) << 5) | LANDING[coarse] : code;
     }
     if (fine > 0) return code - 1;
-    return coarse > 0 ? ((coarse - 1) << 5) | 27 : code;
+    return coarse > 0 ? ((coarse - 1) << 5) | (31 - LANDING[coarse - 1]) : code;
 }
 
 unsigned track_steps(unsigned code, int count) {

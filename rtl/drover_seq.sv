@@ -52,6 +52,29 @@ module drover_seq (
         return b;
     endfunction
 
+    // fine code after a skip up from band lower, from sizing/landing.py; a skip down to band
+    // lower lands on 31 minus it, so either skip moves the line by about one code
+    function automatic logic [4:0] landing(input logic [3:0] lower);
+        case (lower)
+            4'd0: return 5'd7;
+            4'd1: return 5'd14;
+            4'd2: return 5'd14;
+            4'd3: return 5'd7;
+            4'd4: return 5'd14;
+            4'd5: return 5'd14;
+            4'd6: return 5'd18;
+            4'd7: return 5'd7;
+            4'd8: return 5'd10;
+            4'd9: return 5'd14;
+            4'd10: return 5'd14;
+            4'd11: return 5'd7;
+            4'd12: return 5'd14;
+            4'd13: return 5'd15;
+            4'd14: return 5'd19;
+            default: return 5'd0;
+        endcase
+    endfunction
+
     function automatic logic [3:0] thermometer(input logic [1:0] n);
         return 4'((5'd1 << n) - 5'd1);
     endfunction
@@ -99,7 +122,7 @@ module drover_seq (
     assign short = !pd_late;
     assign harmonic_ok = !h90 && h270 && t90 && !t270;
 
-    // tracking step with band skip
+    // tracking step, skipping to the code of about equal delay in the next band
     logic [3:0] step_coarse;
     logic [4:0] step_fine;
     logic       step_skip, step_end;
@@ -114,7 +137,7 @@ module drover_seq (
             else if (coarse == 4'd15) step_end = 1'b1;
             else begin
                 step_coarse = coarse + 4'd1;
-                step_fine = 5'd4;
+                step_fine = landing(coarse);
                 step_skip = 1'b1;
             end
         end else begin
@@ -122,7 +145,7 @@ module drover_seq (
             else if (coarse == 4'd0) step_end = 1'b1;
             else begin
                 step_coarse = coarse - 4'd1;
-                step_fine = 5'd27;
+                step_fine = 5'd31 - landing(coarse - 4'd1);
                 step_skip = 1'b1;
             end
         end

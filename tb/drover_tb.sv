@@ -186,6 +186,28 @@ module drover_tb;
         return length_ps(line.table_now, code_in, count);
     endfunction
 
+    `include "landing.svh"
+
+    // one tracking step as the sequencer takes it, across a band by its landing
+    function automatic logic [8:0] track_step(input logic [8:0] code_in, input bit up);
+        logic [3:0] band = code_in[8:5];
+        logic [4:0] fine = code_in[4:0];
+        if (up) begin
+            if (fine != 5'd31) return code_in + 9'd1;
+            if (band == 4'd15) return code_in;
+            return {band + 4'd1, landing_fine(band)};
+        end
+        if (fine != 5'd0) return code_in - 9'd1;
+        if (band == 4'd0) return code_in;
+        return {band - 4'd1, 5'd31 - landing_fine(band - 4'd1)};
+    endfunction
+
+    function automatic logic [8:0] track_steps(input logic [8:0] code_in, input int count);
+        logic [8:0] result = code_in;
+        for (int k = 0; k < (count < 0 ? -count : count); k++) result = track_step(result, count > 0);
+        return result;
+    endfunction
+
     // code that the walk and fine search settle on: the highest band that
     // starts below the period, then the longest code in it below the period
     function automatic logic [8:0] ideal_code(input real period_ps);
@@ -343,9 +365,10 @@ module drover_tb;
         bit   no_lost = 1'b1;
 
         set_line(corner, 2000.0, 0.5, 0.0);
+        // from below the upper band's start to above this band's top, so that the code must cross
         edge_ps = code_length({band, 5'd31}, 0);
-        low_ps = edge_ps - 8.0 * lsb_now();
-        high_ps = edge_ps + 10.0 * lsb_now();
+        low_ps = code_length({band + 4'd1, 5'd0}, 0) - 3.0 * lsb_now();
+        high_ps = edge_ps + 3.0 * lsb_now();
         line.period_ps = low_ps;
         reset_seq();
         clear_dr4();
@@ -547,7 +570,7 @@ module drover_tb;
         real        error_ps;
         freeze_at(corner, from_ps);
         line.period_ps = to_ps;
-        target = 9'(int'(ideal_code(to_ps)) + delta);
+        target = track_steps(ideal_code(to_ps), delta);
         clear_dr4();
         command(1'b0, 1'b0, 1'b1, target);
         wait_lock(80, updates);

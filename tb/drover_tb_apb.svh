@@ -339,7 +339,7 @@
                                      ctrl_error(), ctrl_jumps.text()));
 
                     // relock from a preload two codes off
-                    target = 9'(int'(ctrl.code_bin) + (from_top == 1 ? 2 : -2));
+                    target = track_steps(ctrl.code_bin, from_top == 1 ? 2 : -2);
                     ctrl_jumps.clear();
                     apb_write(PRELOAD_ADDRESS, {23'd0, target});
                     apb_write(CTRL_ADDRESS, ACTIVATE | PRELOAD_EN);

@@ -1,30 +1,42 @@
 package line_pkg;
 
-    // per-stage delay table, linear in coarse and fine
+    // per-stage delay table, linear in fine, with the coarse cells of the schematic line: an open
+    // leaf gate loads its tap, so a band's start moves with the open taps ahead of it
     typedef struct {
         string name;
         real   stage_ps;     // stage at the minimum code
-        real   cell_ps;      // coarse cell
+        real   cell_ps;      // mean coarse cell
         real   span_ps;      // fine span, 31 units
         real   vernier_ps;   // vernier unit on one stage
     } table_t;
 
+    // stage, mean cell and span of the schematic tables of the CI of d2cba4d (bench model)
     function automatic table_t corner_table(input string name);
         table_t t;
         t.name = name;
         case (name)
-            "ss": begin t.stage_ps = 350.0; t.cell_ps = 170.0; t.span_ps = 1.15 * 170.0; end
-            "ff": begin t.stage_ps = 110.0; t.cell_ps = 55.0;  t.span_ps = 1.30 * 55.0;  end
-            default: begin t.stage_ps = 170.0; t.cell_ps = 80.0; t.span_ps = 1.20 * 80.0; end
+            "ss": begin t.stage_ps = 320.4; t.cell_ps = 113.9; t.span_ps = 169.8; end
+            "ff": begin t.stage_ps = 183.6; t.cell_ps = 62.8;  t.span_ps = 109.6; end
+            default: begin t.stage_ps = 237.7; t.cell_ps = 80.6; t.span_ps = 133.1; end
         endcase
         t.vernier_ps = t.span_ps / 31.0;
         return t;
     endfunction
 
+    // start of band k in mean coarse cells, from the same typical table
+    function automatic real band_start(input logic [3:0] band);
+        case (band)
+            0: return 0.000;  1: return 1.263;  2: return 2.201;  3: return 3.125;
+            4: return 4.406;  5: return 5.327;  6: return 6.231;  7: return 6.921;
+            8: return 8.210;  9: return 9.357;  10: return 10.296;  11: return 11.224;
+            12: return 12.483;  13: return 13.399;  14: return 14.303;  default: return 14.999;
+        endcase
+    endfunction
+
     // 0 to 360 degree delay of the four stages, binary code
     function automatic real length_ps(input table_t t, input logic [8:0] code_bin,
                                       input int vernier_count);
-        return 4.0 * (t.stage_ps + real'(code_bin[8:5]) * t.cell_ps
+        return 4.0 * (t.stage_ps + band_start(code_bin[8:5]) * t.cell_ps
                       + real'(code_bin[4:0]) * t.span_ps / 31.0)
                + real'(vernier_count) * t.vernier_ps;
     endfunction

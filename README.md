@@ -40,7 +40,7 @@ ref_in -> inbuf -+-> lgate -+-> stage 1 -+-> stage 2 -+-> stage 3 -+-> stage 4 -
 | div8 | spice/div8.spice | self-correcting Johnson counter of static flip-flops with retimed load and sample windows |
 | codecap | spice/codecap.spice | static code register loaded from the logic in the load window, with no reset |
 | line, core | spice/line.spice, spice/core.spice | the four stages with their phase buffers, and the whole analog core |
-| drover_ctrl | rtl/ | sequencer, APB3 register block (generated from rtl/drover.rdl) and clock-domain crossings |
+| drover_ctrl | rtl/ | sequencer, APB3 register block (generated from rtl/drover.rdl) and clock-domain crossings; a tracking step across a band lands on the code of about equal delay, from the per-pair table that sizing/landing.py takes from the line tables at tt, ss and ff |
 | loop model | model/ | event-driven C++ loop simulator around the Verilated drover_ctrl |
 | bring-up | sw/bringup.c | reset, preload, activate, lock, freeze and open loop over the generated header |
 
@@ -205,7 +205,8 @@ so it is not part of CI.
 Other targets: `make lock-behav` (the same deck with a behavioural core, for debugging the logic and
 the bridges), `make stage`, `make stage-table-full`, `make stage-margins`, `make sampler-sweep`,
 `make periph-bench`, `make stopped`, `make jump`, `make logic-bench`, `make logic-bench-model`,
-`make regs-bench`, `make logic-reset`, `make rdl`.
+`make regs-bench`, `make logic-reset`, `make rdl`, `make landing-check` (the band landings in the logic, the
+model and the bench against `python3 sizing/landing.py`, which writes them from sizing/tables).
 
 ## Documents
 
