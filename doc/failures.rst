@@ -290,5 +290,7 @@ mux (``dcell`` with a third inverter on its inner node), evened the cells to 76 
 step from band 0 (the stage input, with no driver) to band 1 grew to 157 ps at ss and left 1.8 codes of
 overlap there, under the four the specification asks, and a larger first inverter cut the fine span by
 8 %. Fix: the logic lands each skip on the code of about equal delay, from a per-pair table that
-``sizing/landing.py`` takes from the tables at tt, ss and ff (doc/design_review.rst, S1). The stage is
-unchanged.
+``sizing/landing.py`` takes from the line tables at tt, ss and ff (doc/design_review.rst, S1). The stage is
+unchanged. The first table came from the model bench's one-stage tables, which extrapolate band 0 from
+bands 2 and 12 and put the 0/1 landing at 7 where the line wants 9 to 13, so a skip there moved the line
+by 5.0 LSB at tt and 5.4 at ff. The landings are now taken from the whole line at every code.

@@ -276,7 +276,105 @@ four-code train), and the largest, 19.3 codes, at bands 6/7 and 14/15.
 Four stages of the one-stage deck read the line 19 to 20 ps long at the band starts of bands 7, 8 and
 15, and 87 ps short at code 31.
 
-Not run
--------
+Whole line table at ss and ff
+-----------------------------
 
-``make stage-table-full`` has not been run at ss or ff.
+The line at every code at ss and at ff ran as six runs side by side, of two or three bands each
+(``CORNER=ss python3 bench/stage.py --folder build/stage/table-full/ss-A-B --table-full A-B``), on the
+schematic of the stage that the tt table measured. The runs took 9,611 s of CPU at ss (395 to 580 s a
+band) and 7,823 s at ff, each with its trailing one-stage sweep. Every band is monotonic at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line, codes 0 and 511
+     - Largest coarse cell
+     - Fine steps
+     - Least overlap
+     - Four stages of one, worst
+   * - ss
+     - 1.256 and 8.773 ns
+     - 146.0 ps
+     - 8.0 to 40.4 ps
+     - 4.27 codes (bands 3/4)
+     - 86.8 ps short at code 31
+   * - ff
+     - 0.719 and 4.939 ns
+     - 82.5 ps
+     - 4.9 to 27.2 ps
+     - 8.42 codes (bands 7/8)
+     - 64.7 ps short at code 31
+
+The band overlaps, in fine codes of the upper band, follow the pattern of tt at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bands
+     - 0/1
+     - 1/2
+     - 2/3
+     - 3/4
+     - 4/5
+     - 5/6
+     - 6/7
+     - 7/8
+     - 8/9
+     - 9/10
+     - 10/11
+     - 11/12
+     - 12/13
+     - 13/14
+     - 14/15
+   * - tt
+     - 12.33
+     - 13.51
+     - 13.79
+     - 6.97
+     - 13.87
+     - 14.13
+     - 19.28
+     - 6.91
+     - 8.93
+     - 14.01
+     - 14.06
+     - 8.08
+     - 14.11
+     - 14.26
+     - 19.30
+   * - ss
+     - 9.03
+     - 11.33
+     - 11.68
+     - 4.27
+     - 11.85
+     - 12.06
+     - 17.78
+     - 4.31
+     - 6.59
+     - 12.13
+     - 12.11
+     - 5.56
+     - 12.23
+     - 12.34
+     - 17.80
+   * - ff
+     - 12.72
+     - 14.71
+     - 15.15
+     - 8.45
+     - 15.13
+     - 15.50
+     - 20.57
+     - 8.42
+     - 10.21
+     - 15.21
+     - 15.39
+     - 9.44
+     - 15.37
+     - 15.63
+     - 20.56
+
+The three tables are kept, merged by band, in sizing/tables/line_tt.csv, line_ss.csv and line_ff.csv,
+from which ``sizing/landing.py`` takes the logic's band landings (doc/design_review.rst, S1).

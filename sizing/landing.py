@@ -13,13 +13,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLES = [ROOT / "sizing" / "tables" / f"model_{corner}.params" for corner in ("tt", "ss", "ff")]
+TABLES = [ROOT / "sizing" / "tables" / f"line_{corner}.csv" for corner in ("tt", "ss", "ff")]
 HEADER = ROOT / "model" / "landing.h"
 TB_INCLUDE = ROOT / "tb" / "landing.svh"
 SEQUENCER = ROOT / "rtl" / "drover_seq.sv"
 FINE_CODES = 32
 BANDS = 16
-CODE_LINE = re.compile(r"code (\d+) (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 
 
 class TableError(ValueError):
@@ -27,27 +26,31 @@ class TableError(ValueError):
 
 
 def read_table(path):
-    """(corner, {code: line ps}) of a model parameter file; every code must be there once."""
-    corner, table = None, {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        line = line.strip()
-        if not line or line.startswith("#"):
+    """(corner, {code: line ps}) of a line table, line_<corner>.csv with the columns code and line_ns as
+    make stage-table-full writes them, after any lines that start with '#'. Every code must be there
+    once."""
+    path = Path(path)
+    match = re.fullmatch(r"line_(\w+)\.csv", path.name)
+    if not match:
+        raise TableError(f"{path}: not a line_<corner>.csv table")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    if not lines or lines[0].strip() != "code,line_ns":
+        raise TableError(f"{path}: no 'code,line_ns' header")
+    table = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
             continue
-        if line.startswith("corner "):
-            corner = line.split()[1]
-        elif line.startswith("code"):
-            match = CODE_LINE.match(line)
-            if not match:
-                raise TableError(f"{path}:{number}: unreadable code line {line!r}")
-            code = int(match.group(1))
-            if code in table or code >= FINE_CODES * BANDS:
-                raise TableError(f"{path}:{number}: code {code} repeated or out of range")
-            table[code] = float(match.group(2))
-    if corner is None:
-        raise TableError(f"{path}: no corner line")
+        fields = line.split(",")
+        try:
+            code, value = int(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise TableError(f"{path}:{number}: unreadable line {line!r}") from None
+        if len(fields) != 2 or code in table or not 0 <= code < FINE_CODES * BANDS:
+            raise TableError(f"{path}:{number}: code {code} repeated, out of range or with extra fields")
+        table[code] = value * 1e3
     if len(table) != FINE_CODES * BANDS:
         raise TableError(f"{path}: {len(table)} codes, not {FINE_CODES * BANDS}")
-    return corner, table
+    return match.group(1), table
 
 
 def ideal_landings(table):

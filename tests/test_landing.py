@@ -16,9 +16,8 @@ def line_table(cells, span=310.0, start=1000.0):
     return table
 
 
-def params_text(corner, table):
-    return "\n".join([f"corner {corner}"] + [f"code {code} {value:.4f}" for code, value in sorted(table.items())]
-                     + ["end"]) + "\n"
+def csv_text(table, comment="# test table"):
+    return "\n".join([comment, "code,line_ns"] + [f"{code},{value / 1e3:.7f}" for code, value in sorted(table.items())]) + "\n"
 
 
 class Landing(unittest.TestCase):
@@ -55,22 +54,28 @@ class Landing(unittest.TestCase):
     def test_missing_and_garbled_tables_fail(self):
         table = line_table([200.0] * 15)
         with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "model.params"
-            path.write_text(params_text("tt", table))
-            self.assertEqual(landing.read_table(path)[0], "tt")
+            path = Path(folder) / "line_tt.csv"
+            path.write_text(csv_text(table))
+            corner, read = landing.read_table(path)
+            self.assertEqual(corner, "tt")
+            self.assertAlmostEqual(read[33], table[33], places=3)
             short = dict(table)
             del short[300]
-            path.write_text(params_text("tt", short))
+            path.write_text(csv_text(short))
             with self.assertRaises(landing.TableError):
                 landing.read_table(path)
-            path.write_text(params_text("tt", table).replace("code 17 ", "code 17 x"))
+            path.write_text(csv_text(table).replace("\n17,", "\n17,x"))
             with self.assertRaises(landing.TableError):
                 landing.read_table(path)
-            path.write_text(params_text("tt", table).replace("corner tt\n", ""))
+            path.write_text(csv_text(table).replace("code,line_ns", "code,line_ps"))
             with self.assertRaises(landing.TableError):
                 landing.read_table(path)
+            other = Path(folder) / "table_tt.csv"
+            other.write_text(csv_text(table))
+            with self.assertRaises(landing.TableError):
+                landing.read_table(other)
             with self.assertRaises(FileNotFoundError):
-                landing.read_table(Path(folder) / "absent.params")
+                landing.read_table(Path(folder) / "line_ss.csv")
 
     def test_sequencer_lines_are_compared(self):
         values = list(range(15))
