@@ -315,7 +315,7 @@ Cases found in simulation
      - DR3's skip to fine 4 of the next band (fine 27 of the band below) assumed overlaps of 4 to 9 codes. The line table at tt (``make stage-table-full``, schematic) has overlaps of 6.9 to 19.3 codes, lowest at bands 3/4, 7/8 and 11/12 and highest at 6/7 and 14/15, and the ss line reads 4.24 at 7/8. A skip across 6/7 at tt therefore shortens the line by about 15 line LSBs (about 260 ps, 56 degrees at 600 MHz) on an output that LOCK calls locked, and the walk back takes about 15 updates in one direction, so LOST fires. No fixed landing keeps the walk under eight updates both ways over a 4-to-19-code spread.
      - serious
      - A skip lands on the code of about equal delay in the next band. The uneven cells come from the mux: a leaf select opens one gate in each of the four groups, so four taps carry an open gate and its group node, and a band starts early or late by the number of loaded taps ahead of its own (a fit to the tt table gives about 18 ps a loaded tap a stage). The pattern is the same at every corner (ss about 2 codes of overlap under tt, ff about 1 over). ``sizing/landing.py`` takes, for each band pair, the first code of the upper band longer than fine 31 of the lower one in the line tables at tt, ss and ff (``make stage-table-full``, doc/stage_sweeps.rst), and keeps the value halfway between the corners (7 to 19). A skip up from band k lands on that fine code and a skip down to band k on 31 minus it. On those tables a skip moves the line by -1.0 to 1.1 LSB at tt, -2.9 to 3.1 at ss and -1.3 to 2.4 at ff, against up to 15 before.
-     - The model's band_drift case at every corner, which also fails a band change that moves the line by more than 4 LSB. Built with the fixed landing, it read a 9.51 LSB move and LOST at tt (0.75 and 3.80 LSB at ss and ff). The logic bench's band_drift case, and the SystemVerilog bench's dr3 cases, now from 3 LSB below the upper band's start to 3 LSB above the lower band's top on a line model with the measured coarse cells.
+     - The model's band_drift case at every corner, which also fails a band change that moves the line by more than 4 LSB. Built with the fixed landing, it read a 9.51 LSB move and LOST at tt (0.75 and 3.80 LSB at ss and ff, on the model tables of the CI of d2cba4d). In the CI of 2db77bf it passes at tt and ff (0.41 and 0.80 LSB) and misses at ss with no LOST: the skip there crosses bands 0/1, whose fine span the model's one-stage table puts 113 ps under the line (6.21 LSB on the model against 2.4 to 2.9 LSB on the line), a listed miss (model-cases). The logic bench's band_drift case, and the SystemVerilog bench's dr3 cases, now from 3 LSB below the upper band's start to 3 LSB above the lower band's top on a line model with the measured coarse cells.
 
 Departures from the architecture
 --------------------------------

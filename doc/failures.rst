@@ -294,3 +294,9 @@ overlap there, under the four the specification asks, and a larger first inverte
 unchanged. The first table came from the model bench's one-stage tables, which extrapolate band 0 from
 bands 2 and 12 and put the 0/1 landing at 7 where the line wants 9 to 13, so a skip there moved the line
 by 5.0 LSB at tt and 5.4 at ff. The landings are now taken from the whole line at every code.
+
+**The divider fault timed out at ss.** In the clean-clone CI of 2db77bf the stopped bench of the
+planted div8 fault, whose counter drifts while the reference is stopped, ran past its 3 minutes at ss,
+so the fault was not counted and the sign-off failed. With the fault the bench took 84 to 227 s a corner
+in that CI and the one before it, against 35 to 55 s without. Fix: the stopped bench has 8 minutes and
+the model bench 18 (the fine bank fault reran it in up to 551 s), about twice the longest run of each.

@@ -52,7 +52,7 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-The figures below come from the sign-off run of the clean-clone CI (commit d2cba4d, two cores,
+The figures below come from the sign-off run of the clean-clone CI (commit 2db77bf, two cores,
 `taskset -c 0,1`), schematic, unless a row names another run.
 
 Delay stage (bench `stage`: one stage in the line at fine 0 and 31 of every band, the line at codes 0
@@ -106,14 +106,18 @@ phases):
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | cold lock, worst from the ACTIVATE write | at most 255 cycles | 184 | 160 | 208 |
-| relock from a preload within 2 codes | at most 160 cycles | 144 | 88 | 144 |
+| relock from a preload within 2 codes | at most 160 cycles | 88 | 88 | 88 |
 | 50 MHz reference ends in FAIL | 1 | 1 | 1 | 1 |
 | failed bring-up steps | 0 | 0 | 0 | 0 |
-| model cases missed (listed) | | 2 (band_drift, fast_drift) | 0 | 1 (ripple) |
+| model cases missed (listed) | | 1 (fast_drift) | 2 (band_drift, fast_drift) | 1 (ripple) |
 
-At ff the ripple case froze 9.0 ps from its clean run, against half the mean line LSB (7.1 ps); in the CI of
-4ee37b9 it passed, on a table that lay up to 0.5 ps longer. band_drift at tt goes LOST after a band
-skip (doc/design_review.rst, S1).
+The relock figure was 144 cycles at tt and ff in the CI of d2cba4d, whose preloads two tracking steps
+off followed the fixed landings at fine 4 and 27; the drop has not been traced further. At ff the ripple case froze 9.0 ps
+from its clean run, against half the mean line LSB (7.1 ps). fast_drift at tt goes LOST in the
+catch-up after a vernier search, which holds the code for 24 updates of a drift of one LSB in six. At
+ss both drift cases cross bands 0 and 1, where the skip moves the model's line by 6.21 LSB against
+the 4 the cases allow, with no LOST: the model's one-stage table puts band 0's fine span 113 ps under
+the line, on which the same skip moves 2.4 to 2.9 LSB (doc/design_review.rst, S1).
 
 Peripheral blocks (benches `sampler`, `stopped` and `hold`):
 
