@@ -52,7 +52,7 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-The figures below come from the sign-off run of the clean-clone CI (commit 2db77bf, two cores,
+The figures below come from the sign-off run of the clean-clone CI (commit 1cd8a11, two cores,
 `taskset -c 0,1`), schematic, unless a row names another run.
 
 Delay stage (bench `stage`: one stage in the line at fine 0 and 31 of every band, the line at codes 0
@@ -93,7 +93,7 @@ frozen error):
 | core power, closed / open loop (logic not included) | 5.46 / 5.46 mW | 5.07 / 5.00 mW | 5.83 / 5.82 mW |
 | line on the core less four stages near lock | 9.4 ps | 57.6 ps | 2.8 ps |
 | model against transistors, code trajectory / edge error | 0 % / 0.061 % | 0 % / 0.081 % | 0 % / 0.029 % |
-| CPU of the bench | 815 s | 742 s | 832 s |
+| CPU of the bench | 881 s | 804 s | 859 s |
 
 At ss the lock code lies in band 0, where one stage of stage 2's kind reads the line's fine 31 well
 short (doc/stage_sweeps.rst), hence the large residual; the settling run is fitted to the line read on
@@ -150,26 +150,25 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 | Bench | What CI runs | Time a corner, tt / ss / ff | `minutes` | CPU total |
 |---|---|---|---|---|
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, model tests | | | 2 min |
-| stage | one stage at fine 0 and 31 of every band, the line at codes 0 and 511 and at the least-overlap pair, switch margins, fine edge, fine switch | 781 / 803 / 645 s | 24 | 37 min |
-| model | one stage at 29 codes in two halves beside the detector, the tap duty, the model's cases and rows | 339 / 434 / 284 s of wall time; about 400 s of CPU | 12 | 20 min |
-| lock | one stage at the band ends near a quarter period, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector beside them, and the model | 815 / 742 / 832 s of CPU | 32 | 40 min |
-| sampler | true lock, 2T and T/2, one case each | 13 / 13 / 14 s | 2 | 0.7 min |
-| stopped | the core with the reference stopped 20 us high and 20 us low | 55 / 40 / 41 s | 3 | 2.3 min |
-| hold | the line at power-up and at three holds | 65 / 49 / 68 s | 5 | 3.1 min |
-| logic | the logic bench around the model and the Icarus reset test | 9 s (no corners) | 3 | 0.2 min |
-| faults | the fine bank fault reruns bench model, the divider fault bench stopped, the unheld-jump fault bench logic, each at every corner | | | about 19 min (717 s of wall time) |
-| total | | | | 124 min |
+| stage | one stage at fine 0 and 31 of every band, the line at codes 0 and 511 and at the least-overlap pair, switch margins, fine edge, fine switch | 877 / 925 / 1097 s | 24 | 48 min |
+| model | one stage at 29 codes in two halves beside the detector, the tap duty, the model's cases and rows | 431 / 274 / 367 s of wall time; about 400 s of CPU | 18 | 20 min |
+| lock | one stage at the band ends near a quarter period, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector beside them, and the model | 881 / 804 / 859 s of CPU | 32 | 42 min |
+| sampler | true lock, 2T and T/2, one case each | 12 / 13 / 16 s | 2 | 0.7 min |
+| stopped | the core with the reference stopped 20 us high and 20 us low | 46 / 36 / 49 s | 8 | 2.2 min |
+| hold | the line at power-up and at three holds | 65 / 50 / 59 s | 5 | 2.9 min |
+| logic | the logic bench around the model and the Icarus reset test | 8 s (no corners) | 3 | 0.1 min |
+| faults | the fine bank fault reruns bench model, the divider fault bench stopped, the unheld-jump fault bench logic, each at every corner | | | about 19 min (695 s of wall time) |
+| total | | | | 137 min |
 
-The run named here is the clean-clone CI of commit d2cba4d (`taskset -c 0,1 /usr/bin/time bash
-.ci/run`, with ../shared beside the clone and an empty HOME): exit 0, SIGNOFF OPEN, 1 h 08 min of wall
-time (4,076 s) and 124 minutes of CPU (7,278 s user and 152 s system), against the plan's 80 minutes
+The run named here is the clean-clone CI of commit 1cd8a11 (`taskset -c 0,1 /usr/bin/time bash
+.ci/run`, with ../shared beside the clone and an empty HOME): exit 0, SIGNOFF OPEN, 1 h 14 min of wall
+time (4,446 s) and 137 minutes of CPU (8,042 s user and 187 s system), against the plan's 80 minutes
 and 140 CPU-minutes. Each bench's time is the wall time of its run in the sign-off logs, for benches
 that run one ngspice deck at a time, and the lock bench's own CPU count. The model bench runs three
 decks at once, so its wall time includes waits for a slot; its CPU was about 380 to 420 s a corner
-when run alone at tt and ss. The faults' CPU is the rest of the total. One other ngspice run (the
-lock bench at tt and 300 MHz) used another core of the machine for the first 30 minutes of the CI.
-bench lock, the last large bench that signoff starts, left one core idle for about seven minutes while
-its ff run finished.
+when run alone at tt and ss. The faults' CPU is the rest of the total. Nothing else ran on the machine
+during this CI. The CI of 2db77bf before it (1 h 09 min) failed on the divider fault, whose stopped
+bench ran past its 3-minute time-out at ss (doc/failures.rst).
 
 The sweeps that left CI are make targets whose runs are recorded in `doc/stage_sweeps.rst`,
 `doc/peripheral_sweeps.rst` and `doc/lock_runs.rst`: the whole line table at every code
