@@ -355,12 +355,56 @@ void preload_trajectory(Context& context) {
                         bits(run.frozen.vernier, 4).c_str(), run.frozen_error_ps));
 }
 
+// from the preset state of the transistor closed loop: TRACK at the start code, to the freeze
+void track_trajectory(Context& context) {
+    const Params& params = context.params;
+    const CaseOptions& options = context.options;
+    if (options.preload < 0 || options.preload > 511) {
+        context.check(false, "the track case needs --preload CODE from 0 to 511");
+        return;
+    }
+    Loop loop(params, period_ps(options.fref_hz));
+    std::ofstream file;
+    if (!options.out_file.empty()) {
+        file.open(options.out_file);
+        if (!file) {
+            context.check(false, "cannot write " + options.out_file);
+            return;
+        }
+        file << "update time_ns state code vernier line_code line_vernier error_ps\n";
+    }
+    loop.on_update = [&](const Update& update) {
+        if (options.trace) print_update(context.out, update, loop);
+        if (!file) return;
+        file << format("%ld %.4f %s %u %u %u %u %.3f\n", update.number, update.time * 1e-3,
+                       state_name(update.state), update.next.code, update.next.vernier, update.line.code,
+                       update.line.vernier, update.error_ps);
+    };
+    loop.preset_track(unsigned(options.preload));
+    long cycles = -1;
+    bool fail = false;
+    run_until(loop,
+              [&](const Update& update) {
+                  if (update.fail) fail = true;
+                  if (update.lock && cycles < 0) cycles = long(std::ceil(update.time / loop.core.period() - 1e-9));
+                  return fail || (cycles >= 0 && update.frozen);
+              },
+              options.updates);
+    loop.run_updates(3);
+    Setting frozen = loop.core.stage_setting(4);
+    context.check(cycles >= 0 && !fail, format("locked in %ld reference cycles from TRACK at code %d", cycles,
+                                               options.preload));
+    context.check(loop.last_update().frozen, "frozen");
+    context.note(format("frozen code %u vernier %s, 0 to 360 error %.1f ps", frozen.code,
+                        bits(frozen.vernier, 4).c_str(), loop.core.line_ps() - loop.core.period()));
+}
+
 }  // namespace
 
 const std::vector<std::string>& case_names() {
     static const std::vector<std::string> names = {
         "cold16", "cold128", "band_drift", "fast_drift", "step_300_600", "step_600_300", "step_600_300_lost_first",
-        "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched", "preload"};
+        "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched", "preload", "track"};
     return names;
 }
 
@@ -380,6 +424,7 @@ CaseResult run_case(const std::string& name, const Params& params, const CaseOpt
     else if (name == "activate_after_fail") activate_after_walk(context, true);
     else if (name == "too_long_latched") too_long_latched(context);
     else if (name == "preload") preload_trajectory(context);
+    else if (name == "track") track_trajectory(context);
     else throw std::runtime_error("unknown case '" + name + "'");
     return context.result;
 }

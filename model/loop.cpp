@@ -117,6 +117,24 @@ void Loop::run_updates(long count) {
     while (updates_ < target) advance();
 }
 
+void Loop::preset_track(unsigned code) {
+    auto* root = top_->rootp;
+    top_->presetn = 1;
+    root->drover_ctrl__DOT__u_loop_reset__DOT__chain = 3;
+    root->drover_ctrl__DOT__u_seq__DOT__running_q = 1;
+    root->drover_ctrl__DOT__u_seq__DOT__state_q = LOAD;
+    root->drover_ctrl__DOT__u_seq__DOT__after_q = TRACK;
+    root->drover_ctrl__DOT__u_seq__DOT__target_q = code & 511;
+    root->drover_ctrl__DOT__u_seq__DOT__gray_q = ((code >> 5) ^ (code >> 6)) & 15;
+    root->drover_ctrl__DOT__u_seq__DOT__fine_q = code & 31;
+    root->drover_ctrl__DOT__u_seq__DOT__vernier_q = 0;
+    root->drover_ctrl__DOT__u_seq__DOT__line_en_q = 0;
+    root->drover_ctrl__DOT__u_seq__DOT__pd_en_q = 1;
+    root->drover_ctrl__DOT__u_seq__DOT__preload_mode_q = 1;
+    top_->eval();
+    publish(now_);
+}
+
 void Loop::idle_pclk(int cycles) {
     long target = pclk_rises_ + cycles;
     while (pclk_rises_ < target) advance();

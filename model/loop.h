@@ -48,6 +48,9 @@ public:
     void idle_pclk(int cycles);
     void run_until(double time);
     void run_updates(long updates);
+    // the logic's state after a preload jump's load edge, with the code in the line: what the
+    // transistor closed loop starts from (bench/cosim/drover_cosim.v, PRESET)
+    void preset_track(unsigned code);
 
     std::function<void(const Update&)> on_update;
     long updates() const { return updates_; }

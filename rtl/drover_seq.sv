@@ -6,7 +6,10 @@ module drover_seq (
     input  logic       closed_live,
     input  logic       avg128,
     input  logic       preload_en,
+    // a preload's fine bits go unused, because the fine search starts at fine 16
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [8:0] preload,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic       pd_late,
     input  logic       h90,
     input  logic       h270,
@@ -164,14 +167,18 @@ module drover_seq (
     assign reversals_next = reversals_q + {2'b00, reversal};
 
     // average
-    logic        tracking, average_done, stepping;
+    logic        tracking, average_done, keep_closed, searching, stepping;
     logic [15:0] sum_total;
     logic [8:0]  average_code;
     logic [4:0]  average_base;
 
     assign tracking = (state_q == TRACK) || (state_q == AVERAGE);
     assign average_done = (state_q == AVERAGE) && (count_q == (avg128_q ? 7'd127 : 7'd15));
-    assign stepping = tracking && !average_done;
+    // with CLOSED held the loop only tracks, and each average is kept for readback alone, because
+    // a search holds the code for 24 updates and a drifting period then trips LOST
+    assign keep_closed = closed_q && closed_live;
+    assign searching = average_done && !keep_closed;
+    assign stepping = tracking && !searching;
     assign sum_total = sum_q + {7'd0, code_bin};
     assign average_code = avg128_q ? sum_total[15:7] + {8'd0, sum_total[6]}
                                    : sum_total[12:4] + {8'd0, sum_total[3]};
@@ -197,12 +204,21 @@ module drover_seq (
 
     // A wrong harmonic before lock restarts a preload with a cold walk, but
     // ends a cold walk in FAIL, because a new walk would find the same code.
+    // Eight steps in one direction restart the walk before lock as after it.
     logic checked, lost_event, harmonic_fail;
 
     assign checked = tracking || (state_q == VERNIER);
-    assign lost_event = checked && (lock_q || preload_mode_q)
-                      && (!harmonic_ok || (lock_q && stepping && run_next == 4'd8));
+    assign lost_event = checked && (((lock_q || preload_mode_q) && !harmonic_ok)
+                                    || (stepping && run_next == 4'd8));
     assign harmonic_fail = (state_q == TRACK) && !lock_q && !preload_mode_q && !harmonic_ok;
+
+    // No lock of the operating range lies at coarse 12 or above, and a line of five periods reads
+    // as a true lock to every sampler, so such a preload walks cold. Any other preload lands on
+    // fine 16 of its band for a fine search, because a binary code within 2 of the lock can lie
+    // across a band edge, many codes away in delay, and the preload's band always holds the lock.
+    logic preload_ok;
+
+    assign preload_ok = preload_en && (preload[8:5] < 4'd12);
 
     always_comb begin
         gray_d = gray_q;
@@ -241,9 +257,10 @@ module drover_seq (
             if (start) begin
                 closed_d = closed;
                 avg128_d = avg128;
-                preload_mode_d = preload_en;
-                target_d = preload_en ? preload : 9'd0;
-                if (preload_en) after_d = TRACK;
+                preload_mode_d = preload_ok;
+                target_d = preload_ok ? {preload[8:5], 5'b10000} : 9'd0;
+                trial_d = 5'b10000;
+                if (preload_ok) after_d = SAR;
                 else after_d = WALK;
                 fail_d = 1'b0;
                 lost_d = 1'b0;
@@ -328,7 +345,7 @@ module drover_seq (
                         lock_d = 1'b0;
                         pd_en_d = 1'b0;
                         state_d = FAILED;
-                    end else if (average_done) begin
+                    end else if (searching) begin
                         mean_d = average_code;
                         base_fine_d = average_base;
                         fine_d = average_base + 5'd1;
@@ -355,6 +372,11 @@ module drover_seq (
                         end else if (step_skip) begin
                             sum_d = '0;
                             count_d = '0;
+                        end else if (average_done) begin
+                            avg_code_d = average_code;
+                            avg_vernier_d = '0;
+                            sum_d = '0;
+                            count_d = '0;
                         end else begin
                             sum_d = sum_total;
                             count_d = count_q + 7'd1;
@@ -374,17 +396,9 @@ module drover_seq (
                             vernier_d = thermometer(position_kept[1:0]);
                             avg_code_d = {coarse, base_fine_q + {4'd0, position_kept[2]}};
                             avg_vernier_d = position_kept[1:0];
-                            direction_valid_d = 1'b0;
-                            run_d = '0;
-                            if (closed_q && closed_live) begin
-                                sum_d = '0;
-                                count_d = '0;
-                                state_d = AVERAGE;
-                            end else begin
-                                frozen_d = 1'b1;
-                                pd_en_d = 1'b0;
-                                state_d = FROZEN;
-                            end
+                            frozen_d = 1'b1;
+                            pd_en_d = 1'b0;
+                            state_d = FROZEN;
                         end else begin
                             position_d = position_next;
                             fine_d = base_fine_q + {4'd0, position_next[2]};

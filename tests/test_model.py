@@ -48,16 +48,17 @@ class TestModelBuild(unittest.TestCase):
             self.assertEqual(proc.returncode, 2, name)
             self.assertNotIn("PASS", proc.stdout)
 
-    def test_trajectory_file_from_a_preload(self):
+    def test_trajectory_file_from_track(self):
         with tempfile.TemporaryDirectory() as folder:
             out = Path(folder) / "trajectory.txt"
-            proc = run_model("--params", CASES / "model_params_linear.txt", "--case", "preload", "--preload", 45,
+            proc = run_model("--params", CASES / "model_params_linear.txt", "--case", "track", "--preload", 45,
                              "--out", out)
             self.assertEqual(proc.returncode, 0, proc.stdout)
             rows = [line.split() for line in out.read_text().splitlines()[1:]]
         self.assertGreater(len(rows), 20)
-        tracking = [row for row in rows if row[2] == "TRACK"]
-        self.assertEqual(int(tracking[0][5]), 45)
+        # the release edge, then the first reading at the start code
+        self.assertEqual(rows[0][2], "TRACK")
+        self.assertEqual(int(rows[1][5]), 45)
         # tracking moves the code by one per update once the preload is in the line
         codes = [int(row[3]) for row in rows if row[2] == "TRACK"]
         self.assertTrue(codes and all(abs(b - a) <= 1 for a, b in zip(codes, codes[1:])))
