@@ -25,7 +25,7 @@ VERNIER_CODE = 0
 # bands below SPLIT_BAND, and the rest with the upper weight band
 SPLIT_BAND = 12
 CASES = ["cold16", "cold128", "band_drift", "fast_drift", "step_300_600", "step_600_300", "step_600_300_lost_first",
-         "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched"]
+         "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched", "preload_top", "preload_2t", "preload_edge_600", "preload_edge_300"]
 
 ROW = re.compile(r"^(lock|relock) fref_mhz=(\d+) (start|target)=(-?\d+) cycles=(\d+)$")
 FAIL_ROW = re.compile(r"^fail_50mhz state=(\w+) fail=([01])$")

@@ -23,6 +23,7 @@ std::string format(const char* pattern, ...) {
 namespace {
 
 const long NO_LOCK = 99999;
+const long RELOCK_LIMIT_CYCLES = 160;
 const long IDLE_UPDATES = 4;
 const long SETTLE_UPDATES = 400;
 
@@ -94,7 +95,7 @@ LockRun lock_run(Loop& loop, bool closed, bool avg128, int preload, long max_upd
     double written = loop.now();
     bool dropped = !loop.lock();
     bool taken = false;
-    run_until(loop,
+    bool ended = run_until(loop,
               [&](const Update& update) {
                   // FAIL and LOCK of the previous command stand until this one is taken
                   if (update.state == HOLD) taken = true;
@@ -109,6 +110,9 @@ LockRun lock_run(Loop& loop, bool closed, bool avg128, int preload, long max_upd
                   return run.locked && (!until_frozen || update.frozen);
               },
               max_updates);
+
+    // the final setting is registered on the frozen update and reaches the line one update later
+    if (until_frozen && ended && loop.last_update().frozen) loop.run_updates(2);
     run.frozen = loop.core.stage_setting(4);
     run.frozen_error_ps = loop.core.line_ps() - loop.core.period();
     return run;
@@ -148,6 +152,30 @@ struct Context {
 };
 
 double one_period_tolerance(const Params& params) { return 2 * params.lsb_ps(); }
+
+bool check_at_period(Context& context, const Loop& loop, const std::string& when) {
+    double error = lock_error(loop, context.params);
+    return context.check(std::fabs(error) <= one_period_tolerance(context.params),
+                         format("%s at one period (%.1f ps from the lock point, line %.2f periods)", when.c_str(),
+                                error, loop.core.line_ps() / loop.core.period()));
+}
+
+// the code whose line is nearest the given delay plus the detector offset
+int table_code(const Params& params, double line_ps) {
+    double want = line_ps + params.offset_ps;
+    int best = 0;
+    for (int code = 0; code < CODES; ++code)
+        if (std::fabs(params.line_ps[code] - want) < std::fabs(params.line_ps[best] - want)) best = code;
+    return best;
+}
+
+// frozen code of a cold lock, the true lock code of the preload cases
+int cold_code(const Params& params, double hz) {
+    Loop loop(params, period_ps(hz));
+    start_loop(loop);
+    LockRun run = lock_run(loop, false, false, -1, 300, true);
+    return run.locked && !run.fail && loop.last_update().frozen ? int(run.frozen.code) : -1;
+}
 
 void cold(Context& context, bool avg128) {
     Loop loop(context.params, period_ps(context.options.fref_hz));
@@ -251,7 +279,7 @@ void frequency_step(Context& context, double from_hz, double to_hz, bool unequal
                          loop.core.period()));
 }
 
-Setting frozen_with(Context& context, int mode, double& line_ps) {
+Setting frozen_with(Context& context, int mode, double& line_ps, double& error_ps) {
     Loop loop(context.params, period_ps(context.options.fref_hz));
     if (mode == 0) trace_to(loop, context.out, false);
     else trace_to(loop, context.out, context.options.trace);
@@ -269,15 +297,18 @@ Setting frozen_with(Context& context, int mode, double& line_ps) {
               },
               300);
     loop.core.ripple_pp_ps = 0;
+    bool frozen = loop.last_update().frozen;
+    if (frozen) loop.run_updates(2);
     line_ps = loop.core.line_ps();
+    error_ps = lock_error(loop, context.params);
     if (!disturbed) context.note("the vernier search was never reached");
-    return loop.last_update().frozen ? loop.core.stage_setting(4) : Setting{999, 0};
+    return frozen ? loop.core.stage_setting(4) : Setting{999, 0};
 }
 
 void vernier_disturbed(Context& context, int mode) {
-    double clean_line = 0, line = 0;
-    Setting clean = frozen_with(context, 0, clean_line);
-    Setting result = frozen_with(context, mode, line);
+    double clean_line = 0, line = 0, clean_error = 0, error = 0;
+    Setting clean = frozen_with(context, 0, clean_line, clean_error);
+    Setting result = frozen_with(context, mode, line, error);
     context.note(format("clean freeze code %u vernier %s, line %.1f ps", clean.code, bits(clean.vernier, 4).c_str(),
                         clean_line));
     context.note(format("%s freeze code %u vernier %s, line %.1f ps", mode == 1 ? "one bad reading:" : "25 ps pp ripple:",
@@ -285,6 +316,11 @@ void vernier_disturbed(Context& context, int mode) {
     context.check(clean.code != 999 && result.code != 999, "both runs froze");
     context.check(std::fabs(line - clean_line) <= context.params.lsb_ps() / 2,
                   format("frozen line within half an LSB of the clean run (%.1f ps)", line - clean_line));
+    double tolerance = one_period_tolerance(context.params);
+    context.check(std::fabs(clean_error) <= tolerance,
+                  format("clean run frozen at one period (%.1f ps from the lock point)", clean_error));
+    context.check(std::fabs(error) <= tolerance,
+                  format("disturbed run frozen at one period (%.1f ps from the lock point)", error));
 }
 
 void activate_after_walk(Context& context, bool after_fail) {
@@ -351,8 +387,105 @@ void preload_trajectory(Context& context) {
     LockRun run = lock_run(loop, false, false, options.preload, options.updates, true);
     loop.run_updates(3);
     context.check(run.locked, format("locked in %ld reference cycles from PRELOAD %d", run.cycles, options.preload));
+    context.check(loop.last_update().frozen, "frozen");
     context.note(format("frozen code %u vernier %s, 0 to 360 error %.1f ps", run.frozen.code,
                         bits(run.frozen.vernier, 4).c_str(), run.frozen_error_ps));
+    check_at_period(context, loop, "frozen");
+}
+
+struct PreloadRun {
+    LockRun run;
+    bool frozen = false;
+    double error_ps = 0;    // frozen line from the lock point
+    long lost_at = -1;      // updates from the ACTIVATE write
+    long locked_at = -1;
+    long wrong_locks = 0;   // updates with LOCK high away from one period
+    double worst_ratio = 1; // line of the worst of them, in periods
+};
+
+// from reset to the freeze after a PRELOAD activation, watching LOST and every update with LOCK high
+PreloadRun preload_run(Context& context, double hz, int preload) {
+    const Params& params = context.params;
+    Loop loop(params, period_ps(hz));
+    PreloadRun result;
+    long written = -1;
+    loop.on_update = [&](const Update& update) {
+        if (context.options.trace) print_update(context.out, update, loop);
+        if (written < 0) return;
+        if (update.lost && result.lost_at < 0) result.lost_at = update.number - written;
+        if (!update.lock) return;
+        if (result.locked_at < 0) result.locked_at = update.number - written;
+        if (std::fabs(update.error_ps - params.offset_ps) > one_period_tolerance(params)) {
+            ++result.wrong_locks;
+            result.worst_ratio = (update.error_ps + loop.core.period()) / loop.core.period();
+        }
+    };
+    start_loop(loop);
+    written = loop.updates();
+    result.run = lock_run(loop, false, false, preload, 300, true);
+    result.frozen = loop.last_update().frozen;
+    result.error_ps = lock_error(loop, params);
+    return result;
+}
+
+void check_preload_run(Context& context, const PreloadRun& result, int preload) {
+    context.check(result.run.locked && !result.run.fail,
+                  format("PRELOAD %d locked in %ld reference cycles", preload, result.run.cycles));
+    context.check(result.wrong_locks == 0,
+                  result.wrong_locks == 0
+                      ? format("PRELOAD %d: LOCK high only at one period", preload)
+                      : format("PRELOAD %d: LOCK high in %ld update(s) away from one period (line %.2f periods)",
+                               preload, result.wrong_locks, result.worst_ratio));
+    context.check(result.frozen, format("PRELOAD %d frozen", preload));
+    context.check(std::fabs(result.error_ps) <= one_period_tolerance(context.params),
+                  format("PRELOAD %d frozen at one period (code %u, %.1f ps from the lock point)", preload,
+                         result.run.frozen.code, result.error_ps));
+}
+
+// Near the top of the code the line can settle at five periods, where every sampler reads a true lock,
+// so PRELOAD 511 must walk cold (DR44).
+void preload_top(Context& context) {
+    double hz = context.options.fref_hz;
+    int lock = cold_code(context.params, hz);
+    context.check(lock >= 0, format("cold lock at %.0f MHz froze at code %d", hz / 1e6, lock));
+    PreloadRun result = preload_run(context, hz, 511);
+    check_preload_run(context, result, 511);
+    context.check(int(result.run.frozen.code) == lock,
+                  format("frozen at code %u, the cold lock's code %d", result.run.frozen.code, lock));
+}
+
+void preload_two_periods(Context& context) {
+    const Params& params = context.params;
+    double hz = context.options.fref_hz;
+    double twice = 2 * period_ps(hz);
+    int preload = table_code(params, twice);
+    context.note(format("PRELOAD %d, line %.1f ps against two periods of %.1f ps", preload, params.line_ps[preload],
+                        twice));
+    if (!context.check(std::fabs(params.line_ps[preload] - params.offset_ps - twice) <= one_period_tolerance(params),
+                       "the table holds a line of two periods"))
+        return;
+    PreloadRun result = preload_run(context, hz, preload);
+    context.check(result.lost_at >= 0, format("LOST %ld updates after the ACTIVATE write", result.lost_at));
+    context.check(result.locked_at < 0 || result.locked_at > result.lost_at,
+                  format("LOCK first high %ld updates after the write, after LOST", result.locked_at));
+    check_preload_run(context, result, preload);
+}
+
+// binary preloads across a band edge, which land many codes from the lock in delay (DR48, DR51)
+void preload_edge(Context& context, double hz, const std::vector<int>& preloads) {
+    int lock = cold_code(context.params, hz);
+    context.check(lock >= 0, format("cold lock at %.0f MHz froze at code %d", hz / 1e6, lock));
+    for (int preload : preloads) {
+        PreloadRun result = preload_run(context, hz, preload);
+        check_preload_run(context, result, preload);
+        if (lock >= 0 && std::abs(preload - lock) <= 2)
+            context.check(result.run.locked && result.run.cycles <= RELOCK_LIMIT_CYCLES,
+                          format("PRELOAD %d, %+d from the lock code, relocked within %ld reference cycles",
+                                 preload, preload - lock, RELOCK_LIMIT_CYCLES));
+        else
+            context.note(format("PRELOAD %d lies %d codes from the lock code, beyond the relock limit's 2 codes",
+                                preload, std::abs(preload - lock)));
+    }
 }
 
 // from the preset state of the transistor closed loop: TRACK at the start code, to the freeze
@@ -404,7 +537,8 @@ void track_trajectory(Context& context) {
 const std::vector<std::string>& case_names() {
     static const std::vector<std::string> names = {
         "cold16", "cold128", "band_drift", "fast_drift", "step_300_600", "step_600_300", "step_600_300_lost_first",
-        "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched", "preload", "track"};
+        "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched", "preload", "track",
+        "preload_top", "preload_2t", "preload_edge_600", "preload_edge_300"};
     return names;
 }
 
@@ -425,6 +559,10 @@ CaseResult run_case(const std::string& name, const Params& params, const CaseOpt
     else if (name == "too_long_latched") too_long_latched(context);
     else if (name == "preload") preload_trajectory(context);
     else if (name == "track") track_trajectory(context);
+    else if (name == "preload_top") preload_top(context);
+    else if (name == "preload_2t") preload_two_periods(context);
+    else if (name == "preload_edge_600") preload_edge(context, 600e6, {62, 63});
+    else if (name == "preload_edge_300") preload_edge(context, 300e6, {318, 319});
     else throw std::runtime_error("unknown case '" + name + "'");
     return context.result;
 }
@@ -492,10 +630,10 @@ Figures run_figures(const Params& params, const std::vector<double>& frequencies
             continue;
         }
         long worst = 0;
-        for (int offset : {-2, -1, 1, 2}) {
-            int preload = target;
-            for (int k = 0; k < std::abs(offset); ++k) preload = step_code(preload, offset > 0 ? 1 : -1);
+        int worst_preload = -1, worst_start = -1;
+        for (int preload = std::max(0, target - 2); preload <= std::min(CODES - 1, target + 2); ++preload) {
             for (int start : relock_starts) {
+                long slowest = 0;
                 for (int phase = 0; phase < phases; ++phase) {
                     Loop loop(params, period_ps(hz));
                     bool ok = prepare(loop, start, hz, phase);
@@ -504,10 +642,20 @@ Figures run_figures(const Params& params, const std::vector<double>& frequencies
                     long cycles = run.locked && ok ? run.cycles : NO_LOCK;
                     if (!run.locked)
                         out << format("  no relock at %.0f MHz, preload %d from code %d\n", hz / 1e6, preload, start);
-                    worst = std::max(worst, cycles);
+                    slowest = std::max(slowest, cycles);
+                }
+                if (slowest > RELOCK_LIMIT_CYCLES)
+                    out << format("  relock over %ld cycles at %.0f MHz: preload %d from code %d, %ld cycles\n",
+                                  RELOCK_LIMIT_CYCLES, hz / 1e6, preload, start, slowest);
+                if (slowest > worst) {
+                    worst = slowest;
+                    worst_preload = preload;
+                    worst_start = start;
                 }
             }
         }
+        out << format("  slowest relock at %.0f MHz from preload %d, start code %d\n", hz / 1e6, worst_preload,
+                      worst_start);
         out << format("relock fref_mhz=%.0f target=%d cycles=%ld\n", hz / 1e6, target, worst);
         worst_relock = std::max(worst_relock, worst);
     }

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 import tempfile
@@ -41,6 +42,29 @@ class TestModelBuild(unittest.TestCase):
         proc = run_model("--params", CASES / "model_params_linear.txt", "--case", "cold16")
         self.assertEqual(proc.returncode, 0, proc.stdout)
         self.assertIn("case cold16 PASS", proc.stdout)
+
+    def test_bench_runs_only_model_cases(self):
+        proc = run_model("--list")
+        self.assertEqual(proc.returncode, 0, proc.stdout)
+        self.assertLessEqual(set(model.CASES), set(proc.stdout.split()))
+
+    def test_preload_cases_on_the_linear_line(self):
+        for name in ("preload_top", "preload_2t", "preload_edge_600", "preload_edge_300"):
+            proc = run_model("--params", CASES / "model_params_linear.txt", "--case", name)
+            self.assertEqual(proc.returncode, 0, proc.stdout)
+            self.assertIn(f"case {name} PASS", proc.stdout)
+
+    def test_relock_from_binary_preloads(self):
+        # the command handshake, the held jump, five fine trials and five tracking updates to the fourth
+        # reversal take 14 updates of 8 cycles (DR51), less up to one update for the phase of the write
+        proc = run_model("--params", CASES / "model_params_linear.txt", "--figures", "--fref", "600M", "--phases", 2)
+        self.assertEqual(proc.returncode, 0, proc.stdout)
+        target = int(re.search(r"^lock code 600 MHz: (\d+)$", proc.stdout, re.M).group(1))
+        slowest = int(re.search(r"^  slowest relock at 600 MHz from preload (\d+)", proc.stdout, re.M).group(1))
+        self.assertLessEqual(abs(slowest - target), 2)
+        cycles = model.figures_from_rows(proc.stdout)["relock_cycles"]
+        self.assertGreaterEqual(cycles, 104)
+        self.assertLessEqual(cycles, 136)
 
     def test_garbled_short_and_missing_files_fail(self):
         for name in ("model_params_garbled.txt", "model_params_short.txt", "model_params_absent.txt"):
