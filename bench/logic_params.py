@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fixed model parameters for the logic bench, shaped like the typical and slow schematic tables."""
+"""Fixed model parameters for the logic bench, shaped like the typical, slow and fast schematic tables."""
 
 import argparse
 import math
@@ -17,6 +17,8 @@ CORNERS = {
                widen=15.0),
     "ss": dict(offset_stage=350.0, cell=154.0, overlap=5.6, vernier=7.6, detector=14.7, gate=140.0,
                widen=21.0),
+    "ff": dict(offset_stage=201.0, cell=86.0, overlap=7.5, vernier=4.6, detector=-8.0, gate=80.0,
+               widen=12.0),
 }
 
 

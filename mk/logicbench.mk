@@ -1,6 +1,6 @@
 LOGICBENCH_RUN ?= build/logicbench
 LOGICBENCH_BIN ?= $(LOGICBENCH_RUN)/logic_bench
-LOGICBENCH_PARAMS := tests/cases/logic_bench_tt.params tests/cases/logic_bench_ss.params
+LOGICBENCH_PARAMS := tests/cases/logic_bench_tt.params tests/cases/logic_bench_ss.params tests/cases/logic_bench_ff.params
 LOGICBENCH_FAULT := $(LOGICBENCH_RUN)/fault
 LOGICBENCH_FAULT_PATCH := $(wildcard tests/cases/logic_bench_fault_*.patch)
 

@@ -35,10 +35,9 @@ unsigned track_step(unsigned code, int direction) {
     return coarse > 0 ? ((coarse - 1) << 5) | (31 - LANDING[coarse - 1]) : code;
 }
 
-unsigned track_steps(unsigned code, int count) {
-    for (int k = 0; k < std::abs(count); ++k) code = track_step(code, count > 0 ? 1 : -1);
-    return code;
-}
+// where the preload jump puts the line: fine 16 of the preload's band, or code 0 for a cold walk from
+// coarse 12 and above
+unsigned preload_landing(unsigned preload) { return coarse_of(preload) < 12 ? (preload & ~31u) | 16 : 0; }
 
 bool thermometer(unsigned vernier) { return vernier == 0 || vernier == 1 || vernier == 3 || vernier == 7; }
 
@@ -214,6 +213,7 @@ struct Case {
 struct Bench {
     Params typical;
     Params slow;
+    Params fast;
     long failures = 0;
     long updates = 0, jumps = 0;
     int cases = 0, passed = 0;
@@ -250,6 +250,19 @@ double lock_point_error(const Loop& loop, const Params& params) {
 }
 
 double one_period_tolerance(const Params& params) { return 2 * params.lsb_ps(); }
+
+bool off_period(const Update& update, const Params& params) {
+    return std::fabs(update.error_ps - params.offset_ps) > one_period_tolerance(params);
+}
+
+// the code whose line is nearest the given delay plus the detector offset
+unsigned nearest_code(const Params& params, double line_ps) {
+    double want = line_ps + params.offset_ps;
+    unsigned best = 0;
+    for (unsigned code = 0; code < CODES; ++code)
+        if (std::fabs(params.line_ps[code] - want) < std::fabs(params.line_ps[best] - want)) best = code;
+    return best;
+}
 
 // the final setting is registered on the frozen update and reaches the line one update later
 bool wait_frozen(Loop& loop, long updates) {
@@ -314,7 +327,7 @@ void cold(Bench& bench, const Params& params, double hz) {
 void relock(Bench& bench, const Params& params, double hz) {
     Case result{format("relock_%.0f_%s", hz / 1e6, params.corner.c_str())};
     long worst = 0;
-    for (int offset : {-2, -1, 1, 2}) {
+    for (int offset = -2; offset <= 2; ++offset) {
         Loop loop(params, period_ps(hz));
         Monitor monitor(loop);
         start(loop);
@@ -324,7 +337,7 @@ void relock(Bench& bench, const Params& params, double hz) {
             continue;
         }
         unsigned lock_code = loop.core.stage_setting(4).code;
-        unsigned preload = track_steps(lock_code, offset);
+        unsigned preload = unsigned(std::clamp(int(lock_code) + offset, 0, CODES - 1));
         loop.run_updates(3);
 
         bool jumped = false;
@@ -339,8 +352,9 @@ void relock(Bench& bench, const Params& params, double hz) {
         };
         LockRun run = lock_run(loop, false, false, int(preload), 60);
         monitor.watch = nullptr;
-        result.expect(loaded == preload, format("preload %u loaded as %u", preload, loaded));
-        result.expect(after == TRACK, format("after the preload jump the state is %s, not TRACK", state_name(after)));
+        result.expect(loaded == preload_landing(preload),
+                      format("preload %u loaded as %u, not %u", preload, loaded, preload_landing(preload)));
+        result.expect(after == SAR, format("after the preload jump the state is %s, not SAR", state_name(after)));
         result.expect(run.locked && !run.fail, format("no relock from preload %u (lock code %u)", preload, lock_code));
         if (run.locked) {
             worst = std::max(worst, run.cycles);
@@ -616,13 +630,19 @@ void reset_midrun(Bench& bench, const Params& params, double hz, int pclk_cycles
     loop.run_updates(20);
     Setting before = loop.core.stage_setting(4);
 
-    // every change of the line's own setting must fall in a held update
+    // Every change of the line's own setting must fall in a held update. The tracking step registered
+    // on the last edge before the reset is the one exception, because it is loaded as the reset begins.
+    Setting stepped = loop.last_update().next;
+    bool step_allowed = !(stepped == before);
     Setting previous = before;
     bool previous_held = loop.core.line_held();
     long running_changes = 0, released_at = -1, zero_at = -1;
     long reset_at = loop.updates();
     monitor.watch = [&](const Update& update) {
-        if (!(update.line == previous) && !(update.held && previous_held)) ++running_changes;
+        bool changed = !(update.line == previous);
+        if (changed && step_allowed && update.line == stepped && previous == before) changed = false;
+        else if (changed) step_allowed = false;
+        if (changed && !(update.held && previous_held)) ++running_changes;
         if (update.line.code == 0 && zero_at < 0) zero_at = update.number - reset_at;
         if (zero_at >= 0 && !update.held && released_at < 0) released_at = update.number - reset_at;
         previous = update.line;
@@ -653,32 +673,47 @@ void closed_cleared(Bench& bench, const Params& params, double hz) {
     LockRun run = lock_run(loop, true, false, -1, 80);
     result.expect(run.locked, "no closed-loop lock");
 
-    // one whole search with CLOSED set, then back to tracking
-    bool searched = run_until(loop, [](const Update& update) { return update.state == VERNIER; }, 60);
-    bool tracking = searched && run_until(loop, [](const Update& update) { return update.state != VERNIER; }, 60);
-    result.expect(tracking && loop.state() == AVERAGING && !loop.last_update().frozen,
-                  format("with CLOSED set the search ended in %s", state_name(loop.state())));
+    // three averages with CLOSED set: tracking only, with each result kept for readback (DR43)
+    long closed_searches = 0;
+    monitor.watch = [&](const Update& update) {
+        if (update.state == VERNIER || update.frozen) ++closed_searches;
+    };
+    loop.run_updates(3 * 16 + 4);
+    monitor.watch = nullptr;
+    uint32_t kept = loop.read(AVERAGE);
+    unsigned live = loop.core.stage_setting(4).code;
+    double kept_from_live = (params.line_ps[kept & 511] - params.line_ps[live]) / params.lsb_ps();
+    result.note(format("AVERAGE 0x%03x with CLOSED set, line at code %u", kept & 0xfff, live));
+    result.expect(closed_searches == 0, format("%ld update(s) of a vernier search or freeze with CLOSED set",
+                                               closed_searches));
+    result.expect(loop.state() == AVERAGING && loop.lock(),
+                  format("with CLOSED set the loop is in %s, LOCK %d", state_name(loop.state()), loop.lock()));
+    result.expect(((kept >> 9) & 7) == 0 && std::fabs(kept_from_live) <= 2,
+                  format("AVERAGE 0x%03x with CLOSED set is %.1f LSB from the live code %u, or has a vernier",
+                         kept & 0xfff, kept_from_live, live));
 
-    long written = 0, restarted = 0, searches = 0;
+    long written = 0, restarted = 0, searches = 0, search_at = -1, frozen_at = -1;
     bool frozen = false;
     Setting result_setting, frozen_setting;
     unsigned before_freeze = 0;
     unsigned previous_state = loop.state();
     monitor.watch = [&](const Update& update) {
         if (update.state == HOLD) ++restarted;
+        if (update.state == VERNIER && search_at < 0) search_at = update.number - written;
         if (previous_state == VERNIER && update.state != VERNIER) {
             ++searches;
             result_setting = update.next;
         }
         if (update.frozen && !frozen) {
             frozen = true;
+            frozen_at = update.number - written;
             before_freeze = previous_state;
             frozen_setting = update.next;
         }
         previous_state = update.state;
     };
-    loop.write(CTRL, 0);
     written = loop.updates();
+    loop.write(CTRL, 0);
     run_until(loop, [&](const Update&) { return frozen; }, 80);
     loop.run_updates(6);
     monitor.watch = nullptr;
@@ -686,7 +721,12 @@ void closed_cleared(Bench& bench, const Params& params, double hz) {
     uint32_t status = loop.read(STATUS);
     uint32_t code = loop.read(CODE);
     uint32_t average = loop.read(AVERAGE);
-    result.note(format("FROZEN %ld updates after the write", loop.updates() - written));
+    result.note(format("vernier search %ld and FROZEN %ld updates after the write", search_at, frozen_at));
+    // CLOSED reaches the sequencer through a two-stage synchroniser, and the average in progress then
+    // ends within 16 updates
+    result.expect(search_at >= 1 && search_at <= 16 + 3,
+                  format("the vernier search began %ld updates after CLOSED was cleared, not at the next average",
+                         search_at));
     result.expect(reads > 0, "STATUS.FROZEN still clear 20 reads after the freeze");
     result.expect(frozen, "not FROZEN within 80 updates of clearing CLOSED");
     result.expect(restarted == 0, "the write restarted the sequencer");
@@ -716,7 +756,7 @@ void writes_in_flight(Bench& bench, const Params& params, double hz, bool second
             result.absorb(monitor);
             continue;
         }
-        unsigned preload = track_steps(loop.core.stage_setting(4).code, 2);
+        unsigned preload = std::min(loop.core.stage_setting(4).code + 2, unsigned(CODES - 1));
         loop.run_updates(2);
         loop.idle_pclk(phase);
         loop.run_until(loop.now() + phase * 1700.0);
@@ -755,8 +795,10 @@ void writes_in_flight(Bench& bench, const Params& params, double hz, bool second
         if (second_activate && holds > 1) ++taken;
 
         std::string label = format("phase %d: ", phase);
-        result.expect(loaded == preload, label + format("the jump loaded code %u, not the preload %u", loaded, preload));
-        result.expect(after == TRACK, label + format("after the jump the state is %s, not TRACK", state_name(after)));
+        result.expect(loaded == preload_landing(preload),
+                      label + format("the jump to preload %u loaded code %u, not %u", preload, loaded,
+                                     preload_landing(preload)));
+        result.expect(after == SAR, label + format("after the jump the state is %s, not SAR", state_name(after)));
         if (!second_activate) {
             result.expect(!walked, label + "a cold walk ran");
             result.expect(holds == 1, label + format("%ld jumps for one command", holds));
@@ -773,24 +815,168 @@ void writes_in_flight(Bench& bench, const Params& params, double hz, bool second
     bench.report(result);
 }
 
+// closed loop under a drift of one LSB in six updates, which tripped LOST while a search held the code
+// (DR43)
+void closed_drift(Bench& bench, const Params& params, double hz) {
+    const long UPDATES = 200;
+    const int UPDATES_PER_LSB = 6;
+    Case result{format("closed_drift_%.0f_%s", hz / 1e6, params.corner.c_str())};
+    double lsb = params.lsb_ps();
+    Loop loop(params, period_ps(hz));
+    Monitor monitor(loop);
+    start(loop);
+    LockRun first = lock_run(loop, true, false, -1, 80);
+    result.expect(first.locked, "no closed-loop lock before the drift");
+
+    double from = loop.core.period();
+    double to = from + lsb * UPDATES / UPDATES_PER_LSB;
+    long lost = 0, failed = 0, unlocked = 0, searched = 0, far = 0;
+    double worst = 0;
+    long worst_at = -1;
+    long began = loop.updates();
+    monitor.watch = [&](const Update& update) {
+        lost += update.lost;
+        failed += update.fail;
+        unlocked += !update.lock;
+        searched += update.state == VERNIER || update.frozen;
+        unsigned wanted = nearest_code(params, loop.core.period());
+        double distance = std::fabs(params.line_ps[update.line.code] - params.line_ps[wanted]) / lsb;
+        if (distance > 2) ++far;
+        if (distance > worst) {
+            worst = distance;
+            worst_at = update.number - began;
+        }
+    };
+    loop.core.ramp_period(to, UPDATES * 8 * from);
+    loop.run_updates(UPDATES);
+    monitor.watch = nullptr;
+    result.note(format("period %.0f to %.0f ps over %ld updates, code %u to %u", from, loop.core.period(), UPDATES,
+                       first.frozen.code, loop.core.stage_setting(4).code));
+    result.note(format("code at most %.2f LSB from the period's code (update %ld)", worst, worst_at));
+    result.expect(lost == 0, format("LOST in %ld update(s) of the drift", lost));
+    result.expect(failed == 0, format("FAIL in %ld update(s) of the drift", failed));
+    result.expect(unlocked == 0, format("LOCK low in %ld update(s) of the drift", unlocked));
+    result.expect(searched == 0, format("%ld update(s) of a vernier search or freeze with CLOSED set", searched));
+    result.expect(far == 0, format("the code was more than 2 LSB from the period's code in %ld update(s)", far));
+    result.absorb(monitor);
+    bench.report(result);
+}
+
+struct PreloadWatch {
+    unsigned loaded = 999;
+    bool walked = false;
+    long lost_at = -1, locked_at = -1, wrong_locks = 0;
+    double worst_ratio = 1;
+};
+
+void watch_preload(Monitor& monitor, const Loop& loop, const Params& params, PreloadWatch& seen) {
+    long written = loop.updates();
+    monitor.watch = [&seen, &loop, &params, written](const Update& update) {
+        if (update.state == LOAD && seen.loaded == 999) seen.loaded = update.next.code;
+        if (update.state == WALK) seen.walked = true;
+        if (update.lost && seen.lost_at < 0) seen.lost_at = update.number - written;
+        if (!update.lock) return;
+        if (seen.locked_at < 0) seen.locked_at = update.number - written;
+        if (off_period(update, params)) {
+            ++seen.wrong_locks;
+            seen.worst_ratio = (update.error_ps + loop.core.period()) / loop.core.period();
+        }
+    };
+}
+
+void expect_true_locks(Case& result, const PreloadWatch& seen) {
+    result.expect(seen.wrong_locks == 0, format("LOCK high in %ld update(s) away from one period (line %.2f periods)",
+                                                seen.wrong_locks, seen.worst_ratio));
+}
+
+// Near the top of the code the line can settle at five periods, where every sampler reads a true lock,
+// so PRELOAD 511 must walk cold (DR44).
+void preload_top(Bench& bench, const Params& params, double hz) {
+    Case result{format("preload_511_%.0f_%s", hz / 1e6, params.corner.c_str())};
+    unsigned cold_code = 999;
+    {
+        Loop loop(params, period_ps(hz));
+        start(loop);
+        LockRun run = lock_run(loop, false, false, -1, 80);
+        if (result.expect(run.locked && wait_frozen(loop, 80), "no cold lock and freeze for the true lock code"))
+            cold_code = loop.core.stage_setting(4).code;
+    }
+    Loop loop(params, period_ps(hz));
+    Monitor monitor(loop);
+    start(loop);
+    PreloadWatch seen;
+    watch_preload(monitor, loop, params, seen);
+    LockRun run = lock_run(loop, false, false, 511, 80);
+    bool frozen = run.locked && wait_frozen(loop, 80);
+    monitor.watch = nullptr;
+    result.note(format("cold lock froze at code %u", cold_code));
+    result.expect(seen.loaded == 0 && seen.walked, format("the jump loaded code %u, not code 0 for a cold walk",
+                                                          seen.loaded));
+    result.expect(run.locked && !run.fail, "no LOCK, or FAIL, within 80 updates of the ACTIVATE write");
+    if (run.locked) {
+        result.note(format("locked in %ld reference cycles", run.cycles));
+        result.expect(run.cycles <= COLD_LIMIT_CYCLES,
+                      format("lock took %ld reference cycles, over %ld", run.cycles, COLD_LIMIT_CYCLES));
+    }
+    expect_true_locks(result, seen);
+    if (result.expect(frozen, "not FROZEN within 80 updates of LOCK")) {
+        expect_frozen_error(result, loop, params);
+        unsigned code = loop.core.stage_setting(4).code;
+        result.expect(code == cold_code, format("frozen at code %u, not the cold lock's %u", code, cold_code));
+    }
+    result.absorb(monitor);
+    bench.report(result);
+}
+
+// a preload at two periods reads as a lock to the detector, and only the harmonic check tells it apart
+void preload_two_periods(Bench& bench, const Params& params, double hz) {
+    double twice = 2 * period_ps(hz);
+    unsigned preload = nearest_code(params, twice);
+    Case result{format("preload_2t_%.0f_%s", hz / 1e6, params.corner.c_str())};
+    result.note(format("PRELOAD %u, line %.0f ps against two periods of %.0f ps", preload, params.line_ps[preload],
+                       twice));
+    result.expect(std::fabs(params.line_ps[preload] - params.offset_ps - twice) <= one_period_tolerance(params),
+                  "no code of the table has a line of two periods");
+    Loop loop(params, period_ps(hz));
+    Monitor monitor(loop);
+    start(loop);
+    PreloadWatch seen;
+    watch_preload(monitor, loop, params, seen);
+    LockRun run = lock_run(loop, false, false, int(preload), 80);
+    bool frozen = run.locked && wait_frozen(loop, 80);
+    monitor.watch = nullptr;
+    result.note(format("LOST %ld and LOCK %ld updates after the ACTIVATE write", seen.lost_at, seen.locked_at));
+    result.expect(seen.loaded == preload_landing(preload),
+                  format("the jump loaded code %u, not %u", seen.loaded, preload_landing(preload)));
+    result.expect(seen.lost_at >= 0, "no LOST from the line at two periods");
+    result.expect(seen.locked_at < 0 || seen.locked_at > seen.lost_at, "LOCK high before LOST");
+    result.expect(run.locked && !run.fail, "no relock, or FAIL, within 80 updates of the ACTIVATE write");
+    expect_true_locks(result, seen);
+    if (result.expect(frozen, "not FROZEN within 80 updates of LOCK")) expect_frozen_error(result, loop, params);
+    result.absorb(monitor);
+    bench.report(result);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     Verilated::commandArgs(1, argv);
-    if (argc != 3) {
-        std::cerr << "usage: logic_bench TYPICAL_PARAMS SLOW_PARAMS\n";
+    if (argc != 4) {
+        std::cerr << "usage: logic_bench TYPICAL_PARAMS SLOW_PARAMS FAST_PARAMS\n";
         return 2;
     }
     Bench bench;
     try {
         bench.typical = read_params(argv[1]);
         bench.slow = read_params(argv[2]);
+        bench.fast = read_params(argv[3]);
     } catch (const ParamError& error) {
         std::cerr << "logic_bench: " << error.what() << "\n";
         return 2;
     }
     const Params& tt = bench.typical;
     const Params& ss = bench.slow;
+    const Params& ff = bench.fast;
 
     try {
         for (double mhz : {300.0, 400.0, 500.0, 600.0}) cold(bench, tt, mhz * 1e6);
@@ -820,6 +1006,9 @@ int main(int argc, char** argv) {
         reset_midrun(bench, tt, 400e6, 40);
         reset_midrun(bench, tt, 400e6, 1);
         closed_cleared(bench, tt, 450e6);
+        closed_drift(bench, tt, 450e6);
+        preload_top(bench, ss, 600e6);
+        preload_two_periods(bench, ff, 600e6);
         writes_in_flight(bench, tt, 500e6, false);
         writes_in_flight(bench, tt, 500e6, true);
     } catch (const std::exception& error) {
