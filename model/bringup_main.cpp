@@ -14,6 +14,15 @@ namespace {
 Loop* target = nullptr;
 int failures = 0;
 
+// updates of the CTRL write that clears CLOSED, of the vernier search and of the freeze
+struct Opening {
+    long cleared = -1;
+    long searched = -1;
+    long frozen = -1;
+    long closed_searches = 0;
+};
+Opening opening;
+
 void step(bool ok, const std::string& text) {
     std::printf("%s %s\n", ok ? "PASS" : "FAIL", text.c_str());
     if (!ok) ++failures;
@@ -40,6 +49,14 @@ int table_code(const Params& params, double hz) {
 void run(const Params& params, const Scenario& scenario) {
     Loop loop(params, period_ps(scenario.hz));
     target = &loop;
+    opening = Opening{};
+    loop.on_update = [](const Update& update) {
+        if (update.state == VERNIER) {
+            if (opening.cleared < 0) ++opening.closed_searches;
+            else if (opening.searched < 0) opening.searched = update.number;
+        }
+        if (update.frozen && opening.frozen < 0) opening.frozen = update.number;
+    };
 
     drover_config config;
     drover_default_config(&config);
@@ -65,13 +82,30 @@ void run(const Params& params, const Scenario& scenario) {
         step(std::fabs(error) <= 2 * params.lsb_ps(),
              std::string(scenario.name) + ": frozen line " + text + " ps from the lock point");
     }
+
+    // with CLOSED set the loop only tracks, and the search starts at the first average after the clear,
+    // which reaches the sequencer through a two-stage synchroniser
+    if (scenario.closed && status == DROVER_OK) {
+        long length = scenario.average_128 ? 128 : 16;
+        long after = opening.searched - opening.cleared;
+        step(opening.closed_searches == 0,
+             std::string(scenario.name) + ": " + std::to_string(opening.closed_searches) +
+                 " vernier search updates with CLOSED set");
+        step(opening.searched >= 0 && after >= 1 && after <= length + 3 && opening.frozen > opening.searched,
+             std::string(scenario.name) + ": vernier search " + std::to_string(after) +
+                 " updates after CLOSED was cleared, then FROZEN");
+    }
+    loop.on_update = nullptr;
     target = nullptr;
 }
 
 }  // namespace
 
 extern "C" uint32_t drover_read(uint32_t offset) { return target->read(offset); }
-extern "C" void drover_write(uint32_t offset, uint32_t value) { target->write(offset, value); }
+extern "C" void drover_write(uint32_t offset, uint32_t value) {
+    target->write(offset, value);
+    if (offset == CTRL && !(value & 3) && opening.cleared < 0) opening.cleared = target->updates();
+}
 extern "C" void drover_reset(int asserted) { target->set_reset(asserted != 0); }
 
 int main(int argc, char** argv) {
