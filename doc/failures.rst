@@ -300,3 +300,12 @@ planted div8 fault, whose counter drifts while the reference is stopped, ran pas
 so the fault was not counted and the sign-off failed. With the fault the bench took 84 to 227 s a corner
 in that CI and the one before it, against 35 to 55 s without. Fix: the stopped bench has 8 minutes and
 the model bench 18 (the fine bank fault reran it in up to 551 s), about twice the longest run of each.
+
+**The logic bench's uniform line put the band landings 6 LSB off.** The logic bench around the model
+ran on synthetic tables with uniform coarse cells and a uniform overlap, while the sequencer's band
+landings come from the measured whole-line tables, where the mux's loaded taps make the cells uneven.
+In the closed-loop drift case at 450 MHz on the tt set, the step from code 95 to code 110 moved the
+synthetic line by 6.03 LSB and the case failed. On the whole-line table the same case stays within
+1.42 LSB of the period's code. The bench's parameter sets now carry the whole-line tables of tt, ss and
+ff (``bench/logic_params.py``). Once the stage is drawn, the landings and these sets must be taken
+again from the extracted line, because a landing off by a few codes moves a locked line by as many LSB.
