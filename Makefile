@@ -47,7 +47,7 @@ pending:
 
 # each step prints its wall and CPU time; the sign-off verdict sets the exit status, and the pending
 # list is printed after it either way
-TEST_STEPS := unit lint landing-check rdl-check regs-bench logic-bench model-test
+TEST_STEPS := unit lint landing-check rdl-check regs-bench logic-bench logic-reset-fault model-test
 TIMED = /usr/bin/time -f "step $(1): %e s wall, %U s user, %S s system"
 
 test: setup

@@ -34,8 +34,9 @@ logic-bench:
 	  elif [ $$status -ne 0 ]; then echo "logic bench exited with $$status"; exit 1; fi
 
 # Icarus cannot read the regblock's unpacked structs, so the reset test runs on the design as Yosys
-# writes it back out. It prints the number of outputs that showed an unknown bit after reset; a
-# count above 0 is a listed miss, and a run that crashes or ends without its count fails.
+# writes it back out. It prints the number of outputs that showed an unknown bit at any sample from
+# time 0, reset included; a count above 0 is a listed miss, and a run that crashes or ends without
+# its count fails.
 LOGIC_RESET_FAULT := tests/cases/logic_reset_fault.patch
 YOSYS ?= yosys
 VVP ?= vvp

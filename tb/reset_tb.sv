@@ -8,7 +8,7 @@ module reset_tb;
 
     logic        clk_loop = 1'b0;
     logic        pclk = 1'b0;
-    logic        presetn = 1'b0;
+    logic        presetn;
     logic        psel = 1'b0;
     logic        penable = 1'b0;
     logic        pwrite = 1'b0;
@@ -32,6 +32,9 @@ module reset_tb;
     // code, vernier, pd_en, line_en, prdata, pready, lock, fail
     bit [7:0]    unknown = '0;
     int          samples = 0;
+    int          held_samples = 0;
+    int          reset_samples = 0;
+    int          run_samples = 0;
     int          reads = 0;
 
     drover_ctrl dut (
@@ -42,25 +45,41 @@ module reset_tb;
         .lock(lock), .fail(fail)
     );
 
+    // A declaration initialiser raises no event, so the asynchronous resets
+    // would not see the pin fall. The nonblocking assignment makes the fall
+    // an edge at time 0, after every process has started waiting.
+    initial presetn <= 1'b0;
+
     // loop clock of a 500 MHz reference, pclk unrelated
     always #8.0 clk_loop = ~clk_loop;
     always #5.3 pclk = ~pclk;
 
-    bit checking = 1'b0;
-
+    // code and vernier may be unknown only while the line is held
     task automatic sample_pins();
-        if ($isunknown(code)) unknown[0] = 1'b1;
-        if ($isunknown(vernier)) unknown[1] = 1'b1;
+        if (line_en !== 1'b0) begin
+            if ($isunknown(code)) unknown[0] = 1'b1;
+            if ($isunknown(vernier)) unknown[1] = 1'b1;
+        end else held_samples++;
         if ($isunknown(pd_en)) unknown[2] = 1'b1;
         if ($isunknown(line_en)) unknown[3] = 1'b1;
         if ($isunknown(pready)) unknown[5] = 1'b1;
         if ($isunknown(lock)) unknown[6] = 1'b1;
         if ($isunknown(fail)) unknown[7] = 1'b1;
+        if (presetn !== 1'b1) reset_samples++;
+        else run_samples++;
         samples++;
     endtask
 
-    always @(negedge clk_loop) if (checking) sample_pins();
-    always @(negedge pclk) if (checking) sample_pins();
+    // every nanosecond from 0.25 ns, which falls on no clock or input edge
+    bit checking = 1'b1;
+
+    initial begin
+        #0.25;
+        while (checking) begin
+            sample_pins();
+            #1.0;
+        end
+    end
 
     // prdata is judged only in the access phase of a read
     task automatic apb_read(input logic [4:2] address);
@@ -94,7 +113,6 @@ module reset_tb;
         // second loop edge after the loop reset has been released, and CODE
         // follows one readback round trip later.
         repeat (SETTLE_LOOP) @(posedge clk_loop);
-        checking = 1'b1;
         fork
             repeat (CHECK_LOOP) @(posedge clk_loop);
             begin
@@ -105,10 +123,12 @@ module reset_tb;
 
         count = 0;
         for (int k = 0; k < 8; k++) count += int'(unknown[k]);
-        $display("reset_tb: %0d pin samples, %0d reads", samples, reads);
+        $display("reset_tb: %0d pin samples from 0.25 ns, %0d in reset, %0d with the line held, %0d reads",
+                 samples, reset_samples, held_samples, reads);
         $display("unknown: code %0b vernier %0b pd_en %0b line_en %0b prdata %0b pready %0b lock %0b fail %0b",
                  unknown[0], unknown[1], unknown[2], unknown[3], unknown[4], unknown[5], unknown[6], unknown[7]);
-        if (samples == 0 || reads != 8) $fatal(1, "reset_tb sampled nothing");
+        if (reset_samples == 0 || run_samples == 0 || reads != 8)
+            $fatal(1, "reset_tb sampled nothing in reset or after it");
         $display("unknown_outputs = %0d", count);
         $finish;
     end

@@ -198,7 +198,7 @@ Every command does its own set-up on a fresh machine.
 | `make lock CORNER=tt FREF=600M` | the closed loop at one corner: one stage at the band ends picks the lock code, the whole core on transistors with the logic in d_cosim runs from TRACK two codes below it to a declared lock and two held updates, a settling run of the logic around a behavioural core fitted to the line read on the core gives the frozen code, ten open-loop cycles on transistors give the frozen error, and the loop model runs from the same start; it prints a line as each phase starts and ends with a summary |
 | `make model CORNER=tt` | the loop model's parameters measured at the corner, then its cases, lock and relock sweeps and the bring-up run, update by update |
 | `make bringup CORNER=tt` | the C bring-up code compiled with g++ against the loop model and run at the corner |
-| `make test` | unit tests, lint, the register-generation check, the logic benches, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make test` | unit tests, lint, the register-generation check, the logic benches, the Icarus reset test on a copy of the logic with its planted reset bug, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 The whole loop on transistors from a preload activation to the freeze is `make lock-full`. With the
 vernier search taking eight readings a bit it runs about 52 updates, and at tt it took 8,865 s of CPU
@@ -208,7 +208,7 @@ so it is not part of CI.
 Other targets: `make lock-behav` (the same deck with a behavioural core, for debugging the logic and
 the bridges), `make stage`, `make stage-table-full`, `make stage-margins`, `make sampler-sweep`,
 `make periph-bench`, `make stopped`, `make jump`, `make logic-bench`, `make logic-bench-model`,
-`make regs-bench`, `make logic-reset`, `make rdl`, `make landing-check` (the band landings in the logic, the
+`make regs-bench`, `make logic-reset`, `make logic-reset-fault`, `make rdl`, `make landing-check` (the band landings in the logic, the
 model and the bench against `python3 sizing/landing.py`, which writes them from sizing/tables).
 
 ## Documents
