@@ -20,11 +20,15 @@ lint-seq:
 
 # The bench prints every case and ends with the failure count. A failed case is printed as a listed
 # miss and does not fail the target; a bench that crashes or ends without its count does.
+# Unrolled case lists copy every inlined task, and the optimised C++ then takes over a minute of CPU
+# to compile for a run of under a second, so loops stay rolled and the C++ is built at -O0.
+LOGIC_BENCH_BUILD := --unroll-count 1 -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
+
 logic-bench:
 	rm -rf $(LOGIC_BUILD)/bench
 	mkdir -p $(LOGIC_BUILD)/bench
 	$(VERILATOR) --binary --build-jobs $(VERILATOR_JOBS) --timing --timescale 1ns/1ps -Wno-fatal -Wno-WIDTHEXPAND \
-	  --x-assign unique --x-initial unique -Itb rtl/drover_regs.vlt $(LOGIC_RTL) $(LOGIC_TB) \
+	  --x-assign unique --x-initial unique $(LOGIC_BENCH_BUILD) -Itb rtl/drover_regs.vlt $(LOGIC_RTL) $(LOGIC_TB) \
 	  --top-module drover_tb --Mdir $(LOGIC_BUILD)/bench -o drover_tb
 	$(LOGIC_BUILD)/bench/drover_tb +verilator+seed+1 > $(LOGIC_BUILD)/logic_bench.log; \
 	  status=$$?; cat $(LOGIC_BUILD)/logic_bench.log; \

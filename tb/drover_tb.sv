@@ -66,9 +66,10 @@ module drover_tb;
         visited[state] = 1'b1;
     end
 
-    // Every average must come from the codes of the updates just before it,
-    // all in one band, rounded half up. The setting that follows it is checked
-    // against the line by the cases.
+    // Every completed average must come from the codes of the updates just
+    // before it, all in one band, rounded half up. In closed loop it goes to
+    // the AVERAGE register with vernier 0, otherwise to the vernier search,
+    // whose setting the cases check against the line.
     int         average_length = 16;
     logic [8:0] history_code [128];
     logic [3:0] history_state [128];
@@ -76,34 +77,71 @@ module drover_tb;
     int         average_checks = 0;
     int         average_errors = 0;
     int         average_errors_total = 0;
-    logic [3:0] state_seen = '0;
+    bit         average_new = 1'b0;
+    logic [8:0] average_result;
 
     always @(posedge clk) begin
+        bit completed;
+        completed = rst_n && dut.average_done && (dut.searching || !dut.step_skip);
         #1;
-        if (rst_n && state == VERNIER && state_seen == AVERAGE) begin
+        if (completed && (state == VERNIER || state == AVERAGE)) begin
             int sum, i;
-            bit one_band;
+            bit one_band, register_ok;
+            average_result = (state == VERNIER) ? dut.mean_q : avg_code;
+            register_ok = (state == VERNIER) || avg_vernier == 3'd0;
             sum = 0;
             one_band = 1'b1;
             for (int k = 1; k <= average_length; k++) begin
                 i = (history_next - k + 128) % 128;
                 sum += int'(history_code[i]);
-                if (history_state[i] != AVERAGE || history_code[i][8:5] != dut.mean_q[8:5])
+                if (history_state[i] != AVERAGE || history_code[i][8:5] != average_result[8:5])
                     one_band = 1'b0;
             end
             average_checks++;
-            if (!one_band || int'(dut.mean_q) != (sum + average_length / 2) / average_length) begin
+            average_new = 1'b1;
+            if (!one_band || !register_ok
+                || int'(average_result) != (sum + average_length / 2) / average_length) begin
                 average_errors++;
                 average_errors_total++;
                 if (average_errors <= 4)
-                    $display("  average: %0d from %0d codes summing to %0d, one band %0b at %0t",
-                             dut.mean_q, average_length, sum, one_band, $time);
+                    $display("  average: %0d v%0d from %0d codes summing to %0d, one band %0b, in state %0d at %0t",
+                             average_result, avg_vernier, average_length, sum, one_band, state, $time);
             end
         end
         history_code[history_next] = code_bin;
         history_state[history_next] = state;
         history_next = (history_next + 1) % 128;
-        state_seen = state;
+    end
+
+    // Readings in one direction in TRACK and AVERAGE, counted from the start
+    // of TRACK or from the last band crossing, as the sequencer must count
+    // them. The count, state and lock of the edge that first sets LOST are
+    // kept for the cases.
+    int         run_length = 0;
+    logic       run_up = 1'b0;
+    int         run_at_lost = -1;
+    logic [3:0] state_at_lost = '0;
+    logic       lock_at_lost = 1'b0;
+
+    always @(posedge clk) begin
+        logic [3:0] state_before, coarse_before;
+        logic       up, lost_before, lock_before;
+        state_before = state;
+        coarse_before = code_bin[8:5];
+        up = !pd_late;
+        lost_before = lost;
+        lock_before = lock;
+        #1;
+        if (state_before == TRACK || state_before == AVERAGE) begin
+            run_length = (run_length > 0 && up == run_up) ? run_length + 1 : 1;
+            run_up = up;
+            if (rst_n && !lost_before && lost && run_at_lost < 0) begin
+                run_at_lost = run_length;
+                state_at_lost = state_before;
+                lock_at_lost = lock_before;
+            end
+            if (code_bin[8:5] != coarse_before) run_length = 0;
+        end else run_length = 0;
     end
 
     // bench helpers
@@ -133,6 +171,7 @@ module drover_tb;
         preload_en = preload_en_in;
         preload = preload_in;
         visited = '0;
+        run_at_lost = -1;
         average_length = avg128_in ? 128 : 16;
         tick(1);
         start = 1'b0;
@@ -354,21 +393,21 @@ module drover_tb;
         dr2_case("tt", {4'd5, 5'd12}, 0.5, 1'b1);
     endtask
 
-    // slow drift across a band edge in closed loop
+    // slow drift across a band edge in closed loop, then a freeze at a steady period
 
     task automatic dr3_case(input string corner, input logic [3:0] band, input real rate_lsb,
                             input bit long_average);
-        int   updates, averages, bad_averages, bad_verniers, crossings;
-        real  edge_ps, low_ps, high_ps, worst_average, worst_vernier, error;
-        logic was_vernier;
+        int   updates, averages, bad_averages, crossings, frozen_updates;
+        real  low_ps, high_ps, error, worst_track, worst_average, frozen_error;
         logic [3:0] coarse_seen;
-        bit   no_lost = 1'b1;
+        bit   kept = 1'b1;
+        bit   searched;
 
         set_line(corner, 2000.0, 0.5, 0.0);
+
         // from below the upper band's start to above this band's top, so that the code must cross
-        edge_ps = code_length({band, 5'd31}, 0);
         low_ps = code_length({band + 4'd1, 5'd0}, 0) - 3.0 * lsb_now();
-        high_ps = edge_ps + 3.0 * lsb_now();
+        high_ps = code_length({band, 5'd31}, 0) + 3.0 * lsb_now();
         line.period_ps = low_ps;
         reset_seq();
         clear_dr4();
@@ -376,44 +415,46 @@ module drover_tb;
         wait_lock(80, updates);
         averages = 0;
         bad_averages = 0;
-        bad_verniers = 0;
         crossings = 0;
+        worst_track = 0.0;
         worst_average = 0.0;
-        worst_vernier = 0.0;
-        was_vernier = 1'b0;
         coarse_seen = code_bin[8:5];
+        average_new = 1'b0;
         for (int pass = 0; pass < 2; pass++) begin
             int steps = int'((high_ps - low_ps) / (rate_lsb * lsb_now())) + 40;
             for (int k = 0; k < steps; k++) begin
                 real next_ps = line.period_ps + (pass == 0 ? 1.0 : -1.0) * rate_lsb * lsb_now();
                 line.period_ps = (next_ps > high_ps) ? high_ps : (next_ps < low_ps) ? low_ps : next_ps;
                 tick(1);
-                if (lost || fail || !lock) no_lost = 1'b0;
+                if (lost || fail || !lock || state != AVERAGE) kept = 1'b0;
                 if (code_bin[8:5] != coarse_seen) crossings++;
                 coarse_seen = code_bin[8:5];
-
-                // an average is taken on the edge that enters VERNIER, and
-                // its result is final on the edge that leaves it
-                if (!was_vernier && state == VERNIER) begin
-                    error = (code_length(dut.mean_q, 0) - line.period_ps) / lsb_now();
+                error = line_error() / lsb_now();
+                if (magnitude(error) > magnitude(worst_track)) worst_track = error;
+                if (average_new) begin
+                    average_new = 1'b0;
+                    averages++;
+                    error = (code_length(average_result, 0) - line.period_ps) / lsb_now();
                     if (magnitude(error) > magnitude(worst_average)) worst_average = error;
                     if (error < -1.5 || error > 1.5) bad_averages++;
                 end
-                if (was_vernier && state != VERNIER) begin
-                    averages++;
-                    error = line_error() / lsb_now();
-                    if (magnitude(error) > magnitude(worst_vernier)) worst_vernier = error;
-                    if (error < -0.5 || error > 0.25) bad_verniers++;
-                end
-                was_vernier = state == VERNIER;
             end
         end
-        report(updates > 0 && no_lost && averages >= 4 && bad_averages == 0 && bad_verniers == 0
-               && crossings >= 2 && average_checks >= averages && average_checks <= averages + 1 && average_errors == 0 && jumps.errors == 0,
-               $sformatf("dr3 %s band %0d/%0d edge, %0.3f LSB an update%s: lost %0b fail %0b, %0d band changes, %0d averages checked and %0d vernier results (%0d not from one band or misrounded, %0d off), worst average %0.2f LSB (limits -1.5, 1.5), worst vernier result %0.2f LSB (%0d off, limits -0.5, 0.25), %s",
+        searched = visited[VERNIER];
+
+        // CLOSED cleared at the last period, which is held from here on
+        closed_live = 1'b0;
+        wait_state(FROZEN, average_length + 24 + 8, frozen_updates);
+        frozen_error = line_error() / lsb_now();
+        report(updates > 0 && kept && !searched && crossings >= 2 && averages >= 4
+               && bad_averages == 0 && average_checks == averages + 1 && average_errors == 0
+               && frozen_updates > 0 && frozen_error >= -0.5 && frozen_error <= 0.25
+               && jumps.errors == 0,
+               $sformatf("dr3 %s band %0d/%0d edge, %0.3f LSB an update%s: lost %0b fail %0b, %0d band changes, worst line - period while tracking %0.2f LSB, %0d averages to AVERAGE (%0d not from one band or misrounded), worst average - period %0.2f LSB (%0d off, limits -1.5, 1.5), vernier search in closed loop %0b, CLOSED cleared: frozen %0d updates later, code %0d v%0d, line - period %0.2f LSB (limits -0.5, 0.25), %s",
                          corner, band, band + 4'd1, rate_lsb, average_text(long_average),
-                         lost, fail, crossings, average_checks, averages, average_errors, bad_averages, worst_average, worst_vernier,
-                         bad_verniers, dr4_text()));
+                         lost, fail, crossings, worst_track, averages, average_errors, worst_average,
+                         bad_averages, searched, frozen_updates, code_bin, vernier_count,
+                         frozen_error, dr4_text()));
     endtask
 
     task automatic dr3_cases();
@@ -564,13 +605,11 @@ module drover_tb;
     endtask
 
     task automatic preload_case(input string corner, input real from_ps, input real to_ps,
-                                input int delta, input int limit, input string label);
+                                input logic [8:0] target, input int limit, input string label);
         int         updates, frozen_updates;
-        logic [8:0] target;
         real        error_ps;
         freeze_at(corner, from_ps);
         line.period_ps = to_ps;
-        target = track_steps(ideal_code(to_ps), delta);
         clear_dr4();
         command(1'b0, 1'b0, 1'b1, target);
         wait_lock(80, updates);
@@ -579,9 +618,9 @@ module drover_tb;
         report(updates > 0 && updates <= limit && !visited[WALK] && !lost && frozen_updates > 0
                && magnitude(error_ps) <= 0.25 * lsb_now() + 0.01
                && jumps.errors == 0,
-               $sformatf("%s %s preload %0d (lock code %0d, offset %0d): lock %0d updates (%0d cycles with handshake, limit %0d updates, 160 cycles), walk %0b, frozen error %0.1f ps, %s",
-                         label, corner, target, ideal_code(to_ps), delta, updates,
-                         8 * (updates + 2), limit, visited[WALK], error_ps, dr4_text()));
+               $sformatf("%s %s preload %0d (lock code %0d): lock %0d updates (%0d cycles with handshake, limit %0d updates, 160 cycles), walk %0b, lost %0b, frozen code %0d v%0d, error %0.1f ps, %s",
+                         label, corner, target, ideal_code(to_ps), updates, 8 * (updates + 2), limit,
+                         visited[WALK], lost, code_bin, vernier_count, error_ps, dr4_text()));
     endtask
 
     task automatic preload_cases();
@@ -594,7 +633,8 @@ module drover_tb;
             foreach (rates[j]) begin
                 period_ps = inner_period(real'(rates[j]));
                 foreach (deltas[k])
-                    preload_case(corners[i], period_ps, period_ps, deltas[k], 18, "preload");
+                    preload_case(corners[i], period_ps, period_ps, track_steps(ideal_code(period_ps), deltas[k]),
+                                 18, $sformatf("preload %0d steps", deltas[k]));
             end
         end
 
@@ -604,9 +644,89 @@ module drover_tb;
             set_line(corners[i], 2000.0, 0.5, 0.0);
             slow_ps = inner_period(300.0);
             fast_ps = inner_period(600.0);
-            preload_case(corners[i], fast_ps, slow_ps, 2, 18, "relock 600 -> 300 MHz");
-            preload_case(corners[i], slow_ps, fast_ps, -2, 18, "relock 300 -> 600 MHz");
+            preload_case(corners[i], fast_ps, slow_ps, track_steps(ideal_code(slow_ps), 2), 18,
+                         "relock 600 -> 300 MHz");
+            preload_case(corners[i], slow_ps, fast_ps, track_steps(ideal_code(fast_ps), -2), 18,
+                         "relock 300 -> 600 MHz");
         end
+    endtask
+
+    // Binary preloads within 2 of a lock at fine 0 lie on both sides of the
+    // band edge, and the two below it are many codes long in delay. The fine
+    // search in the preload's band must find the lock there.
+    task automatic edge_preload_cases();
+        string      corners[3] = '{"tt", "ss", "ff"};
+        logic [3:0] bands[3] = '{4'd2, 4'd1, 4'd10};
+        real        period_ps;
+        logic [8:0] lock_code;
+        foreach (corners[i]) begin
+            set_line(corners[i], 2000.0, 0.5, 0.0);
+            period_ps = code_length({bands[i], 5'd0}, 0) + 0.5 * lsb_now();
+            lock_code = ideal_code(period_ps);
+            for (int delta = -2; delta <= 2; delta++)
+                preload_case(corners[i], period_ps, period_ps, 9'(int'(lock_code) + delta), 18,
+                             $sformatf("band edge, %0.0f MHz, binary preload %0d", 1.0e6 / period_ps, delta));
+        end
+    endtask
+
+    // a preload at coarse 12 or above walks cold
+
+    task automatic high_preload_case(input string corner, input real mhz, input logic [8:0] target);
+        int  updates, frozen_updates;
+        real error_ps;
+        freeze_at(corner, 1.0e6 / mhz);
+        clear_dr4();
+        command(1'b0, 1'b0, 1'b1, target);
+        wait_lock(80, updates);
+        wait_state(FROZEN, 40, frozen_updates);
+        error_ps = line_error();
+        report(updates > 0 && 8 * (updates + 2) <= 255 && visited[WALK] && !lost && !fail
+               && frozen_updates > 0 && magnitude(error_ps) <= 0.25 * lsb_now() + 0.01
+               && jumps.errors == 0,
+               $sformatf("high preload %s %0.0f MHz preload %0d (coarse %0d): walk %0b, lost %0b, lock %0d updates (%0d cycles with handshake, budget 255), frozen code %0d v%0d, line - period %0.1f ps, %s",
+                         corner, mhz, target, target[8:5], visited[WALK], lost, updates, 8 * (updates + 2),
+                         code_bin, vernier_count, error_ps, dr4_text()));
+    endtask
+
+    task automatic high_preload_cases();
+        high_preload_case("ss", 600.0, 9'd511);
+        high_preload_case("ss", 600.0, 9'd384);
+        high_preload_case("tt", 300.0, 9'd400);
+        high_preload_case("ff", 300.0, 9'd384);
+    endtask
+
+    // eight readings one way in TRACK before lock set LOST and restart the walk
+
+    task automatic early_run_case(input string label, input bit preload_en_in, input logic [8:0] target,
+                                  input real step_codes);
+        int  updates, frozen_updates;
+        real period_ps, error_ps;
+        set_line("tt", 2000.0, 0.5, 0.0);
+        period_ps = inner_period(450.0);
+        freeze_at("tt", period_ps);
+        clear_dr4();
+        command(1'b0, 1'b0, preload_en_in, target);
+        if (step_codes != 0.0) begin
+            wait_state(TRACK, 40, updates);
+            line.period_ps = period_ps + step_codes * lsb_now();
+        end
+        wait_state(WALK, 40, updates);
+        wait_lock(80, updates);
+        wait_state(FROZEN, 40, frozen_updates);
+        error_ps = line_error();
+        report(run_at_lost == 8 && state_at_lost == TRACK && !lock_at_lost && lost && !fail
+               && updates > 0 && frozen_updates > 0 && magnitude(error_ps) <= 0.25 * lsb_now() + 0.01
+               && jumps.errors == 0,
+               $sformatf("early run %s: LOST after %0d readings one way (expected 8) in state %0d with lock %0b, relock %0d updates after the walk began, frozen code %0d v%0d, line - period %0.1f ps, %s",
+                         label, run_at_lost, state_at_lost, lock_at_lost, updates, code_bin, vernier_count,
+                         error_ps, dr4_text()));
+    endtask
+
+    task automatic early_run_cases();
+        early_run_case("tt 450 MHz, preload 48 two bands below the lock", 1'b1, 9'd48, 0.0);
+        early_run_case("tt 450 MHz, preload 176 two bands above the lock", 1'b1, 9'd176, 0.0);
+        early_run_case("tt 450 MHz, cold, period 16 codes longer as TRACK begins", 1'b0, 9'd0, 16.0);
+        early_run_case("tt 450 MHz, cold, period 16 codes shorter as TRACK begins", 1'b0, 9'd0, -16.0);
     endtask
 
     // a preload at the wrong harmonic is caught in TRACK before lock
@@ -640,8 +760,9 @@ module drover_tb;
 
     // the held jump, edge by edge
 
-    task automatic jump_case(input string label, input bit preload_en_in, input logic [8:0] target);
-        logic [8:0] old_code;
+    task automatic jump_case(input string label, input bit preload_en_in, input logic [8:0] preload_in,
+                             input logic [8:0] target, input state_t after);
+        logic [8:0] old_code, jumped;
         logic [4:0] line_seen;
         bit         ok;
         old_code = code;
@@ -651,8 +772,9 @@ module drover_tb;
         closed = 1'b0;
         closed_live = 1'b0;
         preload_en = preload_en_in;
-        preload = target;
+        preload = preload_in;
         visited = '0;
+        run_at_lost = -1;
         average_length = 16;
         tick(1);
         start = 1'b0;
@@ -661,30 +783,35 @@ module drover_tb;
         ok = !line_en && code == old_code && state == HOLD;
         line_seen = {line_en, 4'd0};
         tick(1);
+        jumped = code_bin;
         ok &= !line_en && code_bin == target && state == LOAD;
         line_seen[3] = line_en;
         tick(1);
-        ok &= line_en && code_bin == target && state == (preload_en_in ? TRACK : WALK);
+        ok &= line_en && code_bin == target && state == after;
         line_seen[2] = line_en;
         tick(1);
         line_seen[1] = line_en;
         report(ok && jumps.errors == 0 && jumps.jumps <= 1,
-               $sformatf("jump %s from code %0d to %0d: line_en after the command edge and the two next %b, code %0d, state %0d, %s",
-                         label, {gray2bin(old_code[8:5]), old_code[4:0]}, target, line_seen[4:2], code_bin, state,
-                         dr4_text()));
+               $sformatf("jump %s from code %0d to %0d (expected %0d, then state %0d): line_en after the command edge and the two next %b, code %0d, state %0d, %s",
+                         label, {gray2bin(old_code[8:5]), old_code[4:0]}, jumped, target, after,
+                         line_seen[4:2], code_bin, state, dr4_text()));
     endtask
 
     task automatic jump_cases();
         int updates;
         park_at_top("tt");
         set_line("tt", 1.0e6 / 450.0, 0.5, 0.0);
-        jump_case("cold, from the top after FAIL", 1'b0, 9'd0);
+        jump_case("cold, from the top after FAIL", 1'b0, 9'd0, 9'd0, WALK);
         wait_state(FROZEN, 80, updates);
-        jump_case("to a preload while frozen", 1'b1, 9'd300);
-        tick(3);
-        jump_case("cold while tracking", 1'b0, 9'd0);
+        jump_case("to preload 300 while frozen, fine 16 of band 9", 1'b1, 9'd300, 9'd304, SAR);
+        wait_state(TRACK, 12, updates);
+        jump_case("cold while tracking", 1'b0, 9'd0, 9'd0, WALK);
         tick(2);
-        jump_case("to a preload during the walk", 1'b1, 9'd480);
+        jump_case("to preload 383 during the walk, fine 16 of band 11", 1'b1, 9'd383, 9'd368, SAR);
+        tick(2);
+        jump_case("to preload 384 during the search, coarse 12 walks cold", 1'b1, 9'd384, 9'd0, WALK);
+        tick(2);
+        jump_case("to preload 480 during the walk, coarse 15 walks cold", 1'b1, 9'd480, 9'd0, WALK);
         wait_lock(40, updates);
     endtask
 
@@ -753,7 +880,7 @@ module drover_tb;
         bit         held, kept, loaded, released, idle;
         set_line("tt", 1.0e6 / 450.0, 0.5, 0.0);
         reset_seq();
-        command(1'b1, 1'b0, 1'b0, 9'd0);
+        command(1'b0, 1'b0, 1'b0, 9'd0);
         wait_state(during, 120, updates);
         tick(1);
         clear_dr4();
@@ -791,6 +918,13 @@ module drover_tb;
     `include "drover_tb_apb.svh"
 `endif
 
+    // The whole bench takes about 0.4 ms of simulated time. A wait that never
+    // ends stops the run without its failure count, which fails the target.
+    initial begin
+        #2ms;
+        $fatal(1, "logic bench still running after 2 ms of simulated time");
+    end
+
     initial begin
         $display("drover_seq logic bench");
         cold_cases();
@@ -801,6 +935,9 @@ module drover_tb;
         dr11_cases();
         fail_cases();
         preload_cases();
+        edge_preload_cases();
+        high_preload_cases();
+        early_run_cases();
         harmonic_cases();
         jump_cases();
         dr31_case(1'b1);

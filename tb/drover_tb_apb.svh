@@ -432,8 +432,15 @@
         apb_write(CTRL_ADDRESS, ACTIVATE | PRELOAD_EN);
         fork
             begin
-                @(posedge ctrl.start);
-                taken = {ctrl.command.closed, ctrl.command.avg128, ctrl.command.preload_en, ctrl.command.preload};
+                taken = 'x;
+                for (int k = 0; k < 16; k++) begin
+                    @(posedge clk);
+                    if (ctrl.start) begin
+                        taken = {ctrl.command.closed, ctrl.command.avg128, ctrl.command.preload_en,
+                                 ctrl.command.preload};
+                        break;
+                    end
+                end
             end
             begin
                 realtime write_time = apb_write_time;
@@ -458,7 +465,7 @@
                          ctrl_walk, cycles, ctrl_jumps.text()));
     endtask
 
-    // CLOSED cleared while tracking freezes at the next vernier result
+    // CLOSED cleared while tracking freezes after the next completed average
 
     task automatic closed_clear_case();
         real         cycles, period_ps;
