@@ -407,7 +407,9 @@ module regs_tb;
         check(starts == activations, $sformatf("%0d starts for %0d activations", starts, activations));
         group_end();
 
-        // a CTRL write right behind ACTIVATE must not turn a relock into a cold walk
+        // A CTRL write right behind ACTIVATE must not turn a relock into a cold walk. The lock at
+        // target 200 is code 228 (band 7, fine 4), and a preload searches only its own band, so
+        // the preloads are binary codes within 2 of 228.
         group_begin("back-to-back CTRL writes");
         begin
             int starts_before;
@@ -419,9 +421,9 @@ module regs_tb;
             expect_closed = 1'b0;
             expect_avg128 = 1'b0;
             expect_preload_en = 1'b1;
-            expect_preload = 9'd198;
+            expect_preload = 9'd226;
             walked = 1'b0;
-            apb_write(PRELOAD, 32'd198);
+            apb_write(PRELOAD, 32'd226);
             apb_write(CTRL, ACTIVATE | PRELOAD_EN);
             apb_write(CTRL, 32'h0);
             apb_write(CTRL, AVG128 | CLOSED);
@@ -438,9 +440,9 @@ module regs_tb;
             int starts_before;
             starts_before = starts;
             expect_preload_en = 1'b1;
-            expect_preload = 9'd202;
+            expect_preload = 9'd230;
             walked = 1'b0;
-            apb_write(PRELOAD, 32'd202);
+            apb_write(PRELOAD, 32'd230);
             apb_write(CTRL, ACTIVATE | PRELOAD_EN);
             apb_write(PRELOAD, 32'd17);
             poll_status(ACK_BIT, 1'b1, "ACK");
