@@ -634,7 +634,7 @@ module drover_tb;
                 period_ps = inner_period(real'(rates[j]));
                 foreach (deltas[k])
                     preload_case(corners[i], period_ps, period_ps, track_steps(ideal_code(period_ps), deltas[k]),
-                                 18, $sformatf("preload %0d steps", deltas[k]));
+                                 18, $sformatf("%0d tracking steps off,", deltas[k]));
             end
         end
 
@@ -645,9 +645,9 @@ module drover_tb;
             slow_ps = inner_period(300.0);
             fast_ps = inner_period(600.0);
             preload_case(corners[i], fast_ps, slow_ps, track_steps(ideal_code(slow_ps), 2), 18,
-                         "relock 600 -> 300 MHz");
+                         "relock 600 -> 300 MHz,");
             preload_case(corners[i], slow_ps, fast_ps, track_steps(ideal_code(fast_ps), -2), 18,
-                         "relock 300 -> 600 MHz");
+                         "relock 300 -> 600 MHz,");
         end
     endtask
 
@@ -665,7 +665,7 @@ module drover_tb;
             lock_code = ideal_code(period_ps);
             for (int delta = -2; delta <= 2; delta++)
                 preload_case(corners[i], period_ps, period_ps, 9'(int'(lock_code) + delta), 18,
-                             $sformatf("band edge, %0.0f MHz, binary preload %0d", 1.0e6 / period_ps, delta));
+                             $sformatf("band edge at %0.0f MHz,", 1.0e6 / period_ps));
         end
     endtask
 
