@@ -20,11 +20,15 @@ lint-seq:
 
 # The bench prints every case and ends with the failure count. A failed case is printed as a listed
 # miss and does not fail the target; a bench that crashes or ends without its count does.
+# Unrolled case lists copy every inlined task, and the optimised C++ then takes over a minute of CPU
+# to compile for a run of under a second, so loops stay rolled and the C++ is built at -O0.
+LOGIC_BENCH_BUILD := --unroll-count 1 -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
+
 logic-bench:
 	rm -rf $(LOGIC_BUILD)/bench
 	mkdir -p $(LOGIC_BUILD)/bench
 	$(VERILATOR) --binary --build-jobs $(VERILATOR_JOBS) --timing --timescale 1ns/1ps -Wno-fatal -Wno-WIDTHEXPAND \
-	  --x-assign unique --x-initial unique -Itb rtl/drover_regs.vlt $(LOGIC_RTL) $(LOGIC_TB) \
+	  --x-assign unique --x-initial unique $(LOGIC_BENCH_BUILD) -Itb rtl/drover_regs.vlt $(LOGIC_RTL) $(LOGIC_TB) \
 	  --top-module drover_tb --Mdir $(LOGIC_BUILD)/bench -o drover_tb
 	$(LOGIC_BUILD)/bench/drover_tb +verilator+seed+1 > $(LOGIC_BUILD)/logic_bench.log; \
 	  status=$$?; cat $(LOGIC_BUILD)/logic_bench.log; \
@@ -34,8 +38,9 @@ logic-bench:
 	  elif [ $$status -ne 0 ]; then echo "logic bench exited with $$status"; exit 1; fi
 
 # Icarus cannot read the regblock's unpacked structs, so the reset test runs on the design as Yosys
-# writes it back out. It prints the number of outputs that showed an unknown bit after reset; a
-# count above 0 is a listed miss, and a run that crashes or ends without its count fails.
+# writes it back out. It prints the number of outputs that showed an unknown bit at any sample from
+# time 0, reset included; a count above 0 is a listed miss, and a run that crashes or ends without
+# its count fails.
 LOGIC_RESET_FAULT := tests/cases/logic_reset_fault.patch
 YOSYS ?= yosys
 VVP ?= vvp
