@@ -209,10 +209,14 @@ def judge(table, case, vdd):
     except wave.WaveError:
         levels["pd_late"] = 0.5
     moves = [edge for name in outputs for edge in all_edges(table, name, vdd) if edge > ph0]
+    # the settling time counts from the last output that moved, so outputs that never move leave no
+    # figure rather than a whole period
+    if not moves:
+        raise wave.WaveError("no detector or harmonic output moved after ph0, so nothing settled")
     result = dict(levels)
     result["pattern"] = (levels["h90"], levels["h270"], levels["t90"], levels["t270"])
     result["gate_delay"] = sampled - ph0
-    result["settle"] = read - max(moves) if moves else period
+    result["settle"] = read - max(moves)
     result["margin_h90"] = nearest(all_edges(table, "ph90", vdd), sampled, period)
     result["margin_h270"] = nearest(all_edges(table, "ph270", vdd), sampled, period)
     result["margin_pd"] = nearest(all_edges(table, "d360", vdd), sampled, period)
@@ -288,8 +292,9 @@ def detector_run(folder, cor, skew, frequency, tag, step=STEP):
 
 
 def measure_detector(folder, cor=None, frequency=600e6, span=80 * PS, resolution=0.25 * PS, limit=14,
-                     step=STEP):
-    """Offset (ph360 arrival against ph0 for a 50/50 pd), gate delay and pd clock to output."""
+                     step=STEP, clock_to_output=True):
+    """Offset (ph360 arrival against ph0 for a 50/50 pd), gate delay and, unless clock_to_output is
+    false, pd clock to output."""
     if cor is None:
         cor = common.corner()
     elif isinstance(cor, str):
@@ -302,9 +307,10 @@ def measure_detector(folder, cor=None, frequency=600e6, span=80 * PS, resolution
     if ends[0]["late"] != 0 or ends[1]["late"] != 1:
         raise wave.WaveError("pd does not read early at the early end and late at the late end")
     # clock to output with the 360 edge a quarter period ahead, as far from the decision point as it gets
-    ahead = detector_run(folder, cor, -0.25 / frequency, frequency, "ahead", step)
-    if ahead["late"] != 0 or ahead["clock_to_output"] is None:
-        raise wave.WaveError("pd did not read early with the 360 edge a quarter period ahead")
+    if clock_to_output:
+        ahead = detector_run(folder, cor, -0.25 / frequency, frequency, "ahead", step)
+        if ahead["late"] != 0 or ahead["clock_to_output"] is None:
+            raise wave.WaveError("pd did not read early with the 360 edge a quarter period ahead")
     runs = 2
     while late - early > resolution:
         if runs >= limit:
@@ -316,11 +322,13 @@ def measure_detector(folder, cor=None, frequency=600e6, span=80 * PS, resolution
         else:
             early, ends[0] = middle, found
         runs += 1
-    return {"offset_ps": 0.5 * (ends[0]["arrival"] + ends[1]["arrival"]) / PS,
-            "offset_pin_ps": 0.5 * (ends[0]["pin"] + ends[1]["pin"]) / PS,
-            "gate_delay_ps": ends[0]["gate_delay"] / PS,
-            "clock_to_output_ps": ahead["clock_to_output"] / PS,
-            "resolve_ps": max(end["settle"] for end in ends) / PS}
+    found = {"offset_ps": 0.5 * (ends[0]["arrival"] + ends[1]["arrival"]) / PS,
+             "offset_pin_ps": 0.5 * (ends[0]["pin"] + ends[1]["pin"]) / PS,
+             "gate_delay_ps": ends[0]["gate_delay"] / PS,
+             "resolve_ps": max(end["settle"] for end in ends) / PS}
+    if clock_to_output:
+        found["clock_to_output_ps"] = ahead["clock_to_output"] / PS
+    return found
 
 
 def hcheck_power(folder, cor, frequency=600e6):

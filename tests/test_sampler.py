@@ -103,6 +103,22 @@ class Judge(unittest.TestCase):
         with self.assertRaises(wave.WaveError):
             sampler.judge(table, self.case, VDD)
 
+    def test_flat_outputs_raise(self):
+        table = lock_table()
+        for name in ("pd_late", "h90", "h270", "t90", "t270"):
+            table[name] = square(table["time"], [])
+        with self.assertRaises(wave.WaveError):
+            sampler.judge(table, self.case, VDD)
+
+    def test_settle_from_the_last_move(self):
+        # the read is at the reference edge at 4.2 ns, and the figure counts from the output that moved last
+        early = lock_table()
+        early["t90"] = square(early["time"], [2.8 * NS])
+        self.assertAlmostEqual(sampler.judge(early, self.case, VDD)["settle"] / PS, 1400, delta=1)
+        late = lock_table()
+        late["h270"] = square(late["time"], [3.0 * NS])
+        self.assertAlmostEqual(sampler.judge(late, self.case, VDD)["settle"] / PS, 1200, delta=1)
+
     def test_second_gated_edge(self):
         table = lock_table()
         table["gclk"] = pulses(table["time"], [0.6 * NS, 2.6 * NS], 0.9 * NS)
