@@ -21,9 +21,14 @@ CODES = 512
 PHASES = ["ph0", "ph90", "ph180", "ph270", "ph360"]
 DUTY_FREQUENCY = 600e6
 VERNIER_CODE = 0
-# the stage table runs as two halves of about the same simulated length (39 and 38 ns at tt): the
-# bands below SPLIT_BAND, and the rest with the upper weight band
-SPLIT_BAND = 12
+# the stage train's high time at coarse 0 is cut from bench stage's 700 ps to 400 ps at tt and ff,
+# which moved no code at tt by more than 0.6 ps; at ss 400 ps lost an edge behind fine 31 with the
+# vernier unit, so ss and every corner moved off its definition keep 700 ps
+TRAIN_HIGH = {"tt": 0.4e-9, "ff": 0.4e-9}
+# the detector's offset is 16 ps at most (ff), inside the bracket, and half a picosecond of
+# resolution is a tenth of the vernier step
+DETECTOR_SPAN = 40e-12
+DETECTOR_RESOLUTION = 0.5e-12
 CASES = ["cold16", "cold128", "band_drift", "fast_drift", "step_300_600", "step_600_300", "step_600_300_lost_first",
          "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched"]
 
@@ -61,37 +66,59 @@ def lock_code(table_ns, period_ns):
     return max(fitting, key=lambda code: table_ns[code])
 
 
-def lower_table(measured):
-    """The line (ns, four stages) at every code of the bands below SPLIT_BAND, from one stage's delays
-    {(code, vernier): ns} at fine 0 of those bands and at the fine bits and fine 31 of the lower weight
-    band, whose fine weights every band takes here. The lock code at 600 MHz lies in these bands at
-    every corner."""
+def model_points():
+    """Fine 0 and fine 31 of every band, each fine bit alone in the weight bands, and the vernier pair."""
     import stage
 
-    band = stage.WEIGHT_BANDS[0]
-    single = {code: delay for (code, vernier), delay in measured.items() if vernier == 0}
-    needed = [band << 5 | fine for fine in (0, 1, 2, 4, 8, 16, 31)]
-    missing = [code for code in needed if code not in single]
-    if missing:
-        raise BenchError(f"the lower table lacks codes {missing}")
-    bases = {coarse: single[coarse << 5] for coarse in range(SPLIT_BAND) if coarse << 5 in single}
-    if len(bases) != SPLIT_BAND:
-        raise BenchError(f"the lower table has fine 0 of {len(bases)} bands, not {SPLIT_BAND}")
-    weights = [single[band << 5 | 1 << bit] - single[band << 5] for bit in range(5)]
-    rest = single[band << 5 | 31] - single[band << 5] - sum(weights)
-    shares = [weight + rest * (1 << bit) / 31 for bit, weight in enumerate(weights)]
-    return {coarse << 5 | fine: 4 * (base + sum(shares[bit] for bit in range(5) if fine >> bit & 1))
-            for coarse, base in bases.items() for fine in range(32)}
+    codes = set(stage.band_points())
+    for band in stage.WEIGHT_BANDS:
+        codes |= {band << 5 | 1 << bit for bit in range(5)}
+    return [(code, 0) for code in sorted(codes)] + [(VERNIER_CODE, 1)]
+
+
+def band_table(single):
+    """One stage's delay (ns) at every code from {code: ns} at fine 0 and fine 31 of every band and at
+    each fine bit alone in the weight bands. A bit's share of its band's span is linear in the band
+    number between the weight bands, and every band scales the shares by its own span."""
+    import stage
+
+    spans = {}
+    for band in range(stage.COARSE_CODES):
+        ends = [band << 5, band << 5 | stage.TOP_FINE]
+        missing = [code for code in ends if code not in single]
+        if missing:
+            raise BenchError(f"band {band} lacks codes {missing}")
+        spans[band] = single[ends[1]] - single[ends[0]]
+        if not spans[band] > 0:
+            raise BenchError(f"band {band} is not monotonic: fine 31 is {spans[band] * 1e3:.1f} ps from fine 0")
+
+    shares = {}
+    for band in stage.WEIGHT_BANDS:
+        missing = [band << 5 | 1 << bit for bit in range(5) if band << 5 | 1 << bit not in single]
+        if missing:
+            raise BenchError(f"weight band {band} lacks codes {missing}")
+        shares[band] = [(single[band << 5 | 1 << bit] - single[band << 5]) / spans[band] for bit in range(5)]
+
+    low, high = stage.WEIGHT_BANDS
+    total = sum(1 << bit for bit in range(5))
+    table = {}
+    for band, span in spans.items():
+        position = (band - low) / (high - low)
+        share = [shares[low][bit] + position * (shares[high][bit] - shares[low][bit]) for bit in range(5)]
+        # the bits need not add up to fine 31, so the rest is spread over them by weight
+        rest = 1 - sum(share)
+        weights = [span * (part + rest * (1 << bit) / total) for bit, part in enumerate(share)]
+        for fine in range(stage.FINE_CODES):
+            table[band << 5 | fine] = single[band << 5] + sum(weights[bit] for bit in range(5) if fine >> bit & 1)
+    return table
 
 
 def line_table(measured):
     """The line's 512-code table (ns) as four stages, and the vernier unit (ps), from one stage's
     delays {(code, vernier): ns}."""
-    import stage
-
     if (VERNIER_CODE, 1) not in measured or (VERNIER_CODE, 0) not in measured:
         raise BenchError(f"no vernier pair at code {VERNIER_CODE}")
-    single = stage.interpolate_weights({code: delay for (code, vernier), delay in measured.items() if vernier == 0})
+    single = band_table({code: delay for (code, vernier), delay in measured.items() if vernier == 0})
     return ({code: 4 * delay for code, delay in single.items()},
             (measured[(VERNIER_CODE, 1)] - measured[(VERNIER_CODE, 0)]) * 1e3)
 
@@ -111,24 +138,21 @@ def measure(folder, cor):
         timing[key] = time.time() - started
         return result
 
-    points = [(code, 0) for code in stage.weight_points()] + [(VERNIER_CODE, 1)]
-    low = [point for point in points if point[0] >> 5 < SPLIT_BAND]
-    high = [point for point in points if point[0] >> 5 >= SPLIT_BAND]
     period_ns = 1e9 / DUTY_FREQUENCY
-    # the two halves of the stage table and the detector need nothing of each other, so each takes
-    # a slot of the pool, and the bench's wall time shrinks where cores are free; the duty run starts
-    # at the lock code of the lower half and runs again if the whole table moves the lock code
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        detector_run = pool.submit(timed, "detector", sampler.measure_detector, folder / "detector", cor)
-        high_run = pool.submit(timed, "stage_high", stage.stage_sweep, high, folder / "stage_high", cor)
-        measured = timed("stage_low", stage.stage_sweep, low, folder / "stage_low", cor)
-        guess = lock_code(lower_table(measured), period_ns)
-        duties = timed("duty", stage.tap_duty, folder / "duty", guess, 0.5, period_ns * 1e-9, cor)
-        table, vernier_ps = line_table({**measured, **high_run.result()})
+    # the stage table runs as one train beside the detector, because a second train would repeat the
+    # operating point and the preload at its first code; the duty run waits for the whole table, so
+    # it runs once, at the lock code
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        detector_run = pool.submit(timed, "detector", sampler.measure_detector, folder / "detector", cor,
+                                   span=DETECTOR_SPAN, resolution=DETECTOR_RESOLUTION, clock_to_output=False)
+        high = TRAIN_HIGH.get(cor["name"], stage.STAGE_HIGH)
+        measured = timed("stage", stage.stage_sweep, model_points(), folder / "stage", cor, saved=True, high=high)
+        (folder / "stage.txt").write_text("".join(f"{code} {vernier} {delay:.7f}\n"
+                                                  for (code, vernier), delay in sorted(measured.items())))
+        table, vernier_ps = line_table(measured)
+        code = lock_code(table, period_ns)
+        duties = timed("duty", stage.tap_duty, folder / "duty", code, 0.5, period_ns * 1e-9, cor, saved=True)
         detector = detector_run.result()
-    code = lock_code(table, period_ns)
-    if code != guess:
-        duties = timed("duty_again", stage.tap_duty, folder / "duty_again", code, 0.5, period_ns * 1e-9, cor)
 
     missing = [name for name in PHASES if name not in duties]
     if missing:

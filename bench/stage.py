@@ -349,8 +349,10 @@ def high_input_nodesets(vdd):
             for start in range(0, len(guesses), 8)]
 
 
-def control(stop, vectors, name):
-    return [".control", "set num_threads=1", "set wr_singlescale", f"tran 1p {stop:.6g} 0 {TMAX}",
+def control(stop, vectors, name, saved=False):
+    # by default ngspice keeps every node of the run in memory; saved keeps only the vectors written
+    kept = ["save " + " ".join(f"v({vector})" for vector in vectors)] if saved else []
+    return [".control", "set num_threads=1", "set wr_singlescale"] + kept + [f"tran 1p {stop:.6g} 0 {TMAX}",
             f"wrdata {name} " + " ".join(f"v({vector})" for vector in vectors), "quit", ".endc", ".end"]
 
 
@@ -606,15 +608,15 @@ STAGE_VECTORS = ["p0", "p1", "xs1.mout", "xs2.mout"] + [f"k1_{bit}" for bit in r
     f"k2_{bit}" for bit in range(9)]
 
 
-def stage_high(cor, steps, index):
+def stage_high(cor, steps, index, high=STAGE_HIGH):
     """High time after train edge index. A high pulse shrinks in every cell it crosses, because the
     cells fall slower than they rise (about 19 ps a cell at ss), and it crosses three stages."""
     _, cell, _ = corner_estimate(cor)
     coarse = max(code // FINE_CODES for code, _, _ in steps[max(index - 1, 0):index + 1])
-    return STAGE_HIGH + 3 * SHRINK * coarse * cell * 1e-9
+    return high + 3 * SHRINK * coarse * cell * 1e-9
 
 
-def stage_train_deck(cor, steps):
+def stage_train_deck(cor, steps, saved=False, high=STAGE_HIGH):
     """The train of train_deck on xs0 to xs2: a short pulse loads the first code, and every rising
     edge of the train loads the next one. With the input high the stage latches are open, so the
     operating point holds the first code and the preload only waits for three stages at that code."""
@@ -626,7 +628,7 @@ def stage_train_deck(cor, steps):
     for index in range(len(steps) + 1):
         rise = fall + stage_low(cor, steps, index)
         train.append((fall, rise))
-        fall = rise + stage_high(cor, steps, index)
+        fall = rise + stage_high(cor, steps, index, high)
     changes = [(0, steps[0][0], steps[0][1])]
     for index in range(1, len(steps)):
         changes.append(((train[index - 1][1] + train[index][0]) / 2, steps[index][0], steps[index][1]))
@@ -635,7 +637,7 @@ def stage_train_deck(cor, steps):
     lines += stage_nodesets(steps[0][0], steps[0][1], vdd, ("xs0", "xs1", "xs2"))
     longest = max(stage_estimate(cor, code) for code, _, _ in steps[-3:])
     stop = train[-1][1] + EDGE + 3 * longest + 0.3e-9
-    lines += control(stop, STAGE_VECTORS, "train.txt")
+    lines += control(stop, STAGE_VECTORS, "train.txt", saved)
     return "\n".join(lines) + "\n", train
 
 
@@ -666,9 +668,10 @@ def check_registers(wave, vdd, steps, edges, mout, nodes, width):
                              f"vernier {vernier}")
 
 
-def stage_sweep(points, folder, cor=None):
+def stage_sweep(points, folder, cor=None, saved=False, high=STAGE_HIGH):
     """Rising-edge delay (ns) of one stage in the line for (code, vernier) points, from the phase
-    buffer on its input to the one on its output, in one run. The stage uses vernier bit 0."""
+    buffer on its input to the one on its output, in one run. The stage uses vernier bit 0. saved
+    keeps only the vectors that are read, and high is the train's high time at coarse 0."""
     cor = cor or common.corner()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -676,7 +679,7 @@ def stage_sweep(points, folder, cor=None):
     if not ordered:
         raise BenchError("no code to measure")
     steps = chain(ordered)
-    text, edges = stage_train_deck(cor, steps)
+    text, edges = stage_train_deck(cor, steps, saved, high)
     common.run_ngspice(text, folder, "stage")
     wave = Waveforms(folder / "train.txt", STAGE_VECTORS)
     vdd = cor["vdd"]
@@ -744,28 +747,28 @@ def high_fraction(time, values, level, start, stop):
     return sum(highs) / len(highs) / period
 
 
-def steady_deck(cor, code, vernier, duty, period, cycles, vectors, title):
+def steady_deck(cor, code, vernier, duty, period, cycles, vectors, title, saved=False):
     vdd = cor["vdd"]
     edges = clock_cycles([period] * cycles, duty)
     source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, edges))})"
     lines = base_lines(cor, title, source, code_sources(vdd, [(0, code, vernier)]))
     lines += high_input_nodesets(vdd) + codecap_nodesets(code, vernier, vdd)
     stop = edges[-1][1] + EDGE
-    lines += control(stop, vectors, "steady.txt")
+    lines += control(stop, vectors, "steady.txt", saved)
     return "\n".join(lines) + "\n", edges
 
 
 DUTY_CYCLES = 6
 
 
-def tap_duty(folder, code, duty, period, cor=None):
+def tap_duty(folder, code, duty, period, cor=None, saved=False):
     """High fraction of ph0, ph90, ph180, ph270 and ph360 for an input duty and period, over the
     last three cycles of a steady clock."""
     cor = cor or common.corner()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vectors = [f"ph{phase}" for phase in PHASES]
-    text, edges = steady_deck(cor, code, 0, duty, period, DUTY_CYCLES, vectors, "stage tap duty")
+    text, edges = steady_deck(cor, code, 0, duty, period, DUTY_CYCLES, vectors, "stage tap duty", saved)
     common.run_ngspice(text, folder, "duty")
     wave = Waveforms(folder / "steady.txt", vectors)
     start = edges[-4][1] - EDGE

@@ -90,9 +90,7 @@ class TestParameterFile(unittest.TestCase):
 
     def test_line_table_is_four_stages(self):
         # a stage of 250 ps plus 80 ps a band and fine bits worth 1, 2, 4, 8 and 16 ps
-        measured = {}
-        for code in set(range(0, 512, 32)) | {band * 32 + fine for band in (2, 12) for fine in (1, 2, 4, 8, 16, 31)}:
-            measured[(code, 0)] = 0.25 + 0.08 * (code >> 5) + (code & 31) * 1e-3
+        measured = {point: 0.25 + 0.08 * (point[0] >> 5) + (point[0] & 31) * 1e-3 for point in model.model_points()}
         measured[(model.VERNIER_CODE, 1)] = measured[(model.VERNIER_CODE, 0)] + 0.0055
         table, vernier_ps = model.line_table(measured)
         self.assertEqual(sorted(table), list(range(512)))
@@ -102,33 +100,82 @@ class TestParameterFile(unittest.TestCase):
         del measured[(model.VERNIER_CODE, 1)]
         with self.assertRaises(BenchError):
             model.line_table(measured)
-        measured[(model.VERNIER_CODE, 1)] = 0.3
-        del measured[(7 * 32, 0)]
-        with self.assertRaises(BenchError):
-            model.line_table(measured)
 
-    def test_lower_table_takes_the_lower_weights(self):
-        # fine bits worth 1, 2, 4, 8 and 16 ps in band 2 and twice that in band 12: the lower table
-        # gives every band the weights of band 2, and the whole table half way for band 7
-        measured = {}
-        for code in set(range(0, 512, 32)) | {band * 32 + fine for band in (2, 12) for fine in (1, 2, 4, 8, 16, 31)}:
-            scale = 2 if code >> 5 == 12 else 1
-            measured[(code, 0)] = 0.25 + 0.08 * (code >> 5) + scale * (code & 31) * 1e-3
-        measured[(model.VERNIER_CODE, 1)] = measured[(model.VERNIER_CODE, 0)] + 0.0055
-        lower = model.lower_table({key: value for key, value in measured.items() if key[0] >> 5 < model.SPLIT_BAND})
-        self.assertEqual(sorted(lower), list(range(model.SPLIT_BAND * 32)))
-        self.assertAlmostEqual(lower[7 * 32 + 21], 4 * (0.25 + 0.56 + 0.021))
-        whole, _ = model.line_table(measured)
-        self.assertAlmostEqual(whole[7 * 32 + 21], 4 * (0.25 + 0.56 + 1.5 * 0.021))
-        self.assertEqual(model.lock_code(lower, 4 * 0.4155), 2 * 32 + 5)
-        del measured[(2 * 32 + 8, 0)]
-        with self.assertRaises(BenchError):
-            model.lower_table(measured)
-        measured[(2 * 32 + 8, 0)] = 0.418
-        del measured[(3 * 32, 0)]
-        with self.assertRaises(BenchError):
-            model.lower_table(measured)
+    def test_points(self):
+        points = model.model_points()
+        self.assertEqual(len(points), 43)
+        self.assertEqual(len(set(points)), 43)
+        for band in range(16):
+            self.assertIn((band * 32, 0), points)
+            self.assertIn((band * 32 + 31, 0), points)
+        self.assertIn((12 * 32 + 16, 0), points)
+        self.assertNotIn((3 * 32 + 16, 0), points)
+        self.assertIn((model.VERNIER_CODE, 1), points)
 
+
+def band_points(base, span, weights):
+    """One stage at the model's codes: band b starts at base(b) and spans span(b) ns, and weights(b)
+    gives the five fine bits in ps."""
+    single = {}
+    for band in range(16):
+        single[band * 32] = base(band)
+        single[band * 32 + 31] = base(band) + span(band)
+    for band in (2, 12):
+        for bit, weight in enumerate(weights(band)):
+            single[band * 32 + (1 << bit)] = base(band) + weight * 1e-3
+    return single
+
+
+class TestBandTable(unittest.TestCase):
+    def base(self, band):
+        return 0.25 + 0.08 * band
+
+    def test_each_band_keeps_its_own_span(self):
+        # the bits are binary in both weight bands, so every band is linear in fine, and band 0 spans
+        # twice the others
+        single = band_points(self.base, lambda band: 0.248 if band == 0 else 0.124,
+                             lambda band: [4, 8, 16, 32, 64])
+        table = model.band_table(single)
+        self.assertEqual(sorted(table), list(range(512)))
+        self.assertAlmostEqual(table[21], 0.25 + 0.248 * 21 / 31)
+        self.assertAlmostEqual(table[31], 0.25 + 0.248)
+        self.assertAlmostEqual(table[5 * 32 + 21], 0.65 + 0.124 * 21 / 31)
+        self.assertAlmostEqual(table[15 * 32 + 10], 1.45 + 0.124 * 10 / 31)
+
+    def test_shares_between_the_weight_bands(self):
+        # band 7 lies half way between bands 2 and 12, and spans twice their 124 ps
+        single = band_points(self.base, lambda band: 0.248 if band == 7 else 0.124,
+                             lambda band: [4, 8, 16, 32, 64] if band == 2 else [5, 9, 17, 33, 60])
+        table = model.band_table(single)
+        self.assertAlmostEqual((table[7 * 32 + 21] - table[7 * 32]) * 1e3, 9 + 33 + 124)
+        self.assertAlmostEqual((table[7 * 32 + 10] - table[7 * 32]) * 1e3, 17 + 65)
+        self.assertAlmostEqual((table[2 * 32 + 3] - table[2 * 32]) * 1e3, 12)
+        self.assertAlmostEqual((table[12 * 32 + 3] - table[12 * 32]) * 1e3, 14)
+        for band in range(16):
+            self.assertAlmostEqual(table[band * 32 + 31], single[band * 32 + 31])
+
+    def test_rest_spread_by_weight(self):
+        # the bits of both weight bands add up to 124 ps of a 155 ps span, so each bit gains a quarter
+        single = band_points(self.base, lambda band: 0.155, lambda band: [4, 8, 16, 32, 64])
+        table = model.band_table(single)
+        self.assertAlmostEqual((table[9 * 32 + 16] - table[9 * 32]) * 1e3, 80)
+        self.assertAlmostEqual((table[9 * 32 + 1] - table[9 * 32]) * 1e3, 5)
+
+    def test_missing_or_falling_codes_raise(self):
+        single = band_points(self.base, lambda band: 0.124, lambda band: [4, 8, 16, 32, 64])
+        for code in (9 * 32 + 31, 4 * 32, 12 * 32 + 8, 2 * 32 + 1):
+            partial = dict(single)
+            del partial[code]
+            with self.assertRaises(BenchError):
+                model.band_table(partial)
+        for band in (0, 5):
+            falling = dict(single)
+            falling[band * 32 + 31] = falling[band * 32] - 0.001
+            with self.assertRaises(BenchError):
+                model.band_table(falling)
+
+
+class TestLockCode(unittest.TestCase):
     def test_lock_code_by_delay(self):
         table = {code: 10.0 for code in range(512)}
         table[40], table[70] = 1.60, 1.65
