@@ -22,8 +22,8 @@ PHASES = ["ph0", "ph90", "ph180", "ph270", "ph360"]
 DUTY_FREQUENCY = 600e6
 VERNIER_CODE = 0
 # the stage train's high time at coarse 0 is cut from bench stage's 700 ps to 400 ps at tt and ff,
-# which moved no code at tt by more than 0.6 ps; at ss 400 ps lost an edge behind fine 31 with the
-# vernier unit, so ss and every corner moved off its definition keep 700 ps
+# which moved no code at tt by more than 0.6 ps; at ss 400 ps lost an edge next to fine 31, so ss and
+# every corner moved off its definition keep 700 ps
 TRAIN_HIGH = {"tt": 0.4e-9, "ff": 0.4e-9}
 # the detector's offset is 16 ps at most (ff), inside the bracket, and half a picosecond of
 # resolution is a tenth of the vernier step

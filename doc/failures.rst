@@ -300,3 +300,17 @@ planted div8 fault, whose counter drifts while the reference is stopped, ran pas
 so the fault was not counted and the sign-off failed. With the fault the bench took 84 to 227 s a corner
 in that CI and the one before it, against 35 to 55 s without. Fix: the stopped bench has 8 minutes and
 the model bench 18 (the fine bank fault reran it in up to 551 s), about twice the longest run of each.
+
+**The fine bank fault moved no row at tt.** Aimed at a copy of a model row at tt alone (DR54), the
+fault that hangs the 16-unit capacitors on the 8-unit switch node read lock in 184 cycles, relock in 128
+and no bring-up failure at tt, all within their limits (``signoff sim`` of bench model at tt on a patched
+copy, 416 s of CPU). Fix: the model fault is a mux16 leaf-order slip, the first group's leaf gates wired
+in binary order so that coarse codes 2 and 3 select each other's tap. On a patched copy at tt it read
+lock in 448 cycles and relock in 504 (458 s of CPU), so it is aimed at ``lock_time_typical``, the
+lock time row at tt in signoff/drover.toml.
+
+**A 400 ps train high time lost an edge at ss.** Bench model's one-stage train with 400 ps high times
+at coarse 0 read tt within 0.6 ps of bench stage's 700 ps, but at ss the third edge of the train, at
+code 0 with the vernier unit just before the step to fine 31, was lost in ``xs0`` (43 edges on its
+output for 44 input edges). The fine node is slowest at ss (fine-edge-ss in signoff/pending). Fix: 400 ps at tt and ff only, and 700 ps at ss and at every moved corner.
+

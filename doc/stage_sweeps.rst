@@ -33,9 +33,9 @@ overlap up to 0.7 codes short of the line.
        ``lsb_ps`` (line), ``stage_lsb_ps``, ``vernier_step_ps``, ``one_stage_residual_ps``, the
        gate and down margins, ``fine_edge_ps``, ``edges_lost``, ``fine_node_min_v``
    * - model (CI)
-     - One stage at fine 0 of every band, at each fine bit alone and at fine 31 in bands 2 and 12,
-       and the vernier unit at code 0. The detector's bisection. The tap duty of the line at the
-       table's 600 MHz lock code over six cycles.
+     - One stage at fine 0 and fine 31 of every band, at each fine bit alone in bands 2 and 12, and
+       the vernier unit at code 0, in one train beside the detector's bisection. The tap duty of the
+       line at the table's 600 MHz lock code over six cycles.
      - the model's parameter file, then its rows
    * - ``make stage-table-full``
      - The line at every code of ``STAGE_BANDS`` (default 0-15), one run a band, then one stage at
@@ -189,6 +189,72 @@ The CI benches were timed in the same way. Their figures at each corner are in t
      - 383 s
      - One stage 242 s, detector 74 s, duty 59 s. Lock 208 cycles, relock 144, fail flag 1,
        bring-up failures 0, no case missed.
+
+One stage for the loop model
+----------------------------
+
+Bench model builds the line's table from one stage at 43 points: fine 0 and fine 31 of every band,
+each fine bit alone in bands 2 and 12, and the vernier unit at code 0 (DR42). A fine bit's share of its
+band's span is taken from bands 2 and 12, linear in the band number, and each band scales the shares
+by its own span. The points are read as one train beside the detector's bisection, with the low times
+of bench stage. The high time at coarse 0 is 400 ps at tt and ff, and bench stage's 700 ps at ss and
+at every corner moved off its definition. The train keeps only the vectors it reads. It steps at most
+5 ps throughout, about 200 time points a simulated nanosecond at about 3.3 Newton iterations each, and
+each code takes one cycle whose low time outlasts the stage delay, so the 43 points take 99 ns of
+simulated time at tt and most of the bench's CPU.
+
+The train was compared at tt with bench stage's settings at the same 43 points, read in two trains
+split at band 12. Every code read inside a train in both runs agreed within 0.68 ps a stage, and the
+vernier unit within 0.28 ps. Code 383 read 3.04 ps longer in the model's train than as the last point
+of the first comparison train. A code on the last edge of a train reads about 3 ps shorter than inside
+one (351 read 2.5 ps short as the last point of a first attempt with two trains), and the model's
+train ends at code 511, as the comparison did.
+
+With fine 31 of every band, band 0 of one stage spans 137.5 ps at tt, against 129.8 to 135.9 ps in
+bands 1 to 15, and 166.7 ps at ss, the same as band 1. Four such stages put band 0 at 667 ps at ss
+where the line measures 782 ps, the difference between four stages and the line that DR53 records.
+The model's band_drift and fast_drift cases therefore still miss at ss, with a skip of 6.26
+LSB across bands 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 6 10 54
+
+   * - Command
+     - Corner
+     - CPU
+     - Result
+   * - ``stage.stage_sweep`` at the 43 points, bench stage's settings, two trains
+     - tt
+     - 438 s
+     - The comparison table. Band 0 spans 137.1 ps.
+   * - ``signoff sim signoff/drover.toml model --corner tt``, two trains of 28 and 15 points, 400 ps
+     - tt
+     - 429 s
+     - One stage 144 and 165 s, detector 48 s, duty 67 s. Lock 184 cycles, relock 88, fail flag 1,
+       bring-up failures 0, fast_drift missed.
+   * - The same, one train, 400 ps
+     - tt
+     - 349 s
+     - One stage 242 s, detector 43 s, duty 58 s. Lock 184 cycles, relock 88, fail flag 1, bring-up
+       failures 0, fast_drift missed.
+   * - The same, one train, 700 ps, with another bench model run beside it
+     - tt
+     - 441 s
+     - The same rows as with 400 ps.
+   * - The same, one train, 400 ps
+     - ss
+     - 372 s, failed
+     - The third edge, at code 0 with the vernier unit just before the step to fine 31, was lost in
+       ``xs0``: 43 edges on ``p0`` for 44 input edges.
+   * - The same, one train, 700 ps
+     - ss
+     - 407 s
+     - One stage 298 s, detector 45 s, duty 59 s. Lock 160 cycles, relock 88, fail flag 1, bring-up
+       failures 0, band_drift and fast_drift missed.
+FFROW
+Other benches shared the machine during every run, which lengthened CPU time. The bench's budget is
+5 CPU-minutes a corner (DR54), and no run above meets it.
 
 Switch margins over every step
 ------------------------------

@@ -99,9 +99,10 @@ At ss the lock code lies in band 0, where one stage of stage 2's kind reads the 
 short (doc/stage_sweeps.rst), hence the large residual; the settling run is fitted to the line read on
 the core. The whole loop on transistors from a preload activation is recorded in doc/lock_runs.rst.
 
-Loop model (bench `model`: one stage at 29 codes, the detector's offset and gate delay and the tap
-duties measured in the same run, then the C++ model; 13 frequencies from 300 to 600 MHz, 8 write
-phases):
+Loop model (bench `model`: one stage at 43 codes, fine 0 and fine 31 of every band among them, the
+detector's offset and gate delay and the tap duties measured in the same run, then the C++ model; 13
+frequencies from 300 to 600 MHz, 8 write phases; `signoff sim` runs of the bench at each corner,
+doc/stage_sweeps.rst):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -111,13 +112,15 @@ phases):
 | failed bring-up steps | 0 | 0 | 0 | 0 |
 | model cases missed (listed) | | 1 (fast_drift) | 2 (band_drift, fast_drift) | 1 (ripple) |
 
-The relock figure was 144 cycles at tt and ff in the CI of d2cba4d, whose preloads two tracking steps
-off followed the fixed landings at fine 4 and 27; the drop has not been traced further. At ff the ripple case froze 9.0 ps
+The CPU of these runs was 349 s at tt, 407 s at ss and 367 s at ff, against the 5 CPU-minutes a corner
+of the budget. The relock figure was 144 cycles at tt and ff in the CI of d2cba4d, whose preloads two tracking steps
+off followed the fixed landings at fine 4 and 27; the drop has not been traced further. At ff the ripple case froze 9.1 ps
 from its clean run, against half the mean line LSB (7.1 ps). fast_drift at tt goes LOST in the
 catch-up after a vernier search, which holds the code for 24 updates of a drift of one LSB in six. At
-ss both drift cases cross bands 0 and 1, where the skip moves the model's line by 6.21 LSB against
-the 4 the cases allow, with no LOST: the model's one-stage table puts band 0's fine span 113 ps under
-the line, on which the same skip moves 2.4 to 2.9 LSB (doc/design_review.rst, S1).
+ss both drift cases cross bands 0 and 1, where the skip moves the model's line by 6.26 LSB against
+the 4 the cases allow, with no LOST, and on the line the same skip moves 2.4 to 2.9 LSB
+(doc/design_review.rst, S1). The bench reads fine 31 of every band, but one stage spans 167 ps in
+band 0 at ss, as in band 1, so four stages put band 0's fine span 115 ps under the line's 782 ps.
 
 Peripheral blocks (benches `sampler`, `stopped` and `hold`):
 
@@ -169,6 +172,11 @@ decks at once, so its wall time includes waits for a slot; its CPU was about 380
 when run alone at tt and ss. The faults' CPU is the rest of the total. Nothing else ran on the machine
 during this CI. The CI of 2db77bf before it (1 h 09 min) failed on the divider fault, whose stopped
 bench ran past its 3-minute time-out at ss (doc/failures.rst).
+
+Since that CI, bench model reads one stage at 43 codes in one train (349 to 407 s of CPU a corner in
+its `signoff sim` runs), and the model fault is a mux16 leaf-order slip aimed at `lock_time_typical`,
+a copy of the lock time row at tt alone, so that it reruns bench model once (doc/failures.rst). No
+CI has run since these changes.
 
 The sweeps that left CI are make targets whose runs are recorded in `doc/stage_sweeps.rst`,
 `doc/peripheral_sweeps.rst` and `doc/lock_runs.rst`: the whole line table at every code
