@@ -224,7 +224,7 @@ LSB across bands 0 and 1.
      - Corner
      - CPU
      - Result
-   * - ``stage.stage_sweep`` at the 43 points, bench stage's settings, two trains
+   * - ``stage.stage_sweep`` at the 43 points, bench stage's settings, trains of 30 and 13 points
      - tt
      - 438 s
      - The comparison table. Band 0 spans 137.1 ps.
@@ -252,9 +252,14 @@ LSB across bands 0 and 1.
      - 407 s
      - One stage 298 s, detector 45 s, duty 59 s. Lock 160 cycles, relock 88, fail flag 1, bring-up
        failures 0, band_drift and fast_drift missed.
-FFROW
-Other benches shared the machine during every run, which lengthened CPU time. The bench's budget is
-5 CPU-minutes a corner (DR54), and no run above meets it.
+   * - The same, one train, 400 ps
+     - ff
+     - 367 s
+     - One stage 307 s and detector 112 s of wall time, both on one core, duty 57 s. Lock 208 cycles,
+       relock 88, fail flag 1, bring-up failures 0, ripple missed (9.1 ps from the clean run).
+
+Every run was on the schematic, and other benches shared the machine, which lengthened CPU time. The
+bench's budget is 5 CPU-minutes a corner (DR54), and no run above meets it.
 
 Switch margins over every step
 ------------------------------
