@@ -209,6 +209,21 @@ class Detector(unittest.TestCase):
             self.assertAlmostEqual(found["gate_delay_ps"], 100)
             self.assertAlmostEqual(found["resolve_ps"], 400)
 
+    def test_search_without_clock_to_output(self):
+        tags = []
+        stand_in = self.stand_in(5 * PS)
+
+        def run(folder, cor, skew, frequency, tag, step=sampler.STEP):
+            tags.append(tag)
+            return stand_in(folder, cor, skew, frequency, tag, step)
+        sampler.detector_run = run
+        found = sampler.measure_detector(self.folder, "tt", span=40 * PS, resolution=0.5 * PS,
+                                         clock_to_output=False)
+        self.assertAlmostEqual(found["offset_ps"], 8, delta=0.5)
+        self.assertNotIn("clock_to_output_ps", found)
+        self.assertNotIn("ahead", tags)
+        self.assertEqual(len(tags), 10)
+
     def test_swapped_decision_raises(self):
         sampler.detector_run = self.stand_in(0.0, inverted=True)
         with self.assertRaises(wave.WaveError):
