@@ -442,6 +442,17 @@ class TestOneStage(unittest.TestCase):
             for high in highs[2:]:
                 self.assertAlmostEqual(high, 700 + 3 * 15 * shrink)
 
+    def test_shorter_high_time_keeps_the_shrink(self):
+        steps = [(0, 0, True), (480, 0, True)]
+        cor = {"name": "tt"}
+        self.assertAlmostEqual(stage.stage_high(cor, steps, 0, 0.4e-9) * 1e12, 400)
+        self.assertAlmostEqual(stage.stage_high(cor, steps, 1, 0.4e-9) * 1e12, 400 + 3 * 15 * 0.15 * 105)
+        text, train = stage.stage_train_deck(dict(cor, vdd=1.8, process="tt", temp=25, res="nom", cap="nom",
+                                                  rescap="res_typical__cap_typical"),
+                                             stage.chain([(0, 0), (480, 0)]), True, 0.4e-9)
+        self.assertAlmostEqual((train[1][0] - train[0][1]) * 1e12, 400)
+        self.assertIn("save v(p0) v(p1)", text)
+
 
 class TestRegisters(unittest.TestCase):
     steps = [(0, 0, True), (1, 0, True)]
