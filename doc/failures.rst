@@ -306,8 +306,8 @@ fault that hangs the 16-unit capacitors on the 8-unit switch node read lock in 1
 and no bring-up failure at tt, all within their limits (``signoff sim`` of bench model at tt on a patched
 copy, 416 s of CPU). Fix: the model fault is a mux16 leaf-order slip, the first group's leaf gates wired
 in binary order so that coarse codes 2 and 3 select each other's tap. On a patched copy at tt it read
-lock in 448 cycles and relock in 504 (458 s of CPU), so it is aimed at ``lock_time_typical``, the
-lock time row at tt in signoff/drover.toml.
+lock in 448 cycles and relock in 503, with no bring-up failure (349 s of CPU), so it is aimed at
+``lock_time_typical``, the lock time row at tt in signoff/drover.toml, which it fails.
 
 **A 400 ps train high time lost an edge at ss.** Bench model's one-stage train with 400 ps high times
 at coarse 0 read tt within 0.6 ps of bench stage's 700 ps, but at ss the third edge of the train, at
