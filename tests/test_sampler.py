@@ -103,6 +103,22 @@ class Judge(unittest.TestCase):
         with self.assertRaises(wave.WaveError):
             sampler.judge(table, self.case, VDD)
 
+    def test_flat_outputs_raise(self):
+        table = lock_table()
+        for name in ("pd_late", "h90", "h270", "t90", "t270"):
+            table[name] = square(table["time"], [])
+        with self.assertRaises(wave.WaveError):
+            sampler.judge(table, self.case, VDD)
+
+    def test_settle_from_the_last_move(self):
+        # the read is at the reference edge at 4.2 ns, and the figure counts from the output that moved last
+        early = lock_table()
+        early["t90"] = square(early["time"], [2.8 * NS])
+        self.assertAlmostEqual(sampler.judge(early, self.case, VDD)["settle"] / PS, 1400, delta=1)
+        late = lock_table()
+        late["h270"] = square(late["time"], [3.0 * NS])
+        self.assertAlmostEqual(sampler.judge(late, self.case, VDD)["settle"] / PS, 1200, delta=1)
+
     def test_second_gated_edge(self):
         table = lock_table()
         table["gclk"] = pulses(table["time"], [0.6 * NS, 2.6 * NS], 0.9 * NS)
@@ -192,6 +208,21 @@ class Detector(unittest.TestCase):
             self.assertAlmostEqual(found["offset_pin_ps"], tie / PS - 2, delta=0.25)
             self.assertAlmostEqual(found["gate_delay_ps"], 100)
             self.assertAlmostEqual(found["resolve_ps"], 400)
+
+    def test_search_without_clock_to_output(self):
+        tags = []
+        stand_in = self.stand_in(5 * PS)
+
+        def run(folder, cor, skew, frequency, tag, step=sampler.STEP):
+            tags.append(tag)
+            return stand_in(folder, cor, skew, frequency, tag, step)
+        sampler.detector_run = run
+        found = sampler.measure_detector(self.folder, "tt", span=40 * PS, resolution=0.5 * PS,
+                                         clock_to_output=False)
+        self.assertAlmostEqual(found["offset_ps"], 8, delta=0.5)
+        self.assertNotIn("clock_to_output_ps", found)
+        self.assertNotIn("ahead", tags)
+        self.assertEqual(len(tags), 10)
 
     def test_swapped_decision_raises(self):
         sampler.detector_run = self.stand_in(0.0, inverted=True)
