@@ -43,6 +43,15 @@ BAND_MARGIN = 2
 # point, and cycles after the release before the measured ones
 HOLD_CYCLES = 3
 OPEN_SETTLE_CYCLES = 3
+# line alone: cycles each code is held, the codes read around the one-stage table's lock code, and
+# how many codes either side of the lock code the closed loop can visit
+LINE_CYCLES = 2
+LINE_WINDOW = (-4, 2)
+VISITED = 2
+LINE_ROUNDS = 3
+# a code that did not load reads as the code before it, so every step within a band must reach this
+# share of the mean step
+LINE_LEAST_STEP = 0.25
 # a timing read to a few picoseconds needs a step of 5 ps or less over the measured cycles; the
 # closed loop may take 7 ps, which read 1.4 ps longer than 5 ps on the core at ff
 MAX_STEP = 5e-12
@@ -358,7 +367,7 @@ def analyse(table, cor, period):
     closed_mw = lm.mean_power_mw(t, table["i(vdd)"], vdd, closed_stop - 16 * 8 * period, closed_stop)
     open_mw = lm.mean_power_mw(t, table["i(vdd)"], vdd, open_start, open_start + OPEN_CYCLES * period)
     active = t_freeze
-    margin = lm.settle_margin_ps(pd[pd < active], clock)
+    margin = pd_settle_margin_ps(pd[pd < active], clock)
     start = lock_rise[0] - 40 * 8 * period if lock_rise.size else T_START
     start = max(start, T_RESET + 16 * period)
     keep = t > start
@@ -510,28 +519,36 @@ def analyse_closed(table, cor, period, start):
         "closed_odd_edge_intervals": odd,
         "closed_runt_pulses": runts,
         "closed_core_mw": power,
-        "pd_settle_margin_ps": lm.settle_margin_ps(pd, clock) if pd.size else float(period * 1e12),
+        "pd_settle_margin_ps": pd_settle_margin_ps(pd, clock),
     }
     return figures, codes, errors
 
 
-def line_residual_ps(table, period, codes, errors):
-    """Mean of the transistor line (one period plus the update's 0 to 360 error) less four times
-    the one-stage delay, over the updates whose code the table holds."""
-    pairs = [(period * 1e12 + error) - 4e3 * table[code]
-             for code, error in zip(codes, errors) if code in table and np.isfinite(error)]
+def line_residual_ps(table, line):
+    """Mean of the line read on its own less four times the one-stage delay, over the codes that
+    both hold (ps)."""
+    pairs = [line[code] - 4 * table[code] for code in line if code in table]
     if not pairs:
-        raise common.BenchError("no closed-loop update at a code of the one-stage table")
-    return float(np.mean(pairs))
+        raise common.BenchError("no code of the line-alone read is in the one-stage table")
+    return float(np.mean(pairs)) * 1e3
 
 
-def core_line(period, codes, errors):
-    """Line delay (ns) of each code that the closed loop visited, the mean over its updates."""
-    seen = {}
-    for code, error in zip(codes, errors):
-        if np.isfinite(error):
-            seen.setdefault(code, []).append(period * 1e9 + error * 1e-3)
-    return {code: float(np.mean(values)) for code, values in seen.items()}
+def model_line(table, line):
+    """The model's line (ns) near lock: the one-stage table moved by the line-alone residual, with
+    the line-alone reads in place wherever they exist."""
+    residual = line_residual_ps(table, line) * 1e-3
+    return {**{code: 4 * delay + residual for code, delay in table.items()}, **line}
+
+
+def pd_settle_margin_ps(pd_edges, clock_edges):
+    """Least time from a pd_late transition to the next loop clock; a pd_late that never moved has
+    no margin to give."""
+    if len(pd_edges) == 0:
+        raise common.BenchError("pd_late never moved, so it has no settling margin")
+    try:
+        return lm.settle_margin_ps(pd_edges, clock_edges)
+    except lm.MeasureError as error:
+        raise common.BenchError(f"pd_late settling margin: {error}") from None
 
 
 def settle(cor, period, start, folder, parameters):
@@ -653,6 +670,7 @@ def main():
     parser.add_argument("--open-vernier", type=int, default=0, help="vernier bits with --open-code")
     parser.add_argument("--step-ps", type=float, help="largest time step of the transistor run")
     parser.add_argument("--start-code", type=int, help="only the closed loop, from TRACK at this code")
+    parser.add_argument("--line-codes", type=int, nargs="+", help="only the line alone at these codes")
     args = parser.parse_args()
     cor = common.corner()
     fref = parse_frequency(os.environ.get("FREF", "600M"))
@@ -672,6 +690,14 @@ def main():
         print(f"step_ps = {step * 1e12:g}")
         print(f"open_error_ps = {error:.6g}")
         return 0
+
+    if args.line_codes:
+        step = (args.step_ps or CLOSED_STEP * 1e12) * 1e-12
+        phase(f"line alone at codes {' '.join(str(code) for code in args.line_codes)}, {step * 1e12:g} ps step")
+        line = line_alone(cor, period, args.line_codes, folder / "line", step)
+        clock.lap("line")
+        print("line alone, ps: " + ", ".join(f"{code} {line[code] * 1e3:.1f}" for code in args.line_codes))
+        return report(figures, clock)
 
     if args.start_code is not None and not args.full:
         step = (args.step_ps or CLOSED_STEP * 1e12) * 1e-12
@@ -716,18 +742,45 @@ def main():
 
 
 def lock_runs(cor, period, folder, figures, clock, detector_run):
-    """The table, the closed loop, the settling run, the open-loop check and the loop model."""
+    """The one-stage table, the line alone, the settling run, the closed loop, the open-loop check
+    and the loop model. The model and the settling core take block figures only, so that the closed
+    loop's readings are compared with them and never fitted."""
     phase("one-stage table at the band ends near a quarter period")
     band, table, vernier_ns = stage_ends(folder / "table", period, cor)
     with open(folder / "stage_band.csv", "w") as out:
         out.write("code,stage_ns\n")
         for code in sorted(table):
             out.write(f"{code},{table[code]:.6f}\n")
-    lock, start = lock_point(table, period, band)
-    figures["table_lock_code"] = lock
-    figures["start_code"] = start
+    figures["table_lock_code"] = lock_point(table, period, band)[0]
     figures["stage_vernier_ps"] = vernier_ns * 1e3
     clock.lap("table")
+
+    phase("line alone near the table's lock code, open loop, the code held by codecap")
+    line, lock, start, runs = read_line(cor, period, folder, table, band)
+    with open(folder / "line_alone.csv", "w") as out:
+        out.write("code,line_ns,stages_ns\n")
+        for code in sorted(line):
+            out.write(f"{code},{line[code]:.6f},{4 * table[code]:.6f}\n" if code in table
+                      else f"{code},{line[code]:.6f},\n")
+    print("line alone, ps: " + ", ".join(f"{code} {line[code] * 1e3:.1f}" for code in sorted(line)))
+    figures["line_lock_code"] = lock
+    figures["start_code"] = start
+    figures["line_codes_read"] = len(line)
+    figures["line_first_code"] = min(line)
+    figures["line_last_code"] = max(line)
+    figures["line_residual_ps"] = line_residual_ps(table, line)
+    figures["line_runs"] = runs
+    blocks = model_line(table, line)
+    clock.lap("line")
+
+    phase("settling run: logic in d_cosim around the core fitted to the block figures")
+    parameters = fit_core(blocks, lock, vernier_ns)
+    result = settle(cor, period, start, folder / "settle", parameters)
+    figures.update({f"settle_{key}": value for key, value in result.items()
+                    if key not in ("closed_core_mw", "open_core_mw")})
+    for key, value in parameters.items():
+        figures[f"fit_{key.lower()}"] = value
+    clock.lap("settle")
 
     phase(f"closed loop on transistors from TRACK at code {start}, {CLOSED_STEP * 1e12:g} ps step")
     waves = closed_loop(cor, period, start, folder / "closed")
@@ -737,21 +790,7 @@ def lock_runs(cor, period, folder, figures, clock, detector_run):
         out.write("update,code,error_ps\n")
         for index, (code, error) in enumerate(zip(codes, errors)):
             out.write(f"{index},{code},{error:.3f}\n")
-    residual = line_residual_ps(table, period, codes, errors)
-    figures["table_residual_ps"] = residual
-    # the band moved by the residual, and the line read on the core wherever the closed loop went
-    line = {code: 4 * delay + residual * 1e-3 for code, delay in table.items()}
-    line.update(core_line(period, codes, errors))
     clock.lap("closed")
-
-    phase("settling run: logic in d_cosim around the core fitted to the table and the residual")
-    parameters = fit_core(line, lock, vernier_ns)
-    result = settle(cor, period, start, folder / "settle", parameters)
-    figures.update({f"settle_{key}": value for key, value in result.items()
-                    if key not in ("closed_core_mw", "open_core_mw")})
-    for key, value in parameters.items():
-        figures[f"fit_{key.lower()}"] = value
-    clock.lap("settle")
 
     frozen, vernier = result["frozen_code"], result["frozen_vernier_bits"]
     phase(f"open loop on transistors at the frozen code {frozen}, vernier bits {vernier:04b}")
@@ -759,9 +798,9 @@ def lock_runs(cor, period, folder, figures, clock, detector_run):
     figures.update({key: value for key, value in check.items() if key != "duties"})
     clock.lap("open")
 
-    phase("loop model from the same start code")
+    phase("loop model from the same start code, against the closed loop")
     detector = detector_run.result()
-    text, detector = loop_model_parameters(cor, folder / "model", line, parameters, check["duties"], period,
+    text, detector = loop_model_parameters(cor, folder / "model", blocks, parameters, check["duties"], period,
                                            detector)
     figures["detector_offset_ps"] = detector["offset_ps"]
     figures["detector_gate_delay_ps"] = detector["gate_delay_ps"]
@@ -815,6 +854,152 @@ def open_check(cor, period, code, vernier, folder, step=None):
     }
 
 
+def open_core(folder, source=ROOT / "spice" / "core.spice"):
+    """The core's own netlist as subcircuit core_open, with codecap loading at every reference edge
+    in place of div8's load window."""
+    text = Path(source).read_text()
+    # vref is already defined by the core that bench_lines includes
+    edits = [(".include vref.spice\n", ""), (".subckt core ", ".subckt core_open "),
+             ("xcodecap clk load ", "xcodecap clk vdd ")]
+    for old, new in edits:
+        count = text.count(old)
+        if count != 1:
+            raise common.BenchError(f"{source} holds {old.strip()!r} {count} times, not once")
+        text = text.replace(old, new)
+    path = Path(folder) / "core_open.spice"
+    path.write_text(text)
+    return path
+
+
+def line_schedule(codes, period):
+    """Reference edge read at each code, and the times at which the code pins change. A code
+    reaches codecap's pins in the low half before the edge that loads it, and the edge after that
+    load is the first to cross the whole line at the code. The loading edge itself is never read,
+    because the stages behind it switch while it is still in the line (10 ps short on the step from
+    fine 15 to 16 at ss)."""
+    first = HOLD_CYCLES + 3
+    reads = {code: first + LINE_CYCLES * index for index, code in enumerate(codes)}
+    changes = [(0.0, codes[0])]
+    changes += [(T_START + (reads[code] - 1.4) * period, code) for code in codes[1:]]
+    return reads, changes
+
+
+def line_deck(cor, period, folder, codes, step):
+    """The core without its logic, open loop, the line released after HOLD_CYCLES and the code
+    pins stepping through codes, through the kit buffers that the logic drives them with."""
+    import stage
+
+    vdd = cor["vdd"]
+    reads, changes = line_schedule(codes, period)
+    stop = T_START + (max(reads.values()) + 1.75) * period
+    lines = bench_lines("* drover-phase line alone: the core without its logic, a code every few cycles",
+                        cor, period, folder)
+    lines.append(f".include {open_core(folder)}")
+    lines.append(f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(LOGIC_IN)} "
+                 + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core_open")
+    lines += codecap_nodesets(codes[0], 0, vdd)
+    for name in LOGIC_IN:
+        lines.append(f"xin_{name} {name} 0 0 vddl vddl {name}_l sky130_fd_sc_hd__buf_2")
+
+    levels = [stage.code_bits(code, 0) for _, code in changes]
+    for bit in range(13):
+        points = [f"0 {levels[0][bit] * vdd:g}"]
+        for (when, _), before, after in zip(changes[1:], levels, levels[1:]):
+            points.append(f"{when:.6g} {before[bit] * vdd:g} {when + 100e-12:.6g} {after[bit] * vdd:g}")
+        lines.append(f"vd{bit} d{bit}_a 0 pwl({' '.join(points)})")
+        lines.append(f"xout_d{bit} d{bit}_a 0 0 vddl vddl d{bit} sky130_fd_sc_hd__buf_2")
+
+    release = T_START + HOLD_CYCLES * period
+    lines += [
+        "vpd_en pd_en_a 0 {vdd}",
+        "xout_pd_en pd_en_a 0 0 vddl vddl pd_en sky130_fd_sc_hd__buf_2",
+        f"vline_en line_en_a 0 pwl(0 0 {release} 0 {release + 100e-12} {{vdd}})",
+        "xout_line_en line_en_a 0 0 vddl vddl line_en sky130_fd_sc_hd__buf_2",
+        ".option method=trap",
+        f".tran {step} {stop} 0 {step}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    lines += saved_run("line.txt", ["ref", "ph0", "ph360"])
+    lines += [
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", reads
+
+
+def line_reads(table, vdd, period, reads):
+    """Line delay (ns) of each code, from the 0-degree edge of its read cycle to the 360-degree edge
+    nearest one period later."""
+    t = table["time"]
+    ph0 = lm.crossings(t, table["v(ph0)"], vdd / 2)
+    ph360 = lm.crossings(t, table["v(ph360)"], vdd / 2)
+    if ph360.size == 0:
+        raise common.BenchError("the line alone gave no 360-degree edge")
+    line = {}
+    for code, edge in reads.items():
+        begin = T_START + edge * period
+        zero = ph0[(ph0 > begin) & (ph0 <= begin + period)]
+        if zero.size != 1:
+            raise common.BenchError(f"{zero.size} 0-degree edges in reference cycle {edge} (code {code})")
+        delay = ph360[np.argmin(np.abs(ph360 - zero[0] - period))] - zero[0]
+        if not 0.5 * period < delay < 1.5 * period:
+            raise common.BenchError(f"no 360-degree edge within half a period of one period after the "
+                                    f"0-degree edge of reference cycle {edge} (code {code})")
+        line[code] = delay * 1e9
+    steps = {code: line[code + 1] - line[code] for code in line
+             if code + 1 in line and (code + 1) >> 5 == code >> 5}
+    if steps:
+        mean = float(np.mean(list(steps.values())))
+        short = [code for code, step in steps.items() if step < LINE_LEAST_STEP * mean]
+        if mean <= 0 or short:
+            raise common.BenchError("the line alone did not step at code " + ", ".join(str(code + 1) for code in short)
+                                    + f" (mean step {mean * 1e3:.1f} ps)")
+    return line
+
+
+def line_alone(cor, period, codes, folder, step=CLOSED_STEP):
+    """The line on its own at each code (ns), in one run at the closed loop's step, so that the model
+    meets the closed loop's own step error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    std_cells(folder)
+    text, reads = line_deck(cor, period, folder, codes, step)
+    common.run_ngspice(text, folder, "line")
+    table = lm.read_table(folder / "line.txt", ["v(ph0)", "v(ph360)"])
+    return line_reads(table, cor["vdd"], period, reads)
+
+
+def line_codes_wanted(line, period, band, guess):
+    """Codes still to read on the line alone: the window around the table's lock code at first,
+    then every code within VISITED of the lock code that the reads so far give."""
+    if not line:
+        return [guess + offset for offset in range(LINE_WINDOW[0], LINE_WINDOW[1] + 1)
+                if 0 <= guess + offset < 512]
+    lock, _ = lock_point({code: delay / 4 for code, delay in line.items()}, period, band)
+    return [code for code in range(lock - VISITED, lock + VISITED + 1) if 0 <= code < 512 and code not in line]
+
+
+def read_line(cor, period, folder, table, band):
+    """The line alone near lock ({code: ns}), the lock code and start code that it gives, and the
+    runs that it took."""
+    guess, _ = lock_point(table, period, band)
+    line = {}
+    runs = 0
+    while runs < LINE_ROUNDS:
+        wanted = line_codes_wanted(line, period, band, guess)
+        if not wanted:
+            break
+        line.update(line_alone(cor, period, wanted, folder / f"line{runs}"))
+        runs += 1
+    if line_codes_wanted(line, period, band, guess):
+        raise common.BenchError(f"the line alone still lacks codes near lock after {LINE_ROUNDS} runs")
+    lock, start = lock_point({code: delay / 4 for code, delay in line.items()}, period, band)
+    return line, lock, start, runs
+
+
 def phase(text):
     print(f"lock bench: {text}", file=sys.stderr, flush=True)
 
@@ -833,7 +1018,9 @@ def report(figures, clock=None):
 def summary(figures):
     """One closing line for a person following the run."""
     parts = []
-    for label, key, unit in (("locked", "locked", ""), ("lock update", "closed_lock_update", ""),
+    for label, key, unit in (("locked", "locked", ""), ("line lock code", "line_lock_code", ""),
+                             ("start code", "start_code", ""), ("line residual", "line_residual_ps", " ps"),
+                             ("lock update", "closed_lock_update", ""),
                              ("settled code", "settle_frozen_code", ""), ("vernier bits", "settle_frozen_vernier_bits", ""),
                              ("frozen error", "frozen_error_ps", " ps"), ("closed core", "closed_core_mw", " mW"),
                              ("open core", "open_core_mw", " mW"), ("model trajectory", "trajectory_pct", " %"),

@@ -95,26 +95,117 @@ class BandTable(unittest.TestCase):
             lock.band_table(band_ends({1: 0.33}), 2)
 
 
-class CoreLine(unittest.TestCase):
-    def test_mean_over_the_updates(self):
-        import math
-        line = lock.core_line(PERIOD, [49, 50, 49, 50, 51], [-8.0, 8.0, -10.0, 6.0, math.nan])
-        self.assertEqual(sorted(line), [49, 50])
-        self.assertAlmostEqual(line[49], PERIOD * 1e9 - 0.009, places=9)
-        self.assertAlmostEqual(line[50], PERIOD * 1e9 + 0.007, places=9)
-
-
 class Residual(unittest.TestCase):
     def test_known_answer(self):
-        import math
-        table = {100: 0.4150, 101: 0.4170}
-        # lines of 1666.67 - 10 and + 2 ps against 4 x stage of 1660 and 1668 ps
-        got = lock.line_residual_ps(table, PERIOD, [100, 101, 102], [-10.0, 2.0, math.nan])
+        table = {100: 0.4150, 101: 0.4170, 102: 0.4190}
+        # lines of 1656.667 and 1668.667 ps against four stages of 1660 and 1668 ps; code 103 is
+        # not in the table
+        line = {100: 1.656667, 101: 1.668667, 103: 1.7}
+        got = lock.line_residual_ps(table, line)
         self.assertAlmostEqual(got, ((1656.667 - 1660) + (1668.667 - 1668)) / 2, places=2)
 
     def test_no_code_of_the_table(self):
         with self.assertRaises(common.BenchError):
-            lock.line_residual_ps({100: 0.415}, PERIOD, [101], [3.0])
+            lock.line_residual_ps({100: 0.415}, {101: 1.66})
+
+    def test_model_line(self):
+        # reads stand where they exist, and the rest of the table moves by their mean residual
+        table = {100: 0.4150, 101: 0.4170, 102: 0.4190}
+        line = {100: 1.670, 101: 1.678}
+        got = lock.model_line(table, line)
+        self.assertEqual(got[100], 1.670)
+        self.assertEqual(got[101], 1.678)
+        self.assertAlmostEqual(got[102], 1.676 + 0.010, places=9)
+
+
+class SettleMargin(unittest.TestCase):
+    def test_known_answer_either_order(self):
+        clock = [10e-9, 20e-9, 30e-9]
+        self.assertAlmostEqual(lock.pd_settle_margin_ps([8e-9, 19.5e-9], clock), 500.0, places=6)
+        self.assertAlmostEqual(lock.pd_settle_margin_ps([19.5e-9, 8e-9], clock), 500.0, places=6)
+
+    def test_flat_pd_late_raises(self):
+        with self.assertRaises(common.BenchError):
+            lock.pd_settle_margin_ps([], [10e-9, 20e-9])
+        # a pd_late that only moved after the last loop clock gives no margin either
+        with self.assertRaises(common.BenchError):
+            lock.pd_settle_margin_ps([31e-9], [10e-9, 20e-9])
+
+
+class LineAlone(unittest.TestCase):
+    """A synthetic line-alone run: 0-degree edges every period from the release, and each
+    360-degree edge one line delay after its 0-degree edge, the delay set by the code that the
+    schedule reads on that edge."""
+
+    codes = [20, 21, 22]
+    delays = {20: 1640e-12, 21: 1661e-12, 22: 1683e-12}
+
+    def waves(self, delays=None, drop=None):
+        import numpy as np
+        delays = delays or self.delays
+        vdd = 1.8
+        reads, _ = lock.line_schedule(self.codes, PERIOD)
+        last = max(reads.values())
+        t = np.arange(0, lock.T_START + (last + 3) * PERIOD, 1e-12)
+        ph0 = np.zeros_like(t)
+        ph360 = np.zeros_like(t)
+        code = self.codes[0]
+        for edge in range(lock.HOLD_CYCLES + 2, last + 2):
+            code = next((c for c, read in reads.items() if read == edge), code)
+            zero = lock.T_START + edge * PERIOD + 200e-12
+            ph0[(t >= zero) & (t < zero + PERIOD / 2)] = vdd
+            if edge != drop:
+                ph360[(t >= zero + delays[code]) & (t < zero + delays[code] + PERIOD / 2)] = vdd
+        return {"time": t, "v(ph0)": ph0, "v(ph360)": ph360}, reads
+
+    def test_schedule(self):
+        reads, changes = lock.line_schedule(self.codes, PERIOD)
+        first = lock.HOLD_CYCLES + 3
+        self.assertEqual(reads, {20: first, 21: first + 2, 22: first + 4})
+        self.assertEqual(changes[0], (0.0, 20))
+        # code 21 changes in the low half of the cycle two edges before its read edge
+        self.assertAlmostEqual(changes[1][0], lock.T_START + (first + 0.6) * PERIOD, places=15)
+        self.assertEqual([code for _, code in changes], self.codes)
+
+    def test_known_delays(self):
+        table, reads = self.waves()
+        line = lock.line_reads(table, 1.8, PERIOD, reads)
+        self.assertEqual(sorted(line), self.codes)
+        for code in self.codes:
+            self.assertAlmostEqual(line[code], self.delays[code] * 1e9, delta=2e-6)
+
+    def test_code_that_did_not_load(self):
+        table, reads = self.waves(delays={20: 1640e-12, 21: 1641e-12, 22: 1683e-12})
+        with self.assertRaises(common.BenchError):
+            lock.line_reads(table, 1.8, PERIOD, reads)
+
+    def test_lost_edge(self):
+        table, reads = self.waves(drop=lock.line_schedule(self.codes, PERIOD)[0][21])
+        with self.assertRaises(common.BenchError):
+            lock.line_reads(table, 1.8, PERIOD, reads)
+
+    def test_codes_wanted(self):
+        # window around the table's lock code first, then every code within two of the line's lock
+        self.assertEqual(lock.line_codes_wanted({}, PERIOD, 1, 50), list(range(46, 53)))
+        line = {code: 1.666 + 0.02 * (code - 47) for code in range(45, 53)}
+        # 1.6667 ns: code 47 is the longest that fits, and codes 45 to 49 are read
+        self.assertEqual(lock.line_codes_wanted(line, PERIOD, 1, 50), [])
+        line = {code: 1.566 + 0.02 * (code - 47) for code in range(45, 53)}
+        # every code fits: 52 is the lock code, so 53 and 54 are still wanted
+        self.assertEqual(lock.line_codes_wanted(line, PERIOD, 1, 50), [53, 54])
+
+    def test_open_core(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            text = lock.open_core(folder).read_text()
+            self.assertIn(".subckt core_open ", text)
+            self.assertIn("xcodecap clk vdd ", text)
+            self.assertNotIn(".include vref.spice", text)
+            self.assertNotIn("xcodecap clk load ", text)
+            garbled = Path(folder) / "core.spice"
+            garbled.write_text(text)
+            with self.assertRaises(common.BenchError):
+                lock.open_core(Path(folder) / "again", garbled)
 
 
 class Frequency(unittest.TestCase):
@@ -159,7 +250,7 @@ class Closed(unittest.TestCase):
     """A synthetic closed-loop run: the line held, then codes 100, 101, 102, 101, 102 one update each,
     with 360 late by 30, 20, 10, 20 and 10 ps in the sampled cycle of each update."""
 
-    def waves(self, lock_falls=False):
+    def waves(self, lock_falls=False, flat_pd=False):
         import numpy as np
         period = 1 / 600e6
         vdd = 1.8
@@ -187,9 +278,13 @@ class Closed(unittest.TestCase):
         lock_level = np.where(t > rises[3] + 0.1e-9, vdd, 0.0)
         if lock_falls:
             lock_level = np.where(t > rises[4] + 0.1e-9, 0.0, lock_level)
+        # pd_late rises 700 ps before one loop clock and falls 900 ps before another
+        pd_late = np.where((t > rises[2] - 700e-12) & (t < rises[4] - 900e-12), vdd, 0.0)
+        if flat_pd:
+            pd_late = np.zeros_like(t)
         table = {"time": t, "v(clk_loop_l)": clock, "v(ph0)": square(lock.T_START, period, release),
                  "v(ph360)": ph360, "v(lock)": lock_level, "v(line_en)": np.where(t > release - 1e-9, vdd, 0.0),
-                 "v(pd_late)": np.zeros_like(t), "i(vdd)": np.full_like(t, -1e-3)}
+                 "v(pd_late)": pd_late, "i(vdd)": np.full_like(t, -1e-3)}
         for name in ("ph90", "ph180", "ph270"):
             table[f"v({name})"] = square(lock.T_START + period / 4, period, release)
         for name in lock.CODE_BITS:
@@ -208,6 +303,12 @@ class Closed(unittest.TestCase):
         self.assertEqual(figures["closed_lock_update"], 2)
         self.assertEqual(figures["closed_odd_edge_intervals"], 0)
         self.assertAlmostEqual(figures["closed_core_mw"], 1.8, places=3)
+        self.assertAlmostEqual(figures["pd_settle_margin_ps"], 700.0, delta=1.0)
+
+    def test_flat_pd_late(self):
+        table, period = self.waves(flat_pd=True)
+        with self.assertRaises(common.BenchError):
+            lock.analyse_closed(table, common.CORNERS["tt"], period, 100)
 
     def test_lock_that_falls(self):
         table, period = self.waves(lock_falls=True)
@@ -246,3 +347,52 @@ class ModelFiles(unittest.TestCase):
             lock.model_trajectory(self.cases / "lock_model_trajectory.txt", 61)
         with self.assertRaises(common.BenchError):
             lock.model_trajectory(self.cases / "lock_model_trajectory_garbled.txt", 60)
+
+
+class ModelTableMoved(unittest.TestCase):
+    """The model on a linear parameter file stands in for the transistor run; the same file gives
+    trajectory_pct 0, and the file with its table moved by one code does not."""
+
+    cases = Path(__file__).resolve().parent / "cases"
+
+    @classmethod
+    def setUpClass(cls):
+        import subprocess
+        proc = subprocess.run(["make", "--no-print-directory", "-s", "model-build"], cwd=lock.ROOT,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if proc.returncode != 0:
+            raise AssertionError("make model-build failed:\n" + proc.stdout[-2000:])
+
+    @staticmethod
+    def moved(text):
+        """Every code takes the delay of the code above it."""
+        rows = [line.split() for line in text.splitlines()]
+        delays = {int(row[1]): row[2] for row in rows if row and row[0] == "code"}
+        out = []
+        for row in rows:
+            if row and row[0] == "code":
+                code = int(row[1])
+                row = ["code", row[1], delays[min(code + 1, 511)]]
+            out.append(" ".join(row))
+        return "\n".join(out) + "\n"
+
+    def test_moved_table_moves_the_trajectory(self):
+        import tempfile
+        text = (self.cases / "model_params_linear.txt").read_text()
+        start, lock_code = 47, 49
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            for name in ("reference", "same", "moved"):
+                (folder / name).mkdir()
+            reference = lock.compare_with_model(text, PERIOD, start, lock_code, folder / "reference",
+                                                list(range(start, start + 40)), [10.0] * 40)
+            self.assertGreater(reference["compared_updates"], 10)
+            codes, errors = lock.model_trajectory(folder / "reference" / "trajectory.txt", start)
+            same = lock.compare_with_model(text, PERIOD, start, lock_code, folder / "same", codes, errors)
+            moved = lock.compare_with_model(self.moved(text), PERIOD, start, lock_code, folder / "moved",
+                                            codes, errors)
+        self.assertEqual(same["trajectory_pct"], 0.0)
+        self.assertEqual(same["edge_pct"], 0.0)
+        # one code of a two-code step is 50 % wherever the moved model sits one code off
+        self.assertGreater(moved["trajectory_pct"], 25.0)
+        self.assertGreater(moved["edge_pct"], 20.0)
