@@ -578,8 +578,8 @@ def closed_loop(cor, period, start, folder, step=CLOSED_STEP):
 
 
 def model_trajectory(path, start):
-    """Codes in the line and their 0 to 360 errors from the model's preload case, one row per
-    update from the first reading after the release."""
+    """Codes in the line and their 0 to 360 errors from the model's track case, one row per update
+    from the first reading after the release."""
     rows = []
     with open(path) as handle:
         head = handle.readline().split()
@@ -621,7 +621,7 @@ def compare_with_model(text, period, start, lock, folder, codes, errors):
     binary = Path(os.environ.get("MODEL_BIN") or ROOT / "build" / "model").resolve()
     loop_model.build(binary)
     trajectory = folder / "trajectory.txt"
-    code, output = loop_model.run(binary / "model", ["--params", params, "--case", "preload", "--preload", start,
+    code, output = loop_model.run(binary / "model", ["--params", params, "--case", "track", "--preload", start,
                                                       "--fref", f"{1 / period:.6f}", "--out", trajectory],
                                   folder / "model.log")
     if not trajectory.exists():
