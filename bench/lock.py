@@ -46,6 +46,9 @@ OPEN_SETTLE_CYCLES = 3
 # line alone: cycles each code is held, the codes read around the one-stage table's lock code, and
 # how many codes either side of the lock code the closed loop can visit
 LINE_CYCLES = 2
+# the line alone is held for one cycle and read from the first edge through lgate, which at ss read
+# within 0.2 ps of the two edges after it at the same code
+LINE_HOLD_CYCLES = 1
 LINE_WINDOW = (-4, 2)
 VISITED = 2
 LINE_ROUNDS = 3
@@ -877,7 +880,7 @@ def line_schedule(codes, period):
     load is the first to cross the whole line at the code. The loading edge itself is never read,
     because the stages behind it switch while it is still in the line (10 ps short on the step from
     fine 15 to 16 at ss)."""
-    first = HOLD_CYCLES + 3
+    first = LINE_HOLD_CYCLES + 2
     reads = {code: first + LINE_CYCLES * index for index, code in enumerate(codes)}
     changes = [(0.0, codes[0])]
     changes += [(T_START + (reads[code] - 1.4) * period, code) for code in codes[1:]]
@@ -885,7 +888,7 @@ def line_schedule(codes, period):
 
 
 def line_deck(cor, period, folder, codes, step):
-    """The core without its logic, open loop, the line released after HOLD_CYCLES and the code
+    """The core without its logic, open loop, the line released after LINE_HOLD_CYCLES and the code
     pins stepping through codes, through the kit buffers that the logic drives them with."""
     import stage
 
@@ -909,7 +912,7 @@ def line_deck(cor, period, folder, codes, step):
         lines.append(f"vd{bit} d{bit}_a 0 pwl({' '.join(points)})")
         lines.append(f"xout_d{bit} d{bit}_a 0 0 vddl vddl d{bit} sky130_fd_sc_hd__buf_2")
 
-    release = T_START + HOLD_CYCLES * period
+    release = T_START + LINE_HOLD_CYCLES * period
     lines += [
         "vpd_en pd_en_a 0 {vdd}",
         "xout_pd_en pd_en_a 0 0 vddl vddl pd_en sky130_fd_sc_hd__buf_2",

@@ -150,7 +150,7 @@ class LineAlone(unittest.TestCase):
         ph0 = np.zeros_like(t)
         ph360 = np.zeros_like(t)
         code = self.codes[0]
-        for edge in range(lock.HOLD_CYCLES + 2, last + 2):
+        for edge in range(lock.LINE_HOLD_CYCLES + 2, last + 2):
             code = next((c for c, read in reads.items() if read == edge), code)
             zero = lock.T_START + edge * PERIOD + 200e-12
             ph0[(t >= zero) & (t < zero + PERIOD / 2)] = vdd
@@ -160,7 +160,7 @@ class LineAlone(unittest.TestCase):
 
     def test_schedule(self):
         reads, changes = lock.line_schedule(self.codes, PERIOD)
-        first = lock.HOLD_CYCLES + 3
+        first = lock.LINE_HOLD_CYCLES + 2
         self.assertEqual(reads, {20: first, 21: first + 2, 22: first + 4})
         self.assertEqual(changes[0], (0.0, 20))
         # code 21 changes in the low half of the cycle two edges before its read edge
