@@ -201,8 +201,8 @@ The first loop was read at every corner after it locked at tt, and the revised p
    * - DR27
      - Loading each of 512 codes through codecap on the core costs over an hour a corner at the fine step.
      - moderate
-     - The full table comes from one stage in the line with its real loads. The lock bench reads the line on the core at the codes its closed loop visits near lock and moves its table by that residual (DR35 keeps the core codes to those).
-     - ``table_residual_ps`` printed by the lock bench at every corner.
+     - The full table comes from one stage in the line with its real loads. The lock bench reads the line alone, on the core's netlist without the logic, at every code that its closed loop can visit near lock, and moves its one-stage table by the residual of those reads (DR35 keeps the core codes to those).
+     - ``line_residual_ps`` printed by the lock bench at every corner.
    * - DR28
      - codecap had no reset, so a short reset moved the line to code 0 at the next load window, after the phase clocks were back on.
      - moderate

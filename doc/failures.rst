@@ -194,6 +194,21 @@ at every corner, because each vernier search holds the code for 24 updates. 25 p
 eight readings of one vernier bit span about one ripple period. These cases stay in the model bench as
 listed misses.
 
+**The model was compared with itself (DR40).** Bench lock built the model's table from the closed
+loop's own 0-to-360 readings, the one-stage table moved by their mean residual and each visited code
+replaced by its mean reading, so ``trajectory_pct`` read 0 % at every corner by construction and a
+wrong stage table would have passed. Fix: the model and the settling core take only block figures of
+the same bench, the line alone near lock among them, and the closed loop is only compared with them
+(doc/lock_runs.rst).
+
+**The loading edge of the line-alone read was short.** In the first line-alone run at ss (codes 12 to
+19, two edges a code, ``CORNER=ss python3 bench/lock.py --line-codes 12 13 14 15 16 17 18 19``,
+schematic, 240 s of CPU) code 15 read 1658.7 ps on its first edge and 1648.3 ps on its second, which
+was the edge that loaded code 16. The stages behind a loading edge switch while it is still in the
+line, and the step from fine 15 to 16 changes all five fine bits. Fix: only the first edge after a load
+is read, and a code that did not load is caught because every step within a band must reach a quarter
+of the mean step.
+
 Sign-off runs
 -------------
 

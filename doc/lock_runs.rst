@@ -5,6 +5,81 @@ These runs stay outside CI, because each takes longer than the sign-off budget a
 from the schematic (no layout is drawn), simulated in ngspice with the logic in d_cosim where the logic
 acts.
 
+Model against the closed loop
+-----------------------------
+
+Bench lock compares the loop model with its transistor closed loop update by update. The model is
+built only from block figures that the same bench measures at the corner, and the closed loop's
+readings are compared with it and never fitted (DR40).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block figure
+     - How the bench measures it
+     - What the model takes from it
+   * - one stage at fine 0 and fine 31 of the bands near a quarter period, and the vernier unit
+     - one stage in the line with its register, codecap and the next stage as load (``stage.stage_sweep``)
+     - the band of the lock, a first lock code, and every code of the band not read on the line alone
+   * - the line alone near lock
+     - the core's own netlist with no logic, open loop, codecap loading the code at every reference
+       edge, at the bench frequency and the closed loop's 7 ps step
+     - the lock code, the start code, and the line at every code read
+   * - the detector's offset and gate delay
+     - ``sampler.measure_detector``
+     - the detector
+   * - the tap duties
+     - the ten open-loop cycles at the frozen code
+     - each tap's duty and pulse widening
+
+The line alone is read first, at the seven codes from four below to two above the one-stage table's
+lock code, in ascending order and two reference cycles each. A code reaches codecap's pins in a low
+half, codecap loads it at the next edge, and the edge after that load is read. The loading edge itself
+is never read, because the stages behind it switch while it is still in the line: in the first run at
+ss it read 10.4 ps short on the step from code 15 to code 16, where all five fine bits change. The lock
+code is the longest code of the band whose line fits in one period, kept two codes inside its band,
+and the start code is two codes below it. A code within two of the lock code that has not been read
+is read in a further run, up to three runs in all. A code that did not load reads as the code before
+it, so every step within a band must reach a quarter of the mean step.
+
+The model's table holds the line-alone reads where they exist, four times the one-stage table moved by
+the mean residual of the line-alone reads against it (``line_residual_ps``) at the other codes of the
+band, and the settling core's linear fit elsewhere. The settling core (``fit_core``) is fitted to the
+same table, exact at the lock code and the code above it. The model runs its ``track`` case from the
+start code, which begins where the transistor closed loop does (LOAD, then TRACK at the start code
+with the line held, as ``bench/cosim/drover_cosim.v`` presets it).
+
+The two figures are computed by ``lockmeas.model_agreement`` over the N updates that both runs have,
+counted from each run's first reading at the start code. For each update, c is the binary code in the
+line at the sampled edge and e is the signed 0-to-360 error at that edge in ps, positive when the
+360-degree edge is late. On transistors e is read at the 0-degree edge one period before each loop
+clock (``lockmeas.update_errors_ps``), and in the model it is the trajectory's ``error_ps`` column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Limit
+   * - ``trajectory_pct``
+     - 100 times the RMS over the N updates of the model's code less the transistor code, divided by
+       the phase step in codes, the larger of 1 and the distance from the start code to the lock code
+       (2 in bench lock)
+     - at most 20 % (row model_trajectory)
+   * - ``edge_pct``
+     - 100 times the RMS over the N updates of the model's error less the transistor error, divided by
+       the RMS of the transistor errors
+     - at most 20 % (row model_edge)
+
+The comparison fails with fewer than three common updates, with an update that has no error, or with
+a transistor run whose errors are all zero. ``compare.csv`` in the bench's model folder holds both
+trajectories.
+
+A wrong table shows in both figures. In the unit test ``tests/test_lock.py`` (ModelTableMoved) the
+model on ``tests/cases/model_params_linear.txt`` from TRACK at code 47 and 600 MHz stands in for the
+transistor run. The same parameter file reads 0 % and 0 %, and the file with every code given the
+delay of the code above it reads 59.3 % and 106 %.
+
 Time step at ff
 ---------------
 

@@ -77,11 +77,13 @@ and 511 and at the four codes of the pair of bands with the least one-stage over
 `make stage-margins` ran every walk step and band crossing on the whole line at every corner; its
 least margins are positive and lie up to 62 ps under the figures above (doc/stage_sweeps.rst).
 
-Closed loop (bench `lock`, 600 MHz: one stage at the band ends near a quarter period picks the lock code, the whole core on
-transistors with the logic in d_cosim runs from TRACK two codes below it at a 7 ps step to a declared
-lock and two held updates, a settling run of the logic around a behavioural core fitted to the line read
-on the core gives the frozen code, and ten open-loop cycles on transistors at a 5 ps step give the
-frozen error):
+Closed loop (bench `lock`, 600 MHz: one stage at the band ends near a quarter period gives a first
+lock code, the line alone on the core's netlist without the logic is read at the codes around it and
+gives the lock code, the whole core on transistors with the logic in d_cosim runs from TRACK two codes
+below that at a 7 ps step to a declared lock and two held updates, a settling run of the logic around a
+behavioural core fitted to the block figures gives the frozen code, and ten open-loop cycles on
+transistors at a 5 ps step give the frozen error; the loop model, built from the same block figures,
+is compared with the closed loop, doc/lock_runs.rst):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
