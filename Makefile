@@ -18,8 +18,8 @@ build/.setup: requirements.txt
 unit: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# closed loop at one corner: the settling run, the transistor closed loop from a preload beside an
-# open-loop check at the settled code, and the loop model from the same preload
+# closed loop at one corner: the one-stage table, the line alone near lock, the settling run, the
+# transistor closed loop, the open-loop check at the settled code and the loop model from the same start
 lock: setup model-build
 	$(PYTHON) bench/lock.py
 

@@ -141,11 +141,92 @@ with bypass and without it, both with KLU, and the model bench's one-stage run a
 224 CPU-seconds with bypass against 269 without, the two run side by side. A ``.noise`` deck, which
 KLU breaks, must set ``.option sparse`` for itself.
 
+Lock bench from block figures
+-----------------------------
+
+The lock bench with its model built from block figures was run outside CI with ``signoff sim
+signoff/drover.toml lock --corner X`` (600 MHz, schematic, on three cores with one bench at a time and
+NGSPICE_SLOTS=3). The ss run read the line alone after three held cycles from the second edge through
+lgate. The tt run held it for one cycle and read from the first edge, the form that the bench now
+has. ff was not run in this form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - lock code of the one-stage table (``table_lock_code``)
+     - 50
+     - 17
+   * - codes read on the line alone, in one run
+     - 46 to 52
+     - 13 to 19
+   * - lock code and start code from the line alone
+     - 49; 47
+     - 15; 13
+   * - line alone less four stages, mean over the codes read (``line_residual_ps``)
+     - 6.8 ps
+     - 59.3 ps
+   * - closed loop: update of the declared lock, held updates, reversals
+     - 7, 2, 5
+     - 7, 2, 5
+   * - ``locked``
+     - 1
+     - 1
+   * - frozen code and vernier bits of the settling run
+     - 49, 0000
+     - 15, 0000
+   * - ``frozen_error_ps`` (ten open-loop cycles, 5 ps step)
+     - 9.29
+     - 8.18
+   * - ``trajectory_pct`` / ``edge_pct`` (9 updates compared)
+     - 0 % / 1.03 %
+     - 0 % / 1.14 %
+   * - detector offset and gate delay
+     - 1.94 ps, 105.6 ps
+     - 2.61 ps, 138.6 ps
+   * - CPU: table, line alone, settling, closed loop, open loop, model
+     - 97, 157, 57, 620, 192, 0.1 s
+     - 85, 194, 58, 598, 168, 0.1 s
+   * - CPU of the bench (``/usr/bin/time``, user and system)
+     - 1,126 s
+     - 1,107 s
+
+The line alone at each code read, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes and 0-to-360 delays
+   * - tt
+     - 46 1598.8, 47 1615.7, 48 1641.0, 49 1657.6, 50 1674.2, 51 1690.7, 52 1707.4
+   * - ss
+     - 13 1609.3, 14 1633.8, 15 1658.8, 16 1686.9, 17 1711.6, 18 1735.5, 19 1759.7
+
+Both closed loops visited the start code, the two codes above it and the code above the lock code
+(47 to 50 at tt, 13 to 16 at ss), all read on the line alone, and the model followed them code for
+code. The model's error lay within 0.5 ps of the transistor error at every update at both corners, so
+``edge_pct`` is about 1 %. The step from fine 15 to fine 16 is 25 ps at tt and 28 ps at ss, against
+about 17 and 24 ps for the other steps, which the one-stage table, linear within a band, does not show.
+The residual therefore moves by about 8 ps across that step at tt, so a code read on the line alone
+is worth more than the table moved by a mean residual.
+
+Neither corner meets the 16 CPU-minutes a corner that the budget gives bench lock. The closed loop
+from two codes below the line's own lock code declares lock at update 7 at both corners. The earlier
+form started at ss on the line's lock code itself (the one-stage table put it two codes too high) and
+at tt one code above where it starts now, so its closed loops declared lock at updates 5 and 6. The
+closed loop, the open-loop check, the settling run and the table with the detector beside it take
+about 910 to 970 s before the line alone.
+
 Lock bench by corner
 --------------------
 
 The lock bench (``CORNER=X python3 bench/lock.py``, 600 MHz) was run at each corner outside the
-sign-off, one corner at a time on a shared machine. The tt run took its lock code from an earlier form
+sign-off, one corner at a time on a shared machine. These runs and the 300 MHz runs below came from the
+earlier form of the bench, whose model table was built from the closed loop's own readings, so their
+trajectory of 0 % holds by construction and says nothing of the model (DR40). The tt run took its lock code from an earlier form
 of the one-stage table, which also measured a window of fine codes (326 s against 281 s at ss for the
 band ends alone); the closed loop and what follows are the same. The sign-off run's figures are in the
 README.

@@ -97,9 +97,14 @@ is compared with the closed loop, doc/lock_runs.rst):
 | model against transistors, code trajectory / edge error | 0 % / 0.061 % | 0 % / 0.081 % | 0 % / 0.029 % |
 | CPU of the bench | 881 s | 804 s | 859 s |
 
-At ss the lock code lies in band 0, where one stage of stage 2's kind reads the line's fine 31 well
-short (doc/stage_sweeps.rst), hence the large residual; the settling run is fitted to the line read on
-the core. The whole loop on transistors from a preload activation is recorded in doc/lock_runs.rst.
+These figures come from the earlier form of the bench, which took its start code from the one-stage
+table and built the model's table from the closed loop's own readings, so its trajectory of 0 % held by
+construction (DR40). The bench now reads the line alone near lock and builds the model from block
+figures only. Its runs at tt and ss outside CI locked, froze at codes 49 and 15 with 9.29 and 8.18 ps
+of error, and read 0 % and 1.03 % (tt) and 0 % and 1.14 % (ss) against the model, for 1,126 and 1,107 s
+of CPU (doc/lock_runs.rst). At ss the lock code lies in band 0, where one stage of stage 2's kind reads
+the line's fine 31 well short (doc/stage_sweeps.rst), hence the large residual. The whole loop on
+transistors from a preload activation is recorded in doc/lock_runs.rst.
 
 Loop model (bench `model`: one stage at 29 codes, the detector's offset and gate delay and the tap
 duties measured in the same run, then the C++ model; 13 frequencies from 300 to 600 MHz, 8 write
@@ -154,7 +159,7 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, model tests | | | 2 min |
 | stage | one stage at fine 0 and 31 of every band, the line at codes 0 and 511 and at the least-overlap pair, switch margins, fine edge, fine switch | 877 / 925 / 1097 s | 24 | 48 min |
 | model | one stage at 29 codes in two halves beside the detector, the tap duty, the model's cases and rows | 431 / 274 / 367 s of wall time; about 400 s of CPU | 18 | 20 min |
-| lock | one stage at the band ends near a quarter period, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector beside them, and the model | 881 / 804 / 859 s of CPU | 32 | 42 min |
+| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector beside them, and the model | 881 / 804 / 859 s of CPU (before the line alone) | 32 | 42 min |
 | sampler | true lock, 2T and T/2, one case each | 12 / 13 / 16 s | 2 | 0.7 min |
 | stopped | the core with the reference stopped 20 us high and 20 us low | 46 / 36 / 49 s | 8 | 2.2 min |
 | hold | the line at power-up and at three holds | 65 / 50 / 59 s | 5 | 2.9 min |
@@ -197,7 +202,7 @@ Every command does its own set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make lock CORNER=tt FREF=600M` | the closed loop at one corner: one stage at the band ends picks the lock code, the whole core on transistors with the logic in d_cosim runs from TRACK two codes below it to a declared lock and two held updates, a settling run of the logic around a behavioural core fitted to the line read on the core gives the frozen code, ten open-loop cycles on transistors give the frozen error, and the loop model runs from the same start; it prints a line as each phase starts and ends with a summary |
+| `make lock CORNER=tt FREF=600M` | the closed loop at one corner: one stage at the band ends gives a first lock code, the line alone on the core's netlist without the logic is read around it and gives the lock code, the whole core on transistors with the logic in d_cosim runs from TRACK two codes below that to a declared lock and two held updates, a settling run of the logic around a behavioural core fitted to the block figures gives the frozen code, ten open-loop cycles on transistors give the frozen error, and the loop model, built from the same block figures, runs from the same start; it prints a line as each phase starts and ends with a summary |
 | `make model CORNER=tt` | the loop model's parameters measured at the corner, then its cases, lock and relock sweeps and the bring-up run, update by update |
 | `make bringup CORNER=tt` | the C bring-up code compiled with g++ against the loop model and run at the corner |
 | `make test` | unit tests, lint, the register-generation check, the logic benches, then `signoff run` on every configuration in `signoff/`, then the pending list |
