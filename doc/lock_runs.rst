@@ -146,9 +146,10 @@ Lock bench from block figures
 
 The lock bench with its model built from block figures was run outside CI with ``signoff sim
 signoff/drover.toml lock --corner X`` (600 MHz, schematic, on three cores with one bench at a time and
-NGSPICE_SLOTS=3). The ss run read the line alone after three held cycles from the second edge through
-lgate. The tt run held it for one cycle and read from the first edge, the form that the bench now
-has. ff was not run in this form.
+NGSPICE_SLOTS=3), in the form that the bench now has. A first ss run, which held the line alone for
+three cycles and read it from the second edge through lgate, read every code within 0.5 ps of the run
+below, the same lock and start codes and the same closed loop, with ``edge_pct`` at 1.14 %, for 1,107 s
+of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -182,16 +183,16 @@ has. ff was not run in this form.
      - 8.18
    * - ``trajectory_pct`` / ``edge_pct`` (9 updates compared)
      - 0 % / 1.03 %
-     - 0 % / 1.14 %
+     - 0 % / 1.02 %
    * - detector offset and gate delay
      - 1.94 ps, 105.6 ps
      - 2.61 ps, 138.6 ps
    * - CPU: table, line alone, settling, closed loop, open loop, model
      - 97, 157, 57, 620, 192, 0.1 s
-     - 85, 194, 58, 598, 168, 0.1 s
+     - 98, 155, 46, 572, 174, 0.1 s
    * - CPU of the bench (``/usr/bin/time``, user and system)
      - 1,126 s
-     - 1,107 s
+     - 1,048 s
 
 The line alone at each code read, in ps:
 
@@ -203,7 +204,7 @@ The line alone at each code read, in ps:
    * - tt
      - 46 1598.8, 47 1615.7, 48 1641.0, 49 1657.6, 50 1674.2, 51 1690.7, 52 1707.4
    * - ss
-     - 13 1609.3, 14 1633.8, 15 1658.8, 16 1686.9, 17 1711.6, 18 1735.5, 19 1759.7
+     - 13 1609.1, 14 1634.0, 15 1658.8, 16 1686.9, 17 1711.5, 18 1735.6, 19 1759.8
 
 Both closed loops visited the start code, the two codes above it and the code above the lock code
 (47 to 50 at tt, 13 to 16 at ss), all read on the line alone, and the model followed them code for
@@ -218,7 +219,7 @@ from two codes below the line's own lock code declares lock at update 7 at both 
 form started at ss on the line's lock code itself (the one-stage table put it two codes too high) and
 at tt one code above where it starts now, so its closed loops declared lock at updates 5 and 6. The
 closed loop, the open-loop check, the settling run and the table with the detector beside it take
-about 910 to 970 s before the line alone.
+about 890 to 970 s besides the line alone.
 
 Lock bench by corner
 --------------------
