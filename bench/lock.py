@@ -43,15 +43,15 @@ BAND_MARGIN = 2
 # point, and cycles after the release before the measured ones
 HOLD_CYCLES = 3
 OPEN_SETTLE_CYCLES = 3
-# line alone: cycles each code is held, the codes read around the one-stage table's lock code, and
-# how many codes either side of the lock code the closed loop can visit
+# line alone: cycles each code is held, the codes read around the one-stage table's lock code, how
+# many codes either side of the lock code the closed loop can visit, and runs at most
 LINE_CYCLES = 2
-# the line alone is held for one cycle and read from the first edge through lgate, which at ss read
-# within 0.2 ps of the two edges after it at the same code
-LINE_HOLD_CYCLES = 1
 LINE_WINDOW = (-4, 2)
 VISITED = 2
 LINE_ROUNDS = 3
+# the line alone is held for one cycle and read from the first edge through lgate, which at ss read
+# within 0.2 ps of the two edges after it at the same code
+LINE_HOLD_CYCLES = 1
 # a code that did not load reads as the code before it, so every step within a band must reach this
 # share of the mean step
 LINE_LEAST_STEP = 0.25
@@ -958,8 +958,8 @@ def line_reads(table, vdd, period, reads):
         mean = float(np.mean(list(steps.values())))
         short = [code for code, step in steps.items() if step < LINE_LEAST_STEP * mean]
         if mean <= 0 or short:
-            raise common.BenchError("the line alone did not step at code " + ", ".join(str(code + 1) for code in short)
-                                    + f" (mean step {mean * 1e3:.1f} ps)")
+            codes = ", ".join(str(code + 1) for code in short)
+            raise common.BenchError(f"the line alone did not step at code {codes} (mean step {mean * 1e3:.1f} ps)")
     return line
 
 
@@ -982,7 +982,8 @@ def line_codes_wanted(line, period, band, guess):
         return [guess + offset for offset in range(LINE_WINDOW[0], LINE_WINDOW[1] + 1)
                 if 0 <= guess + offset < 512]
     lock, _ = lock_point({code: delay / 4 for code, delay in line.items()}, period, band)
-    return [code for code in range(lock - VISITED, lock + VISITED + 1) if 0 <= code < 512 and code not in line]
+    return [code for code in range(lock - VISITED, lock + VISITED + 1)
+            if 0 <= code < 512 and code not in line]
 
 
 def read_line(cor, period, folder, table, band):
