@@ -210,9 +210,9 @@ is read, and a code that did not load is caught because every step within a band
 of the mean step.
 
 **Open: bench lock runs over its 16 CPU-minutes a corner.** With the line alone read at seven codes
-(157 s at tt, 155 s at ss) and the closed loop started two codes below the line's own lock code, which
-declares lock at update 7, the bench took 1,126 s of CPU at tt and 1,048 s at ss against 960
-(doc/lock_runs.rst). Without the line alone the rest already takes 890 to 970 s. Holding the line alone
+(157 s at tt, 155 s at ss, 148 s at ff) and the closed loop started two codes below the line's own lock
+code, which declares lock at update 7, the bench took 1,126 s of CPU at tt, 1,048 s at ss and 1,067 s at
+ff against 960 (doc/lock_runs.rst). Without the line alone the rest already takes 890 to 970 s. Holding the line alone
 for one cycle and reading the first edge through lgate cut its run from 33.9 to 28.9 simulated ns and
 its CPU at ss from 194 to 155 s.
 

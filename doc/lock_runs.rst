@@ -146,7 +146,7 @@ Lock bench from block figures
 
 The lock bench with its model built from block figures was run outside CI with ``signoff sim
 signoff/drover.toml lock --corner X`` (600 MHz, schematic, on three cores with one bench at a time and
-NGSPICE_SLOTS=3), in the form that the bench now has. A first ss run, which held the line alone for
+NGSPICE_SLOTS=3), in the form that the bench now has, one corner after another. A first ss run, which held the line alone for
 three cycles and read it from the second edge through lgate, read every code within 0.5 ps of the run
 below, the same lock and start codes and the same closed loop, with ``edge_pct`` at 1.14 %, for 1,107 s
 of CPU.
@@ -157,42 +157,55 @@ of CPU.
    * - Figure
      - tt
      - ss
+     - ff
    * - lock code of the one-stage table (``table_lock_code``)
      - 50
      - 17
+     - 106
    * - codes read on the line alone, in one run
      - 46 to 52
      - 13 to 19
+     - 102 to 108
    * - lock code and start code from the line alone
      - 49; 47
      - 15; 13
+     - 106; 104
    * - line alone less four stages, mean over the codes read (``line_residual_ps``)
      - 6.8 ps
      - 59.3 ps
+     - 1.8 ps
    * - closed loop: update of the declared lock, held updates, reversals
+     - 7, 2, 5
      - 7, 2, 5
      - 7, 2, 5
    * - ``locked``
      - 1
      - 1
+     - 1
    * - frozen code and vernier bits of the settling run
      - 49, 0000
      - 15, 0000
+     - 106, 0000
    * - ``frozen_error_ps`` (ten open-loop cycles, 5 ps step)
      - 9.29
      - 8.18
+     - 5.43
    * - ``trajectory_pct`` / ``edge_pct`` (9 updates compared)
      - 0 % / 1.03 %
      - 0 % / 1.02 %
+     - 0 % / 1.13 %
    * - detector offset and gate delay
      - 1.94 ps, 105.6 ps
      - 2.61 ps, 138.6 ps
+     - 2.33 ps, 84.8 ps
    * - CPU: table, line alone, settling, closed loop, open loop, model
      - 97, 157, 57, 620, 192, 0.1 s
      - 98, 155, 46, 572, 174, 0.1 s
+     - 118, 148, 45, 572, 181, 0.1 s
    * - CPU of the bench (``/usr/bin/time``, user and system)
      - 1,126 s
      - 1,048 s
+     - 1,067 s
 
 The line alone at each code read, in ps:
 
@@ -205,17 +218,20 @@ The line alone at each code read, in ps:
      - 46 1598.8, 47 1615.7, 48 1641.0, 49 1657.6, 50 1674.2, 51 1690.7, 52 1707.4
    * - ss
      - 13 1609.1, 14 1634.0, 15 1658.8, 16 1686.9, 17 1711.5, 18 1735.6, 19 1759.8
+   * - ff
+     - 102 1602.7, 103 1617.4, 104 1633.7, 105 1648.3, 106 1662.5, 107 1676.7, 108 1691.2
 
-Both closed loops visited the start code, the two codes above it and the code above the lock code
-(47 to 50 at tt, 13 to 16 at ss), all read on the line alone, and the model followed them code for
-code. The model's error lay within 0.5 ps of the transistor error at every update at both corners, so
+Every closed loop visited the start code, the two codes above it and the code above the lock code
+(47 to 50 at tt, 13 to 16 at ss, 104 to 107 at ff), all read on the line alone, and the model followed
+them code for code. The model's error lay within 0.5 ps of the transistor error at every update at
+every corner, so
 ``edge_pct`` is about 1 %. The step from fine 15 to fine 16 is 25 ps at tt and 28 ps at ss, against
 about 17 and 24 ps for the other steps, which the one-stage table, linear within a band, does not show.
 The residual therefore moves by about 8 ps across that step at tt, so a code read on the line alone
 is worth more than the table moved by a mean residual.
 
-Neither corner meets the 16 CPU-minutes a corner that the budget gives bench lock. The closed loop
-from two codes below the line's own lock code declares lock at update 7 at both corners. The earlier
+No corner meets the 16 CPU-minutes a corner that the budget gives bench lock. The closed loop from
+two codes below the line's own lock code declares lock at update 7 at every corner. The earlier
 form started at ss on the line's lock code itself (the one-stage table put it two codes too high) and
 at tt one code above where it starts now, so its closed loops declared lock at updates 5 and 6. The
 closed loop, the open-loop check, the settling run and the table with the detector beside it take

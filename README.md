@@ -100,9 +100,9 @@ is compared with the closed loop, doc/lock_runs.rst):
 These figures come from the earlier form of the bench, which took its start code from the one-stage
 table and built the model's table from the closed loop's own readings, so its trajectory of 0 % held by
 construction (DR40). The bench now reads the line alone near lock and builds the model from block
-figures only. Its runs at tt and ss outside CI locked, froze at codes 49 and 15 with 9.29 and 8.18 ps
-of error, and read 0 % and 1.03 % (tt) and 0 % and 1.02 % (ss) against the model, for 1,126 and 1,048 s
-of CPU (doc/lock_runs.rst). At ss the lock code lies in band 0, where one stage of stage 2's kind reads
+figures only. Its runs at tt, ss and ff outside CI locked, froze at codes 49, 15 and 106 with 9.29,
+8.18 and 5.43 ps of error, and read a trajectory of 0 % and an edge error of 1.03, 1.02 and 1.13 %
+against the model, for 1,126, 1,048 and 1,067 s of CPU (doc/lock_runs.rst). At ss the lock code lies in band 0, where one stage of stage 2's kind reads
 the line's fine 31 well short (doc/stage_sweeps.rst), hence the large residual. The whole loop on
 transistors from a preload activation is recorded in doc/lock_runs.rst.
 
