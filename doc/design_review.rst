@@ -264,6 +264,112 @@ The first loop was read at every corner after it locked at tt, and the revised p
      - Bench stage reads the line at codes 0 and 511 only and one stage at the band ends. Every bench has a line in the budget table.
      - The README's budget table.
 
+Review of the second cut
+------------------------
+
+The second cut was read as it landed, and cases that no bench ran were run on it: the whole
+transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and CI on two cores.
+DR41, DR45, DR49 and DR50 concern the stage and the line and are answered with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR40
+     - Bench lock built the model's table from the closed loop's own 0-to-360 readings, so
+       trajectory_pct read 0 % at every corner by construction and a wrong stage table would pass.
+     - serious
+     - The model in bench lock takes only block figures of that bench: the one-stage table, the line
+       on its own at the codes that the closed loop can visit, the detector and the tap duties. The
+       closed loop's readings are compared, never fitted, and the settling core is fitted to the same
+       block figures.
+     - model_trajectory and model_edge at every corner; ``tests/test_lock.py`` moves the model's table
+       by one code and expects trajectory_pct to move.
+   * - DR42
+     - Bench model took the fine weights from bands 2 and 12, but band 0's fine span is about 15 %
+       larger at every corner, and the 600 MHz lock lies in band 0 at ss and band 1 at tt.
+     - serious
+     - Bench model measures fine 31 of every band and scales each band's bit shares by its own span.
+       One stage does not carry the line's larger band 0 span (at ss it spans 166.7 ps in bands 0, 1
+       and 2 alike, where the line's band 0 reads 782 ps against 667 ps for four stages), so the skip
+       across bands 0/1 still moves the model's line by 6.26 LSB at ss, a listed miss (model-cases).
+     - The model's band_drift case at every corner.
+   * - DR43
+     - With CLOSED set the vernier search still ran after each average, moved the code to the average
+       on a running line and held it for 24 updates; a drift of one LSB in six updates at tt went LOST.
+     - serious
+     - With CLOSED set the loop only tracks. Each average is written to the AVERAGE register and never
+       moves the code. Clearing CLOSED starts the search from the next average, and the search freezes.
+     - The model's fast_drift case at every corner, the closed-loop drift case of the logic bench, and
+       the closed-loop DR3 cases of ``make logic-bench``.
+   * - DR44
+     - A preload near the top of the code tracked down to a line of five periods, which every sampler
+       reads as a true lock, and froze 6.7 ns long at ss and 600 MHz. The model's preload case passed,
+       because it checked LOCK alone.
+     - serious
+     - A PRELOAD at coarse 12 or above starts a cold walk. Eight updates in one direction set LOST in
+       TRACK before lock as after it. Every model case that ends frozen checks the frozen line against
+       the period.
+     - The model's and the logic bench's PRELOAD 511 cases at ss and 600 MHz and 2T preload cases at ff.
+   * - DR46
+     - The Icarus reset test sampled from 12 loop edges after the release, so an unknown line_en during
+       reset went unseen, and the planted reset bug ran nowhere.
+     - moderate
+     - The test samples line_en, pd_en, lock, fail and pready from time 0, and exempts only code and
+       vernier while the line is held.
+     - logic_reset, and ``make logic-reset-fault`` in ``make test``, which plants a missing line_en
+       reset in a copy and expects the test to count it.
+   * - DR47
+     - Bench lock printed pd_settle_margin_ps as a whole period when pd_late never moved, and bench
+       sampler did the same with its settling figure.
+     - moderate
+     - Both raise.
+     - Unit tests with a flat input.
+   * - DR48
+     - The relock row's preloads were tracking steps, while PRELOAD takes a binary code. At ff and
+       300 MHz binary preloads 318 and 319 lie across the band 9/10 overlap and relocked in 169 and
+       177 cycles.
+     - moderate
+     - The row's preloads are every binary code within 2 of each lock code, band edges included, and
+       the logic searches the preload's band (DR51).
+     - relock_time.
+   * - DR51
+     - At tt and 600 MHz PRELOAD 63 (band 1, fine 31) is 223 ps long against the lock at 64. Tracking
+       down band 1 takes 14 steps, so the run of eight sets LOST and a cold walk follows (224 cycles).
+     - serious
+     - After the jump the sequencer runs SAR over the five fine bits in the preload's band, which holds
+       the lock because the bands overlap by more than 2 codes, and then tracks. The run of eight
+       counts from the end of the search.
+     - relock_time, and the model's band-edge preload cases from 62 and 63 at 600 MHz and from 318 and
+       319 at 300 MHz.
+   * - DR52
+     - The plan still gave fixed band landings at fine 4 and fine 27, which move the line by 3 to 19 LSB.
+     - moderate
+     - The plan now states the per-pair landings of ``sizing/landing.py`` (S1).
+     - ``make landing-check`` and the model's band_drift case.
+   * - DR53
+     - The model would meet the loop at codes it had not read: at ss one stage times four reads 57.6 ps
+       short of the line, and the loop dithers at codes below the one-stage lock code.
+     - serious
+     - Bench lock reads the line on its own first, takes the lock and start codes from it, and reads it
+       at every code that the closed loop can visit.
+     - model_edge at every corner.
+   * - DR54
+     - The budget did not add up, and the fault that moves a model row reran bench model three times
+       in series.
+     - serious
+     - Bench model reads its 43 points as one code train beside the detector, and the model fault is
+       a mux16 leaf-order slip aimed at lock_time_typical, a row of the project's configuration that
+       reads model.lock_cycles at tt alone, so it reruns bench model once. Bench model still takes 6 to
+       7 CPU-minutes a corner against 5, and bench lock 17.5 to 19 against 16 (``signoff sim`` runs in
+       doc/stage_sweeps.rst and doc/lock_runs.rst).
+     - The README's budget table from a two-core clean-clone CI.
+
 Cases from a second review of the plan
 --------------------------------------
 
