@@ -143,10 +143,12 @@ Peripheral blocks (benches `sampler`, `stopped` and `hold`):
 At 110 °C the stopped power is 6.04 uW at ss and 112.5 uW at ff (`make stopped`), and the held jump
 from code 0 to 480 is clean at tt and ff but cuts pulses at ss (`make jump`, doc/peripheral_sweeps.rst).
 
-Logic: the logic bench around the loop model passes its cases on fixed tt-like and ss-like parameter
-sets (`logic.failures = 0`), and the Icarus reset test finds no unknown output. The SystemVerilog bench
-around a behavioural line (`make logic-bench`) misses its four DR3 drift cases, listed in
-`signoff/pending`, and the register bench passes its twelve groups.
+Logic: the logic bench around the loop model passes its 38 cases on fixed parameter sets that carry the
+whole-line tables of tt, ss and ff (`logic.failures = 0`), among them a closed-loop drift of one LSB in
+six updates, PRELOAD 511 at ss and a preload at two periods at ff. The Icarus reset test samples the
+outputs from time 0 and finds no unknown one, and in `make test` it counts the planted missing line_en
+reset (`make logic-reset-fault`). The SystemVerilog bench around a behavioural line (`make logic-bench`)
+passes its 246 checks, the four DR3 drift cases among them, and the register bench its twelve groups.
 
 ## CI budget
 
