@@ -365,9 +365,10 @@ DR41, DR45, DR49 and DR50 concern the stage and the line and are answered with t
      - serious
      - Bench model reads its 43 points as one code train beside the detector, and the model fault is
        a mux16 leaf-order slip aimed at lock_time_typical, a row of the project's configuration that
-       reads model.lock_cycles at tt alone, so it reruns bench model once. Bench model still takes 6 to
-       7 CPU-minutes a corner against 5, and bench lock 17.5 to 19 against 16 (``signoff sim`` runs in
-       doc/stage_sweeps.rst and doc/lock_runs.rst).
+       reads model.lock_cycles at tt alone, so it reruns bench model once. In the clean-clone CI of
+       7e03caa bench lock took 867 to 929 s of CPU a corner, within its 16 minutes, and the whole CI
+       113 CPU-minutes and 62 minutes on two cores. Bench model still takes 6 to 7 CPU-minutes a
+       corner against 5 (``signoff sim`` runs, doc/stage_sweeps.rst).
      - The README's budget table from a two-core clean-clone CI.
 
 Cases from a second review of the plan

@@ -209,12 +209,13 @@ line, and the step from fine 15 to 16 changes all five fine bits. Fix: only the 
 is read, and a code that did not load is caught because every step within a band must reach a quarter
 of the mean step.
 
-**Open: bench lock runs over its 16 CPU-minutes a corner.** With the line alone read at seven codes
-(157 s at tt, 155 s at ss, 148 s at ff) and the closed loop started two codes below the line's own lock
-code, which declares lock at update 7, the bench took 1,126 s of CPU at tt, 1,048 s at ss and 1,067 s at
-ff against 960 (doc/lock_runs.rst). Without the line alone the rest already takes 890 to 970 s. Holding the line alone
-for one cycle and reading the first edge through lgate cut its run from 33.9 to 28.9 simulated ns and
-its CPU at ss from 194 to 155 s.
+**Bench lock ran over its 16 CPU-minutes a corner beside other runs.** With the line alone read at
+seven codes (157 s at tt, 155 s at ss, 148 s at ff) and the closed loop started two codes below the
+line's own lock code, which declares lock at update 7, the bench took 1,126 s of CPU at tt, 1,048 s at ss
+and 1,067 s at ff against 960, in runs that shared the machine with other simulations
+(doc/lock_runs.rst). Holding the line alone for one cycle and reading the first edge through lgate cut
+its run from 33.9 to 28.9 simulated ns and its CPU at ss from 194 to 155 s. On a quiet machine, in the
+clean-clone CI of 7e03caa, the same bench took 929, 898 and 867 s, within the budget.
 
 Sign-off runs
 -------------

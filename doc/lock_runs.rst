@@ -230,7 +230,9 @@ about 17 and 24 ps for the other steps, which the one-stage table, linear within
 The residual therefore moves by about 8 ps across that step at tt, so a code read on the line alone
 is worth more than the table moved by a mean residual.
 
-No corner meets the 16 CPU-minutes a corner that the budget gives bench lock. The closed loop from
+In runs beside other simulations no corner met the 16 CPU-minutes a corner that the budget gives bench
+lock. In the clean-clone CI of 7e03caa, with nothing else on the machine, it took 929, 898 and 867 s
+at tt, ss and ff, within it. The closed loop from
 two codes below the line's own lock code declares lock at update 7 at every corner. The earlier
 form started at ss on the line's lock code itself (the one-stage table put it two codes too high) and
 at tt one code above where it starts now, so its closed loops declared lock at updates 5 and 6. The

@@ -52,7 +52,7 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-The figures below come from the sign-off run of the clean-clone CI (commit 1cd8a11, two cores,
+The figures below come from the sign-off run of the clean-clone CI (commit 7e03caa, two cores,
 `taskset -c 0,1`), schematic, unless a row names another run.
 
 Delay stage (bench `stage`: one stage in the line at fine 0 and 31 of every band, the line at codes 0
@@ -87,24 +87,23 @@ is compared with the closed loop, doc/lock_runs.rst):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock code of the one-stage table; start code | 50; 48 | 17; 15 | 106; 104 |
-| closed loop: update of the declared lock | 6 | 5 | 7 |
+| lock code of the one-stage table | 50 | 17 | 106 |
+| lock code of the line alone; start code | 49; 47 | 15; 13 | 106; 104 |
+| line alone less four stages near lock | 6.8 ps | 59.3 ps | 1.8 ps |
+| closed loop: update of the declared lock | 7 | 7 | 7 |
 | `locked` (row lock_typical at tt, lock_corners) | 1 | 1 | 1 |
-| frozen code and vernier bits of the settling run | 49, 0001 | 15, 0000 | 106, 0000 |
-| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 5.31 ps | 8.18 ps | 5.43 ps |
-| core power, closed / open loop (logic not included) | 5.46 / 5.46 mW | 5.07 / 5.00 mW | 5.83 / 5.82 mW |
-| line on the core less four stages near lock | 9.4 ps | 57.6 ps | 2.8 ps |
-| model against transistors, code trajectory / edge error | 0 % / 0.061 % | 0 % / 0.081 % | 0 % / 0.029 % |
-| CPU of the bench | 881 s | 804 s | 859 s |
+| frozen code and vernier bits of the settling run | 49, 0000 | 15, 0000 | 106, 0000 |
+| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 9.29 ps | 8.18 ps | 5.43 ps |
+| core power, closed / open loop (logic not included) | 5.46 / 5.45 mW | 5.07 / 5.00 mW | 5.83 / 5.82 mW |
+| model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.03 % | 0 % / 1.02 % | 0 % / 1.13 % |
+| CPU of the bench | 929 s | 898 s | 867 s |
 
-These figures come from the earlier form of the bench, which took its start code from the one-stage
-table and built the model's table from the closed loop's own readings, so its trajectory of 0 % held by
-construction (DR40). The bench now reads the line alone near lock and builds the model from block
-figures only. Its runs at tt, ss and ff outside CI locked, froze at codes 49, 15 and 106 with 9.29,
-8.18 and 5.43 ps of error, and read a trajectory of 0 % and an edge error of 1.03, 1.02 and 1.13 %
-against the model, for 1,126, 1,048 and 1,067 s of CPU (doc/lock_runs.rst). At ss the lock code lies in band 0, where one stage of stage 2's kind reads
-the line's fine 31 well short (doc/stage_sweeps.rst), hence the large residual. The whole loop on
-transistors from a preload activation is recorded in doc/lock_runs.rst.
+The model is built from the bench's block figures alone, and the closed loop's readings are only
+compared with it (doc/lock_runs.rst defines both figures). The closed loop visits only codes that the
+line alone read, where the model's error stays within 0.5 ps of the transistors', so the code
+trajectories agree update by update. At ss the lock code lies in band 0, where one stage of stage 2's
+kind reads the line's fine 31 well short (doc/stage_sweeps.rst), hence the large residual. The whole
+loop on transistors from a preload activation is recorded in doc/lock_runs.rst.
 
 Loop model (bench `model`: one stage at 43 codes, fine 0 and fine 31 of every band among them, the
 detector's offset and gate delay and the tap duties measured in the same run, then the C++ model; 13
@@ -114,34 +113,19 @@ doc/stage_sweeps.rst):
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | cold lock, worst from the ACTIVATE write | at most 255 cycles | 184 | 160 | 208 |
-| relock from a preload within 2 codes | at most 160 cycles | 88 | 88 | 88 |
+| relock from a binary preload within 2 codes, band edges included | at most 160 cycles | 112 | 112 | 112 |
 | 50 MHz reference ends in FAIL | 1 | 1 | 1 | 1 |
 | failed bring-up steps | 0 | 0 | 0 | 0 |
-| model cases missed (listed) | | 1 (fast_drift) | 2 (band_drift, fast_drift) | 1 (ripple) |
+| model cases missed (listed) | | 0 | 2 (band_drift, fast_drift) | 0 |
 
-The CPU of these runs was 349 s at tt, 407 s at ss and 367 s at ff, against the 5 CPU-minutes a corner
-of the budget. The relock figure was 144 cycles at tt and ff in the CI of d2cba4d, whose preloads two tracking steps
-off followed the fixed landings at fine 4 and 27; the drop has not been traced further. At ff the ripple case froze 9.1 ps
-from its clean run, against half the mean line LSB (7.1 ps). fast_drift at tt goes LOST in the
-catch-up after a vernier search, which holds the code for 24 updates of a drift of one LSB in six. At
-ss both drift cases cross bands 0 and 1, where the skip moves the model's line by 6.26 LSB against
-the 4 the cases allow, with no LOST, and on the line the same skip moves 2.4 to 2.9 LSB
-(doc/design_review.rst, S1). The bench reads fine 31 of every band, but one stage spans 167 ps in
-band 0 at ss, as in band 1, so four stages put band 0's fine span 115 ps under the line's 782 ps.
-
-Peripheral blocks (benches `sampler`, `stopped` and `hold`):
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| harmonic patterns that fail to tell true lock from 2T or T/2 | 0 | 0 | 0 |
-| sampler margin at true lock (600 MHz, 40 %), 2T (600 MHz, 60 %), T/2 (400 MHz, 60 %), ps | 137, 799, 118 | 149, 801, 164 | 102, 810, 91 |
-| edges while the reference is stopped 20 us high and 20 us low | 0 | 0 | 0 |
-| stopped power of the whole core (stretch row, at most 20 uW) | 5.67 uW | 6.03 uW | 10.18 uW |
-| runts at power-up and at holds at 0.55 to 0.57 of the period | 0 | 0 | 0 |
-| phase edges missing after the power-up release | 0 | 0 | 0 |
-
-At 110 °C the stopped power is 6.04 uW at ss and 112.5 uW at ff (`make stopped`), and the held jump
-from code 0 to 480 is clean at tt and ff but cuts pulses at ss (`make jump`, doc/peripheral_sweeps.rst).
+Every case that ends frozen checks the frozen line against the period, and the cases include PRELOAD
+511, a preload at two periods and the band-edge preloads 62, 63 (600 MHz) and 318, 319 (300 MHz). A
+preload within 2 codes relocks in 112 cycles at every corner: the handshake, the held jump, the fine
+search in the preload's band and the track to four reversals. At ss both drift cases cross bands 0 and
+1, where the skip moves the model's line by 6.26 LSB against the 4 the cases allow, with no LOST, and
+on the line the same skip moves 2.4 to 2.9 LSB (doc/design_review.rst, S1 and DR42). The bench reads
+fine 31 of every band, but one stage spans 167 ps in band 0 at ss, as in band 1, so four stages put
+band 0's fine span 115 ps under the line's 782 ps.
 
 Logic: the logic bench around the loop model passes its 38 cases on fixed parameter sets that carry the
 whole-line tables of tt, ss and ff (`logic.failures = 0`), among them a closed-loop drift of one LSB in
@@ -161,31 +145,26 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 
 | Bench | What CI runs | Time a corner, tt / ss / ff | `minutes` | CPU total |
 |---|---|---|---|---|
-| build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, model tests | | | 2 min |
-| stage | one stage at fine 0 and 31 of every band, the line at codes 0 and 511 and at the least-overlap pair, switch margins, fine edge, fine switch | 877 / 925 / 1097 s | 24 | 48 min |
-| model | one stage at 29 codes in two halves beside the detector, the tap duty, the model's cases and rows | 431 / 274 / 367 s of wall time; about 400 s of CPU | 18 | 20 min |
-| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector beside them, and the model | 881 / 804 / 859 s of CPU (before the line alone) | 32 | 42 min |
-| sampler | true lock, 2T and T/2, one case each | 12 / 13 / 16 s | 2 | 0.7 min |
-| stopped | the core with the reference stopped 20 us high and 20 us low | 46 / 36 / 49 s | 8 | 2.2 min |
-| hold | the line at power-up and at three holds | 65 / 50 / 59 s | 5 | 2.9 min |
-| logic | the logic bench around the model and the Icarus reset test | 8 s (no corners) | 3 | 0.1 min |
-| faults | the fine bank fault reruns bench model, the divider fault bench stopped, the unheld-jump fault bench logic, each at every corner | | | about 19 min (695 s of wall time) |
-| total | | | | 137 min |
+| build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | | 1.6 min |
+| stage | one stage at fine 0 and 31 of every band, the line at codes 0 and 511 and at the least-overlap pair, switch margins, fine edge, fine switch | 749 / 814 / 655 s | 24 | 37 min |
+| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 316 / 397 / 239 s of wall time | 18 | 24 min with the faults |
+| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector beside them, and the model | 929 / 898 / 867 s of CPU | 40 | 45 min |
+| sampler | true lock, 2T and T/2, one case each | 14 / 13 / 13 s | 2 | 0.7 min |
+| stopped | the core with the reference stopped 20 us high and 20 us low | 38 / 32 / 39 s | 8 | 1.8 min |
+| hold | the line at power-up and at three holds | 58 / 49 / 64 s | 5 | 2.9 min |
+| logic | the logic bench around the model and the Icarus reset test | 12 s (no corners) | 3 | 0.2 min |
+| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | | | in the model row (288 s of wall time) |
+| total | | | | 113 min |
 
-The run named here is the clean-clone CI of commit 1cd8a11 (`taskset -c 0,1 /usr/bin/time bash
-.ci/run`, with ../shared beside the clone and an empty HOME): exit 0, SIGNOFF OPEN, 1 h 14 min of wall
-time (4,446 s) and 137 minutes of CPU (8,042 s user and 187 s system), against the plan's 80 minutes
-and 140 CPU-minutes. Each bench's time is the wall time of its run in the sign-off logs, for benches
-that run one ngspice deck at a time, and the lock bench's own CPU count. The model bench runs three
-decks at once, so its wall time includes waits for a slot; its CPU was about 380 to 420 s a corner
-when run alone at tt and ss. The faults' CPU is the rest of the total. Nothing else ran on the machine
-during this CI. The CI of 2db77bf before it (1 h 09 min) failed on the divider fault, whose stopped
-bench ran past its 3-minute time-out at ss (doc/failures.rst).
-
-Since that CI, bench model reads one stage at 43 codes in one train (349 to 407 s of CPU a corner in
-its `signoff sim` runs), and the model fault is a mux16 leaf-order slip aimed at `lock_time_typical`,
-a copy of the lock time row at tt alone, so that it reruns bench model once (doc/failures.rst). No
-CI has run since these changes.
+The run named here is the clean-clone CI of commit 7e03caa (`taskset -c 0,1 /usr/bin/time bash
+.ci/run`, with ../shared beside the clone and an empty HOME): exit 0, SIGNOFF OPEN, 24 of 33 spec items,
+faults 3 of 3 caught, 1 h 02 min of wall time (3,718 s) and 113 minutes of CPU (6,659 s user and 127 s
+system), against the plan's 80 minutes and 160 CPU-minutes for the whole specification. Nothing else
+ran on the machine during this CI. Each bench's time is the wall time of its run in the sign-off logs
+for benches that run one ngspice deck at a time, and the lock bench's own CPU count. The model bench
+runs its train beside the detector, so its wall time includes waits for a slot. Its CPU was 349 to
+424 s a corner in `signoff sim` runs outside CI (doc/stage_sweeps.rst), above the budget's 5 minutes.
+The model row with the faults is the rest of the measured total.
 
 The sweeps that left CI are make targets whose runs are recorded in `doc/stage_sweeps.rst`,
 `doc/peripheral_sweeps.rst` and `doc/lock_runs.rst`: the whole line table at every code
