@@ -422,25 +422,19 @@ def codecap_nodesets(code, vernier, vdd):
     return stage.codecap_nodesets(code, vernier, vdd, prefix="xcore.") + [f".nodeset {inputs}"]
 
 
-def check_deck(cor, period, code, vernier, folder, stop, step=None):
-    """Transistors alone at a fixed code and vernier, through kit buffers, with the line held for
-    the first cycles."""
-    import stage
-
+def driven_core(title, cor, period, folder, core_lines, code, vernier, code_values, release, step, stop, wave,
+                vectors):
+    """Deck of the core whose logic pins are driven through the kit buffers that the logic drives them
+    with: each code pin from its entry of code_values (a level or a pwl), pd_en high, and line_en rising
+    at release."""
     vdd = cor["vdd"]
-    levels = stage.code_bits(code, vernier)
-    lines = bench_lines("* drover-phase open-loop check: transistors alone at a fixed code", cor, period, folder)
-    lines += [
-        f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(LOGIC_IN)} "
-        + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core",
-    ]
+    lines = bench_lines(title, cor, period, folder) + core_lines
     lines += codecap_nodesets(code, vernier, vdd)
     for name in LOGIC_IN:
         lines.append(f"xin_{name} {name} 0 0 vddl vddl {name}_l sky130_fd_sc_hd__buf_2")
-    for index in range(13):
-        lines.append(f"vd{index} d{index}_a 0 {levels[index] * vdd:g}")
-        lines.append(f"xout_d{index} d{index}_a 0 0 vddl vddl d{index} sky130_fd_sc_hd__buf_2")
-    release = T_START + HOLD_CYCLES * period
+    for bit, value in enumerate(code_values):
+        lines.append(f"vd{bit} d{bit}_a 0 {value}")
+        lines.append(f"xout_d{bit} d{bit}_a 0 0 vddl vddl d{bit} sky130_fd_sc_hd__buf_2")
     lines += [
         "vpd_en pd_en_a 0 {vdd}",
         "xout_pd_en pd_en_a 0 0 vddl vddl pd_en sky130_fd_sc_hd__buf_2",
@@ -449,18 +443,33 @@ def check_deck(cor, period, code, vernier, folder, stop, step=None):
         f"vline_en line_en_a 0 pwl(0 0 {release} 0 {release + 100e-12} {{vdd}})",
         "xout_line_en line_en_a 0 0 vddl vddl line_en sky130_fd_sc_hd__buf_2",
         ".option method=trap",
-        f".tran {step or time_step(period)} {stop} 0 {step or time_step(period)}",
+        f".tran {step} {stop} 0 {step}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    lines += saved_run("check.txt", ["ref"] + PHASES + ["clk_loop_l", "pd_late"])
+    lines += saved_run(wave, vectors)
     lines += [
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def check_deck(cor, period, code, vernier, folder, stop, step=None):
+    """Transistors alone at a fixed code and vernier, through kit buffers, with the line held for
+    the first cycles."""
+    import stage
+
+    vdd = cor["vdd"]
+    core = [f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(LOGIC_IN)} "
+            + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core"]
+    values = [f"{level * vdd:g}" for level in stage.code_bits(code, vernier)]
+    step = step or time_step(period)
+    return driven_core("* drover-phase open-loop check: transistors alone at a fixed code", cor, period, folder,
+                       core, code, vernier, values, T_START + HOLD_CYCLES * period, step, stop, "check.txt",
+                       ["ref"] + PHASES + ["clk_loop_l", "pd_late"])
 
 
 def reversals(codes):
@@ -895,42 +904,22 @@ def line_deck(cor, period, folder, codes, step):
     vdd = cor["vdd"]
     reads, changes = line_schedule(codes, period)
     stop = T_START + (max(reads.values()) + 1.75) * period
-    lines = bench_lines("* drover-phase line alone: the core without its logic, a code every few cycles",
-                        cor, period, folder)
-    lines.append(f".include {open_core(folder)}")
-    lines.append(f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(LOGIC_IN)} "
-                 + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core_open")
-    lines += codecap_nodesets(codes[0], 0, vdd)
-    for name in LOGIC_IN:
-        lines.append(f"xin_{name} {name} 0 0 vddl vddl {name}_l sky130_fd_sc_hd__buf_2")
+    core = [f".include {open_core(folder)}",
+            f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(LOGIC_IN)} "
+            + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core_open"]
 
     levels = [stage.code_bits(code, 0) for _, code in changes]
+    values = []
     for bit in range(13):
         points = [f"0 {levels[0][bit] * vdd:g}"]
         for (when, _), before, after in zip(changes[1:], levels, levels[1:]):
             points.append(f"{when:.6g} {before[bit] * vdd:g} {when + 100e-12:.6g} {after[bit] * vdd:g}")
-        lines.append(f"vd{bit} d{bit}_a 0 pwl({' '.join(points)})")
-        lines.append(f"xout_d{bit} d{bit}_a 0 0 vddl vddl d{bit} sky130_fd_sc_hd__buf_2")
+        values.append(f"pwl({' '.join(points)})")
 
-    release = T_START + LINE_HOLD_CYCLES * period
-    lines += [
-        "vpd_en pd_en_a 0 {vdd}",
-        "xout_pd_en pd_en_a 0 0 vddl vddl pd_en sky130_fd_sc_hd__buf_2",
-        f"vline_en line_en_a 0 pwl(0 0 {release} 0 {release + 100e-12} {{vdd}})",
-        "xout_line_en line_en_a 0 0 vddl vddl line_en sky130_fd_sc_hd__buf_2",
-        ".option method=trap",
-        f".tran {step} {stop} 0 {step}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    lines += saved_run("line.txt", ["ref", "ph0", "ph360"])
-    lines += [
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", reads
+    text = driven_core("* drover-phase line alone: the core without its logic, a code every few cycles", cor,
+                       period, folder, core, codes[0], 0, values, T_START + LINE_HOLD_CYCLES * period, step, stop,
+                       "line.txt", ["ref", "ph0", "ph360"])
+    return text, reads
 
 
 def line_reads(table, vdd, period, reads):
