@@ -64,6 +64,16 @@ void start_loop(Loop& loop) {
 
 double period_ps(double hz) { return 1e12 / hz; }
 
+double one_period_tolerance(const Params& params) { return 2 * params.lsb_ps(); }
+
+int nearest_code(const Params& params, double line_ps) {
+    double want = line_ps + params.offset_ps;
+    int best = 0;
+    for (int code = 0; code < CODES; ++code)
+        if (std::fabs(params.line_ps[code] - want) < std::fabs(params.line_ps[best] - want)) best = code;
+    return best;
+}
+
 void print_update(std::ostream& out, const Update& update, const Loop& loop) {
     (void)loop;
     out << format("update %4ld %-8s code %s vernier %s pd_late %d h90 %d h270 %d t90 %d t270 %d lock %d "
@@ -151,22 +161,11 @@ struct Context {
     }
 };
 
-double one_period_tolerance(const Params& params) { return 2 * params.lsb_ps(); }
-
 bool check_at_period(Context& context, const Loop& loop, const std::string& when) {
     double error = lock_error(loop, context.params);
     return context.check(std::fabs(error) <= one_period_tolerance(context.params),
                          format("%s at one period (%.1f ps from the lock point, line %.2f periods)", when.c_str(),
                                 error, loop.core.line_ps() / loop.core.period()));
-}
-
-// the code whose line is nearest the given delay plus the detector offset
-int table_code(const Params& params, double line_ps) {
-    double want = line_ps + params.offset_ps;
-    int best = 0;
-    for (int code = 0; code < CODES; ++code)
-        if (std::fabs(params.line_ps[code] - want) < std::fabs(params.line_ps[best] - want)) best = code;
-    return best;
 }
 
 // frozen code of a cold lock, the true lock code of the preload cases
@@ -458,7 +457,7 @@ void preload_two_periods(Context& context) {
     const Params& params = context.params;
     double hz = context.options.fref_hz;
     double twice = 2 * period_ps(hz);
-    int preload = table_code(params, twice);
+    int preload = nearest_code(params, twice);
     context.note(format("PRELOAD %d, line %.1f ps against two periods of %.1f ps", preload, params.line_ps[preload],
                         twice));
     if (!context.check(std::fabs(params.line_ps[preload] - params.offset_ps - twice) <= one_period_tolerance(params),

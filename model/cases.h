@@ -24,6 +24,12 @@ struct CaseResult {
 
 double period_ps(double hz);
 
+// a frozen line this close to the lock point counts as one period
+double one_period_tolerance(const Params& params);
+
+// the code whose line is nearest the given delay plus the detector offset
+int nearest_code(const Params& params, double line_ps);
+
 // printf into a string, for the reports of the cases and the logic bench
 std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 

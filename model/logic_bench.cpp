@@ -249,19 +249,8 @@ double lock_point_error(const Loop& loop, const Params& params) {
     return loop.core.line_ps() - loop.core.period() - params.offset_ps;
 }
 
-double one_period_tolerance(const Params& params) { return 2 * params.lsb_ps(); }
-
 bool off_period(const Update& update, const Params& params) {
     return std::fabs(update.error_ps - params.offset_ps) > one_period_tolerance(params);
-}
-
-// the code whose line is nearest the given delay plus the detector offset
-unsigned nearest_code(const Params& params, double line_ps) {
-    double want = line_ps + params.offset_ps;
-    unsigned best = 0;
-    for (unsigned code = 0; code < CODES; ++code)
-        if (std::fabs(params.line_ps[code] - want) < std::fabs(params.line_ps[best] - want)) best = code;
-    return best;
 }
 
 // the final setting is registered on the frozen update and reaches the line one update later
