@@ -148,7 +148,7 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | | 1.6 min |
 | stage | one stage at fine 0 and 31 of every band, the line at codes 0 and 511 and at the least-overlap pair, switch margins, fine edge, fine switch | 749 / 814 / 655 s | 24 | 37 min |
 | model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 316 / 397 / 239 s of wall time | 18 | 24 min with the faults |
-| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector beside them, and the model | 929 / 898 / 867 s of CPU | 40 | 45 min |
+| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector beside them, and the model | 929 / 898 / 867 s of CPU | 32 | 45 min |
 | sampler | true lock, 2T and T/2, one case each | 14 / 13 / 13 s | 2 | 0.7 min |
 | stopped | the core with the reference stopped 20 us high and 20 us low | 38 / 32 / 39 s | 8 | 1.8 min |
 | hold | the line at power-up and at three holds | 58 / 49 / 64 s | 5 | 2.9 min |
