@@ -222,7 +222,6 @@ def bringup_failures(code, text):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", help="run folder (default: signoff's, else build/model/run/<corner>)")
-    parser.add_argument("--params", help="use this parameter file and skip the ngspice measurements")
     parser.add_argument("--bringup-only", action="store_true")
     parser.add_argument("--phases", type=int, default=8, help="ACTIVATE write phases within an update")
     args = parser.parse_args()
@@ -241,14 +240,11 @@ def main():
     binary_dir = Path(os.environ.get("MODEL_BIN") or ROOT / "build" / "model").resolve()
     build(binary_dir)
 
-    if args.params:
-        params = Path(args.params)
-    else:
-        text, timing = measure(folder, cor)
-        params = folder / "params.txt"
-        params.write_text(text)
-        print("measured at " + cor["name"] + ": "
-              + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in timing.items()))
+    text, timing = measure(folder, cor)
+    params = folder / "params.txt"
+    params.write_text(text)
+    print("measured at " + cor["name"] + ": "
+          + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in timing.items()))
 
     code, text = run(binary_dir / "bringup", [params], log)
     print(text, end="")
