@@ -30,7 +30,8 @@ TRAIN_HIGH = {"tt": 0.4e-9, "ff": 0.4e-9}
 DETECTOR_SPAN = 40e-12
 DETECTOR_RESOLUTION = 0.5e-12
 CASES = ["cold16", "cold128", "band_drift", "fast_drift", "step_300_600", "step_600_300", "step_600_300_lost_first",
-         "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched", "preload_top", "preload_2t", "preload_edge_600", "preload_edge_300"]
+         "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched", "preload_top", "preload_2t", "preload_edge_600", "preload_edge_300",
+         "vernier_fractions"]
 
 ROW = re.compile(r"^(lock|relock) fref_mhz=(\d+) (start|target)=(-?\d+) cycles=(\d+)$")
 FAIL_ROW = re.compile(r"^fail_50mhz state=(\w+) fail=([01])$")

@@ -32,7 +32,8 @@ carries and the test or run that covers it. A test marked *later* is not built y
      - Each stage carries a vernier unit load. After AVERAGE a 3-bit search over quarter codes sets
        it.
      - Row frozen_error on the lock bench; logic-bench cases with the period 0.1, 0.5 and 0.9 LSB
-       above a code. Model cases *later*.
+       above a code, and the model's vernier_fractions case at every corner (0.1, 0.5 and 0.9 of the
+       step above the cold lock code).
    * - DR3
      - Counting up from fine 31 to fine 0 of the next band shortens the line by the overlap, so a slow
        drift across a band edge gives 8 to 12 updates in one direction, LOST fires and an average
@@ -40,8 +41,8 @@ carries and the test or run that covers it. A test marked *later* is not built y
      - serious
      - A step across a band skips the 4-code overlap, the one-direction count restarts there, and
        AVERAGE restarts when the coarse code changes.
-     - Logic-bench case ramping the period across a band edge in closed loop. Model case at the corner
-       with the largest overlap *later*.
+     - Logic-bench case ramping the period across a band edge in closed loop, and the model's
+       band_drift case at every corner (DR42, DR52).
    * - DR4
      - A code jump of several taps (preload after reset, a software relock from 600 to 300 MHz, the
        return to coarse 0) switches to a tap that has not risen or has already fallen, and every phase
@@ -65,15 +66,16 @@ carries and the test or run that covers it. A test marked *later* is not built y
      - serious
      - Samplers on ph90 and ph270 at the 0-degree edge (0 and 1 at a true lock). Any other pattern
        sets LOST. The model's detector is the sampled reference.
-     - Logic-bench cases stepping 300 to 600 MHz and back in closed loop. Model cases *later*.
+     - Logic-bench cases stepping 300 to 600 MHz and back in closed loop, and the model's
+       step_300_600 and step_600_300 cases at every corner.
    * - DR7
      - ACTIVATE and PRELOAD_EN on separate synchronisers can arrive one loop cycle apart and start a
        cold walk in place of a relock. A short ACTIVATE pulse is missed at low reference rates.
      - serious
      - Activation is a command on a toggle handshake. CTRL and PRELOAD are sampled on one edge, STATUS
        shows the acknowledgement, and LOCK and FROZEN clear on the command.
-     - Register bench with writes at random phases against clk_loop. Bring-up against the model
-       *later*.
+     - Register bench with writes at random phases against clk_loop, and row bringup (the bring-up
+       code against the model at every corner).
    * - DR8
      - The closed loop holds about 1700 devices and needs 400 to 600 points a cycle, so a corner takes
        15 to 35 minutes.
@@ -89,7 +91,8 @@ carries and the test or run that covers it. A test marked *later* is not built y
        of stage 4 stay high for 450 to 520 ps against a switch time near 514 ps.
      - moderate
      - The stage bench reports both switch margins at 40 % duty and the top fine codes.
-     - Stage bench figures ``up_margin_ps`` and ``down_margin_ps`` at every corner.
+     - Stage bench figures ``old_gate_margin_ps`` and ``new_gate_margin_ps`` (DR16) and
+       ``down_margin_ps`` at every corner, and since DR45 row switch_down on the last.
    * - DR10
      - An off capacitor drifts to 0 V, and switching the 16-unit capacitor onto a high node pulls the
        node near 0.6 V.
@@ -102,17 +105,19 @@ carries and the test or run that covers it. A test marked *later* is not built y
        within eight updates, so FAIL comes before LOST.
      - moderate
      - The harmonic check reads the T/2 case in one update, so LOST comes first.
-     - Logic-bench case with an ss-like table. Model case at ss *later*.
+     - Logic-bench case with an ss-like table, and the model's step_600_300_lost_first case at every
+       corner.
    * - DR12
      - The power budget used a gate capacitance five times too high.
      - moderate
      - The budget uses about 2 fF per um of gate width, and the delay tables settle it.
-     - Rows power_closed and power_open on the lock bench.
+     - Rows power_closed and power_open, both pending (the logic's power is not yet simulated with
+       the transistors, so only the core's part is printed).
 
 Second revision
 ---------------
 
-The first loop was read at every corner after it locked at tt, and the revised plan was reviewed twice more. These findings changed the design.
+The first loop was read at every corner after it locked at tt, and the revised architecture was reviewed twice more. These findings changed the design.
 
 .. list-table::
    :header-rows: 1
@@ -137,12 +142,14 @@ The first loop was read at every corner after it locked at tt, and the revised p
      - The ss minimum line was 1.451 ns on the schematic against 1.50 ns, with no room for the wire capacitance of a drawn stage.
      - serious
      - A faster path for the minimum code, a stronger fine driver and less fixed junction, paid for from the ff maximum.
-     - Row line_min on the stage bench at every corner, and later on the extracted stage.
+     - Row line_min on the stage bench at every corner. The extracted stage *later* (pending
+       stage-layout).
    * - DR15
      - At ss, fine 31 and 600 MHz with 46 % duty the fine node's edge took about 500 ps and ph360 lost whole pulses, which the SAR reads as a wrong detector decision.
      - serious
      - The fine node's 10 to 90 % edge stays under 200 ps at fine 31 with the vernier unit at ss.
-     - Stage bench edge time and full-swing edge count at fine 31, 600 MHz and 40 % duty at every corner. A missing edge fails the bench.
+     - Stage bench edge time (``fine_edge_ps``, pending fine-edge wherever it exceeds 200 ps) and row
+       fine_edges, the full-swing edge count at fine 31, 600 MHz and 40 % duty at every corner.
    * - DR16
      - The first switch margin measured a shortened high pulse, not the hazard. On an up step at ss, 510 MHz and 40 % duty the old gate turned off 6 ps before the old tap fell.
      - serious
@@ -164,7 +171,7 @@ The first loop was read at every corner after it locked at tt, and the revised p
      - Each vernier bit is decided by five or more of eight readings at its trial setting.
      - Logic bench (SystemVerilog and around the model): one inverted reading in each bit and ripple on the line. Model cases ``bad_reading`` and ``ripple``.
    * - DR20
-     - From coarse 13 to 15 at 300 MHz the ramp down and walk up took 272 to 312 reference cycles against the 256 of the reference requirements.
+     - From coarse 13 to 15 at 300 MHz the ramp down and walk up took 272 to 312 reference cycles against the 256 that the TSEK01 requirement specification, "An all digital DLL-based multi-phase clock generator", asks for in section 3 (lock time after closed-loop activation).
      - serious
      - Superseded by DR29. Row lock_time_reference holds lock_cycles to 255.
      - Model bench lock_cycles over every start code of the corner.
@@ -348,9 +355,9 @@ DR41, DR45, DR49 and DR50 concern the stage and the line and are answered with t
      - relock_time, and the model's band-edge preload cases from 62 and 63 at 600 MHz and from 318 and
        319 at 300 MHz.
    * - DR52
-     - The plan still gave fixed band landings at fine 4 and fine 27, which move the line by 3 to 19 LSB.
+     - The architecture still gave fixed band landings at fine 4 and fine 27, which move the line by 3 to 19 LSB.
      - moderate
-     - The plan now states the per-pair landings of ``sizing/landing.py`` (S1).
+     - The architecture now states the per-pair landings of ``sizing/landing.py`` (S1).
      - ``make landing-check`` and the model's band_drift case.
    * - DR53
      - The model would meet the loop at codes it had not read: at ss one stage times four reads 57.6 ps
@@ -371,10 +378,10 @@ DR41, DR45, DR49 and DR50 concern the stage and the line and are answered with t
        corner against 5 (``signoff sim`` runs, doc/stage_sweeps.rst).
      - The README's budget table from a two-core clean-clone CI.
 
-Cases from a second review of the plan
---------------------------------------
+Cases from a second review of the architecture
+----------------------------------------------
 
-Four cases were worked through the plan and the specification without simulation. Each held for the plan as it then stood.
+Four cases were worked through the architecture and the specification without simulation. Each held for the architecture as it then stood.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +398,7 @@ Four cases were worked through the plan and the specification without simulation
      - Held for the first revision. hcheck (DR23) catches 2T on rising edges only, and the model's taps carry measured duty and widening.
      - Sampler bench at 2T; logic-bench and model step cases with unequal tap duty.
    * - C2
-     - Row lock_time allowed 512 cycles where the reference requirements ask for under 256, and the cold walk from coarse 15 took 376 cycles.
+     - Row lock_time allowed 512 cycles where the TSEK01 requirement specification (section 3, lock time after closed-loop activation) asks for under 256, and the cold walk from coarse 15 took 376 cycles.
      - serious
      - Held. Row lock_time_reference holds lock_cycles to 255, and every activation starts with the held jump (DR29).
      - Model bench lock_cycles.

@@ -192,6 +192,27 @@ void cold(Context& context, bool avg128) {
                   format("frozen line within one vernier step of the detector's lock point (%.1f ps)", error));
 }
 
+// the period at 0.1, 0.5 and 0.9 of a code step above the cold lock code, so the vernier must
+// place the freeze inside the step and not at its middle (DR2)
+void vernier_fractions(Context& context) {
+    const Params& params = context.params;
+    int code = cold_code(params, context.options.fref_hz);
+    if (!context.check(code >= 0 && code < CODES - 1, format("cold lock at code %d", code))) return;
+    double step = params.line_ps[code + 1] - params.line_ps[code];
+    for (double fraction : {0.1, 0.5, 0.9}) {
+        Loop loop(params, params.line_ps[code] + fraction * step - params.offset_ps);
+        trace_to(loop, context.out, context.options.trace);
+        start_loop(loop);
+        LockRun run = lock_run(loop, false, false, -1, 300, true);
+        double error = run.frozen_error_ps - params.offset_ps;
+        context.check(run.locked && !run.fail && loop.last_update().frozen,
+                      format("%.1f of the step above code %d: frozen code %u vernier %s", fraction, code,
+                             run.frozen.code, bits(run.frozen.vernier, 4).c_str()));
+        context.check(std::fabs(error) <= params.vernier_step_ps + 1,
+                      format("%.1f of the step: frozen line %.1f ps from the lock point", fraction, error));
+    }
+}
+
 void band_drift(Context& context, int updates_per_lsb) {
     const Params& params = context.params;
     double lsb = params.lsb_ps();
@@ -537,7 +558,7 @@ const std::vector<std::string>& case_names() {
     static const std::vector<std::string> names = {
         "cold16", "cold128", "band_drift", "fast_drift", "step_300_600", "step_600_300", "step_600_300_lost_first",
         "bad_reading", "ripple", "activate_failing_walk", "activate_after_fail", "too_long_latched", "preload", "track",
-        "preload_top", "preload_2t", "preload_edge_600", "preload_edge_300"};
+        "preload_top", "preload_2t", "preload_edge_600", "preload_edge_300", "vernier_fractions"};
     return names;
 }
 
@@ -562,6 +583,7 @@ CaseResult run_case(const std::string& name, const Params& params, const CaseOpt
     else if (name == "preload_2t") preload_two_periods(context);
     else if (name == "preload_edge_600") preload_edge(context, 600e6, {62, 63});
     else if (name == "preload_edge_300") preload_edge(context, 300e6, {318, 319});
+    else if (name == "vernier_fractions") vernier_fractions(context);
     else throw std::runtime_error("unknown case '" + name + "'");
     return context.result;
 }

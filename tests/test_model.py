@@ -54,6 +54,14 @@ class TestModelBuild(unittest.TestCase):
             self.assertEqual(proc.returncode, 0, proc.stdout)
             self.assertIn(f"case {name} PASS", proc.stdout)
 
+    def test_vernier_places_the_freeze_inside_the_step(self):
+        proc = run_model("--params", CASES / "model_params_linear.txt", "--case", "vernier_fractions")
+        self.assertEqual(proc.returncode, 0, proc.stdout)
+        self.assertIn("case vernier_fractions PASS", proc.stdout)
+        verniers = re.findall(r"of the step above code \d+: frozen code \d+ vernier (\d{4})", proc.stdout)
+        self.assertEqual(len(verniers), 3, proc.stdout)
+        self.assertLess(int(verniers[0], 2), int(verniers[2], 2))
+
     def test_relock_from_binary_preloads(self):
         # the command handshake, the held jump, five fine trials and five tracking updates to the fourth
         # reversal take 14 updates of 8 cycles (DR51), less up to one update for the phase of the write
