@@ -2,6 +2,7 @@
 through codecap."""
 
 import argparse
+import concurrent.futures
 import sys
 import time
 from pathlib import Path
@@ -349,8 +350,9 @@ def high_input_nodesets(vdd):
             for start in range(0, len(guesses), 8)]
 
 
-def control(stop, vectors, name, saved=False):
-    # by default ngspice keeps every node of the run in memory; saved keeps only the vectors written
+def control(stop, vectors, name, saved=True):
+    # without a save ngspice keeps every node of the run in memory, which took 13 % more CPU on the
+    # one-stage train at ss for the same waveforms
     kept = ["save " + " ".join(f"v({vector})" for vector in vectors)] if saved else []
     return [".control", "set num_threads=1", "set wr_singlescale"] + kept + [f"tran 1p {stop:.6g} 0 {TMAX}",
             f"wrdata {name} " + " ".join(f"v({vector})" for vector in vectors), "quit", ".endc", ".end"]
@@ -480,39 +482,70 @@ def sweep(points, folder, cor=None, jobs=1):
     return result
 
 
-def ends_deck(cor):
-    """The train at code 511, then one load down to code 0. A step down is clean in every stage,
-    because the stage input that tap 0 selects is still high when the select changes. The pulse
-    after the loading edge is held high until that edge has left the line at 511, so the falling
-    edge behind it, at code 0, cannot catch it up."""
+def drop_train_deck(cor, steps):
+    """A train on the line whose codes are read on steps [(code, vernier, measured)] with one lead
+    edge: the preload and two edges at the first code, which the operating point already holds,
+    then every step loaded one edge ahead of the edge that reads it. Every step to a lower code is a clean step down in every stage, because the
+    tap it selects is still high when the select changes. The pulse after such a loading edge is held
+    high until that edge has left the line at the old code, so the falling edge behind it, at the new
+    code, cannot catch it up."""
     vdd = cor["vdd"]
-    top = FINE_CODES * COARSE_CODES - 1
-    period = train_period(cor, top)
+    codes = [code for code, _, _ in steps]
     first = START + EDGE / 2
-    start = first + PRELOAD_LOW + line_estimate(cor, top) + 0.5e-9
-    # a falling input edge at 22.51 ns stopped the tt run on 'timestep too small' at that corner of
-    # the source, and the same run 1.3 ps later went through
-    hold = line_estimate(cor, top) - line_estimate(cor, 0) + period / 2 + 1.3e-12
-    # 511 is read on an edge that loads no new code: at ff the edge that loaded code 0 came 15 ps
-    # earlier than the one before it, more than a line LSB, as the stages switched behind it
-    train = [(start + index * period, start + (index + 0.5) * period) for index in range(4)]
-    train.append((train[3][1] + hold, train[3][1] + hold + period / 2))
-    steps = [(top, 0, True), (top, 0, False), (0, 0, True)]
-    changes = [(0, top, 0), ((train[2][1] + train[3][0]) / 2, 0, 0)]
+    # the preload is one more edge of the train, half a period ahead of the lead edge
+    start = first + PRELOAD_LOW + train_period(cor, codes[0]) / 2
+    train = []
+    fall = start
+    for edge in range(len(steps) + 2):
+        # edge n reads step n - 2 and loads step n - 1
+        period = max(train_period(cor, codes[index])
+                     for index in range(max(edge - 2, 0), min(edge, len(steps) - 1) + 1))
+        rise = fall + period / 2
+        train.append((fall, rise))
+        high = period / 2
+        loaded = edge - 1
+        if 1 <= loaded < len(steps) and codes[loaded] < codes[loaded - 1]:
+            # a falling input edge at 22.51 ns stopped a tt run on 'timestep too small' at that corner
+            # of the source, and the same run 1.3 ps later went through
+            high += line_estimate(cor, codes[loaded - 1]) - line_estimate(cor, codes[loaded]) + 1.3e-12
+        fall = rise + high
+    changes = [(0, steps[0][0], steps[0][1])]
+    for index in range(1, len(steps)):
+        if steps[index][:2] != steps[index - 1][:2]:
+            changes.append(((train[index][1] + train[index + 1][0]) / 2, steps[index][0], steps[index][1]))
     source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, [(first, first + PRELOAD_LOW)] + train))})"
-    lines = base_lines(cor, "line at both ends", source, code_sources(vdd, changes))
-    lines += high_input_nodesets(vdd) + codecap_nodesets(top, 0, vdd)
-    lines += control(train[-1][1] + EDGE + line_estimate(cor, 0) + 0.3e-9, ["ph0", "ph360"], "train.txt")
-    return "\n".join(lines) + "\n", steps, train
+    lines = base_lines(cor, "line reads", source, code_sources(vdd, changes))
+    lines += high_input_nodesets(vdd) + codecap_nodesets(steps[0][0], steps[0][1], vdd)
+    stop = train[-1][1] + EDGE + line_estimate(cor, codes[-1]) + 0.3e-9
+    lines += control(stop, ["ph0", "ph360"], "train.txt")
+    return "\n".join(lines) + "\n", train
 
 
-def line_ends(folder, cor=None):
-    """Rising-edge line delay (ns) at codes 0 and 511, in one run."""
+def drop_steps(codes):
+    """Steps of one line train for codes that include 0 and 511: code 511 first, the others in
+    ascending order one coarse step at a time, and code 0 last. Neither the edge that reads 511 nor
+    the one that reads the last middle code loads the jump down after it, because at ff the edge
+    that loaded code 0 came 15 ps earlier than the one before it, more than a line LSB, as the
+    stages switched behind it."""
+    top = FINE_CODES * COARSE_CODES - 1
+    if 0 not in codes or top not in codes:
+        raise BenchError("a line train reads codes 0 and 511")
+    middle = [(code, 0) for code in sorted(set(codes) - {0, top})]
+    steps = [(top, 0, True), (top, 0, False)]
+    if middle:
+        steps += chain(middle)
+        steps.append((steps[-1][0], 0, False))
+    return steps + [(0, 0, True)]
+
+
+def line_reads(codes, folder, cor=None):
+    """Rising-edge line delay (ns) at codes 0, 511 and the given codes, in one run."""
     cor = cor or common.corner()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, steps, edges = ends_deck(cor)
-    common.run_ngspice(text, folder, "ends")
+    steps = drop_steps(set(codes) | {0, FINE_CODES * COARSE_CODES - 1})
+    text, edges = drop_train_deck(cor, steps)
+    common.run_ngspice(text, folder, "reads")
     delays = train_delays(Waveforms(folder / "train.txt", ["ph0", "ph360"]), cor["vdd"], steps, edges, lead=1)
     return {code: delays[(code, 0)] * 1e9 for code, _, measured in steps if measured}
 
@@ -616,7 +649,7 @@ def stage_high(cor, steps, index, high=STAGE_HIGH):
     return high + 3 * SHRINK * coarse * cell * 1e-9
 
 
-def stage_train_deck(cor, steps, saved=False, high=STAGE_HIGH):
+def stage_train_deck(cor, steps, saved=True, high=STAGE_HIGH):
     """The train of train_deck on xs0 to xs2: a short pulse loads the first code, and every rising
     edge of the train loads the next one. With the input high the stage latches are open, so the
     operating point holds the first code and the preload only waits for three stages at that code."""
@@ -668,10 +701,10 @@ def check_registers(wave, vdd, steps, edges, mout, nodes, width):
                              f"vernier {vernier}")
 
 
-def stage_sweep(points, folder, cor=None, saved=False, high=STAGE_HIGH):
+def stage_sweep(points, folder, cor=None, saved=True, high=STAGE_HIGH):
     """Rising-edge delay (ns) of one stage in the line for (code, vernier) points, from the phase
     buffer on its input to the one on its output, in one run. The stage uses vernier bit 0. saved
-    keeps only the vectors that are read, and high is the train's high time at coarse 0."""
+    (the default) keeps only the vectors that are read, and high is the train's high time at coarse 0."""
     cor = cor or common.corner()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -747,7 +780,7 @@ def high_fraction(time, values, level, start, stop):
     return sum(highs) / len(highs) / period
 
 
-def steady_deck(cor, code, vernier, duty, period, cycles, vectors, title, saved=False):
+def steady_deck(cor, code, vernier, duty, period, cycles, vectors, title, saved=True):
     vdd = cor["vdd"]
     edges = clock_cycles([period] * cycles, duty)
     source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, edges))})"
@@ -761,7 +794,7 @@ def steady_deck(cor, code, vernier, duty, period, cycles, vectors, title, saved=
 DUTY_CYCLES = 6
 
 
-def tap_duty(folder, code, duty, period, cor=None, saved=False):
+def tap_duty(folder, code, duty, period, cor=None, saved=True):
     """High fraction of ph0, ph90, ph180, ph270 and ph360 for an input duty and period, over the
     last three cycles of a steady clock."""
     cor = cor or common.corner()
@@ -961,10 +994,10 @@ def crossing_plan(table):
     coarse step up to its top code."""
     plan = []
     for coarse in range(COARSE_CODES - 1):
-        period = table[coarse * FINE_CODES + TOP_FINE] * 1e-9
-        if not T600 <= period <= T300:
-            continue
         top = coarse * FINE_CODES + TOP_FINE
+        if top not in table or not T600 <= table[top] * 1e-9 <= T300:
+            continue
+        period = table[top] * 1e-9
         landing = step_up(top)
         plan += [(period, top, True), (period, landing, True),
                  (period, step_down(landing - landing % FINE_CODES), True)]
@@ -987,9 +1020,10 @@ def margin_plan(table):
     return walk + entry + [(period, top, False)] + crossing[1:]
 
 
-def plan_deck(cor, plan, duty, title, one=False):
+def plan_deck(cor, plan, duty, title, one=False, probes=(), tail=0.0):
     """Codes loaded one every HOLD_CYCLES, each through codecap at a rising input edge, with the
-    period of its own segment, on the line or on one stage in stage 1's place. Returns the deck, its
+    period of its own segment, on the line or on one stage in stage 1's place. probes are more
+    vectors to write, and tail the time run on after the last input edge. Returns the deck, its
     vectors and the steps (load time, old, new, counted)."""
     vdd = cor["vdd"]
     nodes = STAGE_NODES if one else LINE_NODES
@@ -1016,6 +1050,7 @@ def plan_deck(cor, plan, duty, title, one=False):
         lines = base_lines(cor, title, source, code_sources(vdd, changes))
         lines += high_input_nodesets(vdd) + codecap_nodesets(plan[0][1], 0, vdd)
         vectors = ["clk"] + [f"xline.o{stage}" for stage in range(1, 5)]
+    vectors += list(probes)
     for _, old, new, counted in steps:
         if old // FINE_CODES == new // FINE_CODES or not counted:
             continue
@@ -1023,7 +1058,7 @@ def plan_deck(cor, plan, duty, title, one=False):
             vectors += [tap_name(stage, old // FINE_CODES, nodes), tap_name(stage, new // FINE_CODES, nodes)]
             vectors += list(select_lines(stage, old // FINE_CODES, new // FINE_CODES, nodes))
     vectors = list(dict.fromkeys(vectors))
-    lines += control(edges[-1][1] + EDGE, vectors, "plan.txt")
+    lines += control(edges[-1][1] + EDGE + tail, vectors, "plan.txt")
     return "\n".join(lines) + "\n", vectors, steps
 
 
@@ -1031,6 +1066,7 @@ def plan_deck(cor, plan, duty, title, one=False):
 
 SWITCH_IDLE = 200e-9
 SWITCH_NODES = ["in", "o1", "o2"]
+SWITCH_LEAD = 0.5e-9
 
 
 def fine_switch_deck(cor):
@@ -1047,20 +1083,37 @@ def fine_switch_deck(cor):
     vectors = ["clk"] + SWITCH_NODES
     # the idle stretch carries no edge, so it runs at a coarse step and breakpoints every 5 ps keep
     # the step fine over the last edge
-    lines += tick_source(edges[1][1] - 0.5e-9, stop)
+    lines += tick_source(edges[1][1] - SWITCH_LEAD, stop)
     lines += [".control", "set num_threads=1", "set wr_singlescale",
+              "save " + " ".join(f"v({name})" for name in vectors),
               f"tran 1p {stop:.6g} 0 200p",
               "wrdata fine.txt " + " ".join(f"v({name})" for name in vectors), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors, edges[1][1]
 
 
+# ngspice cuts the step to a tenth of the gap after every source corner and then at most doubles it,
+# so corners every 8 ps hold the step under 5 ps with fewer points than corners every 5 ps; the
+# bench reads the largest step of the run
+TICK = 8e-12
+
+
 def tick_source(start, stop):
-    """A dummy source whose corners every TMAX force the time step down to TMAX in a window."""
+    """A dummy source whose corners every TICK hold the time step under TMAX in a window."""
     points = []
-    count = int((stop - start) / TMAX) + 1
+    count = int((stop - start) / TICK) + 1
     for index in range(count):
-        points.append(f"{start + index * TMAX:.6g} {index % 2 * 1e-3}")
+        points.append(f"{start + index * TICK:.6g} {index % 2 * 1e-3}")
     return [f"vtick tick 0 pwl(0 0 {' '.join(points)})", "rtick tick 0 1k"]
+
+
+def check_step(time, start, limit=TMAX):
+    """The run's time points from start on must lie at most limit apart."""
+    points = [when for when in time if when >= start]
+    if len(points) < 2:
+        raise BenchError(f"no time points after {start:.4g}")
+    largest = max(later - earlier for earlier, later in zip(points, points[1:]))
+    if largest > limit * (1 + 1e-6):
+        raise BenchError(f"a time step of {largest * 1e12:.2f} ps after {start:.4g} s, over {limit * 1e12:.0f} ps")
 
 
 def fine_node_minimum(wave, vdd, after, nodes=tuple(f"xline.o{stage}" for stage in range(1, 5))):
@@ -1143,23 +1196,33 @@ def read_table(path):
 
 
 def table_full(folder, cor, bands):
-    """The line at every code of the given bands, one run a band, against four times one stage."""
+    """The line at every code of the given bands, one run a band, against four times one stage. The
+    runs share the ngspice pool, so as many run at once as it has slots, and the folder must be new
+    or empty."""
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "line_table.csv"
-    line = read_table(path) if path.exists() else {}
-    for band in bands:
+    if any(folder.iterdir()):
+        raise BenchError(f"{folder} is not empty")
+    started = time.time()
+
+    def band_run(band):
         codes = range(band * FINE_CODES, (band + 1) * FINE_CODES)
-        if all(code in line for code in codes):
-            continue
-        started = time.time()
         measured = sweep([(code, 0) for code in codes], folder / f"band{band}", cor)
-        line.update({code: delay for (code, _), delay in measured.items()})
-        write_table(path, line)
-        print(f"band {band}: {time.time() - started:.0f} s", flush=True)
+        print(f"band {band}: {time.time() - started:.0f} s from the start", flush=True)
+        return {code: delay for (code, _), delay in measured.items()}
+
     points = [(code, 0) for code in sorted(set(band_points() + weight_points()))]
-    single = stage_sweep(points, folder / "stage", cor)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=common.slot_count()) as pool:
+        runs = [pool.submit(band_run, band) for band in bands]
+        single_run = pool.submit(stage_sweep, points, folder / "stage", cor)
+    line = {}
+    failed = [str(run.exception()) for run in runs + [single_run] if run.exception()]
+    if failed:
+        raise BenchError("; ".join(failed))
+    for run in runs:
+        line.update(run.result())
+    write_table(folder / "line_table.csv", line)
     four = {code: 4 * delay for code, delay in interpolate_weights(
-        {code: delay for (code, _), delay in single.items()}).items()}
+        {code: delay for (code, _), delay in single_run.result().items()}).items()}
     differences = {code: four[code] - line[code] for code in line}
     worst_code = max(differences, key=lambda code: abs(differences[code]))
     print(f"line codes measured = {len(line)}")
@@ -1226,27 +1289,26 @@ def main():
         timing[name] = time.time() - started
         return result
 
-    # one stage at the band ends, the line at both ends
+    # one stage at the band ends and the vernier unit
     points = [(code, 0) for code in band_points()] + [(0, 1)]
     measured = timed("stage", stage_sweep, points, folder / "stage", cor)
     line_table, figures = stage_figures(measured)
     write_table(folder / "stage_table.csv", {code: delay / 4 for code, delay in line_table.items()})
-    line = timed("line", line_ends, folder / "line", cor)
-    figures["line_min_ns"] = line[0]
-    figures["line_max_ns"] = line[FINE_CODES * COARSE_CODES - 1]
-    ends = {code: line_table[code] - delay for code, delay in line.items()}
-    figures["one_stage_residual_min_ps"] = ends[0] * 1e3
-    figures["one_stage_residual_max_ps"] = ends[FINE_CODES * COARSE_CODES - 1] * 1e3
-    figures["one_stage_residual_ps"] = max(ends.values(), key=abs) * 1e3
 
-    # the overlap row is the line's: the pair of bands with the least overlap on one stage is read
-    # on the line, because four stages of stage 2's kind read the tt overlap of bands 7 and 8 about
-    # 0.7 codes short of the line
-    figures["stage_overlap_codes"] = figures["overlap_codes"]
+    # the line at both ends and at the four codes of the pair of bands with the least overlap on one
+    # stage, in one train; the overlap row is the line's, because four stages of stage 2's kind read
+    # the tt overlap of bands 7 and 8 about 0.7 codes short of the line
+    top = FINE_CODES * COARSE_CODES - 1
     pair = least_overlap_pair(line_table)
-    codes = pair_codes(pair)
-    measured_pair = timed("overlap", measure_line, codes, folder / "overlap")
-    figures["overlap_codes"] = band_overlaps(measured_pair)[pair]
+    line = timed("line", line_reads, pair_codes(pair), folder / "line", cor)
+    figures["line_min_ns"] = line[0]
+    figures["line_max_ns"] = line[top]
+    ends = {code: line_table[code] - line[code] for code in (0, top)}
+    figures["one_stage_residual_min_ps"] = ends[0] * 1e3
+    figures["one_stage_residual_max_ps"] = ends[top] * 1e3
+    figures["one_stage_residual_ps"] = max(ends.values(), key=abs) * 1e3
+    figures["stage_overlap_codes"] = figures["overlap_codes"]
+    figures["overlap_codes"] = band_overlaps({code: line[code] for code in pair_codes(pair)})[pair]
     figures["overlap_band"] = pair
 
     # select margins on one stage in stage 1's place, where codecap's clock to output counts most
@@ -1280,7 +1342,9 @@ def main():
     part = folder / "fine_switch"
     part.mkdir(parents=True, exist_ok=True)
     timed("fine_switch", common.run_ngspice, text, part, "fine_switch")
-    figures["fine_node_min_v"] = fine_node_minimum(Waveforms(part / "fine.txt", vectors), vdd, rise, SWITCH_NODES)
+    wave = Waveforms(part / "fine.txt", vectors)
+    check_step(wave.time, rise - SWITCH_LEAD + TICK)
+    figures["fine_node_min_v"] = fine_node_minimum(wave, vdd, rise, SWITCH_NODES)
 
     print("measured at " + cor["name"] + ": " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in timing.items()))
     for (duty, _), (_, margins) in results.items():

@@ -583,3 +583,89 @@ class TestOverlapPair(unittest.TestCase):
             stage.pair_codes(15)
         with self.assertRaises(BenchError):
             stage.least_overlap_pair({0: 1.0, 31: 1.5})
+
+
+class TestLineReads(unittest.TestCase):
+    def test_steps_read_511_the_pair_and_0(self):
+        steps = stage.drop_steps([224, 255, 256, 287, 0, 511])
+        self.assertEqual(steps, [(511, 0, True), (511, 0, False), (224, 0, True), (255, 0, True), (256, 0, True),
+                                 (287, 0, True), (287, 0, False), (0, 0, True)])
+        self.assertEqual(stage.drop_steps([0, 511]), [(511, 0, True), (511, 0, False), (0, 0, True)])
+        with self.assertRaises(BenchError):
+            stage.drop_steps([224, 511])
+
+    def test_train_holds_the_pulse_after_each_jump_down(self):
+        cor = dict(stage.common.CORNERS["ss"], name="ss")
+        steps = stage.drop_steps([224, 255, 256, 287, 0, 511])
+        text, train = stage.drop_train_deck(cor, steps)
+        self.assertEqual(len(train), len(steps) + 2)
+        highs = [after[0] - before[1] for before, after in zip(train, train[1:])]
+        lows = [rise - fall for fall, rise in train]
+        # edge 3 loads 224 and edge 8 loads 0; every other high time is half a period
+        jumps = [index for index, (high, low) in enumerate(zip(highs, lows[1:])) if high > low + 1e-12]
+        self.assertEqual(jumps, [3, 8])
+        self.assertAlmostEqual(highs[3] - lows[3], stage.line_estimate(cor, 511) - stage.line_estimate(cor, 224)
+                               + 1.3e-12, delta=1e-15)
+        self.assertIn("set num_threads=1", text)
+        self.assertIn("tran 1p", text)
+
+
+class TestTableFull(unittest.TestCase):
+    def setUp(self):
+        self.saved = stage.sweep, stage.stage_sweep
+
+        def sweep(points, folder, cor=None, jobs=1):
+            return {(code, 0): 1.0 + code * 0.01 for code, _ in points}
+
+        def stage_sweep(points, folder, cor=None, saved=False, high=stage.STAGE_HIGH):
+            return {(code, 0): (1.0 + code * 0.01) / 4 for code, _ in points}
+
+        stage.sweep, stage.stage_sweep = sweep, stage_sweep
+
+    def tearDown(self):
+        stage.sweep, stage.stage_sweep = self.saved
+
+    def test_writes_every_code_of_the_bands(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            stage.table_full(Path(folder) / "run", {"name": "tt"}, range(7, 9))
+            rows = (Path(folder) / "run" / "line_table.csv").read_text().splitlines()
+        self.assertEqual(rows[0], "code,line_ns")
+        self.assertEqual(len(rows), 65)
+        self.assertEqual(rows[1], "224,3.24000")
+        self.assertEqual(rows[-1], "287,3.87000")
+
+    def test_refuses_a_folder_that_holds_a_table(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "line_table.csv").write_text("code,line_ns\n224,3.2\n")
+            with self.assertRaises(BenchError):
+                stage.table_full(Path(folder), {"name": "tt"}, range(7, 8))
+
+    def test_a_failed_band_fails_the_table(self):
+        import tempfile
+
+        def sweep(points, folder, cor=None, jobs=1):
+            if points[0][0] == 256:
+                raise BenchError("sweep 0: 31 edges on ph0")
+            return {(code, 0): 1.0 for code, _ in points}
+
+        stage.sweep = sweep
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(BenchError):
+                stage.table_full(Path(folder) / "run", {"name": "tt"}, range(7, 9))
+            self.assertFalse((Path(folder) / "run" / "line_table.csv").exists())
+
+
+class TestTimeStep(unittest.TestCase):
+    def test_steps_within_the_limit_pass(self):
+        time = [0.0, 100e-12, 200e-12] + [200e-12 + index * 4.9e-12 for index in range(1, 50)]
+        stage.check_step(time, 200e-12)
+
+    def test_a_long_step_fails(self):
+        time = [index * 4e-12 for index in range(20)] + [80e-12 + 5.5e-12, 90e-12]
+        with self.assertRaises(BenchError):
+            stage.check_step(time, 0.0)
+        stage.check_step(time[:20], 0.0)
+        with self.assertRaises(BenchError):
+            stage.check_step(time, 1.0)
