@@ -483,27 +483,26 @@ def sweep(points, folder, cor=None, jobs=1):
 
 
 def drop_train_deck(cor, steps):
-    """A train on the line whose codes are read on steps [(code, vernier, measured)] with one lead
-    edge: the preload and two edges at the first code, which the operating point already holds,
-    then every step loaded one edge ahead of the edge that reads it. Every step to a lower code is a clean step down in every stage, because the
-    tap it selects is still high when the select changes. The pulse after such a loading edge is held
-    high until that edge has left the line at the old code, so the falling edge behind it, at the new
-    code, cannot catch it up."""
+    """A train on the line whose codes are read on steps [(code, vernier, measured)] after two lead
+    edges: the preload and one more edge at the first code, which the operating point already holds,
+    then every step loaded one edge ahead of the edge that reads it. Every step to a lower code is a
+    clean step down in every stage, because the tap it selects is still high when the select
+    changes. The pulse after such a loading edge is held high until that edge has left the line at
+    the old code, so the falling edge behind it, at the new code, cannot catch it up. Returns the deck
+    and the input edges, the preload first."""
     vdd = cor["vdd"]
     codes = [code for code, _, _ in steps]
     first = START + EDGE / 2
-    # the preload is one more edge of the train, half a period ahead of the lead edge
-    start = first + PRELOAD_LOW + train_period(cor, codes[0]) / 2
-    train = []
-    fall = start
-    for edge in range(len(steps) + 2):
-        # edge n reads step n - 2 and loads step n - 1
+    train = [(first, first + PRELOAD_LOW)]
+    fall = first + PRELOAD_LOW + train_period(cor, codes[0]) / 2
+    for edge in range(1, len(steps) + 3):
+        # edge n reads step n - 3 and loads step n - 2
         period = max(train_period(cor, codes[index])
-                     for index in range(max(edge - 2, 0), min(edge, len(steps) - 1) + 1))
+                     for index in range(max(edge - 3, 0), min(edge - 1, len(steps) - 1) + 1))
         rise = fall + period / 2
         train.append((fall, rise))
         high = period / 2
-        loaded = edge - 1
+        loaded = edge - 2
         if 1 <= loaded < len(steps) and codes[loaded] < codes[loaded - 1]:
             # a falling input edge at 22.51 ns stopped a tt run on 'timestep too small' at that corner
             # of the source, and the same run 1.3 ps later went through
@@ -512,8 +511,8 @@ def drop_train_deck(cor, steps):
     changes = [(0, steps[0][0], steps[0][1])]
     for index in range(1, len(steps)):
         if steps[index][:2] != steps[index - 1][:2]:
-            changes.append(((train[index][1] + train[index + 1][0]) / 2, steps[index][0], steps[index][1]))
-    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, [(first, first + PRELOAD_LOW)] + train))})"
+            changes.append(((train[index + 1][1] + train[index + 2][0]) / 2, steps[index][0], steps[index][1]))
+    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, train))})"
     lines = base_lines(cor, "line reads", source, code_sources(vdd, changes))
     lines += high_input_nodesets(vdd) + codecap_nodesets(steps[0][0], steps[0][1], vdd)
     stop = train[-1][1] + EDGE + line_estimate(cor, codes[-1]) + 0.3e-9
@@ -546,7 +545,7 @@ def line_reads(codes, folder, cor=None):
     steps = drop_steps(set(codes) | {0, FINE_CODES * COARSE_CODES - 1})
     text, edges = drop_train_deck(cor, steps)
     common.run_ngspice(text, folder, "reads")
-    delays = train_delays(Waveforms(folder / "train.txt", ["ph0", "ph360"]), cor["vdd"], steps, edges, lead=1)
+    delays = train_delays(Waveforms(folder / "train.txt", ["ph0", "ph360"]), cor["vdd"], steps, edges, lead=2)
     return {code: delays[(code, 0)] * 1e9 for code, _, measured in steps if measured}
 
 
