@@ -288,7 +288,9 @@ def base_lines(cor, title, source, code_sources):
         "xin ref clk vdd 0 inbuf",
         "cwclk clk 0 6f",
         "xdiv8 clk clk_loop load sample vdd 0 div8",
-        "ven en 0 {vdd}",
+    ]
+    lines += enable_lines()
+    lines += [
         "xcodecap clk en " + " ".join(f"d{bit}" for bit in range(13)) + " "
         + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 codecap",
     ]
@@ -327,15 +329,39 @@ def clock_cycles(periods, duty, start=START):
 
 
 def code_sources(vdd, changes):
-    """Sources on codecap's d pins from [(time, code, vernier)], the first at time 0."""
+    """Codecap's d pins from [(time, code, vernier)], the first at time 0, each driven through the kit
+    buffer that the logic drives it with."""
     levels = [code_bits(code, vernier) for _, code, vernier in changes]
     sources = []
     for bit in range(13):
         points = [f"0 {levels[0][bit] * vdd}"]
         for (when, _, _), before, after in zip(changes[1:], levels, levels[1:]):
             points.append(f"{when - EDGE / 2:.6g} {before[bit] * vdd} {when + EDGE / 2:.6g} {after[bit] * vdd}")
-        sources.append(f"vd{bit} d{bit} 0 pwl({' '.join(points)})")
+        sources += [f"vd{bit} d{bit}_a 0 pwl({' '.join(points)})", buffer_line(f"d{bit}")]
     return sources
+
+
+KIT_BUFFER = "sky130_fd_sc_hd__buf_2"
+# the copy of the kit cells that lock.std_cells writes into a run folder
+KIT_FILE = "stdcells.spice"
+
+
+def buffer_line(pin):
+    return f"xb{pin} {pin}_a 0 0 vdd vdd {pin} {KIT_BUFFER}"
+
+
+def enable_lines():
+    """Codecap's enable held high through a kit buffer, and the buffer's cell, which run_deck writes
+    beside the deck."""
+    return [f".include {KIT_FILE}", "ven en_a 0 {vdd}", buffer_line("en")]
+
+
+def run_deck(text, folder, name):
+    """One ngspice run of a stage deck, with the kit cells it includes."""
+    import lock
+
+    lock.std_cells(folder, (KIT_BUFFER,))
+    return common.run_ngspice(text, folder, name)
 
 
 def high_input_nodesets(vdd):
@@ -472,7 +498,7 @@ def sweep(points, folder, cor=None, jobs=1):
         part = folder / f"sweep{index}"
         part.mkdir(parents=True, exist_ok=True)
         text, edges = train_deck(cor, steps)
-        common.run_ngspice(text, part, "sweep")
+        run_deck(text, part, "sweep")
         wave = Waveforms(part / "train.txt", ["ph0", "ph360"])
         try:
             delays = train_delays(wave, cor["vdd"], steps, edges)
@@ -483,26 +509,26 @@ def sweep(points, folder, cor=None, jobs=1):
 
 
 def drop_train_deck(cor, steps):
-    """A train on the line whose codes are read on steps [(code, vernier, measured)] after two lead
-    edges: the preload and one more edge at the first code, which the operating point already holds,
-    then every step loaded one edge ahead of the edge that reads it. Every step to a lower code is a
-    clean step down in every stage, because the tap it selects is still high when the select
-    changes. The pulse after such a loading edge is held high until that edge has left the line at
-    the old code, so the falling edge behind it, at the new code, cannot catch it up. Returns the deck
-    and the input edges, the preload first."""
+    """A train on the line whose codes are read on steps [(code, vernier, measured)]: the preload, a
+    lead edge at the first code, which the operating point already holds, then every step loaded one
+    edge ahead of the edge that reads it. Every step to a lower code is a clean step down in every
+    stage, because the tap it selects is still high when the select changes. The pulse after such a
+    loading edge is held high until that edge has left the line at the old code, so the falling edge
+    behind it, at the new code, cannot catch it up. Returns the deck and the input edges, the preload
+    first."""
     vdd = cor["vdd"]
     codes = [code for code, _, _ in steps]
     first = START + EDGE / 2
     train = [(first, first + PRELOAD_LOW)]
     fall = first + PRELOAD_LOW + train_period(cor, codes[0]) / 2
-    for edge in range(1, len(steps) + 3):
-        # edge n reads step n - 3 and loads step n - 2
+    for edge in range(1, len(steps) + 2):
+        # edge n reads step n - 2 and loads step n - 1
         period = max(train_period(cor, codes[index])
-                     for index in range(max(edge - 3, 0), min(edge - 1, len(steps) - 1) + 1))
+                     for index in range(max(edge - 2, 0), min(edge, len(steps) - 1) + 1))
         rise = fall + period / 2
         train.append((fall, rise))
         high = period / 2
-        loaded = edge - 2
+        loaded = edge - 1
         if 1 <= loaded < len(steps) and codes[loaded] < codes[loaded - 1]:
             # a falling input edge at 22.51 ns stopped a tt run on 'timestep too small' at that corner
             # of the source, and the same run 1.3 ps later went through
@@ -511,7 +537,7 @@ def drop_train_deck(cor, steps):
     changes = [(0, steps[0][0], steps[0][1])]
     for index in range(1, len(steps)):
         if steps[index][:2] != steps[index - 1][:2]:
-            changes.append(((train[index + 1][1] + train[index + 2][0]) / 2, steps[index][0], steps[index][1]))
+            changes.append(((train[index][1] + train[index + 1][0]) / 2, steps[index][0], steps[index][1]))
     source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, train))})"
     lines = base_lines(cor, "line reads", source, code_sources(vdd, changes))
     lines += high_input_nodesets(vdd) + codecap_nodesets(steps[0][0], steps[0][1], vdd)
@@ -544,8 +570,10 @@ def line_reads(codes, folder, cor=None):
     folder.mkdir(parents=True, exist_ok=True)
     steps = drop_steps(set(codes) | {0, FINE_CODES * COARSE_CODES - 1})
     text, edges = drop_train_deck(cor, steps)
-    common.run_ngspice(text, folder, "reads")
-    delays = train_delays(Waveforms(folder / "train.txt", ["ph0", "ph360"]), cor["vdd"], steps, edges, lead=2)
+    run_deck(text, folder, "reads")
+    # the preload, after the long high of the operating point, read 100 ps short at code 511 at ss,
+    # and the two edges after it within 0.1 ps of each other
+    delays = train_delays(Waveforms(folder / "train.txt", ["ph0", "ph360"]), cor["vdd"], steps, edges, lead=1)
     return {code: delays[(code, 0)] * 1e9 for code, _, measured in steps if measured}
 
 
@@ -584,7 +612,9 @@ def stage_lines(cor, title, source, code_sources, fed):
         "rsrc src ref 50",
         "xin ref clk vdd 0 inbuf",
         "cwclk clk 0 6f",
-        "ven en 0 {vdd}",
+    ]
+    lines += enable_lines()
+    lines += [
         "xcodecap clk en " + " ".join(f"d{bit}" for bit in range(13)) + " "
         + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 codecap",
     ]
@@ -712,7 +742,7 @@ def stage_sweep(points, folder, cor=None, saved=True, high=STAGE_HIGH):
         raise BenchError("no code to measure")
     steps = chain(ordered)
     text, edges = stage_train_deck(cor, steps, saved, high)
-    common.run_ngspice(text, folder, "stage")
+    run_deck(text, folder, "stage")
     wave = Waveforms(folder / "train.txt", STAGE_VECTORS)
     vdd = cor["vdd"]
     check_registers(wave, vdd, steps, edges, "xs1.mout", [f"k1_{bit}" for bit in range(13)], 13)
@@ -801,7 +831,7 @@ def tap_duty(folder, code, duty, period, cor=None, saved=True):
     folder.mkdir(parents=True, exist_ok=True)
     vectors = [f"ph{phase}" for phase in PHASES]
     text, edges = steady_deck(cor, code, 0, duty, period, DUTY_CYCLES, vectors, "stage tap duty", saved)
-    common.run_ngspice(text, folder, "duty")
+    run_deck(text, folder, "duty")
     wave = Waveforms(folder / "steady.txt", vectors)
     start = edges[-4][1] - EDGE
     return {name: high_fraction(wave.time, wave[name], cor["vdd"] / 2, start, wave.time[-1]) for name in vectors}
@@ -1019,17 +1049,17 @@ def margin_plan(table):
     return walk + entry + [(period, top, False)] + crossing[1:]
 
 
-def plan_deck(cor, plan, duty, title, one=False, probes=(), tail=0.0):
+def plan_deck(cor, plan, duty, title, one=False, probes=(), tail=0.0, after=2):
     """Codes loaded one every HOLD_CYCLES, each through codecap at a rising input edge, with the
-    period of its own segment, on the line or on one stage in stage 1's place. probes are more
-    vectors to write, and tail the time run on after the last input edge. Returns the deck, its
-    vectors and the steps (load time, old, new, counted)."""
+    period of its own segment, on the line or on one stage in stage 1's place, and after cycles
+    more. probes are more vectors to write, and tail the time run on after the last input edge.
+    Returns the deck, its vectors and the steps (load time, old, new, counted)."""
     vdd = cor["vdd"]
     nodes = STAGE_NODES if one else LINE_NODES
     periods = [plan[0][0]] * HOLD_CYCLES
     for period, _, _ in plan[1:]:
         periods += [period] * HOLD_CYCLES
-    periods += [plan[-1][0]] * 2
+    periods += [plan[-1][0]] * after
     edges = clock_cycles(periods, duty)
     changes = [(0, plan[0][1], 0)]
     steps = []
@@ -1249,7 +1279,7 @@ def margins_full(folder, cor):
             text, vectors, steps = plan_deck(cor, plan, duty / 100, f"stage {name} steps, {duty} % duty")
             part = folder / f"{name}{duty}"
             part.mkdir(parents=True, exist_ok=True)
-            common.run_ngspice(text, part, name)
+            run_deck(text, part, name)
             margins = step_margins(Waveforms(part / "plan.txt", vectors), cor["vdd"], steps)
             results[(duty, name)] = (steps, margins)
             for stage, old, new, off, on, down in margins:
@@ -1317,7 +1347,7 @@ def main():
         text, vectors, steps = plan_deck(cor, plan, duty / 100, f"stage select margins, {duty} % duty", one=True)
         part = folder / f"margins{duty}"
         part.mkdir(parents=True, exist_ok=True)
-        timed(f"margins{duty}", common.run_ngspice, text, part, f"margins{duty}")
+        timed(f"margins{duty}", run_deck, text, part, f"margins{duty}")
         wave = Waveforms(part / "plan.txt", vectors)
         results[(duty, "margins")] = (steps, step_margins(wave, vdd, steps, STAGE_NODES))
     figures.update(margin_figures(results))
@@ -1327,7 +1357,7 @@ def main():
     text, vectors, edges = edge_deck(cor, edge_code)
     part = folder / "edges"
     part.mkdir(parents=True, exist_ok=True)
-    timed("edges", common.run_ngspice, text, part, "edges")
+    timed("edges", run_deck, text, part, "edges")
     fine_edge, swings, full_count, partial_count, expected = edge_figures(
         Waveforms(part / "steady.txt", vectors), vdd, edges, line_table[edge_code])
     figures["fine_edge_ps"] = fine_edge * 1e12
@@ -1340,7 +1370,7 @@ def main():
     text, vectors, rise = fine_switch_deck(cor)
     part = folder / "fine_switch"
     part.mkdir(parents=True, exist_ok=True)
-    timed("fine_switch", common.run_ngspice, text, part, "fine_switch")
+    timed("fine_switch", run_deck, text, part, "fine_switch")
     wave = Waveforms(part / "fine.txt", vectors)
     check_step(wave.time, rise - SWITCH_LEAD + TICK)
     figures["fine_node_min_v"] = fine_node_minimum(wave, vdd, rise, SWITCH_NODES)

@@ -598,14 +598,14 @@ class TestLineReads(unittest.TestCase):
         cor = dict(stage.common.CORNERS["ss"], name="ss")
         steps = stage.drop_steps([224, 255, 256, 287, 0, 511])
         text, train = stage.drop_train_deck(cor, steps)
-        self.assertEqual(len(train), len(steps) + 3)
+        self.assertEqual(len(train), len(steps) + 2)
         self.assertAlmostEqual(train[0][1] - train[0][0], stage.PRELOAD_LOW, delta=1e-15)
         highs = [after[0] - before[1] for before, after in zip(train, train[1:])]
         lows = [rise - fall for fall, rise in train]
-        # after the preload, edge 4 loads 224 and edge 9 loads 0; every other high time is half a period
+        # after the preload, edge 3 loads 224 and edge 8 loads 0; every other high time is half a period
         jumps = [index for index, (high, low) in enumerate(zip(highs, lows[1:])) if high > low + 1e-12]
-        self.assertEqual(jumps, [4, 9])
-        self.assertAlmostEqual(highs[4] - lows[4], stage.line_estimate(cor, 511) - stage.line_estimate(cor, 224)
+        self.assertEqual(jumps, [3, 8])
+        self.assertAlmostEqual(highs[3] - lows[3], stage.line_estimate(cor, 511) - stage.line_estimate(cor, 224)
                                + 1.3e-12, delta=1e-15)
         self.assertAlmostEqual(highs[0], lows[1], delta=1e-15)
         self.assertIn("set num_threads=1", text)
@@ -672,3 +672,16 @@ class TestTimeStep(unittest.TestCase):
         with self.assertRaises(BenchError):
             stage.check_step(time, 1.0)
 
+
+class TestKitBuffers(unittest.TestCase):
+    def test_every_code_pin_and_the_enable_through_a_buffer(self):
+        lines = stage.code_sources(1.8, [(0, 5, 0), (1e-9, 6, 0)])
+        buffers = [line for line in lines if line.startswith("xbd")]
+        self.assertEqual(len(buffers), 13)
+        self.assertEqual(buffers[0], "xbd0 d0_a 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2")
+        self.assertTrue(lines[0].startswith("vd0 d0_a 0 pwl(0 1.8 "))
+        self.assertTrue(lines[2].startswith("vd1 d1_a 0 pwl(0 0.0 "))
+        self.assertFalse(any(line.startswith("vd0 d0 ") for line in lines))
+        enable = stage.enable_lines()
+        self.assertIn("xben en_a 0 0 vdd vdd en sky130_fd_sc_hd__buf_2", enable)
+        self.assertIn(".include stdcells.spice", enable)
