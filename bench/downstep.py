@@ -14,31 +14,51 @@ from common import BenchError  # noqa: E402
 
 DUTY = 0.4
 PHASE_NODES = [f"ph{phase}" for phase in stage.PHASES]
-# the band tops read on one stage; the first of them between 300 and 600 MHz sets the period (band
-# 0 at ss, 1 at tt and 2 at ff on the recorded tables)
-TOP_BANDS = (0, 1, 2, 3)
 TAIL = 0.3e-9
 
 
-def band_tops(folder, cor):
-    """Line delay (ns) of fine 31 of each band in TOP_BANDS, as four times one stage."""
-    points = [(band * stage.FINE_CODES + stage.TOP_FINE, 0) for band in TOP_BANDS]
-    measured = stage.stage_sweep(points, folder, cor, saved=True)
-    return {code: 4 * delay for (code, _), delay in measured.items()}
+def top_bands(cor):
+    """The band whose estimated top is the first at 600 MHz or longer, with the bands on either side.
+    The estimate lies over the stage, so the band above can hold the first top in range (band 1 at
+    tt)."""
+    for band in range(stage.COARSE_CODES - 1):
+        if stage.line_estimate(cor, band * stage.FINE_CODES + stage.TOP_FINE) >= stage.T600:
+            return list(range(max(band - 1, 0), band + 2))
+    raise BenchError("no band top of the estimate reaches 600 MHz")
+
+
+def top_points(bands):
+    """One-stage points that read fine 31 of each band as bench stage's train reads it: after fine 0
+    of its band, or after the vernier unit at code 0 in band 0, and before fine 0 of the next band. As
+    the first code of a train, fine 31 of band 0 read 30 ps a stage longer at ss."""
+    points = set()
+    for band in bands:
+        base = band * stage.FINE_CODES
+        points |= {(base, 1 if band == 0 else 0), (base + stage.TOP_FINE, 0), (base + stage.FINE_CODES, 0)}
+    return sorted(points)
+
+
+def band_tops(folder, cor, bands):
+    """Line delay (ns) of fine 31 of each band, as four times one stage."""
+    measured = stage.stage_sweep(top_points(bands), folder, cor)
+    return {code: 4 * measured[(code, 0)] for code in (band * stage.FINE_CODES + stage.TOP_FINE for band in bands)}
 
 
 def down_plan(table):
-    """From the top of the crossing band of bench stage's margin plan, at its period: up to the
-    landing in the band above, the band crossing down to fine 27, up to fine 0 of the band above and
-    the walk step down to fine 0 of the crossing band. Only the down steps are counted."""
+    """From the landing of the band crossing of bench stage's margin plan, at its period: the band
+    crossing down to fine 27, up to fine 0 of the band above and the walk step down to fine 0 of the
+    crossing band. Only the down steps are counted. The crossing is the first band top measured
+    between 300 and 600 MHz, and the band below it must be measured too, unless it is band 0."""
     crossing = stage.crossing_plan(table)
     if not crossing:
         raise BenchError("no band top lies between 300 and 600 MHz")
     period, top, _ = crossing[0]
     band = top // stage.FINE_CODES
+    if band and top - stage.FINE_CODES not in table:
+        raise BenchError(f"band {band - 1} was not read, so band {band} need not be the first in range")
     above = (band + 1) * stage.FINE_CODES
-    return [(period, top, False), (period, stage.step_up(top), False), (period, stage.step_down(above), True),
-            (period, above, False), (period, band * stage.FINE_CODES, True)]
+    return [(period, stage.step_up(top), False), (period, stage.step_down(above), True), (period, above, False),
+            (period, band * stage.FINE_CODES, True)]
 
 
 def phase_edges(wave, vdd, start):
@@ -85,17 +105,18 @@ def main():
     vdd = cor["vdd"]
 
     started = time.time()
-    table = band_tops(folder / "tops", cor)
+    table = band_tops(folder / "tops", cor, top_bands(cor))
     plan = down_plan(table)
     tops = time.time() - started
 
     started = time.time()
     tail = stage.line_estimate(cor, max(code for _, code, _ in plan)) + TAIL
+    # one cycle after the last load holds the taps' next edges, and the tail lets its edge reach ph360
     text, vectors, steps = stage.plan_deck(cor, plan, DUTY, "line stepped down at the band-top period, 40 % duty",
-                                           probes=PHASE_NODES, tail=tail)
+                                           probes=PHASE_NODES, tail=tail, after=1)
     part = folder / "steps"
     part.mkdir(parents=True, exist_ok=True)
-    common.run_ngspice(text, part, "steps")
+    stage.run_deck(text, part, "steps")
     wave = stage.Waveforms(part / "plan.txt", vectors)
     margins = down_margins(stage.step_margins(wave, vdd, steps))
     expected, found = phase_edges(wave, vdd, stage.START)

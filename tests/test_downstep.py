@@ -95,22 +95,37 @@ class TestPhaseEdges(unittest.TestCase):
 
 class TestPlan(unittest.TestCase):
     @staticmethod
-    def table(tops):
-        return {band * 32 + 31: top for band, top in enumerate(tops)}
+    def table(tops, first=0):
+        return {(first + band) * 32 + 31: top for band, top in enumerate(tops)}
 
     def test_first_band_top_in_range(self):
-        plan = downstep.down_plan(self.table([1.5, 1.9, 2.3]))
-        self.assertEqual([code for _, code, _ in plan], [63, 68, 59, 64, 32])
-        self.assertEqual([counted for _, _, counted in plan], [False, False, True, False, True])
+        plan = downstep.down_plan(self.table([1.5, 1.9]))
+        self.assertEqual([code for _, code, _ in plan], [68, 59, 64, 32])
+        self.assertEqual([counted for _, _, counted in plan], [False, True, False, True])
         self.assertTrue(all(abs(period - 1.9e-9) < 1e-15 for period, _, _ in plan))
+        plan = downstep.down_plan(self.table([1.9, 2.3]))
+        self.assertEqual([code for _, code, _ in plan], [36, 27, 32, 0])
 
-    def test_band_zero_and_missing_bands(self):
-        plan = downstep.down_plan({31: 1.9})
-        self.assertEqual([code for _, code, _ in plan], [31, 36, 27, 32, 0])
+    def test_band_below_must_be_read(self):
+        with self.assertRaises(BenchError):
+            downstep.down_plan(self.table([1.8, 2.2], first=2))
+        plan = downstep.down_plan(self.table([1.6, 1.8], first=1))
+        self.assertEqual([code for _, code, _ in plan], [100, 91, 96, 64])
+
+    def test_no_band_top_in_range_raises(self):
         with self.assertRaises(BenchError):
             downstep.down_plan(self.table([1.2, 1.4, 1.6]))
         with self.assertRaises(BenchError):
             downstep.down_plan({})
+
+    def test_top_points_as_bench_stage_reads_them(self):
+        self.assertEqual(downstep.top_points([0, 1]), [(0, 1), (31, 0), (32, 0), (63, 0), (64, 0)])
+        self.assertEqual(downstep.top_points([2]), [(64, 0), (95, 0), (96, 0)])
+
+    def test_bands_from_the_estimate(self):
+        self.assertEqual(downstep.top_bands({"name": "tt"}), [0, 1])
+        self.assertEqual(downstep.top_bands({"name": "ss"}), [0, 1])
+        self.assertEqual(downstep.top_bands({"name": "ff"}), [1, 2, 3])
 
 
 class TestMargins(unittest.TestCase):
