@@ -509,16 +509,18 @@ def sweep(points, folder, cor=None, jobs=1):
 
 
 def drop_train_deck(cor, steps):
-    """A train on the line whose codes are read on steps [(code, vernier, measured)]: the preload, a
-    lead edge at the first code, which the operating point already holds, then every step loaded one
-    edge ahead of the edge that reads it. Every step to a lower code is a clean step down in every
+    """A train on the line whose codes are read on steps [(code, vernier, measured)]: after a wait, the
+    preload, a lead edge at the first code, which the operating point already holds, then every step
+    loaded one edge ahead of the edge that reads it. Every step to a lower code is a clean step down in every
     stage, because the tap it selects is still high when the select changes. The pulse after such a
     loading edge is held high until that edge has left the line at the old code, so the falling edge
     behind it, at the new code, cannot catch it up. Returns the deck and the input edges, the preload
     first."""
     vdd = cor["vdd"]
     codes = [code for code, _, _ in steps]
-    first = START + EDGE / 2
+    # the operating point can send pulses down the line (ph360 toggled five times in the first 7 ns
+    # at tt), so the input stays high until they have left it at any code
+    first = START + EDGE / 2 + PRELOAD_LOW + line_estimate(cor, FINE_CODES * COARSE_CODES - 1) + 0.5e-9
     train = [(first, first + PRELOAD_LOW)]
     fall = first + PRELOAD_LOW + train_period(cor, codes[0]) / 2
     for edge in range(1, len(steps) + 2):

@@ -2,19 +2,30 @@ Stage sweeps
 ============
 
 The four stages of the line are identical, so CI measures one stage in the line and reads the whole
-line only at codes 0 and 511. The measured stage (``xs1``) stands in the place of the line's stage 2.
+line only at a few codes. The measured stage (``xs1``) stands in the place of the line's stage 2.
 Stage ``xs0`` takes each code from codecap and drives ``xs1``, and stage ``xs2`` takes its code from
 ``xs1`` and loads it, so the measured stage sees the slow edge of the fine node ahead of it, its own
 register and the next stage, as stages 2 to 4 of the line do. A stage delay is read on rising edges
 from the phase buffer on the stage input to the one on its output, with every code loaded through
 codecap one edge ahead. The registers of ``xs1`` and ``xs2`` are read back at every edge, and a code
-that reached a stage one edge early or late fails the run. Every timing deck steps at most 5 ps.
+that reached a stage one edge early or late fails the run. Every timing deck steps at most 5 ps, and
+every deck keeps only the vectors that it reads.
+
+Codecap's 13 code pins and its enable are driven through the kit's ``sky130_fd_sc_hd__buf_2``, as the
+logic drives them in the core and as bench lock drives them, and not from ideal sources.
 
 The line's table is taken as four stages. Stage 1 of the line is driven by the input buffer's sharp
 edge, so four stages read about 20 ps long at fine 0, and the residual at codes 0 and 511 is printed
 as ``one_stage_residual_ps``. The least band overlap is read on the line itself, at the four codes of
 the pair of bands with the least overlap on one stage, because four stages of stage 2's kind read the
 overlap up to 0.7 codes short of the line.
+
+The line is read in one train. The preload and the next edge settle the line at code 511, which the
+operating point already holds, and the third edge reads it. The next edge loads the lowest code of
+the pair, the four codes of the pair follow in ascending order, and the last of them is read twice so
+that neither read edge loads a jump. Code 0 is read last. Each jump down is clean in every stage,
+because the tap that it selects is still high when the select changes, and the pulse after the
+loading edge is held high until that edge has left the line at the old code.
 
 .. list-table::
    :header-rows: 1
@@ -24,29 +35,144 @@ overlap up to 0.7 codes short of the line.
      - Runs, one after another
      - Figures
    * - stage (CI)
-     - One stage at fine 0 and fine 31 of every band and the vernier unit at code 0. The line at
-       code 511, then one load down to code 0. The select margins on one stage in stage 1's place
+     - One stage at fine 0 and fine 31 of every band and the vernier unit at code 0. The line train
+       at codes 511, the least-overlap pair and 0. The select margins on one stage in stage 1's place
        at 40 and 60 % duty, over the walk steps taken at 600 MHz and the band crossing at the
        shortest band-top period. The line at fine 31 with the vernier unit, 600 MHz and 40 % duty.
        Stages ``xs0`` to ``xs2`` switched from fine 0 to fine 31 after 200 ns off.
      - ``line_min_ns``, ``line_max_ns``, ``overlap_codes``, ``coarse_cell_ps``, ``cell_ps``,
        ``lsb_ps`` (line), ``stage_lsb_ps``, ``vernier_step_ps``, ``one_stage_residual_ps``, the
        gate and down margins, ``fine_edge_ps``, ``edges_lost``, ``fine_node_min_v``
+   * - downstep (CI)
+     - One stage at fine 31 of the bands around the first estimated band top at 600 MHz, which gives
+       the band-top period as bench stage's margin plan picks it. The line at that period and 40 %
+       duty, from the landing code of that crossing through the band crossing down, a step up to
+       fine 0 of the band above and the walk step down.
+     - ``runts`` and ``lost_edges`` over ph0 to ph360, ``down_margin_ps``
    * - model (CI)
      - One stage at fine 0 and fine 31 of every band, at each fine bit alone in bands 2 and 12, and
        the vernier unit at code 0, in one train beside the detector's bisection. The tap duty of the
        line at the table's 600 MHz lock code over six cycles.
      - the model's parameter file, then its rows
    * - ``make stage-table-full``
-     - The line at every code of ``STAGE_BANDS`` (default 0-15), one run a band, then one stage at
-       the codes of both CI benches.
+     - The line at every code of ``STAGE_BANDS`` (default 0-15), one run a band, and one stage at
+       the codes of both CI benches, side by side.
      - ``line_table.csv``, the residual of four stages against the line
    * - ``make stage-margins``
      - Every walk step and every band crossing on the line at 40 and 60 % duty, in all four stages.
      - every margin, and the worst of each kind
 
-Both sweeps take ``CORNER`` and write under ``build/stage``. A band already in ``line_table.csv`` is
-not run again, so the table can be built a few bands at a time.
+Both sweeps take ``CORNER`` and write under ``build/stage``. ``make stage-table-full`` empties its
+folder first and runs every band again, and ``bench/stage.py --table-full`` refuses a folder that is
+not empty, so a table never mixes runs. Its band runs and the one-stage run share the ngspice pool,
+one ngspice thread a run, so ``NGSPICE_SLOTS`` of them run at once (one a core by default). The table
+is written once every run has passed.
+
+CPU of bench stage
+------------------
+
+Bench stage was brought from about 12.7 CPU-minutes at ss towards the 9 a corner of the plan by four
+changes, each compared with the bench before it at the same corner. The line's ends and the overlap
+pair are read in one train, and the preload is the first edge of that train, so no run waits for a
+pulse to leave the line. Every deck keeps only the vectors that it reads, which took the one-stage
+train at ss from 295 to 255 s of CPU with the same table to the last printed digit. The fine switch
+holds its step under 5 ps with source corners every 8 ps instead of 5 ps, and the bench reads the
+largest step after the switch (4.2 ps at ss) and fails above 5 ps. The maximum step stays 5 ps over
+every measured cycle, and no deck uses 7 ps.
+
+The time points of each run do not depend on the machine's load, and the line train takes about
+3.7 s of CPU a simulated nanosecond at ss, one stage about 2.4 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Run at ss
+     - Old, time points
+     - Old, simulated ns
+     - New, time points
+     - New, simulated ns
+   * - one stage
+     - 21,778
+     - 105.8
+     - 21,778
+     - 105.8
+   * - line ends and overlap pair
+     - 7,971 and 6,350
+     - 39.5 and 31.3
+     - 9,242
+     - 45.4
+   * - margins at 40 and 60 %
+     - 2,650 and 2,570
+     - 12.6 and 12.3
+     - 2,650 and 2,570
+     - 12.6 and 12.3
+   * - fine edges
+     - 3,052
+     - 14.7
+     - 3,052
+     - 14.7
+   * - fine switch
+     - 3,990
+     - 204.4
+     - 2,925
+     - 204.4
+
+The new column is the bench before the preload became the lead edge, which shortened the line train
+from 45.4 to 41.6 ns. In that run the preload read code 511 100 ps short at ss, after the long high of
+the operating point, and the two edges after it read 8.77271 and 8.77273 ns, so reading the second
+of them in place of the third moves ``line_max_ns`` by well under 1 ps.
+
+The figures of the old and the new bench at ss, both on the schematic with ideal code sources:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old
+     - New
+   * - ``line_min_ns``
+     - 1.255
+     - 1.256
+   * - ``line_max_ns``
+     - 8.773
+     - 8.773
+   * - ``overlap_codes`` (line, bands 7 and 8)
+     - 4.238
+     - 4.235
+   * - ``stage_overlap_codes``
+     - 3.786
+     - 3.786
+   * - ``coarse_cell_ps``, ``cell_ps``
+     - 145.4, 113.9
+     - 145.4, 113.9
+   * - ``lsb_ps``, ``stage_lsb_ps``, ``vernier_step_ps``
+     - 21.91, 5.477, 7.077
+     - 21.91, 5.477, 7.077
+   * - ``one_stage_residual_min_ps``, ``one_stage_residual_max_ps``
+     - 26.33, 6.437
+     - 25.99, 6.61
+   * - old and new gate, down margin
+     - 105.9, 499.2, -33.55 ps
+     - 105.9, 499.2, -33.55 ps
+   * - ``fine_edge_ps``, ``fine_partial_swings``
+     - 542.4, 6
+     - 542.4, 6
+   * - ``edges_full``, ``edges_expected``, ``edges_lost``
+     - 5, 5, 0
+     - 5, 5, 0
+   * - ``fine_node_min_v``
+     - 1.540
+     - 1.539
+   * - CPU (user and system)
+     - 760 s
+     - 743 s
+
+Every margin of every stage and step agreed to the printed picosecond. The two runs' CPU times do
+not compare, because the load of the machine changed between them: the same one-stage train took
+295 s in the old run and 322 s in the new one. The old runs were
+``CORNER=ss python3 bench/stage.py --folder build/old/ss`` from the tree before these changes and the
+new one the same command on the tree with the single line train.
 
 Stage and line
 --------------
