@@ -509,21 +509,22 @@ def sweep(points, folder, cor=None, jobs=1):
 
 
 def drop_train_deck(cor, steps):
-    """A train on the line whose codes are read on steps [(code, vernier, measured)]: after a wait, the
-    preload, a lead edge at the first code, which the operating point already holds, then every step
-    loaded one edge ahead of the edge that reads it. Every step to a lower code is a clean step down in every
-    stage, because the tap it selects is still high when the select changes. The pulse after such a
-    loading edge is held high until that edge has left the line at the old code, so the falling edge
-    behind it, at the new code, cannot catch it up. Returns the deck and the input edges, the preload
-    first."""
+    """A train on the line whose codes are read on steps [(code, vernier, measured)] with one lead
+    edge: a preload pulse that loads the first code and leaves the line before the train starts, two
+    edges at the first code, then every step loaded one edge ahead of the edge that reads it. Every
+    step to a lower code is a clean step down in every stage, because the tap it selects is still
+    high when the select changes. The pulse after such a loading edge is held high until that edge
+    has left the line at the old code, so the falling edge behind it, at the new code, cannot catch it
+    up."""
     vdd = cor["vdd"]
     codes = [code for code, _, _ in steps]
-    # the operating point can send pulses down the line (ph360 toggled five times in the first 7 ns
-    # at tt), so the input stays high until they have left it at any code
-    first = START + EDGE / 2 + PRELOAD_LOW + line_estimate(cor, FINE_CODES * COARSE_CODES - 1) + 0.5e-9
-    train = [(first, first + PRELOAD_LOW)]
-    fall = first + PRELOAD_LOW + train_period(cor, codes[0]) / 2
-    for edge in range(1, len(steps) + 2):
+    first = START + EDGE / 2
+    # the operating point need not hold the first code in every stage (at tt the line ran near code
+    # 0 until the preload), and a 0.4 ns preload can vanish on the way (ff), so the train waits
+    start = first + PRELOAD_LOW + line_estimate(cor, FINE_CODES * COARSE_CODES - 1) + 0.5e-9
+    train = []
+    fall = start
+    for edge in range(len(steps) + 2):
         # edge n reads step n - 2 and loads step n - 1
         period = max(train_period(cor, codes[index])
                      for index in range(max(edge - 2, 0), min(edge, len(steps) - 1) + 1))
@@ -540,7 +541,7 @@ def drop_train_deck(cor, steps):
     for index in range(1, len(steps)):
         if steps[index][:2] != steps[index - 1][:2]:
             changes.append(((train[index][1] + train[index + 1][0]) / 2, steps[index][0], steps[index][1]))
-    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, train))})"
+    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, [(first, first + PRELOAD_LOW)] + train))})"
     lines = base_lines(cor, "line reads", source, code_sources(vdd, changes))
     lines += high_input_nodesets(vdd) + codecap_nodesets(steps[0][0], steps[0][1], vdd)
     stop = train[-1][1] + EDGE + line_estimate(cor, codes[-1]) + 0.3e-9
@@ -573,8 +574,6 @@ def line_reads(codes, folder, cor=None):
     steps = drop_steps(set(codes) | {0, FINE_CODES * COARSE_CODES - 1})
     text, edges = drop_train_deck(cor, steps)
     run_deck(text, folder, "reads")
-    # the preload, after the long high of the operating point, read 100 ps short at code 511 at ss,
-    # and the two edges after it within 0.1 ps of each other
     delays = train_delays(Waveforms(folder / "train.txt", ["ph0", "ph360"]), cor["vdd"], steps, edges, lead=1)
     return {code: delays[(code, 0)] * 1e9 for code, _, measured in steps if measured}
 

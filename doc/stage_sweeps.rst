@@ -174,6 +174,18 @@ not compare, because the load of the machine changed between them: the same one-
 ``CORNER=ss python3 bench/stage.py --folder build/old/ss`` from the tree before these changes and the
 new one the same command on the tree with the single line train.
 
+Code pins through kit buffers
+-----------------------------
+
+With codecap's pins driven through kit buffers, one stage at ss read every code of its table within
+0.03 ps of the run with ideal sources, and the line, the overlap and the down margin did not move.
+The old-gate margin rose from 105.9 to 107.5 ps (``xs1``, 0 to 32 at 40 %). At fine 31 with the
+vernier unit and 600 MHz, stage 3's fine node hardly swings from rail to rail at ss, so whether one
+swing reaches both 10 and 90 % decides the figure: with the buffers one more swing did (partial swings
+6 to 5), and it took 560 ps, so ``fine_edge_ps`` reads 560.3 ps where the ideal sources gave 542.4 ps.
+Bench model's one-stage train and its tap-duty run use the same decks, and bench model was not run
+again with them.
+
 Stage and line
 --------------
 

@@ -599,10 +599,10 @@ class TestLineReads(unittest.TestCase):
         steps = stage.drop_steps([224, 255, 256, 287, 0, 511])
         text, train = stage.drop_train_deck(cor, steps)
         self.assertEqual(len(train), len(steps) + 2)
-        self.assertAlmostEqual(train[0][1] - train[0][0], stage.PRELOAD_LOW, delta=1e-15)
+        self.assertGreater(train[0][0], stage.PRELOAD_LOW + stage.line_estimate(cor, 511))
         highs = [after[0] - before[1] for before, after in zip(train, train[1:])]
         lows = [rise - fall for fall, rise in train]
-        # after the preload, edge 3 loads 224 and edge 8 loads 0; every other high time is half a period
+        # edge 3 loads 224 and edge 8 loads 0; every other high time is half a period
         jumps = [index for index, (high, low) in enumerate(zip(highs, lows[1:])) if high > low + 1e-12]
         self.assertEqual(jumps, [3, 8])
         self.assertAlmostEqual(highs[3] - lows[3], stage.line_estimate(cor, 511) - stage.line_estimate(cor, 224)
