@@ -71,21 +71,27 @@ is written once every run has passed.
 CPU of bench stage
 ------------------
 
-Bench stage was brought from about 12.7 CPU-minutes at ss towards the 9 a corner of the plan by four
-changes, each compared with the bench before it at the same corner. The line's ends and the overlap
-pair are read in one train, and the preload is the first edge of that train, so no run waits for a
-pulse to leave the line. Every deck keeps only the vectors that it reads, which took the one-stage
-train at ss from 295 to 255 s of CPU with the same table to the last printed digit. The fine switch
-holds its step under 5 ps with source corners every 8 ps instead of 5 ps, and the bench reads the
-largest step after the switch (4.2 ps at ss) and fails above 5 ps. The maximum step stays 5 ps over
-every measured cycle, and no deck uses 7 ps.
+Bench stage took 12.7 CPU-minutes at ss and 11.2 at ff on this machine before three changes, each
+compared with the bench before it at the same corner. The line's ends and the overlap pair are read
+in one train in place of two runs. Every deck keeps only the vectors that it reads, which took the
+one-stage train at ss from 295 to 255 s of CPU with the same table to the last printed digit. The
+fine switch holds its step under 5 ps with source corners every 8 ps instead of 5 ps, and the bench
+reads the largest step after the switch (4.2 ps at ss) and fails above 5 ps. The maximum step stays
+5 ps over every measured cycle, and no deck uses 7 ps.
 
-The time points of each run do not depend on the machine's load, and the line train takes about
-3.7 s of CPU a simulated nanosecond at ss, one stage about 2.4 s.
+A train that took its preload as the lead edge, without the wait for it to leave the line, read ss
+correctly but failed at tt and ff, so the wait stays. At tt the line ran near code 0 from the
+operating point until the preload reached each stage, and ph360 toggled five times before the train.
+At ff the 0.4 ns preload did not reach ph360.
+
+The time points of a run do not depend on the machine's load, while its CPU time does. The same
+one-stage train took 255, 295, 322 and 336 s at ss as other benches came and went on the other cores,
+so the CPU figures below compare only roughly. The line train takes about 3.7 s of CPU a simulated
+nanosecond at ss on a quiet machine, and one stage about 2.4 s.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 28 18 18 18 18
 
    * - Run at ss
      - Old, time points
@@ -100,8 +106,8 @@ The time points of each run do not depend on the machine's load, and the line tr
    * - line ends and overlap pair
      - 7,971 and 6,350
      - 39.5 and 31.3
-     - 9,242
-     - 45.4
+     - 11,031
+     - 54.4
    * - margins at 40 and 60 %
      - 2,650 and 2,570
      - 12.6 and 12.3
@@ -118,12 +124,8 @@ The time points of each run do not depend on the machine's load, and the line tr
      - 2,925
      - 204.4
 
-The new column is the bench before the preload became the lead edge, which shortened the line train
-from 45.4 to 41.6 ns. In that run the preload read code 511 100 ps short at ss, after the long high of
-the operating point, and the two edges after it read 8.77271 and 8.77273 ns, so reading the second
-of them in place of the third moves ``line_max_ns`` by well under 1 ps.
-
-The figures of the old and the new bench at ss, both on the schematic with ideal code sources:
+The figures of the old bench and of the bench with the single line train at ss, both on the
+schematic with ideal code sources:
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +170,12 @@ The figures of the old and the new bench at ss, both on the schematic with ideal
      - 760 s
      - 743 s
 
-Every margin of every stage and step agreed to the printed picosecond. The two runs' CPU times do
-not compare, because the load of the machine changed between them: the same one-stage train took
-295 s in the old run and 322 s in the new one. The old runs were
-``CORNER=ss python3 bench/stage.py --folder build/old/ss`` from the tree before these changes and the
-new one the same command on the tree with the single line train.
+Every margin of every stage and step agreed to the printed picosecond. The old run was
+``CORNER=ss python3 bench/stage.py --folder build/old/ss`` on the tree before these changes, and the
+new one the same command on a tree whose line train took the preload as its lead edge, which at ss
+read the same codes as the final train. The final train, run alone at ss with ideal code sources,
+read code 0 at 1.25552 ns, 511 at 8.77301 ns and the overlap of bands 7 and 8 at 4.236 codes, in
+203 s of CPU, and the line row of the time-point table is that run.
 
 Code pins through kit buffers
 -----------------------------
@@ -185,6 +188,59 @@ swing reaches both 10 and 90 % decides the figure: with the buffers one more swi
 6 to 5), and it took 560 ps, so ``fine_edge_ps`` reads 560.3 ps where the ideal sources gave 542.4 ps.
 Bench model's one-stage train and its tap-duty run use the same decks, and bench model was not run
 again with them.
+
+Down steps
+----------
+
+Bench downstep steps the whole line down at the band-top period with 40 % input duty (DR9, DR45). It
+reads the band tops on one stage as bench stage's train reads them, four times fine 31 of a band read
+after fine 0 of the band (or the vernier unit at code 0) and before fine 0 of the next band, and takes
+the first band top between 300 and 600 MHz as bench stage's margin plan does. The band below the
+chosen one must have been read, or the run fails. The line then starts at the landing code of that
+crossing and takes the band crossing down to fine 27, a step up to fine 0 of the band above and the
+walk step down to fine 0, one code a cycle, with one more cycle and a tail for the last edges to reach
+ph360. Each input rising edge must give one full edge on each of ph0 to ph360, and a swing that turns
+back before the far level is a runt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Period
+     - Codes
+     - Crossing down, worst stage
+     - Walk step down, worst stage
+     - Runts, lost edges
+     - CPU
+   * - tt
+     - 1.8874 ns
+     - 68, 59, 64, 32
+     - 202 ps (stage 1)
+     - -35 ps (stage 4)
+     - 0, 0
+     - 187 s
+   * - ss
+     - 1.9485 ns
+     - 36, 27, 32, 0
+     - -33 ps (stage 2)
+     - -109 ps (stage 2)
+     - 0, 0
+     - 119 s
+
+Both corners ran on the schematic with ``CORNER=<corner> python3 bench/downstep.py --folder
+build/ds/<corner>``. The ss row comes from the run before the vernier unit took the place of code 0
+in the band-top train. The tt run shared its core with a bench stage run, which raised its CPU time
+against 121 s for an earlier tt run alone. The walk step down reads negative margins at both corners and
+the crossing down at ss, yet no phase output lost an edge or showed a runt, because a late select
+change only cuts the tail of one high pulse. ``switch_down`` reads bench stage's down margin, which
+covers the crossing alone, so it fails at ss (-33.55 ps) and passes at tt, while ``downstep_runts`` and
+``downstep_lost_edges`` pass. The bench's own ``down_margin_ps`` has no row. The bench misses its
+budget of 1.5 CPU-minutes a corner on this machine.
+
+The band-top period depends on how fine 31 of band 0 is read. Read as the first code of a two-code
+train at ss, one stage gave 517.5 ps, against 487.1 ps after the vernier unit at code 0 in bench
+stage's train, so four stages put the band-0 top at 2.070 or 1.949 ns where the line table holds
+2.037 ns. The bench follows bench stage's reading.
 
 Stage and line
 --------------
