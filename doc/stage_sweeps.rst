@@ -20,10 +20,10 @@ as ``one_stage_residual_ps``. The least band overlap is read on the line itself,
 the pair of bands with the least overlap on one stage, because four stages of stage 2's kind read the
 overlap up to 0.7 codes short of the line.
 
-The line is read in one train. The preload and the next edge settle the line at code 511, which the
-operating point already holds, and the third edge reads it. The next edge loads the lowest code of
-the pair, the four codes of the pair follow in ascending order, and the last of them is read twice so
-that neither read edge loads a jump. Code 0 is read last. Each jump down is clean in every stage,
+The line is read in one train. A preload pulse loads code 511 and leaves the line before the
+train starts, the first edge of the train settles the line, and the third reads code 511. The next
+edge loads the lowest code of the pair, the four codes of the pair follow in ascending order, and the
+last of them is read twice, so that neither read edge loads a jump. Code 0 is read last. Each jump down is clean in every stage,
 because the tap that it selects is still high when the select changes, and the pulse after the
 loading edge is held high until that edge has left the line at the old code.
 
@@ -177,6 +177,71 @@ read the same codes as the final train. The final train, run alone at ss with id
 read code 0 at 1.25552 ns, 511 at 8.77301 ns and the overlap of bands 7 and 8 at 4.236 codes, in
 203 s of CPU, and the line row of the time-point table is that run.
 
+The final bench, with the single line train and the kit buffers, ran at every corner on the schematic
+(``CORNER=<corner> python3 bench/stage.py --folder build/fin/<corner>``). At ss the run was the one
+whose train took the preload as the lead edge, which reads ss as the final train does. The tt and ff
+runs shared their cores with the down-step runs and with ``signoff sim``, so their CPU times are far
+above what the same decks took alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ff, old bench
+   * - ``line_min_ns``, ``line_max_ns``
+     - 0.9329, 6.305
+     - 1.256, 8.773
+     - 0.7189, 4.939
+     - 0.7189, 4.939
+   * - ``overlap_codes`` (bands 7 and 8), ``stage_overlap_codes``
+     - 6.638, 6.176
+     - 4.235, 3.787
+     - 7.43, 7.17
+     - 7.431, 7.17
+   * - ``coarse_cell_ps``, ``lsb_ps``, ``vernier_step_ps``
+     - 103.8, 17.21, 5.554
+     - 145.4, 21.91, 7.077
+     - 81.7, 14.15, 4.53
+     - 81.7, 14.15, 4.533
+   * - old and new gate, down margin (ps)
+     - 234.1, 384.3, 201.9
+     - 107.5, 499.2, -33.55
+     - 321.4, 287.7, 262.6
+     - 321.4, 287.7, 262.6
+   * - ``fine_edge_ps``, ``fine_partial_swings``
+     - 334.1, 0
+     - 560.3, 5
+     - 280.1, 0
+     - 280.1, 0
+   * - ``edges_full`` of ``edges_expected``, ``edges_lost``
+     - 5 of 5, 0
+     - 5 of 5, 0
+     - 5 of 5, 0
+     - 5 of 5, 0
+   * - ``fine_node_min_v``
+     - 1.621
+     - 1.539
+     - 1.705
+     - 1.702
+   * - time points, all runs
+     - not counted
+     - 44,006 (ideal sources)
+     - 36,558
+     - 39,230
+   * - CPU (user and system)
+     - 1061 s
+     - 796 s
+     - 893 s
+     - 670 s
+
+The time points at ss are 9 % fewer than the old bench's 48,361, and with the saved vectors the
+bench should take about 600 s of CPU at ss on a quiet machine against the old 760 s. That is about
+10 CPU-minutes, above the 9 of the plan, and no run here met 9 minutes. The budget row of the
+one-stage train (105.8 ns at ss) is now the largest part, and the line train the next.
+
 Code pins through kit buffers
 -----------------------------
 
@@ -225,17 +290,27 @@ back before the far level is a runt.
      - -33 ps (stage 2)
      - -109 ps (stage 2)
      - 0, 0
-     - 119 s
+     - 160 s
+   * - ff
+     - 1.7254 ns
+     - 100, 91, 96, 64
+     - 263 ps (stage 1)
+     - 96 ps (stage 4)
+     - 0, 0
+     - 167 s
 
-Both corners ran on the schematic with ``CORNER=<corner> python3 bench/downstep.py --folder
-build/ds/<corner>``. The ss row comes from the run before the vernier unit took the place of code 0
-in the band-top train. The tt run shared its core with a bench stage run, which raised its CPU time
-against 121 s for an earlier tt run alone. The walk step down reads negative margins at both corners and
-the crossing down at ss, yet no phase output lost an edge or showed a runt, because a late select
+Every corner ran on the schematic with ``CORNER=<corner> python3 bench/downstep.py --folder
+build/ds/<corner>``. Every run shared its core with a bench stage run, which raised its CPU time. With a
+core of their own, earlier versions took 121 s at tt (two band-top points, each read as the first
+code of the train) and 119 s at ss (six points, code 0 ahead of the vernier unit), and the ss run read
+the same period and margins as the one above.
+
+The walk step down reads negative margins at tt and ss, and the crossing down at ss. Every margin at
+ff is positive. No phase output lost an edge or showed a runt at any corner, because a late select
 change only cuts the tail of one high pulse. ``switch_down`` reads bench stage's down margin, which
-covers the crossing alone, so it fails at ss (-33.55 ps) and passes at tt, while ``downstep_runts`` and
-``downstep_lost_edges`` pass. The bench's own ``down_margin_ps`` has no row. The bench misses its
-budget of 1.5 CPU-minutes a corner on this machine.
+covers the crossing alone, so it fails at ss (-33.55 ps) and passes at tt and ff, while
+``downstep_runts`` and ``downstep_lost_edges`` pass. The bench's own ``down_margin_ps`` has no row.
+The bench misses its budget of 1.5 CPU-minutes a corner on this machine.
 
 The band-top period depends on how fine 31 of band 0 is read. Read as the first code of a two-code
 train at ss, one stage gave 517.5 ps, against 487.1 ps after the vernier unit at code 0 in bench
