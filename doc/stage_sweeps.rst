@@ -87,7 +87,7 @@ At ff the 0.4 ns preload did not reach ph360.
 The time points of a run do not depend on the machine's load, while its CPU time does. The same
 one-stage train took 255, 295, 322 and 336 s at ss as other benches came and went on the other cores,
 so the CPU figures below compare only roughly. The line train takes about 3.7 s of CPU a simulated
-nanosecond at ss on a quiet machine, and one stage about 2.4 s.
+nanosecond at ss with one other run on the machine, and one stage about 2.4 s.
 
 .. list-table::
    :header-rows: 1
@@ -238,9 +238,9 @@ above what the same decks took alone.
      - 670 s
 
 The time points at ss are 9 % fewer than the old bench's 48,361, and with the saved vectors the
-bench should take about 600 s of CPU at ss on a quiet machine against the old 760 s. That is about
-10 CPU-minutes, above the 9 of the plan, and no run here met 9 minutes. The budget row of the
-one-stage train (105.8 ns at ss) is now the largest part, and the line train the next.
+bench should take about 600 s of CPU at ss on a lightly loaded machine against the old 760 s. That is
+about 10 CPU-minutes, above the 9 of the plan, and no run here met 9 minutes. The one-stage train
+(105.8 ns at ss) is now the largest part of the bench, and the line train the next.
 
 Code pins through kit buffers
 -----------------------------
