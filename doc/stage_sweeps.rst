@@ -237,6 +237,10 @@ above what the same decks took alone.
      - 893 s
      - 670 s
 
+``signoff sim signoff/drover.toml stage --corner ss`` on one core, beside the ff run and a down-step
+run on the same core, did not finish within the bench's 24 minutes of wall time then set, so it
+measured no row.
+
 The time points at ss are 9 % fewer than the old bench's 48,361, and with the saved vectors the
 bench should take about 600 s of CPU at ss on a lightly loaded machine against the old 760 s. That is
 about 10 CPU-minutes, above the 9 of the plan, and no run here met 9 minutes. The one-stage train
