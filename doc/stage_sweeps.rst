@@ -239,7 +239,10 @@ above what the same decks took alone.
 
 ``signoff sim signoff/drover.toml stage --corner ss`` on one core, beside the ff run and a down-step
 run on the same core, did not finish within the bench's 24 minutes of wall time then set, so it
-measured no row.
+measured no row. Run again on two cores with 26 minutes and nothing else of this bench's on them, it
+took 998 s of CPU and 16.6 minutes, read the final train at ss (``overlap_codes`` 4.236, the other
+figures as in the ss column above), met every row of bench stage but ``switch_down`` (-33.55 ps)
+and printed that miss.
 
 The time points at ss are 9 % fewer than the old bench's 48,361, and with the saved vectors the
 bench should take about 600 s of CPU at ss on a lightly loaded machine against the old 760 s. That is
