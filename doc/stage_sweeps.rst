@@ -2,19 +2,30 @@ Stage sweeps
 ============
 
 The four stages of the line are identical, so CI measures one stage in the line and reads the whole
-line only at codes 0 and 511. The measured stage (``xs1``) stands in the place of the line's stage 2.
+line only at a few codes. The measured stage (``xs1``) stands in the place of the line's stage 2.
 Stage ``xs0`` takes each code from codecap and drives ``xs1``, and stage ``xs2`` takes its code from
 ``xs1`` and loads it, so the measured stage sees the slow edge of the fine node ahead of it, its own
 register and the next stage, as stages 2 to 4 of the line do. A stage delay is read on rising edges
 from the phase buffer on the stage input to the one on its output, with every code loaded through
 codecap one edge ahead. The registers of ``xs1`` and ``xs2`` are read back at every edge, and a code
-that reached a stage one edge early or late fails the run. Every timing deck steps at most 5 ps.
+that reached a stage one edge early or late fails the run. Every timing deck steps at most 5 ps, and
+every deck keeps only the vectors that it reads.
+
+Codecap's 13 code pins and its enable are driven through the kit's ``sky130_fd_sc_hd__buf_2``, as the
+logic drives them in the core and as bench lock drives them, and not from ideal sources.
 
 The line's table is taken as four stages. Stage 1 of the line is driven by the input buffer's sharp
 edge, so four stages read about 20 ps long at fine 0, and the residual at codes 0 and 511 is printed
 as ``one_stage_residual_ps``. The least band overlap is read on the line itself, at the four codes of
 the pair of bands with the least overlap on one stage, because four stages of stage 2's kind read the
 overlap up to 0.7 codes short of the line.
+
+The line is read in one train. A preload pulse loads code 511 and leaves the line before the
+train starts, the first edge of the train settles the line, and the third reads code 511. The next
+edge loads the lowest code of the pair, the four codes of the pair follow in ascending order, and the
+last of them is read twice, so that neither read edge loads a jump. Code 0 is read last. Each jump down is clean in every stage,
+because the tap that it selects is still high when the select changes, and the pulse after the
+loading edge is held high until that edge has left the line at the old code.
 
 .. list-table::
    :header-rows: 1
@@ -24,29 +35,294 @@ overlap up to 0.7 codes short of the line.
      - Runs, one after another
      - Figures
    * - stage (CI)
-     - One stage at fine 0 and fine 31 of every band and the vernier unit at code 0. The line at
-       code 511, then one load down to code 0. The select margins on one stage in stage 1's place
+     - One stage at fine 0 and fine 31 of every band and the vernier unit at code 0. The line train
+       at codes 511, the least-overlap pair and 0. The select margins on one stage in stage 1's place
        at 40 and 60 % duty, over the walk steps taken at 600 MHz and the band crossing at the
        shortest band-top period. The line at fine 31 with the vernier unit, 600 MHz and 40 % duty.
        Stages ``xs0`` to ``xs2`` switched from fine 0 to fine 31 after 200 ns off.
      - ``line_min_ns``, ``line_max_ns``, ``overlap_codes``, ``coarse_cell_ps``, ``cell_ps``,
        ``lsb_ps`` (line), ``stage_lsb_ps``, ``vernier_step_ps``, ``one_stage_residual_ps``, the
        gate and down margins, ``fine_edge_ps``, ``edges_lost``, ``fine_node_min_v``
+   * - downstep (CI)
+     - One stage at fine 31 of the bands around the first estimated band top at 600 MHz, which gives
+       the band-top period as bench stage's margin plan picks it. The line at that period and 40 %
+       duty, from the landing code of that crossing through the band crossing down, a step up to
+       fine 0 of the band above and the walk step down.
+     - ``runts`` and ``lost_edges`` over ph0 to ph360, ``down_margin_ps``
    * - model (CI)
      - One stage at fine 0 and fine 31 of every band, at each fine bit alone in bands 2 and 12, and
        the vernier unit at code 0, in one train beside the detector's bisection. The tap duty of the
        line at the table's 600 MHz lock code over six cycles.
      - the model's parameter file, then its rows
    * - ``make stage-table-full``
-     - The line at every code of ``STAGE_BANDS`` (default 0-15), one run a band, then one stage at
-       the codes of both CI benches.
+     - The line at every code of ``STAGE_BANDS`` (default 0-15), one run a band, and one stage at
+       the codes of both CI benches, side by side.
      - ``line_table.csv``, the residual of four stages against the line
    * - ``make stage-margins``
      - Every walk step and every band crossing on the line at 40 and 60 % duty, in all four stages.
      - every margin, and the worst of each kind
 
-Both sweeps take ``CORNER`` and write under ``build/stage``. A band already in ``line_table.csv`` is
-not run again, so the table can be built a few bands at a time.
+Both sweeps take ``CORNER`` and write under ``build/stage``. ``make stage-table-full`` empties its
+folder first and runs every band again, and ``bench/stage.py --table-full`` refuses a folder that is
+not empty, so a table never mixes runs. Its band runs and the one-stage run share the ngspice pool,
+one ngspice thread a run, so ``NGSPICE_SLOTS`` of them run at once (one a core by default). The table
+is written once every run has passed.
+
+CPU of bench stage
+------------------
+
+Bench stage took 12.7 CPU-minutes at ss and 11.2 at ff on this machine before three changes, each
+compared with the bench before it at the same corner. The line's ends and the overlap pair are read
+in one train in place of two runs. Every deck keeps only the vectors that it reads, which took the
+one-stage train at ss from 295 to 255 s of CPU with the same table to the last printed digit. The
+fine switch holds its step under 5 ps with source corners every 8 ps instead of 5 ps, and the bench
+reads the largest step after the switch (4.2 ps at ss) and fails above 5 ps. The maximum step stays
+5 ps over every measured cycle, and no deck uses 7 ps.
+
+A train that took its preload as the lead edge, without the wait for it to leave the line, read ss
+correctly but failed at tt and ff, so the wait stays. At tt the line ran near code 0 from the
+operating point until the preload reached each stage, and ph360 toggled five times before the train.
+At ff the 0.4 ns preload did not reach ph360.
+
+The time points of a run do not depend on the machine's load, while its CPU time does. The same
+one-stage train took 255, 295, 322 and 336 s at ss as other benches came and went on the other cores,
+so the CPU figures below compare only roughly. The line train takes about 3.7 s of CPU a simulated
+nanosecond at ss with one other run on the machine, and one stage about 2.4 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run at ss
+     - Old, time points
+     - Old, simulated ns
+     - New, time points
+     - New, simulated ns
+   * - one stage
+     - 21,778
+     - 105.8
+     - 21,778
+     - 105.8
+   * - line ends and overlap pair
+     - 7,971 and 6,350
+     - 39.5 and 31.3
+     - 11,031
+     - 54.4
+   * - margins at 40 and 60 %
+     - 2,650 and 2,570
+     - 12.6 and 12.3
+     - 2,650 and 2,570
+     - 12.6 and 12.3
+   * - fine edges
+     - 3,052
+     - 14.7
+     - 3,052
+     - 14.7
+   * - fine switch
+     - 3,990
+     - 204.4
+     - 2,925
+     - 204.4
+
+The figures of the old bench and of the bench with the single line train at ss, both on the
+schematic with ideal code sources:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old
+     - New
+   * - ``line_min_ns``
+     - 1.255
+     - 1.256
+   * - ``line_max_ns``
+     - 8.773
+     - 8.773
+   * - ``overlap_codes`` (line, bands 7 and 8)
+     - 4.238
+     - 4.235
+   * - ``stage_overlap_codes``
+     - 3.786
+     - 3.786
+   * - ``coarse_cell_ps``, ``cell_ps``
+     - 145.4, 113.9
+     - 145.4, 113.9
+   * - ``lsb_ps``, ``stage_lsb_ps``, ``vernier_step_ps``
+     - 21.91, 5.477, 7.077
+     - 21.91, 5.477, 7.077
+   * - ``one_stage_residual_min_ps``, ``one_stage_residual_max_ps``
+     - 26.33, 6.437
+     - 25.99, 6.61
+   * - old and new gate, down margin
+     - 105.9, 499.2, -33.55 ps
+     - 105.9, 499.2, -33.55 ps
+   * - ``fine_edge_ps``, ``fine_partial_swings``
+     - 542.4, 6
+     - 542.4, 6
+   * - ``edges_full``, ``edges_expected``, ``edges_lost``
+     - 5, 5, 0
+     - 5, 5, 0
+   * - ``fine_node_min_v``
+     - 1.540
+     - 1.539
+   * - CPU (user and system)
+     - 760 s
+     - 743 s
+
+Every margin of every stage and step agreed to the printed picosecond. The old run was
+``CORNER=ss python3 bench/stage.py --folder build/old/ss`` on the tree before these changes, and the
+new one the same command on a tree whose line train took the preload as its lead edge, which at ss
+read the same codes as the final train. The final train, run alone at ss with ideal code sources,
+read code 0 at 1.25552 ns, 511 at 8.77301 ns and the overlap of bands 7 and 8 at 4.236 codes, in
+203 s of CPU, and the line row of the time-point table is that run.
+
+The final bench, with the single line train and the kit buffers, ran at every corner on the schematic
+(``CORNER=<corner> python3 bench/stage.py --folder build/fin/<corner>``). At ss the run was the one
+whose train took the preload as the lead edge, which reads ss as the final train does. The tt and ff
+runs shared their cores with the down-step runs and with ``signoff sim``, so their CPU times are far
+above what the same decks took alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ff, old bench
+   * - ``line_min_ns``, ``line_max_ns``
+     - 0.9329, 6.305
+     - 1.256, 8.773
+     - 0.7189, 4.939
+     - 0.7189, 4.939
+   * - ``overlap_codes`` (bands 7 and 8), ``stage_overlap_codes``
+     - 6.638, 6.176
+     - 4.235, 3.787
+     - 7.43, 7.17
+     - 7.431, 7.17
+   * - ``coarse_cell_ps``, ``lsb_ps``, ``vernier_step_ps``
+     - 103.8, 17.21, 5.554
+     - 145.4, 21.91, 7.077
+     - 81.7, 14.15, 4.53
+     - 81.7, 14.15, 4.533
+   * - old and new gate, down margin (ps)
+     - 234.1, 384.3, 201.9
+     - 107.5, 499.2, -33.55
+     - 321.4, 287.7, 262.6
+     - 321.4, 287.7, 262.6
+   * - ``fine_edge_ps``, ``fine_partial_swings``
+     - 334.1, 0
+     - 560.3, 5
+     - 280.1, 0
+     - 280.1, 0
+   * - ``edges_full`` of ``edges_expected``, ``edges_lost``
+     - 5 of 5, 0
+     - 5 of 5, 0
+     - 5 of 5, 0
+     - 5 of 5, 0
+   * - ``fine_node_min_v``
+     - 1.621
+     - 1.539
+     - 1.705
+     - 1.702
+   * - time points, all runs
+     - not counted
+     - 44,006 (ideal sources)
+     - 36,558
+     - 39,230
+   * - CPU (user and system)
+     - 1061 s
+     - 796 s
+     - 893 s
+     - 670 s
+
+``signoff sim signoff/drover.toml stage --corner ss`` on one core, beside the ff run and a down-step
+run on the same core, did not finish within the bench's 24 minutes of wall time then set, so it
+measured no row. Run again on two cores with 26 minutes and nothing else of this bench's on them, it
+took 998 s of CPU and 16.6 minutes, read the final train at ss (``overlap_codes`` 4.236, the other
+figures as in the ss column above), met every row of bench stage but ``switch_down`` (-33.55 ps)
+and printed that miss.
+
+The time points at ss are 9 % fewer than the old bench's 48,361, and with the saved vectors the
+bench should take about 600 s of CPU at ss on a lightly loaded machine against the old 760 s. That is
+about 10 CPU-minutes, above the 9 of the plan, and no run here met 9 minutes. The one-stage train
+(105.8 ns at ss) is now the largest part of the bench, and the line train the next.
+
+Code pins through kit buffers
+-----------------------------
+
+With codecap's pins driven through kit buffers, one stage at ss read every code of its table within
+0.03 ps of the run with ideal sources, and the line, the overlap and the down margin did not move.
+The old-gate margin rose from 105.9 to 107.5 ps (``xs1``, 0 to 32 at 40 %). At fine 31 with the
+vernier unit and 600 MHz, stage 3's fine node hardly swings from rail to rail at ss, so whether one
+swing reaches both 10 and 90 % decides the figure: with the buffers one more swing did (partial swings
+6 to 5), and it took 560 ps, so ``fine_edge_ps`` reads 560.3 ps where the ideal sources gave 542.4 ps.
+Bench model's one-stage train and its tap-duty run use the same decks, and bench model was not run
+again with them.
+
+Down steps
+----------
+
+Bench downstep steps the whole line down at the band-top period with 40 % input duty (DR9, DR45). It
+reads the band tops on one stage as bench stage's train reads them, four times fine 31 of a band read
+after fine 0 of the band (or the vernier unit at code 0) and before fine 0 of the next band, and takes
+the first band top between 300 and 600 MHz as bench stage's margin plan does. The band below the
+chosen one must have been read, or the run fails. The line then starts at the landing code of that
+crossing and takes the band crossing down to fine 27, a step up to fine 0 of the band above and the
+walk step down to fine 0, one code a cycle, with one more cycle and a tail for the last edges to reach
+ph360. Each input rising edge must give one full edge on each of ph0 to ph360, and a swing that turns
+back before the far level is a runt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Period
+     - Codes
+     - Crossing down, worst stage
+     - Walk step down, worst stage
+     - Runts, lost edges
+     - CPU
+   * - tt
+     - 1.8874 ns
+     - 68, 59, 64, 32
+     - 202 ps (stage 1)
+     - -35 ps (stage 4)
+     - 0, 0
+     - 187 s
+   * - ss
+     - 1.9485 ns
+     - 36, 27, 32, 0
+     - -33 ps (stage 2)
+     - -109 ps (stage 2)
+     - 0, 0
+     - 160 s
+   * - ff
+     - 1.7254 ns
+     - 100, 91, 96, 64
+     - 263 ps (stage 1)
+     - 96 ps (stage 4)
+     - 0, 0
+     - 167 s
+
+Every corner ran on the schematic with ``CORNER=<corner> python3 bench/downstep.py --folder
+build/ds/<corner>``. Every run shared its core with a bench stage run, which raised its CPU time. With a
+core of their own, earlier versions took 121 s at tt (two band-top points, each read as the first
+code of the train) and 119 s at ss (six points, code 0 ahead of the vernier unit), and the ss run read
+the same period and margins as the one above.
+
+The walk step down reads negative margins at tt and ss, and the crossing down at ss. Every margin at
+ff is positive. No phase output lost an edge or showed a runt at any corner, because a late select
+change only cuts the tail of one high pulse. ``switch_down`` reads bench stage's down margin, which
+covers the crossing alone, so it fails at ss (-33.55 ps) and passes at tt and ff, while
+``downstep_runts`` and ``downstep_lost_edges`` pass. The bench's own ``down_margin_ps`` has no row.
+The bench misses its budget of 1.5 CPU-minutes a corner on this machine.
+
+The band-top period depends on how fine 31 of band 0 is read. Read as the first code of a two-code
+train at ss, one stage gave 517.5 ps, against 487.1 ps after the vernier unit at code 0 in bench
+stage's train, so four stages put the band-0 top at 2.070 or 1.949 ns where the line table holds
+2.037 ns. The bench follows bench stage's reading.
 
 Stage and line
 --------------
