@@ -276,7 +276,6 @@ Review of the second cut
 
 The second cut was read as it landed, and cases that no bench ran were run on it: the whole
 transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and CI on two cores.
-DR41, DR45, DR49 and DR50 concern the stage and the line and are answered with them.
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +296,16 @@ DR41, DR45, DR49 and DR50 concern the stage and the line and are answered with t
        block figures.
      - model_trajectory and model_edge at every corner; ``tests/test_lock.py`` moves the model's table
        by one code and expects trajectory_pct to move.
+   * - DR41
+     - The quadrature row held at tt only, and no bench read the spacing of ph90, ph180 and ph270.
+       The line alone read 57.6 ps longer than four stages at ss and 600 MHz, which would make one
+       spacing 43 ps long if the excess sat in one stage.
+     - serious
+     - Bench line reads the line on its own at the corner's 600 MHz lock code, which it finds in
+       every run, one mismatch sample a run, and the row holds at tt, ss and ff with 30 samples each.
+       Bench lock prints the four spacing errors of its open-loop cycles.
+     - Row quadrature at tt, ss and ff (bench line, on the schematic until the stage is drawn), and
+       ``quad_nominal_ps`` in bench lock at every corner.
    * - DR42
      - Bench model took the fine weights from bands 2 and 12, but band 0's fine span is about 15 %
        larger at every corner, and the 600 MHz lock lies in band 0 at ss and band 1 at tt.
@@ -323,6 +332,16 @@ DR41, DR45, DR49 and DR50 concern the stage and the line and are answered with t
        TRACK before lock as after it. Every model case that ends frozen checks the frozen line against
        the period.
      - The model's and the logic bench's PRELOAD 511 cases at ss and 600 MHz and 2T preload cases at ff.
+   * - DR45
+     - A down step at the band-top period with 40 % input duty ended its select change after the old
+       tap's next edge at ss (DR9's figure, -34 ps), with no limit and no pending row.
+     - serious
+     - The margin is row switch_down of the project's configuration, and bench downstep steps the
+       whole line down at the band-top period with 40 % duty and counts runts and lost edges on
+       every phase output. The stage mend (dcell's first nfet at 0.48 um, the fine driver's nfet at
+       1.75 um and the register clock pfet at 5.2 um, +22 ps at ss) was made on the schematic with
+       floor-plan wire estimates, which is not yet the landed one, so the row is listed.
+     - Rows switch_down, downstep_runts and downstep_lost_edges at every corner.
    * - DR46
      - The Icarus reset test sampled from 12 loop edges after the release, so an unknown line_en during
        reset went unseen, and the planted reset bug ran nowhere.
@@ -345,6 +364,21 @@ DR41, DR45, DR49 and DR50 concern the stage and the line and are answered with t
      - The row's preloads are every binary code within 2 of each lock code, band edges included, and
        the logic searches the preload's band (DR51).
      - relock_time.
+   * - DR49
+     - At ss and 25 C ph180 swung between 1 and 3 ns of the power-up hold, because mux16's
+       empty-select defaults (four stacked 0.42 um devices) lost to leakage.
+     - moderate
+     - The default stacks are 0.84 um wide, so the held line is still by 1.2 ns at ss and 25 C.
+     - Rows hold_runts and powerup_edges at every corner, and ``make crossing-hold-ss_25c``
+       (doc/crossings.rst).
+   * - DR50
+     - Bench stage took 15 to 18 CPU-minutes a corner against the 8 of the budget, and the benches
+       still to come would take the whole specification past 190 CPU-minutes, about 100 minutes on
+       two cores.
+     - serious
+     - Bench stage reads the line's ends and the least-overlap pair in one train and keeps only the
+       vectors it reads. The budget table is rebuilt from measured per-bench CPU.
+     - The README's budget table from a two-core clean-clone CI.
    * - DR51
      - At tt and 600 MHz PRELOAD 63 (band 1, fine 31) is 223 ps long against the lock at 64. Tracking
        down band 1 takes 14 steps, so the run of eight sets LOST and a cold walk follows (224 cycles).

@@ -22,8 +22,9 @@ as a failure. Fix: nodesets for the high-input state.
 
 **The down-step margin was -200 ps at tt.** A C2MOS register clocked from the stage output had a
 279 ps clock-to-output, and its switch time included the fine span. Fix: the register is clocked from
-an inverted copy of the mux output through a pass-gate latch with clocked feedback. The margin is still
-negative at every corner and stays listed.
+an inverted copy of the mux output through a pass-gate latch with clocked feedback. The margin became
+positive at tt and ff but stayed negative at ss (-34 ps), where no row held it until DR45 made it row
+switch_down.
 
 **A long-channel keeper overpowered the latch's pass gate** (L = 1 um) or slowed its node (L = 2 um).
 Fix: clocked feedback in its place.
@@ -47,10 +48,11 @@ doubled, and the fine switches sharing their output diffusion in pairs (ss minim
 
 **Open: the fine node's edge at ss (DR15).** At fine 31 with the vernier unit the fine node's 10 to
 90 % edge was 460 and 495 ps on the first cut, 297 and 340 ps with two fine drivers (at a 1.904 ns
-minimum line), and is 544 ps on the second cut, where ph360 loses one edge of five at 600 MHz and 40 %
-duty. On one node the switched capacitors lengthen the edge by two to three times the delay they add,
-so 200 ps needs the span split over three or more nodes or another fine element. The row fine_edges
-stays listed with these three attempts.
+minimum line), and is 544 ps on the second cut, where ph360 first lost one edge of five at 600 MHz and
+40 % duty and now keeps all five (row fine_edges). On one node the switched capacitors lengthen the
+edge by two to three times the delay they add, so 200 ps needs the span split over three or more nodes
+or another fine element. The edge is over 200 ps at every corner and stays listed as fine-edge with
+these three attempts.
 
 **The old select gate at ss switched late (DR16).** On the walk step from coarse 0 to 1 at 600 MHz and
 40 % duty, stage 1's old gate turned off 108 ps after its tap's next edge, and 74 ps after it once the
@@ -70,6 +72,102 @@ select, and the first edge took another code. Fix: a loading pulse and a gap bef
 high pulse shrinks by about 170 ps a stage at the top coarse codes, and ph270 and ph360 lose whole
 pulses (14 short pulses and 42 missing edges over the jump cases). The gate itself is clean. No lock
 code lies there at those frequencies, but the jump bench runs the line there.
+
+**Floor-plan wire estimates on a variant of the stage, not landed.** The entries up to the next
+heading were run on a variant of the schematic whose wire estimates follow a floor plan, with the size
+changes that each entry names. The variant is not the landed schematic: its ss minimum line (1.471 ns)
+and band overlap (4.59 codes) miss the room that the drawing needs, and its smaller leaf gates put two
+runts into the power-up hold at tt. Only the wider mux16 defaults were taken over. The runs are kept as
+the attempts of the next cut.
+
+**The floor-plan wire estimates slowed the stage at ss.** The estimates were raised to the lengths of
+a floor plan of the stage (the fine node from 2 to 8.5 fF, group and restoring nodes from
+1 to 2.5 fF, taps from 1.5 to 2 fF, the leaf select lines from 2.5 to 6.5 fF). With the second cut's
+sizes the ss stage bench then read a one-stage minimum of 352.6 ps, a largest cell of 156 ps and a
+least one-stage overlap of 1.87 codes (bands 7 and 8), the select decks gave a down margin of -31 ps,
+and the run stopped at its fine-edge deck with 'no full rise on xline.o2', because at fine 31 and 600
+MHz the rises of the fine nodes stopped short of 90 % (``CORNER=ss bench/stage.py``, schematic). The
+fixes are the entries below.
+
+**The empty-select defaults let ph180 swing in the power-up hold at ss and 25 C (DR49).** Four stacked
+0.42 um pfets took about 1.8 ns to lift a group node from the forced 0 V, and the stages behind it were
+still switching when the hold bench starts to judge, 2.05 ns into the run. Fix: every device of the
+default stacks at 0.84 um. The line then held still from 1.20 ns (0.97 ns with 1.26 um stacks), with no
+runt and no missing edge (``CORNER=ss TEMP=25 bench/stopped.py --only line``, schematic).
+
+**The cell's output rose later than it fell at ss.** In stage 2 of the line at code 480, 520 MHz and 40
+% duty the taps rose 119.8 ps a cell apart and fell 108.1 ps apart, so the high pulse shrank by about
+12 ps a cell. Fix: the first nfet of dcell at 0.48 um, which read 109.1 and 109.4 ps a cell there. A
+chain of cells with the stage's tap loads puts the other corners at 3.5 ps a cell (tt) and 5 ps a cell
+(ff) the other way, where the switch margins are wide.
+
+**The down step at the band top stayed negative at ss (DR45).** The select decks of bench stage, run
+alone at ss on the stage table of the wire-estimate run, read the worst down step from code 36 to 27
+in the stage at stage 2's place. Its new leaf line turns on only after ckb has fallen, because the
+clocked feedback holds the latch node low until then, and that came 825 ps after the stage's own edge
+against 807 ps for the new tap's fall. The attempts, as down margin and old-gate margin:
+
+- the first dcell nfet at 0.48 um alone: -18 and 62 ps
+- the ckb inverter doubled: -17 and 50 ps, since its gates load clk
+- the select-line inverters' nfets at 2.5 um (y) and 1.5 um (q): -20 and 59 ps
+- the same at 3 um with 2.5 um q pfets: -31 and 47 ps, since the latch node carries more gate
+- the 2.5 and 1.5 um inverters with the register clock pfet at 5.2 um: -11 and 72 ps
+- the fine driver's nfet at 1.5 um: +36 and 64 ps, but at fine 31 and 600 MHz the fine nodes' falls
+  stopped at 0.60 V by stage 4
+- the fine driver's nfet at 1.65 um: +24 and 63 ps, with a 0.10 V trough in stage 4
+- the fine driver's nfet at 1.75 um: +9.5 and 63 ps, every fine node's edges full (troughs under
+  0.03 V, peaks over 1.55 V, against 1.39 V in stage 4 at 2 um)
+
+The new tap of this step is the stage input, whose high pulse comes from the fine node of the stage
+before, so a fine driver whose node falls a little later than it rises moves the tap's fall out of
+the switch window. Fix: the fine driver's nfet at 1.75 um and the register clock pfet at 5.2 um.
+
+**The minimum line and the band overlap at ss trade against each other.** With the wire estimates
+neither 1.30 ns nor 5 codes was reached. Each attempt below was read on the line at ss at codes 0, 31,
+32, 63, 224, 255 and 256 (``stage.measure_line``, schematic), as minimum line and least overlap of
+bands 0/1 and 7/8:
+
+- second inverter of dcell at 1.26/3.78 um: 1.428 ns, 3.66 codes (before, 1.428 ns and 2.62 codes)
+- the same at 1.68/5.04 um: 1.428 ns, 2.59 codes
+- the 1.26/3.78 um cell and restoring inverters at 2.0/6.0 um: 1.351 ns, 2.77 codes
+- the same with restoring inverters at 1.7/5.1 um: 1.368 ns, 3.09 codes
+- the 1.26/3.78 um cell and leaf gates at 0.55/1.1 um: 1.471 ns, 4.59 codes (kept)
+
+On one stage at ss, fine drivers at 3/9 um cut the fine span by about 30 % (band 7 from 162 to 115 ps)
+and the minimum stage by only 12 ps, restoring inverters at 0.84/2.52 um added 49 ps to the minimum
+stage, and leaf gates at 0.42/0.84 um added 31 ps while cutting the largest cells from 145 to 131 ps. A
+restoring nfet of 2.0 um alone cut the minimum stage by 40 ps, but its faster rising edge widened the
+high pulses until the line's low pulse at ph360 shrank under 720 ps and the line run stopped. Fine unit
+capacitors at l = 0.55 um, for a longer span, stopped the fine node of stage 2 at 1.52 V at fine 31 and
+600 MHz, so the fine-edge deck had no full rise. The fine node carries both the span and the edge, and
+its edge at fine 31 is already about 620 ps at ss. Stays open: the minimum line at ss is over its 1.30
+ns target and the overlap under 5 codes .
+
+**Open: the line-ends deck of bench stage loses an edge at every corner.** The deck runs the line at
+code 511 with a train period of 1.2 ns plus a quarter of the estimated line (3.21, 3.81 and 2.66 ns at
+tt, ss and ff), and the last edge of that train loads code 0. Each stage latch is open while its own
+tap 15 is high. With the wire estimates one stage at 511 takes 1.673, 2.296 and 1.303 ns, and the low
+pulses shrink along the line (at ff a 1.59 ns low time left ph360 as 0.97 ns at code 511), so the
+loading edge can open a stage's latch before the pulse ahead of it has closed the next one's, and code
+0 then crosses two stages on one edge. The run stops with '5 edges on ph0 and 4 on ph360' at tt and '3
+on ph360' at ss and ff. At tt the ph360 edges fit that cause: the loading edge left the line 3.88 ns
+after it entered, as after two stages at 511 and two at code 0, and the edge ahead of it was lost. With
+a period of at least 2.2 times the estimated stage tt passed, ff still lost the loading edge, and ss
+lost the last edge at code 0, because the stage at fine 0 (0.370 ns at ss) is now longer than the
+bench's estimate (0.36 ns) and the run ends before that edge leaves the line. The variant's figures at ss and ff came from a copy of the bench with the train period at least 3 times
+the estimated stage and the stage estimates at fine 0 raised to 0.30, 0.40 and 0.235 ns, and those at
+tt from the copy with 2.2 times and the old estimates. bench/stage.py needs both changes. In the loop a
+stage is about a quarter of the period, so the race is this deck's, but the shrinking low pulse at ff
+is the stage's own (the first dcell nfet that evens the cell at ss makes the cell rise faster than it
+falls at ff) and was not run in the jump bench.
+
+**Open: the smaller leaf gates put two runts on ph360 in the power-up hold at tt.** With the leaf gates
+at 0.55/1.1 um the hold bench at tt read hold_runts 2, short pulses of 340 and 323 ps on ph360 at 3.21
+and 3.55 ns, inside the power-up hold and after its judge starts (``CORNER=tt bench/stopped.py --only
+line``, schematic, 82 s of CPU). ss, ff and ss at 25 C read 0. The same run on the schematic before the
+leaf change, and on the one with only the wire estimates and the new defaults, read 0 at tt. Going back
+to 0.65/1.3 um clears the hold but leaves the ss line overlap at 3.66 codes, under the 4 of the
+specification.
 
 Divider and line gate
 ---------------------
