@@ -696,11 +696,14 @@ def main():
     if args.open_code is not None:
         step = (args.step_ps or MAX_STEP * 1e12) * 1e-12
         folder = folder / f"open{args.open_code}_{args.open_vernier}_{step * 1e12:g}ps"
-        error = open_check(cor, period, args.open_code, args.open_vernier, folder, step)["frozen_error_ps"]
+        check = open_check(cor, period, args.open_code, args.open_vernier, folder, step)
         print(f"open_code = {args.open_code}")
         print(f"open_vernier_bits = {args.open_vernier}")
         print(f"step_ps = {step * 1e12:g}")
-        print(f"open_error_ps = {error:.6g}")
+        print(f"open_error_ps = {check['frozen_error_ps']:.6g}")
+        for key, value in check.items():
+            if key.startswith("quad_"):
+                print(f"{key} = {value:.6g}")
         return 0
 
     if args.line_codes:
@@ -839,6 +842,52 @@ def full_loop(cor, period, start, folder, figures, clock):
     return report(figures, clock)
 
 
+def edge_through_line(ph0_edge, edges, period):
+    """Rising edges of ph0 to ph360 for the one edge that leaves pbuf0 at ph0_edge: each phase's first
+    rising edge after the phase before it, at most half a period later."""
+    times = [float(ph0_edge)]
+    for name in PHASES[1:]:
+        later = np.asarray(edges[name], dtype=float)
+        later = later[later > times[-1]]
+        if later.size == 0 or later[0] - times[-1] > period / 2:
+            raise common.BenchError(f"no {name} edge within half a period after {times[-1]:.4e} s")
+        times.append(float(later[0]))
+    if not 0.5 * period < times[-1] - times[0] < 1.5 * period:
+        raise common.BenchError(f"0-to-360 delay of {(times[-1] - times[0]) * 1e12:.1f} ps is not near one period")
+    return times
+
+
+def quadrature(cycles):
+    """Mean spacings of ph90, ph180, ph270 and ph360 over cycles of five edge times, the mean 0-to-360
+    delay D, each spacing less D/4, and the largest error magnitude, all in ps."""
+    if len(cycles) == 0:
+        raise common.BenchError("no cycle to read the quadrature spacings from")
+    times = np.asarray(cycles, dtype=float)
+    if times.ndim != 2 or times.shape[1] != len(PHASES) or not np.all(np.isfinite(times)):
+        raise common.BenchError("each cycle needs five finite edge times, ph0 to ph360")
+    spacings = np.mean(np.diff(times, axis=1), axis=0) * 1e12
+    delay = float(np.mean(times[:, -1] - times[:, 0])) * 1e12
+    errors = spacings - delay / 4
+    return [float(value) for value in spacings], delay, [float(value) for value in errors], float(np.max(np.abs(errors)))
+
+
+def quad_nominal(ph0_edges, edges, period, start, cycles=OPEN_CYCLES):
+    """Spacing figures of the open-loop cycles from start, each spacing against a quarter of the
+    measured 0-to-360 delay."""
+    zero = np.asarray(ph0_edges, dtype=float)
+    zero = zero[zero > start][:cycles]
+    if zero.size < cycles:
+        raise common.BenchError(f"only {zero.size} 0-degree edges after {start:.3e} s, {cycles} needed")
+    spacings, delay, errors, worst = quadrature([edge_through_line(edge, edges, period) for edge in zero])
+    figures = {}
+    for name, spacing, error in zip(PHASES[1:], spacings, errors):
+        figures[f"quad_spacing_{name[2:]}_ps"] = spacing
+        figures[f"quad_error_{name[2:]}_ps"] = error
+    figures["quad_delay_ps"] = delay
+    figures["quad_nominal_ps"] = worst
+    return figures
+
+
 def open_check(cor, period, code, vernier, folder, step=None):
     """Ten open-loop cycles on transistors at a code: error, power, tap duties and edge counts."""
     import stage
@@ -856,7 +905,9 @@ def open_check(cor, period, code, vernier, folder, step=None):
     odd, runts = phase_faults(table, t > T_START + (HOLD_CYCLES + 1) * period, vdd, period)
     signed = lm.update_errors_ps(ph0, ph360, ph0[(ph0 > start)][:OPEN_CYCLES] + period, period)
     duties = {name: stage.high_fraction(t, table[f"v({name})"], vdd / 2, start, stop) for name in PHASES}
+    edges = {name: lm.crossings(t, table[f"v({name})"], vdd / 2) for name in PHASES}
     return {
+        **quad_nominal(ph0, edges, period, start),
         "frozen_error_ps": lm.frozen_error_ps(ph0, ph360, period, start, OPEN_CYCLES),
         "check_signed_error_ps": float(np.mean(signed)),
         "open_core_mw": lm.mean_power_mw(t, table["i(vdd)"], vdd, start, start + OPEN_CYCLES * period),

@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Quadrature spacing of the line on its own at the 600 MHz lock code, one mismatch sample a run."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+import lock  # noqa: E402
+import lockmeas as lm  # noqa: E402
+
+FREQUENCY = 600e6
+SEARCH_STEP = 20e-12
+MAX_STEP = lock.CLOSED_STEP
+SEARCH_RUNS = 3
+MEASURE_RUNS = 2
+
+# lgate is put at the operating point with its sample latch already holding the release, so the
+# reference edge at T_START opens the gate in its high half and the next edge is the first to cross
+# the line; without this the first edge through lgate comes one period later
+LGATE_START = {"a": 1, "ab": 0, "c": 0, "hold": 1}
+RELEASE = lock.T_START / 2
+
+# time from one period after the last read reference edge to the end of the run: the input path
+# (0.49 ns at ss) and a line up to 0.5 ns longer than one period while searching, 40 ps at the code
+SEARCH_TAIL = 1.0e-9
+MEASURE_TAIL = 0.65e-9
+
+# a code is within one code of lock when the line at it is less than 1.5 steps from one period
+WITHIN_ONE_CODE = 1.5
+
+
+def schedule(codes, period):
+    """Times at which the code pins change: a code read at reference edge r reaches codecap in the
+    low half after edge r-2 and is loaded at edge r-1. The first code is on the pins from the
+    operating point."""
+    changes = [(0.0, codes[0])]
+    for read, code in enumerate(codes[1:], start=2):
+        changes.append((lock.T_START + (read - 1.4) * period, code))
+    return changes
+
+
+def code_values(changes, vdd):
+    import stage
+
+    levels = [stage.code_bits(code, 0) for _, code in changes]
+    values = []
+    for bit in range(13):
+        points = [f"0 {levels[0][bit] * vdd:g}"]
+        for (when, _), before, after in zip(changes[1:], levels, levels[1:]):
+            points.append(f"{when:.6g} {before[bit] * vdd:g} {when + 100e-12:.6g} {after[bit] * vdd:g}")
+        values.append(f"pwl({' '.join(points)})" if len(points) > 1 else points[0].split()[1])
+    return values
+
+
+def line_deck(cor, period, folder, codes, step, tail):
+    """The core without its logic, codecap loading at every reference edge, one code a cycle from
+    reference edge 1 on."""
+    vdd = cor["vdd"]
+    core = [f".include {lock.open_core(folder)}",
+            f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(lock.LOGIC_IN)} "
+            + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core_open"]
+    stop = lock.T_START + (len(codes) + 1) * period + tail
+    text = lock.driven_core("* drover-phase line alone: quadrature spacing, one code a cycle", cor, period,
+                            folder, core, codes[0], 0, code_values(schedule(codes, period), vdd), RELEASE, step,
+                            stop, "line.txt", ["ref"] + lock.PHASES)
+    anchor = "\n.option method=trap\n"
+    if text.count(anchor) != 1:
+        raise common.BenchError("the driven-core deck no longer holds one '.option method=trap' line")
+    start = " ".join(f"v(xcore.xlgate.{node})={level * vdd:g}" for node, level in LGATE_START.items())
+    return text.replace(anchor, f"\n.ic {start}{anchor}")
+
+
+def read_edges(path, vdd):
+    table = lm.read_table(path, [f"v({name})" for name in lock.PHASES])
+    return {name: lm.crossings(table["time"], table[f"v({name})"], vdd / 2) for name in lock.PHASES}
+
+
+def edge_reads(edges, codes, period):
+    """Five edge times of each read: reference edge r + 1 crosses the line at codes[r]."""
+    reads = []
+    for index, code in enumerate(codes):
+        begin = lock.T_START + (index + 1) * period
+        zero = edges["ph0"][(edges["ph0"] > begin) & (edges["ph0"] <= begin + period)]
+        if zero.size != 1:
+            raise common.BenchError(f"{zero.size} 0-degree edges in reference cycle {index + 1} (code {code})")
+        reads.append(lock.edge_through_line(zero[0], edges, period))
+    return reads
+
+
+def run_line(cor, period, folder, codes, step, tail):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lock.std_cells(folder)
+    common.run_ngspice(line_deck(cor, period, folder, codes, step, tail), folder, "line")
+    return edge_reads(read_edges(folder / "line.txt", cor["vdd"]), codes, period)
+
+
+def estimate_start(cor, period):
+    """Band and fine code of the search's first guess, from the stage bench's estimates scaled as
+    bench lock scales them. The search reads the line itself and moves off a wrong band."""
+    import stage
+
+    ends = {}
+    for band in range(16):
+        for code in (band << 5, (band << 5) | 31):
+            ends[code] = lock.ESTIMATE_SCALE * stage.stage_estimate(cor, code) * 1e9
+    return lock.band_position(ends, period)
+
+
+def search_codes(band, fine):
+    """Fine 31, the guess and fine 0 of a band, longest first, so the last read is the shortest."""
+    guess = min(max(int(round(fine)), 1), 30)
+    return [(band << 5) | 31, (band << 5) | guess, band << 5]
+
+
+def band_verdict(delays, band, period_ps):
+    """-1, 0 or +1: whether one period lies below, within or above the band's fine range."""
+    if delays[band << 5] > period_ps:
+        return -1
+    if delays[(band << 5) | 31] < period_ps:
+        return 1
+    return 0
+
+
+def interpolate_code(delays, band, period_ps):
+    """Code of the band whose delay is nearest one period, by straight lines between the codes read,
+    and the step in ps a code there."""
+    points = sorted((code & 31, delay) for code, delay in delays.items() if code >> 5 == band)
+    if len(points) < 2 or any(b[1] <= a[1] for a, b in zip(points, points[1:])):
+        raise common.BenchError(f"the line does not lengthen with the fine code in band {band}: {points}")
+    for (low_fine, low), (high_fine, high) in zip(points, points[1:]):
+        if low <= period_ps <= high:
+            step = (high - low) / (high_fine - low_fine)
+            fine = low_fine + (period_ps - low) / step
+            return (band << 5) | int(round(fine)), step
+    raise common.BenchError(f"one period lies outside band {band}: {points}")
+
+
+def search(cor, period, folder, clock):
+    """Band and fine code of lock, from code trains on the line at a coarse step."""
+    period_ps = period * 1e12
+    band, fine = estimate_start(cor, period)
+    delays = {}
+    for run in range(SEARCH_RUNS):
+        codes = search_codes(band, fine)
+        reads = run_line(cor, period, Path(folder) / f"search{run}", codes, SEARCH_STEP, SEARCH_TAIL)
+        delays.update({code: (times[-1] - times[0]) * 1e12 for code, times in zip(codes, reads)})
+        verdict = band_verdict(delays, band, period_ps)
+        if verdict == 0:
+            clock.lap("search")
+            code, step = interpolate_code(delays, band, period_ps)
+            return code, step, delays, run + 1
+        band += verdict
+        if not 0 <= band < 16:
+            raise common.BenchError("one period lies outside the line's range")
+        fine = 16
+    raise common.BenchError(f"no band holds one period after {SEARCH_RUNS} search runs")
+
+
+def measure(cor, period, folder, code, step, clock):
+    """One read at the fine step, repeated once at a corrected code if the first lies 1.5 codes or
+    more from one period."""
+    period_ps = period * 1e12
+    for run in range(MEASURE_RUNS):
+        times = run_line(cor, period, Path(folder) / f"measure{run}", [code], MAX_STEP, MEASURE_TAIL)[0]
+        offset = (period_ps - (times[-1] - times[0]) * 1e12) / step
+        if abs(offset) < WITHIN_ONE_CODE:
+            clock.lap("measure")
+            return code, times, offset, run + 1
+        moved = code + int(round(offset))
+        if moved >> 5 != code >> 5:
+            break
+        code = moved
+    raise common.BenchError(f"the line at code {code} lies {offset:.2f} codes from one period")
+
+
+def figures_of(times, period):
+    spacings, delay, errors, worst = lock.quadrature([times])
+    figures = {"quad_error_ps": worst}
+    for name, spacing, error in zip(lock.PHASES[1:], spacings, errors):
+        figures[f"spacing_{name[2:]}_ps"] = spacing
+        figures[f"spacing_error_{name[2:]}_ps"] = error
+    figures["line_delay_ps"] = delay
+    figures["line_error_ps"] = delay - period * 1e12
+    return figures
+
+
+def settling(cor, period, folder, code, reads):
+    """The same code over several successive edges, to show that the first read edge has settled."""
+    codes = [code] * reads
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lock.std_cells(folder)
+    common.run_ngspice(line_deck(cor, period, folder, codes, MAX_STEP, MEASURE_TAIL), folder, "line")
+    for index, times in enumerate(edge_reads(read_edges(folder / "line.txt", cor["vdd"]), codes, period)):
+        for key, value in figures_of(times, period).items():
+            print(f"edge{index + 1}_{key} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--settling", type=int, metavar="READS",
+                        help="only this many successive edges at --code, at the fine step")
+    parser.add_argument("--code", type=int, help="code of --settling")
+    args = parser.parse_args()
+    cor = common.corner()
+    period = 1 / FREQUENCY
+    folder = common.workdir("line")
+    clock = lock.Clock()
+
+    if args.settling:
+        if args.code is None:
+            raise common.BenchError("--settling needs --code")
+        settling(cor, period, folder / f"settling{args.code}", args.code, args.settling)
+        print(f"cpu_s = {lock.Clock.now():.6g}")
+        return 0
+
+    guess, step, delays, search_runs = search(cor, period, folder, clock)
+    code, times, offset, measure_runs = measure(cor, period, folder, guess, step, clock)
+    figures = figures_of(times, period)
+    figures.update({
+        "line_code": code,
+        "search_code": guess,
+        "code_step_ps": step,
+        "lock_code_offset": offset,
+        "search_runs": search_runs,
+        "measure_runs": measure_runs,
+    })
+    for searched, delay in sorted(delays.items()):
+        figures[f"search_{searched}_ps"] = delay
+    return lock.report(figures, clock)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (common.BenchError, lm.MeasureError, OSError, ValueError) as err:
+        print(f"line bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
