@@ -208,6 +208,53 @@ class LineAlone(unittest.TestCase):
                 lock.open_core(Path(folder) / "again", garbled)
 
 
+class QuadNominal(unittest.TestCase):
+    """Ten open-loop cycles whose spacings alternate about 428, 412, 414 and 406 ps (D = 1660 ps)."""
+
+    def edges(self, cycles=12, drop=None):
+        import numpy as np
+        start = lock.T_START + 6 * PERIOD
+        spacings = np.array([428e-12, 412e-12, 414e-12, 406e-12])
+        edges = {name: [] for name in lock.PHASES}
+        for cycle in range(cycles):
+            wobble = np.array([1, -1, 1, -1]) * (1e-12 if cycle % 2 else -1e-12)
+            times = start + cycle * PERIOD + 200e-12 + np.concatenate([[0], np.cumsum(spacings + wobble)])
+            for name, time in zip(lock.PHASES, times):
+                if (name, cycle) != drop:
+                    edges[name].append(time)
+        return start, {name: np.array(times) for name, times in edges.items()}
+
+    def test_known_answer(self):
+        start, edges = self.edges()
+        figures = lock.quad_nominal(edges["ph0"], edges, PERIOD, start)
+        self.assertAlmostEqual(figures["quad_delay_ps"], 1660.0, places=6)
+        expected = {"90": (428, 13), "180": (412, -3), "270": (414, -1), "360": (406, -9)}
+        for name, (spacing, error) in expected.items():
+            self.assertAlmostEqual(figures[f"quad_spacing_{name}_ps"], spacing, places=6)
+            self.assertAlmostEqual(figures[f"quad_error_{name}_ps"], error, places=6)
+        self.assertAlmostEqual(figures["quad_nominal_ps"], 13.0, places=6)
+
+    def test_largest_either_order(self):
+        import numpy as np
+        start, edges = self.edges()
+        # the same edges mirrored in time: spacings 406, 414, 412, 428, the largest error now last
+        mirror = {name: np.sort(2 * start + 20 * PERIOD - edges[other])
+                  for name, other in zip(lock.PHASES, reversed(lock.PHASES))}
+        begin = 2 * start + 20 * PERIOD - edges["ph360"].max() - 1e-12
+        figures = lock.quad_nominal(mirror["ph0"], mirror, PERIOD, begin)
+        self.assertAlmostEqual(figures["quad_error_360_ps"], 13.0, places=6)
+        self.assertAlmostEqual(figures["quad_error_90_ps"], -9.0, places=6)
+        self.assertAlmostEqual(figures["quad_nominal_ps"], 13.0, places=6)
+
+    def test_too_few_cycles_or_a_lost_edge(self):
+        start, edges = self.edges(cycles=9)
+        with self.assertRaises(common.BenchError):
+            lock.quad_nominal(edges["ph0"], edges, PERIOD, start)
+        start, edges = self.edges(drop=("ph180", 4))
+        with self.assertRaises(common.BenchError):
+            lock.quad_nominal(edges["ph0"], edges, PERIOD, start)
+
+
 class Frequency(unittest.TestCase):
     def test_units(self):
         self.assertEqual(lock.parse_frequency("600M"), 600e6)
