@@ -1,0 +1,201 @@
+Line bench runs
+===============
+
+Bench line (``bench/line.py``) holds the quadrature row. It reads the spacing of the phase outputs
+on the line on its own, at the code whose 0-to-360 delay is nearest one period at 600 MHz, once
+for each mismatch sample that signoff draws. Every figure on this page is from the schematic (no
+layout is drawn), simulated in ngspice.
+
+Deck
+----
+
+The deck is the line-alone deck of bench lock. It holds the core's own netlist without its logic
+(``lock.open_core``), with codecap loading the code at every reference edge, and every logic pin
+driven through the kit buffer that the logic drives it with (``lock.driven_core``). Inbuf, lgate,
+the four stages and the phase buffers therefore carry the loads that they carry in
+``spice/core.spice``, with pd_en high. The code pins change in the low half two edges before the
+edge that is read, so codecap loads each code one edge ahead and the read edge crosses the whole
+line at that code.
+
+The line is held at the operating point, so every stage register is open and takes codecap's code.
+An ``.ic`` puts lgate's sample latch at the released level and its gate latch closed, and line_en
+rises 0.5 ns into the run. The reference edge at 1 ns then opens the gate in its high half, and
+reference edge 1 is the first edge to cross the line. Without the ``.ic``, lgate takes two more
+edges and the read comes one period later.
+
+Search and measurement
+----------------------
+
+Each sample finds its own lock code in two steps. Nothing is cached, and no table or figure of
+another bench is read.
+
+1. The search reads the line at a 20 ps maximum step at fine 31, at a guessed fine code and at fine
+   0 of one band, one code a cycle in that order. The first band and guess come from the stage
+   bench's per-corner estimates, scaled by 0.87 as bench lock scales them (band 1 fine 21 at tt,
+   band 0 fine 17 at ss, band 3 fine 13 at ff). If one period lies below fine 0 or above fine 31
+   of the band, the next band down or up is read, up to three search runs. The code is then
+   interpolated on straight lines between the codes read, and the slope there is taken as the code
+   step (``code_step_ps``).
+2. The measurement reads the line at that code at a 7 ps maximum step, the step of bench lock's
+   closed loop. From the 0-to-360 delay D and the code step, ``lock_code_offset`` is the distance
+   in codes from the code read to the code whose delay would be one period. When it is 1.5 codes or
+   more, the code is moved by the rounded offset and read once more. A code inside 1.5 codes is
+   within one code of the lock code.
+
+The loop itself locks in the highest band whose fine 0 is shorter than one period, so where two
+bands hold one period the loop may lock in the upper one. The bench takes the band that the search
+reaches first.
+
+Figures
+-------
+
+The read edge gives five rising-edge times at mid-supply, t0 on ph0 and t1 to t4 on ph90, ph180,
+ph270 and ph360, each the first edge of its phase after the one before. D is t4 less t0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - ``quad_error_ps``
+     - the largest of abs(t_k - t_(k-1) - D/4) for k = 1 to 4 (row quadrature, 3 sigma at most 40 ps
+       at tt, ss and ff)
+   * - ``spacing_90_ps`` to ``spacing_360_ps``
+     - t1 - t0, t2 - t1, t3 - t2 and t4 - t3
+   * - ``spacing_error_90_ps`` to ``spacing_error_360_ps``
+     - each spacing less D/4, signed
+   * - ``line_delay_ps``, ``line_error_ps``
+     - D, and D less one period (1666.7 ps)
+   * - ``line_code``, ``search_code``
+     - the code read at the fine step, and the code that the search gave
+   * - ``code_step_ps``, ``lock_code_offset``
+     - the code step from the search, and (one period less D) divided by it
+   * - ``search_N_ps``
+     - D at each code N of the search, at the coarse step
+
+A missing or extra edge, a spacing over half a period, a D more than half a period from one period,
+a missing or garbled wave file and a failed ngspice run all end the run with a non-zero exit.
+``tests/test_line.py`` checks the measure on synthetic edges, with a known answer, the largest error
+in either order and of either sign, and with lost edges and garbled files.
+
+Bench lock reads the same spacings on its ten open-loop cycles at the frozen code, each against a
+quarter of their mean 0-to-360 delay, and prints them as ``quad_spacing_90_ps`` to
+``quad_spacing_360_ps``, ``quad_error_90_ps`` to ``quad_error_360_ps`` and the largest error
+magnitude as ``quad_nominal_ps``. Only its open-loop check has been run with these figures, at tt
+and code 49 with no vernier unit (``CORNER=tt python3 bench/lock.py --open-code 49``, 5 ps step,
+227 s of CPU): spacings of 420.27, 413.07, 413.11 and 410.92 ps against a D of 1657.38 ps, so
+``quad_nominal_ps`` is 5.93 ps, with the same 9.29 ps open-loop error as the lock runs of
+doc/lock_runs.rst. The whole of bench lock has not been run since.
+
+Runs at tt, ss and ff
+---------------------
+
+Each corner was run with ``signoff sim signoff/drover.toml line --corner X`` and the row's 30
+samples (schematic, 600 MHz, two samples at a time on two cores, NGSPICE_SLOTS=2), one corner after
+another. Mean and sigma are over the 30 samples, sigma with n - 1 as signoff takes it, and the
+3-sigma figure is the mean plus three sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``quad_error_ps``: 3 sigma (row quadrature, at most 40 ps)
+     - 39.28 (met)
+     - 46.76 (missed)
+     - 25.95 (met)
+   * - ``quad_error_ps``: mean, sigma
+     - 16.67, 7.54
+     - 20.88, 8.63
+     - 11.34, 4.87
+   * - ``quad_error_ps``: least, largest sample
+     - 4.33, 31.59
+     - 7.97, 38.10
+     - 3.95, 25.36
+   * - signed spacing errors, mean (sigma), 90, 180, 270 and 360
+     - 7.1 (9.3), 1.1 (11.5), -3.1 (13.1), -5.1 (10.4)
+     - -1.1 (12.1), 6.0 (14.3), 7.0 (14.9), -11.9 (13.1)
+     - 5.4 (6.7), 2.0 (7.0), -1.4 (8.5), -6.0 (6.9)
+   * - codes read (samples)
+     - 47 (1), 48 (4), 49 (8), 50 (11), 51 (4), 52 (2)
+     - 14 (1), 15 (16), 16 (11), 17 (2)
+     - 104 (6), 105 (9), 106 (11), 107 (3), 108 (1)
+   * - ``line_error_ps``, least and largest
+     - -25.6, 7.2
+     - -13.0, 17.3
+     - -21.8, 6.9
+   * - ``lock_code_offset``, least and largest
+     - -0.41, 1.34
+     - -0.67, 0.49
+     - -0.47, 1.42
+   * - runs: search, measurement
+     - 1, 1 in every sample
+     - 1, 1 in every sample
+     - 1 search, 2 measurements in 3 samples
+   * - CPU a sample, mean (least to largest)
+     - 76 s (57 to 112)
+     - 77 s (60 to 88)
+     - 97 s (78 to 153)
+   * - CPU of the corner (``/usr/bin/time``, user and system)
+     - 2,290 s
+     - 2,312 s
+     - 2,925 s
+
+Every sample read a code within one code of its lock code. Mismatch moves the lock code by up to
+three codes from the nominal one, so a fixed code would not serve. At ss the row is missed: the
+per-spacing sigma is 12 to 15 ps, against about 4 ps per stage in the architecture's estimate, and
+the mean error of the 360-degree spacing is -11.9 ps. At ff the 20 ps search reads the line long,
+so the code read lies on average 0.9 codes short of lock (offsets up to 1.42), and three samples
+needed a second measurement.
+
+Without mismatch (``CORNER=X python3 bench/line.py``, outside signoff) the bench read code 49 at tt
+(D 1657.5 ps, spacings 420.1, 413.2, 413.2 and 411.0 ps, ``quad_error_ps`` 5.72) and code 105 at ff
+(D 1648.1 ps, ``quad_error_ps`` 5.00), for 64 and 71 s of CPU.
+
+Settling
+--------
+
+The read edge is the first to cross the line after the release. Three successive edges at one code
+(``python3 bench/line.py --settling 3 --code N``, no mismatch) agree within 0.2 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - D, edges 1, 2 and 3
+     - ``quad_error_ps``, edges 1, 2 and 3
+     - CPU
+   * - tt, 49
+     - 1657.48, 1657.62, 1657.63 ps
+     - 5.72, 5.80, 5.80 ps
+     - 65 s
+   * - ff, 106
+     - 1662.39, 1662.56, 1662.56 ps
+     - 5.06, 5.09, 5.09 ps
+     - 58 s
+
+The read at code 49 and tt matches bench lock's line alone at that code (1657.6 ps in
+doc/lock_runs.rst).
+
+The search and the measurement of a sample are two ngspice runs of the same netlist with the same
+seed, so they see the same mismatch. The measured D less the search's straight-line D at the same
+code has a sigma of 3.8, 4.4 and 2.2 ps at tt, ss and ff, well under the 6 to 9 ps sigma of D
+itself, which it would exceed if the two runs drew apart. Its mean (-5.0, 2.1 and -16.3 ps) is the
+search's step error.
+
+Cost
+----
+
+The row's budget of 15 s of CPU a sample is not met. A sample takes 76 to 97 s on average, and the
+three corners take 7,527 CPU-seconds (125 CPU-minutes) in all. Each of the two ngspice runs spends
+about 13 s before its first time step: in a profile of the measurement deck at tt (ngspice
+``rusage``), netlist parsing took 2.2 s, subcircuit and parameter expansion of the kit's devices
+7.3 s (8.9 s with the mismatch switch on) and the operating point 1.8 to 5.9 s. The search transient
+(8.7 ns at 20 ps) takes about 22 s at tt, and the measurement transient (4.0 ns at 7 ps) about 27 s.
+Both decks run for no simulated time would still cost about 26 s.
+
+The bench's ``minutes`` is 5, about twice the longest sample (153 s at ff, with two measurements).
