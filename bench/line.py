@@ -2,6 +2,10 @@
 """Quadrature spacing of the line on its own at the 600 MHz lock code, one mismatch sample a run."""
 
 import argparse
+import contextlib
+import ctypes
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +21,7 @@ SEARCH_STEP = 20e-12
 MAX_STEP = lock.CLOSED_STEP
 SEARCH_RUNS = 3
 MEASURE_RUNS = 2
+WAVE = "line.txt"
 
 # lgate is put at the operating point with its sample latch already holding the release, so the
 # reference edge at T_START opens the gate in its high half and the next edge is the first to cross
@@ -44,34 +49,46 @@ def schedule(codes, period):
 
 
 def code_values(changes, vdd):
+    """One pwl of the code pins' levels for each bit, with a point pair at every change even where
+    the bit keeps its level, so that a later code train of as many codes alters the same points."""
     import stage
 
     levels = [stage.code_bits(code, 0) for _, code in changes]
     values = []
     for bit in range(13):
-        points = [f"0 {levels[0][bit] * vdd:g}"]
+        points = [0.0, levels[0][bit] * vdd]
         for (when, _), before, after in zip(changes[1:], levels, levels[1:]):
-            points.append(f"{when:.6g} {before[bit] * vdd:g} {when + 100e-12:.6g} {after[bit] * vdd:g}")
-        values.append(f"pwl({' '.join(points)})" if len(points) > 1 else points[0].split()[1])
+            points += [when, before[bit] * vdd, when + 100e-12, after[bit] * vdd]
+        values.append(points)
     return values
+
+
+def pwl_text(points):
+    return " ".join(f"{value:.6g}" for value in points)
 
 
 def line_deck(cor, period, folder, codes, step, tail):
     """The core without its logic, codecap loading at every reference edge, one code a cycle from
-    reference edge 1 on."""
+    reference edge 1 on. The deck holds no run, which the session starts."""
     vdd = cor["vdd"]
     core = [f".include {lock.open_core(folder)}",
             f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(lock.LOGIC_IN)} "
             + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core_open"]
-    stop = lock.T_START + (len(codes) + 1) * period + tail
+    values = [f"pwl({pwl_text(points)})" for points in code_values(schedule(codes, period), vdd)]
     text = lock.driven_core("* drover-phase line alone: quadrature spacing, one code a cycle", cor, period,
-                            folder, core, codes[0], 0, code_values(schedule(codes, period), vdd), RELEASE, step,
-                            stop, "line.txt", ["ref"] + lock.PHASES)
+                            folder, core, codes[0], 0, values, RELEASE, step, stop_time(codes, period, tail),
+                            WAVE, ["ref"] + lock.PHASES)
     anchor = "\n.option method=trap\n"
-    if text.count(anchor) != 1:
-        raise common.BenchError("the driven-core deck no longer holds one '.option method=trap' line")
+    run = "\n" + "\n".join(lock.saved_run(WAVE, ["ref"] + lock.PHASES)[1:]) + "\n"
+    for part in (anchor, run):
+        if text.count(part) != 1:
+            raise common.BenchError(f"the driven-core deck no longer holds {part.strip()!r} once")
     start = " ".join(f"v(xcore.xlgate.{node})={level * vdd:g}" for node, level in LGATE_START.items())
-    return text.replace(anchor, f"\n.ic {start}{anchor}")
+    return text.replace(anchor, f"\n.ic {start}{anchor}").replace(run, "\n")
+
+
+def stop_time(codes, period, tail):
+    return lock.T_START + (len(codes) + 1) * period + tail
 
 
 def read_edges(path, vdd):
@@ -91,12 +108,96 @@ def edge_reads(edges, codes, period):
     return reads
 
 
-def run_line(cor, period, folder, codes, step, tail):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    lock.std_cells(folder)
-    common.run_ngspice(line_deck(cor, period, folder, codes, step, tail), folder, "line")
-    return edge_reads(read_edges(folder / "line.txt", cor["vdd"]), codes, period)
+class Session:
+    """One ngspice in this process (libngspice), which parses and expands the deck once and then
+    runs every transient of the sample on it, with the code pins altered between runs."""
+
+    library = None
+    output = []
+    exits = []
+
+    def __init__(self, cor, period, folder):
+        self.cor = cor
+        self.period = period
+        self.folder = Path(folder).resolve()
+        self.slots = 0
+        self.runs = 0
+
+    @classmethod
+    def start(cls, folder):
+        if cls.library is not None:
+            return
+        # ngspice reads .spiceinit from the working folder when it starts
+        (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+        here = os.getcwd()
+        os.chdir(folder)
+        try:
+            cls.library = ctypes.CDLL("libngspice.so.0")
+        finally:
+            os.chdir(here)
+        printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        status = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                                 ctypes.c_void_p)
+        cls.callbacks = (printer(lambda text, ident, user: cls.output.append(text.decode(errors="replace")) or 0),
+                         status(lambda text, ident, user: 0),
+                         leave(lambda code, unload, quit, ident, user: cls.exits.append(code) or 0))
+        cls.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        os.chdir(folder)
+        try:
+            if cls.library.ngSpice_Init(*cls.callbacks, None, None, None, None) != 0:
+                raise common.BenchError("libngspice did not start")
+        finally:
+            os.chdir(here)
+
+    def command(self, text):
+        """Run one command, failing on any error, failed measure or step failure that it prints."""
+        del self.output[:]
+        here = os.getcwd()
+        os.chdir(self.folder)
+        try:
+            code = self.library.ngSpice_Command(text.encode())
+        finally:
+            os.chdir(here)
+        printed = list(self.output)
+        with open(self.folder / "line.log", "a") as log:
+            log.write(f"> {text}\n" + "".join(line + "\n" for line in printed))
+        bad = [line for line in printed
+               if re.search(r"(?i)\berror\b|singular matrix|timestep too small", line)
+               or (re.search(r"(?i)failed", line) and "Warning:" not in line)]
+        if code != 0 or self.exits or bad:
+            raise common.BenchError(f"ngspice command {text.split()[0]!r} failed: " + "; ".join(bad[:5])
+                                    + f" (log {self.folder / 'line.log'})")
+        return printed
+
+    def load(self, codes, step, tail):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        lock.std_cells(self.folder)
+        self.start(self.folder)
+        deck = self.folder / "line.sp"
+        deck.write_text(line_deck(self.cor, self.period, self.folder, codes, step, tail))
+        self.command(f"source {deck}")
+        self.slots = len(codes)
+
+    def run(self, codes, step, tail):
+        """Five edge times of each code's read, at most step apart."""
+        if not self.slots:
+            self.load(codes, step, tail)
+        elif len(codes) > self.slots:
+            raise common.BenchError(f"{len(codes)} codes in a session loaded for {self.slots}")
+        padded = list(codes) + [codes[-1]] * (self.slots - len(codes))
+        for bit, points in enumerate(code_values(schedule(padded, self.period), self.cor["vdd"])):
+            self.command(f"alter @vd{bit}[pwl] = [ {pwl_text(points)} ]")
+        self.runs += 1
+        wave = self.folder / f"line{self.runs}.txt"
+        wave.unlink(missing_ok=True)
+        self.command(f"tran {step:g} {stop_time(codes, self.period, tail):.6g} 0 {step:g}")
+        self.command(f"wrdata {wave.name} {' '.join(f'v({name})' for name in lock.PHASES)}")
+        return edge_reads(read_edges(wave, self.cor["vdd"]), codes, self.period)
+
+
+def run_line(session, codes, step, tail):
+    return session.run(codes, step, tail)
 
 
 def estimate_start(cor, period):
@@ -140,14 +241,14 @@ def interpolate_code(delays, band, period_ps):
     raise common.BenchError(f"one period lies outside band {band}: {points}")
 
 
-def search(cor, period, folder, clock):
+def search(cor, period, session, clock):
     """Band and fine code of lock, from code trains on the line at a coarse step."""
     period_ps = period * 1e12
     band, fine = estimate_start(cor, period)
     delays = {}
     for run in range(SEARCH_RUNS):
         codes = search_codes(band, fine)
-        reads = run_line(cor, period, Path(folder) / f"search{run}", codes, SEARCH_STEP, SEARCH_TAIL)
+        reads = run_line(session, codes, SEARCH_STEP, SEARCH_TAIL)
         delays.update({code: (times[-1] - times[0]) * 1e12 for code, times in zip(codes, reads)})
         verdict = band_verdict(delays, band, period_ps)
         if verdict == 0:
@@ -161,12 +262,12 @@ def search(cor, period, folder, clock):
     raise common.BenchError(f"no band holds one period after {SEARCH_RUNS} search runs")
 
 
-def measure(cor, period, folder, code, step, clock):
+def measure(period, session, code, step, clock):
     """One read at the fine step, repeated once at a corrected code if the first lies 1.5 codes or
     more from one period."""
     period_ps = period * 1e12
     for run in range(MEASURE_RUNS):
-        times = run_line(cor, period, Path(folder) / f"measure{run}", [code], MAX_STEP, MEASURE_TAIL)[0]
+        times = run_line(session, [code], MAX_STEP, MEASURE_TAIL)[0]
         offset = (period_ps - (times[-1] - times[0]) * 1e12) / step
         if abs(offset) < WITHIN_ONE_CODE:
             clock.lap("measure")
@@ -191,12 +292,9 @@ def figures_of(times, period):
 
 def settling(cor, period, folder, code, reads):
     """The same code over several successive edges, to show that the first read edge has settled."""
-    codes = [code] * reads
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    lock.std_cells(folder)
-    common.run_ngspice(line_deck(cor, period, folder, codes, MAX_STEP, MEASURE_TAIL), folder, "line")
-    for index, times in enumerate(edge_reads(read_edges(folder / "line.txt", cor["vdd"]), codes, period)):
+    with common.ngspice_slot():
+        reads = run_line(Session(cor, period, folder), [code] * reads, MAX_STEP, MEASURE_TAIL)
+    for index, times in enumerate(reads):
         for key, value in figures_of(times, period).items():
             print(f"edge{index + 1}_{key} = {value:.6g}")
 
@@ -219,8 +317,10 @@ def main():
         print(f"cpu_s = {lock.Clock.now():.6g}")
         return 0
 
-    guess, step, delays, search_runs = search(cor, period, folder, clock)
-    code, times, offset, measure_runs = measure(cor, period, folder, guess, step, clock)
+    session = Session(cor, period, folder / "session")
+    with common.ngspice_slot():
+        guess, step, delays, search_runs = search(cor, period, session, clock)
+        code, times, offset, measure_runs = measure(period, session, guess, step, clock)
     figures = figures_of(times, period)
     figures.update({
         "line_code": code,

@@ -153,13 +153,27 @@ class Search(unittest.TestCase):
         self.assertEqual(text.count("\n.ic v(xcore.xlgate.a)=1.8 v(xcore.xlgate.ab)=0 v(xcore.xlgate.c)=0 "
                                     "v(xcore.xlgate.hold)=1.8\n"), 1)
         self.assertIn(" core_open\n", text)
+        self.assertNotIn("\nrun\n", text)
+        self.assertNotIn("wrdata", text)
         self.assertIn("set num_threads=1", text)
         stop = lock.T_START + 2 * PERIOD + line.MEASURE_TAIL
         self.assertIn(f".tran 7e-12 {stop} 0 7e-12", text)
         # code 49 is band 1 (Gray 1) at fine 17: d0, d4 and d5 high
         for bit in range(13):
             level = "1.8" if bit in (0, 4, 5) else "0"
-            self.assertIn(f"vd{bit} d{bit}_a 0 {level}\n", text)
+            self.assertIn(f"vd{bit} d{bit}_a 0 pwl(0 {level})\n", text)
+
+    def test_code_values_keep_their_points(self):
+        # 63 to 45 to 32: every bit has a point pair at both changes, changing or not
+        values = line.code_values(line.schedule([63, 45, 32], PERIOD), VDD)
+        self.assertEqual([len(points) for points in values], [10] * 13)
+        levels = {bit: [points[1], points[5], points[9]] for bit, points in enumerate(values)}
+        import stage
+        for index, code in enumerate([63, 45, 32]):
+            for bit, level in enumerate(stage.code_bits(code, 0)):
+                self.assertAlmostEqual(levels[bit][index], level * VDD)
+        self.assertAlmostEqual(values[0][2], lock.T_START + 0.6 * PERIOD, places=15)
+        self.assertAlmostEqual(values[0][4], lock.T_START + 0.6 * PERIOD + 100e-12, places=15)
 
 
 class Measure(unittest.TestCase):
@@ -172,7 +186,7 @@ class Measure(unittest.TestCase):
     def fake(self, delays):
         calls = []
 
-        def run_line(cor, period, folder, codes, step, tail):
+        def run_line(session, codes, step, tail):
             calls.append(codes[0])
             delay = delays[codes[0]] * 1e-12
             return [[0, delay / 4, delay / 2, 3 * delay / 4, delay]]
@@ -181,25 +195,100 @@ class Measure(unittest.TestCase):
 
     def test_first_code_kept(self):
         calls = self.fake({49: 1657.5})
-        code, times, offset, runs = line.measure({}, PERIOD, "unused", 49, 17.0, lock.Clock())
+        code, times, offset, runs = line.measure(PERIOD, "unused", 49, 17.0, lock.Clock())
         self.assertEqual((code, runs, calls), (49, 1, [49]))
         self.assertAlmostEqual(offset, (PERIOD * 1e12 - 1657.5) / 17.0, places=6)
 
     def test_moved_once(self):
         # 1620 ps is 2.7 codes short at 17 ps a code: the read moves to code 52
         calls = self.fake({49: 1620.0, 52: 1670.0})
-        code, times, offset, runs = line.measure({}, PERIOD, "unused", 49, 17.0, lock.Clock())
+        code, times, offset, runs = line.measure(PERIOD, "unused", 49, 17.0, lock.Clock())
         self.assertEqual((code, runs, calls), (52, 2, [49, 52]))
         self.assertLess(abs(offset), 1.5)
 
     def test_still_far(self):
         self.fake({49: 1620.0, 52: 1630.0})
         with self.assertRaises(common.BenchError):
-            line.measure({}, PERIOD, "unused", 49, 17.0, lock.Clock())
+            line.measure(PERIOD, "unused", 49, 17.0, lock.Clock())
         # a move that would leave the band
         self.fake({62: 1500.0})
         with self.assertRaises(common.BenchError):
-            line.measure({}, PERIOD, "unused", 62, 17.0, lock.Clock())
+            line.measure(PERIOD, "unused", 62, 17.0, lock.Clock())
+
+
+class FakeLibrary:
+    """Stands in for libngspice: prints the lines given for each command and returns its code."""
+
+    def __init__(self, printed=(), code=0, wave=None):
+        self.printed = list(printed)
+        self.code = code
+        self.wave = wave
+        self.commands = []
+
+    def ngSpice_Command(self, text):
+        text = text.decode()
+        self.commands.append(text)
+        line.Session.output.extend(self.printed)
+        if self.wave and text.startswith("wrdata "):
+            write_waves(self.folder, [430, 410, 415, 405]).rename(Path(self.folder) / text.split()[1])
+        return self.code
+
+
+class Session(unittest.TestCase):
+    def setUp(self):
+        self.saved = line.Session.library
+        self.folder = tempfile.TemporaryDirectory()
+        cor = dict(common.CORNERS["tt"], name="tt")
+        self.session = line.Session(cor, PERIOD, self.folder.name)
+        self.session.slots = 1
+
+    def tearDown(self):
+        line.Session.library = self.saved
+        del line.Session.exits[:]
+        self.folder.cleanup()
+
+    def fake(self, **settings):
+        line.Session.library = FakeLibrary(**settings)
+        line.Session.library.folder = self.folder.name
+        return line.Session.library
+
+    def test_clean_command(self):
+        self.fake(printed=["stdout Note: Compatibility modes selected: hs a",
+                           "stderr Warning: Dynamic gmin stepping failed"])
+        self.assertEqual(len(self.session.command("tran 7e-12 5e-09 0 7e-12")), 2)
+        self.assertIn("> tran 7e-12", (Path(self.folder.name) / "line.log").read_text())
+
+    def test_failed_command(self):
+        for printed, code in ((["stderr Error: no such vector v(ph0)"], 0), (["stderr doAnalyses: TRAN:  Timestep too small"], 0),
+                              (["stdout measure tdelay failed"], 0), ([], 1)):
+            self.fake(printed=printed, code=code)
+            with self.assertRaises(common.BenchError):
+                self.session.command("tran 7e-12 5e-09 0 7e-12")
+
+    def test_exit_fails(self):
+        self.fake()
+        line.Session.exits.append(1)
+        with self.assertRaises(common.BenchError):
+            self.session.command("tran 7e-12 5e-09 0 7e-12")
+
+    def test_run_reads_its_wave(self):
+        library = self.fake(wave=True)
+        times = self.session.run([49], 7e-12, line.MEASURE_TAIL)[0]
+        figures = line.figures_of(times, PERIOD)
+        self.assertAlmostEqual(figures["quad_error_ps"], 15.0, delta=0.05)
+        self.assertEqual(sum(command.startswith("alter @vd") for command in library.commands), 13)
+        self.assertIn("tran 7e-12 ", library.commands[-2])
+
+    def test_run_without_wave_fails(self):
+        self.fake()
+        (Path(self.folder.name) / "line1.txt").write_text("time v(ph0)\n0 0\n")
+        with self.assertRaises(OSError):
+            self.session.run([49], 7e-12, line.MEASURE_TAIL)
+
+    def test_too_many_codes(self):
+        self.fake()
+        with self.assertRaises(common.BenchError):
+            self.session.run([49, 50], 7e-12, line.MEASURE_TAIL)
 
 
 if __name__ == "__main__":
