@@ -84,7 +84,10 @@ def line_deck(cor, period, folder, codes, step, tail):
         if text.count(part) != 1:
             raise common.BenchError(f"the driven-core deck no longer holds {part.strip()!r} once")
     start = " ".join(f"v(xcore.xlgate.{node})={level * vdd:g}" for node, level in LGATE_START.items())
-    return text.replace(anchor, f"\n.ic {start}{anchor}").replace(run, "\n")
+    # the direct Newton solve of the operating point never converges on this deck and costs about
+    # 100 iterations before gmin stepping takes over, so go to gmin stepping at once
+    text = text.replace(anchor, f"\n.ic {start}\n.option noopiter{anchor}")
+    return text.replace(run, "\n")
 
 
 def stop_time(codes, period, tail):

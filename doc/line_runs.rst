@@ -23,6 +23,32 @@ rises 0.5 ns into the run. The reference edge at 1 ns then opens the gate in its
 reference edge 1 is the first edge to cross the line. Without the ``.ic``, lgate takes two more
 edges and the read comes one period later.
 
+Session
+-------
+
+Every sample is one ngspice session. The bench loads libngspice in its own process (ctypes), sources
+the deck once and runs each transient of the sample on that circuit, so the netlist is parsed, the
+kit's device subcircuits are expanded and the mismatch is drawn once a sample. Between runs the pwl
+of each of the 13 code sources is altered (``alter @vdN[pwl]``). Each pwl holds a point pair at
+every change of the three-code search train, even where its bit keeps its level, so a later train of
+three codes or fewer alters the same points. The session holds one slot of the ngspice pool for the
+whole sample.
+
+The operating point of each run is solved again with the deck's nodesets, which put codecap at the
+first code of the first search run. A later code is on the pins from time zero and codecap loads it
+at reference edge 0, so edge 1 still crosses the line at that code. At tt with no mismatch the
+measurement at code 49 read D as 1657.48 ps in the session and 1657.51 ps in the batch run of a deck
+solved at code 49, and no spacing differed by more than 0.03 ps.
+
+The deck sets ``.option noopiter``. Its operating point never converges by the direct Newton solve,
+which spent about 100 of 272 iterations before dynamic gmin stepping took over, and gmin stepping
+alone reaches the same solution in 171 iterations.
+
+A command fails the run when ngspice prints an error, a failed measure (other than a recovered gmin
+step) or a time step too small, when it returns non-zero or calls its exit, and when the wave file of
+a run is missing or garbled. ``tests/test_line.py`` checks these with a stand-in for the library.
+The session's commands and ngspice's output go to ``session/line.log`` in the bench's folder.
+
 Search and measurement
 ----------------------
 
@@ -91,9 +117,9 @@ doc/lock_runs.rst. The whole of bench lock has not been run since.
 Runs at tt, ss and ff
 ---------------------
 
-Each corner was run with ``signoff sim signoff/drover.toml line --corner X`` and the row's 30
-samples (schematic, 600 MHz, two samples at a time on two cores, NGSPICE_SLOTS=2), one corner after
-another. Mean and sigma are over the 30 samples, sigma with n - 1 as signoff takes it, and the
+Each corner was run with the bench of commit d0d9d91, which made two batch ngspice runs a sample,
+with ``signoff sim signoff/drover.toml line --corner X`` and the row's 30 samples (schematic,
+600 MHz, two samples at a time on two cores, NGSPICE_SLOTS=2), one corner after another. Mean and sigma are over the 30 samples, sigma with n - 1 as signoff takes it, and the
 3-sigma figure is the mean plus three sigma.
 
 .. list-table::
@@ -160,7 +186,8 @@ Settling
 --------
 
 The read edge is the first to cross the line after the release. Three successive edges at one code
-(``python3 bench/line.py --settling 3 --code N``, no mismatch) agree within 0.2 ps:
+(``python3 bench/line.py --settling 3 --code N``, no mismatch, bench of d0d9d91) agree within
+0.2 ps:
 
 .. list-table::
    :header-rows: 1
@@ -181,21 +208,58 @@ The read edge is the first to cross the line after the release. Three successive
 The read at code 49 and tt matches bench lock's line alone at that code (1657.6 ps in
 doc/lock_runs.rst).
 
-The search and the measurement of a sample are two ngspice runs of the same netlist with the same
-seed, so they see the same mismatch. The measured D less the search's straight-line D at the same
+In the bench of d0d9d91 the search and the measurement of a sample were two ngspice runs of the
+same netlist with the same seed, so they saw the same mismatch. The measured D less the search's straight-line D at the same
 code has a sigma of 3.8, 4.4 and 2.2 ps at tt, ss and ff, well under the 6 to 9 ps sigma of D
 itself, which it would exceed if the two runs drew apart. Its mean (-5.0, 2.1 and -16.3 ps) is the
-search's step error.
+search's step error. In the session the mismatch is drawn once a sample.
 
 Cost
 ----
 
-The row's budget of 15 s of CPU a sample is not met. A sample takes 76 to 97 s on average, and the
-three corners take 7,527 CPU-seconds (125 CPU-minutes) in all. Each of the two ngspice runs spends
-about 13 s before its first time step: in a profile of the measurement deck at tt (ngspice
-``rusage``), netlist parsing took 2.2 s, subcircuit and parameter expansion of the kit's devices
-7.3 s (8.9 s with the mismatch switch on) and the operating point 1.8 to 5.9 s. The search transient
-(8.7 ns at 20 ps) takes about 22 s at tt, and the measurement transient (4.0 ns at 7 ps) about 27 s.
-Both decks run for no simulated time would still cost about 26 s.
+The row's budget of 15 s of CPU a sample is not met, and neither is its limit of 30 s. The session
+brings a sample at tt from 76 s to 72 s on average, and in runs made close together from 105 s to
+71 s, with the same figures.
 
-The bench's ``minutes`` is 5, about twice the longest sample (153 s at ff, with two measurements).
+The CPU of one sample moves with the load on the machine, which is shared: the bench of d0d9d91 took
+64 s at tt with no mismatch for the record above and 105 s for the comparison below. Each attempt was
+therefore run with no mismatch (``CORNER=X python3 bench/line.py`` on one core), within a few minutes
+of the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Bench
+     - CPU a sample
+     - Figures read
+   * - two batch runs (d0d9d91)
+     - 105.2 s at tt
+     - code 49, D 1657.51 ps, ``quad_error_ps`` 5.715
+   * - one session
+     - 94.5 s at tt
+     - code 49, D 1657.48 ps, ``quad_error_ps`` 5.722
+   * - one session, ``noopiter``
+     - 71.0 s at tt, 71.9 s at ff
+     - as above at tt, code 105, D 1648.18 ps, ``quad_error_ps`` 4.992 at ff
+
+A profile of the session at tt (ngspice ``rusage``, no mismatch, first code 63) shows where the rest
+goes. Sourcing the deck took 10.3 s (parsing 2.8 s, expansion of the kit's devices 7.5 s). The
+operating point took 272 iterations and about 7 s before ``noopiter`` and 171 iterations and about
+3 s after it. The search transient (8.7 ns at 20 ps, 520 time points, 2,419 iterations) took 25.9 s
+and the measurement transient (5.0 ns at 7 ps) about 30 s. Device evaluation is 80 % of the analysis
+time, so the transients cost in proportion to the transistors simulated and to the simulated time
+at the fine step.
+
+The deck holds 2,603 transistors of the core's schematics, of which the line has 1,740 and div8 and
+codecap 352. A deck without div8 and codecap, with the code driven into the line's pins, would
+therefore save at most about 13 % of the device evaluation, about 8 s a sample. It was not built, so
+no comparison of its 0-to-360 delay or spacings with this deck was made. A cheaper search (fewer
+codes, shorter cycles) and a measurement that starts from the settled operating point at its code
+were not tried either. The second needs codecap at the measured code when the operating point is
+solved, which the session's nodesets cannot give, because they are fixed when the deck is sourced.
+No change within these four ideas reaches 30 s a sample, because the measurement transient alone
+costs about 30 s at the fine step.
+
+The bench's ``minutes`` is 4, about twice the 120 s expected of an ff sample that needs a second
+measurement (33 s more). ff has not been run with the session.

@@ -154,6 +154,7 @@ class Search(unittest.TestCase):
                                     "v(xcore.xlgate.hold)=1.8\n"), 1)
         self.assertIn(" core_open\n", text)
         self.assertNotIn("\nrun\n", text)
+        self.assertEqual(text.count("\n.option noopiter\n.option method=trap\n"), 1)
         self.assertNotIn("wrdata", text)
         self.assertIn("set num_threads=1", text)
         stop = lock.T_START + 2 * PERIOD + line.MEASURE_TAIL
