@@ -280,6 +280,18 @@ class Session(unittest.TestCase):
         self.assertEqual(sum(command.startswith("alter @vd") for command in library.commands), 13)
         self.assertIn("tran 7e-12 ", library.commands[-2])
 
+    def test_fewer_codes_alter_the_same_points(self):
+        # a one-code read in a session loaded with three codes holds code 49 at all ten points
+        library = self.fake(wave=True)
+        self.session.slots = 3
+        self.session.run([49], 7e-12, line.MEASURE_TAIL)
+        alters = [command for command in library.commands if command.startswith("alter @vd")]
+        self.assertEqual(len(alters), 13)
+        for command in alters:
+            self.assertEqual(len(command.split("[ ")[1].split(" ]")[0].split()), 10)
+        self.assertTrue(alters[0].endswith(" 1.8 ]") and " 0 ]" not in alters[0])
+        self.assertTrue(alters[1].endswith(" 0 ]") and " 1.8 " not in alters[1])
+
     def test_run_without_wave_fails(self):
         self.fake()
         (Path(self.folder.name) / "line1.txt").write_text("time v(ph0)\n0 0\n")
