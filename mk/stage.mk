@@ -2,7 +2,7 @@ STAGE_CORNERS ?= tt ss ff
 STAGE_RUN ?= build/stage
 STAGE_BANDS ?= 0-15
 
-.PHONY: stage stage-all stage-bench stage-table-full stage-margins stage-test downstep sizing
+.PHONY: stage stage-all stage-bench stage-table-full stage-margins stage-test downstep line-signoff sizing
 
 stage:
 	signoff sim signoff/drover.toml stage --corner $(CORNER)
@@ -28,6 +28,14 @@ stage-test:
 
 downstep:
 	signoff sim signoff/drover.toml downstep --corner $(CORNER)
+
+# bench line with the quadrature row's 30 mismatch samples at tt, ss and ff, outside CI (about 107
+# CPU-minutes, signoff/benches/line.toml), recorded in doc/line_runs.rst; LINE_CORNERS picks corners
+LINE_CORNERS ?= tt ss ff
+line-signoff:
+	status=0; for corner in $(LINE_CORNERS); do \
+	  signoff sim signoff/drover.toml line -D benches=line --corner $$corner || status=1; \
+	done; exit $$status
 
 sizing:
 	$(PYTHON) sizing/gmid.py
