@@ -304,8 +304,10 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
      - Bench line reads the line on its own at the corner's 600 MHz lock code, which it finds in
        every run, one mismatch sample a run, and the row holds at tt, ss and ff with 30 samples each.
        Bench lock prints the four spacing errors of its open-loop cycles.
-     - Row quadrature at tt, ss and ff (bench line, on the schematic until the stage is drawn), and
-       ``quad_nominal_ps`` in bench lock at every corner.
+     - Row quadrature at tt, ss and ff (bench line, on the schematic until the stage is drawn), run
+       by ``make line-signoff`` outside CI because its 90 samples cost more than the CI budget; the
+       row and the bench's cost are listed (pending quadrature and line-bench-cpu). And
+       ``quad_nominal_ps`` in bench lock at every corner, in CI.
    * - DR42
      - Bench model took the fine weights from bands 2 and 12, but band 0's fine span is about 15 %
        larger at every corner, and the 600 MHz lock lies in band 0 at ss and band 1 at tt.
@@ -377,7 +379,8 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
        two cores.
      - serious
      - Bench stage reads the line's ends and the least-overlap pair in one train and keeps only the
-       vectors it reads. The budget table is rebuilt from measured per-bench CPU.
+       vectors it reads. The budget table is rebuilt from measured per-bench CPU. Bench stage still
+       takes more than its 9 CPU-minutes a corner, a listed miss (pending stage-bench-cpu).
      - The README's budget table from a two-core clean-clone CI.
    * - DR51
      - At tt and 600 MHz PRELOAD 63 (band 1, fine 31) is 223 ps long against the lock at 64. Tracking

@@ -117,6 +117,76 @@ doc/lock_runs.rst. The whole of bench lock has not been run since.
 Runs at tt, ss and ff
 ---------------------
 
+The row's runs are those of ``make line-signoff`` with the session bench of commit e2f1dbe
+(``signoff sim signoff/drover.toml line -D benches=line --corner X``, schematic, 600 MHz, 30 samples
+at each corner, four samples at a time on four cores with ``NGSPICE_SLOTS=4``, ss and ff with
+``-j 4``). Other runs shared the machine. The ff figures below are from the samples' own logs, the tt
+and ss figures from signoff's summary lines, so the mean of tt and ss is the 3-sigma figure less
+three sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``quad_error_ps``: 3 sigma (row quadrature, at most 40 ps)
+     - 38.45 (met)
+     - 45.90 (missed)
+     - 25.83 (met)
+   * - ``quad_error_ps``: mean, sigma
+     - 16.04, 7.47
+     - 20.61, 8.43
+     - 11.11, 4.91
+   * - ``quad_error_ps``: least, largest sample
+     - 4.09, 31.25
+     - 8.06, 38.28
+     - 3.97, 25.03
+   * - signed spacing errors, sigma, 90, 180, 270 and 360
+     - 9.0, 11.1, 12.6, 10.2
+     - 11.9, 14.2, 14.6, 12.2
+     - 6.7, 7.1, 8.3, 6.8
+   * - signed spacing errors, mean, 90, 180, 270 and 360 (ff only)
+     -
+     -
+     - 5.0, 2.1, -1.2, -5.9
+   * - codes read
+     - 46 to 51
+     - 14 to 17
+     - 102 (2), 103 (7), 104 (12), 105 (6), 106 (2), 107 (1)
+   * - ``line_error_ps``, least and largest
+     - -22.6, 4.6
+     -
+     - -22.3, 9.0
+   * - ``lock_code_offset``, least and largest
+     - -0.26, 1.26
+     -
+     - -0.61, 1.47
+   * - runs: search, measurement
+     - 1, 1 in every sample
+     -
+     - 1 search, 2 measurements in 6 samples
+   * - CPU a sample (``cpu_s``), least to largest
+     - 51.6 to 76.4 s
+     - 46.9 to 68.5 s
+     - 56.6 to 106.1 s, mean 69.8 s
+   * - CPU of the corner
+     -
+     - 1,641 s (``/usr/bin/time``, user and system), 441 s of wall time
+     - 2,094 s (sum of ``cpu_s``), about 10 minutes of wall time
+
+The session bench reads the same figures as the bench of d0d9d91 within the spread of the samples.
+The row is met at tt and ff and missed at ss, where band 0 holds the lock code: each stage is then
+mux16 and fine alone, and the slow edge of fine's output node (DR15) turns the threshold mismatch of
+the gates that it drives into time. The 360-degree spacing is short at every corner, because o4 drives
+only pbuf360 while o1 to o3 also drive the next stage's input. The attempts at ss are in
+doc/failures.rst.
+
+Runs of the two-run bench
+-------------------------
+
 Each corner was run with the bench of commit d0d9d91, which made two batch ngspice runs a sample,
 with ``signoff sim signoff/drover.toml line --corner X`` and the row's 30 samples (schematic,
 600 MHz, two samples at a time on two cores, NGSPICE_SLOTS=2), one corner after another. Mean and sigma are over the 30 samples, sigma with n - 1 as signoff takes it, and the
@@ -261,5 +331,5 @@ solved, which the session's nodesets cannot give, because they are fixed when th
 No change within these four ideas reaches 30 s a sample, because the measurement transient alone
 costs about 30 s at the fine step.
 
-The bench's ``minutes`` is 4, about twice the 120 s expected of an ff sample that needs a second
-measurement (33 s more). ff has not been run with the session.
+The bench's ``minutes`` is 4, about twice the largest sample of the ff run above (106 s, one that
+needed a second measurement).

@@ -105,6 +105,18 @@ trajectories agree update by update. At ss the lock code lies in band 0, where o
 kind reads the line's fine 31 well short (doc/stage_sweeps.rst), hence the large residual. The whole
 loop on transistors from a preload activation is recorded in doc/lock_runs.rst.
 
+Quadrature (bench `line`: the line on its own with the phase buffers and their loads at the corner's
+600 MHz lock code, which each sample finds for itself, one fixed-seed mismatch sample a run, 30 samples
+a corner). Its 90 samples cost about 107 CPU-minutes, more than the whole CI budget, so CI leaves it out
+and `make line-signoff` runs it (schematic, bench of e2f1dbe, doc/line_runs.rst):
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `quad_error_ps`, 3 sigma of 30 samples | at most 40 ps | 38.45 ps | 45.90 ps (missed) | 25.83 ps |
+| `quad_error_ps`, mean and sigma | | 16.04, 7.47 ps | 20.61, 8.43 ps | 11.11, 4.91 ps |
+| lock codes read | | 46 to 51 | 14 to 17 | 102 to 107 |
+| CPU a sample | at most 15 s (budget) | 52 to 76 s | 47 to 68 s | 57 to 106 s |
+
 Loop model (bench `model`: one stage at 43 codes, fine 0 and fine 31 of every band among them, the
 detector's offset and gate delay and the tap duties measured in the same run, then the C++ model; 13
 frequencies from 300 to 600 MHz, 8 write phases; `signoff sim` runs of the bench at each corner,
