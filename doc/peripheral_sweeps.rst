@@ -296,7 +296,14 @@ than the whole budget of the short benches, so the jump has no case in the sign-
      - 1257.3
      - 1440.5
 
-The runs were ``make jump JUMP_CORNERS=X`` at each corner. The ss run fails. Its misses are those of
+The runs were ``make jump JUMP_CORNERS=X`` at each corner. The ss run fails.
+
+After mux16's empty-select defaults went to 0.84 um (DR49), ss was run again (``make jump
+JUMP_CORNERS=ss`` of 6025fec, schematic, one core, other runs sharing the machine). It counts 17 runts
+and cut pulses (2 runts, 15 cut pulses), no extra edge, 40 missing edges and no wrong coarse bit, for
+1,270 s of user and 26 s of system CPU. Its lgate figures are those of the table to within 0.5 ps
+(224.6 ps after the rise, 373.9 ps before the fall, 78.7 ps of setup, 137.1 ps of hold, 38.2 ps of
+delay, 1.94 cycles of release). Its misses are those of
 the open failure in doc/failures.rst: at code 480 a 40 % duty pulse shrinks along the line at 450
 and 600 MHz, and the gate itself makes no runt.
 
