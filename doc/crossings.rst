@@ -102,7 +102,7 @@ What fails or is short:
   starts, ph180 was still swinging (1.42 V at 1 ns, 0.31 V at 2 ns, 1.71 V at 3 ns) as the forced
   empty-select state of the stages relaxed. The four stacked 0.42 um defaults of mux16 took about
   1.8 ns to lift a group node at 25 C. With the defaults at 0.84 um, ``make crossing-hold-ss_25c`` on
-  the tree of commit 1b4e3bd (schematic, 82 s of CPU) reads ``hold_runts`` 0 and
+  commit e50a8db with that change (schematic, 82 s of CPU) reads ``hold_runts`` 0 and
   ``powerup_missing_edges`` 0. The same bench at tt, ss and ff at their own temperatures (``CORNER=c
   bench/stopped.py --only line``) reads 0 and 0 at each, for 91, 83 and 99 s of CPU. The other
   crossings were not rerun with the change. Whether ph180 swings during a real power-up, whose supply
