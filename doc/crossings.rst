@@ -97,14 +97,19 @@ and MIM capacitors follow the res and cap corner.
 
 What fails or is short, and stays listed in ``signoff/pending``:
 
-- **hold at ss and 25 C.** The hold bench stopped with 'line run: start level 1.169 V is neither low nor
-  high': two periods before the power-up release, where its judge starts, ph180 was still swinging
-  (1.42 V at 1 ns, 0.31 V at 2 ns, 1.71 V at 3 ns) as the forced empty-select state of the stages
-  relaxed. At ss and 110 C the same nodes reach the rail by 2 ns. The floating mux nodes relax by
-  leakage, which is lower at 25 C. Not mended: the bench's settling window assumes 2 ns, and whether
-  ph180 swings during the hold at a real power-up, whose supply ramp is far slower, is not simulated.
-- The fine node edge at ss_25c (448 ps, 18 partial swings) is the DR15 miss already listed as
-  fine-edge-ss; ph360 keeps all its edges.
+- **hold at ss and 25 C (DR49).** The hold bench stopped with 'line run: start level 1.169 V is neither
+  low nor high': two periods before the power-up release, where its judge starts, ph180 was still
+  swinging (1.42 V at 1 ns, 0.31 V at 2 ns, 1.71 V at 3 ns) as the forced empty-select state of the
+  stages relaxed. At ss and 110 C the same nodes reach the rail by 2 ns. The floating mux nodes relax
+  by leakage, which is lower at 25 C. With mux16's default stacks at 0.84 um ``make
+  crossing-hold-ss_25c`` read no runt and no missing edge (82 s of CPU), but the wider stacks cost the
+  ss band overlap its margin, so they were taken out again (doc/failures.rst) and the case is not
+  mended (pending powerup-hold-ss25c). Whether ph180 swings during the hold at a real power-up, whose
+  supply ramp is far slower, is not simulated.
+- The fine node edge is over DR15's 200 ps at every crossing (448 ps with 18 partial swings at
+  ss_25c), the miss listed as fine-edge; ph360 keeps all its edges.
+- The down-step margin at ss_25c (-38 ps) and ss_rclow (-34 ps) is the DR45 miss of row switch_down,
+  listed under drover:spec:switch_down.
 - The sampler's T/2 margin at ff_rchigh (90.7 ps) is the same as at ff, listed as sampler-half-ff.
 - The stopped power at ff, 110 C and 1.71 V (73.6 uW) is over the stretch row's 20 uW, as at 1.89 V
   (stopped-power-hot).

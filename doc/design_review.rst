@@ -370,7 +370,9 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
      - At ss and 25 C ph180 swung between 1 and 3 ns of the power-up hold, because mux16's
        empty-select defaults (four stacked 0.42 um devices) lost to leakage.
      - moderate
-     - The default stacks are 0.84 um wide, so the held line is still by 1.2 ns at ss and 25 C.
+     - Not mended. Default stacks 0.84 um wide held the line still by 1.2 ns at ss and 25 C, but
+       cost row band_overlap at ss (3.884 codes) and the model's agreement at ff, so they were taken
+       out again (doc/failures.rst). The case is listed (pending powerup-hold-ss25c).
      - Rows hold_runts and powerup_edges at every corner, and ``make crossing-hold-ss_25c``
        (doc/crossings.rst).
    * - DR50

@@ -93,7 +93,14 @@ fixes are the entries below.
 0.42 um pfets took about 1.8 ns to lift a group node from the forced 0 V, and the stages behind it were
 still switching when the hold bench starts to judge, 2.05 ns into the run. Fix: every device of the
 default stacks at 0.84 um. The line then held still from 1.20 ns (0.97 ns with 1.26 um stacks), with no
-runt and no missing edge (``CORNER=ss TEMP=25 bench/stopped.py --only line``, schematic).
+runt and no missing edge (``CORNER=ss TEMP=25 bench/stopped.py --only line``, schematic). In the
+clean-clone CI of 6025fec, the first to run the whole sign-off with it, the wider stacks put the band
+overlap at ss at 3.884 codes, under row band_overlap's 4 (4.235 without them), and at ff they moved
+the line alone's lock code from 106 to 104, where the closed loop on transistors dithered over codes
+104 to 106 while the model dithered over 104 and 105 (model_trajectory 48.0 %, model_edge 81.0 %,
+both over 20 %). The stacks went back to 0.42 um, and the power-up hold at ss and 25 C is listed
+(powerup-hold-ss25c). A mend must not load the group nodes or the root: select latches set at
+power-up, or a pull that only the held line turns on.
 
 **The cell's output rose later than it fell at ss.** In stage 2 of the line at code 480, 520 MHz and 40
 % duty the taps rose 119.8 ps a cell apart and fell 108.1 ps apart, so the high pulse shrank by about

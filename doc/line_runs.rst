@@ -120,7 +120,8 @@ Runs at tt, ss and ff
 The row's runs are those of ``make line-signoff`` with the session bench of commit e2f1dbe
 (``signoff sim signoff/drover.toml line -D benches=line --corner X``, schematic, 600 MHz, 30 samples
 at each corner, four samples at a time on four cores with ``NGSPICE_SLOTS=4``, ss and ff with
-``-j 4``). Other runs shared the machine. The ff figures below are from the samples' own logs, the tt
+``-j 4``). Other runs shared the machine. That tree had mux16's empty-select stacks at 0.84 um, since
+taken out again (DR49), which puts about 0.5 fF more on a group node. The ff figures below are from the samples' own logs, the tt
 and ss figures from signoff's summary lines, so the mean of tt and ss is the 3-sigma figure less
 three sigma.
 

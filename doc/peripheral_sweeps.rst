@@ -298,7 +298,7 @@ than the whole budget of the short benches, so the jump has no case in the sign-
 
 The runs were ``make jump JUMP_CORNERS=X`` at each corner. The ss run fails.
 
-After mux16's empty-select defaults went to 0.84 um (DR49), ss was run again (``make jump
+With mux16's empty-select defaults at 0.84 um (DR49, since taken out again), ss was run again (``make jump
 JUMP_CORNERS=ss`` of 6025fec, schematic, one core, other runs sharing the machine). It counts 17 runts
 and cut pulses (2 runts, 15 cut pulses), no extra edge, 40 missing edges and no wrong coarse bit, for
 1,270 s of user and 26 s of system CPU. Its lgate figures are those of the table to within 0.5 ps
