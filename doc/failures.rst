@@ -176,6 +176,46 @@ leaf change, and on the one with only the wire estimates and the new defaults, r
 to 0.65/1.3 um clears the hold but leaves the ss line overlap at 3.66 codes, under the 4 of the
 specification.
 
+**The phase spacing at ss missed row quadrature.** With 30 mismatch samples at the 600 MHz lock code
+(``signoff sim signoff/drover.toml line -D benches=line --corner ss``, schematic) the 3-sigma
+``quad_error_ps`` was 45.90 ps at ss against 40 (doc/line_runs.rst), with 12 to 15 ps of sigma on
+each spacing. At ss the lock lies in band 0, so each stage output is fine's slow node, and the gates
+that sense it turn their threshold mismatch into time. A one-sigma threshold shift on one device at a
+time, on a line without mismatch at ss and code 15, moved a spacing by 8.3 ps for pbuf's first nfet
+(0.65/0.15, about 32 mV, and it enters two spacings), 4.5 ps for mux16's restoring nfet, 2.2 and
+1.7 ps for the tap-0 leaf gates, 1.6 ps for fine's driver pfet, 1.1 ps for the root gate and under
+0.5 ps for the fine capacitors and switches. Five attempts, each with the 30 samples at ss, on trees
+that then had mux16's default stacks at 0.84 um:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Change
+     - 3 sigma at ss
+     - Cost
+   * - a next stage's first cell, tap-0 leaf and group node as a load on o4, so that stage 4 drives what
+       stages 1 to 3 drive
+     - 45.60 ps
+     - the 360-degree spacing's mean went from -11.9 to +5.9 ps, and the spread stayed
+   * - with it, pbuf's first inverter at n 1.3/0.3 and p 3.2/0.3 um
+     - 26.65 ps (23.00 at tt)
+     - about 10 fF more on each stage output, 52 ps more line at code 0 at ss; bench stage not run
+   * - with both, mux16's restoring inverters at n 2.6 and p 7.8 um
+     - 25.14 ps
+     - band 0's fine span at ss 681 to 614 ps in the line bench's search, about 2.5 codes less band overlap at ss by estimate; bench stage not run
+   * - with the first, pbuf's first inverter at twice the length (n 0.65/0.3, p 1.6/0.3)
+     - 31.68 ps
+     - bench stage at ss stops: 'no full rise on xline.o3'
+   * - with the first, pbuf's first nfet alone at 1.3/0.3 (the rising phase edge is the nfet's)
+     - 27.23 ps
+     - bench stage at ss stops: 'no full rise on xline.o3'
+
+Every receiver large enough to meet the row loads the fine node, which at fine 31 and 600 MHz already
+falls short of a full swing at ss (fine-edge), and about 3 fF more on each stage output (from the gate area) stops it
+swinging rail to rail. Not mended: the row waits on a faster fine node at ss. The line is unchanged and
+the row is listed (drover:spec:quadrature).
+
 Divider and line gate
 ---------------------
 
