@@ -372,7 +372,9 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
      - moderate
      - Not mended. Default stacks 0.84 um wide held the line still by 1.2 ns at ss and 25 C, but
        cost row band_overlap at ss (3.884 codes) and the model's agreement at ff, so they were taken
-       out again (doc/failures.rst). The case is listed (pending powerup-hold-ss25c).
+       out again. Single pulls gated by static gates of the select lines pass the hold and widen the
+       overlap, but move the ff lock code to where the model's detector offset is too small
+       (doc/failures.rst). The case is listed (pending powerup-hold-ss25c).
      - Rows hold_runts and powerup_edges at every corner, and ``make crossing-hold-ss_25c``
        (doc/crossings.rst).
    * - DR50

@@ -102,6 +102,23 @@ both over 20 %). The stacks went back to 0.42 um, and the power-up hold at ss an
 (powerup-hold-ss25c). A mend must not load the group nodes or the root: select latches set at
 power-up, or a pull that only the held line turns on.
 
+A second mend puts one minimum pfet on each group node, gated by a static nand of fa0 to fa3, and one
+minimum nfet on out, gated by a static nor of eb0 to eb3, in place of the stacks, so a switching node
+carries one drain and no stack node. On the schematic (``signoff sim`` of benches stage and lock at
+each corner on one core each, and ``make crossing-hold-ss_25c``, on commit 0d861d7 of branch
+dr49-gated-defaults) the hold at ss and 25 C read no runt and no missing edge, and bench stage met
+every row it met before with more room: band overlap 7.02, 4.41 and 7.77 codes at tt, ss and ff
+(6.64, 4.24 and 7.43 before), the largest coarse cell 143.4 ps at ss, the down margin -31.57 ps at ss
+(switch_down still missed). Bench lock met its rows at tt and ss, but at ff the line alone's lock code
+moved from 106 to 107 and model_trajectory and model_edge read 48.0 and 84.0 %, as with the 0.84 um
+stacks. In that closed loop the detector read early at code 108, whose 0-to-360 delay was 5.7 ps over
+the period for eight reference cycles running, and late at code 109 (19.8 ps over), while the
+detector deck that gives the model its offset reads 2.33 ps at ff. The loop then dithers over three
+codes where the model dithers over two. So the detector in the core at ff decides at least 3.4 ps
+later than its deck says, and only a lock code whose neighbours lie well clear of both thresholds
+(106 on the landed stage) keeps the model in step. The cause is not found, and the mend waits on it,
+because landing it would turn the two met model rows at ff into misses.
+
 **The cell's output rose later than it fell at ss.** In stage 2 of the line at code 480, 520 MHz and 40
 % duty the taps rose 119.8 ps a cell apart and fell 108.1 ps apart, so the high pulse shrank by about
 12 ps a cell. Fix: the first nfet of dcell at 0.48 um, which read 109.1 and 109.4 ps a cell there. A
