@@ -52,7 +52,7 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-The figures below come from the sign-off run of the clean-clone CI (commit 7e03caa, two cores,
+The figures below come from the sign-off run of the clean-clone CI of commit c6a2d0e (two cores,
 `taskset -c 0,1`), schematic, unless a row names another run.
 
 Delay stage (bench `stage`: one stage in the line at fine 0 and 31 of every band, the line at codes 0
@@ -62,14 +62,15 @@ and 511 and at the four codes of the pair of bands with the least one-stage over
 |---|---|---|---|---|
 | line at the minimum code | at most 1.50 ns | 0.932 ns | 1.255 ns | 0.719 ns |
 | line at the maximum code | at least 3.67 ns | 6.305 ns | 8.773 ns | 4.939 ns |
-| band overlap, on the line (bands 7 and 8) | at least 4 codes | 6.64 | 4.24 | 7.43 |
+| band overlap, on the line (bands 7 and 8) | at least 4 codes | 6.64 | 4.236 | 7.43 |
 | band overlap, on one stage | | 6.17 | 3.79 | 7.17 |
 | largest coarse cell | under 200 ps | 103.8 ps | 145.4 ps | 81.7 ps |
-| old select gate before the old tap's edge (DR16) | positive | 234 ps | 106 ps | 321 ps |
+| old select gate before the old tap's edge (DR16) | positive | 234 ps | 108 ps | 321 ps |
 | new select gate after the new tap's edge (DR16) | positive | 384 ps | 499 ps | 288 ps |
-| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 542 ps, 6 partial swings | 280 ps |
+| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 560 ps, 5 partial swings | 280 ps |
 | ph360 edges lost at fine 31, 600 MHz, 40 % duty (DR15) | 0 | 0 | 0 | 0 |
-| down-step margin at 40 % duty (DR9) | | 202 ps | -34 ps | 263 ps |
+| down-step margin at 40 % duty (row switch_down, DR9, DR45) | at least 0 | 202 ps | -34 ps (missed) | 263 ps |
+| runts and lost edges on ph0 to ph360 as the line steps down at the band-top period, 40 % duty (bench `downstep`) | 0 and 0 | 0, 0 | 0, 0 | 0, 0 |
 | fine node minimum after fine 0 to 31 (DR10) | | 1.621 V | 1.540 V | 1.702 V |
 | mean cell, line LSB, vernier step | | 80.6, 17.2, 5.56 ps | 113.9, 21.9, 7.08 ps | 62.8, 14.2, 4.53 ps |
 | four stages less the line at code 0 | | 19.2 ps | 26.3 ps | 15.3 ps |
@@ -94,9 +95,10 @@ is compared with the closed loop, doc/lock_runs.rst):
 | `locked` (row lock_typical at tt, lock_corners) | 1 | 1 | 1 |
 | frozen code and vernier bits of the settling run | 49, 0000 | 15, 0000 | 106, 0000 |
 | frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 9.29 ps | 8.18 ps | 5.43 ps |
+| largest open-loop spacing error against a quarter of the 0° to 360° delay (`quad_nominal_ps`, no mismatch) | 5.93 ps | 9.19 ps | 5.12 ps |
 | core power, closed / open loop (logic not included) | 5.46 / 5.45 mW | 5.07 / 5.00 mW | 5.83 / 5.82 mW |
 | model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.03 % | 0 % / 1.02 % | 0 % / 1.13 % |
-| CPU of the bench | 929 s | 898 s | 867 s |
+| CPU of the bench | 1095 s | 1106 s | 1226 s |
 
 The model is built from the bench's block figures alone, and the closed loop's readings are only
 compared with it (doc/lock_runs.rst defines both figures). The closed loop visits only codes that the
@@ -157,26 +159,31 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 
 | Bench | What CI runs | Time a corner, tt / ss / ff | `minutes` | CPU total |
 |---|---|---|---|---|
-| build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | | 1.6 min |
-| stage | one stage at fine 0 and 31 of every band, the line at codes 0 and 511 and at the least-overlap pair, switch margins, fine edge, fine switch | 749 / 814 / 655 s | 24 | 37 min |
-| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 316 / 397 / 239 s of wall time | 18 | 24 min with the faults |
-| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps), the detector beside them, and the model | 929 / 898 / 867 s of CPU | 32 | 45 min |
-| sampler | true lock, 2T and T/2, one case each | 14 / 13 / 13 s | 2 | 0.7 min |
-| stopped | the core with the reference stopped 20 us high and 20 us low | 38 / 32 / 39 s | 8 | 1.8 min |
-| hold | the line at power-up and at three holds | 58 / 49 / 64 s | 5 | 2.9 min |
-| logic | the logic bench around the model and the Icarus reset test | 12 s (no corners) | 3 | 0.2 min |
-| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | | | in the model row (288 s of wall time) |
-| total | | | | 113 min |
+| build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | | 1.2 min |
+| stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 712 / 766 / 736 s | 26 | 37 min |
+| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 123 / 111 / 122 s | 5 | 5.9 min |
+| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 495 / 505 / 422 s of wall time | 18 | 24 min |
+| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1095 / 1106 / 1226 s of CPU | 42 | 57 min |
+| sampler | true lock, 2T and T/2, one case each | 12 / 12 / 12 s | 2 | 0.6 min |
+| stopped | the core with the reference stopped 20 us high and 20 us low | 57 / 47 / 62 s | 8 | 2.8 min |
+| hold | the line at power-up and at three holds | 69 / 64 / 79 s | 5 | 3.5 min |
+| logic | the logic bench around the model and the Icarus reset test | 10 s (no corners) | 3 | 0.2 min |
+| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 405, 169 and 32 s of wall time | | 10 min |
+| total | | | | 141 min |
+| line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst) | 47 to 106 s a sample | 4 a sample | about 107 min |
 
-The run named here is the clean-clone CI of commit 7e03caa (`taskset -c 0,1 /usr/bin/time bash
-.ci/run`, with ../shared beside the clone and an empty HOME): exit 0, SIGNOFF OPEN, 24 of 33 spec items,
-faults 3 of 3 caught, 1 h 02 min of wall time (3,718 s) and 113 minutes of CPU (6,659 s user and 127 s
-system), against the plan's 80 minutes and 160 CPU-minutes for the whole specification. Nothing else
-ran on the machine during this CI. Each bench's time is the wall time of its run in the sign-off logs
-for benches that run one ngspice deck at a time, and the lock bench's own CPU count. The model bench
-runs its train beside the detector, so its wall time includes waits for a slot. Its CPU was 349 to
-424 s a corner in `signoff sim` runs outside CI (doc/stage_sweeps.rst), above the budget's 5 minutes.
-The model row with the faults is the rest of the measured total.
+The run named here is the clean-clone CI of commit c6a2d0e (`taskset -c 0,1 /usr/bin/time bash
+.ci/run`, with ../shared beside the clone and an empty HOME, run on a clone whose tree is identical to
+c6a2d0e's): exit 0, SIGNOFF OPEN, 26 of 36 spec items, faults 3 of 3 caught, 1 h 16 min of wall time
+(4,536 s) and 141 minutes of CPU (8,320 s user and 123 s system), against the plan's 80 minutes and
+160 CPU-minutes for the whole specification. Other simulations ran on the machine's other six cores
+during this CI. Each bench's time is the wall time of its runs in the sign-off folders (from the
+command file to the end of its log), which for benches that run one ngspice deck at a time is about
+their CPU, and the lock bench's own CPU count. The model bench runs its train beside the detector, so
+its wall time includes waits for a slot. Bench stage is over the plan's 9 CPU-minutes a corner and
+bench line far over its 15 s a sample; both are listed in `signoff/pending` (stage-bench-cpu,
+line-bench-cpu). With the benches still to come (ripple, noise, flow and the drawn stage) the whole
+specification will not fit in 160 CPU-minutes until bench stage and bench lock are cut.
 
 The sweeps that left CI are make targets whose runs are recorded in `doc/stage_sweeps.rst`,
 `doc/peripheral_sweeps.rst` and `doc/lock_runs.rst`: the whole line table at every code
@@ -214,7 +221,7 @@ vernier search taking eight readings a bit it runs about 52 updates, and at tt i
 so it is not part of CI.
 
 Other targets: `make lock-behav` (the same deck with a behavioural core, for debugging the logic and
-the bridges), `make stage`, `make stage-table-full`, `make stage-margins`, `make sampler-sweep`,
+the bridges), `make stage`, `make downstep`, `make line-signoff` (row quadrature at tt, ss and ff, outside CI), `make stage-table-full`, `make stage-margins`, `make sampler-sweep`,
 `make periph-bench`, `make stopped`, `make jump`, `make logic-bench`, `make logic-bench-model`,
 `make regs-bench`, `make logic-reset`, `make logic-reset-fault`, `make rdl`, `make landing-check` (the band landings in the logic, the
 model and the bench against `python3 sizing/landing.py`, which writes them from sizing/tables).
