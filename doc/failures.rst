@@ -116,8 +116,11 @@ the period for eight reference cycles running, and late at code 109 (19.8 ps ove
 detector deck that gives the model its offset reads 2.33 ps at ff. The loop then dithers over three
 codes where the model dithers over two. So the detector in the core at ff decides at least 3.4 ps
 later than its deck says, and only a lock code whose neighbours lie well clear of both thresholds
-(106 on the landed stage) keeps the model in step. The cause is not found, and the mend waits on it,
-because landing it would turn the two met model rows at ff into misses.
+(106 on the landed stage) keeps the model in step. The detector read early at code 108 when the code
+came up from 107 and late when it came down from 109, which fits a detector that keeps its previous
+decision over a few picoseconds, a hysteresis that the detector deck, reading one gated edge from a
+fixed start, cannot show. This was read from the closed loop's waves and not tested on the detector
+alone. The mend waits on it, because landing it would turn the two met model rows at ff into misses.
 
 **The cell's output rose later than it fell at ss.** In stage 2 of the line at code 480, 520 MHz and 40
 % duty the taps rose 119.8 ps a cell apart and fell 108.1 ps apart, so the high pulse shrank by about
