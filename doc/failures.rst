@@ -117,10 +117,16 @@ detector deck that gives the model its offset reads 2.33 ps at ff. The loop then
 codes where the model dithers over two. So the detector in the core at ff decides at least 3.4 ps
 later than its deck says, and only a lock code whose neighbours lie well clear of both thresholds
 (106 on the landed stage) keeps the model in step. The detector read early at code 108 when the code
-came up from 107 and late when it came down from 109, which fits a detector that keeps its previous
-decision over a few picoseconds, a hysteresis that the detector deck, reading one gated edge from a
-fixed start, cannot show. This was read from the closed loop's waves and not tested on the detector
-alone. The mend waits on it, because landing it would turn the two met model rows at ff into misses.
+came up from 107 and late when it came down from 109: it keeps its previous decision. The detector
+deck starts pd's output latch at late (``.ic`` on pd_q and pd_late), so the offset that it gives the
+model is the threshold after a late decision. The same bisection (``sampler.measure_detector``, a
+scratch run outside the repository with that ``.ic`` swapped) read the threshold after an early
+decision at 6.80, 6.97 and 7.09 ps at tt, ss and ff, against 1.94, 2.61 and 2.33 ps after a late
+one, so the detector has about 4.5 to 4.9 ps of hysteresis. A lock code whose error lies between
+the two thresholds (code 108 at ff, 5.7 ps) dithers over three codes, and the model, with one
+threshold, dithers over two. Not mended: the model needs both thresholds from its deck, or the
+sampler must lose its memory. The DR49 mend waits on it, because landing it would turn the two met
+model rows at ff into misses.
 
 **The cell's output rose later than it fell at ss.** In stage 2 of the line at code 480, 520 MHz and 40
 % duty the taps rose 119.8 ps a cell apart and fell 108.1 ps apart, so the high pulse shrank by about
