@@ -303,7 +303,10 @@ JUMP_CORNERS=ss`` of 6025fec, schematic, one core, other runs sharing the machin
 and cut pulses (2 runts, 15 cut pulses), no extra edge, 40 missing edges and no wrong coarse bit, for
 1,270 s of user and 26 s of system CPU. Its lgate figures are those of the table to within 0.5 ps
 (224.6 ps after the rise, 373.9 ps before the fall, 78.7 ps of setup, 137.1 ps of hold, 38.2 ps of
-delay, 1.94 cycles of release). Its misses are those of
+delay, 1.94 cycles of release). With the defaults back at 0.42 um, ``make jump JUMP_CORNERS=ss`` of bb26041 (schematic, one core,
+other runs sharing the machine) read the table's ss column again: 2 runts, 14 cut pulses, 42 missing
+edges and no wrong coarse bit, with the same lgate figures to 0.05 ps, for 1,131 s of user and 14 s
+of system CPU. Its misses are those of
 the open failure in doc/failures.rst: at code 480 a 40 % duty pulse shrinks along the line at 450
 and 600 MHz, and the gate itself makes no runt.
 
