@@ -75,19 +75,12 @@ def line_deck(cor, period, folder, codes, step, tail):
             f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(lock.LOGIC_IN)} "
             + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core_open"]
     values = [f"pwl({pwl_text(points)})" for points in code_values(schedule(codes, period), vdd)]
-    text = lock.driven_core("* drover-phase line alone: quadrature spacing, one code a cycle", cor, period,
-                            folder, core, codes[0], 0, values, RELEASE, step, stop_time(codes, period, tail),
-                            WAVE, ["ref"] + lock.PHASES)
-    anchor = "\n.option method=trap\n"
-    run = "\n" + "\n".join(lock.saved_run(WAVE, ["ref"] + lock.PHASES)[1:]) + "\n"
-    for part in (anchor, run):
-        if text.count(part) != 1:
-            raise common.BenchError(f"the driven-core deck no longer holds {part.strip()!r} once")
     start = " ".join(f"v(xcore.xlgate.{node})={level * vdd:g}" for node, level in LGATE_START.items())
     # the direct Newton solve of the operating point never converges on this deck and costs about
     # 100 iterations before gmin stepping takes over, so go to gmin stepping at once
-    text = text.replace(anchor, f"\n.ic {start}\n.option noopiter{anchor}")
-    return text.replace(run, "\n")
+    return lock.driven_core("* drover-phase line alone: quadrature spacing, one code a cycle", cor, period,
+                            folder, core, codes[0], 0, values, RELEASE, step, stop_time(codes, period, tail),
+                            WAVE, ["ref"] + lock.PHASES, options=[f".ic {start}", ".option noopiter"], run=False)
 
 
 def stop_time(codes, period, tail):
@@ -95,8 +88,7 @@ def stop_time(codes, period, tail):
 
 
 def read_edges(path, vdd):
-    table = lm.read_table(path, [f"v({name})" for name in lock.PHASES])
-    return {name: lm.crossings(table["time"], table[f"v({name})"], vdd / 2) for name in lock.PHASES}
+    return lock.phase_edges(lm.read_table(path, [f"v({name})" for name in lock.PHASES]), vdd)
 
 
 def edge_reads(edges, codes, period):

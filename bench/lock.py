@@ -423,10 +423,11 @@ def codecap_nodesets(code, vernier, vdd):
 
 
 def driven_core(title, cor, period, folder, core_lines, code, vernier, code_values, release, step, stop, wave,
-                vectors):
+                vectors, options=(), run=True):
     """Deck of the core whose logic pins are driven through the kit buffers that the logic drives them
     with: each code pin from its entry of code_values (a level or a pwl), pd_en high, and line_en rising
-    at release."""
+    at release. options go in ahead of the integration method; without run the deck saves its vectors
+    and leaves the run to the caller."""
     vdd = cor["vdd"]
     lines = bench_lines(title, cor, period, folder) + core_lines
     lines += codecap_nodesets(code, vernier, vdd)
@@ -442,6 +443,7 @@ def driven_core(title, cor, period, folder, core_lines, code, vernier, code_valu
         # open and takes codecap's code, which the operating point already holds
         f"vline_en line_en_a 0 pwl(0 0 {release} 0 {release + 100e-12} {{vdd}})",
         "xout_line_en line_en_a 0 0 vddl vddl line_en sky130_fd_sc_hd__buf_2",
+        *options,
         ".option method=trap",
         f".tran {step} {stop} 0 {step}",
         ".control",
@@ -449,7 +451,8 @@ def driven_core(title, cor, period, folder, core_lines, code, vernier, code_valu
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    lines += saved_run(wave, vectors)
+    control = saved_run(wave, vectors)
+    lines += control if run else control[:1]
     lines += [
         ".endc",
         ".end",
@@ -888,6 +891,11 @@ def quad_nominal(ph0_edges, edges, period, start, cycles=OPEN_CYCLES):
     return figures
 
 
+def phase_edges(table, vdd):
+    """Mid-supply crossings of ph0 to ph360."""
+    return {name: lm.crossings(table["time"], table[f"v({name})"], vdd / 2) for name in PHASES}
+
+
 def open_check(cor, period, code, vernier, folder, step=None):
     """Ten open-loop cycles on transistors at a code: error, power, tap duties and edge counts."""
     import stage
@@ -900,12 +908,11 @@ def open_check(cor, period, code, vernier, folder, step=None):
     table = lm.read_table(folder / "check.txt", ["v(ph0)", "v(ph360)", "i(vdd)"])
     vdd = cor["vdd"]
     t = table["time"]
-    ph0 = lm.crossings(t, table["v(ph0)"], vdd / 2)
-    ph360 = lm.crossings(t, table["v(ph360)"], vdd / 2)
+    edges = phase_edges(table, vdd)
+    ph0, ph360 = edges["ph0"], edges["ph360"]
     odd, runts = phase_faults(table, t > T_START + (HOLD_CYCLES + 1) * period, vdd, period)
     signed = lm.update_errors_ps(ph0, ph360, ph0[(ph0 > start)][:OPEN_CYCLES] + period, period)
     duties = {name: stage.high_fraction(t, table[f"v({name})"], vdd / 2, start, stop) for name in PHASES}
-    edges = {name: lm.crossings(t, table[f"v({name})"], vdd / 2) for name in PHASES}
     return {
         **quad_nominal(ph0, edges, period, start),
         "frozen_error_ps": lm.frozen_error_ps(ph0, ph360, period, start, OPEN_CYCLES),
