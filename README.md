@@ -160,27 +160,26 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 | Bench | What CI runs | Time a corner, tt / ss / ff | `minutes` | CPU total |
 |---|---|---|---|---|
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | | 1.2 min |
-| stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 712 / 766 / 736 s | 26 | 37 min |
-| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 123 / 111 / 122 s | 5 | 5.9 min |
-| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 495 / 505 / 422 s of wall time | 18 | 24 min |
-| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1095 / 1106 / 1226 s of CPU | 42 | 57 min |
-| sampler | true lock, 2T and T/2, one case each | 12 / 12 / 12 s | 2 | 0.6 min |
-| stopped | the core with the reference stopped 20 us high and 20 us low | 57 / 47 / 62 s | 8 | 2.8 min |
-| hold | the line at power-up and at three holds | 69 / 64 / 79 s | 5 | 3.5 min |
+| stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 759 / 792 / 679 s | 26 | 37 min |
+| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 136 / 118 / 123 s | 5 | 6.3 min |
+| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 403 / 510 / 429 s of wall time | 18 | 22 min |
+| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1162 / 1142 / 1226 s of CPU | 42 | 59 min |
+| sampler | true lock, 2T and T/2, one case each | 12 / 15 / 11 s | 2 | 0.6 min |
+| stopped | the core with the reference stopped 20 us high and 20 us low | 61 / 47 / 56 s | 8 | 2.7 min |
+| hold | the line at power-up and at three holds | 71 / 71 / 91 s | 5 | 3.9 min |
 | logic | the logic bench around the model and the Icarus reset test | 10 s (no corners) | 3 | 0.2 min |
-| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 405, 169 and 32 s of wall time | | 10 min |
-| total | | | | 141 min |
+| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 391, 178 and 24 s of wall time | | 10 min |
+| total | | | | 144 min |
 | line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst) | 47 to 106 s a sample | 4 a sample | about 107 min |
 
-The run named here is the clean-clone CI of commit c6a2d0e (`taskset -c 0,1 /usr/bin/time bash
-.ci/run`, with ../shared beside the clone and an empty HOME, run on a clone whose tree is identical to
-c6a2d0e's): exit 0, SIGNOFF OPEN, 26 of 36 spec items, faults 3 of 3 caught, 1 h 16 min of wall time
-(4,536 s) and 141 minutes of CPU (8,320 s user and 123 s system), against the plan's 80 minutes and
-160 CPU-minutes for the whole specification. Other simulations ran on the machine's other six cores
-during this CI. Each bench's time is the wall time of its runs in the sign-off folders (from the
-command file to the end of its log), which for benches that run one ngspice deck at a time is about
-their CPU, and the lock bench's own CPU count. The model bench runs its train beside the detector, so
-its wall time includes waits for a slot. Bench stage is over the plan's 9 CPU-minutes a corner and
+The run named here is the clean-clone CI of commit 030785b (`taskset -c 0,1 /usr/bin/time bash
+.ci/run`, with ../shared beside the clone and an empty HOME, nothing else running on the machine): exit
+0, SIGNOFF OPEN, 26 of 36 spec items, faults 3 of 3 caught, 1 h 16 min of wall time (4,579 s) and 144
+minutes of CPU (8,432 s user and 175 s system), against the plan's 80 minutes and 160 CPU-minutes for
+the whole specification. Each bench's time is the wall time of its runs in the sign-off folders (from
+the command file to the end of its log), which for benches that run one ngspice deck at a time is
+about their CPU, and the lock bench's own CPU count. The model bench runs its train beside the
+detector, so its wall time includes waits for a slot. Bench stage is over the plan's 9 CPU-minutes a corner and
 bench line far over its 15 s a sample; both are listed in `signoff/pending` (stage-bench-cpu,
 line-bench-cpu). With the benches still to come (ripple, noise, flow and the drawn stage) the whole
 specification will not fit in 160 CPU-minutes until bench stage and bench lock are cut.
