@@ -56,31 +56,33 @@ xpo3 r3 fb3 out vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.377 ad=0.754 ps=2.
 
 * empty-select defaults: a select latch can come up with no line set, and the stage register is
 * clocked from this mux's own output, so a stage with no tap would never clock again. With no leaf
-* line set, four series pfets pull each group node high; with no root line set, four series nfets
-* pull out low. Both are the levels of a held line (taps high), so the register clock stays high,
-* the latches open and the first load selects a tap. Any set line cuts its chain, so neither draws
-* current or loads a switching node beyond one minimum drain. Minimum width, so each pull is weak
-* next to the selected gate it never meets.
-xpd0a g0 ea0 pd0a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ group 0 default, one minimum drain on g0
-xpd0b pd0a ea1 pd0b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd0c pd0b ea2 pd0c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd0d pd0c ea3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd1a g1 ea0 pd1a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ group 1 default, one minimum drain on g1
-xpd1b pd1a ea1 pd1b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd1c pd1b ea2 pd1c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd1d pd1c ea3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd2a g2 ea0 pd2a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ group 2 default, one minimum drain on g2
-xpd2b pd2a ea1 pd2b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd2c pd2b ea2 pd2c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd2d pd2c ea3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd3a g3 ea0 pd3a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ group 3 default, one minimum drain on g3
-xpd3b pd3a ea1 pd3b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd3c pd3b ea2 pd3c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpd3d pd3c ea3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnd0a out fb0 nd0a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ root default, one minimum drain on out
-xnd0b nd0a fb1 nd0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnd0c nd0b fb2 nd0c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnd0d nd0c fb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* line set, a pfet pulls each group node high; with no root line set, an nfet pulls out low. Both are
+* the levels of a held line (taps high), so the register clock stays high, the latches open and the
+* first load selects a tap. Each pull is gated by a static gate of the select lines, so a switching
+* node carries one minimum drain and no stack. Stacked pulls on the nodes themselves were too weak
+* to lift a group node by 2 ns at ss and 25 C at 0.42 um, and at 0.84 um they loaded the group nodes
+* enough to cost the ss band overlap (DR49).
+xdna1 lnone fa0 dna1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ nand of fa, low when no leaf line is set
+xdna2 dna1 fa1 dna2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdna3 dna2 fa2 dna3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdna4 dna3 fa3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdpa1 lnone fa0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdpa2 lnone fa1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdpa3 lnone fa2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdpa4 lnone fa3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpd0 g0 lnone vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ group 0 default, one minimum drain on g0
+xpd1 g1 lnone vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ group 1 default
+xpd2 g2 lnone vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ group 2 default
+xpd3 g3 lnone vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ group 3 default
+xdpb1 rnone eb0 dpb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ nor of eb, high when no root line is set
+xdpb2 dpb1 eb1 dpb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdpb3 dpb2 eb2 dpb3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdpb4 dpb3 eb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdnb1 rnone eb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdnb2 rnone eb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdnb3 rnone eb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdnb4 rnone eb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnd0 out rnone vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ root default, one minimum drain on out
 
 * wire estimates: group and restoring nodes 10 um, out 15 um
 cwg0 g0 vss 1f
