@@ -80,7 +80,7 @@ were made on 2026-12-23 on commit d2cba4d with the corner variables added, four 
      - 7.56
      - 8.31
    * - ``hold_runts`` (0); ``powerup_missing_edges`` (0)
-     - failed, see below
+     - 0; 0 (see below)
      - 0; 0
      - 0; 0
      - 0; 0
@@ -90,6 +90,15 @@ were made on 2026-12-23 on commit d2cba4d with the corner variables added, four 
      - 722 / 12 / 56 / 55
      - 781 / 14 / 53 / 64
 
+The hold at ss and 25 C first stopped with 'line run: start level 1.169 V is neither low nor high':
+two periods before the power-up release, where its judge starts, ph180 was still swinging (1.42 V at
+1 ns, 0.31 V at 2 ns, 1.71 V at 3 ns) as the forced empty-select state of the stages relaxed by leakage,
+which is lower at 25 C than at 110 C (DR49). With mux16's empty-select defaults as single pulls gated
+by static gates of the select lines (doc/failures.rst), ``make crossing-hold-ss_25c`` reads no runt and
+no missing edge (71 s of CPU, on the schematic of the merge of those defaults with the memoryless
+sampler); the other crossings were not run again on that schematic. Whether ph180 swings during the
+hold at a real power-up, whose supply ramp is far slower, is not simulated.
+
 What holds: every stage row, the switch margins, the edge count at fine 31, the harmonic patterns and
 the stopped-reference edges hold at every crossing. The passives barely move anything: their wire
 loads in the netlists are fixed capacitors, and only the MIM dummy on ph360 and vref's poly divider
@@ -97,15 +106,6 @@ and MIM capacitors follow the res and cap corner.
 
 What fails or is short, and stays listed in ``signoff/pending``:
 
-- **hold at ss and 25 C (DR49).** The hold bench stopped with 'line run: start level 1.169 V is neither
-  low nor high': two periods before the power-up release, where its judge starts, ph180 was still
-  swinging (1.42 V at 1 ns, 0.31 V at 2 ns, 1.71 V at 3 ns) as the forced empty-select state of the
-  stages relaxed. At ss and 110 C the same nodes reach the rail by 2 ns. The floating mux nodes relax
-  by leakage, which is lower at 25 C. With mux16's default stacks at 0.84 um ``make
-  crossing-hold-ss_25c`` read no runt and no missing edge (82 s of CPU), but the wider stacks cost the
-  ss band overlap its margin, so they were taken out again (doc/failures.rst) and the case is not
-  mended (pending powerup-hold-ss25c). Whether ph180 swings during the hold at a real power-up, whose
-  supply ramp is far slower, is not simulated.
 - The fine node edge is over DR15's 200 ps at every crossing (448 ps with 18 partial swings at
   ss_25c), the miss listed as fine-edge; ph360 keeps all its edges.
 - The down-step margin at ss_25c (-38 ps) and ss_rclow (-34 ps) is the DR45 miss of row switch_down,

@@ -370,11 +370,12 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
      - At ss and 25 C ph180 swung between 1 and 3 ns of the power-up hold, because mux16's
        empty-select defaults (four stacked 0.42 um devices) lost to leakage.
      - moderate
-     - Not mended. Default stacks 0.84 um wide held the line still by 1.2 ns at ss and 25 C, but
-       cost row band_overlap at ss (3.884 codes) and the model's agreement at ff, so they were taken
-       out again. Single pulls gated by static gates of the select lines pass the hold and widen the
-       overlap, but move the ff lock code to where the model's detector offset is too small
-       (doc/failures.rst). The case is listed (pending powerup-hold-ss25c).
+     - Each empty-select default is one minimum pull, gated by a static nand of a group's leaf
+       lines (group nodes) or a nor of the group lines (root), so a switching node carries one drain
+       and no stack node. Default stacks 0.84 um wide had held the line but cost row band_overlap at
+       ss (doc/failures.rst). The gated pulls moved the ff lock code to where the detector's memory
+       showed, so the sampler lost its memory first (equal inverters between the strongarm and a nor
+       latch).
      - Rows hold_runts and powerup_edges at every corner, and ``make crossing-hold-ss_25c``
        (doc/crossings.rst).
    * - DR50

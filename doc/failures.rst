@@ -124,9 +124,8 @@ scratch run outside the repository with that ``.ic`` swapped) read the threshold
 decision at 6.80, 6.97 and 7.09 ps at tt, ss and ff, against 1.94, 2.61 and 2.33 ps after a late
 one, so the detector has about 4.5 to 4.9 ps of hysteresis. A lock code whose error lies between
 the two thresholds (code 108 at ff, 5.7 ps) dithers over three codes, and the model, with one
-threshold, dithers over two. Not mended: the model needs both thresholds from its deck, or the
-sampler must lose its memory. The DR49 mend waits on it, because landing it would turn the two met
-model rows at ff into misses.
+threshold, dithers over two. The sampler then lost its memory (the entry under Detector and clock
+gate), and with it this mend landed.
 
 **The cell's output rose later than it fell at ss.** In stage 2 of the line at code 480, 520 MHz and 40
 % duty the taps rose 119.8 ps a cell apart and fell 108.1 ps apart, so the high pulse shrank by about
@@ -272,6 +271,16 @@ clock inputs and the same wire estimate on d360.
 
 **vmid sagged at every evaluation.** With 6 um pairs and 0.2 pF on vmid, kickback pulled vmid from
 0.88 V to 0.77 to 0.83 V. Fix: 1.8 pF of MIM capacitance to each supply.
+
+**The detector kept its previous decision.** The strongarm's outputs sp and sn drove the nand
+set-reset latch directly, and the latch loaded them by its own state, so the threshold moved by 4.5
+to 4.9 ps with the previous decision (6.80, 6.97 and 7.09 ps at tt, ss and ff after an early decision,
+1.94, 2.61 and 2.33 ps after a late one, from ``sampler.measure_detector`` with pd's latch started
+either way, a scratch run outside the repository). A lock code whose error lay between the two
+dithered over three codes, where the model, with one threshold, dithered over two. Fix: sp and sn each
+drive one equal inverter into a nor latch, so both carry the same load at every decision. The same
+scratch bisections then read 4.94 ps at tt and 5.27 ps at ss from either start, and 5.16 and 5.32 ps
+at ff after a late and an early decision (resolution 0.25 ps), on the schematic.
 
 **The lock check failed under signoff with 'unknown subckt vref'.** The mid-supply divider was a second
 subcircuit in saff.spice, and signoff's netlist of a listed cell carries that cell and what the file

@@ -34,7 +34,7 @@ ref_in -> inbuf -+-> lgate -+-> stage 1 -+-> stage 2 -+-> stage 3 -+-> stage 4 -
 | lgate | spice/lgate.spice | line gate in front of stage 1 and pbuf0; holds the line high while the code jumps, with line_en retimed on the falling reference edge |
 | stage | spice/stage.spice | 16 inverter-pair cells (dcell), a 4-bit Gray-ordered transmission-gate mux (mux16), five binary-weighted switched MOS capacitors plus the vernier unit (fine), and the stage register with the select decode ahead of its latches (stagereg) |
 | pbuf | spice/pbuf.spice | phase buffers, each driving 40 fF and one sampler input |
-| saff | spice/saff.spice | StrongARM latch with a NAND set-reset latch; pd on 360°, h90 and h270 |
+| saff | spice/saff.spice | StrongARM latch, equal output inverters and a NOR set-reset latch; pd on 360°, h90 and h270 |
 | hcheck | spice/hcheck.spice | harmonic check on rising edges only: ph90 and ph270 divided by two, sampled at the rising 0° and 180° edges |
 | cgate | spice/cgate.spice | latch-based clock gate of the samplers, and the matched dgate in the 360° path, enabled by pd_en |
 | div8 | spice/div8.spice | self-correcting Johnson counter of static flip-flops with retimed load and sample windows |
