@@ -306,7 +306,10 @@ and cut pulses (2 runts, 15 cut pulses), no extra edge, 40 missing edges and no 
 delay, 1.94 cycles of release). With the defaults back at 0.42 um, ``make jump JUMP_CORNERS=ss`` of bb26041 (schematic, one core,
 other runs sharing the machine) read the table's ss column again: 2 runts, 14 cut pulses, 42 missing
 edges and no wrong coarse bit, with the same lgate figures to 0.05 ps, for 1,131 s of user and 14 s
-of system CPU. Its misses are those of
+of system CPU. With mux16's empty-select defaults as single pulls gated by static select gates and
+the memoryless sampler (``make jump JUMP_CORNERS=ss`` of 31e7f07, schematic, one core, other runs
+sharing the machine) it reads no runt, 14 cut pulses, 42 missing edges and no wrong coarse bit, with
+the same lgate figures to 0.1 ps, for 1,248 s of user and 23 s of system CPU. Its misses are those of
 the open failure in doc/failures.rst: at code 480 a 40 % duty pulse shrinks along the line at 450
 and 600 MHz, and the gate itself makes no runt.
 
