@@ -376,15 +376,19 @@ def high_input_nodesets(vdd):
             for start in range(0, len(guesses), 8)]
 
 
-def control(stop, vectors, name, saved=True):
+def control(stop, vectors, name, saved=True, tmax=TMAX):
     # without a save ngspice keeps every node of the run in memory, which took 13 % more CPU on the
     # one-stage train at ss for the same waveforms
     kept = ["save " + " ".join(f"v({vector})" for vector in vectors)] if saved else []
-    return [".control", "set num_threads=1", "set wr_singlescale"] + kept + [f"tran 1p {stop:.6g} 0 {TMAX}",
+    return [".control", "set num_threads=1", "set wr_singlescale"] + kept + [f"tran 1p {stop:.6g} 0 {tmax:.6g}",
             f"wrdata {name} " + " ".join(f"v({vector})" for vector in vectors), "quit", ".endc", ".end"]
 
 
 TRAIN_PERIOD = 2.4e-9
+# bench stage's own trains step at most 6 ps, which moved the overlap by 0.04 codes on one stage and
+# 0.02 on the line at ss against 5 ps, for 15 % fewer time points; 7 ps moved the one-stage overlap
+# by 0.06 codes
+TRAIN_TMAX = 6e-12
 
 
 def train_period(cor, code):
@@ -508,7 +512,7 @@ def sweep(points, folder, cor=None, jobs=1):
     return result
 
 
-def drop_train_deck(cor, steps):
+def drop_train_deck(cor, steps, tmax=TMAX):
     """A train on the line whose codes are read on steps [(code, vernier, measured)] with one lead
     edge: a preload pulse that loads the first code and leaves the line before the train starts, two
     edges at the first code, then every step loaded one edge ahead of the edge that reads it. Every
@@ -545,7 +549,7 @@ def drop_train_deck(cor, steps):
     lines = base_lines(cor, "line reads", source, code_sources(vdd, changes))
     lines += high_input_nodesets(vdd) + codecap_nodesets(steps[0][0], steps[0][1], vdd)
     stop = train[-1][1] + EDGE + line_estimate(cor, codes[-1]) + 0.3e-9
-    lines += control(stop, ["ph0", "ph360"], "train.txt")
+    lines += control(stop, ["ph0", "ph360"], "train.txt", tmax=tmax)
     return "\n".join(lines) + "\n", train
 
 
@@ -566,13 +570,13 @@ def drop_steps(codes):
     return steps + [(0, 0, True)]
 
 
-def line_reads(codes, folder, cor=None):
+def line_reads(codes, folder, cor=None, tmax=TMAX):
     """Rising-edge line delay (ns) at codes 0, 511 and the given codes, in one run."""
     cor = cor or common.corner()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     steps = drop_steps(set(codes) | {0, FINE_CODES * COARSE_CODES - 1})
-    text, edges = drop_train_deck(cor, steps)
+    text, edges = drop_train_deck(cor, steps, tmax)
     run_deck(text, folder, "reads")
     delays = train_delays(Waveforms(folder / "train.txt", ["ph0", "ph360"]), cor["vdd"], steps, edges, lead=1)
     return {code: delays[(code, 0)] * 1e9 for code, _, measured in steps if measured}
@@ -679,7 +683,7 @@ def stage_high(cor, steps, index, high=STAGE_HIGH):
     return high + 3 * SHRINK * coarse * cell * 1e-9
 
 
-def stage_train_deck(cor, steps, saved=True, high=STAGE_HIGH):
+def stage_train_deck(cor, steps, saved=True, high=STAGE_HIGH, tmax=TMAX):
     """The train of train_deck on xs0 to xs2: a short pulse loads the first code, and every rising
     edge of the train loads the next one. With the input high the stage latches are open, so the
     operating point holds the first code and the preload only waits for three stages at that code."""
@@ -700,7 +704,7 @@ def stage_train_deck(cor, steps, saved=True, high=STAGE_HIGH):
     lines += stage_nodesets(steps[0][0], steps[0][1], vdd, ("xs0", "xs1", "xs2"))
     longest = max(stage_estimate(cor, code) for code, _, _ in steps[-3:])
     stop = train[-1][1] + EDGE + 3 * longest + 0.3e-9
-    lines += control(stop, STAGE_VECTORS, "train.txt", saved)
+    lines += control(stop, STAGE_VECTORS, "train.txt", saved, tmax)
     return "\n".join(lines) + "\n", train
 
 
@@ -731,7 +735,7 @@ def check_registers(wave, vdd, steps, edges, mout, nodes, width):
                              f"vernier {vernier}")
 
 
-def stage_sweep(points, folder, cor=None, saved=True, high=STAGE_HIGH):
+def stage_sweep(points, folder, cor=None, saved=True, high=STAGE_HIGH, tmax=TMAX):
     """Rising-edge delay (ns) of one stage in the line for (code, vernier) points, from the phase
     buffer on its input to the one on its output, in one run. The stage uses vernier bit 0. saved
     (the default) keeps only the vectors that are read, and high is the train's high time at coarse 0."""
@@ -742,7 +746,7 @@ def stage_sweep(points, folder, cor=None, saved=True, high=STAGE_HIGH):
     if not ordered:
         raise BenchError("no code to measure")
     steps = chain(ordered)
-    text, edges = stage_train_deck(cor, steps, saved, high)
+    text, edges = stage_train_deck(cor, steps, saved, high, tmax)
     run_deck(text, folder, "stage")
     wave = Waveforms(folder / "train.txt", STAGE_VECTORS)
     vdd = cor["vdd"]
@@ -1034,6 +1038,11 @@ def crossing_plan(table):
     return plan
 
 
+# from a 5 ps to a 10 ps step no margin moved by more than 1.4 ps at any corner; 20 ps moved one by
+# 2.9 ps at ss
+MARGIN_TMAX = 10e-12
+
+
 def margin_plan(table):
     """The walk steps taken at 600 MHz and the band crossing at the shortest band-top period, which
     leave the least time between a select change and the taps' next edges. The crossing's band is
@@ -1050,7 +1059,7 @@ def margin_plan(table):
     return walk + entry + [(period, top, False)] + crossing[1:]
 
 
-def plan_deck(cor, plan, duty, title, one=False, probes=(), tail=0.0, after=2):
+def plan_deck(cor, plan, duty, title, one=False, probes=(), tail=0.0, after=2, tmax=TMAX):
     """Codes loaded one every HOLD_CYCLES, each through codecap at a rising input edge, with the
     period of its own segment, on the line or on one stage in stage 1's place, and after cycles
     more. probes are more vectors to write, and tail the time run on after the last input edge.
@@ -1088,7 +1097,7 @@ def plan_deck(cor, plan, duty, title, one=False, probes=(), tail=0.0, after=2):
             vectors += [tap_name(stage, old // FINE_CODES, nodes), tap_name(stage, new // FINE_CODES, nodes)]
             vectors += list(select_lines(stage, old // FINE_CODES, new // FINE_CODES, nodes))
     vectors = list(dict.fromkeys(vectors))
-    lines += control(edges[-1][1] + EDGE + tail, vectors, "plan.txt")
+    lines += control(edges[-1][1] + EDGE + tail, vectors, "plan.txt", tmax=tmax)
     return "\n".join(lines) + "\n", vectors, steps
 
 
@@ -1097,6 +1106,7 @@ def plan_deck(cor, plan, duty, title, one=False, probes=(), tail=0.0, after=2):
 SWITCH_IDLE = 200e-9
 SWITCH_NODES = ["in", "o1", "o2"]
 SWITCH_LEAD = 0.5e-9
+SWITCH_TMAX = 1e-9
 
 
 def fine_switch_deck(cor):
@@ -1111,13 +1121,10 @@ def fine_switch_deck(cor):
     lines += stage_nodesets(0, 0, vdd, ("xs0", "xs1", "xs2"))
     stop = edges[1][1] + 3 * stage_estimate(cor, TOP_FINE) + 1e-9
     vectors = ["clk"] + SWITCH_NODES
-    # the idle stretch carries no edge, so it runs at a coarse step and breakpoints every 5 ps keep
-    # the step fine over the last edge
+    # the idle stretch carries no edge, so it runs at steps of up to 1 ns (200 ps read the same
+    # fine_node_min_v at ss within 0.01 mV), and the tick source keeps the step fine over the last edge
     lines += tick_source(edges[1][1] - SWITCH_LEAD, stop)
-    lines += [".control", "set num_threads=1", "set wr_singlescale",
-              "save " + " ".join(f"v({name})" for name in vectors),
-              f"tran 1p {stop:.6g} 0 200p",
-              "wrdata fine.txt " + " ".join(f"v({name})" for name in vectors), "quit", ".endc", ".end"]
+    lines += control(stop, vectors, "fine.txt", tmax=SWITCH_TMAX)
     return "\n".join(lines) + "\n", vectors, edges[1][1]
 
 
@@ -1321,7 +1328,7 @@ def main():
 
     # one stage at the band ends and the vernier unit
     points = [(code, 0) for code in band_points()] + [(0, 1)]
-    measured = timed("stage", stage_sweep, points, folder / "stage", cor)
+    measured = timed("stage", stage_sweep, points, folder / "stage", cor, True, STAGE_HIGH, TRAIN_TMAX)
     line_table, figures = stage_figures(measured)
     write_table(folder / "stage_table.csv", {code: delay / 4 for code, delay in line_table.items()})
 
@@ -1330,7 +1337,7 @@ def main():
     # the tt overlap of bands 7 and 8 about 0.7 codes short of the line
     top = FINE_CODES * COARSE_CODES - 1
     pair = least_overlap_pair(line_table)
-    line = timed("line", line_reads, pair_codes(pair), folder / "line", cor)
+    line = timed("line", line_reads, pair_codes(pair), folder / "line", cor, TRAIN_TMAX)
     figures["line_min_ns"] = line[0]
     figures["line_max_ns"] = line[top]
     ends = {code: line_table[code] - line[code] for code in (0, top)}
@@ -1345,7 +1352,8 @@ def main():
     plan = margin_plan(line_table)
     results = {}
     for duty in (40, 60):
-        text, vectors, steps = plan_deck(cor, plan, duty / 100, f"stage select margins, {duty} % duty", one=True)
+        text, vectors, steps = plan_deck(cor, plan, duty / 100, f"stage select margins, {duty} % duty", one=True,
+                                         tmax=MARGIN_TMAX)
         part = folder / f"margins{duty}"
         part.mkdir(parents=True, exist_ok=True)
         timed(f"margins{duty}", run_deck, text, part, f"margins{duty}")

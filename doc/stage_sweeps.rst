@@ -8,8 +8,9 @@ Stage ``xs0`` takes each code from codecap and drives ``xs1``, and stage ``xs2``
 register and the next stage, as stages 2 to 4 of the line do. A stage delay is read on rising edges
 from the phase buffer on the stage input to the one on its output, with every code loaded through
 codecap one edge ahead. The registers of ``xs1`` and ``xs2`` are read back at every edge, and a code
-that reached a stage one edge early or late fails the run. Every timing deck steps at most 5 ps, and
-every deck keeps only the vectors that it reads.
+that reached a stage one edge early or late fails the run. The one-stage train and the line train
+step at most 6 ps, the select margins 10 ps and the fine edges 5 ps, and every deck keeps only the
+vectors that it reads.
 
 Codecap's 13 code pins and its enable are driven through the kit's ``sky130_fd_sc_hd__buf_2``, as the
 logic drives them in the core and as bench lock drives them, and not from ideal sources.
@@ -76,8 +77,46 @@ compared with the bench before it at the same corner. The line's ends and the ov
 in one train in place of two runs. Every deck keeps only the vectors that it reads, which took the
 one-stage train at ss from 295 to 255 s of CPU with the same table to the last printed digit. The
 fine switch holds its step under 5 ps with source corners every 8 ps instead of 5 ps, and the bench
-reads the largest step after the switch (4.2 ps at ss) and fails above 5 ps. The maximum step stays
-5 ps over every measured cycle, and no deck uses 7 ps.
+reads the largest step after the switch (4.2 ps at ss) and fails above 5 ps.
+
+Bench stage then took 759, 792 and 679 s at tt, ss and ff in the clean-clone CI of 030785b, against
+9 CPU-minutes (540 s) a corner. Its decks were stepped at most 5 ps, and nearly every time point of
+the trains was set by that limit, so a larger maximum step cuts the points in proportion. Raising it
+moves the delays by a bias that grows with the coarse code, about 0.18 ps a cell on one stage at ss
+from 5 to 10 ps, and the band overlaps move with it. Bench stage steps its own runs as below. The deck
+builders keep 5 ps by default, so benches downstep, lock and model run the same decks as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Run
+     - Maximum step
+     - Effect at ss against 5 ps
+   * - one stage
+     - 6 ps
+     - 18,438 time points against 21,778. The one-stage overlap moved by 0.042 codes at 6 ps, 0.060
+       at 7 ps, 0.068 at 8 ps and 0.075 at 10 ps.
+   * - line train
+     - 6 ps
+     - 9,244 time points against 11,031. The line overlap moved by 0.019 codes at 6 ps and 0.045 at
+       7 ps.
+   * - select margins
+     - 10 ps
+     - About half the time points. No margin moved by more than 1.4 ps at any corner, against 2.9 ps
+       at 20 ps.
+   * - fine edges
+     - 5 ps
+     - At 6 ps ``fine_partial_swings`` read 4 against 5, and at 10 ps ``fine_edge_ps`` read 16 ps
+       short.
+   * - fine switch, idle
+     - 1 ns
+     - The 200 ns off time takes about 200 points in place of 1,000, and ``fine_node_min_v`` is the
+       same within 0.01 mV. The tick source still sets the step over the last edge.
+
+Looser Newton tolerances (``reltol=2e-3 vntol=1e-4``) saved about 8 % at a 5 ps step but moved the
+one-stage overlap by 0.026 codes and ``cell_ps`` by 0.15 %, and a tighter charge tolerance with a
+larger step (``chgtol=1e-16``, 20 ps) still read the overlap 0.14 codes short, so neither is used.
 
 A train that took its preload as the lead edge, without the wait for it to leave the line, read ss
 correctly but failed at tt and ff, so the wait stays. At tt the line ran near code 0 from the

@@ -673,6 +673,33 @@ class TestTimeStep(unittest.TestCase):
             stage.check_step(time, 1.0)
 
 
+class TestMaximumStep(unittest.TestCase):
+    cor = dict(stage.common.CORNERS["ss"], name="ss")
+
+    def tran(self, text):
+        return [line for line in text.splitlines() if line.startswith("tran ")]
+
+    def test_shared_decks_keep_5_ps(self):
+        self.assertEqual(stage.control(1e-9, ["clk"], "x.txt")[4], "tran 1p 1e-09 0 5e-12")
+        text, _ = stage.stage_train_deck(self.cor, stage.chain([(0, 0), (31, 0)]))
+        self.assertTrue(self.tran(text)[0].endswith(" 0 5e-12"))
+        plan = [(stage.T600, 0, True), (stage.T600, 32, True)]
+        text, _, _ = stage.plan_deck(self.cor, plan, 0.4, "plan")
+        self.assertTrue(self.tran(text)[0].endswith(" 0 5e-12"))
+
+    def test_own_runs_take_their_step(self):
+        text, _ = stage.stage_train_deck(self.cor, stage.chain([(0, 0), (31, 0)]), tmax=stage.TRAIN_TMAX)
+        self.assertTrue(self.tran(text)[0].endswith(" 0 6e-12"))
+        text, _ = stage.drop_train_deck(self.cor, stage.drop_steps([0, 511]), stage.TRAIN_TMAX)
+        self.assertTrue(self.tran(text)[0].endswith(" 0 6e-12"))
+        plan = [(stage.T600, 0, True), (stage.T600, 32, True)]
+        text, _, _ = stage.plan_deck(self.cor, plan, 0.4, "plan", one=True, tmax=stage.MARGIN_TMAX)
+        self.assertTrue(self.tran(text)[0].endswith(" 0 1e-11"))
+        text, _, _ = stage.fine_switch_deck(self.cor)
+        self.assertTrue(self.tran(text)[0].endswith(" 0 1e-09"))
+        self.assertIn("vtick tick 0 pwl(", text)
+
+
 class TestKitBuffers(unittest.TestCase):
     def test_every_code_pin_and_the_enable_through_a_buffer(self):
         lines = stage.code_sources(1.8, [(0, 5, 0), (1e-9, 6, 0)])
