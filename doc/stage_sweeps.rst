@@ -115,8 +115,23 @@ builders keep 5 ps by default, so benches downstep, lock and model run the same 
        same within 0.01 mV. The tick source still sets the step over the last edge.
 
 Looser Newton tolerances (``reltol=2e-3 vntol=1e-4``) saved about 8 % at a 5 ps step but moved the
-one-stage overlap by 0.026 codes and ``cell_ps`` by 0.15 %, and a tighter charge tolerance with a
-larger step (``chgtol=1e-16``, 20 ps) still read the overlap 0.14 codes short, so neither is used.
+one-stage overlap by 0.026 codes and ``cell_ps`` by 0.15 %. At 6 ps, ``vntol=1e-4`` alone moved the
+one-stage overlap by 0.067 codes, the line overlap by 0.063 and ``lsb_ps`` by 0.29 %. A tighter charge
+tolerance with a larger step (``chgtol=1e-16``, 20 ps) let the step follow the edges, but still read
+the one-stage overlap 0.14 codes short. None of these is used.
+
+With these steps bench stage took 655 s at ss on its own (stage 301 s, line 223 s, margins 16 and
+18 s, edges 73 s, fine switch 24 s), with runs of other benches on the other cores. Beside two other
+bench stage runs it took 709 s at tt and 646 s at ff. Scaled by time points from the CI of 030785b,
+that is about 630, 663 and 556 s at tt, ss and ff, still over the 540 s budget. Against that CI, the
+overlaps moved by 0.042 codes at most, ``line_min_ns``, ``line_max_ns``, ``coarse_cell_ps``,
+``cell_ps`` and ``lsb_ps`` by 0.1 % at most, and the margins by 1.4 ps at most. The fine edge
+figures and ``fine_node_min_v`` did not move.
+
+The fine edges cannot share the line train's run to save its preload wait. Loaded after the fine
+edges, code 511 moves each stage from tap 0 up to tap 15, which still carries the pulses of the
+600 MHz clock, so the stage replays them, and ph360 gave 11 edges for 10 input edges at ss. The wait
+must still cover the line at code 511, which leaves only one deck's setup (about 8 s) to save.
 
 A train that took its preload as the lead edge, without the wait for it to leave the line, read ss
 correctly but failed at tt and ff, so the wait stays. At tt the line ran near code 0 from the
