@@ -131,7 +131,7 @@ The first loop was read at every corner after it locked at tt, and the revised a
    * - DR13
      - The lock check stepped 33 ps (T/50). At ff and a fixed code its 0 to 360 degree delay wandered by 27 ps from cycle to cycle and read 47 ps long, so lock_corners and frozen_error failed. The stage bench loaded the line with plain capacitors and took its code from ideal sources.
      - serious
-     - Every transistor deck that reads a timing steps at most 5 ps over the measured cycles, and keeps only the vectors it reads. The stage bench loads the line with the real codecap, the next stage and the phase buffers.
+     - Every transistor deck that reads a timing steps at most 7 ps over the measured cycles (5 ps for the open-loop error and the fine edge, 6 ps for bench stage's code trains, 7 ps for the closed loop), or 10 ps in bench stage's select-margin decks, where the margins moved by at most 1.4 ps against 5 ps (doc/stage_sweeps.rst), and keeps only the vectors it reads. The stage bench loads the line with the real codecap, the next stage and the phase buffers.
      - Lock and stage benches at every corner. The first-cut core at ff, code 101 with three vernier units, read 9.96 ps of open-loop error at a 5 ps step and 11.11 ps at 2.5 ps (``make lock`` with ``--open-code``, schematic), against 47 ps at 33 ps. The second-cut core at ff, code 108, read 4.03 ps at 5 ps and 5.13 ps at
        2.5 ps. Halving the step moved the error by 1.10 ps. With the mux16 defaults, the core at ff
        and code 107 (``CORNER=ff bench/lock.py --open-code 107 --step-ps S``, schematic) read 9.00 ps at
