@@ -160,7 +160,7 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 | Bench | What CI runs | Time a corner, tt / ss / ff | `minutes` | CPU total |
 |---|---|---|---|---|
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | | 1.2 min |
-| stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 759 / 792 / 679 s | 26 | 37 min |
+| stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 759 / 792 / 679 s | 22 | 37 min |
 | downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 136 / 118 / 123 s | 5 | 6.3 min |
 | model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 403 / 510 / 429 s of wall time | 18 | 22 min |
 | lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1162 / 1142 / 1226 s of CPU | 42 | 59 min |
