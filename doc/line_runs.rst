@@ -118,7 +118,76 @@ doc/lock_runs.rst. In the clean-clone CI of c6a2d0e bench lock printed ``quad_no
 Runs at tt, ss and ff
 ---------------------
 
-The row's runs are those of ``make line-signoff`` with the session bench of commit e2f1dbe
+The row's runs are those of the session bench on commit 31e7f07, whose line has mux16's empty-select
+defaults as single pulls gated by static select gates (DR49) and the memoryless sampler, with
+``signoff sim signoff/drover.toml line -D benches=line --corner X`` as ``make line-signoff`` runs it
+(schematic, 600 MHz, 30 samples at each corner, each corner with its own ngspice pool: tt three
+samples at a time, ss four and ff five, other runs sharing the machine). The figures are from the
+samples' own logs. Mean and sigma are over the 30 samples, sigma with n - 1, and the 3-sigma figure
+is the mean plus three sigma, as signoff takes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``quad_error_ps``: 3 sigma (row quadrature, at most 40 ps)
+     - 39.94 (met)
+     - 45.96 (missed)
+     - 25.07 (met)
+   * - ``quad_error_ps``: mean, sigma
+     - 16.63, 7.77
+     - 19.77, 8.73
+     - 11.32, 4.58
+   * - ``quad_error_ps``: least, largest sample
+     - 2.81, 31.45
+     - 5.94, 49.19
+     - 3.66, 21.59
+   * - signed spacing errors, sigma, 90, 180, 270 and 360
+     - 10.4, 10.6, 14.0, 12.1
+     - 11.0, 13.2, 17.3, 12.9
+     - 7.2, 7.8, 9.0, 7.2
+   * - signed spacing errors, mean, 90, 180, 270 and 360
+     - 5.7, -0.8, -3.3, -1.6
+     - -2.5, 8.3, 1.9, -7.7
+     - 5.2, 1.0, -2.1, -4.1
+   * - codes read
+     - 48 (2), 49 (9), 50 (4), 51 (9), 52 (6)
+     - 14 (3), 15 (15), 16 (12)
+     - 104 (1), 105 (4), 106 (8), 107 (10), 108 (6), 109 (1)
+   * - ``line_error_ps``, least and largest
+     - -14.0, 3.1
+     - -14.8, 16.8
+     - -21.4, 6.8
+   * - ``lock_code_offset``, least and largest
+     - -0.18, 0.81
+     - -0.65, 0.55
+     - -0.46, 1.46
+   * - runs: search, measurement
+     - 1, 1 in every sample
+     - 1, 1 in every sample
+     - 1 search, 2 measurements in 3 samples
+   * - CPU a sample (``cpu_s``), least to largest, mean
+     - 49.2 to 60.3 s, 55.1 s
+     - 50.5 to 62.6 s, 56.0 s
+     - 55.4 to 92.7 s, 65.4 s
+   * - CPU of the corner (sum of ``cpu_s``)
+     - 1,654 s
+     - 1,680 s
+     - 1,963 s
+
+About half of each sample's CPU is the search (``cpu_search_s`` 24 to 34 s at tt). The first tt run
+of this tree, with its samples waiting on a pool that other runs shared, lost 8 samples to signoff's
+4-minute time-out and was run again whole. The row is met at tt, with 0.06 ps to spare, and at ff,
+and missed at ss, as on the tree before (below).
+
+Runs of e2f1dbe
+---------------
+
+These runs were ``make line-signoff`` with the session bench of commit e2f1dbe
 (``signoff sim signoff/drover.toml line -D benches=line --corner X``, schematic, 600 MHz, 30 samples
 at each corner, four samples at a time on four cores with ``NGSPICE_SLOTS=4``, ss and ff with
 ``-j 4``). Other runs shared the machine. That tree had mux16's empty-select stacks at 0.84 um, since

@@ -29,7 +29,7 @@ stage-test:
 downstep:
 	signoff sim signoff/drover.toml downstep --corner $(CORNER)
 
-# bench line with the quadrature row's 30 mismatch samples at tt, ss and ff, outside CI (about 107
+# bench line with the quadrature row's 30 mismatch samples at tt, ss and ff, outside CI (about 88
 # CPU-minutes, signoff/benches/line.toml), recorded in doc/line_runs.rst; LINE_CORNERS picks corners
 LINE_CORNERS ?= tt ss ff
 line-signoff:

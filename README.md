@@ -109,15 +109,15 @@ loop on transistors from a preload activation is recorded in doc/lock_runs.rst.
 
 Quadrature (bench `line`: the line on its own with the phase buffers and their loads at the corner's
 600 MHz lock code, which each sample finds for itself, one fixed-seed mismatch sample a run, 30 samples
-a corner). Its 90 samples cost about 107 CPU-minutes, more than the whole CI budget, so CI leaves it out
-and `make line-signoff` runs it (schematic, bench of e2f1dbe, doc/line_runs.rst):
+a corner). Its 90 samples cost about 88 CPU-minutes, more than half the whole CI budget, so CI leaves it
+out and `make line-signoff` runs it (schematic, `signoff sim` of bench line on 31e7f07, doc/line_runs.rst):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `quad_error_ps`, 3 sigma of 30 samples | at most 40 ps | 38.45 ps | 45.90 ps (missed) | 25.83 ps |
-| `quad_error_ps`, mean and sigma | | 16.04, 7.47 ps | 20.61, 8.43 ps | 11.11, 4.91 ps |
-| lock codes read | | 46 to 51 | 14 to 17 | 102 to 107 |
-| CPU a sample | at most 15 s (budget) | 52 to 76 s | 47 to 68 s | 57 to 106 s |
+| `quad_error_ps`, 3 sigma of 30 samples | at most 40 ps | 39.94 ps | 45.96 ps (missed) | 25.07 ps |
+| `quad_error_ps`, mean and sigma | | 16.63, 7.77 ps | 19.77, 8.73 ps | 11.32, 4.58 ps |
+| lock codes read | | 48 to 52 | 14 to 16 | 104 to 109 |
+| CPU a sample | at most 15 s (budget) | 49 to 60 s | 51 to 63 s | 55 to 93 s |
 
 Loop model (bench `model`: one stage at 43 codes, fine 0 and fine 31 of every band among them, the
 detector's offset and gate delay and the tap duties measured in the same run, then the C++ model; 13
@@ -170,7 +170,7 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 | logic | the logic bench around the model and the Icarus reset test | 10 s (no corners) | 3 | 0.2 min |
 | faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 391, 178 and 24 s of wall time | | 10 min |
 | total | | | | 144 min |
-| line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst) | 47 to 106 s a sample | 4 a sample | about 107 min |
+| line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst) | 49 to 93 s a sample | 4 a sample | about 88 min |
 
 The run named here is the clean-clone CI of commit 030785b (`taskset -c 0,1 /usr/bin/time bash
 .ci/run`, with ../shared beside the clone and an empty HOME, nothing else running on the machine): exit
