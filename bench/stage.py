@@ -512,6 +512,11 @@ def sweep(points, folder, cor=None, jobs=1):
     return result
 
 
+# at ss and 25 C codecap missed a 0.4 ns preload low and kept the operating point's code 0 until the
+# first train edge, which then stepped every stage up while its input was high
+LINE_PRELOAD_LOW = T600 / 2
+
+
 def drop_train_deck(cor, steps, tmax=TMAX):
     """A train on the line whose codes are read on steps [(code, vernier, measured)] with one lead
     edge: a preload pulse that loads the first code and leaves the line before the train starts, two
@@ -525,7 +530,7 @@ def drop_train_deck(cor, steps, tmax=TMAX):
     first = START + EDGE / 2
     # the operating point need not hold the first code in every stage (at tt the line ran near code
     # 0 until the preload), and a 0.4 ns preload can vanish on the way (ff), so the train waits
-    start = first + PRELOAD_LOW + line_estimate(cor, FINE_CODES * COARSE_CODES - 1) + 0.5e-9
+    start = first + LINE_PRELOAD_LOW + line_estimate(cor, FINE_CODES * COARSE_CODES - 1) + 0.5e-9
     train = []
     fall = start
     for edge in range(len(steps) + 2):
@@ -545,7 +550,7 @@ def drop_train_deck(cor, steps, tmax=TMAX):
     for index in range(1, len(steps)):
         if steps[index][:2] != steps[index - 1][:2]:
             changes.append(((train[index][1] + train[index + 1][0]) / 2, steps[index][0], steps[index][1]))
-    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, [(first, first + PRELOAD_LOW)] + train))})"
+    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, [(first, first + LINE_PRELOAD_LOW)] + train))})"
     lines = base_lines(cor, "line reads", source, code_sources(vdd, changes))
     lines += high_input_nodesets(vdd) + codecap_nodesets(steps[0][0], steps[0][1], vdd)
     stop = train[-1][1] + EDGE + line_estimate(cor, codes[-1]) + 0.3e-9
