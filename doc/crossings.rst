@@ -11,8 +11,9 @@ fine load, register and codecap), ``sampler`` (cgate, saff, hcheck and vref), ``
 power-up and at holds), in the same short forms as in CI. Every figure is from the schematic. The runs
 were made on commit f232ea6 (mux16's gated empty-select defaults, the memoryless sampler and bench
 stage's 6 ps trains), four at a time on six cores, with ``make -k -j4 crossings`` and
-``NGSPICE_SLOTS=6``. At ss and 25 C bench stage stopped in its line train, so its stage figures there
-are not measured.
+``NGSPICE_SLOTS=6``, except bench stage at ss and 25 C, which is from ``CORNER=ss TEMP=25
+bench/stage.py`` of b51b870 (its line train's longer preload, below; one core, other runs sharing the
+machine).
 
 .. list-table::
    :header-rows: 1
@@ -23,42 +24,42 @@ are not measured.
      - ss_rclow
      - ff_rchigh
    * - ``line_min_ns`` (at most 1.50)
-     - stopped, see below
+     - 1.243
      - 0.878
      - 1.256
      - 0.719
    * - ``line_max_ns`` (at least 3.67)
-     - stopped
+     - 8.493
      - 5.878
      - 8.749
      - 4.929
    * - ``overlap_codes`` (at least 4)
-     - stopped
+     - 4.46
      - 8.04
      - 4.39
      - 7.75
    * - ``coarse_cell_ps`` (at most 200)
-     - stopped
+     - 139.1
      - 95.3
      - 143.5
      - 80.5
    * - old / new select gate margin, ps (positive)
-     - stopped
+     - 136 / 507
      - 256 / 375
      - 109 / 503
      - 318 / 281
    * - ``edges_lost`` at fine 31 (0)
-     - stopped
+     - 0
      - 0
      - 0
      - 0
    * - fine node edge, ps (DR15, under 200); partial swings
-     - stopped
+     - 448; 18
      - 356; 0
      - 543; 6
      - 280; 0
    * - down-step margin at 40 % duty, ps (DR9, no row)
-     - stopped
+     - -37
      - 186
      - -32
      - 256
@@ -88,7 +89,7 @@ are not measured.
      - 0; 0
      - 0; 0
    * - CPU of stage / sampler / stop / hold, s
-     - 601 (stopped) / 17 / 48 / 82
+     - 863 / 17 / 48 / 82
      - 791 / 15 / 46 / 89
      - 751 / 19 / 45 / 79
      - 805 / 16 / 57 / 92
@@ -100,15 +101,15 @@ the stages relaxed by leakage, which is lower at 25 C than at 110 C (DR49). With
 reads no runt and no missing edge. Whether ph180 swings during the hold at a real power-up, whose
 supply ramp is far slower, is not simulated.
 
-At ss and 25 C bench stage stops in the train that reads the line's ends and the least-overlap pair
-(codes 224, 255, 256 and 287) with '10 edges on ph0 and 13 on ph360 for 10 input edges'. The same
-train, run alone on the tree of f61fb63 (before the gated defaults and the sampler change, at a 5 ps
-step), stops with the same message and the same last edge at 54.163 ns, and so does this tree at 5
-and 6 ps, so neither change nor the step causes it. Two ph0 periods after the train starts, ph360
-falls 114 ps after ph0 falls, far sooner than any line delay (1.25 ns at code 0), and toggles twice
-more before the next ph0 edge, so the line makes extra edges on a code step. The crossing of the
-earlier record ran bench stage as it was before its single line train (de5cef0) and its codecap
-driven through kit buffers (8264b48), and passed. Not mended, and listed (stage-ss25c-train).
+At ss and 25 C bench stage first stopped in the train that reads the line's ends and the
+least-overlap pair (codes 224, 255, 256 and 287) with '10 edges on ph0 and 13 on ph360 for 10 input
+edges', on f232ea6 and alike on f61fb63 (before the gated defaults and the sampler change) at 5 and 6
+ps. With the phases and codecap's outputs saved, codecap kept the operating point's code 0 through
+the train's 0.4 ns preload pulse and took the first code only at the first train edge, so every stage
+stepped up while its input was high and the line made extra edges. A 0.9 ns preload loaded the code
+at the preload and the train read 10 edges on both phases. Fix: the line train's preload low is half a
+600 MHz period, no shorter than the reference's own low time. At tt, ss and ff the bench then read
+its line figures within 0.001 codes and 0.001 ns of the CI of 483bc02.
 
 What holds: every stage row, the switch margins, the edge count at fine 31, the harmonic patterns and
 the stopped-reference edges hold at every crossing. The passives barely move anything: their wire
@@ -119,7 +120,7 @@ What fails or is short, and stays listed in ``signoff/pending``:
 
 - The fine node edge is over DR15's 200 ps at every crossing that measured it, the miss listed as
   fine-edge; ph360 keeps all its edges.
-- The down-step margin at ss_rclow (-32 ps) is the DR45 miss of row switch_down, listed under
+- The down-step margin at ss_25c (-37 ps) and ss_rclow (-32 ps) is the DR45 miss of row switch_down, listed under
   drover:spec:switch_down.
 - The sampler's T/2 margin at ff_rchigh (90.7 ps) is the same as at ff, listed as sampler-half-ff.
 - The stopped power at ff, 110 C and 1.71 V (75.3 uW) is over the stretch row's 20 uW, as at 1.89 V

@@ -65,6 +65,12 @@ inverter, slave pass gate and output inverter, 285 ps clock-to-q, and +113 ps of
 **The table lost edges at long codes.** A pulse train at a fixed 2.4 ns period lost 8 of 24 edges at
 ss. Fix: the train's period grows with the code.
 
+**The line train missed its first code at ss and 25 C.** Bench stage stopped at that crossing with
+'10 edges on ph0 and 13 on ph360 for 10 input edges'. codecap kept the operating point's code 0
+through the train's 0.4 ns preload pulse, took the first code at the first train edge, and every
+stage then stepped up while its input was high. Fix: the line train's preload low is half a 600 MHz
+period (doc/crossings.rst).
+
 **The table run started from the wrong code.** At tt the operating point did not hold the intended
 select, and the first edge took another code. Fix: a loading pulse and a gap before the train.
 
