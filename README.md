@@ -52,7 +52,7 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-The figures below come from the sign-off run of the clean-clone CI of commit c6a2d0e (two cores,
+The figures below come from the sign-off run of the clean-clone CI of commit 483bc02 (two cores,
 `taskset -c 0,1`), schematic, unless a row names another run.
 
 Delay stage (bench `stage`: one stage in the line at fine 0 and 31 of every band, the line at codes 0
@@ -60,20 +60,20 @@ and 511 and at the four codes of the pair of bands with the least one-stage over
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| line at the minimum code | at most 1.50 ns | 0.932 ns | 1.255 ns | 0.719 ns |
-| line at the maximum code | at least 3.67 ns | 6.305 ns | 8.773 ns | 4.939 ns |
-| band overlap, on the line (bands 7 and 8) | at least 4 codes | 6.64 | 4.236 | 7.43 |
-| band overlap, on one stage | | 6.17 | 3.79 | 7.17 |
-| largest coarse cell | under 200 ps | 103.8 ps | 145.4 ps | 81.7 ps |
-| old select gate before the old tap's edge (DR16) | positive | 234 ps | 108 ps | 321 ps |
-| new select gate after the new tap's edge (DR16) | positive | 384 ps | 499 ps | 288 ps |
-| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 560 ps, 5 partial swings | 280 ps |
+| line at the minimum code | at most 1.50 ns | 0.933 ns | 1.256 ns | 0.719 ns |
+| line at the maximum code | at least 3.67 ns | 6.290 ns | 8.749 ns | 4.929 ns |
+| band overlap, on the line (bands 7 and 8) | at least 4 codes | 7.02 | 4.388 | 7.75 |
+| band overlap, on one stage | | 6.59 | 3.95 | 7.50 |
+| largest coarse cell | under 200 ps | 101.8 ps | 143.5 ps | 80.5 ps |
+| old select gate before the old tap's edge (DR16) | positive | 236 ps | 109 ps | 319 ps |
+| new select gate after the new tap's edge (DR16) | positive | 383 ps | 503 ps | 281 ps |
+| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 543 ps, 6 partial swings | 280 ps |
 | ph360 edges lost at fine 31, 600 MHz, 40 % duty (DR15) | 0 | 0 | 0 | 0 |
-| down-step margin at 40 % duty (row switch_down, DR9, DR45) | at least 0 | 202 ps | -34 ps (missed) | 263 ps |
+| down-step margin at 40 % duty (row switch_down, DR9, DR45) | at least 0 | 199 ps | -32 ps (missed) | 257 ps |
 | runts and lost edges on ph0 to ph360 as the line steps down at the band-top period, 40 % duty (bench `downstep`) | 0 and 0 | 0, 0 | 0, 0 | 0, 0 |
-| fine node minimum after fine 0 to 31 (DR10) | | 1.621 V | 1.540 V | 1.702 V |
-| mean cell, line LSB, vernier step | | 80.6, 17.2, 5.56 ps | 113.9, 21.9, 7.08 ps | 62.8, 14.2, 4.53 ps |
-| four stages less the line at code 0 | | 19.2 ps | 26.3 ps | 15.3 ps |
+| fine node minimum after fine 0 to 31 (DR10) | | 1.620 V | 1.539 V | 1.704 V |
+| mean cell, line LSB, vernier step | | 80.4, 17.0, 5.58 ps | 113.7, 21.6, 7.06 ps | 62.7, 14.0, 4.52 ps |
+| four stages less the line at code 0 | | 18.1 ps | 26.0 ps | 15.3 ps |
 
 `make stage-margins` ran every walk step and band crossing on the whole line at every corner; its
 least margins are positive and lie up to 62 ps under the figures above (doc/stage_sweeps.rst).
@@ -88,17 +88,17 @@ is compared with the closed loop, doc/lock_runs.rst):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock code of the one-stage table | 50 | 17 | 106 |
-| lock code of the line alone; start code | 49; 47 | 15; 13 | 106; 104 |
-| line alone less four stages near lock | 6.8 ps | 59.3 ps | 1.8 ps |
+| lock code of the one-stage table | 50 | 17 | 107 |
+| lock code of the line alone; start code | 50; 48 | 15; 13 | 107; 105 |
+| line alone less four stages near lock | 6.6 ps | 59.3 ps | 2.2 ps |
 | closed loop: update of the declared lock | 7 | 7 | 7 |
 | `locked` (row lock_typical at tt, lock_corners) | 1 | 1 | 1 |
-| frozen code and vernier bits of the settling run | 49, 0000 | 15, 0000 | 106, 0000 |
-| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 9.29 ps | 8.18 ps | 5.43 ps |
-| largest open-loop spacing error against a quarter of the 0° to 360° delay (`quad_nominal_ps`, no mismatch) | 5.93 ps | 9.19 ps | 5.12 ps |
-| core power, closed / open loop (logic not included) | 5.46 / 5.45 mW | 5.07 / 5.00 mW | 5.83 / 5.82 mW |
-| model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.03 % | 0 % / 1.02 % | 0 % / 1.13 % |
-| CPU of the bench | 1095 s | 1106 s | 1226 s |
+| frozen code and vernier bits of the settling run | 50, 0000 | 15, 0000 | 107, 0000 |
+| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 7.98 ps | 8.20 ps | 10.11 ps |
+| largest open-loop spacing error against a quarter of the 0° to 360° delay (`quad_nominal_ps`, no mismatch) | 6.31 ps | 9.18 ps | 5.24 ps |
+| core power, closed / open loop (logic not included) | 5.50 / 5.50 mW | 5.11 / 5.05 mW | 5.89 / 5.87 mW |
+| model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.33 % | 0 % / 0.90 % | 0 % / 1.13 % |
+| CPU of the bench | 1213 s | 1207 s | 1274 s |
 
 The model is built from the bench's block figures alone, and the closed loop's readings are only
 compared with it (doc/lock_runs.rst defines both figures). The closed loop visits only codes that the
@@ -121,7 +121,7 @@ out and `make line-signoff` runs it (schematic, `signoff sim` of bench line on 3
 
 Loop model (bench `model`: one stage at 43 codes, fine 0 and fine 31 of every band among them, the
 detector's offset and gate delay and the tap duties measured in the same run, then the C++ model; 13
-frequencies from 300 to 600 MHz, 8 write phases; `signoff sim` runs of the bench at each corner,
+frequencies from 300 to 600 MHz, 8 write phases; the sign-off run of the CI named above,
 doc/stage_sweeps.rst):
 
 | Row | Limit | tt | ss | ff |
@@ -136,10 +136,10 @@ Every case that ends frozen checks the frozen line against the period, and the c
 511, a preload at two periods and the band-edge preloads 62, 63 (600 MHz) and 318, 319 (300 MHz). A
 preload within 2 codes relocks in 112 cycles at every corner: the handshake, the held jump, the fine
 search in the preload's band and the track to four reversals. At ss both drift cases cross bands 0 and
-1, where the skip moves the model's line by 6.26 LSB against the 4 the cases allow, with no LOST, and
+1, where the skip moves the model's line by 5.39 LSB against the 4 the cases allow, with no LOST, and
 on the line the same skip moves 2.4 to 2.9 LSB (doc/design_review.rst, S1 and DR42). The bench reads
-fine 31 of every band, but one stage spans 167 ps in band 0 at ss, as in band 1, so four stages put
-band 0's fine span 115 ps under the line's 782 ps.
+fine 31 of every band, but in the CI of c6a2d0e one stage spanned 167 ps in band 0 at ss, as in band
+1, so four stages put band 0's fine span 115 ps under the line's 782 ps.
 
 Logic: the logic bench around the loop model passes its 38 cases on fixed parameter sets that carry the
 whole-line tables of tt, ss and ff (`logic.failures = 0`), among them a closed-loop drift of one LSB in
@@ -160,26 +160,28 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 | Bench | What CI runs | Time a corner, tt / ss / ff | `minutes` | CPU total |
 |---|---|---|---|---|
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | | 1.2 min |
-| stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 759 / 792 / 679 s | 22 | 37 min |
-| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 136 / 118 / 123 s | 5 | 6.3 min |
-| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 403 / 510 / 429 s of wall time | 18 | 22 min |
-| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1162 / 1142 / 1226 s of CPU | 42 | 59 min |
-| sampler | true lock, 2T and T/2, one case each | 12 / 15 / 11 s | 2 | 0.6 min |
-| stopped | the core with the reference stopped 20 us high and 20 us low | 61 / 47 / 56 s | 8 | 2.7 min |
-| hold | the line at power-up and at three holds | 71 / 71 / 91 s | 5 | 3.9 min |
-| logic | the logic bench around the model and the Icarus reset test | 10 s (no corners) | 3 | 0.2 min |
-| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 391, 178 and 24 s of wall time | | 10 min |
-| total | | | | 144 min |
+| stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 693 / 701 / 654 s | 22 | 34 min |
+| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 137 / 124 / 204 s | 7 | 7.8 min |
+| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 506 / 633 / 537 s of wall time | 21 | 28 min |
+| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1213 / 1207 / 1274 s of CPU | 42 | 62 min |
+| sampler | true lock, 2T and T/2, one case each | 20 / 24 / 23 s | 2 | 1.1 min |
+| stopped | the core with the reference stopped 20 us high and 20 us low | 47 / 49 / 59 s | 8 | 2.6 min |
+| hold | the line at power-up and at three holds | 82 / 74 / 87 s | 5 | 4.0 min |
+| logic | the logic bench around the model and the Icarus reset test | 8 s (no corners) | 3 | 0.1 min |
+| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 397, 165 and 35 s of wall time | | 10 min |
+| total | | | | 148 min |
 | line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst) | 49 to 93 s a sample | 4 a sample | about 88 min |
 
-The run named here is the clean-clone CI of commit 030785b (`taskset -c 0,1 /usr/bin/time bash
-.ci/run`, with ../shared beside the clone and an empty HOME, nothing else running on the machine): exit
-0, SIGNOFF OPEN, 26 of 36 spec items, faults 3 of 3 caught, 1 h 16 min of wall time (4,579 s) and 144
-minutes of CPU (8,432 s user and 175 s system), against the plan's 80 minutes and 160 CPU-minutes for
-the whole specification. Each bench's time is the wall time of its runs in the sign-off folders (from
-the command file to the end of its log), which for benches that run one ngspice deck at a time is
-about their CPU, and the lock bench's own CPU count. The model bench runs its train beside the
-detector, so its wall time includes waits for a slot. Bench stage is over the plan's 9 CPU-minutes a corner and
+The run named here is the clean-clone CI of commit 483bc02 (`taskset -c 0,1 /usr/bin/time bash
+.ci/run`, with ../shared beside the clone and an empty HOME): exit 0, SIGNOFF OPEN, 26 of 36 spec
+items, faults 3 of 3 caught, 1 h 20 min of wall time (4,828 s) and 148 minutes of CPU (8,746 s user and
+133 s system), against the plan's 80 minutes and 160 CPU-minutes for the whole specification. Other
+simulations ran on the machine's other six cores during this CI. The CI of 030785b, whose circuits
+differ from this one's in mux16's empty-select defaults and the sampler, ran with nothing else on the
+machine and took 1 h 16 min and 144 CPU-minutes. Each bench's time is the wall time of its runs in the sign-off folders (from the
+command file to the end of its log), which for benches that run one ngspice deck at a time is about
+their CPU, and the lock bench's own CPU count. The model bench runs its train beside the detector, so
+its wall time includes waits for a slot. Bench stage is over the plan's 9 CPU-minutes a corner and
 bench line far over its 15 s a sample; both are listed in `signoff/pending` (stage-bench-cpu,
 line-bench-cpu). With the benches still to come (ripple, noise, flow and the drawn stage) the whole
 specification will not fit in 160 CPU-minutes until bench stage and bench lock are cut.
