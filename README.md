@@ -160,25 +160,25 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 | Bench | What CI runs | Time a corner, tt / ss / ff | `minutes` | CPU total |
 |---|---|---|---|---|
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | | 1.2 min |
-| stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 693 / 701 / 654 s | 22 | 34 min |
-| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 137 / 124 / 204 s | 7 | 7.8 min |
-| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 506 / 633 / 537 s of wall time | 21 | 28 min |
-| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1213 / 1207 / 1274 s of CPU | 42 | 62 min |
-| sampler | true lock, 2T and T/2, one case each | 20 / 24 / 23 s | 2 | 1.1 min |
-| stopped | the core with the reference stopped 20 us high and 20 us low | 47 / 49 / 59 s | 8 | 2.6 min |
-| hold | the line at power-up and at three holds | 82 / 74 / 87 s | 5 | 4.0 min |
+| stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 576 / 619 / 546 s | 22 | 29 min |
+| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 116 / 123 / 118 s | 7 | 6.0 min |
+| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 422 / 514 / 393 s of wall time | 21 | 22 min |
+| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1150 / 1142 / 1241 s of CPU | 42 | 59 min |
+| sampler | true lock, 2T and T/2, one case each | 15 / 16 / 14 s | 2 | 0.7 min |
+| stopped | the core with the reference stopped 20 us high and 20 us low | 54 / 51 / 58 s | 8 | 2.7 min |
+| hold | the line at power-up and at three holds | 78 / 71 / 84 s | 5 | 3.9 min |
 | logic | the logic bench around the model and the Icarus reset test | 8 s (no corners) | 3 | 0.1 min |
-| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 397, 165 and 35 s of wall time | | 10 min |
-| total | | | | 148 min |
+| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 410, 166 and 27 s of wall time | | 10 min |
+| total | | | | 134 min |
 | line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst) | 49 to 93 s a sample | 4 a sample | about 88 min |
 
-The run named here is the clean-clone CI of commit 483bc02 (`taskset -c 0,1 /usr/bin/time bash
-.ci/run`, with ../shared beside the clone and an empty HOME): exit 0, SIGNOFF OPEN, 26 of 36 spec
-items, faults 3 of 3 caught, 1 h 20 min of wall time (4,828 s) and 148 minutes of CPU (8,746 s user and
-133 s system), against the plan's 80 minutes and 160 CPU-minutes for the whole specification. Other
-simulations ran on the machine's other six cores during this CI. The CI of 030785b, whose circuits
-differ from this one's in mux16's empty-select defaults and the sampler, ran with nothing else on the
-machine and took 1 h 16 min and 144 CPU-minutes. Each bench's time is the wall time of its runs in the sign-off folders (from the
+The run named here is the clean-clone CI of commit c04715c (`taskset -c 0,1 /usr/bin/time bash
+.ci/run`, with ../shared beside the clone, an empty HOME and nothing else running on the machine): exit
+0, SIGNOFF OPEN, 26 of 36 spec items, faults 3 of 3 caught, 1 h 12 min of wall time (4,349 s) and 134
+minutes of CPU (7,931 s user and 134 s system), against the plan's 80 minutes and 160 CPU-minutes for
+the whole specification. Its sign-off table matches that of the CI of 483bc02 to within 0.001 codes
+and 0.001 ns. The CI of 483bc02 took 1 h 20 min and 148 CPU-minutes with other runs on the machine's other six
+cores. Each bench's time is the wall time of its runs in the sign-off folders (from the
 command file to the end of its log), which for benches that run one ngspice deck at a time is about
 their CPU, and the lock bench's own CPU count. The model bench runs its train beside the detector, so
 its wall time includes waits for a slot. Bench stage is over the plan's 9 CPU-minutes a corner and
