@@ -529,7 +529,7 @@ def drop_train_deck(cor, steps, tmax=TMAX):
     codes = [code for code, _, _ in steps]
     first = START + EDGE / 2
     # the operating point need not hold the first code in every stage (at tt the line ran near code
-    # 0 until the preload), and a 0.4 ns preload can vanish on the way (ff), so the train waits
+    # 0 until the preload), and a 0.4 ns preload vanished on the way at ff, so the train waits
     start = first + LINE_PRELOAD_LOW + line_estimate(cor, FINE_CODES * COARSE_CODES - 1) + 0.5e-9
     train = []
     fall = start

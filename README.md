@@ -161,12 +161,12 @@ loop) use a core that would otherwise wait. Every deck runs with KLU and device 
 |---|---|---|---|---|
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | | 1.2 min |
 | stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 576 / 619 / 546 s | 22 | 29 min |
-| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 116 / 123 / 118 s | 7 | 6.0 min |
-| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 422 / 514 / 393 s of wall time | 21 | 22 min |
-| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1150 / 1142 / 1241 s of CPU | 42 | 59 min |
+| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 116 / 123 / 118 s | 5 | 6.0 min |
+| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 422 / 514 / 393 s of wall time | 18 | 22 min |
+| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1150 / 1142 / 1241 s of CPU | 40 | 59 min |
 | sampler | true lock, 2T and T/2, one case each | 15 / 16 / 14 s | 2 | 0.7 min |
 | stopped | the core with the reference stopped 20 us high and 20 us low | 54 / 51 / 58 s | 8 | 2.7 min |
-| hold | the line at power-up and at three holds | 78 / 71 / 84 s | 5 | 3.9 min |
+| hold | the line at power-up and at three holds | 78 / 71 / 84 s | 3 | 3.9 min |
 | logic | the logic bench around the model and the Icarus reset test | 8 s (no corners) | 3 | 0.1 min |
 | faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 410, 166 and 27 s of wall time | | 10 min |
 | total | | | | 134 min |
