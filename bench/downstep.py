@@ -8,12 +8,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import decks  # noqa: E402
 import periph_wave  # noqa: E402
-import stage  # noqa: E402
 from common import BenchError  # noqa: E402
 
 DUTY = 0.4
-PHASE_NODES = [f"ph{phase}" for phase in stage.PHASES]
+PHASE_NODES = [f"ph{phase}" for phase in decks.PHASES]
 TAIL = 0.3e-9
 
 
@@ -21,8 +21,8 @@ def top_bands(cor):
     """The band whose estimated top is the first at 600 MHz or longer, with the bands on either side.
     The estimate lies over the stage, so the band above can hold the first top in range (band 1 at
     tt)."""
-    for band in range(stage.COARSE_CODES - 1):
-        if stage.line_estimate(cor, band * stage.FINE_CODES + stage.TOP_FINE) >= stage.T600:
+    for band in range(decks.COARSE_CODES - 1):
+        if decks.line_estimate(cor, band * decks.FINE_CODES + decks.TOP_FINE) >= decks.T600:
             return list(range(max(band - 1, 0), band + 2))
     raise BenchError("no band top of the estimate reaches 600 MHz")
 
@@ -33,15 +33,15 @@ def top_points(bands):
     the first code of a train, fine 31 of band 0 read 30 ps a stage longer at ss."""
     points = set()
     for band in bands:
-        base = band * stage.FINE_CODES
-        points |= {(base, 1 if band == 0 else 0), (base + stage.TOP_FINE, 0), (base + stage.FINE_CODES, 0)}
+        base = band * decks.FINE_CODES
+        points |= {(base, 1 if band == 0 else 0), (base + decks.TOP_FINE, 0), (base + decks.FINE_CODES, 0)}
     return sorted(points)
 
 
 def band_tops(folder, cor, bands):
     """Line delay (ns) of fine 31 of each band, as four times one stage."""
-    measured = stage.stage_sweep(top_points(bands), folder, cor)
-    return {code: 4 * measured[(code, 0)] for code in (band * stage.FINE_CODES + stage.TOP_FINE for band in bands)}
+    measured = decks.stage_sweep(top_points(bands), folder, cor)
+    return {code: 4 * measured[(code, 0)] for code in (band * decks.FINE_CODES + decks.TOP_FINE for band in bands)}
 
 
 def down_plan(table):
@@ -49,16 +49,16 @@ def down_plan(table):
     crossing down to fine 27, up to fine 0 of the band above and the walk step down to fine 0 of the
     crossing band. Only the down steps are counted. The crossing is the first band top measured
     between 300 and 600 MHz, and the band below it must be measured too, unless it is band 0."""
-    crossing = stage.crossing_plan(table)
+    crossing = decks.crossing_plan(table)
     if not crossing:
         raise BenchError("no band top lies between 300 and 600 MHz")
     period, top, _ = crossing[0]
-    band = top // stage.FINE_CODES
-    if band and top - stage.FINE_CODES not in table:
+    band = top // decks.FINE_CODES
+    if band and top - decks.FINE_CODES not in table:
         raise BenchError(f"band {band - 1} was not read, so band {band} need not be the first in range")
-    above = (band + 1) * stage.FINE_CODES
-    return [(period, stage.step_up(top), False), (period, stage.step_down(above), True), (period, above, False),
-            (period, band * stage.FINE_CODES, True)]
+    above = (band + 1) * decks.FINE_CODES
+    return [(period, decks.step_up(top), False), (period, decks.step_down(above), True), (period, above, False),
+            (period, band * decks.FINE_CODES, True)]
 
 
 def phase_edges(wave, vdd, start):
@@ -72,8 +72,8 @@ def phase_edges(wave, vdd, start):
     found = {}
     for name in PHASE_NODES:
         values = wave[name]
-        full, _ = stage.full_edges(wave.time, values, vdd, start, wave.time[-1])
-        found[name] = (full, stage.partial_swings(wave.time, values, 0.1 * vdd, 0.9 * vdd))
+        full, _ = decks.full_edges(wave.time, values, vdd, start, wave.time[-1])
+        found[name] = (full, decks.partial_swings(wave.time, values, 0.1 * vdd, 0.9 * vdd))
     return expected, found
 
 
@@ -110,16 +110,16 @@ def main():
     tops = time.time() - started
 
     started = time.time()
-    tail = stage.line_estimate(cor, max(code for _, code, _ in plan)) + TAIL
+    tail = decks.line_estimate(cor, max(code for _, code, _ in plan)) + TAIL
     # one cycle after the last load holds the taps' next edges, and the tail lets its edge reach ph360
-    text, vectors, steps = stage.plan_deck(cor, plan, DUTY, "line stepped down at the band-top period, 40 % duty",
+    text, vectors, steps = decks.plan_deck(cor, plan, DUTY, "line stepped down at the band-top period, 40 % duty",
                                            probes=PHASE_NODES, tail=tail, after=1)
     part = folder / "steps"
     part.mkdir(parents=True, exist_ok=True)
-    stage.run_deck(text, part, "steps")
-    wave = stage.Waveforms(part / "plan.txt", vectors)
-    margins = down_margins(stage.step_margins(wave, vdd, steps))
-    expected, found = phase_edges(wave, vdd, stage.START)
+    decks.run_deck(text, part, "steps")
+    wave = decks.Waveforms(part / "plan.txt", vectors)
+    margins = down_margins(decks.step_margins(wave, vdd, steps))
+    expected, found = phase_edges(wave, vdd, decks.START)
     runts, lost = edge_figures(expected, found)
     line = time.time() - started
 

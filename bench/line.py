@@ -13,12 +13,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
-import lock  # noqa: E402
+import decks  # noqa: E402
 import lockmeas as lm  # noqa: E402
 
 FREQUENCY = 600e6
 SEARCH_STEP = 20e-12
-MAX_STEP = lock.CLOSED_STEP
+MAX_STEP = decks.CLOSED_STEP
 SEARCH_RUNS = 3
 MEASURE_RUNS = 2
 WAVE = "line.txt"
@@ -27,7 +27,7 @@ WAVE = "line.txt"
 # reference edge at T_START opens the gate in its high half and the next edge is the first to cross
 # the line; without this the first edge through lgate comes one period later
 LGATE_START = {"a": 1, "ab": 0, "c": 0, "hold": 1}
-RELEASE = lock.T_START / 2
+RELEASE = decks.T_START / 2
 
 # time from one period after the last read reference edge to the end of the run: the input path
 # (0.49 ns at ss) and a line up to 0.5 ns longer than one period while searching, 40 ps at the code
@@ -44,16 +44,14 @@ def schedule(codes, period):
     operating point."""
     changes = [(0.0, codes[0])]
     for read, code in enumerate(codes[1:], start=2):
-        changes.append((lock.T_START + (read - 1.4) * period, code))
+        changes.append((decks.T_START + (read - 1.4) * period, code))
     return changes
 
 
 def code_values(changes, vdd):
     """One pwl of the code pins' levels for each bit, with a point pair at every change even where
     the bit keeps its level, so that a later code train of as many codes alters the same points."""
-    import stage
-
-    levels = [stage.code_bits(code, 0) for _, code in changes]
+    levels = [decks.code_bits(code, 0) for _, code in changes]
     values = []
     for bit in range(13):
         points = [0.0, levels[0][bit] * vdd]
@@ -71,35 +69,35 @@ def line_deck(cor, period, folder, codes, step, tail):
     """The core without its logic, codecap loading at every reference edge, one code a cycle from
     reference edge 1 on. The deck holds no run, which the session starts."""
     vdd = cor["vdd"]
-    core = [f".include {lock.open_core(folder)}",
-            f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(lock.LOGIC_IN)} "
+    core = [f".include {decks.open_core(folder)}",
+            f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(decks.LOGIC_IN)} "
             + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core_open"]
     values = [f"pwl({pwl_text(points)})" for points in code_values(schedule(codes, period), vdd)]
     start = " ".join(f"v(xcore.xlgate.{node})={level * vdd:g}" for node, level in LGATE_START.items())
     # the direct Newton solve of the operating point never converges on this deck and costs about
     # 100 iterations before gmin stepping takes over, so go to gmin stepping at once
-    return lock.driven_core("* drover-phase line alone: quadrature spacing, one code a cycle", cor, period,
-                            folder, core, codes[0], 0, values, RELEASE, step, stop_time(codes, period, tail),
-                            WAVE, ["ref"] + lock.PHASES, options=[f".ic {start}", ".option noopiter"], run=False)
+    return decks.driven_core("* drover-phase line alone: quadrature spacing, one code a cycle", cor, period,
+                             folder, core, codes[0], 0, values, RELEASE, step, stop_time(codes, period, tail),
+                             WAVE, ["ref"] + decks.PHASE_NAMES, options=[f".ic {start}", ".option noopiter"], run=False)
 
 
 def stop_time(codes, period, tail):
-    return lock.T_START + (len(codes) + 1) * period + tail
+    return decks.T_START + (len(codes) + 1) * period + tail
 
 
 def read_edges(path, vdd):
-    return lock.phase_edges(lm.read_table(path, [f"v({name})" for name in lock.PHASES]), vdd)
+    return decks.phase_edges(lm.read_table(path, [f"v({name})" for name in decks.PHASE_NAMES]), vdd)
 
 
 def edge_reads(edges, codes, period):
     """Five edge times of each read: reference edge r + 1 crosses the line at codes[r]."""
     reads = []
     for index, code in enumerate(codes):
-        begin = lock.T_START + (index + 1) * period
+        begin = decks.T_START + (index + 1) * period
         zero = edges["ph0"][(edges["ph0"] > begin) & (edges["ph0"] <= begin + period)]
         if zero.size != 1:
             raise common.BenchError(f"{zero.size} 0-degree edges in reference cycle {index + 1} (code {code})")
-        reads.append(lock.edge_through_line(zero[0], edges, period))
+        reads.append(decks.edge_through_line(zero[0], edges, period))
     return reads
 
 
@@ -167,7 +165,7 @@ class Session:
 
     def load(self, codes, step, tail):
         self.folder.mkdir(parents=True, exist_ok=True)
-        lock.std_cells(self.folder)
+        decks.std_cells(self.folder)
         self.start(self.folder)
         deck = self.folder / "line.sp"
         deck.write_text(line_deck(self.cor, self.period, self.folder, codes, step, tail))
@@ -187,7 +185,7 @@ class Session:
         wave = self.folder / f"line{self.runs}.txt"
         wave.unlink(missing_ok=True)
         self.command(f"tran {step:g} {stop_time(codes, self.period, tail):.6g} 0 {step:g}")
-        self.command(f"wrdata {wave.name} {' '.join(f'v({name})' for name in lock.PHASES)}")
+        self.command(f"wrdata {wave.name} {' '.join(f'v({name})' for name in decks.PHASE_NAMES)}")
         return edge_reads(read_edges(wave, self.cor["vdd"]), codes, self.period)
 
 
@@ -198,13 +196,11 @@ def run_line(session, codes, step, tail):
 def estimate_start(cor, period):
     """Band and fine code of the search's first guess, from the stage bench's estimates scaled as
     bench lock scales them. The search reads the line itself and moves off a wrong band."""
-    import stage
-
     ends = {}
     for band in range(16):
         for code in (band << 5, (band << 5) | 31):
-            ends[code] = lock.ESTIMATE_SCALE * stage.stage_estimate(cor, code) * 1e9
-    return lock.band_position(ends, period)
+            ends[code] = decks.ESTIMATE_SCALE * decks.stage_estimate(cor, code) * 1e9
+    return decks.band_position(ends, period)
 
 
 def search_codes(band, fine):
@@ -275,9 +271,9 @@ def measure(period, session, code, step, clock):
 
 
 def figures_of(times, period):
-    spacings, delay, errors, worst = lock.quadrature([times])
+    spacings, delay, errors, worst = decks.quadrature([times])
     figures = {"quad_error_ps": worst}
-    for name, spacing, error in zip(lock.PHASES[1:], spacings, errors):
+    for name, spacing, error in zip(decks.PHASE_NAMES[1:], spacings, errors):
         figures[f"spacing_{name[2:]}_ps"] = spacing
         figures[f"spacing_error_{name[2:]}_ps"] = error
     figures["line_delay_ps"] = delay
@@ -303,13 +299,13 @@ def main():
     cor = common.corner()
     period = 1 / FREQUENCY
     folder = common.workdir("line")
-    clock = lock.Clock()
+    clock = decks.Clock()
 
     if args.settling:
         if args.code is None:
             raise common.BenchError("--settling needs --code")
         settling(cor, period, folder / f"settling{args.code}", args.code, args.settling)
-        print(f"cpu_s = {lock.Clock.now():.6g}")
+        print(f"cpu_s = {decks.Clock.now():.6g}")
         return 0
 
     session = Session(cor, period, folder / "session")
@@ -327,7 +323,7 @@ def main():
     })
     for searched, delay in sorted(delays.items()):
         figures[f"search_{searched}_ps"] = delay
-    return lock.report(figures, clock)
+    return decks.report(figures, clock)
 
 
 if __name__ == "__main__":

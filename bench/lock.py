@@ -13,20 +13,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import decks  # noqa: E402
 import lockmeas as lm  # noqa: E402
-import sampler  # noqa: E402
+import loopmodel  # noqa: E402
+from detector import measure_detector  # noqa: E402
 
 ROOT = common.ROOT
-STD_CELLS = common.PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 RTL_ORDER = ["drover_regs_pkg.sv", "drover_regs.sv", "drover_sync.sv", "drover_seq.sv", "drover_ctrl.sv"]
 
-LOGIC_IN = ["clk_loop", "pd_late", "h90", "h270", "t90", "t270"]
-PHASES = ["ph0", "ph90", "ph180", "ph270", "ph360"]
 CODE_BITS = [f"d{i}" for i in range(8, -1, -1)]
 VERNIER_BITS = [f"d{i}" for i in range(12, 8, -1)]
 
 # bench settings
-T_START = 1e-9
 T_RESET = 2e-9
 PCLK_PERIOD = 2.5e-9
 UPDATES = 80
@@ -55,10 +53,6 @@ LINE_HOLD_CYCLES = 1
 # a code that did not load reads as the code before it, so every step within a band must reach this
 # share of the mean step
 LINE_LEAST_STEP = 0.25
-# a timing read to a few picoseconds needs a step of 5 ps or less over the measured cycles; the
-# closed loop may take 7 ps, which read 1.4 ps longer than 5 ps on the core at ff
-MAX_STEP = 5e-12
-CLOSED_STEP = 7e-12
 
 
 def parse_frequency(text):
@@ -67,20 +61,6 @@ def parse_frequency(text):
         raise common.BenchError(f"cannot read frequency {text!r}")
     scale = {"": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}[match.group(2)]
     return float(match.group(1)) * scale
-
-
-def std_cells(folder, names=("sky130_fd_sc_hd__buf_2",)):
-    """Run-time copy of the few kit standard cells that model the logic's pins."""
-    text = STD_CELLS.read_text()
-    parts = []
-    for name in names:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M)
-        if not match:
-            raise common.BenchError(f"{name} not found in {STD_CELLS}")
-        parts.append(match.group(0))
-    path = Path(folder) / "stdcells.spice"
-    path.write_text("\n\n".join(parts) + "\n")
-    return path
 
 
 def build_model(folder, sources, top, timing=False, parameters=None):
@@ -111,28 +91,6 @@ def logic_sources():
     return waivers + [rtl / name for name in RTL_ORDER] + [ROOT / "bench" / "cosim" / "drover_cosim.v"]
 
 
-def band_position(ends, period):
-    """The band whose fine range holds a quarter period deepest inside it, and the fine position
-    there, from per-stage delays at fine 0 and 31 of every band: (band, fine)."""
-    quarter = period * 1e9 / 4
-    best = None
-    for band in range(16):
-        low, high = ends.get(band << 5), ends.get((band << 5) | 31)
-        if low is None or high is None:
-            continue
-        if high <= low:
-            raise common.BenchError(f"band {band} is not monotonic")
-        if not low <= quarter <= high:
-            continue
-        fine = 31 * (quarter - low) / (high - low)
-        depth = min(fine, 31 - fine)
-        if best is None or depth > best[2]:
-            best = (band, fine, depth)
-    if best is None:
-        raise common.BenchError(f"no band holds a {quarter * 1e3:.1f} ps stage")
-    return best[0], best[1]
-
-
 def band_table(ends, band):
     """Per-stage delay of every code of a band, linear between its fine 0 and fine 31."""
     low, high = ends[band << 5], ends[(band << 5) | 31]
@@ -154,22 +112,14 @@ def lock_point(table, period, band):
     return lock, lock - START_OFFSET
 
 
-# the stage bench's estimates of the band ends ran 4 to 21 % long of the one-stage table at every
-# corner (lock bench, 600 MHz, 2026-12-22): scaled by ESTIMATE_SCALE they lie within ESTIMATE_SPREAD
-ESTIMATE_SCALE = 0.87
-ESTIMATE_SPREAD = 0.1
-
-
 def near_bands(cor, period):
     """Bands whose estimated one-stage range, scaled and widened by ESTIMATE_SPREAD, holds a
     quarter period; the nearest end band if none does."""
-    import stage
-
     quarter = period / 4
-    low = [ESTIMATE_SCALE * stage.stage_estimate(cor, band << 5) for band in range(16)]
-    high = [ESTIMATE_SCALE * stage.stage_estimate(cor, (band << 5) | 31) for band in range(16)]
-    hits = {band for band in range(16) if low[band] * (1 - ESTIMATE_SPREAD) <= quarter
-            <= high[band] * (1 + ESTIMATE_SPREAD)}
+    low = [decks.ESTIMATE_SCALE * decks.stage_estimate(cor, band << 5) for band in range(16)]
+    high = [decks.ESTIMATE_SCALE * decks.stage_estimate(cor, (band << 5) | 31) for band in range(16)]
+    hits = {band for band in range(16) if low[band] * (1 - decks.ESTIMATE_SPREAD) <= quarter
+            <= high[band] * (1 + decks.ESTIMATE_SPREAD)}
     return hits or {0 if quarter < low[0] else 15}
 
 
@@ -211,18 +161,16 @@ def stage_ends(folder, period, cor):
     that may hold the quarter period deeper. Returns the band that holds the lock point deepest,
     a table of the band ends and every code of that band (linear between its ends), and the vernier
     unit (ns). The closed loop then reads the line itself at the codes near lock."""
-    import stage
-
     bands = near_bands(cor, period)
     points = [(band << 5 | fine, 0) for band in sorted(bands) for fine in (0, 31)] + [(0, 0), (0, 1)]
-    measured = stage.stage_sweep(points, folder / "near", cor)
+    measured = decks.stage_sweep(points, folder / "near", cor)
     ends = {code: delay for (code, bits), delay in measured.items() if bits == 0}
     more = bands_to_add(ends, period)
     if more:
-        extra = stage.stage_sweep([(band << 5 | fine, 0) for band in sorted(more) for fine in (0, 31)],
+        extra = decks.stage_sweep([(band << 5 | fine, 0) for band in sorted(more) for fine in (0, 31)],
                                   folder / "more", cor)
         ends.update({code: delay for (code, bits), delay in extra.items() if bits == 0})
-    band, _ = band_position(ends, period)
+    band, _ = decks.band_position(ends, period)
     return band, {**ends, **band_table(ends, band)}, measured[(0, 1)] - measured[(0, 0)]
 
 
@@ -244,54 +192,25 @@ def fit_core(table, lock, vernier_ns):
             "V_FS": round(vernier_ns * 1e6)}
 
 
-def bench_lines(title, cor, period, folder, transistors=True):
-    """Title, models, cells, supplies, the reference through 50 ohm and the 40 fF phase loads."""
-    lines = [title]
-    lines += common.header_lines(cor)
-    if transistors:
-        lines += common.netlist_lines()
-        lines += common.parent_lines(["line", "core"])
-    lines.append(f".include {Path(folder) / 'stdcells.spice'}")
-    lines += [
-        f".param period={period}",
-        "vdd vdd 0 {vdd}",
-        "vddl vddl 0 {vdd}",
-        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {T_START} 100p 100p {{period/2-100p}} {{period}})",
-        "rrefsrc refsrc ref 50",
-        "cph0 ph0 0 40f",
-        "cph90 ph90 0 40f",
-        "cph180 ph180 0 40f",
-        "cph270 ph270 0 40f",
-    ]
-    return lines
-
-
-def saved_run(table, nodes):
-    """Keep only the vectors that the analysis reads: a 5 ps step over the whole core otherwise
-    holds gigabytes of node voltages."""
-    vectors = [f"v({node})" for node in nodes]
-    return [f"save {' '.join(vectors)} vdd#branch", "run", f"wrdata {table} {' '.join(vectors)} i(vdd)"]
-
-
 def deck(cor, period, folder, logic_lib, behavioural=False, updates=UPDATES, step=None, code=None, preset=False):
     vdd = cor["vdd"]
-    t_stop = T_START + (updates * 8 + OPEN_CYCLES + 2) * period
+    t_stop = decks.T_START + (updates * 8 + OPEN_CYCLES + 2) * period
     # the behavioural core has no analog timing to resolve; the transistors get the fine step
-    step = period / 50 if behavioural else step or time_step(period)
-    lines = bench_lines("* drover-phase closed-loop lock bench", cor, period, folder, not behavioural)
+    step = period / 50 if behavioural else step or decks.time_step(period)
+    lines = decks.bench_lines("* drover-phase closed-loop lock bench", cor, period, folder, not behavioural)
     outs = " ".join(f"d{i}" for i in range(13))
     line_pins = CODE_BITS + VERNIER_BITS + ["pd_en", "line_en"]
     if not behavioural:
-        lines.append(f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(LOGIC_IN)} {outs} pd_en line_en vdd 0 core")
+        lines.append(f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(decks.LOGIC_IN)} {outs} pd_en line_en vdd 0 core")
         if code is not None:
-            lines += codecap_nodesets(code, 0, vdd)
+            lines += decks.core_codecap_nodesets(code, 0, vdd)
     else:
         lines += [
             "* behavioural analog core, for debugging the logic, bridges and update timing",
             "aref [ref] [dref] sense",
             "acodein [" + " ".join(line_pins) + "] [" + " ".join("b" + n for n in line_pins) + "] sense",
-            "abehavout [" + " ".join("b" + n for n in LOGIC_IN + PHASES) + "] ["
-            + " ".join(LOGIC_IN + PHASES) + "] drive",
+            "abehavout [" + " ".join("b" + n for n in decks.LOGIC_IN + decks.PHASE_NAMES) + "] ["
+            + " ".join(decks.LOGIC_IN + decks.PHASE_NAMES) + "] drive",
         ]
     lines += [
         "* logic pins: kit standard cells, bridges with set delays and edges",
@@ -299,7 +218,7 @@ def deck(cor, period, folder, logic_lib, behavioural=False, updates=UPDATES, ste
         f".model drive dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
         f".model logic d_cosim simulation=\"{logic_lib}\" delay=300p",
     ]
-    for name in LOGIC_IN:
+    for name in decks.LOGIC_IN:
         lines.append(f"xin_{name} {name} 0 0 vddl vddl {name}_l sky130_fd_sc_hd__buf_2")
     # a preset run writes no register, so pclk stays low: its edges only add breakpoints, and one that
     # fell a rounding error away from another stopped a run with 'timestep too small'
@@ -308,15 +227,15 @@ def deck(cor, period, folder, logic_lib, behavioural=False, updates=UPDATES, ste
         f"vpclk pclk_a 0 {pclk}",
         f"vrst presetn_a 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {{vdd}})",
     ]
-    sense_in = [f"{n}_l" for n in LOGIC_IN] + ["pclk_a", "presetn_a"]
-    sense_out = [f"l_{n}" for n in LOGIC_IN] + ["l_pclk", "l_presetn"]
+    sense_in = [f"{n}_l" for n in decks.LOGIC_IN] + ["pclk_a", "presetn_a"]
+    sense_out = [f"l_{n}" for n in decks.LOGIC_IN] + ["l_pclk", "l_presetn"]
     lines.append(f"asense [{' '.join(sense_in)}] [{' '.join(sense_out)}] sense")
     logic_out = [f"q_{n}" for n in line_pins] + ["q_lock", "q_fail", "q_done"]
     if not behavioural:
         lines.append(f"alogic [{' '.join(sense_out)}] [{' '.join(logic_out)}] logic")
     else:
         behav_in = ["dref"] + ["b" + n for n in line_pins]
-        behav_out = ["b" + n for n in LOGIC_IN + PHASES]
+        behav_out = ["b" + n for n in decks.LOGIC_IN + decks.PHASE_NAMES]
         lines.append(f"alogic [{' '.join(sense_out + behav_in)}] [{' '.join(logic_out + behav_out)}] logic")
     pins = [f"{n}_a" for n in line_pins] + ["lock", "fail", "done"]
     lines.append(f"adrive [{' '.join(logic_out)}] [{' '.join(pins)}] drive")
@@ -338,8 +257,9 @@ def deck(cor, period, folder, logic_lib, behavioural=False, updates=UPDATES, ste
         # ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices, which made the closed loop
         # several times slower than the same core without them; the step limit holds the timing
         lines.append("set xtrtol=7")
-    lines += saved_run("waves.txt", ["ref"] + PHASES + ["clk_loop_l", "pd_late", "lock", "fail", "pd_en", "line_en",
-                                                         "done"] + [f"{n}_a" for n in CODE_BITS + VERNIER_BITS])
+    lines += decks.saved_run("waves.txt", ["ref"] + decks.PHASE_NAMES
+                             + ["clk_loop_l", "pd_late", "lock", "fail", "pd_en", "line_en", "done"]
+                             + [f"{n}_a" for n in CODE_BITS + VERNIER_BITS])
     lines += [
         ".endc",
         ".end",
@@ -371,7 +291,7 @@ def analyse(table, cor, period):
     open_mw = lm.mean_power_mw(t, table["i(vdd)"], vdd, open_start, open_start + OPEN_CYCLES * period)
     active = t_freeze
     margin = pd_settle_margin_ps(pd[pd < active], clock)
-    start = lock_rise[0] - 40 * 8 * period if lock_rise.size else T_START
+    start = lock_rise[0] - 40 * 8 * period if lock_rise.size else decks.T_START
     start = max(start, T_RESET + 16 * period)
     keep = t > start
     counts = {"ref": int(lm.rising_edges(t[keep], table["v(ref)"][keep], vdd).size)}
@@ -384,8 +304,8 @@ def analyse(table, cor, period):
         "closed_core_mw": closed_mw,
         "open_core_mw": open_mw,
         "pd_settle_margin_ps": margin,
-        "lock_cycles_from_start": (lock_rise[0] - T_START) / period if lock_rise.size else -1,
-        "freeze_cycles_from_start": (t_freeze - T_START) / period,
+        "lock_cycles_from_start": (lock_rise[0] - decks.T_START) / period if lock_rise.size else -1,
+        "freeze_cycles_from_start": (t_freeze - decks.T_START) / period,
         "odd_edge_intervals": odd,
         "runt_pulses": runts,
         "frozen_code": lm.code_binary(codes[-1]),
@@ -399,7 +319,7 @@ def phase_faults(table, keep, vdd, period, counts=None):
     given, gains each phase's rising edge count."""
     t = table["time"][keep]
     odd = runts = 0
-    for name in PHASES:
+    for name in decks.PHASE_NAMES:
         volts = table[f"v({name})"][keep]
         edges = lm.rising_edges(t, volts, vdd)
         if counts is not None:
@@ -409,70 +329,17 @@ def phase_faults(table, keep, vdd, period, counts=None):
     return odd, runts
 
 
-def time_step(period, limit=MAX_STEP):
-    return min(period / 50, limit)
-
-
-def codecap_nodesets(code, vernier, vdd):
-    """Operating-point guesses that put codecap in the core, and its inputs, at a code, so that the
-    stage registers, open while the line is held high, take it before the first edge."""
-    import stage
-
-    inputs = " ".join(f"v(d{bit})={level * vdd:g}" for bit, level in enumerate(stage.code_bits(code, vernier)))
-    return stage.codecap_nodesets(code, vernier, vdd, prefix="xcore.") + [f".nodeset {inputs}"]
-
-
-def driven_core(title, cor, period, folder, core_lines, code, vernier, code_values, release, step, stop, wave,
-                vectors, options=(), run=True):
-    """Deck of the core whose logic pins are driven through the kit buffers that the logic drives them
-    with: each code pin from its entry of code_values (a level or a pwl), pd_en high, and line_en rising
-    at release. options go in ahead of the integration method; without run the deck saves its vectors
-    and leaves the run to the caller."""
-    vdd = cor["vdd"]
-    lines = bench_lines(title, cor, period, folder) + core_lines
-    lines += codecap_nodesets(code, vernier, vdd)
-    for name in LOGIC_IN:
-        lines.append(f"xin_{name} {name} 0 0 vddl vddl {name}_l sky130_fd_sc_hd__buf_2")
-    for bit, value in enumerate(code_values):
-        lines.append(f"vd{bit} d{bit}_a 0 {value}")
-        lines.append(f"xout_d{bit} d{bit}_a 0 0 vddl vddl d{bit} sky130_fd_sc_hd__buf_2")
-    lines += [
-        "vpd_en pd_en_a 0 {vdd}",
-        "xout_pd_en pd_en_a 0 0 vddl vddl pd_en sky130_fd_sc_hd__buf_2",
-        # the line is held at first, as the logic holds it out of reset: every stage register is then
-        # open and takes codecap's code, which the operating point already holds
-        f"vline_en line_en_a 0 pwl(0 0 {release} 0 {release + 100e-12} {{vdd}})",
-        "xout_line_en line_en_a 0 0 vddl vddl line_en sky130_fd_sc_hd__buf_2",
-        *options,
-        ".option method=trap",
-        f".tran {step} {stop} 0 {step}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    control = saved_run(wave, vectors)
-    lines += control if run else control[:1]
-    lines += [
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def check_deck(cor, period, code, vernier, folder, stop, step=None):
     """Transistors alone at a fixed code and vernier, through kit buffers, with the line held for
     the first cycles."""
-    import stage
-
     vdd = cor["vdd"]
-    core = [f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(LOGIC_IN)} "
+    core = [f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(decks.LOGIC_IN)} "
             + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core"]
-    values = [f"{level * vdd:g}" for level in stage.code_bits(code, vernier)]
-    step = step or time_step(period)
-    return driven_core("* drover-phase open-loop check: transistors alone at a fixed code", cor, period, folder,
-                       core, code, vernier, values, T_START + HOLD_CYCLES * period, step, stop, "check.txt",
-                       ["ref"] + PHASES + ["clk_loop_l", "pd_late"])
+    values = [f"{level * vdd:g}" for level in decks.code_bits(code, vernier)]
+    step = step or decks.time_step(period)
+    return decks.driven_core("* drover-phase open-loop check: transistors alone at a fixed code", cor, period, folder,
+                             core, code, vernier, values, decks.T_START + HOLD_CYCLES * period, step, stop, "check.txt",
+                             ["ref"] + decks.PHASE_NAMES + ["clk_loop_l", "pd_late"])
 
 
 def reversals(codes):
@@ -573,7 +440,7 @@ def settle(cor, period, start, folder, parameters):
     sources = logic_sources()[:-1] + [cosim / "drover_cosim.v", cosim / "behav_analog.v", cosim / "drover_behav.v"]
     parameters = dict(parameters, PRELOAD=start, PRELOAD_EN=1, PRESET=1)
     logic_lib = build_model(folder, sources, "drover_behav", timing=True, parameters=parameters)
-    std_cells(folder)
+    decks.std_cells(folder)
     common.run_ngspice(deck(cor, period, folder, logic_lib, behavioural=True), folder, "lock")
     waves = lm.read_table(folder / "waves.txt", ["v(ph0)", "v(ph360)", "v(pd_en)", "i(vdd)"])
     result, counts, codes = analyse(waves, cor, period)
@@ -581,12 +448,12 @@ def settle(cor, period, start, folder, parameters):
     return result
 
 
-def closed_loop(cor, period, start, folder, step=CLOSED_STEP):
+def closed_loop(cor, period, start, folder, step=decks.CLOSED_STEP):
     """Every block on transistors with the logic in d_cosim, from TRACK at the start code to two
     updates after LOCK."""
     parameters = {"PRELOAD": start, "PRELOAD_EN": 1, "STOP_AFTER_LOCK": CLOSED_AFTER_LOCK, "PRESET": 1}
     logic_lib = build_model(folder, logic_sources(), "drover_cosim", parameters=parameters)
-    std_cells(folder)
+    decks.std_cells(folder)
     common.run_ngspice(deck(cor, period, folder, logic_lib, updates=CLOSED_UPDATES, step=step, code=start,
                             preset=True), folder, "lock")
     return lm.read_table(folder / "waves.txt", ["v(ph0)", "v(ph360)", "v(line_en)", "v(lock)", "i(vdd)"])
@@ -614,31 +481,27 @@ def model_trajectory(path, start):
 
 def loop_model_parameters(cor, folder, line, fit, duties, period, detector):
     """The model's parameters at this corner: the line measured near lock, the rest of the table from
-    the fitted stage figures, the detector's offset and gate delay (sampler.measure_detector), and
+    the fitted stage figures, the detector's offset and gate delay (detector.measure_detector), and
     the tap duties."""
-    import model as loop_model
-
     folder.mkdir(parents=True, exist_ok=True)
     cell, unit, base = fit["C_FS"] * 1e-6, fit["U_FS"] * 1e-6, fit["O_FS"] * 1e-6
     full = {code: line.get(code, 4 * (base + (code >> 5) * cell + (code & 31) * unit)) for code in range(512)}
-    text = loop_model.format_params(cor["name"], full, fit["V_FS"] * 1e-3, detector["offset_ps"],
-                                    detector["gate_delay_ps"], duties, 0.5, period * 1e12)
+    text = loopmodel.format_params(cor["name"], full, fit["V_FS"] * 1e-3, detector["offset_ps"],
+                                   detector["gate_delay_ps"], duties, 0.5, period * 1e12)
     return text, detector
 
 
 def compare_with_model(text, period, start, lock, folder, codes, errors):
     """The loop model from the same start code with this corner's parameters, against the transistor
     closed loop, update by update."""
-    import model as loop_model
-
     params = folder / "params.txt"
     params.write_text(text)
     binary = Path(os.environ.get("MODEL_BIN") or ROOT / "build" / "model").resolve()
-    loop_model.build(binary)
+    loopmodel.build(binary)
     trajectory = folder / "trajectory.txt"
-    code, output = loop_model.run(binary / "model", ["--params", params, "--case", "track", "--preload", start,
-                                                      "--fref", f"{1 / period:.6f}", "--out", trajectory],
-                                  folder / "model.log")
+    code, output = loopmodel.run(binary / "model", ["--params", params, "--case", "track", "--preload", start,
+                                                    "--fref", f"{1 / period:.6f}", "--out", trajectory],
+                                 folder / "model.log")
     if not trajectory.exists():
         raise common.BenchError(f"the model wrote no trajectory (exit {code})")
     model_codes, model_errors = model_trajectory(trajectory, start)
@@ -656,24 +519,6 @@ def compare_with_model(text, period, start, lock, folder, codes, errors):
             out.write(f"{index},{model_codes[index]},{tran_codes[index]},{model_errors[index]:.3f},"
                       f"{tran_errors[index]:.3f}\n")
     return {"trajectory_pct": trajectory_pct, "edge_pct": edge_pct, "compared_updates": count}
-
-
-class Clock:
-    """CPU seconds of this process and its children, by phase of the bench."""
-
-    def __init__(self):
-        self.spent = {}
-        self.last = self.now()
-
-    @staticmethod
-    def now():
-        times = os.times()
-        return times.user + times.system + times.children_user + times.children_system
-
-    def lap(self, name):
-        now = self.now()
-        self.spent[name] = now - self.last
-        self.last = now
 
 
 def main():
@@ -694,10 +539,10 @@ def main():
     folder = common.workdir(name) / f"{fref / 1e6:g}MHz"
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
-    clock = Clock()
+    clock = decks.Clock()
 
     if args.open_code is not None:
-        step = (args.step_ps or MAX_STEP * 1e12) * 1e-12
+        step = (args.step_ps or decks.MAX_STEP * 1e12) * 1e-12
         folder = folder / f"open{args.open_code}_{args.open_vernier}_{step * 1e12:g}ps"
         check = open_check(cor, period, args.open_code, args.open_vernier, folder, step)
         print(f"open_code = {args.open_code}")
@@ -710,15 +555,15 @@ def main():
         return 0
 
     if args.line_codes:
-        step = (args.step_ps or CLOSED_STEP * 1e12) * 1e-12
+        step = (args.step_ps or decks.CLOSED_STEP * 1e12) * 1e-12
         phase(f"line alone at codes {' '.join(str(code) for code in args.line_codes)}, {step * 1e12:g} ps step")
         line = line_alone(cor, period, args.line_codes, folder / "line", step)
         clock.lap("line")
         print("line alone, ps: " + ", ".join(f"{code} {line[code] * 1e3:.1f}" for code in args.line_codes))
-        return report(figures, clock)
+        return decks.report(figures, clock)
 
     if args.start_code is not None and not args.full:
-        step = (args.step_ps or CLOSED_STEP * 1e12) * 1e-12
+        step = (args.step_ps or decks.CLOSED_STEP * 1e12) * 1e-12
         phase(f"closed loop on transistors from TRACK at code {args.start_code}, {step * 1e12:g} ps step")
         waves = closed_loop(cor, period, args.start_code, folder / f"closed{args.start_code}", step)
         closed, codes, errors = analyse_closed(waves, cor, period, args.start_code)
@@ -726,7 +571,7 @@ def main():
         clock.lap("closed")
         print("closed-loop codes: " + " ".join(str(code) for code in codes))
         print("closed-loop errors, ps: " + " ".join(f"{error:.1f}" for error in errors))
-        return report(figures, clock)
+        return decks.report(figures, clock)
 
     if args.behavioural:
         phase("settling run: logic in d_cosim, behavioural core")
@@ -735,7 +580,7 @@ def main():
                         if key not in ("closed_core_mw", "open_core_mw")})
         figures["locked"] = result["locked"]
         figures["behavioural_frozen_error_ps"] = result["frozen_error_ps"]
-        return report(figures)
+        return decks.report(figures)
 
     if args.full and args.start_code is not None:
         figures["start_code"] = args.start_code
@@ -752,7 +597,7 @@ def main():
     # the detector's runs need nothing of the others, so they take a slot of the pool beside them;
     # their CPU counts in the phase that is running when they end
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    detector_run = pool.submit(sampler.measure_detector, folder / "model" / "detector", cor)
+    detector_run = pool.submit(measure_detector, folder / "model" / "detector", cor)
     try:
         return lock_runs(cor, period, folder, figures, clock, detector_run)
     finally:
@@ -800,7 +645,7 @@ def lock_runs(cor, period, folder, figures, clock, detector_run):
         figures[f"fit_{key.lower()}"] = value
     clock.lap("settle")
 
-    phase(f"closed loop on transistors from TRACK at code {start}, {CLOSED_STEP * 1e12:g} ps step")
+    phase(f"closed loop on transistors from TRACK at code {start}, {decks.CLOSED_STEP * 1e12:g} ps step")
     waves = closed_loop(cor, period, start, folder / "closed")
     closed, codes, errors = analyse_closed(waves, cor, period, start)
     figures.update(closed)
@@ -827,7 +672,7 @@ def lock_runs(cor, period, folder, figures, clock, detector_run):
 
     figures["locked"] = int(closed["closed_locked"] == 1 and check["check_odd_edge_intervals"] == 0
                             and check["check_runt_pulses"] == 0)
-    return report(figures, clock)
+    return decks.report(figures, clock)
 
 
 def full_loop(cor, period, start, folder, figures, clock):
@@ -835,43 +680,14 @@ def full_loop(cor, period, start, folder, figures, clock):
     phase(f"whole loop on transistors, preload activation at code {start} to the freeze")
     parameters = {"PRELOAD": start, "PRELOAD_EN": 1}
     logic_lib = build_model(folder, logic_sources(), "drover_cosim", parameters=parameters)
-    std_cells(folder)
+    decks.std_cells(folder)
     common.run_ngspice(deck(cor, period, folder, logic_lib), folder, "lock")
     waves = lm.read_table(folder / "waves.txt", ["v(ph0)", "v(ph360)", "v(pd_en)", "i(vdd)"])
     result, counts, codes = analyse(waves, cor, period)
     figures.update(result)
     (folder / "codes.txt").write_text("\n".join(str(code) for code in codes) + "\n")
     clock.lap("full")
-    return report(figures, clock)
-
-
-def edge_through_line(ph0_edge, edges, period):
-    """Rising edges of ph0 to ph360 for the one edge that leaves pbuf0 at ph0_edge: each phase's first
-    rising edge after the phase before it, at most half a period later."""
-    times = [float(ph0_edge)]
-    for name in PHASES[1:]:
-        later = np.asarray(edges[name], dtype=float)
-        later = later[later > times[-1]]
-        if later.size == 0 or later[0] - times[-1] > period / 2:
-            raise common.BenchError(f"no {name} edge within half a period after {times[-1]:.4e} s")
-        times.append(float(later[0]))
-    if not 0.5 * period < times[-1] - times[0] < 1.5 * period:
-        raise common.BenchError(f"0-to-360 delay of {(times[-1] - times[0]) * 1e12:.1f} ps is not near one period")
-    return times
-
-
-def quadrature(cycles):
-    """Mean spacings of ph90, ph180, ph270 and ph360 over cycles of five edge times, the mean 0-to-360
-    delay D, each spacing less D/4, and the largest error magnitude, all in ps."""
-    if len(cycles) == 0:
-        raise common.BenchError("no cycle to read the quadrature spacings from")
-    times = np.asarray(cycles, dtype=float)
-    if times.ndim != 2 or times.shape[1] != len(PHASES) or not np.all(np.isfinite(times)):
-        raise common.BenchError("each cycle needs five finite edge times, ph0 to ph360")
-    spacings = np.mean(np.diff(times, axis=1), axis=0) * 1e12
-    delay = float(np.mean(times[:, -1] - times[:, 0])) * 1e12
-    errors = spacings - delay / 4
-    return [float(value) for value in spacings], delay, [float(value) for value in errors], float(np.max(np.abs(errors)))
+    return decks.report(figures, clock)
 
 
 def quad_nominal(ph0_edges, edges, period, start, cycles=OPEN_CYCLES):
@@ -881,9 +697,9 @@ def quad_nominal(ph0_edges, edges, period, start, cycles=OPEN_CYCLES):
     zero = zero[zero > start][:cycles]
     if zero.size < cycles:
         raise common.BenchError(f"only {zero.size} 0-degree edges after {start:.3e} s, {cycles} needed")
-    spacings, delay, errors, worst = quadrature([edge_through_line(edge, edges, period) for edge in zero])
+    spacings, delay, errors, worst = decks.quadrature([decks.edge_through_line(edge, edges, period) for edge in zero])
     figures = {}
-    for name, spacing, error in zip(PHASES[1:], spacings, errors):
+    for name, spacing, error in zip(decks.PHASE_NAMES[1:], spacings, errors):
         figures[f"quad_spacing_{name[2:]}_ps"] = spacing
         figures[f"quad_error_{name[2:]}_ps"] = error
     figures["quad_delay_ps"] = delay
@@ -891,28 +707,21 @@ def quad_nominal(ph0_edges, edges, period, start, cycles=OPEN_CYCLES):
     return figures
 
 
-def phase_edges(table, vdd):
-    """Mid-supply crossings of ph0 to ph360."""
-    return {name: lm.crossings(table["time"], table[f"v({name})"], vdd / 2) for name in PHASES}
-
-
 def open_check(cor, period, code, vernier, folder, step=None):
     """Ten open-loop cycles on transistors at a code: error, power, tap duties and edge counts."""
-    import stage
-
     folder.mkdir(parents=True, exist_ok=True)
-    std_cells(folder)
-    start = T_START + (HOLD_CYCLES + OPEN_SETTLE_CYCLES) * period
+    decks.std_cells(folder)
+    start = decks.T_START + (HOLD_CYCLES + OPEN_SETTLE_CYCLES) * period
     stop = start + (OPEN_CYCLES + 1) * period
     common.run_ngspice(check_deck(cor, period, code, vernier, folder, stop, step), folder, "check")
     table = lm.read_table(folder / "check.txt", ["v(ph0)", "v(ph360)", "i(vdd)"])
     vdd = cor["vdd"]
     t = table["time"]
-    edges = phase_edges(table, vdd)
+    edges = decks.phase_edges(table, vdd)
     ph0, ph360 = edges["ph0"], edges["ph360"]
-    odd, runts = phase_faults(table, t > T_START + (HOLD_CYCLES + 1) * period, vdd, period)
+    odd, runts = phase_faults(table, t > decks.T_START + (HOLD_CYCLES + 1) * period, vdd, period)
     signed = lm.update_errors_ps(ph0, ph360, ph0[(ph0 > start)][:OPEN_CYCLES] + period, period)
-    duties = {name: stage.high_fraction(t, table[f"v({name})"], vdd / 2, start, stop) for name in PHASES}
+    duties = {name: decks.high_fraction(t, table[f"v({name})"], vdd / 2, start, stop) for name in decks.PHASE_NAMES}
     return {
         **quad_nominal(ph0, edges, period, start),
         "frozen_error_ps": lm.frozen_error_ps(ph0, ph360, period, start, OPEN_CYCLES),
@@ -924,23 +733,6 @@ def open_check(cor, period, code, vernier, folder, step=None):
     }
 
 
-def open_core(folder, source=ROOT / "spice" / "core.spice"):
-    """The core's own netlist as subcircuit core_open, with codecap loading at every reference edge
-    in place of div8's load window."""
-    text = Path(source).read_text()
-    # vref is already defined by the core that bench_lines includes
-    edits = [(".include vref.spice\n", ""), (".subckt core ", ".subckt core_open "),
-             ("xcodecap clk load ", "xcodecap clk vdd ")]
-    for old, new in edits:
-        count = text.count(old)
-        if count != 1:
-            raise common.BenchError(f"{source} holds {old.strip()!r} {count} times, not once")
-        text = text.replace(old, new)
-    path = Path(folder) / "core_open.spice"
-    path.write_text(text)
-    return path
-
-
 def line_schedule(codes, period):
     """Reference edge read at each code, and the times at which the code pins change. A code
     reaches codecap's pins in the low half before the edge that loads it, and the edge after that
@@ -950,23 +742,21 @@ def line_schedule(codes, period):
     first = LINE_HOLD_CYCLES + 2
     reads = {code: first + LINE_CYCLES * index for index, code in enumerate(codes)}
     changes = [(0.0, codes[0])]
-    changes += [(T_START + (reads[code] - 1.4) * period, code) for code in codes[1:]]
+    changes += [(decks.T_START + (reads[code] - 1.4) * period, code) for code in codes[1:]]
     return reads, changes
 
 
 def line_deck(cor, period, folder, codes, step):
     """The core without its logic, open loop, the line released after LINE_HOLD_CYCLES and the code
     pins stepping through codes, through the kit buffers that the logic drives them with."""
-    import stage
-
     vdd = cor["vdd"]
     reads, changes = line_schedule(codes, period)
-    stop = T_START + (max(reads.values()) + 1.75) * period
-    core = [f".include {open_core(folder)}",
-            f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(LOGIC_IN)} "
+    stop = decks.T_START + (max(reads.values()) + 1.75) * period
+    core = [f".include {decks.open_core(folder)}",
+            f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(decks.LOGIC_IN)} "
             + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core_open"]
 
-    levels = [stage.code_bits(code, 0) for _, code in changes]
+    levels = [decks.code_bits(code, 0) for _, code in changes]
     values = []
     for bit in range(13):
         points = [f"0 {levels[0][bit] * vdd:g}"]
@@ -974,9 +764,9 @@ def line_deck(cor, period, folder, codes, step):
             points.append(f"{when:.6g} {before[bit] * vdd:g} {when + 100e-12:.6g} {after[bit] * vdd:g}")
         values.append(f"pwl({' '.join(points)})")
 
-    text = driven_core("* drover-phase line alone: the core without its logic, a code every few cycles", cor,
-                       period, folder, core, codes[0], 0, values, T_START + LINE_HOLD_CYCLES * period, step, stop,
-                       "line.txt", ["ref", "ph0", "ph360"])
+    text = decks.driven_core("* drover-phase line alone: the core without its logic, a code every few cycles", cor,
+                             period, folder, core, codes[0], 0, values, decks.T_START + LINE_HOLD_CYCLES * period,
+                             step, stop, "line.txt", ["ref", "ph0", "ph360"])
     return text, reads
 
 
@@ -990,7 +780,7 @@ def line_reads(table, vdd, period, reads):
         raise common.BenchError("the line alone gave no 360-degree edge")
     line = {}
     for code, edge in reads.items():
-        begin = T_START + edge * period
+        begin = decks.T_START + edge * period
         zero = ph0[(ph0 > begin) & (ph0 <= begin + period)]
         if zero.size != 1:
             raise common.BenchError(f"{zero.size} 0-degree edges in reference cycle {edge} (code {code})")
@@ -1010,12 +800,12 @@ def line_reads(table, vdd, period, reads):
     return line
 
 
-def line_alone(cor, period, codes, folder, step=CLOSED_STEP):
+def line_alone(cor, period, codes, folder, step=decks.CLOSED_STEP):
     """The line on its own at each code (ns), in one run at the closed loop's step, so that the model
     meets the closed loop's own step error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    std_cells(folder)
+    decks.std_cells(folder)
     text, reads = line_deck(cor, period, folder, codes, step)
     common.run_ngspice(text, folder, "line")
     table = lm.read_table(folder / "line.txt", ["v(ph0)", "v(ph360)"])
@@ -1053,33 +843,6 @@ def read_line(cor, period, folder, table, band):
 
 def phase(text):
     print(f"lock bench: {text}", file=sys.stderr, flush=True)
-
-
-def report(figures, clock=None):
-    if clock is not None:
-        for name, seconds in clock.spent.items():
-            figures[f"cpu_{name}_s"] = seconds
-    figures["cpu_s"] = Clock.now()
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    print(summary(figures))
-    return 0
-
-
-def summary(figures):
-    """One closing line for a person following the run."""
-    parts = []
-    for label, key, unit in (("locked", "locked", ""), ("line lock code", "line_lock_code", ""),
-                             ("start code", "start_code", ""), ("line residual", "line_residual_ps", " ps"),
-                             ("lock update", "closed_lock_update", ""),
-                             ("settled code", "settle_frozen_code", ""), ("vernier bits", "settle_frozen_vernier_bits", ""),
-                             ("frozen error", "frozen_error_ps", " ps"), ("closed core", "closed_core_mw", " mW"),
-                             ("open core", "open_core_mw", " mW"), ("model trajectory", "trajectory_pct", " %"),
-                             ("model edge", "edge_pct", " %"), ("CPU", "cpu_s", " s")):
-        if key in figures:
-            value = figures[key]
-            parts.append(f"{label} {value:.4g}{unit}" if isinstance(value, float) else f"{label} {value}{unit}")
-    return "summary: " + ", ".join(parts)
 
 
 if __name__ == "__main__":

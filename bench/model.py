@@ -4,21 +4,20 @@ the C++ loop model and the bring-up code."""
 
 import argparse
 import concurrent.futures
-import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import decks  # noqa: E402
+import loopmodel  # noqa: E402
 from common import BenchError  # noqa: E402
+from detector import measure_detector  # noqa: E402
 
 ROOT = common.ROOT
-CODES = 512
-PHASES = ["ph0", "ph90", "ph180", "ph270", "ph360"]
 DUTY_FREQUENCY = 600e6
 VERNIER_CODE = 0
 # the stage train's high time at coarse 0 is cut from bench stage's 700 ps to 400 ps at tt and ff,
@@ -40,39 +39,10 @@ CASE_END = re.compile(r"^case (\S+) (PASS|MISS)$")
 BRINGUP = re.compile(r"^bringup_failures = (\d+)$")
 
 
-def format_params(corner, table_ns, vernier_ps, offset_ps, gate_ps, duties, duty_input, duty_period_ps):
-    """Parameter file of the loop model. Times in ps, the table as the 0 to 360 degree delay per code."""
-    if sorted(table_ns) != list(range(CODES)):
-        raise BenchError(f"the delay table holds {len(table_ns)} codes, not all {CODES}")
-    values = [vernier_ps, offset_ps, gate_ps, duty_period_ps, duty_input] + list(table_ns.values())
-    values += [duties[name] for name in PHASES]
-    if not all(math.isfinite(value) for value in values):
-        raise BenchError("a model parameter is not a finite number")
-    lines = ["drover-model-params 1", f"corner {corner}", f"vernier_step_ps {vernier_ps:.4f}",
-             f"offset_ps {offset_ps:.4f}", f"gate_delay_ps {gate_ps:.4f}", f"duty_period_ps {duty_period_ps:.4f}",
-             f"duty_input {duty_input:.5f}"]
-    for name in PHASES:
-        widen = (duties[name] - duty_input) * duty_period_ps
-        lines.append(f"tap {name[2:]} {duties[name]:.6f} {widen:.4f}")
-    lines += [f"code {code} {table_ns[code] * 1e3:.4f}" for code in range(CODES)]
-    lines.append("end")
-    return "\n".join(lines) + "\n"
-
-
-def lock_code(table_ns, period_ns):
-    """Longest code whose line fits in one period."""
-    fitting = [code for code in table_ns if table_ns[code] <= period_ns]
-    if not fitting:
-        raise BenchError(f"no code fits in {period_ns:.3f} ns")
-    return max(fitting, key=lambda code: table_ns[code])
-
-
 def model_points():
     """Fine 0 and fine 31 of every band, each fine bit alone in the weight bands, and the vernier pair."""
-    import stage
-
-    codes = set(stage.band_points())
-    for band in stage.WEIGHT_BANDS:
+    codes = set(decks.band_points())
+    for band in decks.WEIGHT_BANDS:
         codes |= {band << 5 | 1 << bit for bit in range(5)}
     return [(code, 0) for code in sorted(codes)] + [(VERNIER_CODE, 1)]
 
@@ -81,11 +51,9 @@ def band_table(single):
     """One stage's delay (ns) at every code from {code: ns} at fine 0 and fine 31 of every band and at
     each fine bit alone in the weight bands. A bit's share of its band's span is linear in the band
     number between the weight bands, and every band scales the shares by its own span."""
-    import stage
-
     spans = {}
-    for band in range(stage.COARSE_CODES):
-        ends = [band << 5, band << 5 | stage.TOP_FINE]
+    for band in range(decks.COARSE_CODES):
+        ends = [band << 5, band << 5 | decks.TOP_FINE]
         missing = [code for code in ends if code not in single]
         if missing:
             raise BenchError(f"band {band} lacks codes {missing}")
@@ -94,13 +62,13 @@ def band_table(single):
             raise BenchError(f"band {band} is not monotonic: fine 31 is {spans[band] * 1e3:.1f} ps from fine 0")
 
     shares = {}
-    for band in stage.WEIGHT_BANDS:
+    for band in decks.WEIGHT_BANDS:
         missing = [band << 5 | 1 << bit for bit in range(5) if band << 5 | 1 << bit not in single]
         if missing:
             raise BenchError(f"weight band {band} lacks codes {missing}")
         shares[band] = [(single[band << 5 | 1 << bit] - single[band << 5]) / spans[band] for bit in range(5)]
 
-    low, high = stage.WEIGHT_BANDS
+    low, high = decks.WEIGHT_BANDS
     total = sum(1 << bit for bit in range(5))
     table = {}
     for band, span in spans.items():
@@ -109,7 +77,7 @@ def band_table(single):
         # the bits need not add up to fine 31, so the rest is spread over them by weight
         rest = 1 - sum(share)
         weights = [span * (part + rest * (1 << bit) / total) for bit, part in enumerate(share)]
-        for fine in range(stage.FINE_CODES):
+        for fine in range(decks.FINE_CODES):
             table[band << 5 | fine] = single[band << 5] + sum(weights[bit] for bit in range(5) if fine >> bit & 1)
     return table
 
@@ -127,9 +95,6 @@ def line_table(measured):
 def measure(folder, cor):
     """Delay table, vernier step, detector and tap duties at one corner. The table is four times one
     stage in the line."""
-    import sampler
-    import stage
-
     folder = Path(folder)
     timing = {}
 
@@ -144,41 +109,26 @@ def measure(folder, cor):
     # operating point and the preload at its first code; the duty run waits for the whole table, so
     # it runs once, at the lock code
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        detector_run = pool.submit(timed, "detector", sampler.measure_detector, folder / "detector", cor,
+        detector_run = pool.submit(timed, "detector", measure_detector, folder / "detector", cor,
                                    span=DETECTOR_SPAN, resolution=DETECTOR_RESOLUTION, clock_to_output=False)
-        high = TRAIN_HIGH.get(cor["name"], stage.STAGE_HIGH)
-        measured = timed("stage", stage.stage_sweep, model_points(), folder / "stage", cor, saved=True, high=high)
+        high = TRAIN_HIGH.get(cor["name"], decks.STAGE_HIGH)
+        measured = timed("stage", decks.stage_sweep, model_points(), folder / "stage", cor, saved=True, high=high)
         (folder / "stage.txt").write_text("".join(f"{code} {vernier} {delay:.7f}\n"
                                                   for (code, vernier), delay in sorted(measured.items())))
         table, vernier_ps = line_table(measured)
-        code = lock_code(table, period_ns)
-        duties = timed("duty", stage.tap_duty, folder / "duty", code, 0.5, period_ns * 1e-9, cor, saved=True)
+        code = loopmodel.lock_code(table, period_ns)
+        duties = timed("duty", decks.tap_duty, folder / "duty", code, 0.5, period_ns * 1e-9, cor, saved=True)
         detector = detector_run.result()
 
-    missing = [name for name in PHASES if name not in duties]
+    missing = [name for name in loopmodel.PHASES if name not in duties]
     if missing:
         raise BenchError("tap duty lacks " + ", ".join(missing))
     for key in ("offset_ps", "gate_delay_ps"):
         if key not in detector:
             raise BenchError(f"detector bench gave no {key}")
-    text = format_params(cor["name"], table, vernier_ps, detector["offset_ps"], detector["gate_delay_ps"],
-                         duties, 0.5, period_ns * 1e3)
+    text = loopmodel.format_params(cor["name"], table, vernier_ps, detector["offset_ps"], detector["gate_delay_ps"],
+                                   duties, 0.5, period_ns * 1e3)
     return text, timing
-
-
-def build(binary_dir):
-    proc = subprocess.run(["make", "--no-print-directory", "-s", "model-build", f"MODEL_BUILD={binary_dir}"],
-                          cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if proc.returncode != 0:
-        raise BenchError("model build failed:\n" + proc.stdout[-3000:])
-
-
-def run(binary, args, log):
-    proc = subprocess.run([str(binary)] + [str(arg) for arg in args], stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    with open(log, "a") as out:
-        out.write(f"$ {binary} {' '.join(str(arg) for arg in args)}\n{proc.stdout}\n")
-    return proc.returncode, proc.stdout
 
 
 def figures_from_rows(text):
@@ -239,7 +189,7 @@ def main():
     log.write_text("")
 
     binary_dir = Path(os.environ.get("MODEL_BIN") or ROOT / "build" / "model").resolve()
-    build(binary_dir)
+    loopmodel.build(binary_dir)
 
     text, timing = measure(folder, cor)
     params = folder / "params.txt"
@@ -247,7 +197,7 @@ def main():
     print("measured at " + cor["name"] + ": "
           + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in timing.items()))
 
-    code, text = run(binary_dir / "bringup", [params], log)
+    code, text = loopmodel.run(binary_dir / "bringup", [params], log)
     print(text, end="")
     failures = bringup_failures(code, text)
     if args.bringup_only:
@@ -256,14 +206,14 @@ def main():
 
     misses = []
     for name in CASES:
-        code, text = run(binary_dir / "model", ["--params", params, "--case", name], log)
+        code, text = loopmodel.run(binary_dir / "model", ["--params", params, "--case", name], log)
         outcome = case_outcome(name, code, text)
         print(f"{name}: {outcome}")
         print("\n".join(line for line in text.splitlines() if line.startswith("  ")))
         if outcome == "MISS":
             misses.append(name)
 
-    code, text = run(binary_dir / "model", ["--params", params, "--figures", "--phases", args.phases], log)
+    code, text = loopmodel.run(binary_dir / "model", ["--params", params, "--figures", "--phases", args.phases], log)
     if code != 0:
         raise BenchError(f"model figures run failed (exit {code})")
     print("\n".join(line for line in text.splitlines() if not line.startswith("  ")))

@@ -125,7 +125,7 @@ later than its deck says, and only a lock code whose neighbours lie well clear o
 (106 on the landed stage) keeps the model in step. The detector read early at code 108 when the code
 came up from 107 and late when it came down from 109: it keeps its previous decision. The detector
 deck starts pd's output latch at late (``.ic`` on pd_q and pd_late), so the offset that it gives the
-model is the threshold after a late decision. The same bisection (``sampler.measure_detector``, a
+model is the threshold after a late decision. The same bisection (``detector.measure_detector``, a
 scratch run outside the repository with that ``.ic`` swapped) read the threshold after an early
 decision at 6.80, 6.97 and 7.09 ps at tt, ss and ff, against 1.94, 2.61 and 2.33 ps after a late
 one, so the detector has about 4.5 to 4.9 ps of hysteresis. A lock code whose error lies between
@@ -162,7 +162,7 @@ the switch window. Fix: the fine driver's nfet at 1.75 um and the register clock
 
 **The minimum line and the band overlap at ss trade against each other.** With the wire estimates
 neither 1.30 ns nor 5 codes was reached. Each attempt below was read on the line at ss at codes 0, 31,
-32, 63, 224, 255 and 256 (``stage.measure_line``, schematic), as minimum line and least overlap of
+32, 63, 224, 255 and 256 (``decks.measure_line``, schematic), as minimum line and least overlap of
 bands 0/1 and 7/8:
 
 - second inverter of dcell at 1.26/3.78 um: 1.428 ns, 3.66 codes (before, 1.428 ns and 2.62 codes)
@@ -194,7 +194,7 @@ a period of at least 2.2 times the estimated stage tt passed, ff still lost the 
 lost the last edge at code 0, because the stage at fine 0 (0.370 ns at ss) is now longer than the
 bench's estimate (0.36 ns) and the run ends before that edge leaves the line. The variant's figures at ss and ff came from a copy of the bench with the train period at least 3 times
 the estimated stage and the stage estimates at fine 0 raised to 0.30, 0.40 and 0.235 ns, and those at
-tt from the copy with 2.2 times and the old estimates. bench/stage.py needs both changes. In the loop a
+tt from the copy with 2.2 times and the old estimates. bench/decks.py needs both changes. In the loop a
 stage is about a quarter of the period, so the race is this deck's, but the shrinking low pulse at ff
 is the stage's own (the first dcell nfet that evens the cell at ss makes the cell rise faster than it
 falls at ff) and was not run in the jump bench.
@@ -281,7 +281,7 @@ clock inputs and the same wire estimate on d360.
 **The detector kept its previous decision.** The strongarm's outputs sp and sn drove the nand
 set-reset latch directly, and the latch loaded them by its own state, so the threshold moved by 4.5
 to 4.9 ps with the previous decision (6.80, 6.97 and 7.09 ps at tt, ss and ff after an early decision,
-1.94, 2.61 and 2.33 ps after a late one, from ``sampler.measure_detector`` with pd's latch started
+1.94, 2.61 and 2.33 ps after a late one, from ``detector.measure_detector`` with pd's latch started
 either way, a scratch run outside the repository). A lock code whose error lay between the two
 dithered over three codes, where the model, with one threshold, dithered over two. Fix: sp and sn each
 drive one equal inverter into a nor latch, so both carry the same load at every decision. The same

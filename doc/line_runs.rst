@@ -10,8 +10,8 @@ Deck
 ----
 
 The deck is the line-alone deck of bench lock. It holds the core's own netlist without its logic
-(``lock.open_core``), with codecap loading the code at every reference edge, and every logic pin
-driven through the kit buffer that the logic drives it with (``lock.driven_core``). Inbuf, lgate,
+(``decks.open_core``), with codecap loading the code at every reference edge, and every logic pin
+driven through the kit buffer that the logic drives it with (``decks.driven_core``). Inbuf, lgate,
 the four stages and the phase buffers therefore carry the loads that they carry in
 ``spice/core.spice``, with pd_en high. The code pins change in the low half two edges before the
 edge that is read, so codecap loads each code one edge ahead and the read edge crosses the whole

@@ -19,14 +19,14 @@ readings are compared with it and never fitted (DR40).
      - How the bench measures it
      - What the model takes from it
    * - one stage at fine 0 and fine 31 of the bands near a quarter period, and the vernier unit
-     - one stage in the line with its register, codecap and the next stage as load (``stage.stage_sweep``)
+     - one stage in the line with its register, codecap and the next stage as load (``decks.stage_sweep``)
      - the band of the lock, a first lock code, and every code of the band not read on the line alone
    * - the line alone near lock
      - the core's own netlist with no logic, open loop, codecap loading the code at every reference
        edge, at the bench frequency and the closed loop's 7 ps step
      - the lock code, the start code, and the line at every code read
    * - the detector's offset and gate delay
-     - ``sampler.measure_detector``
+     - ``detector.measure_detector``
      - the detector
    * - the tap duties
      - the ten open-loop cycles at the frozen code

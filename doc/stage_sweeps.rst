@@ -554,7 +554,7 @@ LSB across bands 0 and 1.
      - Corner
      - CPU
      - Result
-   * - ``stage.stage_sweep`` at the 43 points, bench stage's settings, trains of 30 and 13 points
+   * - ``decks.stage_sweep`` at the 43 points, bench stage's settings, trains of 30 and 13 points
      - tt
      - 438 s
      - The comparison table. Band 0 spans 137.1 ps.

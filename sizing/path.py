@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import common  # noqa: E402
-import stage  # noqa: E402
+import decks  # noqa: E402
 
 CORNER_NAMES = ["tt", "ss", "ff"]
 # (code, vernier): the minimum, fine 31 with the vernier unit, and the first code of band 1
@@ -18,7 +18,7 @@ NODES = {"in": "xline.o1", "group": "xline.xs2.xmux.g{group}", "restored": "xlin
 
 
 def group_of(code):
-    return stage.gray(code // stage.FINE_CODES) >> 2
+    return decks.gray(code // decks.FINE_CODES) >> 2
 
 
 def deck(cor, code, vernier):
@@ -31,9 +31,9 @@ def deck(cor, code, vernier):
               f"vsrc src 0 pulse({vdd} 0 0.2n 100p 100p 2.5n 20n)", "rsrc src ref 50",
               "xin ref clk vdd 0 inbuf", "cclk clk 0 60f",
               "xline clk ph0 ph90 ph180 ph270 ph360 " + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 line"]
-    lines += [f"cph{phase} ph{phase} 0 46f" for phase in stage.PHASES]
-    lines += [f"vc{bit} c{bit} 0 dc {level * vdd}" for bit, level in enumerate(stage.code_bits(code, vernier))]
-    lines += stage.high_input_nodesets(vdd)
+    lines += [f"cph{phase} ph{phase} 0 46f" for phase in decks.PHASES]
+    lines += [f"vc{bit} c{bit} 0 dc {level * vdd}" for bit, level in enumerate(decks.code_bits(code, vernier))]
+    lines += decks.high_input_nodesets(vdd)
     for key, node in nodes.items():
         for direction in ("rise", "fall"):
             lines.append(f".meas tran {key}_{direction} when v({node})={vdd / 2:.4f} {direction}=1")

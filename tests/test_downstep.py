@@ -5,9 +5,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import decks  # noqa: E402
 import downstep  # noqa: E402
 import periph_wave  # noqa: E402
-import stage  # noqa: E402
 from common import BenchError  # noqa: E402
 
 VDD = 1.8
@@ -148,10 +148,10 @@ class TestWaveFile(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "plan.txt"
             with self.assertRaises(BenchError):
-                stage.Waveforms(path, ["clk", "ph0"])
+                decks.Waveforms(path, ["clk", "ph0"])
             path.write_text("0 1.8 1.8\n1e-12 1.8 x\n2e-12 1.8 1.8\n")
             with self.assertRaises(BenchError):
-                stage.Waveforms(path, ["clk", "ph0"])
+                decks.Waveforms(path, ["clk", "ph0"])
 
     def test_short_wave_raises(self):
         with self.assertRaises(periph_wave.WaveError):

@@ -7,8 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import common  # noqa: E402
+import decks  # noqa: E402
 import line  # noqa: E402
-import lock  # noqa: E402
 import lockmeas as lm  # noqa: E402
 
 PERIOD = 1 / 600e6
@@ -30,15 +30,15 @@ def write_waves(folder, spacings_ps, drop=None, highs_ps=(700, 600, 800, 650, 75
     """A line.txt of the single read of the bench: ph0 rises 330 ps after reference edge 1 and each
     later phase one spacing after the one before; every phase has its own high time, so a read on
     falling edges gives other spacings."""
-    t = np.arange(0, lock.T_START + 3 * PERIOD, 1e-12)
-    start = lock.T_START + PERIOD + 330e-12
+    t = np.arange(0, decks.T_START + 3 * PERIOD, 1e-12)
+    start = decks.T_START + PERIOD + 330e-12
     times = np.concatenate([[start], start + np.cumsum(np.asarray(spacings_ps) * 1e-12)])
     columns = [t]
-    for index, name in enumerate(lock.PHASES):
+    for index, name in enumerate(decks.PHASE_NAMES):
         rises = [] if name == drop else [times[index]]
         columns.append(pulses(t, rises, [highs_ps[index] * 1e-12]))
     path = Path(folder) / "line.txt"
-    head = "time " + " ".join(f"v({name})" for name in lock.PHASES)
+    head = "time " + " ".join(f"v({name})" for name in decks.PHASE_NAMES)
     np.savetxt(path, np.column_stack(columns), header=head, comments="")
     return path
 
@@ -73,9 +73,9 @@ class Spacing(unittest.TestCase):
             self.assertAlmostEqual(figures["spacing_error_360_ps"], last, delta=0.05)
 
     def test_largest_positive_and_negative(self):
-        self.assertAlmostEqual(lock.quadrature([[0, 425e-12, 830e-12, 1245e-12, 1660e-12]])[3], 10.0, places=6)
-        self.assertAlmostEqual(lock.quadrature([[0, 405e-12, 830e-12, 1245e-12, 1660e-12]])[3], 10.0, places=6)
-        self.assertEqual(lock.quadrature([[0, 405e-12, 830e-12, 1245e-12, 1660e-12]])[2][0] < 0, True)
+        self.assertAlmostEqual(decks.quadrature([[0, 425e-12, 830e-12, 1245e-12, 1660e-12]])[3], 10.0, places=6)
+        self.assertAlmostEqual(decks.quadrature([[0, 405e-12, 830e-12, 1245e-12, 1660e-12]])[3], 10.0, places=6)
+        self.assertEqual(decks.quadrature([[0, 405e-12, 830e-12, 1245e-12, 1660e-12]])[2][0] < 0, True)
 
     def test_missing_edge(self):
         for name in ("ph0", "ph270", "ph360"):
@@ -100,11 +100,11 @@ class Spacing(unittest.TestCase):
 
     def test_bad_cycles(self):
         with self.assertRaises(common.BenchError):
-            lock.quadrature([])
+            decks.quadrature([])
         with self.assertRaises(common.BenchError):
-            lock.quadrature([[0, 1e-10, 2e-10, 3e-10]])
+            decks.quadrature([[0, 1e-10, 2e-10, 3e-10]])
         with self.assertRaises(common.BenchError):
-            lock.quadrature([[0, 1e-10, float("nan"), 3e-10, 4e-10]])
+            decks.quadrature([[0, 1e-10, float("nan"), 3e-10, 4e-10]])
 
 
 class Search(unittest.TestCase):
@@ -141,14 +141,14 @@ class Search(unittest.TestCase):
         changes = line.schedule([63, 45, 32], PERIOD)
         self.assertEqual(changes[0], (0.0, 63))
         # the code read at reference edge 2 changes 0.6 of a period after edge 0
-        self.assertAlmostEqual(changes[1][0], lock.T_START + 0.6 * PERIOD, places=15)
-        self.assertAlmostEqual(changes[2][0], lock.T_START + 1.6 * PERIOD, places=15)
+        self.assertAlmostEqual(changes[1][0], decks.T_START + 0.6 * PERIOD, places=15)
+        self.assertAlmostEqual(changes[2][0], decks.T_START + 1.6 * PERIOD, places=15)
         self.assertEqual([code for _, code in changes], [63, 45, 32])
 
     def test_deck(self):
         cor = dict(common.CORNERS["tt"], name="tt")
         with tempfile.TemporaryDirectory() as folder:
-            lock.std_cells(folder)
+            decks.std_cells(folder)
             text = line.line_deck(cor, PERIOD, folder, [49], 7e-12, line.MEASURE_TAIL)
         self.assertEqual(text.count("\n.ic v(xcore.xlgate.a)=1.8 v(xcore.xlgate.ab)=0 v(xcore.xlgate.c)=0 "
                                     "v(xcore.xlgate.hold)=1.8\n"), 1)
@@ -157,7 +157,7 @@ class Search(unittest.TestCase):
         self.assertEqual(text.count("\n.option noopiter\n.option method=trap\n"), 1)
         self.assertNotIn("wrdata", text)
         self.assertIn("set num_threads=1", text)
-        stop = lock.T_START + 2 * PERIOD + line.MEASURE_TAIL
+        stop = decks.T_START + 2 * PERIOD + line.MEASURE_TAIL
         self.assertIn(f".tran 7e-12 {stop} 0 7e-12", text)
         # code 49 is band 1 (Gray 1) at fine 17: d0, d4 and d5 high
         for bit in range(13):
@@ -169,12 +169,11 @@ class Search(unittest.TestCase):
         values = line.code_values(line.schedule([63, 45, 32], PERIOD), VDD)
         self.assertEqual([len(points) for points in values], [10] * 13)
         levels = {bit: [points[1], points[5], points[9]] for bit, points in enumerate(values)}
-        import stage
         for index, code in enumerate([63, 45, 32]):
-            for bit, level in enumerate(stage.code_bits(code, 0)):
+            for bit, level in enumerate(decks.code_bits(code, 0)):
                 self.assertAlmostEqual(levels[bit][index], level * VDD)
-        self.assertAlmostEqual(values[0][2], lock.T_START + 0.6 * PERIOD, places=15)
-        self.assertAlmostEqual(values[0][4], lock.T_START + 0.6 * PERIOD + 100e-12, places=15)
+        self.assertAlmostEqual(values[0][2], decks.T_START + 0.6 * PERIOD, places=15)
+        self.assertAlmostEqual(values[0][4], decks.T_START + 0.6 * PERIOD + 100e-12, places=15)
 
 
 class Measure(unittest.TestCase):
@@ -196,25 +195,25 @@ class Measure(unittest.TestCase):
 
     def test_first_code_kept(self):
         calls = self.fake({49: 1657.5})
-        code, times, offset, runs = line.measure(PERIOD, "unused", 49, 17.0, lock.Clock())
+        code, times, offset, runs = line.measure(PERIOD, "unused", 49, 17.0, decks.Clock())
         self.assertEqual((code, runs, calls), (49, 1, [49]))
         self.assertAlmostEqual(offset, (PERIOD * 1e12 - 1657.5) / 17.0, places=6)
 
     def test_moved_once(self):
         # 1620 ps is 2.7 codes short at 17 ps a code: the read moves to code 52
         calls = self.fake({49: 1620.0, 52: 1670.0})
-        code, times, offset, runs = line.measure(PERIOD, "unused", 49, 17.0, lock.Clock())
+        code, times, offset, runs = line.measure(PERIOD, "unused", 49, 17.0, decks.Clock())
         self.assertEqual((code, runs, calls), (52, 2, [49, 52]))
         self.assertLess(abs(offset), 1.5)
 
     def test_still_far(self):
         self.fake({49: 1620.0, 52: 1630.0})
         with self.assertRaises(common.BenchError):
-            line.measure(PERIOD, "unused", 49, 17.0, lock.Clock())
+            line.measure(PERIOD, "unused", 49, 17.0, decks.Clock())
         # a move that would leave the band
         self.fake({62: 1500.0})
         with self.assertRaises(common.BenchError):
-            line.measure(PERIOD, "unused", 62, 17.0, lock.Clock())
+            line.measure(PERIOD, "unused", 62, 17.0, decks.Clock())
 
 
 class FakeLibrary:

@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import common  # noqa: E402
+import decks  # noqa: E402
 import lock  # noqa: E402
 
 PERIOD = 1 / 600e6
@@ -21,23 +22,23 @@ def band_ends(starts, span=0.120):
 class LockPoint(unittest.TestCase):
     def test_deepest_band(self):
         # a quarter period at 600 MHz is 416.7 ps: 22.4 codes into band 1, 1.7 into band 2
-        band, fine = lock.band_position(band_ends({0: 0.25, 1: 0.33, 2: 0.41, 3: 0.49}), PERIOD)
+        band, fine = decks.band_position(band_ends({0: 0.25, 1: 0.33, 2: 0.41, 3: 0.49}), PERIOD)
         self.assertEqual(band, 1)
         self.assertAlmostEqual(fine, 22.39, places=2)
 
     def test_deeper_band_above(self):
         # now 12.1 codes into band 2 and 8.6 into band 1: the higher band wins
-        band, fine = lock.band_position(band_ends({1: 0.33, 2: 0.37, 3: 0.49}), PERIOD)
+        band, fine = decks.band_position(band_ends({1: 0.33, 2: 0.37, 3: 0.49}), PERIOD)
         self.assertEqual(band, 2)
         self.assertAlmostEqual(fine, 12.06, places=2)
 
     def test_no_band_or_garbled(self):
         with self.assertRaises(common.BenchError):
-            lock.band_position(band_ends({0: 0.10, 1: 0.20}), PERIOD)
+            decks.band_position(band_ends({0: 0.10, 1: 0.20}), PERIOD)
         with self.assertRaises(common.BenchError):
-            lock.band_position({}, PERIOD)
+            decks.band_position({}, PERIOD)
         with self.assertRaises(common.BenchError):
-            lock.band_position({32: 0.45, 63: 0.40}, PERIOD)
+            decks.band_position({32: 0.45, 63: 0.40}, PERIOD)
 
     def test_lock_and_start(self):
         table = {(1 << 5) | fine: 0.33 + 0.0039 * fine for fine in range(18, 27)}
@@ -146,13 +147,13 @@ class LineAlone(unittest.TestCase):
         vdd = 1.8
         reads, _ = lock.line_schedule(self.codes, PERIOD)
         last = max(reads.values())
-        t = np.arange(0, lock.T_START + (last + 3) * PERIOD, 1e-12)
+        t = np.arange(0, decks.T_START + (last + 3) * PERIOD, 1e-12)
         ph0 = np.zeros_like(t)
         ph360 = np.zeros_like(t)
         code = self.codes[0]
         for edge in range(lock.LINE_HOLD_CYCLES + 2, last + 2):
             code = next((c for c, read in reads.items() if read == edge), code)
-            zero = lock.T_START + edge * PERIOD + 200e-12
+            zero = decks.T_START + edge * PERIOD + 200e-12
             ph0[(t >= zero) & (t < zero + PERIOD / 2)] = vdd
             if edge != drop:
                 ph360[(t >= zero + delays[code]) & (t < zero + delays[code] + PERIOD / 2)] = vdd
@@ -164,7 +165,7 @@ class LineAlone(unittest.TestCase):
         self.assertEqual(reads, {20: first, 21: first + 2, 22: first + 4})
         self.assertEqual(changes[0], (0.0, 20))
         # code 21 changes in the low half of the cycle two edges before its read edge
-        self.assertAlmostEqual(changes[1][0], lock.T_START + (first + 0.6) * PERIOD, places=15)
+        self.assertAlmostEqual(changes[1][0], decks.T_START + (first + 0.6) * PERIOD, places=15)
         self.assertEqual([code for _, code in changes], self.codes)
 
     def test_known_delays(self):
@@ -197,7 +198,7 @@ class LineAlone(unittest.TestCase):
     def test_open_core(self):
         import tempfile
         with tempfile.TemporaryDirectory() as folder:
-            text = lock.open_core(folder).read_text()
+            text = decks.open_core(folder).read_text()
             self.assertIn(".subckt core_open ", text)
             self.assertIn("xcodecap clk vdd ", text)
             self.assertNotIn(".include vref.spice", text)
@@ -205,7 +206,7 @@ class LineAlone(unittest.TestCase):
             garbled = Path(folder) / "core.spice"
             garbled.write_text(text)
             with self.assertRaises(common.BenchError):
-                lock.open_core(Path(folder) / "again", garbled)
+                decks.open_core(Path(folder) / "again", garbled)
 
 
 class QuadNominal(unittest.TestCase):
@@ -213,13 +214,13 @@ class QuadNominal(unittest.TestCase):
 
     def edges(self, cycles=12, drop=None):
         import numpy as np
-        start = lock.T_START + 6 * PERIOD
+        start = decks.T_START + 6 * PERIOD
         spacings = np.array([428e-12, 412e-12, 414e-12, 406e-12])
-        edges = {name: [] for name in lock.PHASES}
+        edges = {name: [] for name in decks.PHASE_NAMES}
         for cycle in range(cycles):
             wobble = np.array([1, -1, 1, -1]) * (1e-12 if cycle % 2 else -1e-12)
             times = start + cycle * PERIOD + 200e-12 + np.concatenate([[0], np.cumsum(spacings + wobble)])
-            for name, time in zip(lock.PHASES, times):
+            for name, time in zip(decks.PHASE_NAMES, times):
                 if (name, cycle) != drop:
                     edges[name].append(time)
         return start, {name: np.array(times) for name, times in edges.items()}
@@ -239,7 +240,7 @@ class QuadNominal(unittest.TestCase):
         start, edges = self.edges()
         # the same edges mirrored in time: spacings 406, 414, 412, 428, the largest error now last
         mirror = {name: np.sort(2 * start + 20 * PERIOD - edges[other])
-                  for name, other in zip(lock.PHASES, reversed(lock.PHASES))}
+                  for name, other in zip(decks.PHASE_NAMES, reversed(decks.PHASE_NAMES))}
         begin = 2 * start + 20 * PERIOD - edges["ph360"].max() - 1e-12
         figures = lock.quad_nominal(mirror["ph0"], mirror, PERIOD, begin)
         self.assertAlmostEqual(figures["quad_error_360_ps"], 13.0, places=6)
@@ -301,15 +302,15 @@ class Closed(unittest.TestCase):
         import numpy as np
         period = 1 / 600e6
         vdd = 1.8
-        release = lock.T_START + 16 * period
-        t = np.arange(0, lock.T_START + 60 * period, 1e-12)
+        release = decks.T_START + 16 * period
+        t = np.arange(0, decks.T_START + 60 * period, 1e-12)
 
         def square(delay, cycle, start=0.0):
             phase = np.mod(t - delay, cycle)
             return np.where((t >= start) & (phase < cycle / 2), vdd, np.where(t < start, vdd, 0.0))
 
-        clock = square(lock.T_START, 8 * period)
-        rises = lock.T_START + 8 * period * np.arange(1, 8)
+        clock = square(decks.T_START, 8 * period)
+        rises = decks.T_START + 8 * period * np.arange(1, 8)
         codes = [0, 0, 100, 101, 102, 101, 102, 102]
         lates = [0, 0, 30e-12, 20e-12, 10e-12, 20e-12, 10e-12, 10e-12]
         bits = {name: np.zeros_like(t) for name in lock.CODE_BITS}
@@ -320,7 +321,7 @@ class Closed(unittest.TestCase):
             word = lm_word(codes[index])
             for bit, name in enumerate(lock.CODE_BITS):
                 bits[name][span] = vdd * ((word >> (8 - bit)) & 1)
-            ph360[span] = square(lock.T_START + lates[index], period, release)[span]
+            ph360[span] = square(decks.T_START + lates[index], period, release)[span]
             previous = stop
         lock_level = np.where(t > rises[3] + 0.1e-9, vdd, 0.0)
         if lock_falls:
@@ -329,11 +330,11 @@ class Closed(unittest.TestCase):
         pd_late = np.where((t > rises[2] - 700e-12) & (t < rises[4] - 900e-12), vdd, 0.0)
         if flat_pd:
             pd_late = np.zeros_like(t)
-        table = {"time": t, "v(clk_loop_l)": clock, "v(ph0)": square(lock.T_START, period, release),
+        table = {"time": t, "v(clk_loop_l)": clock, "v(ph0)": square(decks.T_START, period, release),
                  "v(ph360)": ph360, "v(lock)": lock_level, "v(line_en)": np.where(t > release - 1e-9, vdd, 0.0),
                  "v(pd_late)": pd_late, "i(vdd)": np.full_like(t, -1e-3)}
         for name in ("ph90", "ph180", "ph270"):
-            table[f"v({name})"] = square(lock.T_START + period / 4, period, release)
+            table[f"v({name})"] = square(decks.T_START + period / 4, period, release)
         for name in lock.CODE_BITS:
             table[f"v({name}_a)"] = bits[name]
         return table, period

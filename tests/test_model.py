@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import loopmodel  # noqa: E402
 import model  # noqa: E402
 from common import BenchError  # noqa: E402
 
@@ -99,27 +100,27 @@ class TestModelBuild(unittest.TestCase):
 
 class TestParameterFile(unittest.TestCase):
     def duties(self):
-        return {name: 0.5 for name in model.PHASES}
+        return {name: 0.5 for name in loopmodel.PHASES}
 
     def test_widening_follows_duty(self):
         duties = self.duties()
         duties["ph270"] = 0.53
-        text = model.format_params("tt", linear_table(), 5.8, -4, 98, duties, 0.5, 1666.667)
+        text = loopmodel.format_params("tt", linear_table(), 5.8, -4, 98, duties, 0.5, 1666.667)
         self.assertIn("tap 270 0.530000 50.0000", text)
         self.assertIn("code 511 ", text)
         self.assertTrue(text.endswith("end\n"))
 
     def test_table_in_ps(self):
-        text = model.format_params("tt", linear_table(), 5.8, -4, 98, self.duties(), 0.5, 1666.667)
+        text = loopmodel.format_params("tt", linear_table(), 5.8, -4, 98, self.duties(), 0.5, 1666.667)
         self.assertIn("code 0 1045.0000", text)
 
     def test_incomplete_or_bad_values_fail(self):
         table = linear_table()
         del table[511]
         with self.assertRaises(BenchError):
-            model.format_params("tt", table, 5.8, -4, 98, self.duties(), 0.5, 1666.667)
+            loopmodel.format_params("tt", table, 5.8, -4, 98, self.duties(), 0.5, 1666.667)
         with self.assertRaises(BenchError):
-            model.format_params("tt", linear_table(), math.nan, -4, 98, self.duties(), 0.5, 1666.667)
+            loopmodel.format_params("tt", linear_table(), math.nan, -4, 98, self.duties(), 0.5, 1666.667)
 
     def test_line_table_is_four_stages(self):
         # a stage of 250 ps plus 80 ps a band and fine bits worth 1, 2, 4, 8 and 16 ps
@@ -212,11 +213,11 @@ class TestLockCode(unittest.TestCase):
     def test_lock_code_by_delay(self):
         table = {code: 10.0 for code in range(512)}
         table[40], table[70] = 1.60, 1.65
-        self.assertEqual(model.lock_code(table, 1.6667), 70)
+        self.assertEqual(loopmodel.lock_code(table, 1.6667), 70)
         table[40], table[70] = 1.65, 1.60
-        self.assertEqual(model.lock_code(table, 1.6667), 40)
+        self.assertEqual(loopmodel.lock_code(table, 1.6667), 40)
         with self.assertRaises(BenchError):
-            model.lock_code(table, 1.0)
+            loopmodel.lock_code(table, 1.0)
 
 
 class TestModelOutput(unittest.TestCase):

@@ -6,6 +6,7 @@ from pathlib import Path
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
+import detector  # noqa: E402
 import periph_wave as wave  # noqa: E402
 import sampler  # noqa: E402
 
@@ -63,7 +64,7 @@ def lock_table(gated=2.6 * NS):
     table["xhc.gate"] = pulses(grid, [2.58 * NS], 1.0 * NS)
     table["xhc.c0i"] = pulses(grid, [0.55 * NS, 2.55 * NS, 4.55 * NS], 1.0 * NS)
     table["xhc.c180i"] = pulses(grid, [1.55 * NS, 3.55 * NS, 5.55 * NS], 1.0 * NS)
-    for name in sampler.SAMPLERS:
+    for name in detector.SAMPLERS:
         table[f"{name}.sp"] = square(grid, [gated + 50 * PS, gated + 0.9 * NS], start=1)
         table[f"{name}.sn"] = square(grid, [], start=1)
     return table
@@ -71,10 +72,10 @@ def lock_table(gated=2.6 * NS):
 
 class Judge(unittest.TestCase):
     def setUp(self):
-        self.case = sampler.Case("lock", 1 / PERIOD, 0.5)
+        self.case = detector.Case("lock", 1 / PERIOD, 0.5)
 
     def test_known_lock(self):
-        result = sampler.judge(lock_table(), self.case, VDD)
+        result = detector.judge(lock_table(), self.case, VDD)
         self.assertEqual(result["pattern"], (0, 1, 1, 0))
         self.assertEqual(result["pd_late"], 0)
         self.assertAlmostEqual(result["gate_delay"] / PS, 100, delta=1)
@@ -87,7 +88,7 @@ class Judge(unittest.TestCase):
         self.assertFalse(sampler.pattern_wrong("lock", result["pattern"]))
 
     def test_late_gate_doubles_the_delay(self):
-        result = sampler.judge(lock_table(gated=2.7 * NS), self.case, VDD)
+        result = detector.judge(lock_table(gated=2.7 * NS), self.case, VDD)
         self.assertAlmostEqual(result["gate_delay"] / PS, 200, delta=1)
         self.assertAlmostEqual(result["margin_h90"] / PS, 300, delta=1)
 
@@ -95,39 +96,39 @@ class Judge(unittest.TestCase):
         table = lock_table()
         del table["xhc.gate"]
         with self.assertRaises((wave.WaveError, KeyError)):
-            sampler.judge(table, self.case, VDD)
+            detector.judge(table, self.case, VDD)
 
     def test_sampler_that_never_evaluates(self):
         table = lock_table()
         table["xh90.sp"] = [VDD] * len(table["time"])
         with self.assertRaises(wave.WaveError):
-            sampler.judge(table, self.case, VDD)
+            detector.judge(table, self.case, VDD)
 
     def test_flat_outputs_raise(self):
         table = lock_table()
         for name in ("pd_late", "h90", "h270", "t90", "t270"):
             table[name] = square(table["time"], [])
         with self.assertRaises(wave.WaveError):
-            sampler.judge(table, self.case, VDD)
+            detector.judge(table, self.case, VDD)
 
     def test_settle_from_the_last_move(self):
         # the read is at the reference edge at 4.2 ns, and the figure counts from the output that moved last
         early = lock_table()
         early["t90"] = square(early["time"], [2.8 * NS])
-        self.assertAlmostEqual(sampler.judge(early, self.case, VDD)["settle"] / PS, 1400, delta=1)
+        self.assertAlmostEqual(detector.judge(early, self.case, VDD)["settle"] / PS, 1400, delta=1)
         late = lock_table()
         late["h270"] = square(late["time"], [3.0 * NS])
-        self.assertAlmostEqual(sampler.judge(late, self.case, VDD)["settle"] / PS, 1200, delta=1)
+        self.assertAlmostEqual(detector.judge(late, self.case, VDD)["settle"] / PS, 1200, delta=1)
 
     def test_second_gated_edge(self):
         table = lock_table()
         table["gclk"] = pulses(table["time"], [0.6 * NS, 2.6 * NS], 0.9 * NS)
         with self.assertRaises(wave.WaveError):
-            sampler.judge(table, self.case, VDD)
+            detector.judge(table, self.case, VDD)
 
     def test_garbled_file(self):
         with self.assertRaises(wave.WaveError):
-            wave.read_table(CASES / "sampler_garbled.txt", sampler.VECTORS)
+            wave.read_table(CASES / "sampler_garbled.txt", detector.VECTORS)
 
 
 class Patterns(unittest.TestCase):
@@ -149,7 +150,7 @@ class Patterns(unittest.TestCase):
 
     def test_unknown_kind(self):
         with self.assertRaises(ValueError):
-            sampler.Case("5t", 500e6, 0.5)
+            detector.Case("5t", 500e6, 0.5)
 
 
 class Worst(unittest.TestCase):
@@ -176,25 +177,25 @@ class Worst(unittest.TestCase):
             self.assertAlmostEqual(worst["lock"] / PS, 100)
 
     def test_nearest(self):
-        self.assertAlmostEqual(sampler.nearest([1.0, 4.0], 3.0, 10.0), 1.0)
-        self.assertAlmostEqual(sampler.nearest([4.0, 1.0], 3.0, 10.0), 1.0)
-        self.assertAlmostEqual(sampler.nearest([], 3.0, 10.0), 10.0)
+        self.assertAlmostEqual(detector.nearest([1.0, 4.0], 3.0, 10.0), 1.0)
+        self.assertAlmostEqual(detector.nearest([4.0, 1.0], 3.0, 10.0), 1.0)
+        self.assertAlmostEqual(detector.nearest([], 3.0, 10.0), 10.0)
 
 
 class Detector(unittest.TestCase):
     """The offset search around a stand-in for the simulation."""
 
     def setUp(self):
-        self.saved_run, self.saved_ngspice = sampler.detector_run, sampler.common.run_ngspice
+        self.saved_run, self.saved_ngspice = detector.detector_run, sampler.common.run_ngspice
         self.scratch = tempfile.TemporaryDirectory()
         self.folder = Path(self.scratch.name)
 
     def tearDown(self):
-        sampler.detector_run, sampler.common.run_ngspice = self.saved_run, self.saved_ngspice
+        detector.detector_run, sampler.common.run_ngspice = self.saved_run, self.saved_ngspice
         self.scratch.cleanup()
 
     def stand_in(self, tie, inverted=False):
-        def run(folder, cor, skew, frequency, tag, step=sampler.STEP):
+        def run(folder, cor, skew, frequency, tag, step=detector.STEP):
             late = int(skew > tie) ^ int(inverted)
             return {"late": late, "arrival": skew + 3 * PS, "pin": skew - 2 * PS, "gate_delay": 100 * PS,
                     "clock_to_output": 150 * PS, "settle": (400 if abs(skew - tie) < PS else 150) * PS}
@@ -202,8 +203,8 @@ class Detector(unittest.TestCase):
 
     def test_known_offset(self):
         for tie in (-7 * PS, 12 * PS):
-            sampler.detector_run = self.stand_in(tie)
-            found = sampler.measure_detector(self.folder, "tt")
+            detector.detector_run = self.stand_in(tie)
+            found = detector.measure_detector(self.folder, "tt")
             self.assertAlmostEqual(found["offset_ps"], tie / PS + 3, delta=0.25)
             self.assertAlmostEqual(found["offset_pin_ps"], tie / PS - 2, delta=0.25)
             self.assertAlmostEqual(found["gate_delay_ps"], 100)
@@ -213,21 +214,21 @@ class Detector(unittest.TestCase):
         tags = []
         stand_in = self.stand_in(5 * PS)
 
-        def run(folder, cor, skew, frequency, tag, step=sampler.STEP):
+        def run(folder, cor, skew, frequency, tag, step=detector.STEP):
             tags.append(tag)
             return stand_in(folder, cor, skew, frequency, tag, step)
-        sampler.detector_run = run
-        found = sampler.measure_detector(self.folder, "tt", span=40 * PS, resolution=0.5 * PS,
-                                         clock_to_output=False)
+        detector.detector_run = run
+        found = detector.measure_detector(self.folder, "tt", span=40 * PS, resolution=0.5 * PS,
+                                          clock_to_output=False)
         self.assertAlmostEqual(found["offset_ps"], 8, delta=0.5)
         self.assertNotIn("clock_to_output_ps", found)
         self.assertNotIn("ahead", tags)
         self.assertEqual(len(tags), 10)
 
     def test_swapped_decision_raises(self):
-        sampler.detector_run = self.stand_in(0.0, inverted=True)
+        detector.detector_run = self.stand_in(0.0, inverted=True)
         with self.assertRaises(wave.WaveError):
-            sampler.measure_detector(self.folder, "tt")
+            detector.measure_detector(self.folder, "tt")
 
     def test_power_from_the_log(self):
         sampler.common.run_ngspice = lambda text, folder, name: "hcheck_current      =  -1.000000e-05 from=  1.8e-09 to=  3.5e-09\n"
@@ -272,20 +273,20 @@ class Summary(unittest.TestCase):
 
 class Cases(unittest.TestCase):
     def test_reach_of_the_line(self):
-        kinds = {(case.kind, round(case.frequency / 1e6)) for case in sampler.cases("ff")}
+        kinds = {(case.kind, round(case.frequency / 1e6)) for case in detector.cases("ff")}
         self.assertIn(("3t", 600), kinds)
         self.assertNotIn(("3t", 550), kinds)
         self.assertFalse(any(kind == "4t" for kind, _ in kinds))
-        slow = {(case.kind, round(case.frequency / 1e6)) for case in sampler.cases("ss")}
+        slow = {(case.kind, round(case.frequency / 1e6)) for case in detector.cases("ss")}
         self.assertIn(("4t", 500), slow)
         self.assertNotIn(("4t", 450), slow)
 
     def test_folded_delays(self):
-        double = sampler.Case("2t", 500e6, 0.5)
-        self.assertAlmostEqual(double.phase_delay(2), sampler.START)
-        self.assertAlmostEqual(double.phase_delay(1) - sampler.START, 1 * NS)
-        lock = sampler.Case("lock", 500e6, 0.4, widening=15 * PS)
-        self.assertAlmostEqual(lock.phase_delay(3) - sampler.START, 1.5 * NS)
+        double = detector.Case("2t", 500e6, 0.5)
+        self.assertAlmostEqual(double.phase_delay(2), detector.START)
+        self.assertAlmostEqual(double.phase_delay(1) - detector.START, 1 * NS)
+        lock = detector.Case("lock", 500e6, 0.4, widening=15 * PS)
+        self.assertAlmostEqual(lock.phase_delay(3) - detector.START, 1.5 * NS)
         self.assertAlmostEqual(lock.high_time(4) / PS, 860)
 
 

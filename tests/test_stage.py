@@ -4,6 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import decks  # noqa: E402
 import stage  # noqa: E402
 from common import BenchError  # noqa: E402
 
@@ -33,55 +34,55 @@ class Wave:
 class TestEdges(unittest.TestCase):
     def test_crossing_of_a_ramp(self):
         time = [0.0, 1.0, 2.0, 3.0]
-        self.assertAlmostEqual(stage.crossings(time, [0.0, 0.0, 1.8, 1.8], 0.9, "rise")[0], 1.5)
-        self.assertAlmostEqual(stage.crossings(time, [1.8, 1.8, 0.0, 0.0], 0.45, "fall")[0], 1.75)
-        self.assertEqual(stage.crossings(time, [1.8, 1.8, 0.0, 0.0], 0.9, "rise"), [])
+        self.assertAlmostEqual(decks.crossings(time, [0.0, 0.0, 1.8, 1.8], 0.9, "rise")[0], 1.5)
+        self.assertAlmostEqual(decks.crossings(time, [1.8, 1.8, 0.0, 0.0], 0.45, "fall")[0], 1.75)
+        self.assertEqual(decks.crossings(time, [1.8, 1.8, 0.0, 0.0], 0.9, "rise"), [])
 
     def test_bad_direction_and_length(self):
         with self.assertRaises(ValueError):
-            stage.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+            decks.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
         with self.assertRaises(BenchError):
-            stage.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, "rise")
+            decks.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, "rise")
 
     def test_line_delay_from_file(self):
-        wave = stage.Waveforms(CASES / "stage_wave.txt", ["ph0", "ph360"])
-        delay = stage.edge_delay(wave.time, wave["ph0"], wave["ph360"], 0.9)
+        wave = decks.Waveforms(CASES / "stage_wave.txt", ["ph0", "ph360"])
+        delay = decks.edge_delay(wave.time, wave["ph0"], wave["ph360"], 0.9)
         self.assertAlmostEqual(delay * 1e9, 1.5, places=6)
 
     def test_garbled_file_raises(self):
         with self.assertRaises(BenchError):
-            stage.Waveforms(CASES / "stage_garbled.txt", ["ph0", "ph360"])
+            decks.Waveforms(CASES / "stage_garbled.txt", ["ph0", "ph360"])
         with self.assertRaises(BenchError):
-            stage.Waveforms(CASES / "stage_short_row.txt", ["ph0", "ph360"])
+            decks.Waveforms(CASES / "stage_short_row.txt", ["ph0", "ph360"])
         with self.assertRaises(BenchError):
-            stage.Waveforms(CASES / "stage_missing.txt", ["ph0", "ph360"])
+            decks.Waveforms(CASES / "stage_missing.txt", ["ph0", "ph360"])
         with self.assertRaises(BenchError):
-            stage.Waveforms(CASES / "stage_wave.txt", ["ph0"])
+            decks.Waveforms(CASES / "stage_wave.txt", ["ph0"])
 
     def test_single_time_column(self):
-        wave = stage.Waveforms(CASES / "stage_single_scale.txt", ["ph0", "ph360"])
-        self.assertAlmostEqual(stage.edge_delay(wave.time, wave["ph0"], wave["ph360"], 0.9) * 1e9, 0.1)
+        wave = decks.Waveforms(CASES / "stage_single_scale.txt", ["ph0", "ph360"])
+        self.assertAlmostEqual(decks.edge_delay(wave.time, wave["ph0"], wave["ph360"], 0.9) * 1e9, 0.1)
         with self.assertRaises(BenchError):
-            stage.Waveforms(CASES / "stage_single_scale.txt", ["ph0", "ph90", "ph360"])
+            decks.Waveforms(CASES / "stage_single_scale.txt", ["ph0", "ph90", "ph360"])
 
     def test_missing_edge_raises(self):
         with self.assertRaises(BenchError):
-            stage.edge_delay([0.0, 1.0, 2.0], [0.0, 1.8, 1.8], [0.0, 0.0, 0.0], 0.9)
+            decks.edge_delay([0.0, 1.0, 2.0], [0.0, 1.8, 1.8], [0.0, 0.0, 0.0], 0.9)
 
 
 class TestCodes(unittest.TestCase):
     def test_code_bits(self):
         # coarse 5 is gray 0111, fine 21 is 10101, vernier bit 3 on
-        self.assertEqual(stage.code_bits(5 * 32 + 21, 8), [1, 0, 1, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1])
-        self.assertEqual(stage.gray_to_binary(stage.gray(11)), 11)
+        self.assertEqual(decks.code_bits(5 * 32 + 21, 8), [1, 0, 1, 0, 1, 1, 1, 1, 0, 0, 0, 0, 1])
+        self.assertEqual(decks.gray_to_binary(decks.gray(11)), 11)
         with self.assertRaises(ValueError):
-            stage.code_bits(512)
+            decks.code_bits(512)
 
 
 class TestTable(unittest.TestCase):
     def test_overlap_known_answer(self):
         table = linear_table(0.3, 0.1, 0.125)
-        overlaps = stage.band_overlaps(table)
+        overlaps = decks.band_overlaps(table)
         self.assertEqual(len(overlaps), 15)
         self.assertAlmostEqual(min(overlaps.values()), (0.125 - 0.1) / (0.125 / 31))
 
@@ -90,7 +91,7 @@ class TestTable(unittest.TestCase):
         for position in (0, 14):
             cells = list(wide)
             cells[position] = 0.12
-            overlaps = stage.band_overlaps(linear_table(0.3, 0.1, 0.125, cells))
+            overlaps = decks.band_overlaps(linear_table(0.3, 0.1, 0.125, cells))
             least = min(overlaps, key=overlaps.get)
             self.assertEqual(least, position)
             self.assertAlmostEqual(overlaps[least], (0.125 - 0.12) / (0.125 / 31))
@@ -100,16 +101,16 @@ class TestTable(unittest.TestCase):
         cells[3] = 0.14
         for order in (cells, cells[::-1]):
             table = linear_table(0.3, 0.1, 0.125, order)
-            measured = stage.coarse_cells(table)
+            measured = decks.coarse_cells(table)
             self.assertAlmostEqual(max(measured.values()), 0.14)
             self.assertAlmostEqual(sum(measured.values()) / 15, (14 * 0.1 + 0.14) / 15)
             self.assertAlmostEqual(stage.fine_lsb(table), 4 * 0.125 / 31)
 
     def test_missing_bands_raise(self):
         with self.assertRaises(BenchError):
-            stage.band_overlaps({0: 1.0, 31: 1.2})
+            decks.band_overlaps({0: 1.0, 31: 1.2})
         with self.assertRaises(BenchError):
-            stage.coarse_cells({31: 1.2})
+            decks.coarse_cells({31: 1.2})
         with self.assertRaises(BenchError):
             stage.fine_lsb({0: 1.0})
 
@@ -117,7 +118,7 @@ class TestTable(unittest.TestCase):
         table = linear_table(0.3, 0.1, 0.125)
         table[63] = table[32] - 0.01
         with self.assertRaises(BenchError):
-            stage.band_overlaps(table)
+            decks.band_overlaps(table)
 
     def test_lock_band(self):
         table = linear_table(0.3, 0.1, 0.125)
@@ -132,44 +133,44 @@ class TestTable(unittest.TestCase):
             start = 1.0 + 0.4 * coarse
             for fine in range(32):
                 table[coarse * 32 + fine] = start + sum((bit + 1) * 0.01 for bit in range(5) if fine >> bit & 1)
-        measured = {code: table[code] for code in stage.table_points()}
-        full = stage.interpolate_table(measured)
+        measured = {code: table[code] for code in decks.table_points()}
+        full = decks.interpolate_table(measured)
         self.assertEqual(len(full), 512)
         for code in (0, 37, 300, 511, 5 * 32 + 21):
             self.assertAlmostEqual(full[code], table[code])
-        self.assertAlmostEqual(stage.residual(full, {37: table[37] + 0.002, 300: table[300] - 0.005}), 0.005)
+        self.assertAlmostEqual(decks.residual(full, {37: table[37] + 0.002, 300: table[300] - 0.005}), 0.005)
         with self.assertRaises(BenchError):
-            stage.residual(full, {})
+            decks.residual(full, {})
         del measured[2 * 32 + 4]
         with self.assertRaises(BenchError):
-            stage.interpolate_table(measured)
+            decks.interpolate_table(measured)
 
 
 class TestCodes2(unittest.TestCase):
     def test_band_wrap(self):
-        self.assertEqual(stage.step_up(31), 36)
-        self.assertEqual(stage.step_up(40), 41)
-        self.assertEqual(stage.step_down(64), 59)
-        self.assertEqual(stage.step_down(65), 64)
+        self.assertEqual(decks.step_up(31), 36)
+        self.assertEqual(decks.step_up(40), 41)
+        self.assertEqual(decks.step_down(64), 59)
+        self.assertEqual(decks.step_down(65), 64)
         with self.assertRaises(ValueError):
-            stage.step_down(0)
+            decks.step_down(0)
         with self.assertRaises(ValueError):
-            stage.step_up(511)
+            decks.step_up(511)
 
     def test_chain_steps_one_band_at_a_time(self):
-        steps = stage.chain([(100, 0), (5, 0), (5, 15)])
+        steps = decks.chain([(100, 0), (5, 0), (5, 15)])
         self.assertEqual(steps, [(5, 0, True), (5, 15, True), (36, 0, False), (68, 0, False), (100, 0, True)])
         for (code, _, _), (after, _, _) in zip(steps, steps[1:]):
             self.assertLessEqual(after // 32 - code // 32, 1)
 
     def test_select_lines(self):
         # coarse 1 to 2 is gray 01 to 11, a leaf step; coarse 3 to 4 is gray 0010 to 0110, a group step
-        self.assertEqual(stage.select_lines(2, 1, 2),
+        self.assertEqual(decks.select_lines(2, 1, 2),
                          ("xline.xs2.ea1", "xline.xs2.fa1", "xline.xs2.ea3", "xline.xs2.fa3"))
-        self.assertEqual(stage.select_lines(1, 4, 3),
+        self.assertEqual(decks.select_lines(1, 4, 3),
                          ("xline.xs1.eb1", "xline.xs1.fb1", "xline.xs1.eb0", "xline.xs1.fb0"))
         with self.assertRaises(BenchError):
-            stage.select_lines(1, 0, 2)
+            decks.select_lines(1, 0, 2)
 
 
 class TestGateMargins(unittest.TestCase):
@@ -179,28 +180,28 @@ class TestGateMargins(unittest.TestCase):
     new = ([1.2, 3.2], [1.9, 3.9])
 
     def test_known_answer(self):
-        off, on, down = stage.gate_margins(self.old, self.new, self.own, 1.5, 1.45)
+        off, on, down = decks.gate_margins(self.old, self.new, self.own, 1.5, 1.45)
         self.assertAlmostEqual(off, 0.3)
         self.assertAlmostEqual(on, 0.25)
         self.assertAlmostEqual(down, 0.4)
 
     def test_late_and_early_gates_go_negative(self):
-        off, on, _ = stage.gate_margins(self.old, self.new, self.own, 1.85, 1.7)
+        off, on, _ = decks.gate_margins(self.old, self.new, self.own, 1.85, 1.7)
         self.assertAlmostEqual(off, -0.05)
-        _, on, _ = stage.gate_margins(self.old, self.new, self.own, 1.3, 1.15)
+        _, on, _ = decks.gate_margins(self.old, self.new, self.own, 1.3, 1.15)
         self.assertAlmostEqual(on, -0.05)
 
     def test_tap_zero_is_the_stage_input(self):
         own = ([1.0, 3.0], [1.7, 3.7])
-        off, on, down = stage.gate_margins(self.old, own, own[0], 1.5, 1.5)
+        off, on, down = decks.gate_margins(self.old, own, own[0], 1.5, 1.5)
         self.assertAlmostEqual(on, 0.5)
         self.assertAlmostEqual(down, 0.2)
 
     def test_missing_edges_raise(self):
         with self.assertRaises(BenchError):
-            stage.gate_margins(self.old, self.new, [], 1.5, 1.45)
+            decks.gate_margins(self.old, self.new, [], 1.5, 1.45)
         with self.assertRaises(BenchError):
-            stage.gate_margins((self.old[0], []), self.new, self.own, 1.5, 1.45)
+            decks.gate_margins((self.old[0], []), self.new, self.own, 1.5, 1.45)
 
     def test_worst_in_both_orders(self):
         self.assertEqual(stage.worst([3.0, -1.0, 2.0], "x"), -1.0)
@@ -229,16 +230,16 @@ class TestSteadyClock(unittest.TestCase):
         # period 2, high for 0.8
         edges = [edge for start in range(5) for edge in (0.5 + 2 * start, 1.3 + 2 * start)]
         values = square(self.time, edges)
-        self.assertAlmostEqual(stage.high_fraction(self.time, values, 0.9, 0.0, 10.0), 0.4, places=3)
+        self.assertAlmostEqual(decks.high_fraction(self.time, values, 0.9, 0.0, 10.0), 0.4, places=3)
         with self.assertRaises(BenchError):
-            stage.high_fraction(self.time, values, 0.9, 9.0, 10.0)
+            decks.high_fraction(self.time, values, 0.9, 9.0, 10.0)
 
     def test_full_and_partial_edges(self):
         full = square(self.time, [1.0, 2.0, 3.0, 4.0, 7.0, 8.0])
         runt = square(self.time, [5.0, 5.3], high=0.7)
         values = [a + b for a, b in zip(full, runt)]
-        self.assertEqual(stage.full_edges(self.time, values, 1.8, 0.0, 10.0), (3, 1))
-        self.assertEqual(stage.full_edges(self.time, full, 1.8, 0.0, 10.0), (3, 0))
+        self.assertEqual(decks.full_edges(self.time, values, 1.8, 0.0, 10.0), (3, 1))
+        self.assertEqual(decks.full_edges(self.time, full, 1.8, 0.0, 10.0), (3, 0))
 
     def test_edge_time(self):
         # a 1 ns linear ramp takes 0.8 ns from 10 to 90 %
@@ -267,15 +268,15 @@ class TestSteadyClock(unittest.TestCase):
         self.assertAlmostEqual(rises[0], 0.8, places=6)
         self.assertEqual(len(falls), 1)
         self.assertAlmostEqual(falls[0], 0.4, places=6)
-        self.assertEqual(stage.partial_swings(self.time, wave, 0.18, 1.62), 1)
+        self.assertEqual(decks.partial_swings(self.time, wave, 0.18, 1.62), 1)
 
     def test_partial_swings_both_ways(self):
         # a high pulse that stops at 1.0 V, then a full pulse with a low dip that stops at 0.8 V
         wave = self.piecewise([(0.0, 0.0), (1.0, 1.0), (2.0, 0.0), (3.0, 1.8), (4.0, 1.8), (4.5, 0.8),
                                (5.0, 1.8), (6.0, 0.0), (10.0, 0.0)])
-        self.assertEqual(stage.partial_swings(self.time, wave, 0.18, 1.62), 2)
+        self.assertEqual(decks.partial_swings(self.time, wave, 0.18, 1.62), 2)
         clean = self.piecewise([(0.0, 0.0), (3.0, 1.8), (6.0, 0.0), (10.0, 0.0)])
-        self.assertEqual(stage.partial_swings(self.time, clean, 0.18, 1.62), 0)
+        self.assertEqual(decks.partial_swings(self.time, clean, 0.18, 1.62), 0)
 
 
 class TestFineSwitch(unittest.TestCase):
@@ -306,7 +307,7 @@ class TestTrain(unittest.TestCase):
     def test_pairs_edges_in_order(self):
         steps = [(0, 0, True), (31, 0, True), (32, 0, False)]
         wave = self.wave([2.0, 4.0, 6.0, 8.0], [3.5, 5.5, 7.9, 9.7])
-        delays = stage.train_delays(wave, 1.8, steps, self.edges)
+        delays = decks.train_delays(wave, 1.8, steps, self.edges)
         self.assertEqual(set(delays), {(0, 0), (31, 0)})
         self.assertAlmostEqual(delays[(0, 0)], 1.5, places=6)
         self.assertAlmostEqual(delays[(31, 0)], 1.9, places=6)
@@ -314,9 +315,9 @@ class TestTrain(unittest.TestCase):
     def test_lost_edge_and_wrong_start_raise(self):
         steps = [(0, 0, True), (31, 0, True), (32, 0, False)]
         with self.assertRaises(BenchError):
-            stage.train_delays(self.wave([2.0, 4.0, 6.0, 8.0], [3.5, 5.5, 7.9]), 1.8, steps, self.edges)
+            decks.train_delays(self.wave([2.0, 4.0, 6.0, 8.0], [3.5, 5.5, 7.9]), 1.8, steps, self.edges)
         with self.assertRaises(BenchError):
-            stage.train_delays(self.wave([2.0, 4.0, 6.0, 8.0], [3.6, 5.5, 7.9, 9.7]), 1.8, steps, self.edges)
+            decks.train_delays(self.wave([2.0, 4.0, 6.0, 8.0], [3.6, 5.5, 7.9, 9.7]), 1.8, steps, self.edges)
 
     def test_first_code_within_a_few_ps(self):
         steps = [(0, 0, True), (31, 0, True), (32, 0, False)]
@@ -331,10 +332,10 @@ class TestTrain(unittest.TestCase):
             return Wave(time, ph0=square([t / scale for t in time], [e / scale for t in starts for e in (t - ns, t)]),
                         ph360=square([t / scale for t in time], [e / scale for t in ends for e in (t - ns, t)]))
 
-        delays = stage.train_delays(wave(1.505 * ns), 1.8, steps, edges)
+        delays = decks.train_delays(wave(1.505 * ns), 1.8, steps, edges)
         self.assertAlmostEqual(delays[(0, 0)], 1.5 * ns, delta=1e-12)
         with self.assertRaises(BenchError):
-            stage.train_delays(wave(1.52 * ns), 1.8, steps, edges)
+            decks.train_delays(wave(1.52 * ns), 1.8, steps, edges)
 
     def test_lead_edge_settles_the_first_code(self):
         # the first edge reads 1.3 ns, far from the 1.5 ns of the next two at the first code
@@ -346,21 +347,21 @@ class TestTrain(unittest.TestCase):
         ends = [3.3 * ns, 5.5 * ns, 7.502 * ns, 9.9 * ns]
         wave = Wave(time, ph0=square([t * 1e9 for t in time], [e * 1e9 for t in starts for e in (t - ns, t)]),
                     ph360=square([t * 1e9 for t in time], [e * 1e9 for t in ends for e in (t - ns, t)]))
-        delays = stage.train_delays(wave, 1.8, steps, edges, lead=1)
+        delays = decks.train_delays(wave, 1.8, steps, edges, lead=1)
         self.assertAlmostEqual(delays[(0, 0)], 1.502 * ns, delta=1e-12)
         self.assertAlmostEqual(delays[(31, 0)], 1.9 * ns, delta=1e-12)
         with self.assertRaises(BenchError):
-            stage.train_delays(wave, 1.8, steps, edges)
+            decks.train_delays(wave, 1.8, steps, edges)
 
     def test_edges_before_the_train_are_left_out(self):
         steps = [(0, 0, True), (31, 0, True), (32, 0, False)]
         time = [index * 0.005 for index in range(4001)]
         wave = Wave(time, ph0=square(time, [0.1, 0.3, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]),
                     ph360=square(time, [0.2, 0.4, 2.5, 3.5, 4.5, 5.5, 6.9, 7.9, 8.7, 9.7]))
-        delays = stage.train_delays(wave, 1.8, steps, self.edges)
+        delays = decks.train_delays(wave, 1.8, steps, self.edges)
         self.assertAlmostEqual(delays[(31, 0)], 1.9, places=6)
         with self.assertRaises(BenchError):
-            stage.train_delays(wave, 1.8, steps, [(0.05, 1.0)] + self.edges[1:])
+            decks.train_delays(wave, 1.8, steps, [(0.05, 1.0)] + self.edges[1:])
 
 
 class TestOneStage(unittest.TestCase):
@@ -395,8 +396,8 @@ class TestOneStage(unittest.TestCase):
             stage.interpolate_weights(measured)
 
     def test_points(self):
-        self.assertEqual(len(stage.band_points()), 32)
-        self.assertIn(15 * 32 + 31, stage.band_points())
+        self.assertEqual(len(decks.band_points()), 32)
+        self.assertIn(15 * 32 + 31, decks.band_points())
         weights = stage.weight_points()
         self.assertEqual(len(weights), 28)
         self.assertIn(12 * 32 + 16, weights)
@@ -407,7 +408,7 @@ class TestOneStage(unittest.TestCase):
         cells[6] = 0.1
         for order in (cells, cells[::-1]):
             table = linear_table(0.25, 0.08, 0.12, order)
-            measured = {(code, 0): table[code] / 4 for code in stage.band_points()}
+            measured = {(code, 0): table[code] / 4 for code in decks.band_points()}
             measured[(0, 1)] = measured[(0, 0)] + 0.006
             line, figures = stage.stage_figures(measured)
             self.assertAlmostEqual(line[511], table[511])
@@ -423,20 +424,20 @@ class TestOneStage(unittest.TestCase):
     def test_low_time(self):
         cor = {"name": "tt"}
         steps = [(0, 0, True), (31, 0, True), (480, 0, True), (481, 0, True)]
-        self.assertAlmostEqual(stage.stage_low(cor, steps, 0) * 1e12, stage.T600 / 2 * 1e12)
-        longest = (stage.stage_estimate(cor, 481) + stage.STAGE_GAP) * 1e12
+        self.assertAlmostEqual(decks.stage_low(cor, steps, 0) * 1e12, decks.T600 / 2 * 1e12)
+        longest = (decks.stage_estimate(cor, 481) + decks.STAGE_GAP) * 1e12
         self.assertAlmostEqual(longest, 260 + 15 * 105 + 170 / 31 + 150)
-        self.assertAlmostEqual(stage.stage_low(cor, steps, 4) * 1e12, longest)
-        self.assertAlmostEqual(stage.stage_low(cor, steps, 3) * 1e12, longest)
-        self.assertAlmostEqual(stage.stage_low(cor, steps, 2) * 1e12, longest - 170 / 31)
-        self.assertGreater(stage.stage_estimate({"name": "ss"}, 481), stage.stage_estimate(cor, 481))
+        self.assertAlmostEqual(decks.stage_low(cor, steps, 4) * 1e12, longest)
+        self.assertAlmostEqual(decks.stage_low(cor, steps, 3) * 1e12, longest)
+        self.assertAlmostEqual(decks.stage_low(cor, steps, 2) * 1e12, longest - 170 / 31)
+        self.assertGreater(decks.stage_estimate({"name": "ss"}, 481), decks.stage_estimate(cor, 481))
 
     def test_high_time_grows_with_the_coarse_code(self):
         # 19 ps a cell at ss over three stages at coarse 15
         steps = [(0, 0, True), (31, 0, True), (480, 0, True), (481, 0, True)]
         for name, shrink in (("tt", 0.15 * 105), ("ss", 0.15 * 135)):
             cor = {"name": name}
-            highs = [stage.stage_high(cor, steps, index) * 1e12 for index in range(5)]
+            highs = [decks.stage_high(cor, steps, index) * 1e12 for index in range(5)]
             self.assertAlmostEqual(highs[0], 700)
             self.assertAlmostEqual(highs[1], 700)
             for high in highs[2:]:
@@ -445,11 +446,11 @@ class TestOneStage(unittest.TestCase):
     def test_shorter_high_time_keeps_the_shrink(self):
         steps = [(0, 0, True), (480, 0, True)]
         cor = {"name": "tt"}
-        self.assertAlmostEqual(stage.stage_high(cor, steps, 0, 0.4e-9) * 1e12, 400)
-        self.assertAlmostEqual(stage.stage_high(cor, steps, 1, 0.4e-9) * 1e12, 400 + 3 * 15 * 0.15 * 105)
-        text, train = stage.stage_train_deck(dict(cor, vdd=1.8, process="tt", temp=25, res="nom", cap="nom",
+        self.assertAlmostEqual(decks.stage_high(cor, steps, 0, 0.4e-9) * 1e12, 400)
+        self.assertAlmostEqual(decks.stage_high(cor, steps, 1, 0.4e-9) * 1e12, 400 + 3 * 15 * 0.15 * 105)
+        text, train = decks.stage_train_deck(dict(cor, vdd=1.8, process="tt", temp=25, res="nom", cap="nom",
                                                   rescap="res_typical__cap_typical"),
-                                             stage.chain([(0, 0), (480, 0)]), True, 0.4e-9)
+                                             decks.chain([(0, 0), (480, 0)]), True, 0.4e-9)
         self.assertAlmostEqual((train[1][0] - train[0][1]) * 1e12, 400)
         self.assertIn("save v(p0) v(p1)", text)
 
@@ -466,17 +467,17 @@ class TestRegisters(unittest.TestCase):
     def test_codes_met(self):
         # bit 0 rises at 5.0, after the second edge's read at 4.2 and before the third's at 6.2
         wave = self.wave([2.2, 4.2, 6.2], [5.0])
-        stage.check_registers(wave, 1.8, self.steps, self.edges, "mout", ["k0", "k1"], 2)
+        decks.check_registers(wave, 1.8, self.steps, self.edges, "mout", ["k0", "k1"], 2)
 
     def test_early_or_late_code_raises(self):
         for bit0 in ([4.0], [7.0]):
             with self.assertRaises(BenchError):
-                stage.check_registers(self.wave([2.2, 4.2, 6.2], bit0), 1.8, self.steps, self.edges,
+                decks.check_registers(self.wave([2.2, 4.2, 6.2], bit0), 1.8, self.steps, self.edges,
                                       "mout", ["k0", "k1"], 2)
 
     def test_missing_edge_raises(self):
         with self.assertRaises(BenchError):
-            stage.check_registers(self.wave([2.2, 4.2], [5.0]), 1.8, self.steps, self.edges, "mout", ["k0", "k1"], 2)
+            decks.check_registers(self.wave([2.2, 4.2], [5.0]), 1.8, self.steps, self.edges, "mout", ["k0", "k1"], 2)
 
 
 class TestMarginPlan(unittest.TestCase):
@@ -486,8 +487,8 @@ class TestMarginPlan(unittest.TestCase):
         table = linear_table(0.25, 0.08, 0.15)
         plan = stage.margin_plan(table)
         top = table[63] * 1e-9
-        self.assertEqual(plan, [(stage.T600, 0, True), (stage.T600, 32, True), (stage.T600, 64, True),
-                                (stage.T600, 96, True), (top, 95, False), (top, 63, False), (top, 68, True),
+        self.assertEqual(plan, [(decks.T600, 0, True), (decks.T600, 32, True), (decks.T600, 64, True),
+                                (decks.T600, 96, True), (top, 95, False), (top, 63, False), (top, 68, True),
                                 (top, 59, True)])
         for (_, code, _), (_, after, _) in zip(plan, plan[1:]):
             self.assertLessEqual(abs(after // 32 - code // 32), 1)
@@ -528,7 +529,7 @@ class TestFineEdges(unittest.TestCase):
     # input rises every 2 ns from 1.05 ns, ph0 0.05 ns later, a 1.5 ns line, the run ends at 14.5 ns;
     # ph0 edges from 5.1 to 11.1 ns have their 360 edge in the run
     time = [index * 5e-12 for index in range(2901)]
-    edges = stage.clock_cycles([2e-9] * 7, 0.5, start=0.0)
+    edges = decks.clock_cycles([2e-9] * 7, 0.5, start=0.0)
     starts = [1.1e-9 + 2e-9 * index for index in range(7)]
 
     def wave(self, ends, peaks=None):
@@ -575,7 +576,7 @@ class TestOverlapPair(unittest.TestCase):
     def test_least_pair_in_both_orders(self):
         self.assertEqual(stage.least_overlap_pair(self.line([7.0, 3.8, 6.0])), 1)
         self.assertEqual(stage.least_overlap_pair(self.line([3.8, 7.0, 6.0])), 0)
-        self.assertAlmostEqual(stage.band_overlaps(self.line([7.0, 3.8, 6.0]))[1], 3.8)
+        self.assertAlmostEqual(decks.band_overlaps(self.line([7.0, 3.8, 6.0]))[1], 3.8)
 
     def test_pair_codes(self):
         self.assertEqual(stage.pair_codes(7), [224, 255, 256, 287])
@@ -599,13 +600,13 @@ class TestLineReads(unittest.TestCase):
         steps = stage.drop_steps([224, 255, 256, 287, 0, 511])
         text, train = stage.drop_train_deck(cor, steps)
         self.assertEqual(len(train), len(steps) + 2)
-        self.assertGreater(train[0][0], stage.PRELOAD_LOW + stage.line_estimate(cor, 511))
+        self.assertGreater(train[0][0], decks.PRELOAD_LOW + decks.line_estimate(cor, 511))
         highs = [after[0] - before[1] for before, after in zip(train, train[1:])]
         lows = [rise - fall for fall, rise in train]
         # edge 3 loads 224 and edge 8 loads 0; every other high time is half a period
         jumps = [index for index, (high, low) in enumerate(zip(highs, lows[1:])) if high > low + 1e-12]
         self.assertEqual(jumps, [3, 8])
-        self.assertAlmostEqual(highs[3] - lows[3], stage.line_estimate(cor, 511) - stage.line_estimate(cor, 224)
+        self.assertAlmostEqual(highs[3] - lows[3], decks.line_estimate(cor, 511) - decks.line_estimate(cor, 224)
                                + 1.3e-12, delta=1e-15)
         self.assertAlmostEqual(highs[0], lows[1], delta=1e-15)
         self.assertIn("set num_threads=1", text)
@@ -614,18 +615,18 @@ class TestLineReads(unittest.TestCase):
 
 class TestTableFull(unittest.TestCase):
     def setUp(self):
-        self.saved = stage.sweep, stage.stage_sweep
+        self.saved = decks.sweep, decks.stage_sweep
 
         def sweep(points, folder, cor=None, jobs=1):
             return {(code, 0): 1.0 + code * 0.01 for code, _ in points}
 
-        def stage_sweep(points, folder, cor=None, saved=False, high=stage.STAGE_HIGH):
+        def stage_sweep(points, folder, cor=None, saved=False, high=decks.STAGE_HIGH):
             return {(code, 0): (1.0 + code * 0.01) / 4 for code, _ in points}
 
-        stage.sweep, stage.stage_sweep = sweep, stage_sweep
+        decks.sweep, decks.stage_sweep = sweep, stage_sweep
 
     def tearDown(self):
-        stage.sweep, stage.stage_sweep = self.saved
+        decks.sweep, decks.stage_sweep = self.saved
 
     def test_writes_every_code_of_the_bands(self):
         import tempfile
@@ -652,7 +653,7 @@ class TestTableFull(unittest.TestCase):
                 raise BenchError("sweep 0: 31 edges on ph0")
             return {(code, 0): 1.0 for code, _ in points}
 
-        stage.sweep = sweep
+        decks.sweep = sweep
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(BenchError):
                 stage.table_full(Path(folder) / "run", {"name": "tt"}, range(7, 9))
@@ -680,20 +681,20 @@ class TestMaximumStep(unittest.TestCase):
         return [line for line in text.splitlines() if line.startswith("tran ")]
 
     def test_shared_decks_keep_5_ps(self):
-        self.assertEqual(stage.control(1e-9, ["clk"], "x.txt")[4], "tran 1p 1e-09 0 5e-12")
-        text, _ = stage.stage_train_deck(self.cor, stage.chain([(0, 0), (31, 0)]))
+        self.assertEqual(decks.control(1e-9, ["clk"], "x.txt")[4], "tran 1p 1e-09 0 5e-12")
+        text, _ = decks.stage_train_deck(self.cor, decks.chain([(0, 0), (31, 0)]))
         self.assertTrue(self.tran(text)[0].endswith(" 0 5e-12"))
-        plan = [(stage.T600, 0, True), (stage.T600, 32, True)]
-        text, _, _ = stage.plan_deck(self.cor, plan, 0.4, "plan")
+        plan = [(decks.T600, 0, True), (decks.T600, 32, True)]
+        text, _, _ = decks.plan_deck(self.cor, plan, 0.4, "plan")
         self.assertTrue(self.tran(text)[0].endswith(" 0 5e-12"))
 
     def test_own_runs_take_their_step(self):
-        text, _ = stage.stage_train_deck(self.cor, stage.chain([(0, 0), (31, 0)]), tmax=stage.TRAIN_TMAX)
+        text, _ = decks.stage_train_deck(self.cor, decks.chain([(0, 0), (31, 0)]), tmax=stage.TRAIN_TMAX)
         self.assertTrue(self.tran(text)[0].endswith(" 0 6e-12"))
         text, _ = stage.drop_train_deck(self.cor, stage.drop_steps([0, 511]), stage.TRAIN_TMAX)
         self.assertTrue(self.tran(text)[0].endswith(" 0 6e-12"))
-        plan = [(stage.T600, 0, True), (stage.T600, 32, True)]
-        text, _, _ = stage.plan_deck(self.cor, plan, 0.4, "plan", one=True, tmax=stage.MARGIN_TMAX)
+        plan = [(decks.T600, 0, True), (decks.T600, 32, True)]
+        text, _, _ = decks.plan_deck(self.cor, plan, 0.4, "plan", one=True, tmax=stage.MARGIN_TMAX)
         self.assertTrue(self.tran(text)[0].endswith(" 0 1e-11"))
         text, _, _ = stage.fine_switch_deck(self.cor)
         self.assertTrue(self.tran(text)[0].endswith(" 0 1e-09"))
@@ -702,13 +703,13 @@ class TestMaximumStep(unittest.TestCase):
 
 class TestKitBuffers(unittest.TestCase):
     def test_every_code_pin_and_the_enable_through_a_buffer(self):
-        lines = stage.code_sources(1.8, [(0, 5, 0), (1e-9, 6, 0)])
+        lines = decks.code_sources(1.8, [(0, 5, 0), (1e-9, 6, 0)])
         buffers = [line for line in lines if line.startswith("xbd")]
         self.assertEqual(len(buffers), 13)
         self.assertEqual(buffers[0], "xbd0 d0_a 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2")
         self.assertTrue(lines[0].startswith("vd0 d0_a 0 pwl(0 1.8 "))
         self.assertTrue(lines[2].startswith("vd1 d1_a 0 pwl(0 0.0 "))
         self.assertFalse(any(line.startswith("vd0 d0 ") for line in lines))
-        enable = stage.enable_lines()
+        enable = decks.enable_lines()
         self.assertIn("xben en_a 0 0 vdd vdd en sky130_fd_sc_hd__buf_2", enable)
         self.assertIn(".include stdcells.spice", enable)
