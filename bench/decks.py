@@ -177,63 +177,6 @@ def coarse_cells(table):
 
 
 WEIGHT_BANDS = (2, 12)
-CHECK_CODES = (5 * 32 + 21, 9 * 32 + 10, 14 * 32 + 27)
-
-
-def table_points():
-    """Codes the full table is built from: both ends of every band and each fine bit alone in two bands."""
-    codes = []
-    for coarse in range(COARSE_CODES):
-        codes += [coarse * FINE_CODES, coarse * FINE_CODES + TOP_FINE]
-    for coarse in WEIGHT_BANDS:
-        codes += [coarse * FINE_CODES + (1 << bit) for bit in range(5)]
-    return codes
-
-
-def bit_shares(table):
-    """Each fine bit's share of its band's span, linear in the band number between the weight bands."""
-    shares = {}
-    for coarse in WEIGHT_BANDS:
-        base = coarse * FINE_CODES
-        needed = [base, base + TOP_FINE] + [base + (1 << bit) for bit in range(5)]
-        if not all(code in table for code in needed):
-            raise BenchError(f"band {coarse} lacks a fine weight code")
-        span = table[base + TOP_FINE] - table[base]
-        if span <= 0:
-            raise BenchError(f"band {coarse} is not monotonic")
-        shares[coarse] = [(table[base + (1 << bit)] - table[base]) / span for bit in range(5)]
-    return shares
-
-
-def interpolate_table(table):
-    """Line delay of all 512 codes from the band ends and the fine weights of two bands."""
-    shares = bit_shares(table)
-    low, high = WEIGHT_BANDS
-    full = {}
-    for coarse in range(COARSE_CODES):
-        base = coarse * FINE_CODES
-        if base not in table or base + TOP_FINE not in table:
-            raise BenchError(f"band {coarse} not measured at both ends")
-        span = table[base + TOP_FINE] - table[base]
-        position = (coarse - low) / (high - low)
-        weights = [span * (shares[low][bit] + position * (shares[high][bit] - shares[low][bit]))
-                   for bit in range(5)]
-        # the weights of a band need not add up to its span; spread the rest over the bits by weight
-        rest = span - sum(weights)
-        total = sum(1 << bit for bit in range(5))
-        weights = [weight + rest * (1 << bit) / total for bit, weight in enumerate(weights)]
-        for fine in range(FINE_CODES):
-            full[base + fine] = table[base] + sum(weights[bit] for bit in range(5) if fine >> bit & 1)
-    return full
-
-
-def residual(full, measured):
-    """Largest difference between the interpolated and the measured codes, in the table's unit."""
-    if not measured:
-        raise BenchError("no check code measured")
-    return max(abs(full[code] - value) for code, value in measured.items())
-
-
 # decks
 
 def corner_estimate(cor):
@@ -359,12 +302,6 @@ def control(stop, vectors, name, saved=True, tmax=TMAX):
 TRAIN_PERIOD = 2.4e-9
 
 
-def train_period(cor, code):
-    """Clock period for measuring a code: half of it must outlast the shrink of a pulse along the
-    line, about 600 ps over the longest line at ss."""
-    return max(TRAIN_PERIOD, 1.2e-9 + 0.25 * line_estimate(cor, code))
-
-
 def chain(points):
     """Points in code order, with a code inserted wherever the coarse code would move by more
     than one, so every change on the way is a fine change or one coarse step: [(code, vernier,
@@ -391,38 +328,12 @@ def codecap_nodesets(code, vernier, vdd, prefix=""):
             for start in range(0, len(guesses), 8)]
 
 
-def train_deck(cor, steps):
-    """A clock whose every rising edge loads the next code into codecap. Each stage takes the code
-    right after the edge has passed it, so the edge that follows crosses the line at that code.
-    A short pulse first loads the first code, and the train starts once that pulse has left the
-    line at any code, so the operating point's code does not matter; the first two train edges
-    measure the same code."""
-    vdd = cor["vdd"]
-    periods = [train_period(cor, code) for code, _, _ in steps]
-    first = START + EDGE / 2
-    start = first + PRELOAD_LOW + line_estimate(cor, FINE_CODES * COARSE_CODES - 1) + 0.5e-9
-    train = clock_cycles([max(periods[max(index - 1, 0):index + 2]) for index in range(len(steps) + 1)], 0.5,
-                         start)
-    changes = [(0, steps[0][0], steps[0][1])]
-    for index in range(1, len(steps)):
-        changes.append(((train[index - 1][1] + train[index][0]) / 2, steps[index][0], steps[index][1]))
-    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, [(first, first + PRELOAD_LOW)] + train))})"
-    lines = base_lines(cor, "stage code sweep", source, code_sources(vdd, changes))
-    lines += high_input_nodesets(vdd) + codecap_nodesets(steps[0][0], steps[0][1], vdd)
-    longest = max(line_estimate(cor, code) for code, _, _ in steps[-3:])
-    stop = train[-1][1] + EDGE + longest + 0.3e-9
-    lines += control(stop, ["ph0", "ph360"], "train.txt")
-    return "\n".join(lines) + "\n", train
-
-
 FIRST_EDGE_TOLERANCE = 7e-12
 
 
-def train_delays(wave, vdd, steps, edges, start="ph0", end="ph360", low=0.3 * TRAIN_PERIOD, lead=0):
+def edge_delays(wave, vdd, edges, start="ph0", end="ph360", low=0.3 * TRAIN_PERIOD):
     """Delay of each train edge, pairing the n-th rising edge of start with the n-th of end from
-    the train's first falling edge on; every low pulse on end must last at least low. The first
-    lead edges only settle the line at the first code. Returns {(code, vernier): delay} of the
-    measured steps."""
+    the train's first falling edge on; every low pulse on end must last at least low."""
     level = vdd / 2
     begin = edges[0][0]
     starts = [edge for edge in crossings(wave.time, wave[start], level, "rise") if edge > begin]
@@ -439,6 +350,13 @@ def train_delays(wave, vdd, steps, edges, start="ph0", end="ph360", low=0.3 * TR
                              f"{low * 1e12:.0f} ps")
     if min(delays) <= 0:
         raise BenchError(f"an edge on {end} came before its edge on {start}")
+    return delays
+
+
+def train_delays(wave, vdd, steps, edges, start="ph0", end="ph360", low=0.3 * TRAIN_PERIOD, lead=0):
+    """Delays of edge_delays by step. The first lead edges only settle the line at the first code.
+    Returns {(code, vernier): delay} of the measured steps."""
+    delays = edge_delays(wave, vdd, edges, start, end, low)
     # a code that did not load moves its edge by at least one line LSB (14 ps at ff); the first edge
     # after the long preload low can differ by a few ps (5.1 ps on a 6.57 ns code at ss)
     if abs(delays[lead] - delays[lead + 1]) > FIRST_EDGE_TOLERANCE:
@@ -446,50 +364,6 @@ def train_delays(wave, vdd, steps, edges, start="ph0", end="ph360", low=0.3 * TR
                          f"{delays[lead] * 1e9:.4f} and {delays[lead + 1] * 1e9:.4f} ns")
     return {(code, vernier): delays[lead + index + 1]
             for index, (code, vernier, measured) in enumerate(steps) if measured}
-
-
-def sweep(points, folder, cor=None, jobs=1):
-    """Rising-edge line delay (ns) for (code, vernier) points, split into jobs runs of about equal
-    simulated time that run one after another."""
-    cor = cor or common.corner()
-    folder = Path(folder)
-    ordered = sorted(dict.fromkeys(points))
-    if not ordered:
-        raise BenchError("no code to measure")
-    cost = [train_period(cor, code) for code, _ in ordered]
-    share = sum(cost) / max(jobs, 1)
-    groups, total = [[]], 0.0
-    for point, weight in zip(ordered, cost):
-        if total >= share * len(groups) and len(groups) < jobs:
-            groups.append([])
-        groups[-1].append(point)
-        total += weight
-    result = {}
-    for index, group in enumerate(group for group in groups if group):
-        steps = chain(group)
-        part = folder / f"sweep{index}"
-        part.mkdir(parents=True, exist_ok=True)
-        text, edges = train_deck(cor, steps)
-        run_deck(text, part, "sweep")
-        wave = Waveforms(part / "train.txt", ["ph0", "ph360"])
-        try:
-            delays = train_delays(wave, cor["vdd"], steps, edges)
-        except BenchError as error:
-            raise BenchError(f"sweep {index}: {error}") from None
-        result.update({key: delay * 1e9 for key, delay in delays.items()})
-    return result
-
-
-def measure_line(codes, folder, vernier=0, jobs=1):
-    """Line delay in ns for each binary code at the current corner, measured in folder."""
-    measured = sweep([(code, vernier) for code in codes], folder, jobs=jobs)
-    return {code: measured[(code, vernier)] for code in codes}
-
-
-def full_table(folder, jobs=1, cor=None):
-    """Line delay in ns of all 512 codes, interpolated from the band ends and two bands' fine weights."""
-    measured = sweep([(code, 0) for code in table_points()], folder, cor, jobs)
-    return interpolate_table({code: delay for (code, _), delay in measured.items()})
 
 
 # one stage in the line
@@ -660,6 +534,191 @@ def band_points():
     return [coarse * FINE_CODES + fine for coarse in range(COARSE_CODES) for fine in (0, TOP_FINE)]
 
 
+# the line train
+
+# every low time outlasts a stage delay and the pulse's shrink at the codes in flight, so that no
+# stage register is still open from the edge before when its predecessor takes a new code; a train
+# of 1.2 ns plus a quarter line a period read fine 0 of bands 10 to 15 at ss on an edge whose stages
+# had already taken fine 31
+LINE_TRAIN_HIGH = 0.7e-9
+LINE_TRAIN_MARGIN = 0.2e-9
+# a high pulse at a fixed code lost 131 ps over the line at code 480 at tt, 2.2 ps a cell
+LINE_SHRINK = 0.04
+# fine 31 of a band to fine 0 of the next shortened the line by up to 392 ps at ss (sizing/tables)
+LINE_DROP = 0.75
+LINE_TRAIN_TMAX = 6e-12
+LINE_PRELOAD_LOW = T600 / 2
+SHARE_BAND = 1
+REPEAT_CODE = (COARSE_CODES - 1) * FINE_CODES
+REPEAT_TOLERANCE = 7e-12
+
+
+def line_shrink(cor, code):
+    """Estimated shrink of a high pulse over the four stages at a code."""
+    _, cell, _ = corner_estimate(cor)
+    return 4 * LINE_SHRINK * (code // FINE_CODES) * cell * 1e-9
+
+
+def line_drop(cor, old, new):
+    """Estimated shortening of the line from one code to the next of a train, which steps up the
+    coarse code at most one step at a time."""
+    _, _, span = corner_estimate(cor)
+    return max(0.0, 4 * LINE_DROP * span * 1e-9 * (old % FINE_CODES - new % FINE_CODES) / TOP_FINE)
+
+
+def line_points():
+    """Fine 0 and fine 31 of every band, each fine bit alone in the share band, and the vernier unit
+    at code 0."""
+    points = {(code, 0) for code in band_points()}
+    points |= {(SHARE_BAND * FINE_CODES + (1 << bit), 0) for bit in range(5)}
+    return sorted(points | {(0, 1)})
+
+
+def line_steps(points, repeat=REPEAT_CODE):
+    """Steps [(code, vernier, measured)] in code order, one coarse step at a time. The repeat code is
+    read twice, first on an edge that loads it again and then on the edge that loads the next step."""
+    steps = []
+    for step in chain(points):
+        steps.append(step)
+        if step[2] and step[:2] == (repeat, 0):
+            steps.append(step)
+    return steps
+
+
+def register_nodesets(code, vernier, vdd):
+    """Operating-point guesses that put every stage register of the line at a code; stage s takes
+    vernier bit s - 1 on its input 9."""
+    levels = code_bits(code, vernier)
+    guesses = []
+    for stage in range(1, 5):
+        for bit in range(13):
+            level = levels[bit] if bit < 9 else levels[9 + (bit - 9 + stage - 1) % 4]
+            guesses += [(f"xline.xs{stage}.xreg.x{bit}", level * vdd),
+                        (f"xline.xs{stage}.xreg.y{bit}", (1 - level) * vdd)]
+    return [".nodeset " + " ".join(f"v({node})={level}" for node, level in guesses[start:start + 8])
+            for start in range(0, len(guesses), 8)]
+
+
+def line_train_deck(cor, steps, tmax=LINE_TRAIN_TMAX):
+    """Train edge n reads step n - 2 and loads step n - 1 into codecap; the first three edges read
+    step 0, which a preload pulse loads ahead of the train. Returns the deck and the train's (fall,
+    rise) times."""
+    vdd = cor["vdd"]
+    count = len(steps)
+
+    def read(edge):
+        return steps[min(max(edge - 2, 0), count - 1)][0]
+
+    first = START + EDGE / 2
+    fall = first + LINE_PRELOAD_LOW + line_estimate(cor, steps[0][0]) + 0.5e-9
+    train = []
+    for edge in range(count + 2):
+        codes = [read(index) for index in (edge - 1, edge, edge + 1) if index >= 0]
+        low = max(STAGE_LOW, max(stage_estimate(cor, code) + line_shrink(cor, code) for code in codes)
+                  + LINE_TRAIN_MARGIN)
+        rise = fall + low
+        train.append((fall, rise))
+        fall = rise + LINE_TRAIN_HIGH + line_shrink(cor, read(edge)) + line_drop(cor, read(edge), read(edge + 1))
+    changes = [(0, steps[0][0], steps[0][1])]
+    for index in range(1, count):
+        if steps[index][:2] != steps[index - 1][:2]:
+            changes.append(((train[index][1] + train[index + 1][0]) / 2, steps[index][0], steps[index][1]))
+    source = f"vsrc src 0 pwl({' '.join(clock_points(vdd, [(first, first + LINE_PRELOAD_LOW)] + train))})"
+    lines = base_lines(cor, "line train", source, code_sources(vdd, changes))
+    lines += high_input_nodesets(vdd) + codecap_nodesets(steps[0][0], steps[0][1], vdd)
+    lines += register_nodesets(steps[0][0], steps[0][1], vdd)
+    stop = train[-1][1] + EDGE + line_estimate(cor, steps[-1][0]) + 0.3e-9
+    lines += control(stop, ["ph0", "ph360"], "train.txt", tmax=tmax)
+    return "\n".join(lines) + "\n", train
+
+
+def line_train_reads(delays, steps):
+    """{(code, vernier): s} from the delay of every train edge. The first code's edges 1 and 2 and
+    each pair of reads of one step must agree; edge 0 follows the preload's long low time."""
+    if len(delays) != len(steps) + 2:
+        raise BenchError(f"{len(delays)} edges for a train of {len(steps)} steps")
+    reads = [delays[1]] + delays[2:]
+    found = {}
+    for index, (code, vernier, measured) in enumerate(steps):
+        delay = reads[index + 1]
+        twin = None
+        if index == 0:
+            twin = reads[0]
+        elif steps[index - 1] == steps[index]:
+            twin = reads[index]
+        if twin is not None and abs(delay - twin) > REPEAT_TOLERANCE:
+            raise BenchError(f"code {code} vernier {vernier} read {twin * 1e9:.4f} and {delay * 1e9:.4f} ns")
+        if measured:
+            found.setdefault((code, vernier), delay)
+    return found
+
+
+def line_train(points, folder, cor=None, repeat=REPEAT_CODE):
+    """Line delay (ns) from inbuf to the phase buffers at (code, vernier) points, in one train."""
+    cor = cor or common.corner()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    steps = line_steps(points, repeat)
+    text, edges = line_train_deck(cor, steps)
+    run_deck(text, folder, "train")
+    delays = edge_delays(Waveforms(folder / "train.txt", ["ph0", "ph360"]), cor["vdd"], edges,
+                         low=0.5 * STAGE_LOW)
+    return {key: delay * 1e9 for key, delay in line_train_reads(delays, steps).items()}
+
+
+def line_rows(reads):
+    """The line rows and their companions from fine 0 and fine 31 of every band and the vernier
+    unit at code 0 (ns)."""
+    line = {code: delay for (code, vernier), delay in reads.items() if vernier == 0}
+    top = FINE_CODES * COARSE_CODES - 1
+    missing = [code for code in band_points() if code not in line]
+    if missing or (0, 1) not in reads:
+        raise BenchError(f"the line lacks codes {missing} or the vernier unit at code 0")
+    overlaps = band_overlaps(line)
+    cells = coarse_cells(line)
+    least = min(overlaps, key=lambda band: (overlaps[band], band))
+    spans = [line[band * FINE_CODES + TOP_FINE] - line[band * FINE_CODES] for band in range(COARSE_CODES)]
+    return {
+        "line_min_ns": line[0],
+        "line_max_ns": line[top],
+        "overlap_codes": overlaps[least],
+        "overlap_band": least,
+        "coarse_cell_ps": max(cells.values()) * 1e3,
+        "cell_ps": sum(cells.values()) / len(cells) * 1e3,
+        "lsb_ps": sum(spans) / len(spans) / TOP_FINE * 1e3,
+        "vernier_step_ps": (reads[(0, 1)] - reads[(0, 0)]) * 1e3,
+    }
+
+
+def line_table(line):
+    """The line's delay (ns) at every code of the bands read, from {code: ns} at fine 0 and fine 31 of
+    each band and each fine bit alone in the share band: every band scales the bits' shares of the
+    share band's span to its own span, and the share of the span that the bits leave is spread over
+    them by weight."""
+    base = SHARE_BAND * FINE_CODES
+    needed = [base, base + TOP_FINE] + [base + (1 << bit) for bit in range(5)]
+    missing = [code for code in needed if code not in line]
+    if missing:
+        raise BenchError(f"the share band lacks codes {missing}")
+    span = line[base + TOP_FINE] - line[base]
+    if span <= 0:
+        raise BenchError(f"band {SHARE_BAND} is not monotonic")
+    shares = [(line[base + (1 << bit)] - line[base]) / span for bit in range(5)]
+    rest = 1 - sum(shares)
+    total = sum(1 << bit for bit in range(5))
+    table = {}
+    for band in range(COARSE_CODES):
+        low, high = band * FINE_CODES, band * FINE_CODES + TOP_FINE
+        if low not in line or high not in line:
+            continue
+        if line[high] <= line[low]:
+            raise BenchError(f"band {band} is not monotonic")
+        weights = [(line[high] - line[low]) * (share + rest * (1 << bit) / total) for bit, share in enumerate(shares)]
+        for fine in range(FINE_CODES):
+            table[low + fine] = line[low] + sum(weights[bit] for bit in range(5) if fine >> bit & 1)
+    return table
+
+
 # duty and edges at a steady clock
 
 def high_fraction(time, values, level, start, stop):
@@ -816,9 +875,12 @@ HOLD_CYCLES = 1
 
 
 def walk_plan(table):
-    """Walk steps at fine 0, each at the shortest period at which the walk takes it."""
+    """Walk steps at fine 0, each at the shortest period at which the walk takes it, up to the first
+    band whose fine 0 was not read."""
     plan = [(T600, 0, True)]
     for coarse in range(COARSE_CODES - 1):
+        if coarse * FINE_CODES not in table:
+            break
         period = max(T600, table[coarse * FINE_CODES] * 1e-9 + 20e-12)
         if period > T300:
             break

@@ -41,7 +41,7 @@ BAND_MARGIN = 2
 # point, and cycles after the release before the measured ones
 HOLD_CYCLES = 3
 OPEN_SETTLE_CYCLES = 3
-# line alone: cycles each code is held, the codes read around the one-stage table's lock code, how
+# line alone: cycles each code is held, the codes read around the line train's lock code, how
 # many codes either side of the lock code the closed loop can visit, and runs at most
 LINE_CYCLES = 2
 LINE_WINDOW = (-4, 2)
@@ -89,12 +89,6 @@ def logic_sources():
         raise common.BenchError("logic sources missing: " + ", ".join(missing))
     waivers = sorted(rtl.glob("*.vlt"))
     return waivers + [rtl / name for name in RTL_ORDER] + [ROOT / "bench" / "cosim" / "drover_cosim.v"]
-
-
-def band_table(ends, band):
-    """Per-stage delay of every code of a band, linear between its fine 0 and fine 31."""
-    low, high = ends[band << 5], ends[(band << 5) | 31]
-    return {(band << 5) | fine: low + (high - low) * fine / 31 for fine in range(32)}
 
 
 def lock_point(table, period, band):
@@ -155,23 +149,26 @@ def bands_to_add(ends, period):
     return more - measured
 
 
-def stage_ends(folder, period, cor):
-    """Per-stage delay (ns) of one stage in the line at fine 0 and 31 of the bands near a quarter
-    period, and with its vernier unit at code 0, in one run, and a second run for any neighbour
-    that may hold the quarter period deeper. Returns the band that holds the lock point deepest,
-    a table of the band ends and every code of that band (linear between its ends), and the vernier
-    unit (ns). The closed loop then reads the line itself at the codes near lock."""
+def line_ends(folder, period, cor):
+    """The line (ns a stage, a quarter of the line) at fine 0 and 31 of the bands near one period,
+    the share band's fine bits and the vernier unit at code 0, in one line train, and a second train
+    for any neighbour that may hold the period deeper. Returns the band that holds the lock point
+    deepest, every code of the bands read as decks.line_table spreads them, and the vernier unit
+    (ns). The closed loop then reads the line on the core's own netlist at the codes near lock."""
     bands = near_bands(cor, period)
-    points = [(band << 5 | fine, 0) for band in sorted(bands) for fine in (0, 31)] + [(0, 0), (0, 1)]
-    measured = decks.stage_sweep(points, folder / "near", cor)
-    ends = {code: delay for (code, bits), delay in measured.items() if bits == 0}
-    more = bands_to_add(ends, period)
+    points = {(band << 5 | fine, 0) for band in bands for fine in (0, 31)}
+    points |= {(code, vernier) for code, vernier in decks.line_points() if code >> 5 == decks.SHARE_BAND}
+    points |= {(0, 0), (0, 1)}
+    reads = decks.line_train(sorted(points), folder / "near", cor)
+    line = {code: delay for (code, vernier), delay in reads.items() if vernier == 0}
+    more = bands_to_add({code: delay / 4 for code, delay in line.items()}, period)
     if more:
-        extra = decks.stage_sweep([(band << 5 | fine, 0) for band in sorted(more) for fine in (0, 31)],
-                                  folder / "more", cor)
-        ends.update({code: delay for (code, bits), delay in extra.items() if bits == 0})
-    band, _ = decks.band_position(ends, period)
-    return band, {**ends, **band_table(ends, band)}, measured[(0, 1)] - measured[(0, 0)]
+        extra = decks.line_train([(band << 5 | fine, 0) for band in sorted(more) for fine in (0, 31)],
+                                 folder / "more", cor)
+        line.update({code: delay for (code, _), delay in extra.items()})
+    table = {code: delay / 4 for code, delay in decks.line_table(line).items()}
+    band, _ = decks.band_position({code: line[code] / 4 for code in line if code & 31 in (0, 31)}, period)
+    return band, table, reads[(0, 1)] - reads[(0, 0)]
 
 
 def fit_core(table, lock, vernier_ns):
@@ -407,17 +404,17 @@ def analyse_closed(table, cor, period, start):
 
 
 def line_residual_ps(table, line):
-    """Mean of the line read on its own less four times the one-stage delay, over the codes that
-    both hold (ps)."""
+    """Mean of the line read on its own (the core's netlist) less the line train's table, kept a
+    quarter a code, over the codes that both hold (ps)."""
     pairs = [line[code] - 4 * table[code] for code in line if code in table]
     if not pairs:
-        raise common.BenchError("no code of the line-alone read is in the one-stage table")
+        raise common.BenchError("no code of the line-alone read is in the line train's table")
     return float(np.mean(pairs)) * 1e3
 
 
 def model_line(table, line):
-    """The model's line (ns) near lock: the one-stage table moved by the line-alone residual, with
-    the line-alone reads in place wherever they exist."""
+    """The model's line (ns) near lock: the line train's table moved by the line-alone residual,
+    with the line-alone reads in place wherever they exist."""
     residual = line_residual_ps(table, line) * 1e-3
     return {**{code: 4 * delay + residual for code, delay in table.items()}, **line}
 
@@ -587,8 +584,8 @@ def main():
         return full_loop(cor, period, args.start_code, folder, figures, clock)
 
     if args.full:
-        phase("one-stage table at the band ends near a quarter period")
-        band, table, _ = stage_ends(folder / "table", period, cor)
+        phase("line train at the band ends near one period")
+        band, table, _ = line_ends(folder / "table", period, cor)
         lock, start = lock_point(table, period, band)
         figures["start_code"] = start
         clock.lap("table")
@@ -605,15 +602,15 @@ def main():
 
 
 def lock_runs(cor, period, folder, figures, clock, detector_run):
-    """The one-stage table, the line alone, the settling run, the closed loop, the open-loop check
+    """The line train near one period, the line alone, the settling run, the closed loop, the open-loop check
     and the loop model. The model and the settling core take block figures only, so that the closed
     loop's readings are compared with them and never fitted."""
-    phase("one-stage table at the band ends near a quarter period")
-    band, table, vernier_ns = stage_ends(folder / "table", period, cor)
-    with open(folder / "stage_band.csv", "w") as out:
-        out.write("code,stage_ns\n")
+    phase("line train at the band ends near one period")
+    band, table, vernier_ns = line_ends(folder / "table", period, cor)
+    with open(folder / "train_bands.csv", "w") as out:
+        out.write("code,line_ns\n")
         for code in sorted(table):
-            out.write(f"{code},{table[code]:.6f}\n")
+            out.write(f"{code},{4 * table[code]:.6f}\n")
     figures["table_lock_code"] = lock_point(table, period, band)[0]
     figures["stage_vernier_ps"] = vernier_ns * 1e3
     clock.lap("table")
@@ -621,7 +618,7 @@ def lock_runs(cor, period, folder, figures, clock, detector_run):
     phase("line alone near the table's lock code, open loop, the code held by codecap")
     line, lock, start, runs = read_line(cor, period, folder, table, band)
     with open(folder / "line_alone.csv", "w") as out:
-        out.write("code,line_ns,stages_ns\n")
+        out.write("code,line_ns,train_ns\n")
         for code in sorted(line):
             out.write(f"{code},{line[code]:.6f},{4 * table[code]:.6f}\n" if code in table
                       else f"{code},{line[code]:.6f},\n")

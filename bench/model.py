@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop model bench: one stage, the detector and the tap duties measured in ngspice at the corner, then
+"""Loop model bench: the line, the detector and the tap duties measured in ngspice at the corner, then
 the C++ loop model and the bring-up code."""
 
 import argparse
@@ -19,11 +19,6 @@ from detector import measure_detector  # noqa: E402
 
 ROOT = common.ROOT
 DUTY_FREQUENCY = 600e6
-VERNIER_CODE = 0
-# the stage train's high time at coarse 0 is cut from bench stage's 700 ps to 400 ps at tt and ff,
-# which moved no code at tt by more than 0.6 ps; at ss 400 ps lost an edge next to fine 31, so ss and
-# every corner moved off its definition keep 700 ps
-TRAIN_HIGH = {"tt": 0.4e-9, "ff": 0.4e-9}
 # the detector's offset is 16 ps at most (ff), inside the bracket, and half a picosecond of
 # resolution is a tenth of the vernier step
 DETECTOR_SPAN = 40e-12
@@ -39,62 +34,9 @@ CASE_END = re.compile(r"^case (\S+) (PASS|MISS)$")
 BRINGUP = re.compile(r"^bringup_failures = (\d+)$")
 
 
-def model_points():
-    """Fine 0 and fine 31 of every band, each fine bit alone in the weight bands, and the vernier pair."""
-    codes = set(decks.band_points())
-    for band in decks.WEIGHT_BANDS:
-        codes |= {band << 5 | 1 << bit for bit in range(5)}
-    return [(code, 0) for code in sorted(codes)] + [(VERNIER_CODE, 1)]
-
-
-def band_table(single):
-    """One stage's delay (ns) at every code from {code: ns} at fine 0 and fine 31 of every band and at
-    each fine bit alone in the weight bands. A bit's share of its band's span is linear in the band
-    number between the weight bands, and every band scales the shares by its own span."""
-    spans = {}
-    for band in range(decks.COARSE_CODES):
-        ends = [band << 5, band << 5 | decks.TOP_FINE]
-        missing = [code for code in ends if code not in single]
-        if missing:
-            raise BenchError(f"band {band} lacks codes {missing}")
-        spans[band] = single[ends[1]] - single[ends[0]]
-        if not spans[band] > 0:
-            raise BenchError(f"band {band} is not monotonic: fine 31 is {spans[band] * 1e3:.1f} ps from fine 0")
-
-    shares = {}
-    for band in decks.WEIGHT_BANDS:
-        missing = [band << 5 | 1 << bit for bit in range(5) if band << 5 | 1 << bit not in single]
-        if missing:
-            raise BenchError(f"weight band {band} lacks codes {missing}")
-        shares[band] = [(single[band << 5 | 1 << bit] - single[band << 5]) / spans[band] for bit in range(5)]
-
-    low, high = decks.WEIGHT_BANDS
-    total = sum(1 << bit for bit in range(5))
-    table = {}
-    for band, span in spans.items():
-        position = (band - low) / (high - low)
-        share = [shares[low][bit] + position * (shares[high][bit] - shares[low][bit]) for bit in range(5)]
-        # the bits need not add up to fine 31, so the rest is spread over them by weight
-        rest = 1 - sum(share)
-        weights = [span * (part + rest * (1 << bit) / total) for bit, part in enumerate(share)]
-        for fine in range(decks.FINE_CODES):
-            table[band << 5 | fine] = single[band << 5] + sum(weights[bit] for bit in range(5) if fine >> bit & 1)
-    return table
-
-
-def line_table(measured):
-    """The line's 512-code table (ns) as four stages, and the vernier unit (ps), from one stage's
-    delays {(code, vernier): ns}."""
-    if (VERNIER_CODE, 1) not in measured or (VERNIER_CODE, 0) not in measured:
-        raise BenchError(f"no vernier pair at code {VERNIER_CODE}")
-    single = band_table({code: delay for (code, vernier), delay in measured.items() if vernier == 0})
-    return ({code: 4 * delay for code, delay in single.items()},
-            (measured[(VERNIER_CODE, 1)] - measured[(VERNIER_CODE, 0)]) * 1e3)
-
-
 def measure(folder, cor):
-    """Delay table, vernier step, detector and tap duties at one corner. The table is four times one
-    stage in the line."""
+    """Delay table, vernier step, detector and tap duties at one corner, and the line rows of the same
+    train."""
     folder = Path(folder)
     timing = {}
 
@@ -105,17 +47,18 @@ def measure(folder, cor):
         return result
 
     period_ns = 1e9 / DUTY_FREQUENCY
-    # the stage table runs as one train beside the detector, because a second train would repeat the
-    # operating point and the preload at its first code; the duty run waits for the whole table, so
-    # it runs once, at the lock code
+    # the detector runs beside the line train; the duty run waits for the table, so it runs once, at
+    # the lock code
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         detector_run = pool.submit(timed, "detector", measure_detector, folder / "detector", cor,
                                    span=DETECTOR_SPAN, resolution=DETECTOR_RESOLUTION, clock_to_output=False)
-        high = TRAIN_HIGH.get(cor["name"], decks.STAGE_HIGH)
-        measured = timed("stage", decks.stage_sweep, model_points(), folder / "stage", cor, saved=True, high=high)
-        (folder / "stage.txt").write_text("".join(f"{code} {vernier} {delay:.7f}\n"
-                                                  for (code, vernier), delay in sorted(measured.items())))
-        table, vernier_ps = line_table(measured)
+        reads = timed("line", decks.line_train, decks.line_points(), folder / "line", cor)
+        (folder / "line.txt").write_text("".join(f"{code} {vernier} {delay:.7f}\n"
+                                                 for (code, vernier), delay in sorted(reads.items())))
+        rows = decks.line_rows(reads)
+        table = decks.line_table({code: delay for (code, vernier), delay in reads.items() if vernier == 0})
+        if len(table) != loopmodel.CODES:
+            raise BenchError(f"the line table holds {len(table)} codes")
         code = loopmodel.lock_code(table, period_ns)
         duties = timed("duty", decks.tap_duty, folder / "duty", code, 0.5, period_ns * 1e-9, cor, saved=True)
         detector = detector_run.result()
@@ -126,9 +69,9 @@ def measure(folder, cor):
     for key in ("offset_ps", "gate_delay_ps"):
         if key not in detector:
             raise BenchError(f"detector bench gave no {key}")
-    text = loopmodel.format_params(cor["name"], table, vernier_ps, detector["offset_ps"], detector["gate_delay_ps"],
+    text = loopmodel.format_params(cor["name"], table, rows["vernier_step_ps"], detector["offset_ps"], detector["gate_delay_ps"],
                                    duties, 0.5, period_ns * 1e3)
-    return text, timing
+    return text, timing, rows
 
 
 def figures_from_rows(text):
@@ -191,11 +134,13 @@ def main():
     binary_dir = Path(os.environ.get("MODEL_BIN") or ROOT / "build" / "model").resolve()
     loopmodel.build(binary_dir)
 
-    text, timing = measure(folder, cor)
+    text, timing, rows = measure(folder, cor)
     params = folder / "params.txt"
     params.write_text(text)
     print("measured at " + cor["name"] + ": "
           + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in timing.items()))
+    for name, value in rows.items():
+        print(f"{name} = {value:.6g}")
 
     code, text = loopmodel.run(binary_dir / "bringup", [params], log)
     print(text, end="")

@@ -1,5 +1,5 @@
-"""Stage bench: one stage in the line and the whole line, loaded as in the core, the code entering
-through codecap."""
+"""Stage bench: the select margins, the fine node's edge and its charge sharing, on the line or one stage
+loaded as in the core, the code entering through codecap."""
 
 import argparse
 import concurrent.futures
@@ -13,116 +13,16 @@ import decks  # noqa: E402
 from common import BenchError  # noqa: E402
 
 
-# delay table
-
-def least_overlap_pair(table):
-    """The lower band of the adjacent pair with the least overlap."""
-    overlaps = decks.band_overlaps(table)
-    return min(overlaps, key=lambda coarse: (overlaps[coarse], coarse))
+# the codes of the margin plan and the fine edge: the walk at 600 MHz ends by band 3, and the first
+# band top at 600 MHz or longer lies in bands 0 to 2, at every corner (sizing/tables)
+OWN_BANDS = 4
 
 
-def pair_codes(coarse):
-    """Codes that give the overlap of bands coarse and coarse + 1: both ends of each band, as
-    band_overlaps takes them."""
-    if not 0 <= coarse < decks.COARSE_CODES - 1:
-        raise BenchError(f"no band above band {coarse}")
-    return [coarse * decks.FINE_CODES, coarse * decks.FINE_CODES + decks.TOP_FINE, (coarse + 1) * decks.FINE_CODES,
-            (coarse + 1) * decks.FINE_CODES + decks.TOP_FINE]
+def own_points():
+    """Fine 0 of bands 0 to 3 and fine 31 of bands 0 to 2."""
+    return [(band * decks.FINE_CODES + fine, 0) for band in range(OWN_BANDS) for fine in (0, decks.TOP_FINE)
+            if band < OWN_BANDS - 1 or fine == 0]
 
-
-def fine_lsb(table):
-    """Mean line fine step over the measured bands."""
-    steps = [(table[coarse * decks.FINE_CODES + decks.TOP_FINE] - table[coarse * decks.FINE_CODES]) / decks.TOP_FINE
-             for coarse in range(decks.COARSE_CODES)
-             if coarse * decks.FINE_CODES in table and coarse * decks.FINE_CODES + decks.TOP_FINE in table]
-    if not steps:
-        raise BenchError("no band measured at both ends")
-    return sum(steps) / len(steps)
-
-
-# line train
-
-# bench stage's own trains step at most 6 ps, which moved the overlap by 0.04 codes on one stage and
-# 0.02 on the line at ss against 5 ps, for 15 % fewer time points; 7 ps moved the one-stage overlap
-# by 0.06 codes
-TRAIN_TMAX = 6e-12
-# at ss and 25 C codecap missed a 0.4 ns preload low and kept the operating point's code 0 until the
-# first train edge, which then stepped every stage up while its input was high
-LINE_PRELOAD_LOW = decks.T600 / 2
-
-
-def drop_train_deck(cor, steps, tmax=decks.TMAX):
-    """A train on the line whose codes are read on steps [(code, vernier, measured)] with one lead
-    edge: a preload pulse that loads the first code and leaves the line before the train starts, two
-    edges at the first code, then every step loaded one edge ahead of the edge that reads it. Every
-    step to a lower code is a clean step down in every stage, because the tap it selects is still
-    high when the select changes. The pulse after such a loading edge is held high until that edge
-    has left the line at the old code, so the falling edge behind it, at the new code, cannot catch it
-    up."""
-    vdd = cor["vdd"]
-    codes = [code for code, _, _ in steps]
-    first = decks.START + decks.EDGE / 2
-    # the operating point need not hold the first code in every stage (at tt the line ran near code
-    # 0 until the preload), and a 0.4 ns preload vanished on the way at ff, so the train waits
-    start = first + LINE_PRELOAD_LOW + decks.line_estimate(cor, decks.FINE_CODES * decks.COARSE_CODES - 1) + 0.5e-9
-    train = []
-    fall = start
-    for edge in range(len(steps) + 2):
-        # edge n reads step n - 2 and loads step n - 1
-        period = max(decks.train_period(cor, codes[index])
-                     for index in range(max(edge - 2, 0), min(edge, len(steps) - 1) + 1))
-        rise = fall + period / 2
-        train.append((fall, rise))
-        high = period / 2
-        loaded = edge - 1
-        if 1 <= loaded < len(steps) and codes[loaded] < codes[loaded - 1]:
-            # a falling input edge at 22.51 ns stopped a tt run on 'timestep too small' at that corner
-            # of the source, and the same run 1.3 ps later went through
-            high += decks.line_estimate(cor, codes[loaded - 1]) - decks.line_estimate(cor, codes[loaded]) + 1.3e-12
-        fall = rise + high
-    changes = [(0, steps[0][0], steps[0][1])]
-    for index in range(1, len(steps)):
-        if steps[index][:2] != steps[index - 1][:2]:
-            changes.append(((train[index][1] + train[index + 1][0]) / 2, steps[index][0], steps[index][1]))
-    source = f"vsrc src 0 pwl({' '.join(decks.clock_points(vdd, [(first, first + LINE_PRELOAD_LOW)] + train))})"
-    lines = decks.base_lines(cor, "line reads", source, decks.code_sources(vdd, changes))
-    lines += decks.high_input_nodesets(vdd) + decks.codecap_nodesets(steps[0][0], steps[0][1], vdd)
-    stop = train[-1][1] + decks.EDGE + decks.line_estimate(cor, codes[-1]) + 0.3e-9
-    lines += decks.control(stop, ["ph0", "ph360"], "train.txt", tmax=tmax)
-    return "\n".join(lines) + "\n", train
-
-
-def drop_steps(codes):
-    """Steps of one line train for codes that include 0 and 511: code 511 first, the others in
-    ascending order one coarse step at a time, and code 0 last. Neither the edge that reads 511 nor
-    the one that reads the last middle code loads the jump down after it, because at ff the edge
-    that loaded code 0 came 15 ps earlier than the one before it, more than a line LSB, as the
-    stages switched behind it."""
-    top = decks.FINE_CODES * decks.COARSE_CODES - 1
-    if 0 not in codes or top not in codes:
-        raise BenchError("a line train reads codes 0 and 511")
-    middle = [(code, 0) for code in sorted(set(codes) - {0, top})]
-    steps = [(top, 0, True), (top, 0, False)]
-    if middle:
-        steps += decks.chain(middle)
-        steps.append((steps[-1][0], 0, False))
-    return steps + [(0, 0, True)]
-
-
-def line_reads(codes, folder, cor=None, tmax=decks.TMAX):
-    """Rising-edge line delay (ns) at codes 0, 511 and the given codes, in one run."""
-    cor = cor or common.corner()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    steps = drop_steps(set(codes) | {0, decks.FINE_CODES * decks.COARSE_CODES - 1})
-    text, edges = drop_train_deck(cor, steps, tmax)
-    decks.run_deck(text, folder, "reads")
-    wave = decks.Waveforms(folder / "train.txt", ["ph0", "ph360"])
-    delays = decks.train_delays(wave, cor["vdd"], steps, edges, lead=1)
-    return {code: delays[(code, 0)] * 1e9 for code, _, measured in steps if measured}
-
-
-# one stage in the line
 
 def weight_points():
     """Codes the model's table is built from: fine 0 of every band, and each fine bit alone and fine 31
@@ -239,6 +139,8 @@ def margin_plan(table):
         raise BenchError("no band top lies between 300 and 600 MHz")
     period, top, _ = crossing[0]
     last = walk[-1][1] // decks.FINE_CODES
+    if last * decks.FINE_CODES not in table or table[last * decks.FINE_CODES] * 1e-9 + 20e-12 <= decks.T600:
+        raise BenchError(f"the walk at 600 MHz goes on past band {last}, which was not read")
     target = top // decks.FINE_CODES
     direction = 1 if target > last else -1
     entry = [(period, coarse * decks.FINE_CODES + decks.TOP_FINE, False)
@@ -337,22 +239,6 @@ def write_table(path, table):
             out.write(f"{code},{table[code]:.5f}\n")
 
 
-def stage_figures(measured):
-    """Figures of one stage at fine 0 and fine 31 of every band and the vernier unit at code 0. The
-    line's table is taken as four stages."""
-    table = {code: delay for (code, vernier), delay in measured.items() if vernier == 0}
-    line = {code: 4 * delay for code, delay in table.items()}
-    cells = decks.coarse_cells(line)
-    return line, {
-        "overlap_codes": min(decks.band_overlaps(line).values()),
-        "coarse_cell_ps": max(cells.values()) * 1e3,
-        "cell_ps": sum(cells.values()) / len(cells) * 1e3,
-        "lsb_ps": fine_lsb(line) * 1e3,
-        "stage_lsb_ps": fine_lsb(line) / 4 * 1e3,
-        "vernier_step_ps": (measured[(0, 1)] - measured[(0, 0)]) * 1e3,
-    }
-
-
 def margin_figures(results):
     """Worst select margins over the plan runs {(duty, name): (steps, margins)}: both gates at every
     duty, the down steps at 40 %."""
@@ -390,7 +276,7 @@ def table_full(folder, cor, bands):
 
     def band_run(band):
         codes = range(band * decks.FINE_CODES, (band + 1) * decks.FINE_CODES)
-        measured = decks.sweep([(code, 0) for code in codes], folder / f"band{band}", cor)
+        measured = decks.line_train([(code, 0) for code in codes], folder / f"band{band}", cor)
         print(f"band {band}: {time.time() - started:.0f} s from the start", flush=True)
         return {code: delay for (code, _), delay in measured.items()}
 
@@ -412,9 +298,10 @@ def table_full(folder, cor, bands):
     print(f"line codes measured = {len(line)}")
     print(f"one_stage_residual_ps = {differences[worst_code] * 1e3:.4g} (code {worst_code})")
     print(f"one_stage_offset_ps = {sum(differences.values()) / len(differences) * 1e3:.4g}")
-    if all(code in line for code in decks.table_points()):
-        full = decks.interpolate_table({code: line[code] for code in decks.table_points()})
-        print(f"table_residual_ps = {decks.residual(full, line) * 1e3:.4g}")
+    if all(code in line for code, vernier in decks.line_points() if vernier == 0):
+        full = decks.line_table({code: line[code] for code, vernier in decks.line_points() if vernier == 0})
+        worst_table = max(line, key=lambda code: abs(full[code] - line[code]))
+        print(f"table_residual_ps = {(full[worst_table] - line[worst_table]) * 1e3:.4g} (code {worst_table})")
     if len(line) == decks.FINE_CODES * decks.COARSE_CODES:
         cells = decks.coarse_cells(line)
         print(f"overlap_codes = {min(decks.band_overlaps(line).values()):.4g}")
@@ -426,7 +313,7 @@ def table_full(folder, cor, bands):
 def margins_full(folder, cor):
     """Every walk step and every band crossing on the line at 40 and 60 % duty, in all four stages."""
     points = [(code, 0) for code in decks.band_points()]
-    line = {code: 4 * delay for (code, _), delay in decks.stage_sweep(points, folder / "stage", cor).items()}
+    line = {code: delay for (code, _), delay in decks.line_train(points, folder / "line", cor).items()}
     results = {}
     for duty in (40, 60):
         for name, plan in (("walk", decks.walk_plan(line)), ("cross", decks.crossing_plan(line))):
@@ -473,27 +360,11 @@ def main():
         timing[name] = time.time() - started
         return result
 
-    # one stage at the band ends and the vernier unit
-    points = [(code, 0) for code in decks.band_points()] + [(0, 1)]
-    measured = timed("stage", decks.stage_sweep, points, folder / "stage", cor, True, decks.STAGE_HIGH, TRAIN_TMAX)
-    line_table, figures = stage_figures(measured)
-    write_table(folder / "stage_table.csv", {code: delay / 4 for code, delay in line_table.items()})
-
-    # the line at both ends and at the four codes of the pair of bands with the least overlap on one
-    # stage, in one train; the overlap row is the line's, because four stages of stage 2's kind read
-    # the tt overlap of bands 7 and 8 about 0.7 codes short of the line
-    top = decks.FINE_CODES * decks.COARSE_CODES - 1
-    pair = least_overlap_pair(line_table)
-    line = timed("line", line_reads, pair_codes(pair), folder / "line", cor, TRAIN_TMAX)
-    figures["line_min_ns"] = line[0]
-    figures["line_max_ns"] = line[top]
-    ends = {code: line_table[code] - line[code] for code in (0, top)}
-    figures["one_stage_residual_min_ps"] = ends[0] * 1e3
-    figures["one_stage_residual_max_ps"] = ends[top] * 1e3
-    figures["one_stage_residual_ps"] = max(ends.values(), key=abs) * 1e3
-    figures["stage_overlap_codes"] = figures["overlap_codes"]
-    figures["overlap_codes"] = decks.band_overlaps({code: line[code] for code in pair_codes(pair)})[pair]
-    figures["overlap_band"] = pair
+    # the line at the codes that the margin plan and the fine edge need
+    line_table = {code: delay for (code, _), delay in timed("line", decks.line_train, own_points(), folder / "line",
+                                                            cor).items()}
+    write_table(folder / "line_table.csv", line_table)
+    figures = {}
 
     # select margins on one stage in stage 1's place, where codecap's clock to output counts most
     plan = margin_plan(line_table)

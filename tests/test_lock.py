@@ -83,17 +83,35 @@ class NearBands(unittest.TestCase):
         self.assertEqual(lock.bands_to_add({}, PERIOD), set(range(16)))
 
 
-class BandTable(unittest.TestCase):
-    def test_linear_between_the_ends(self):
-        table = lock.band_table(band_ends({2: 0.41}), 2)
-        self.assertEqual(len(table), 32)
-        self.assertAlmostEqual(table[64], 0.41)
-        self.assertAlmostEqual(table[95], 0.53)
-        self.assertAlmostEqual(table[64 + 10], 0.41 + 0.12 * 10 / 31)
+class LineEnds(unittest.TestCase):
+    def setUp(self):
+        self.saved = decks.line_train
+        self.calls = []
 
-    def test_band_not_measured(self):
-        with self.assertRaises(KeyError):
-            lock.band_table(band_ends({1: 0.33}), 2)
+        def line_train(points, folder, cor=None, repeat=decks.REPEAT_CODE):
+            # a line of 1.0 ns plus 0.32 ns a band and 20 ps a fine code, and 6 ps of vernier
+            self.calls.append(sorted(points))
+            return {(code, vernier): 1.0 + 0.32 * (code >> 5) + 0.02 * (code & 31) + 0.006 * vernier
+                    for code, vernier in points}
+
+        decks.line_train = line_train
+
+    def tearDown(self):
+        decks.line_train = self.saved
+
+    def test_band_table_and_vernier(self):
+        cor = dict(common.CORNERS["tt"], name="tt")
+        band, table, vernier_ns = lock.line_ends(Path("/nonexistent"), PERIOD, cor)
+        # 1.6667 ns lies 1.8 codes into band 2 and 17.8 into band 1
+        self.assertEqual(band, 1)
+        self.assertAlmostEqual(vernier_ns, 0.006)
+        self.assertIn((48, 0), self.calls[0])
+        self.assertIn((0, 1), self.calls[0])
+        self.assertAlmostEqual(4 * table[32 + 21], 1.32 + 0.42)
+        self.assertAlmostEqual(4 * table[32 + 31], 1.32 + 0.62)
+        read = {code for points in self.calls for code, _ in points}
+        bands = {band for band in range(16) if band << 5 in read and (band << 5 | 31) in read}
+        self.assertEqual({code >> 5 for code in table}, bands)
 
 
 class Residual(unittest.TestCase):

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import decks  # noqa: E402
 import loopmodel  # noqa: E402
 import model  # noqa: E402
 from common import BenchError  # noqa: E402
@@ -122,91 +123,149 @@ class TestParameterFile(unittest.TestCase):
         with self.assertRaises(BenchError):
             loopmodel.format_params("tt", linear_table(), math.nan, -4, 98, self.duties(), 0.5, 1666.667)
 
-    def test_line_table_is_four_stages(self):
-        # a stage of 250 ps plus 80 ps a band and fine bits worth 1, 2, 4, 8 and 16 ps
-        measured = {point: 0.25 + 0.08 * (point[0] >> 5) + (point[0] & 31) * 1e-3 for point in model.model_points()}
-        measured[(model.VERNIER_CODE, 1)] = measured[(model.VERNIER_CODE, 0)] + 0.0055
-        table, vernier_ps = model.line_table(measured)
-        self.assertEqual(sorted(table), list(range(512)))
-        self.assertAlmostEqual(table[0], 1.0)
-        self.assertAlmostEqual(table[5 * 32 + 21], 4 * (0.25 + 0.4 + 0.021))
-        self.assertAlmostEqual(vernier_ps, 5.5)
-        del measured[(model.VERNIER_CODE, 1)]
-        with self.assertRaises(BenchError):
-            model.line_table(measured)
 
-    def test_points(self):
-        points = model.model_points()
-        self.assertEqual(len(points), 43)
-        self.assertEqual(len(set(points)), 43)
+def line_reads(base, span, weights, vernier_ps=5.5):
+    """Line reads at the train's points: band b starts at base(b) and spans span(b) ns, and weights
+    gives the share band's five fine bits in ps."""
+    reads = {}
+    for band in range(16):
+        reads[(band * 32, 0)] = base(band)
+        reads[(band * 32 + 31, 0)] = base(band) + span(band)
+    for bit, weight in enumerate(weights):
+        reads[(32 + (1 << bit), 0)] = base(1) + weight * 1e-3
+    reads[(0, 1)] = base(0) + vernier_ps * 1e-3
+    return reads
+
+
+def zero_vernier(reads):
+    return {code: delay for (code, vernier), delay in reads.items() if vernier == 0}
+
+
+class TestLineTable(unittest.TestCase):
+    def base(self, band):
+        return 1.0 + 0.32 * band
+
+    def test_points_and_steps(self):
+        points = decks.line_points()
+        self.assertEqual(len(points), 38)
+        self.assertEqual(len(set(points)), 38)
         for band in range(16):
             self.assertIn((band * 32, 0), points)
             self.assertIn((band * 32 + 31, 0), points)
-        self.assertIn((12 * 32 + 16, 0), points)
-        self.assertNotIn((3 * 32 + 16, 0), points)
-        self.assertIn((model.VERNIER_CODE, 1), points)
-
-
-def band_points(base, span, weights):
-    """One stage at the model's codes: band b starts at base(b) and spans span(b) ns, and weights(b)
-    gives the five fine bits in ps."""
-    single = {}
-    for band in range(16):
-        single[band * 32] = base(band)
-        single[band * 32 + 31] = base(band) + span(band)
-    for band in (2, 12):
-        for bit, weight in enumerate(weights(band)):
-            single[band * 32 + (1 << bit)] = base(band) + weight * 1e-3
-    return single
-
-
-class TestBandTable(unittest.TestCase):
-    def base(self, band):
-        return 0.25 + 0.08 * band
+        self.assertIn((48, 0), points)
+        self.assertNotIn((2 * 32 + 16, 0), points)
+        self.assertIn((0, 1), points)
+        steps = decks.line_steps(points)
+        self.assertEqual(len(steps), 39)
+        repeats = [index for index in range(1, len(steps)) if steps[index] == steps[index - 1]]
+        self.assertEqual([steps[index][0] for index in repeats], [480])
+        self.assertEqual(steps[repeats[0] + 1][0], 511)
+        for old, new in zip(steps, steps[1:]):
+            self.assertIn((new[0] >> 5) - (old[0] >> 5), (0, 1))
 
     def test_each_band_keeps_its_own_span(self):
-        # the bits are binary in both weight bands, so every band is linear in fine, and band 0 spans
-        # twice the others
-        single = band_points(self.base, lambda band: 0.248 if band == 0 else 0.124,
-                             lambda band: [4, 8, 16, 32, 64])
-        table = model.band_table(single)
+        # binary bits, so every band is linear in fine, and band 0 spans twice the others
+        reads = line_reads(self.base, lambda band: 0.62 if band == 0 else 0.31, [10, 20, 40, 80, 160])
+        table = decks.line_table(zero_vernier(reads))
         self.assertEqual(sorted(table), list(range(512)))
-        self.assertAlmostEqual(table[21], 0.25 + 0.248 * 21 / 31)
-        self.assertAlmostEqual(table[31], 0.25 + 0.248)
-        self.assertAlmostEqual(table[5 * 32 + 21], 0.65 + 0.124 * 21 / 31)
-        self.assertAlmostEqual(table[15 * 32 + 10], 1.45 + 0.124 * 10 / 31)
-
-    def test_shares_between_the_weight_bands(self):
-        # band 7 lies half way between bands 2 and 12, and spans twice their 124 ps
-        single = band_points(self.base, lambda band: 0.248 if band == 7 else 0.124,
-                             lambda band: [4, 8, 16, 32, 64] if band == 2 else [5, 9, 17, 33, 60])
-        table = model.band_table(single)
-        self.assertAlmostEqual((table[7 * 32 + 21] - table[7 * 32]) * 1e3, 9 + 33 + 124)
-        self.assertAlmostEqual((table[7 * 32 + 10] - table[7 * 32]) * 1e3, 17 + 65)
-        self.assertAlmostEqual((table[2 * 32 + 3] - table[2 * 32]) * 1e3, 12)
-        self.assertAlmostEqual((table[12 * 32 + 3] - table[12 * 32]) * 1e3, 14)
-        for band in range(16):
-            self.assertAlmostEqual(table[band * 32 + 31], single[band * 32 + 31])
+        self.assertAlmostEqual(table[21], 1.0 + 0.62 * 21 / 31)
+        self.assertAlmostEqual(table[5 * 32 + 21], 2.6 + 0.31 * 21 / 31)
+        self.assertAlmostEqual(table[15 * 32 + 31], 5.8 + 0.31)
+        self.assertAlmostEqual(decks.line_rows(reads)["vernier_step_ps"], 5.5)
 
     def test_rest_spread_by_weight(self):
-        # the bits of both weight bands add up to 124 ps of a 155 ps span, so each bit gains a quarter
-        single = band_points(self.base, lambda band: 0.155, lambda band: [4, 8, 16, 32, 64])
-        table = model.band_table(single)
-        self.assertAlmostEqual((table[9 * 32 + 16] - table[9 * 32]) * 1e3, 80)
-        self.assertAlmostEqual((table[9 * 32 + 1] - table[9 * 32]) * 1e3, 5)
+        # the bits add up to 124 ps of the share band's 155 ps, so each bit gains a quarter, and band 9
+        # scales the shares to its own 310 ps
+        reads = line_reads(self.base, lambda band: 0.31 if band == 9 else 0.155, [4, 8, 16, 32, 64])
+        table = decks.line_table(zero_vernier(reads))
+        self.assertAlmostEqual((table[32 + 16] - table[32]) * 1e3, 80)
+        self.assertAlmostEqual((table[32 + 1] - table[32]) * 1e3, 5)
+        self.assertAlmostEqual((table[9 * 32 + 16] - table[9 * 32]) * 1e3, 160)
+        self.assertAlmostEqual((table[9 * 32 + 3] - table[9 * 32]) * 1e3, 30)
 
     def test_missing_or_falling_codes_raise(self):
-        single = band_points(self.base, lambda band: 0.124, lambda band: [4, 8, 16, 32, 64])
-        for code in (9 * 32 + 31, 4 * 32, 12 * 32 + 8, 2 * 32 + 1):
-            partial = dict(single)
-            del partial[code]
+        reads = line_reads(self.base, lambda band: 0.31, [10, 20, 40, 80, 160])
+        for key in ((32 + 8, 0), (32, 0), (63, 0)):
+            partial = dict(reads)
+            del partial[key]
             with self.assertRaises(BenchError):
-                model.band_table(partial)
-        for band in (0, 5):
-            falling = dict(single)
-            falling[band * 32 + 31] = falling[band * 32] - 0.001
+                decks.line_table(zero_vernier(partial))
+        self.assertNotIn(6 * 32 + 5, decks.line_table(zero_vernier({key: value for key, value in reads.items()
+                                                                    if key != (6 * 32, 0)})))
+        for band in (1, 6):
+            falling = dict(reads)
+            falling[(band * 32 + 31, 0)] = falling[(band * 32, 0)] - 0.001
             with self.assertRaises(BenchError):
-                model.band_table(falling)
+                decks.line_table(zero_vernier(falling))
+
+
+class TestLineRows(unittest.TestCase):
+    def reads(self, short_band, cells=None):
+        # bands of 0.62 ns and line steps of 0.32 ns between bands, one band shorter
+        cells = cells or {}
+        reads, start = {}, 1.2
+        for band in range(16):
+            if band:
+                start += cells.get(band - 1, 0.32)
+            span = 0.45 if band == short_band else 0.62
+            reads[(band * 32, 0)] = start
+            reads[(band * 32 + 31, 0)] = start + span
+        reads[(0, 1)] = 1.2 + 0.007
+        return reads
+
+    def test_least_overlap_of_every_pair(self):
+        # a short band lowers its overlap with the band above it, in fine codes of that band
+        for short in (4, 12):
+            rows = decks.line_rows(self.reads(short))
+            self.assertEqual(rows["overlap_band"], short)
+            self.assertAlmostEqual(rows["overlap_codes"], (0.45 - 0.32) / (0.62 / 31))
+        rows = decks.line_rows(self.reads(None))
+        self.assertAlmostEqual(rows["overlap_codes"], (0.62 - 0.32) / (0.62 / 31))
+        self.assertEqual(rows["overlap_band"], 0)
+
+    def test_ends_cells_and_vernier(self):
+        rows = decks.line_rows(self.reads(None, {4: 0.40, 9: 0.36}))
+        self.assertAlmostEqual(rows["line_min_ns"], 1.2)
+        self.assertAlmostEqual(rows["line_max_ns"], 1.2 + 13 * 0.32 + 0.40 + 0.36 + 0.62)
+        self.assertAlmostEqual(rows["coarse_cell_ps"], 100.0)
+        self.assertAlmostEqual(rows["vernier_step_ps"], 7.0)
+        self.assertAlmostEqual(rows["lsb_ps"], 20.0)
+        rows = decks.line_rows(self.reads(None, {9: 0.40, 4: 0.36}))
+        self.assertAlmostEqual(rows["coarse_cell_ps"], 100.0)
+
+    def test_missing_codes_raise(self):
+        for key in ((0, 0), (511, 0), (7 * 32 + 31, 0), (0, 1)):
+            reads = self.reads(None)
+            del reads[key]
+            with self.assertRaises(BenchError):
+                decks.line_rows(reads)
+
+
+class TestLineTrainReads(unittest.TestCase):
+    steps = [(0, 0, True), (31, 0, True), (480, 0, True), (480, 0, True), (511, 0, True)]
+
+    def test_each_step_from_its_edge(self):
+        # edge 0 follows the preload's long low time and is not read; edges 1 and 2 read step 0
+        delays = [1.0008e-9, 1.0e-9, 1.0021e-9, 1.5e-9, 5.7e-9, 5.7035e-9, 6.3e-9]
+        reads = decks.line_train_reads(delays, self.steps)
+        self.assertEqual(sorted(reads), [(0, 0), (31, 0), (480, 0), (511, 0)])
+        self.assertAlmostEqual(reads[(0, 0)], 1.0021e-9)
+        self.assertAlmostEqual(reads[(31, 0)], 1.5e-9)
+        self.assertAlmostEqual(reads[(480, 0)], 5.7e-9)
+        self.assertAlmostEqual(reads[(511, 0)], 6.3e-9)
+
+    def test_reads_that_disagree_raise(self):
+        for index, delay in ((5, 5.72e-9), (4, 5.68e-9), (1, 1.01e-9), (2, 0.99e-9)):
+            delays = [1.0e-9, 1.0e-9, 1.0e-9, 1.5e-9, 5.7e-9, 5.7e-9, 6.3e-9]
+            delays[index] = delay
+            with self.assertRaises(BenchError):
+                decks.line_train_reads(delays, self.steps)
+
+    def test_edge_count_must_match(self):
+        with self.assertRaises(BenchError):
+            decks.line_train_reads([1.0e-9] * 6, self.steps)
+        with self.assertRaises(BenchError):
+            decks.line_train_reads([1.0e-9] * 8, self.steps)
 
 
 class TestLockCode(unittest.TestCase):

@@ -104,15 +104,12 @@ class TestTable(unittest.TestCase):
             measured = decks.coarse_cells(table)
             self.assertAlmostEqual(max(measured.values()), 0.14)
             self.assertAlmostEqual(sum(measured.values()) / 15, (14 * 0.1 + 0.14) / 15)
-            self.assertAlmostEqual(stage.fine_lsb(table), 4 * 0.125 / 31)
 
     def test_missing_bands_raise(self):
         with self.assertRaises(BenchError):
             decks.band_overlaps({0: 1.0, 31: 1.2})
         with self.assertRaises(BenchError):
             decks.coarse_cells({31: 1.2})
-        with self.assertRaises(BenchError):
-            stage.fine_lsb({0: 1.0})
 
     def test_falling_band_raises(self):
         table = linear_table(0.3, 0.1, 0.125)
@@ -125,26 +122,6 @@ class TestTable(unittest.TestCase):
         self.assertEqual(stage.lock_band(table, 4 * 0.3 + 4 * 0.1 * 3 + 0.1), 3)
         self.assertEqual(stage.lock_band(table, 0.5), 0)
         self.assertEqual(stage.lock_band(table, 100.0), 15)
-
-    def test_interpolated_table(self):
-        # fine bit b adds (b + 1) * 0.01 ns; the band span is the sum of the bits
-        table = {}
-        for coarse in range(16):
-            start = 1.0 + 0.4 * coarse
-            for fine in range(32):
-                table[coarse * 32 + fine] = start + sum((bit + 1) * 0.01 for bit in range(5) if fine >> bit & 1)
-        measured = {code: table[code] for code in decks.table_points()}
-        full = decks.interpolate_table(measured)
-        self.assertEqual(len(full), 512)
-        for code in (0, 37, 300, 511, 5 * 32 + 21):
-            self.assertAlmostEqual(full[code], table[code])
-        self.assertAlmostEqual(decks.residual(full, {37: table[37] + 0.002, 300: table[300] - 0.005}), 0.005)
-        with self.assertRaises(BenchError):
-            decks.residual(full, {})
-        del measured[2 * 32 + 4]
-        with self.assertRaises(BenchError):
-            decks.interpolate_table(measured)
-
 
 class TestCodes2(unittest.TestCase):
     def test_band_wrap(self):
@@ -403,24 +380,6 @@ class TestOneStage(unittest.TestCase):
         self.assertIn(12 * 32 + 16, weights)
         self.assertNotIn(3 * 32 + 31, weights)
 
-    def test_figures_of_four_stages(self):
-        cells = [0.08] * 15
-        cells[6] = 0.1
-        for order in (cells, cells[::-1]):
-            table = linear_table(0.25, 0.08, 0.12, order)
-            measured = {(code, 0): table[code] / 4 for code in decks.band_points()}
-            measured[(0, 1)] = measured[(0, 0)] + 0.006
-            line, figures = stage.stage_figures(measured)
-            self.assertAlmostEqual(line[511], table[511])
-            self.assertAlmostEqual(figures["coarse_cell_ps"], 100)
-            self.assertAlmostEqual(figures["overlap_codes"], (0.12 - 0.1) / (0.12 / 31))
-            self.assertAlmostEqual(figures["lsb_ps"], 4 * 120 / 31)
-            self.assertAlmostEqual(figures["stage_lsb_ps"], 120 / 31)
-            self.assertAlmostEqual(figures["vernier_step_ps"], 6)
-        del measured[(0, 1)]
-        with self.assertRaises(KeyError):
-            stage.stage_figures(measured)
-
     def test_low_time(self):
         cor = {"name": "tt"}
         steps = [(0, 0, True), (31, 0, True), (480, 0, True), (481, 0, True)]
@@ -562,71 +521,70 @@ if __name__ == "__main__":
     unittest.main()
 
 
-class TestOverlapPair(unittest.TestCase):
-    @staticmethod
-    def line(overlaps, span=0.5):
-        # band n starts where band n - 1 ends less its overlap, in fine steps of span / 31
-        table, start = {}, 1.0
-        for coarse in range(len(overlaps) + 1):
-            table[coarse * 32], table[coarse * 32 + 31] = start, start + span
-            if coarse < len(overlaps):
-                start += span - overlaps[coarse] * span / 31
-        return table
+class TestLineTrain(unittest.TestCase):
+    cor = dict(stage.common.CORNERS["ss"], name="ss")
 
-    def test_least_pair_in_both_orders(self):
-        self.assertEqual(stage.least_overlap_pair(self.line([7.0, 3.8, 6.0])), 1)
-        self.assertEqual(stage.least_overlap_pair(self.line([3.8, 7.0, 6.0])), 0)
-        self.assertAlmostEqual(decks.band_overlaps(self.line([7.0, 3.8, 6.0]))[1], 3.8)
-
-    def test_pair_codes(self):
-        self.assertEqual(stage.pair_codes(7), [224, 255, 256, 287])
-        with self.assertRaises(BenchError):
-            stage.pair_codes(15)
-        with self.assertRaises(BenchError):
-            stage.least_overlap_pair({0: 1.0, 31: 1.5})
-
-
-class TestLineReads(unittest.TestCase):
-    def test_steps_read_511_the_pair_and_0(self):
-        steps = stage.drop_steps([224, 255, 256, 287, 0, 511])
-        self.assertEqual(steps, [(511, 0, True), (511, 0, False), (224, 0, True), (255, 0, True), (256, 0, True),
-                                 (287, 0, True), (287, 0, False), (0, 0, True)])
-        self.assertEqual(stage.drop_steps([0, 511]), [(511, 0, True), (511, 0, False), (0, 0, True)])
-        with self.assertRaises(BenchError):
-            stage.drop_steps([224, 511])
-
-    def test_train_holds_the_pulse_after_each_jump_down(self):
-        cor = dict(stage.common.CORNERS["ss"], name="ss")
-        steps = stage.drop_steps([224, 255, 256, 287, 0, 511])
-        text, train = stage.drop_train_deck(cor, steps)
+    def test_low_time_outlasts_a_stage_at_every_code(self):
+        steps = decks.line_steps(decks.line_points())
+        text, train = decks.line_train_deck(self.cor, steps)
         self.assertEqual(len(train), len(steps) + 2)
-        self.assertGreater(train[0][0], decks.PRELOAD_LOW + decks.line_estimate(cor, 511))
-        highs = [after[0] - before[1] for before, after in zip(train, train[1:])]
         lows = [rise - fall for fall, rise in train]
-        # edge 3 loads 224 and edge 8 loads 0; every other high time is half a period
-        jumps = [index for index, (high, low) in enumerate(zip(highs, lows[1:])) if high > low + 1e-12]
-        self.assertEqual(jumps, [3, 8])
-        self.assertAlmostEqual(highs[3] - lows[3], decks.line_estimate(cor, 511) - decks.line_estimate(cor, 224)
-                               + 1.3e-12, delta=1e-15)
-        self.assertAlmostEqual(highs[0], lows[1], delta=1e-15)
+        highs = [after[0] - before[1] for before, after in zip(train, train[1:])]
+        for edge in range(2, len(train)):
+            code = steps[min(edge - 2, len(steps) - 1)][0]
+            self.assertGreater(lows[edge], decks.stage_estimate(self.cor, code) + decks.LINE_TRAIN_MARGIN)
+        # the edge that reads 480 the second time loads 511, and the edge after it reads 511
+        self.assertAlmostEqual(lows[-1], decks.stage_estimate(self.cor, 511) + decks.line_shrink(self.cor, 511)
+                               + decks.LINE_TRAIN_MARGIN, delta=1e-15)
+        self.assertAlmostEqual(lows[3], decks.STAGE_LOW, delta=1e-15)
+        # fine 31 to fine 0 of the next band holds the pulse high for the line's drop
+        reads_31 = [edge for edge in range(2, len(train) - 1) if steps[edge - 2][0] == 2 * 32 + 31]
+        self.assertEqual(len(reads_31), 1)
+        after = highs[reads_31[0]]
+        self.assertAlmostEqual(after, decks.LINE_TRAIN_HIGH + decks.line_shrink(self.cor, 95)
+                               + 4 * decks.LINE_DROP * 0.22e-9, delta=1e-15)
         self.assertIn("set num_threads=1", text)
-        self.assertIn("tran 1p", text)
+        self.assertIn("v(xline.xs4.xreg.x12)=0", text)
+
+    def test_code_changes_between_the_loading_edges(self):
+        steps = decks.line_steps([(0, 0), (31, 0), (32, 0)])
+        _, train = decks.line_train_deck(self.cor, steps)
+        self.assertEqual(len(train), 5)
+
+    def test_register_nodesets_rotate_the_vernier(self):
+        lines = " ".join(decks.register_nodesets(0, 0b0010, 1.8))
+        self.assertIn("v(xline.xs1.xreg.x10)=1.8", lines)
+        self.assertIn("v(xline.xs2.xreg.x9)=1.8", lines)
+        self.assertIn("v(xline.xs3.xreg.x12)=1.8", lines)
+        self.assertIn("v(xline.xs4.xreg.x11)=1.8", lines)
+        self.assertIn("v(xline.xs1.xreg.x9)=0", lines)
+
+    def test_own_points_hold_the_margin_plan(self):
+        points = stage.own_points()
+        self.assertEqual(points, [(0, 0), (31, 0), (32, 0), (63, 0), (64, 0), (95, 0), (96, 0)])
+        # a line whose walk at 600 MHz reaches band 3 is not read far enough
+        table = {code: 0.9 + 0.2 * (code >> 5) + 0.5 * (code & 31) / 31 for code, _ in points}
+        with self.assertRaises(BenchError):
+            stage.margin_plan(table)
+        table = {code: 1.2 + 0.5 * (code >> 5) + 0.6 * (code & 31) / 31 for code, _ in points}
+        plan = stage.margin_plan(table)
+        self.assertEqual([step[1] for step in plan if step[0] == decks.T600], [0, 32])
 
 
 class TestTableFull(unittest.TestCase):
     def setUp(self):
-        self.saved = decks.sweep, decks.stage_sweep
+        self.saved = decks.line_train, decks.stage_sweep
 
-        def sweep(points, folder, cor=None, jobs=1):
+        def line_train(points, folder, cor=None, repeat=decks.REPEAT_CODE):
             return {(code, 0): 1.0 + code * 0.01 for code, _ in points}
 
         def stage_sweep(points, folder, cor=None, saved=False, high=decks.STAGE_HIGH):
             return {(code, 0): (1.0 + code * 0.01) / 4 for code, _ in points}
 
-        decks.sweep, decks.stage_sweep = sweep, stage_sweep
+        decks.line_train, decks.stage_sweep = line_train, stage_sweep
 
     def tearDown(self):
-        decks.sweep, decks.stage_sweep = self.saved
+        decks.line_train, decks.stage_sweep = self.saved
 
     def test_writes_every_code_of_the_bands(self):
         import tempfile
@@ -648,12 +606,12 @@ class TestTableFull(unittest.TestCase):
     def test_a_failed_band_fails_the_table(self):
         import tempfile
 
-        def sweep(points, folder, cor=None, jobs=1):
+        def line_train(points, folder, cor=None, repeat=decks.REPEAT_CODE):
             if points[0][0] == 256:
-                raise BenchError("sweep 0: 31 edges on ph0")
+                raise BenchError("31 edges on ph0 for 33 input edges")
             return {(code, 0): 1.0 for code, _ in points}
 
-        decks.sweep = sweep
+        decks.line_train = line_train
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(BenchError):
                 stage.table_full(Path(folder) / "run", {"name": "tt"}, range(7, 9))
@@ -689,9 +647,9 @@ class TestMaximumStep(unittest.TestCase):
         self.assertTrue(self.tran(text)[0].endswith(" 0 5e-12"))
 
     def test_own_runs_take_their_step(self):
-        text, _ = decks.stage_train_deck(self.cor, decks.chain([(0, 0), (31, 0)]), tmax=stage.TRAIN_TMAX)
+        text, _ = decks.stage_train_deck(self.cor, decks.chain([(0, 0), (31, 0)]), tmax=6e-12)
         self.assertTrue(self.tran(text)[0].endswith(" 0 6e-12"))
-        text, _ = stage.drop_train_deck(self.cor, stage.drop_steps([0, 511]), stage.TRAIN_TMAX)
+        text, _ = decks.line_train_deck(self.cor, decks.line_steps([(0, 0), (511, 0)]))
         self.assertTrue(self.tran(text)[0].endswith(" 0 6e-12"))
         plan = [(decks.T600, 0, True), (decks.T600, 32, True)]
         text, _, _ = decks.plan_deck(self.cor, plan, 0.4, "plan", one=True, tmax=stage.MARGIN_TMAX)
