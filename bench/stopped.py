@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
-import jump  # noqa: E402
+import core_deck as core  # noqa: E402
 import periph_deck as deck  # noqa: E402
 import periph_wave as wave  # noqa: E402
 
@@ -27,8 +27,8 @@ STOP_STEP = 1e-6
 
 # stop high in S3 of the first update (load decoded, retiming flip-flop open) and low in S6 of the
 # same update, after the sample window has opened; the run ends when the next update starts
-STOPS = ((jump.s0_edge(1) + 3, "high", STOP), (jump.s0_edge(1) + 6, "low", STOP))
-LAST_EDGE = jump.s0_edge(2) + 1
+STOPS = ((core.s0_edge(1) + 3, "high", STOP), (core.s0_edge(1) + 6, "low", STOP))
+LAST_EDGE = core.s0_edge(2) + 1
 
 # holds as shares of a period after a source rising edge; clk reaches lgate about 0.1 ns after
 # the source, so 0.55 to 0.57 straddle the falling edge on which lgate retimes line_en
@@ -58,45 +58,45 @@ def stop_spans(edges, stops):
 
 def core_pins():
     return ("xcore ref ph0 ph90 ph180 ph270 ph360 clk_loop pd_late h90 h270 t90 t270 "
-            + " ".join(f"d{bit}" for bit in range(jump.CODE_BITS)) + " pd_en line_en vdd vss core")
+            + " ".join(f"d{bit}" for bit in range(core.CODE_BITS)) + " pd_en line_en vdd vss core")
 
 
 def core_state(state, vdd):
     """Node levels of a known start: div8 in state, codecap at code 0, lgate holding the line high."""
     levels = wave.JOHNSON[state]
     nodes = [(f"xcore.xdiv8.r{k}", levels[k] * vdd) for k in range(4)]
-    nodes += [(f"xcore.xcodecap.xb{bit}.s", vdd) for bit in range(jump.CODE_BITS)]
+    nodes += [(f"xcore.xcodecap.xb{bit}.s", vdd) for bit in range(core.CODE_BITS)]
     return nodes + [("xcore.xlgate.a", 0), ("xcore.xlgate.b", vdd), ("xcore.xlgate.c", 0), ("xcore.lclk", vdd)]
 
 
 def core_lines(edges, en_events, vdd):
     """The whole core, with the logic's pins driven from bench sources at code 0, and 40 fF on
     each phase output that the core does not load itself."""
-    body = [deck.supply("vdd"), "vss vss 0 0"] + jump.ref_source(edges, vdd)
-    body += [core_pins()] + [f"cl{name} {name} vss 40f" for name in jump.PHASES[:-1]]
+    body = [deck.supply("vdd"), "vss vss 0 0"] + core.ref_source(edges, vdd)
+    body += [core_pins()] + [f"cl{name} {name} vss 40f" for name in core.PHASES[:-1]]
     body += ["cwire_loop clk_loop vss 5f", "vpd_en pd_en_src 0 {vdd}", "rpd_en pd_en_src pd_en 50"]
-    body += jump.pwl("line_en", "line_en", en_events, vdd, 0)
-    body += [f"vd{bit} d{bit} 0 0" for bit in range(jump.CODE_BITS)]
-    ics = [f"v({node})={level:g}" for node, level in core_state(jump.START_STATE, vdd)]
+    body += core.pwl("line_en", "line_en", en_events, vdd, 0)
+    body += [f"vd{bit} d{bit} 0 0" for bit in range(core.CODE_BITS)]
+    ics = [f"v({node})={level:g}" for node, level in core_state(core.START_STATE, vdd)]
     return body + [".ic " + " ".join(ics)]
 
 
 def stop_deck(cor, breakdown=False):
     """The whole core, or with breakdown the blocks on their own supplies (without hcheck)."""
     vdd = cor["vdd"]
-    edges = jump.clock_edges(FREQUENCY, DUTY, LAST_EDGE, STOPS)
-    release = edges[jump.s0_edge(1) - 1][0] + jump.LOGIC_DELAY
+    edges = core.clock_edges(FREQUENCY, DUTY, LAST_EDGE, STOPS)
+    release = edges[core.s0_edge(1) - 1][0] + core.LOGIC_DELAY
     if breakdown:
-        body = jump.core_body(edges, [(release, 1)], [], samplers=True) + [".option klu"]
+        body = core.core_body(edges, [(release, 1)], [], samplers=True) + [".option klu"]
         vectors = (["v(ref)", "v(clk)", "v(lclk)", "v(gclk)"]
-                   + [f"v({name})" for name in OUTPUTS + jump.PHASES]
-                   + [f"i(v{name})" for name in jump.SUPPLIES])
+                   + [f"v({name})" for name in OUTPUTS + core.PHASES]
+                   + [f"i(v{name})" for name in core.SUPPLIES])
         cells = ["inbuf", "lgate", "stage", "pbuf", "saff", "cgate", "div8", "codecap"]
         parents = ["line", "vref"]
     else:
         body = core_lines(edges, [(release, 1)], vdd) + [".option klu"]
         vectors = (["v(ref)", "v(xcore.clk)", "v(xcore.lclk)", "v(xcore.gclk)"]
-                   + [f"v({name})" for name in OUTPUTS[:1] + jump.PHASES]
+                   + [f"v({name})" for name in OUTPUTS[:1] + core.PHASES]
                    + ["v(xcore.load)", "v(xcore.sample)", "i(vvdd)"])
         cells = common.LEAF_CELLS
         parents = ["line", "core"]
@@ -121,7 +121,7 @@ def judge_stop(table, vdd, edges, stops):
     time = table["time"]
     spans = stop_spans(edges, stops)
     found = {"edges_in_stop": 0, "counts": [], "load": [], "sample": [], "gated": []}
-    watched = OUTPUTS + ["lclk", "gclk"] + jump.PHASES
+    watched = OUTPUTS + ["lclk", "gclk"] + core.PHASES
     for start, end, _ in spans:
         for name in watched:
             for kind in ("rise", "fall"):
@@ -175,8 +175,8 @@ def line_events(edges, phases):
     """line_en events of the line run: the power-up release in the first update, a hold and a
     release at each pair of phases, and a last hold that flushes the line."""
     period = 1 / FREQUENCY
-    events = [(edges[jump.s0_edge(1) - 1][0] + jump.LOGIC_DELAY, 1)]
-    edge = jump.s0_edge(1) + POWERUP_CYCLES
+    events = [(edges[core.s0_edge(1) - 1][0] + core.LOGIC_DELAY, 1)]
+    edge = core.s0_edge(1) + POWERUP_CYCLES
     for fall_phase, rise_phase in phases:
         events.append((edges[edge - 1][0] + fall_phase * period, 0))
         events.append((edges[edge + HOLD_CYCLES - 1][0] + rise_phase * period, 1))
@@ -185,7 +185,7 @@ def line_events(edges, phases):
     return events, edge + HOLD_CYCLES
 
 
-LINE_VECTORS = ["clk", "lclk", "line_en", "xlgate.pass"] + jump.PHASES
+LINE_VECTORS = ["clk", "lclk", "line_en", "xlgate.pass"] + core.PHASES
 
 
 # power-up with empty selects: each stage comes up from the operating point in one of the states
@@ -228,12 +228,12 @@ def line_deck(cor, phases):
     """inbuf, lgate, the line, div8 and codecap from power-up with empty selects, line_en driven
     through the power-up release and the holds; the run ends HOLD_CYCLES after the last hold, so
     that the last edge crosses the line at ss and every edge count closes."""
-    count = jump.s0_edge(1) + POWERUP_CYCLES + HOLD_SPACING * len(phases) + HOLD_CYCLES + 1
-    edges = jump.clock_edges(FREQUENCY, DUTY, count)
+    count = core.s0_edge(1) + POWERUP_CYCLES + HOLD_SPACING * len(phases) + HOLD_CYCLES + 1
+    edges = core.clock_edges(FREQUENCY, DUTY, count)
     events, last = line_events(edges, phases)
-    body = jump.core_body(edges, events, [], extra_ics=empty_select_ics(cor["vdd"])) + [".option klu"]
+    body = core.core_body(edges, events, [], extra_ics=empty_select_ics(cor["vdd"])) + [".option klu"]
     control = deck.transient(RUN_STEP, edges[last - 1][0], [f"v({name})" for name in LINE_VECTORS],
-                             "{table}", tmax=jump.COARSE_STEP)
+                             "{table}", tmax=core.COARSE_STEP)
     cells = ["inbuf", "lgate", "stage", "pbuf", "div8", "codecap"]
     lines = ["power-up with empty stage selects, then holds at several reference phases"]
     lines += common.header_lines(cor) + common.netlist_lines(cells) + common.parent_lines(["line"])
@@ -243,7 +243,7 @@ def line_deck(cor, phases):
 def judge_line(table, vdd, events):
     """Runts over every release and hold, missing edges after the power-up release and after the
     later releases, from two periods before the power-up release on."""
-    result = jump.judge(settled(table, events[0][0] - 2 / FREQUENCY), vdd, 1 / FREQUENCY, DUTY, events)
+    result = core.judge(settled(table, events[0][0] - 2 / FREQUENCY), vdd, 1 / FREQUENCY, DUTY, events)
     spans = result["missing_spans"]
     if len(spans) != sum(1 for _, level in events if level == 1):
         raise wave.WaveError(f"{len(spans)} released spans for {len(events)} line_en events")
@@ -261,7 +261,7 @@ def run_stop(cor, folder, out, failures, over):
     try:
         table = core_table(deck.simulate(text.replace("{table}", "stop.txt"), folder, "stop",
                                          ["xcore.clk", "xcore.lclk", "xcore.gclk", "xcore.load",
-                                          "xcore.sample", "clk_loop", "i(vvdd)"] + jump.PHASES))
+                                          "xcore.sample", "clk_loop", "i(vvdd)"] + core.PHASES))
         out["stop_seconds"] = clock.time() - began
         found = judge_stop(table, vdd, edges, STOPS)
         power = stopped_power(table, vdd, stop_spans(edges, STOPS))
@@ -313,8 +313,8 @@ def run_breakdown(cor, folder, out, failures):
     text, edges = stop_deck(cor, breakdown=True)
     try:
         table = deck.simulate(text.replace("{table}", "breakdown.txt"), folder, "breakdown",
-                              [f"i(v{name})" for name in jump.SUPPLIES])
-        for supply, block in zip(jump.SUPPLIES, BREAKDOWN):
+                              [f"i(v{name})" for name in core.SUPPLIES])
+        for supply, block in zip(core.SUPPLIES, BREAKDOWN):
             for level, value in stopped_power(table, cor["vdd"], stop_spans(edges, STOPS), f"i(v{supply})"):
                 out[f"stopped_{level}_{block}_uw"] = value
     except (wave.WaveError, common.BenchError) as exc:

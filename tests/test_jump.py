@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
+import core_deck  # noqa: E402
 import jump  # noqa: E402
 import periph_wave as wave  # noqa: E402
 
@@ -39,7 +40,7 @@ def wave_from(changes, stop, start=0, step=5 * PS, edge=40 * PS, partial=()):
 class Edges(unittest.TestCase):
     def test_full_edges_known(self):
         grid, values = wave_from([1e-9, 1.6e-9, 2e-9], 3e-9)
-        edges, runts = jump.full_edges(grid, values, VDD)
+        edges, runts = core_deck.full_edges(grid, values, VDD)
         self.assertEqual(runts, 0)
         self.assertEqual([kind for _, kind in edges], ["rise", "fall", "rise"])
         for (when, _), want in zip(edges, [1e-9, 1.6e-9, 2e-9]):
@@ -47,32 +48,32 @@ class Edges(unittest.TestCase):
 
     def test_runt_counted(self):
         grid, values = wave_from([1e-9], 3e-9, partial=[(2e-9, 0.6)])
-        edges, runts = jump.full_edges(grid, values, VDD)
+        edges, runts = core_deck.full_edges(grid, values, VDD)
         self.assertEqual(runts, 1)
         self.assertEqual(len(edges), 1)
 
     def test_small_bump_is_no_runt(self):
         grid, values = wave_from([1e-9], 3e-9, partial=[(2e-9, 0.3)])
-        self.assertEqual(jump.full_edges(grid, values, VDD)[1], 0)
+        self.assertEqual(core_deck.full_edges(grid, values, VDD)[1], 0)
 
     def test_runt_on_low_level(self):
         grid, values = wave_from([], 3e-9, partial=[(2e-9, 0.6)])
-        self.assertEqual(jump.full_edges(grid, values, VDD)[1], 1)
+        self.assertEqual(core_deck.full_edges(grid, values, VDD)[1], 1)
 
     def test_mid_start_raises(self):
         with self.assertRaises(wave.WaveError):
-            jump.full_edges([0, 1e-9], [0.9, 1.8], VDD)
+            core_deck.full_edges([0, 1e-9], [0.9, 1.8], VDD)
 
     def test_cut_pulses(self):
         edges = [(1e-9, "rise"), (1.8e-9, "fall"), (1.9e-9, "rise"), (2.6e-9, "fall")]
-        self.assertEqual(jump.cut_pulses(edges, 0.3e-9), 1)
-        self.assertEqual(jump.cut_pulses(edges, 0.05e-9), 0)
+        self.assertEqual(core_deck.cut_pulses(edges, 0.3e-9), 1)
+        self.assertEqual(core_deck.cut_pulses(edges, 0.05e-9), 0)
 
 
 class Spans(unittest.TestCase):
     def test_held_spans(self):
         grid, control = wave_from([2e-9, 5e-9], 9e-9)
-        spans = jump.held_spans(grid, control, VDD)
+        spans = core_deck.held_spans(grid, control, VDD)
         self.assertEqual(len(spans), 2)
         self.assertAlmostEqual(spans[0][0] / PS, 0, delta=1)
         self.assertAlmostEqual(spans[0][1] / PS, 2000, delta=1)
@@ -81,16 +82,16 @@ class Spans(unittest.TestCase):
 
     def test_count_and_level(self):
         edges = [(1.0, "rise"), (2.0, "fall"), (3.0, "rise")]
-        self.assertEqual(jump.count_edges(edges, 0.5, 2.5), (1, 1))
-        self.assertEqual(jump.level_at(edges, 2.5, 1), 0)
-        self.assertEqual(jump.level_at(edges, 3.5, 0), 1)
+        self.assertEqual(core_deck.count_edges(edges, 0.5, 2.5), (1, 1))
+        self.assertEqual(core_deck.level_at(edges, 2.5, 1), 0)
+        self.assertEqual(core_deck.level_at(edges, 3.5, 0), 1)
 
 
 class GateTiming(unittest.TestCase):
     def test_known(self):
         rises = [1.0, 2.0, 3.0, 4.0]
         falls = [1.5, 2.5, 3.5, 4.5]
-        found = jump.gate_timing(rises, falls, [3.1], [2.3])
+        found = core_deck.gate_timing(rises, falls, [3.1], [2.3])
         self.assertAlmostEqual(found[0]["after_rise"], 0.1)
         self.assertAlmostEqual(found[0]["before_fall"], 0.4)
         self.assertAlmostEqual(found[0]["en_setup"], 0.2)
@@ -98,7 +99,7 @@ class GateTiming(unittest.TestCase):
 
     def test_change_outside_clock(self):
         with self.assertRaises(wave.WaveError):
-            jump.gate_timing([1.0], [1.5], [0.5], [0.2])
+            core_deck.gate_timing([1.0], [1.5], [0.5], [0.2])
 
 
 def jump_table(period=1.6e-9, duty=0.5, missing_phase=None, late_gate=False, missing_at=4):
@@ -120,8 +121,8 @@ def jump_table(period=1.6e-9, duty=0.5, missing_phase=None, late_gate=False, mis
     shifted = wave_from(sorted(t + 30 * PS for t in rises + falls), stop)[1]
     table["lclk"] = [VDD if any(a <= t < b for a, b in held) else value for t, value in zip(grid, shifted)]
     table["line_en"] = wave_from([t for t, _ in en], stop)[1]
-    lclk_edges = [t for t, _ in jump.full_edges(grid, table["lclk"], VDD)[0]]
-    for index, name in enumerate(jump.PHASES):
+    lclk_edges = [t for t, _ in core_deck.full_edges(grid, table["lclk"], VDD)[0]]
+    for index, name in enumerate(core_deck.PHASES):
         delayed = [t + 0.3e-9 * index for t in lclk_edges]
         if name == missing_phase:
             delayed = delayed[:missing_at] + delayed[missing_at + 2:]
@@ -132,7 +133,7 @@ def jump_table(period=1.6e-9, duty=0.5, missing_phase=None, late_gate=False, mis
 class Judge(unittest.TestCase):
     def test_clean(self):
         table, en = jump_table()
-        result = jump.judge(table, VDD, 1.6e-9, 0.5, en)
+        result = core_deck.judge(table, VDD, 1.6e-9, 0.5, en)
         self.assertEqual((result["runts"], result["cuts"], result["missing"], result["extra"]), (0, 0, 0, 0))
         self.assertEqual(len(result["timing"]), 4)
         for item in result["timing"]:
@@ -143,30 +144,30 @@ class Judge(unittest.TestCase):
 
     def test_missing_phase_edges(self):
         table, en = jump_table(missing_phase="ph270")
-        result = jump.judge(table, VDD, 1.6e-9, 0.5, en)
+        result = core_deck.judge(table, VDD, 1.6e-9, 0.5, en)
         self.assertEqual(result["missing"], 2)
         self.assertEqual(result["missing_spans"], [2, 0])
 
     def test_missing_edges_in_the_second_span(self):
         table, en = jump_table(missing_phase="ph90", missing_at=20)
-        result = jump.judge(table, VDD, 1.6e-9, 0.5, en)
+        result = core_deck.judge(table, VDD, 1.6e-9, 0.5, en)
         self.assertEqual(result["missing_spans"], [0, 2])
 
     def test_late_gate_is_near_the_fall(self):
         table, en = jump_table(late_gate=True)
-        result = jump.judge(table, VDD, 1.6e-9, 0.5, en)
+        result = core_deck.judge(table, VDD, 1.6e-9, 0.5, en)
         self.assertAlmostEqual(min(item["before_fall"] for item in result["timing"]) / PS, 20, delta=2)
 
     def test_missing_en_change(self):
         table, en = jump_table()
         with self.assertRaises(wave.WaveError):
-            jump.judge(table, VDD, 1.6e-9, 0.5, en[:2])
+            core_deck.judge(table, VDD, 1.6e-9, 0.5, en[:2])
 
     def test_missing_vector(self):
         table, en = jump_table()
         del table["ph90"]
         with self.assertRaises(KeyError):
-            jump.judge(table, VDD, 1.6e-9, 0.5, en)
+            core_deck.judge(table, VDD, 1.6e-9, 0.5, en)
 
 
 class Margins(unittest.TestCase):
@@ -186,18 +187,18 @@ class Margins(unittest.TestCase):
 
 class Sequence(unittest.TestCase):
     def test_code_bits(self):
-        self.assertEqual(jump.code_bits(480)[5:9], [0, 0, 0, 1])
-        self.assertEqual(jump.code_bits(480)[:5], [0] * 5)
-        self.assertEqual(jump.code_bits(32 + 7)[:9], [1, 1, 1, 0, 0, 1, 0, 0, 0])
+        self.assertEqual(core_deck.code_bits(480)[5:9], [0, 0, 0, 1])
+        self.assertEqual(core_deck.code_bits(480)[:5], [0] * 5)
+        self.assertEqual(core_deck.code_bits(32 + 7)[:9], [1, 1, 1, 0, 0, 1, 0, 0, 0])
 
     def test_clock_edges_and_stops(self):
-        edges = jump.clock_edges(500e6, 0.4, 4, stops=((2, "high", 1e-6), (3, "low", 2e-6)))
+        edges = core_deck.clock_edges(500e6, 0.4, 4, stops=((2, "high", 1e-6), (3, "low", 2e-6)))
         self.assertAlmostEqual(edges[1][0] - edges[0][0], 2e-9)
         self.assertAlmostEqual(edges[1][1] - edges[1][0], 0.8e-9 + 1e-6)
         self.assertAlmostEqual(edges[3][0] - edges[2][1], 1.2e-9 + 2e-6)
 
     def test_events_follow_updates(self):
-        edges = jump.clock_edges(600e6, 0.5, 70)
+        edges = core_deck.clock_edges(600e6, 0.5, 70)
         en, code, stop = jump.jump_events(edges, 600e6)
         self.assertEqual([level for _, level in en], [1, 0, 1, 0, 1, 0])
         self.assertAlmostEqual(en[1][0] - en[0][0], 8 / 600e6)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
-import jump  # noqa: E402
+import core_deck  # noqa: E402
 import periph_wave as wave  # noqa: E402
 import stopped  # noqa: E402
 from tests.test_jump import jump_table, wave_from  # noqa: E402
@@ -17,9 +17,9 @@ STOPS = ((6, "high", STOP), (13, "low", STOP))
 
 def divider_table(skip_at=None, glitch=False, step=10 * PS):
     """Ideal divider outputs around two short stops; skip_at drops one state after that edge."""
-    edges = jump.clock_edges(stopped.FREQUENCY, stopped.DUTY, 40, STOPS)
+    edges = core_deck.clock_edges(stopped.FREQUENCY, stopped.DUTY, 40, STOPS)
     stop = edges[-1][1] + 0.5e-9
-    state = jump.START_STATE
+    state = core_deck.START_STATE
     loop, load, sample, gclk = [], [], [], []
     for number, (rise, fall) in enumerate(edges, start=1):
         state = (state + (2 if number == skip_at else 1)) % 8
@@ -46,7 +46,7 @@ def divider_table(skip_at=None, glitch=False, step=10 * PS):
     table["gclk"] = wave_from(gclk, stop, step=step)[1]
     lclk = [t + 30 * PS for pair in edges for t in pair]
     table["lclk"] = wave_from(lclk, stop, step=step)[1]
-    for index, name in enumerate(jump.PHASES):
+    for index, name in enumerate(core_deck.PHASES):
         table[name] = wave_from([t + 0.2e-9 * index for t in lclk], stop, step=step)[1]
     return table, edges
 
@@ -82,7 +82,7 @@ class StopJudge(unittest.TestCase):
 
 class Spans(unittest.TestCase):
     def test_stop_spans(self):
-        edges = jump.clock_edges(500e6, 0.5, 20, STOPS)
+        edges = core_deck.clock_edges(500e6, 0.5, 20, STOPS)
         spans = stopped.stop_spans(edges, STOPS)
         self.assertEqual([level for _, _, level in spans], ["high", "low"])
         self.assertAlmostEqual(spans[0][1] - spans[0][0], STOP + 1e-9)
@@ -103,13 +103,13 @@ class Spans(unittest.TestCase):
 
 class Holds(unittest.TestCase):
     def test_line_events(self):
-        edges = jump.clock_edges(stopped.FREQUENCY, stopped.DUTY, 60)
+        edges = core_deck.clock_edges(stopped.FREQUENCY, stopped.DUTY, 60)
         period = 1 / stopped.FREQUENCY
         events, last = stopped.line_events(edges, stopped.HOLD_PHASES)
         self.assertEqual(len(events), 2 * len(stopped.HOLD_PHASES) + 2)
         self.assertEqual([level for _, level in events], [1] + [0, 1] * len(stopped.HOLD_PHASES) + [0])
         self.assertTrue(all(b[0] > a[0] for a, b in zip(events, events[1:])))
-        first_hold = edges[jump.s0_edge(1) + stopped.POWERUP_CYCLES - 1][0] + 0.55 * period
+        first_hold = edges[core_deck.s0_edge(1) + stopped.POWERUP_CYCLES - 1][0] + 0.55 * period
         self.assertAlmostEqual(events[1][0], first_hold)
         self.assertAlmostEqual(events[2][0] - events[1][0], (stopped.HOLD_CYCLES + 0.02) * period)
         self.assertLessEqual(last, len(edges))
