@@ -536,20 +536,22 @@ def band_points():
 
 # the line train
 
-# every low time outlasts a stage delay and the pulse's shrink at the codes in flight, so that no
-# stage register is still open from the edge before when its predecessor takes a new code; a train
-# of 1.2 ns plus a quarter line a period read fine 0 of bands 10 to 15 at ss on an edge whose stages
-# had already taken fine 31
+# an edge that loads a new code reads that code's fine section mid-edge in every stage it is still
+# crossing when its register opens (code 31 read 70 to 87 ps short at ss on the edge that loaded
+# code 32), so an edge is read only where it loads the same fine code and vernier; an edge that loads
+# a new code has a low time that outlasts a stage delay and the pulse's shrink at its code, so that
+# no stage register is still open from the edge before when its predecessor takes the code
 LINE_TRAIN_HIGH = 0.7e-9
 LINE_TRAIN_MARGIN = 0.2e-9
 # a high pulse at a fixed code lost 131 ps over the line at code 480 at tt, 2.2 ps a cell
 LINE_SHRINK = 0.04
-# fine 31 of a band to fine 0 of the next shortened the line by up to 392 ps at ss (sizing/tables)
-LINE_DROP = 0.75
+# a step down shortens the pulse behind its loading edge by the difference of the two lines, which
+# the estimates give within 25 % (the largest coarse cell at ss is 143.7 ps a stage)
+LINE_DROP = 1.25
 LINE_TRAIN_TMAX = 6e-12
 LINE_PRELOAD_LOW = T600 / 2
 SHARE_BAND = 1
-REPEAT_CODE = (COARSE_CODES - 1) * FINE_CODES
+REPEAT_CODE = (COARSE_CODES - 2) * FINE_CODES
 REPEAT_TOLERANCE = 7e-12
 
 
@@ -560,10 +562,8 @@ def line_shrink(cor, code):
 
 
 def line_drop(cor, old, new):
-    """Estimated shortening of the line from one code to the next of a train, which steps up the
-    coarse code at most one step at a time."""
-    _, _, span = corner_estimate(cor)
-    return max(0.0, 4 * LINE_DROP * span * 1e-9 * (old % FINE_CODES - new % FINE_CODES) / TOP_FINE)
+    """Estimated shortening of the line from one code to the next."""
+    return LINE_DROP * max(0.0, line_estimate(cor, old) - line_estimate(cor, new))
 
 
 def line_points():
@@ -574,14 +574,46 @@ def line_points():
     return sorted(points | {(0, 1)})
 
 
+def line_order(points):
+    """Points in reading order: code 0 and the other points with the vernier unit, the rest that are
+    neither fine 0 nor fine 31 in code order, fine 0 of every band upwards and fine 31 of every band
+    downwards, so that most reads are followed by a coarse step alone."""
+    points = sorted(set(points))
+    first = [point for point in points if point[0] == 0]
+    middle = [point for point in points if point not in first and point[0] % FINE_CODES not in (0, TOP_FINE)]
+    bottoms = [point for point in points if point not in first and point[0] % FINE_CODES == 0]
+    tops = [point for point in points if point[0] % FINE_CODES == TOP_FINE]
+    return first + middle + bottoms + tops[::-1]
+
+
+def same_fine(old, new):
+    """Whether a read at old may load new: the fine code and vernier equal and the coarse code at most
+    one step away."""
+    return (old[0] % FINE_CODES, old[1]) == (new[0] % FINE_CODES, new[1]) and abs(
+        old[0] // FINE_CODES - new[0] // FINE_CODES) <= 1
+
+
 def line_steps(points, repeat=REPEAT_CODE):
-    """Steps [(code, vernier, measured)] in code order, one coarse step at a time. The repeat code is
-    read twice, first on an edge that loads it again and then on the edge that loads the next step."""
+    """Steps [(code, vernier, measured)] in reading order. A read that would load another fine code
+    loads its own code again, and an unread step at the same code loads the next, moving the coarse
+    code by at most one step at a time. The repeat code is read twice, first on an edge that loads it
+    again and then on the edge that loads the next step."""
+    order = line_order(points)
     steps = []
-    for step in chain(points):
-        steps.append(step)
-        if step[2] and step[:2] == (repeat, 0):
-            steps.append(step)
+    for index, (code, vernier) in enumerate(order):
+        steps.append((code, vernier, True))
+        if (code, vernier) == (repeat, 0):
+            steps.append((code, vernier, True))
+        if index + 1 == len(order):
+            break
+        following = order[index + 1]
+        coarse, target = code // FINE_CODES, following[0] // FINE_CODES
+        direction = 1 if target > coarse else -1
+        path = [(band * FINE_CODES + following[0] % FINE_CODES, following[1])
+                for band in range(coarse + direction, target, direction)] + [following]
+        if not same_fine((code, vernier), path[0]):
+            steps.append((code, vernier, False))
+        steps += [(step_code, step_vernier, False) for step_code, step_vernier in path[:-1]]
     return steps
 
 
@@ -606,19 +638,20 @@ def line_train_deck(cor, steps, tmax=LINE_TRAIN_TMAX):
     vdd = cor["vdd"]
     count = len(steps)
 
-    def read(edge):
-        return steps[min(max(edge - 2, 0), count - 1)][0]
+    def crossing(edge):
+        return steps[min(max(edge - 2, 0), count - 1)]
 
     first = START + EDGE / 2
     fall = first + LINE_PRELOAD_LOW + line_estimate(cor, steps[0][0]) + 0.5e-9
     train = []
     for edge in range(count + 2):
-        codes = [read(index) for index in (edge - 1, edge, edge + 1) if index >= 0]
-        low = max(STAGE_LOW, max(stage_estimate(cor, code) + line_shrink(cor, code) for code in codes)
-                  + LINE_TRAIN_MARGIN)
+        code = crossing(edge)[0]
+        low = STAGE_LOW
+        if crossing(edge + 1)[:2] != crossing(edge)[:2]:
+            low = max(low, stage_estimate(cor, code) + line_shrink(cor, code) + LINE_TRAIN_MARGIN)
         rise = fall + low
         train.append((fall, rise))
-        fall = rise + LINE_TRAIN_HIGH + line_shrink(cor, read(edge)) + line_drop(cor, read(edge), read(edge + 1))
+        fall = rise + LINE_TRAIN_HIGH + line_shrink(cor, code) + line_drop(cor, code, crossing(edge + 1)[0])
     changes = [(0, steps[0][0], steps[0][1])]
     for index in range(1, count):
         if steps[index][:2] != steps[index - 1][:2]:

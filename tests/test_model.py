@@ -156,12 +156,22 @@ class TestLineTable(unittest.TestCase):
         self.assertNotIn((2 * 32 + 16, 0), points)
         self.assertIn((0, 1), points)
         steps = decks.line_steps(points)
-        self.assertEqual(len(steps), 39)
+        self.assertEqual(len(steps), 47)
+        self.assertEqual(sorted({step[:2] for step in steps if step[2]}), points)
         repeats = [index for index in range(1, len(steps)) if steps[index] == steps[index - 1]]
-        self.assertEqual([steps[index][0] for index in repeats], [480])
-        self.assertEqual(steps[repeats[0] + 1][0], 511)
+        self.assertEqual([steps[index][0] for index in repeats], [448])
+        self.assertEqual(steps[repeats[0] + 1][0], 480)
+        # every read loads the same fine code and vernier, and the coarse code moves by one at most
         for old, new in zip(steps, steps[1:]):
-            self.assertIn((new[0] >> 5) - (old[0] >> 5), (0, 1))
+            self.assertIn(abs((new[0] >> 5) - (old[0] >> 5)), (0, 1))
+            if old[2]:
+                self.assertEqual((old[0] & 31, old[1]), (new[0] & 31, new[1]))
+        self.assertEqual(steps[-1], (31, 0, True))
+
+    def test_steps_across_bands(self):
+        steps = decks.line_steps([(32, 0), (96, 0), (95, 0), (2 * 32 + 5, 0)], repeat=None)
+        self.assertEqual(steps, [(69, 0, True), (69, 0, False), (32, 0, True), (64, 0, False), (96, 0, True),
+                                 (96, 0, False), (95, 0, True)])
 
     def test_each_band_keeps_its_own_span(self):
         # binary bits, so every band is linear in fine, and band 0 spans twice the others

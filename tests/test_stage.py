@@ -524,32 +524,33 @@ if __name__ == "__main__":
 class TestLineTrain(unittest.TestCase):
     cor = dict(stage.common.CORNERS["ss"], name="ss")
 
-    def test_low_time_outlasts_a_stage_at_every_code(self):
+    def test_low_time_outlasts_a_stage_before_every_load(self):
         steps = decks.line_steps(decks.line_points())
         text, train = decks.line_train_deck(self.cor, steps)
         self.assertEqual(len(train), len(steps) + 2)
         lows = [rise - fall for fall, rise in train]
         highs = [after[0] - before[1] for before, after in zip(train, train[1:])]
         for edge in range(2, len(train)):
-            code = steps[min(edge - 2, len(steps) - 1)][0]
-            self.assertGreater(lows[edge], decks.stage_estimate(self.cor, code) + decks.LINE_TRAIN_MARGIN)
-        # the edge that reads 480 the second time loads 511, and the edge after it reads 511
-        self.assertAlmostEqual(lows[-1], decks.stage_estimate(self.cor, 511) + decks.line_shrink(self.cor, 511)
-                               + decks.LINE_TRAIN_MARGIN, delta=1e-15)
-        self.assertAlmostEqual(lows[3], decks.STAGE_LOW, delta=1e-15)
-        # fine 31 to fine 0 of the next band holds the pulse high for the line's drop
-        reads_31 = [edge for edge in range(2, len(train) - 1) if steps[edge - 2][0] == 2 * 32 + 31]
-        self.assertEqual(len(reads_31), 1)
-        after = highs[reads_31[0]]
-        self.assertAlmostEqual(after, decks.LINE_TRAIN_HIGH + decks.line_shrink(self.cor, 95)
-                               + 4 * decks.LINE_DROP * 0.22e-9, delta=1e-15)
+            crossed = steps[min(edge - 2, len(steps) - 1)]
+            loaded = steps[min(edge - 1, len(steps) - 1)]
+            if loaded[:2] != crossed[:2]:
+                self.assertAlmostEqual(lows[edge], max(decks.STAGE_LOW, decks.stage_estimate(self.cor, crossed[0])
+                                                       + decks.line_shrink(self.cor, crossed[0])
+                                                       + decks.LINE_TRAIN_MARGIN), delta=1e-15)
+            else:
+                self.assertAlmostEqual(lows[edge], decks.STAGE_LOW, delta=1e-15)
+        # the edge that reads 511 loads 479, one coarse cell shorter, and holds the pulse high for it
+        edge = steps.index((511, 0, True)) + 2
+        self.assertAlmostEqual(highs[edge], decks.LINE_TRAIN_HIGH + decks.line_shrink(self.cor, 511)
+                               + decks.LINE_DROP * 4 * 0.135e-9, delta=1e-15)
         self.assertIn("set num_threads=1", text)
         self.assertIn("v(xline.xs4.xreg.x12)=0", text)
 
     def test_code_changes_between_the_loading_edges(self):
         steps = decks.line_steps([(0, 0), (31, 0), (32, 0)])
+        self.assertEqual(steps, [(0, 0, True), (32, 0, True), (32, 0, False), (31, 0, True)])
         _, train = decks.line_train_deck(self.cor, steps)
-        self.assertEqual(len(train), 5)
+        self.assertEqual(len(train), 6)
 
     def test_register_nodesets_rotate_the_vernier(self):
         lines = " ".join(decks.register_nodesets(0, 0b0010, 1.8))
