@@ -18,7 +18,7 @@ build/.setup: requirements.txt
 unit: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# closed loop at one corner: the one-stage table, the line alone near lock, the settling run, the
+# closed loop at one corner: the line train near one period, the line alone near lock, the settling run, the
 # transistor closed loop, the open-loop check at the settled code and the loop model from the same start
 lock: setup model-build
 	$(PYTHON) bench/lock.py
@@ -28,7 +28,7 @@ lock-behav: setup
 	$(PYTHON) bench/lock.py --behavioural
 
 # the whole loop on transistors from a preload activation to the freeze, hours of CPU a corner;
-# START=code skips the one-stage table and activates there
+# START=code skips the line train and activates there
 lock-full: setup
 	$(PYTHON) bench/lock.py --full $(if $(START),--start-code $(START))
 

@@ -538,9 +538,10 @@ def band_points():
 
 # an edge that loads a new code reads that code's fine section mid-edge in every stage it is still
 # crossing when its register opens (code 31 read 70 to 87 ps short at ss on the edge that loaded
-# code 32), so an edge is read only where it loads the same fine code and vernier; an edge that loads
-# a new code has a low time that outlasts a stage delay and the pulse's shrink at its code, so that
-# no stage register is still open from the edge before when its predecessor takes the code
+# code 32), so an edge is read only where it loads the same fine code and vernier. Every low time
+# outlasts a stage delay and the pulse's shrink at its code, so that no stage register is still open
+# from the edge before when its predecessor takes a new code; code 448 read 119 ps short at ss after
+# a low time of 0.833 ns, with the edge before it still in the line
 LINE_TRAIN_HIGH = 0.7e-9
 LINE_TRAIN_MARGIN = 0.2e-9
 # a high pulse at a fixed code lost 131 ps over the line at code 480 at tt, 2.2 ps a cell
@@ -646,9 +647,7 @@ def line_train_deck(cor, steps, tmax=LINE_TRAIN_TMAX):
     train = []
     for edge in range(count + 2):
         code = crossing(edge)[0]
-        low = STAGE_LOW
-        if crossing(edge + 1)[:2] != crossing(edge)[:2]:
-            low = max(low, stage_estimate(cor, code) + line_shrink(cor, code) + LINE_TRAIN_MARGIN)
+        low = max(STAGE_LOW, stage_estimate(cor, code) + line_shrink(cor, code) + LINE_TRAIN_MARGIN)
         rise = fall + low
         train.append((fall, rise))
         fall = rise + LINE_TRAIN_HIGH + line_shrink(cor, code) + line_drop(cor, code, crossing(edge + 1)[0])

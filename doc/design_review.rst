@@ -419,6 +419,99 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
        113 CPU-minutes and 62 minutes on two cores. Bench model still takes 6 to 7 CPU-minutes a
        corner against 5 (``signoff sim`` runs, doc/stage_sweeps.rst).
      - The README's budget table from a two-core clean-clone CI.
+   * - DR55
+     - Each leaf line opens its leaf in all four groups of mux16, so four taps at a time carry an open
+       gate, a group node and a restoring inverter, and every Gray step that adds a loaded tap to the
+       path is a slow cell. The least band overlap at ss is about 4.4 codes against the row's 4.
+     - serious
+     - A leaf opens only in the selected group, decoded after the register's latches, with each
+       unselected group node held high by a small pfet. Not built yet (pending mux-leaves-by-group).
+     - band_overlap on every pair of bands at every corner, and the switch margins (*later*).
+   * - DR56
+     - The wire estimates on the stage's nodes lie below any floor plan that can be drawn (none on t0 or
+       dcell's inner node, 2 fF on a fine capacitor row of about 40 um), so the drawn stage will miss
+       the room targets at ss.
+     - serious
+     - Floor-plan estimates on every node, with the room targets met on that schematic before
+       drawing. Not built yet (pending stage-room, floor-plan-wires).
+     - The stage rows on the extracted stage, and a recorded comparison of extracted and estimated
+       capacitance (*later*).
+   * - DR57
+     - The fine node drives pbuf's 0.65/0.15 input nfet, whose threshold mismatch becomes spacing error
+       at about 0.4 ps a mV at ss. Bench line reads 45.96 ps at 3 sigma at ss against 40.
+     - serious
+     - pbuf's input sized for the quadrature row, its load paid for as DR70 describes. Not built yet
+       (pending quadrature).
+     - quadrature at tt, ss and ff in CI, and fine_edges (*later* for quadrature in CI).
+   * - DR58
+     - band_overlap read only the pair of bands with the least overlap on one stage, so a pair that
+       was never read could fall under 4 while the row passed.
+     - moderate
+     - Bench model reads fine 0 and fine 31 of every band on the line, and the row takes the least
+       overlap of all fifteen pairs (``decks.line_rows``).
+     - band_overlap at every corner, and ``tests.test_model.TestLineRows``.
+   * - DR59
+     - switch_down holds the band crossing only, while the walk step down reads -109 ps at ss and
+       -35 ps at tt in the same bench, and the drawn clk and ckb wires add 10 to 20 ps.
+     - moderate
+     - The row takes the worst of walk steps and band crossings, with the clk and ckb inverters sized
+       for the drawn wire. Not built yet (pending switch_down).
+     - switch_down and bench downstep.
+   * - DR60
+     - Bench lock compared the closed loop with a model built from the line, while bench model built
+       the model of the acquisition rows from one stage times four, 59.3 ps short near lock at ss.
+     - serious
+     - Bench model builds its table from the line in one race-free train (fine 0 and fine 31 of every
+       band, band 1's fine bits and the vernier unit) and prints the four line rows from the same
+       train. Bench lock reads the band ends near one period on the same train and builds its table
+       the same way, and bench stage keeps the switching rows.
+     - model_trajectory, model_edge and the line rows.
+   * - DR63
+     - Bench lock's open-loop check holds pd_en high, while FROZEN holds it low with dgate and the
+       samplers stopped.
+     - moderate
+     - The open-loop check drives pd_en low. Not built yet (pending open-loop-pd-en).
+     - frozen_error and power_open (*later*).
+   * - DR67
+     - The rest of the specification did not fit the CI budget: 180 CPU-minutes and 96 minutes on two
+       cores of one machine with three fifths of the rows.
+     - serious
+     - One line train a corner serves the line rows and the model (DR60), and bench stage and bench
+       lock drop their one-stage tables. Bench line in CI, ripple and noise in short forms and the
+       drawn stage are not built yet (pending budget-rest).
+     - The README's budget table from a two-core clean-clone CI.
+   * - DR69
+     - Without NGSPICE_SLOT_DIR every bench takes its slots from one pool under the temporary folder,
+       so runs started apart wait for each other's slots against their own time-outs.
+     - moderate
+     - A pool for each top-level run unless one is named. Not built yet (pending ngspice-slots);
+       .ci/run names a pool of its own.
+     - A unit test of two pools side by side (*later*).
+   * - DR70
+     - At ss the largest coarse cell and the least overlap sit at bands 0/1, where the mux change frees
+       only about 5 % of fine span, while receivers that met quadrature cost 52 ps of ss minimum line.
+     - serious
+     - One run of the floor-plan schematic meets quadrature, fine_edges and line_min at most 1.50 ns
+       at ss together, or a re-planned fine section is tried and recorded. Not built yet (pending
+       quadrature, fine-edge).
+     - quadrature, fine_edges and line_min on the floor-plan schematic (*later*).
+   * - DR72
+     - Bench stage's ascending line train had a period of the larger of 2.4 ns and 1.2 ns plus a
+       quarter of the line, so at ss from code 319 on half of it was shorter than one stage delay and
+       the edge that read fine 0 of a long band met stages that had already taken fine 31.
+     - serious
+     - Every low time of the line train outlasts a stage delay and the pulse's shrink at the codes in
+       flight, and code 480 is read twice, once on an edge that loads nothing new and once on the edge
+       that loads code 511, which must agree within 7 ps (doc/stage_sweeps.rst).
+     - The repeated read in every run of bench model, band_overlap, and
+       ``tests.test_model.TestLineTrainReads``.
+   * - DR73
+     - The budget of DR67 recomputed from recorded costs came to about 214 CPU-minutes.
+     - serious
+     - Each bench's share named from recorded costs, about 180 CPU-minutes in all. The shares of
+       bench line, ripple, noise, the flow and the drawn stage are not measured yet (pending
+       budget-rest).
+     - The README's budget table from a two-core clean-clone CI.
 
 Cases from a second review of the architecture
 ----------------------------------------------

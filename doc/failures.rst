@@ -247,6 +247,24 @@ falls short of a full swing at ss (fine-edge), and about 3 fF more on each stage
 swinging rail to rail. Not mended: the row waits on a faster fine node at ss. The line is unchanged and
 the row is listed (drover:spec:quadrature).
 
+**The ascending line train raced at the long codes (DR72).** Bench stage's line train, and
+``make stage-table-full`` on the same train, gave each code a period of the larger of 2.4 ns and
+1.2 ns plus a quarter of the estimated line, with half of it low. At ss from code 319 on the low time
+was shorter than one stage delay (code 480: 1.79 ns against 2.02 ns), so a stage register was still
+open from the edge before when the stage ahead of it took the next code, and the edge that read fine 0
+of a long band crossed stages that had already taken fine 31. The edge counts, the low pulses and the
+first code's two reads did not show it. The racing whole-line table at ss put bands 3/4 at 4.30 codes,
+where the race-free train reads 4.75. Fix: every low time of the line train outlasts a stage delay
+and the pulse's shrink at the codes in flight, and code 480 is read once on an edge that loads
+nothing new and once on the edge that loads code 511, and the two reads must agree within 7 ps. They
+read 0.02, 0.76 and 0.85 ps apart at tt, ss and ff (doc/stage_sweeps.rst).
+
+**One stage times four was not the line.** Bench model built the model of the acquisition rows from
+one stage in stage 2's place, which reads up to 59 ps short of the line near lock at ss, while bench
+lock compared the closed loop with a model built from the line (DR60). Fix: bench model reads the
+whole line in one train, which gives the line rows and the model's table, and bench stage and bench
+lock read their own codes on the same train.
+
 Divider and line gate
 ---------------------
 

@@ -1,32 +1,29 @@
 Stage sweeps
 ============
 
-The four stages of the line are identical, so CI measures one stage in the line and reads the whole
-line only at a few codes. The measured stage (``xs1``) stands in the place of the line's stage 2.
-Stage ``xs0`` takes each code from codecap and drives ``xs1``, and stage ``xs2`` takes its code from
-``xs1`` and loads it, so the measured stage sees the slow edge of the fine node ahead of it, its own
-register and the next stage, as stages 2 to 4 of the line do. A stage delay is read on rising edges
-from the phase buffer on the stage input to the one on its output, with every code loaded through
-codecap one edge ahead. The registers of ``xs1`` and ``xs2`` are read back at every edge, and a code
-that reached a stage one edge early or late fails the run. The one-stage train and the line train
-step at most 6 ps, the select margins 10 ps and the fine edges 5 ps, and every deck keeps only the
-vectors that it reads.
+The line is measured whole, from inbuf to the phase buffers, with codecap, div8 and the samplers'
+inputs as its loads, in one code train (``decks.line_train``). Codecap's 13 code pins and its enable
+are driven through the kit's ``sky130_fd_sc_hd__buf_2``, as the logic drives them in the core and as
+bench lock drives them, and not from ideal sources. A rising edge of the train loads the next code into
+codecap, and each stage register takes it right after that edge has passed its own stage, so the edge
+after it crosses the whole line at the new code. The operating point holds the first code in codecap
+and in every stage register, and a preload pulse loads it once more before the train. Train edge n
+from the third on reads step n - 2, and the first three read step 0.
 
-Codecap's 13 code pins and its enable are driven through the kit's ``sky130_fd_sc_hd__buf_2``, as the
-logic drives them in the core and as bench lock drives them, and not from ideal sources.
+Every low time of the train outlasts a stage delay at the codes in flight, plus the shrink of a high
+pulse along the line (2.2 ps a cell, measured at code 480 at tt) and 200 ps, all from the stage
+estimates of ``decks.ESTIMATES``. A stage register is then shut, its stage's tap low, before the stage
+ahead of it takes the next code, so no stage switches ahead of its own edge. Every high time is at
+least 700 ps, plus the shrink, plus three quarters of the estimated fine span of the line wherever the
+next code is a lower fine code in the band above (fine 31 to fine 0 shortened the line by up to 392 ps
+at ss). The train with a period of 1.2 ns plus a quarter of the line that bench stage used before (DR72)
+was shorter than two stage delays from code 319 on at ss, so the edge that read fine 0 of a long band
+met stages that had already taken fine 31.
 
-The line's table is taken as four stages. Stage 1 of the line is driven by the input buffer's sharp
-edge, so four stages read about 20 ps long at fine 0, and the residual at codes 0 and 511 is printed
-as ``one_stage_residual_ps``. The least band overlap is read on the line itself, at the four codes of
-the pair of bands with the least overlap on one stage, because four stages of stage 2's kind read the
-overlap up to 0.7 codes short of the line.
-
-The line is read in one train. A preload pulse loads code 511 and leaves the line before the
-train starts, the first edge of the train settles the line, and the third reads code 511. The next
-edge loads the lowest code of the pair, the four codes of the pair follow in ascending order, and the
-last of them is read twice, so that neither read edge loads a jump. Code 0 is read last. Each jump down is clean in every stage,
-because the tap that it selects is still high when the select changes, and the pulse after the
-loading edge is held high until that edge has left the line at the old code.
+Two reads check the train. Step 0 is read by edges 1 and 2, and code 480 (fine 0 of band 15) is read
+twice, first on an edge that loads it again and then on the edge that loads code 511, so a stage that
+switched ahead of its own edge would read the two apart. Each pair must agree within 7 ps. The train
+steps at most 6 ps and keeps only ph0 and ph360.
 
 .. list-table::
    :header-rows: 1
@@ -35,33 +32,89 @@ loading edge is held high until that edge has left the line at the old code.
    * - Bench
      - Runs, one after another
      - Figures
+   * - model (CI)
+     - The line at fine 0 and fine 31 of every band, at each fine bit alone in band 1 and with the
+       vernier unit at code 0, in one train beside the detector's bisection. The tap duty of the line
+       at the table's 600 MHz lock code over six cycles.
+     - ``line_min_ns``, ``line_max_ns``, ``overlap_codes`` (least of all 15 pairs) and
+       ``overlap_band``, ``coarse_cell_ps``, ``cell_ps``, ``lsb_ps``, ``vernier_step_ps``, the model's
+       parameter file, then its rows
    * - stage (CI)
-     - One stage at fine 0 and fine 31 of every band and the vernier unit at code 0. The line train
-       at codes 511, the least-overlap pair and 0. The select margins on one stage in stage 1's place
-       at 40 and 60 % duty, over the walk steps taken at 600 MHz and the band crossing at the
-       shortest band-top period. The line at fine 31 with the vernier unit, 600 MHz and 40 % duty.
-       Stages ``xs0`` to ``xs2`` switched from fine 0 to fine 31 after 200 ns off.
-     - ``line_min_ns``, ``line_max_ns``, ``overlap_codes``, ``coarse_cell_ps``, ``cell_ps``,
-       ``lsb_ps`` (line), ``stage_lsb_ps``, ``vernier_step_ps``, ``one_stage_residual_ps``, the
-       gate and down margins, ``fine_edge_ps``, ``edges_lost``, ``fine_node_min_v``
+     - The line at fine 0 of bands 0 to 3 and fine 31 of bands 0 to 2, which hold the walk at 600 MHz
+       and the first band top at 600 MHz or longer at every corner. The select margins on one stage
+       in stage 1's place at 40 and 60 % duty, over the walk steps taken at 600 MHz and the band
+       crossing at the shortest band-top period. The line at fine 31 with the vernier unit, 600 MHz
+       and 40 % duty. Stages ``xs0`` to ``xs2`` switched from fine 0 to fine 31 after 200 ns off.
+     - the gate and down margins, ``fine_edge_ps``, ``edges_lost``, ``fine_node_min_v``
    * - downstep (CI)
      - One stage at fine 31 of the bands around the first estimated band top at 600 MHz, which gives
-       the band-top period as bench stage's margin plan picks it. The line at that period and 40 %
-       duty, from the landing code of that crossing through the band crossing down, a step up to
-       fine 0 of the band above and the walk step down.
+       the band-top period. The line at that period and 40 % duty, from the landing code of that
+       crossing through the band crossing down, a step up to fine 0 of the band above and the walk
+       step down.
      - ``runts`` and ``lost_edges`` over ph0 to ph360, ``down_margin_ps``
-   * - model (CI)
-     - One stage at fine 0 and fine 31 of every band, at each fine bit alone in bands 2 and 12, and
-       the vernier unit at code 0, in one train beside the detector's bisection. The tap duty of the
-       line at the table's 600 MHz lock code over six cycles.
-     - the model's parameter file, then its rows
    * - ``make stage-table-full``
-     - The line at every code of ``STAGE_BANDS`` (default 0-15), one run a band, and one stage at
-       the codes of both CI benches, side by side.
-     - ``line_table.csv``, the residual of four stages against the line
+     - The line at every code of ``STAGE_BANDS`` (default 0-15), one train a band, and one stage at
+       the model's former points, side by side.
+     - ``line_table.csv``, the residual of four stages against the line, and of the model's table
+       against the line
    * - ``make stage-margins``
      - Every walk step and every band crossing on the line at 40 and 60 % duty, in all four stages.
      - every margin, and the worst of each kind
+
+The model's table spreads each band's own span over the fine bits by the shares that band 1's bits
+take of its span, with the share that the bits leave spread by weight. On the whole-line tables of
+sizing/tables the shares of each bit differ by at most 0.003 of the span from band to band, and the
+table taken this way lies within 15.1, 22.7 and 13.7 ps of every code at tt, ss and ff, against 15.9,
+23.5 and 14.4 ps for shares interpolated between bands 2 and 12 (one LSB is 14 to 22 ps).
+
+The train of bench model's 38 points was run on its own (``decks.line_train``, schematic, one ngspice
+thread, 50a165a's decks at ss and ff; at tt an earlier schedule with a shrink of 15 ps a cell, 250 ps of
+margin and a preload wait of the longest line, 137 ns long):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - simulated time, time points
+     - 137 ns, 23,692
+     - 129 ns
+     - 93 ns, 16,291
+   * - CPU
+     - 563 s
+     - 584 s
+     - 478 s
+   * - line at codes 0 and 511
+     - 0.932, 6.289 ns
+     - 1.257, 8.749 ns
+     - 0.7195, 4.928 ns
+   * - least band overlap (bands)
+     - 7.06 codes (7/8)
+     - 4.385 codes (7/8)
+     - 8.00 codes (7/8)
+   * - next least overlaps
+     - 7.42 (3/4), 7.46 (11/12), 8.41 (0/1)
+     - 4.40 (0/1), 4.75 (3/4), 4.80 (11/12)
+     - 8.40 (3/4), 8.45 (11/12), 9.18 (0/1)
+   * - largest coarse cell, mean cell
+     - 101.9, 80.4 ps
+     - 143.7, 113.7 ps
+     - 80.4, 62.7 ps
+   * - line LSB, vernier step
+     - 17.32, 5.58 ps
+     - 21.83, 7.08 ps
+     - 14.26, 4.50 ps
+   * - code 480 read twice
+     - 5.75708, 5.75710 ns
+     - 8.07790, 8.07714 ns
+     - 4.48099, 4.48014 ns
+
+The time points are set by the 6 ps step almost everywhere, so the CPU follows the simulated time,
+about 4.1, 4.5 and 5.1 s a simulated ns at tt, ss and ff. At ss the racing train had read bands 3/4 at
+4.30 codes, where the race-free train reads 4.75.
 
 Both sweeps take ``CORNER`` and write under ``build/stage``. ``make stage-table-full`` empties its
 folder first and runs every band again, and ``bench/stage.py --table-full`` refuses a folder that is

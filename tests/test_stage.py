@@ -524,21 +524,18 @@ if __name__ == "__main__":
 class TestLineTrain(unittest.TestCase):
     cor = dict(stage.common.CORNERS["ss"], name="ss")
 
-    def test_low_time_outlasts_a_stage_before_every_load(self):
+    def test_low_time_outlasts_a_stage_at_every_code(self):
         steps = decks.line_steps(decks.line_points())
         text, train = decks.line_train_deck(self.cor, steps)
         self.assertEqual(len(train), len(steps) + 2)
         lows = [rise - fall for fall, rise in train]
         highs = [after[0] - before[1] for before, after in zip(train, train[1:])]
         for edge in range(2, len(train)):
-            crossed = steps[min(edge - 2, len(steps) - 1)]
-            loaded = steps[min(edge - 1, len(steps) - 1)]
-            if loaded[:2] != crossed[:2]:
-                self.assertAlmostEqual(lows[edge], max(decks.STAGE_LOW, decks.stage_estimate(self.cor, crossed[0])
-                                                       + decks.line_shrink(self.cor, crossed[0])
-                                                       + decks.LINE_TRAIN_MARGIN), delta=1e-15)
-            else:
-                self.assertAlmostEqual(lows[edge], decks.STAGE_LOW, delta=1e-15)
+            crossed = steps[min(edge - 2, len(steps) - 1)][0]
+            self.assertAlmostEqual(lows[edge], max(decks.STAGE_LOW, decks.stage_estimate(self.cor, crossed)
+                                                   + decks.line_shrink(self.cor, crossed)
+                                                   + decks.LINE_TRAIN_MARGIN), delta=1e-15)
+        self.assertAlmostEqual(lows[2], decks.STAGE_LOW, delta=1e-15)
         # the edge that reads 511 loads 479, one coarse cell shorter, and holds the pulse high for it
         edge = steps.index((511, 0, True)) + 2
         self.assertAlmostEqual(highs[edge], decks.LINE_TRAIN_HIGH + decks.line_shrink(self.cor, 511)
