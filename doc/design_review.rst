@@ -500,9 +500,10 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
        quarter of the line, so at ss from code 319 on half of it was shorter than one stage delay and
        the edge that read fine 0 of a long band met stages that had already taken fine 31.
      - serious
-     - Every low time of the line train outlasts a stage delay and the pulse's shrink at the codes in
-       flight, and code 480 is read twice, once on an edge that loads nothing new and once on the edge
-       that loads code 511, which must agree within 7 ps (doc/stage_sweeps.rst).
+     - Every low time of the line train outlasts a stage delay and the pulse's shrink at its code, an
+       edge that is read loads only a coarse step or nothing, and code 448 is read twice, once on an
+       edge that loads it again and once on the edge that loads code 480, which must agree within 7 ps
+       (doc/stage_sweeps.rst).
      - The repeated read in every run of bench model, band_overlap, and
        ``tests.test_model.TestLineTrainReads``.
    * - DR73

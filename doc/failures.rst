@@ -254,10 +254,26 @@ was shorter than one stage delay (code 480: 1.79 ns against 2.02 ns), so a stage
 open from the edge before when the stage ahead of it took the next code, and the edge that read fine 0
 of a long band crossed stages that had already taken fine 31. The edge counts, the low pulses and the
 first code's two reads did not show it. The racing whole-line table at ss put bands 3/4 at 4.30 codes,
-where the race-free train reads 4.75. Fix: every low time of the line train outlasts a stage delay
-and the pulse's shrink at the codes in flight, and code 480 is read once on an edge that loads
-nothing new and once on the edge that loads code 511, and the two reads must agree within 7 ps. They
-read 0.02, 0.76 and 0.85 ps apart at tt, ss and ff (doc/stage_sweeps.rst).
+where the first race-free train read 4.75. Fix: the low time before an edge that loads a new code
+outlasts a stage delay and the pulse's shrink at the codes in flight, and a code is read twice, once
+on an edge that loads nothing new and once on the edge that loads the next code, and the two reads
+must agree within 7 ps (doc/stage_sweeps.rst).
+
+**An edge that loads a new code read the new fine section mid-edge.** With the first race-free train
+(50a165a) the edge that read fine 31 of band 0 also loaded code 32, and each stage register opened
+while that edge was still crossing the stage's fine node, so the fine section switched under the edge
+that was read: code 31 read 70 to 87 ps short at ss, which left bench lock's compared model 89.8 ps
+off near lock at ss (model_edge 46.4 % against 20, signoff sim of bench lock on 50a165a). A pulse-width
+test at ss read code 31 as 2.000 to 2.003 ns behind a 0.833 ns low time and 2.038 ns behind 1.2 ns or
+more, and code 32 at 1.818 to 1.820 ns either way. Fix: an edge that is read loads only a coarse step or
+nothing (``decks.line_steps`` inserts an unread edge at the same code wherever the next read changes
+the fine code or the vernier), fine 0 is read upwards and fine 31 downwards, so most reads are followed
+by a coarse step alone.
+
+**A short low time before a read edge at a long code.** With reads that load nothing new, the train of
+b962290 gave the long low time only before edges that load a new code, and code 448, read twice, read
+7.6345 and 7.7534 ns at ss: the edge before the first read was still in the line after a 0.833 ns low
+time. Fix: every low time of the train outlasts a stage delay and the pulse's shrink at its code.
 
 **One stage times four was not the line.** Bench model built the model of the acquisition rows from
 one stage in stage 2's place, which reads up to 59 ps short of the line near lock at ss, while bench
