@@ -10,18 +10,26 @@ after it crosses the whole line at the new code. The operating point holds the f
 and in every stage register, and a preload pulse loads it once more before the train. Train edge n
 from the third on reads step n - 2, and the first three read step 0.
 
-Every low time of the train outlasts a stage delay at the codes in flight, plus the shrink of a high
-pulse along the line (2.2 ps a cell, measured at code 480 at tt) and 200 ps, all from the stage
-estimates of ``decks.ESTIMATES``. A stage register is then shut, its stage's tap low, before the stage
-ahead of it takes the next code, so no stage switches ahead of its own edge. Every high time is at
-least 700 ps, plus the shrink, plus three quarters of the estimated fine span of the line wherever the
-next code is a lower fine code in the band above (fine 31 to fine 0 shortened the line by up to 392 ps
-at ss). The train with a period of 1.2 ns plus a quarter of the line that bench stage used before (DR72)
-was shorter than two stage delays from code 319 on at ss, so the edge that read fine 0 of a long band
-met stages that had already taken fine 31.
+A train edge is read only where the code it loads has the same fine code and vernier as the code it
+reads, so a read edge loads a coarse step or nothing, and no stage switches its fine section under the
+edge that is read (an edge that loaded code 32 read code 31 70 to 87 ps short at ss, doc/failures.rst).
+The points are read in this order: code 0 and the vernier unit, the fine bits alone in band 1, fine 0
+of every band upwards and fine 31 of every band downwards, so most reads are followed by a coarse step
+alone; where the next point has another fine code, the read edge loads its own code again and an
+unread edge loads the next. Bench model's 38 points take 47 steps.
 
-Two reads check the train. Step 0 is read by edges 1 and 2, and code 480 (fine 0 of band 15) is read
-twice, first on an edge that loads it again and then on the edge that loads code 511, so a stage that
+Every low time of the train outlasts the estimated stage delay at the code in flight, plus the shrink
+of a high pulse along the line (2.2 ps a cell, measured at code 480 at tt) and 200 ps, all from the
+stage estimates of ``decks.ESTIMATES``. A stage register is then shut, its stage's tap low, before the
+stage ahead of it takes the next code, so no stage switches ahead of its own edge (code 448 read 119 ps
+short at ss after a low time of 0.833 ns). Every high time is at least 700 ps, plus the shrink, plus
+1.25 times the estimated shortening of the line where the next code is shorter. The train with a
+period of 1.2 ns plus a quarter of the line that bench stage used before (DR72) was shorter than two
+stage delays from code 319 on at ss, so the edge that read fine 0 of a long band met stages that had
+already taken fine 31.
+
+Two reads check the train. Step 0 is read by edges 1 and 2, and code 448 (fine 0 of band 14) is read
+twice, first on an edge that loads it again and then on the edge that loads code 480, so a stage that
 switched ahead of its own edge would read the two apart. Each pair must agree within 7 ps. The train
 steps at most 6 ps and keeps only ph0 and ph360.
 
