@@ -1073,11 +1073,11 @@ def core_codecap_nodesets(code, vernier, vdd):
 
 
 def driven_core(title, cor, period, folder, core_lines, code, vernier, code_values, release, step, stop, wave,
-                vectors, options=(), run=True):
+                vectors, options=(), run=True, pd_en=True):
     """Deck of the core whose logic pins are driven through the kit buffers that the logic drives them
-    with: each code pin from its entry of code_values (a level or a pwl), pd_en high, and line_en rising
-    at release. options go in ahead of the integration method; without run the deck saves its vectors
-    and leaves the run to the caller."""
+    with: each code pin from its entry of code_values (a level or a pwl), pd_en high (low where pd_en is
+    false, as FROZEN holds it), and line_en rising at release. options go in ahead of the integration
+    method; without run the deck saves its vectors and leaves the run to the caller."""
     vdd = cor["vdd"]
     lines = bench_lines(title, cor, period, folder) + core_lines
     lines += core_codecap_nodesets(code, vernier, vdd)
@@ -1087,7 +1087,7 @@ def driven_core(title, cor, period, folder, core_lines, code, vernier, code_valu
         lines.append(f"vd{bit} d{bit}_a 0 {value}")
         lines.append(f"xout_d{bit} d{bit}_a 0 0 vddl vddl d{bit} sky130_fd_sc_hd__buf_2")
     lines += [
-        "vpd_en pd_en_a 0 {vdd}",
+        f"vpd_en pd_en_a 0 {'{vdd}' if pd_en else 0}",
         "xout_pd_en pd_en_a 0 0 vddl vddl pd_en sky130_fd_sc_hd__buf_2",
         # the line is held at first, as the logic holds it out of reset: every stage register is then
         # open and takes codecap's code, which the operating point already holds

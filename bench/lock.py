@@ -328,7 +328,7 @@ def phase_faults(table, keep, vdd, period, counts=None):
 
 def check_deck(cor, period, code, vernier, folder, stop, step=None):
     """Transistors alone at a fixed code and vernier, through kit buffers, with the line held for
-    the first cycles."""
+    the first cycles and pd_en low, as FROZEN holds it, so dgate and the samplers stop (DR63)."""
     vdd = cor["vdd"]
     core = [f"xcore ref ph0 ph90 ph180 ph270 ph360 {' '.join(decks.LOGIC_IN)} "
             + " ".join(f"d{i}" for i in range(13)) + " pd_en line_en vdd 0 core"]
@@ -336,7 +336,7 @@ def check_deck(cor, period, code, vernier, folder, stop, step=None):
     step = step or decks.time_step(period)
     return decks.driven_core("* drover-phase open-loop check: transistors alone at a fixed code", cor, period, folder,
                              core, code, vernier, values, decks.T_START + HOLD_CYCLES * period, step, stop, "check.txt",
-                             ["ref"] + decks.PHASE_NAMES + ["clk_loop_l", "pd_late"])
+                             ["ref"] + decks.PHASE_NAMES + ["clk_loop_l", "pd_late"], pd_en=False)
 
 
 def reversals(codes):

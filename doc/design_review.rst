@@ -470,8 +470,10 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
      - Bench lock's open-loop check holds pd_en high, while FROZEN holds it low with dgate and the
        samplers stopped.
      - moderate
-     - The open-loop check drives pd_en low. Not built yet (pending open-loop-pd-en).
-     - frozen_error and power_open (*later*).
+     - The open-loop check drives pd_en low through its kit buffer, as FROZEN holds it, and reads
+       frozen_error_ps, open_core_mw and quad_nominal_ps that way.
+     - frozen_error and power_open on bench lock at tt, ss and ff; the deck by
+       ``tests.test_lock.LineAlone.test_open_loop_holds_pd_en_low``.
    * - DR67
      - The rest of the specification did not fit the CI budget: 180 CPU-minutes and 96 minutes on two
        cores of one machine with three fifths of the rows.

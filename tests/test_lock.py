@@ -227,6 +227,17 @@ class LineAlone(unittest.TestCase):
                 decks.open_core(Path(folder) / "again", garbled)
 
 
+    def test_open_loop_holds_pd_en_low(self):
+        # FROZEN holds pd_en low, so the open-loop check does too (DR63); the line alone keeps it high
+        import tempfile
+        cor = dict(common.CORNERS["tt"], name="tt")
+        with tempfile.TemporaryDirectory() as folder:
+            check = lock.check_deck(cor, PERIOD, 42, 3, folder, 20e-9)
+            line, _ = lock.line_deck(cor, PERIOD, folder, [40, 41], 7e-12)
+        self.assertIn("vpd_en pd_en_a 0 0\n", check)
+        self.assertNotIn("vpd_en pd_en_a 0 {vdd}", check)
+        self.assertIn("vpd_en pd_en_a 0 {vdd}\n", line)
+
 class QuadNominal(unittest.TestCase):
     """Ten open-loop cycles whose spacings alternate about 428, 412, 414 and 406 ps (D = 1660 ps)."""
 
