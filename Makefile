@@ -2,6 +2,10 @@ CORNER ?= tt
 FREF ?= 600M
 PYTHON ?= python3
 export CORNER FREF
+# one pool of ngspice slots for the whole of one make run (make -j runs share it), unless one is named
+ifndef NGSPICE_SLOT_DIR
+export NGSPICE_SLOT_DIR := $(shell mktemp -d -t drover-ngspice-slots-XXXXXX)
+endif
 
 .PHONY: all setup test unit lock lock-behav lock-full logic-signoff signoff pending clean
 

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -134,7 +135,7 @@ def parent_lines(parents):
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-# runs from every bench share a pool of slots; the largest run of the sign-off held 2.3 GB, and a
+# the ngspice runs of one top-level run share a pool of slots; the largest run of the sign-off held 2.3 GB, and a
 # pool smaller than signoff's one bench a core would make a bench's time-out count its wait for a slot
 SLOT_GB = 2.5
 SLOT_POLL_S = 2
@@ -150,11 +151,25 @@ def slot_count():
     return max(1, min(len(os.sched_getaffinity(0)), int(total_kb / 1024 ** 2 // SLOT_GB)))
 
 
+POOL_LOCK = threading.Lock()
+
+
+def slot_folder():
+    """The pool's folder: NGSPICE_SLOT_DIR, else a new one for this top-level run, named in the
+    environment so that the run's threads and subprocesses share it and runs started apart do not
+    wait for each other's slots (DR69)."""
+    with POOL_LOCK:
+        if not os.environ.get("NGSPICE_SLOT_DIR"):
+            os.environ["NGSPICE_SLOT_DIR"] = tempfile.mkdtemp(prefix="drover-ngspice-slots-")
+        folder = Path(os.environ["NGSPICE_SLOT_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 @contextlib.contextmanager
 def ngspice_slot():
-    """Hold one slot of the machine's pool for the length of a run, waiting for one if all are taken."""
-    folder = Path(os.environ.get("NGSPICE_SLOT_DIR") or Path(tempfile.gettempdir()) / "drover-ngspice-slots")
-    folder.mkdir(parents=True, exist_ok=True)
+    """Hold one slot of this run's pool for the length of a run, waiting for one if all are taken."""
+    folder = slot_folder()
     count = slot_count()
     handles = [open(folder / f"slot{index}", "a") for index in range(count)]
     try:

@@ -1,5 +1,7 @@
 import fcntl
 import os
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -45,6 +47,47 @@ class Slots(unittest.TestCase):
                     with common.ngspice_slot():
                         self.assertEqual([taken(Path(folder) / f"slot{i}") for i in range(2)], [True, True])
                 self.assertEqual([taken(Path(folder) / f"slot{i}") for i in range(2)], [False, False])
+
+    def test_a_named_pool_is_kept(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with mock.patch.dict(os.environ, {"NGSPICE_SLOT_DIR": folder}):
+                self.assertEqual(common.slot_folder(), Path(folder))
+
+    def test_one_run_keeps_one_pool(self):
+        with mock.patch.dict(os.environ, {"NGSPICE_SLOT_DIR": ""}):
+            first = common.slot_folder()
+            self.assertEqual(common.slot_folder(), first)
+            self.assertEqual(os.environ["NGSPICE_SLOT_DIR"], str(first))
+        first.rmdir()
+
+    def test_two_runs_side_by_side_have_two_pools(self):
+        # run A holds the one slot of its pool while run B, started apart, takes the first slot of its
+        # own without waiting; in one shared pool B would find slot 0 taken
+        env = dict(os.environ, NGSPICE_SLOTS="1", PYTHONPATH=str(Path(common.__file__).parent))
+        env.pop("NGSPICE_SLOT_DIR", None)
+        hold = ("import os, sys, common\n"
+                "with common.ngspice_slot():\n"
+                "    print(os.environ['NGSPICE_SLOT_DIR'], flush=True)\n"
+                "    sys.stdin.read()\n")
+        probe = ("import common\n"
+                 "folder = common.slot_folder()\n"
+                 "print(folder, common.try_lock(open(folder / 'slot0', 'a')))\n")
+        run_a = subprocess.Popen([sys.executable, "-c", hold], env=env, text=True,
+                                 stdin=subprocess.PIPE, stdout=subprocess.PIPE)
+        try:
+            pool_a = Path(run_a.stdout.readline().strip())
+            self.assertTrue(taken(pool_a / "slot0"))
+            pool_b, took = subprocess.run([sys.executable, "-c", probe], env=env, text=True, check=True,
+                                          stdout=subprocess.PIPE).stdout.split()
+            self.assertNotEqual(Path(pool_b), pool_a)
+            self.assertEqual(took, "True")
+            self.assertTrue(taken(pool_a / "slot0"))
+        finally:
+            run_a.communicate("")
+        self.assertEqual(run_a.returncode, 0)
+        self.assertFalse(taken(pool_a / "slot0"))
+        for pool in (pool_a, Path(pool_b)):
+            shutil.rmtree(pool)
 
 
 if __name__ == "__main__":
