@@ -486,9 +486,9 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
      - Without NGSPICE_SLOT_DIR every bench takes its slots from one pool under the temporary folder,
        so runs started apart wait for each other's slots against their own time-outs.
      - moderate
-     - A pool for each top-level run unless one is named. Not built yet (pending ngspice-slots);
-       .ci/run names a pool of its own.
-     - A unit test of two pools side by side (*later*).
+     - Each top-level run takes a pool of its own, sized by its cores, unless NGSPICE_SLOT_DIR names
+       one (``common.slot_folder``); make names one pool for the whole of a make run.
+     - ``tests.test_common.Slots.test_two_runs_side_by_side_have_two_pools``.
    * - DR70
      - At ss the largest coarse cell and the least overlap sit at bands 0/1, where the mux change frees
        only about 5 % of fine span, while receivers that met quadrature cost 52 ps of ss minimum line.
