@@ -13,13 +13,14 @@ import decks  # noqa: E402
 from common import BenchError  # noqa: E402
 
 
-# the codes of the margin plan and the fine edge: the walk at 600 MHz ends by band 3, and the first
-# band top at 600 MHz or longer lies in bands 0 to 2, at every corner (sizing/tables)
-OWN_BANDS = 4
+# the codes of the margin plan and the fine edge: the walk at 600 MHz ends by band 4, because at ff
+# fine 0 of band 3 reads 1.498 ns, under the period (bench stage at ff in the signoff run of d15d6e8),
+# and the first band top at 600 MHz or longer lies in bands 0 to 2, at every corner (sizing/tables)
+OWN_BANDS = 5
 
 
 def own_points():
-    """Fine 0 of bands 0 to 3 and fine 31 of bands 0 to 2."""
+    """Fine 0 of bands 0 to 4 and fine 31 of bands 0 to 3."""
     return [(band * decks.FINE_CODES + fine, 0) for band in range(OWN_BANDS) for fine in (0, decks.TOP_FINE)
             if band < OWN_BANDS - 1 or fine == 0]
 

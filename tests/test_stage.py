@@ -559,14 +559,19 @@ class TestLineTrain(unittest.TestCase):
 
     def test_own_points_hold_the_margin_plan(self):
         points = stage.own_points()
-        self.assertEqual(points, [(0, 0), (31, 0), (32, 0), (63, 0), (64, 0), (95, 0), (96, 0)])
-        # a line whose walk at 600 MHz reaches band 3 is not read far enough
-        table = {code: 0.9 + 0.2 * (code >> 5) + 0.5 * (code & 31) / 31 for code, _ in points}
+        self.assertEqual(points, [(0, 0), (31, 0), (32, 0), (63, 0), (64, 0), (95, 0), (96, 0), (127, 0),
+                                  (128, 0)])
+        # a line whose walk at 600 MHz goes past band 4 is not read far enough
+        table = {code: 0.9 + 0.15 * (code >> 5) + 0.5 * (code & 31) / 31 for code, _ in points}
         with self.assertRaises(BenchError):
             stage.margin_plan(table)
         table = {code: 1.2 + 0.5 * (code >> 5) + 0.6 * (code & 31) / 31 for code, _ in points}
         plan = stage.margin_plan(table)
         self.assertEqual([step[1] for step in plan if step[0] == decks.T600], [0, 32])
+        # as at ff, fine 0 of band 3 under the period and of band 4 over it: the walk ends in band 4
+        table = {code: 0.72 + 0.26 * (code >> 5) + 0.25 * (code & 31) / 31 for code, _ in points}
+        plan = stage.margin_plan(table)
+        self.assertEqual([step[1] for step in plan if step[0] == decks.T600], [0, 32, 64, 96, 128])
 
 
 class TestTableFull(unittest.TestCase):
