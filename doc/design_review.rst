@@ -385,7 +385,7 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
      - serious
      - Bench stage reads the line's ends and the least-overlap pair in one train and keeps only the
        vectors it reads. The budget table is rebuilt from measured per-bench CPU. Bench stage still
-       takes more than its 9 CPU-minutes a corner, a listed miss (pending stage-bench-cpu).
+       takes more than its share of 4 CPU-minutes a corner, a listed miss (pending stage-bench-cpu).
      - The README's budget table from a two-core clean-clone CI.
    * - DR51
      - At tt and 600 MHz PRELOAD 63 (band 1, fine 31) is 223 ps long against the lock at 64. Tracking

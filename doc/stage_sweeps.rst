@@ -75,9 +75,8 @@ sizing/tables the shares of each bit differ by at most 0.003 of the span from ba
 table taken this way lies within 15.1, 22.7 and 13.7 ps of every code at tt, ss and ff, against 15.9,
 23.5 and 14.4 ps for shares interpolated between bands 2 and 12 (one LSB is 14 to 22 ps).
 
-The train of bench model's 38 points was run on its own (``decks.line_train``, schematic, one ngspice
-thread, 50a165a's decks at ss and ff; at tt an earlier schedule with a shrink of 15 ps a cell, 250 ps of
-margin and a preload wait of the longest line, 137 ns long):
+The train of bench model's 38 points, as the sign-off run of d15d6e8 ran it inside bench model
+(schematic, one ngspice thread, on eight cores before CI; the same decks as the CI named in the README):
 
 .. list-table::
    :header-rows: 1
@@ -88,41 +87,42 @@ margin and a preload wait of the longest line, 137 ns long):
      - ss
      - ff
    * - simulated time, time points
-     - 137 ns, 23,692
-     - 129 ns
-     - 93 ns, 16,291
-   * - CPU
-     - 563 s
-     - 584 s
-     - 478 s
+     - 116.0 ns, 20,259
+     - 133.7 ns, 23,154
+     - 100.6 ns, 17,651
+   * - wall time of the train (one thread)
+     - 822 s
+     - 828 s
+     - 605 s
    * - line at codes 0 and 511
-     - 0.932, 6.289 ns
-     - 1.257, 8.749 ns
-     - 0.7195, 4.928 ns
+     - 0.9320, 6.2893 ns
+     - 1.2567, 8.7484 ns
+     - 0.7195, 4.9281 ns
    * - least band overlap (bands)
-     - 7.06 codes (7/8)
-     - 4.385 codes (7/8)
-     - 8.00 codes (7/8)
+     - 7.29 codes (7/8)
+     - 4.43 codes (7/8)
+     - 8.79 codes (7/8)
    * - next least overlaps
-     - 7.42 (3/4), 7.46 (11/12), 8.41 (0/1)
-     - 4.40 (0/1), 4.75 (3/4), 4.80 (11/12)
-     - 8.40 (3/4), 8.45 (11/12), 9.18 (0/1)
+     - 7.33 (11/12), 7.35 (3/4), 9.26 (8/9)
+     - 4.58 (11/12), 4.60 (3/4), 6.77 (8/9)
+     - 8.79 (11/12), 8.80 (3/4), 10.63 (8/9)
    * - largest coarse cell, mean cell
      - 101.9, 80.4 ps
-     - 143.7, 113.7 ps
+     - 143.9, 113.7 ps
      - 80.4, 62.7 ps
    * - line LSB, vernier step
-     - 17.32, 5.58 ps
-     - 21.83, 7.08 ps
-     - 14.26, 4.50 ps
-   * - code 480 read twice
-     - 5.75708, 5.75710 ns
-     - 8.07790, 8.07714 ns
-     - 4.48099, 4.48014 ns
+     - 17.43, 5.55 ps
+     - 21.89, 7.05 ps
+     - 14.62, 4.48 ps
+   * - code 480
+     - 5.7571 ns
+     - 8.0778 ns
+     - 4.4811 ns
 
-The time points are set by the 6 ps step almost everywhere, so the CPU follows the simulated time,
-about 4.1, 4.5 and 5.1 s a simulated ns at tt, ss and ff. At ss the racing train had read bands 3/4 at
-4.30 codes, where the race-free train reads 4.75.
+Every low time now outlasts a stage delay and the pulse's shrink at its code, so the train is longer
+than the 50a165a schedule at ss and ff (129 and 93 ns then) and takes about 6.0 to 7.1 s of wall time a
+simulated ns. At ss the racing train had read bands 3/4 at 4.30 codes, where the race-free train reads
+4.60.
 
 Both sweeps take ``CORNER`` and write under ``build/stage``. ``make stage-table-full`` empties its
 folder first and runs every band again, and ``bench/stage.py --table-full`` refuses a folder that is

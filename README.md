@@ -52,65 +52,77 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-The figures below come from the sign-off run of the clean-clone CI of commit 483bc02 (two cores,
-`taskset -c 0,1`), schematic, unless a row names another run.
+The figures below come from the sign-off run of commit d15d6e8 (`make test` on eight cores, before
+its CI), schematic, with bench stage at ff from a `signoff sim` of bench stage on d8c9de9, unless a row
+names another run.
 
-Delay stage (bench `stage`: one stage in the line at fine 0 and 31 of every band, the line at codes 0
-and 511 and at the four codes of the pair of bands with the least one-stage overlap):
+The line (bench `model`: the whole line in one race-free code train, fine 0 and fine 31 of every band,
+band 1's fine bits and the vernier unit, each figure a 0°-to-360° delay; the same train builds the loop
+model's table, doc/stage_sweeps.rst):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| line at the minimum code | at most 1.50 ns | 0.933 ns | 1.256 ns | 0.719 ns |
-| line at the maximum code | at least 3.67 ns | 6.290 ns | 8.749 ns | 4.929 ns |
-| band overlap, on the line (bands 7 and 8) | at least 4 codes | 7.02 | 4.388 | 7.75 |
-| band overlap, on one stage | | 6.59 | 3.95 | 7.50 |
-| largest coarse cell | under 200 ps | 101.8 ps | 143.5 ps | 80.5 ps |
-| old select gate before the old tap's edge (DR16) | positive | 236 ps | 109 ps | 319 ps |
-| new select gate after the new tap's edge (DR16) | positive | 383 ps | 503 ps | 281 ps |
+| line at the minimum code (line_min) | at most 1.50 ns | 0.932 ns | 1.257 ns | 0.719 ns |
+| line at the maximum code (line_max) | at least 3.67 ns | 6.289 ns | 8.748 ns | 4.928 ns |
+| least band overlap of the fifteen pairs (band_overlap), and its pair | at least 4 codes | 7.29 (7/8) | 4.43 (7/8) | 8.79 (7/8) |
+| largest coarse cell (coarse_cell) | at most 200 ps | 101.9 ps | 143.9 ps | 80.4 ps |
+| mean cell, line LSB, vernier step | | 80.4, 17.43, 5.55 ps | 113.7, 21.89, 7.05 ps | 62.7, 14.62, 4.48 ps |
+
+Before the stage is drawn the schematic should keep a code of room at ss (overlap at least 5 codes,
+line_min at most 1.30 ns, coarse cell under 170 ps, ff line_max at least 3.9 ns); the overlap at ss is
+short of it, and none of these figures is read yet on wire estimates of a floor plan (pending
+stage-room, floor-plan-wires).
+
+Delay stage (bench `stage`: the line at its own codes, fine 0 of bands 0 to 4 and fine 31 of bands 0 to
+3, in one train; the switch margins at the walk steps at 600 MHz and the band crossing at the shortest
+band-top period, at 40 and 60 % duty; the fine node's edge; the fine switch after a long off time):
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| old select gate before the old tap's edge (switch_old_gate, DR16) | at least 0 | 236 ps | 109 ps | 323 ps |
+| new select gate after the new tap's edge (switch_new_gate, DR16) | at least 0 | 383 ps | 503 ps | 281 ps |
+| down-step margin at 40 % duty, band crossings (switch_down, DR9, DR45) | at least 0 | 200 ps | -23 ps (missed) | 261 ps |
 | fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 543 ps, 6 partial swings | 280 ps |
-| ph360 edges lost at fine 31, 600 MHz, 40 % duty (DR15) | 0 | 0 | 0 | 0 |
-| down-step margin at 40 % duty (row switch_down, DR9, DR45) | at least 0 | 199 ps | -32 ps (missed) | 257 ps |
-| runts and lost edges on ph0 to ph360 as the line steps down at the band-top period, 40 % duty (bench `downstep`) | 0 and 0 | 0, 0 | 0, 0 | 0, 0 |
+| ph360 edges lost at fine 31, 600 MHz, 40 % duty (fine_edges, DR15) | 0 | 0 | 0 | 0 |
 | fine node minimum after fine 0 to 31 (DR10) | | 1.620 V | 1.539 V | 1.704 V |
-| mean cell, line LSB, vernier step | | 80.4, 17.0, 5.58 ps | 113.7, 21.6, 7.06 ps | 62.7, 14.0, 4.52 ps |
-| four stages less the line at code 0 | | 18.1 ps | 26.0 ps | 15.3 ps |
+| runts and lost edges on ph0 to ph360 as the line steps down at the band-top period, 40 % duty (bench `downstep`) | 0 and 0 | 0, 0 | 0, 0 | 0, 0 |
+| worst down step of bench `downstep`, its walk step down among them (no row yet, DR59) | | -36 ps | -107 ps | 83 ps |
 
-`make stage-margins` ran every walk step and band crossing on the whole line at every corner; its
-least margins are positive and lie up to 62 ps under the figures above (doc/stage_sweeps.rst).
+`make stage-margins` ran every walk step and band crossing on the whole line at every corner on an
+earlier cut of the bench (doc/stage_sweeps.rst).
 
-Closed loop (bench `lock`, 600 MHz: one stage at the band ends near a quarter period gives a first
-lock code, the line alone on the core's netlist without the logic is read at the codes around it and
-gives the lock code, the whole core on transistors with the logic in d_cosim runs from TRACK two codes
-below that at a 7 ps step to a declared lock and two held updates, a settling run of the logic around a
-behavioural core fitted to the block figures gives the frozen code, and ten open-loop cycles on
-transistors at a 5 ps step give the frozen error; the loop model, built from the same block figures,
-is compared with the closed loop, doc/lock_runs.rst):
+Closed loop (bench `lock`, 600 MHz: the line train at the band ends near one period gives a table and
+its lock code, the line alone on the core's netlist without the logic is read at the codes around it
+and gives the lock code, the whole core on transistors with the logic in d_cosim runs from TRACK two
+codes below that at a 7 ps step to a declared lock and two held updates, a settling run of the logic
+around a behavioural core fitted to the block figures gives the frozen code, and ten open-loop cycles
+on transistors at a 5 ps step, with pd_en held low as FROZEN holds it, give the frozen error; the loop
+model, built from the same line reads, is compared with the closed loop, doc/lock_runs.rst):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock code of the one-stage table | 50 | 17 | 107 |
+| lock code of the line train's table | 51 | 17 | 107 |
 | lock code of the line alone; start code | 50; 48 | 15; 13 | 107; 105 |
-| line alone less four stages near lock | 6.6 ps | 59.3 ps | 2.2 ps |
+| line alone less the train's table near lock | 8.6 ps | 44.3 ps | 0.0 ps |
 | closed loop: update of the declared lock | 7 | 7 | 7 |
 | `locked` (row lock_typical at tt, lock_corners) | 1 | 1 | 1 |
 | frozen code and vernier bits of the settling run | 50, 0000 | 15, 0000 | 107, 0000 |
-| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 7.98 ps | 8.20 ps | 10.11 ps |
-| largest open-loop spacing error against a quarter of the 0° to 360° delay (`quad_nominal_ps`, no mismatch) | 6.31 ps | 9.18 ps | 5.24 ps |
-| core power, closed / open loop (logic not included) | 5.50 / 5.50 mW | 5.11 / 5.05 mW | 5.89 / 5.87 mW |
-| model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.33 % | 0 % / 0.90 % | 0 % / 1.13 % |
-| CPU of the bench | 1213 s | 1207 s | 1274 s |
+| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 7.95 ps | 8.16 ps | 10.12 ps |
+| largest open-loop spacing error against a quarter of the 0° to 360° delay (`quad_nominal_ps`, no mismatch) | 6.31 ps | 9.17 ps | 5.27 ps |
+| core power, closed loop / open loop with pd_en low (logic not included) | 5.50 / 5.07 mW | 5.11 / 4.65 mW | 5.89 / 5.39 mW |
+| model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.39 % | 0 % / 0.90 % | 0 % / 1.13 % |
 
-The model is built from the bench's block figures alone, and the closed loop's readings are only
-compared with it (doc/lock_runs.rst defines both figures). The closed loop visits only codes that the
-line alone read, where the model's error stays within 0.5 ps of the transistors', so the code
-trajectories agree update by update. At ss the lock code lies in band 0, where one stage of stage 2's
-kind reads the line's fine 31 well short (doc/stage_sweeps.rst), hence the large residual. The whole
-loop on transistors from a preload activation is recorded in doc/lock_runs.rst.
+The model is built from the bench's line reads alone, and the closed loop's readings are only compared
+with it (doc/lock_runs.rst defines both figures). The closed loop visits only codes that the line alone
+read, so the code trajectories agree update by update. The whole loop on transistors from a preload
+activation is recorded in doc/lock_runs.rst.
 
 Quadrature (bench `line`: the line on its own with the phase buffers and their loads at the corner's
 600 MHz lock code, which each sample finds for itself, one fixed-seed mismatch sample a run, 30 samples
-a corner). Its 90 samples cost about 88 CPU-minutes, more than half the whole CI budget, so CI leaves it
-out and `make line-signoff` runs it (schematic, `signoff sim` of bench line on 31e7f07, doc/line_runs.rst):
+a corner). CI does not run it: its 90 samples cost about 88 CPU-minutes, and the form that fits the
+budget, on the line's own deck without a code search, is not built yet (pending quadrature,
+line-bench-cpu, budget-rest). `make line-signoff` runs it (schematic, `signoff sim` of bench line on
+31e7f07, doc/line_runs.rst):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -119,10 +131,9 @@ out and `make line-signoff` runs it (schematic, `signoff sim` of bench line on 3
 | lock codes read | | 48 to 52 | 14 to 16 | 104 to 109 |
 | CPU a sample | at most 15 s (budget) | 49 to 60 s | 51 to 63 s | 55 to 93 s |
 
-Loop model (bench `model`: one stage at 43 codes, fine 0 and fine 31 of every band among them, the
-detector's offset and gate delay and the tap duties measured in the same run, then the C++ model; 13
-frequencies from 300 to 600 MHz, 8 write phases; the sign-off run of the CI named above,
-doc/stage_sweeps.rst):
+Loop model (bench `model`: the C++ model on the table of the same line train, with the detector's
+offset and gate delay and the tap duties measured in the same run; 13 frequencies from 300 to 600 MHz,
+8 write phases):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -130,16 +141,14 @@ doc/stage_sweeps.rst):
 | relock from a binary preload within 2 codes, band edges included | at most 160 cycles | 112 | 112 | 112 |
 | 50 MHz reference ends in FAIL | 1 | 1 | 1 | 1 |
 | failed bring-up steps | 0 | 0 | 0 | 0 |
-| model cases missed (listed) | | 0 | 2 (band_drift, fast_drift) | 0 |
+| model cases missed | | 0 | 0 | 0 |
 
 Every case that ends frozen checks the frozen line against the period, and the cases include PRELOAD
 511, a preload at two periods and the band-edge preloads 62, 63 (600 MHz) and 318, 319 (300 MHz). A
 preload within 2 codes relocks in 112 cycles at every corner: the handshake, the held jump, the fine
-search in the preload's band and the track to four reversals. At ss both drift cases cross bands 0 and
-1, where the skip moves the model's line by 5.39 LSB against the 4 the cases allow, with no LOST, and
-on the line the same skip moves 2.4 to 2.9 LSB (doc/design_review.rst, S1 and DR42). The bench reads
-fine 31 of every band, but in the CI of c6a2d0e one stage spanned 167 ps in band 0 at ss, as in band
-1, so four stages put band 0's fine span 115 ps under the line's 782 ps.
+search in the preload's band and the track to four reversals. On the line's own table the drift cases
+at ss cross bands 0 and 1 within the 4 LSB they allow (3.87 LSB in band_drift), where one stage times
+four had put band 0's fine span 115 ps under the line (doc/design_review.rst, DR60).
 
 Logic: the logic bench around the loop model passes its 38 cases on fixed parameter sets that carry the
 whole-line tables of tt, ss and ff (`logic.failures = 0`), among them a closed-loop drift of one LSB in
@@ -211,8 +220,8 @@ Every command does its own set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make lock CORNER=tt FREF=600M` | the closed loop at one corner: one stage at the band ends gives a first lock code, the line alone on the core's netlist without the logic is read around it and gives the lock code, the whole core on transistors with the logic in d_cosim runs from TRACK two codes below that to a declared lock and two held updates, a settling run of the logic around a behavioural core fitted to the block figures gives the frozen code, ten open-loop cycles on transistors give the frozen error, and the loop model, built from the same block figures, runs from the same start; it prints a line as each phase starts and ends with a summary |
-| `make model CORNER=tt` | the loop model's parameters measured at the corner, then its cases, lock and relock sweeps and the bring-up run, update by update |
+| `make lock CORNER=tt FREF=600M` | the closed loop at one corner: the line train at the band ends near one period gives a first lock code, the line alone on the core's netlist without the logic is read around it and gives the lock code, the whole core on transistors with the logic in d_cosim runs from TRACK two codes below that to a declared lock and two held updates, a settling run of the logic around a behavioural core fitted to the block figures gives the frozen code, ten open-loop cycles on transistors with pd_en low give the frozen error, and the loop model, built from the same block figures, runs from the same start; it prints a line as each phase starts and ends with a summary |
+| `make model CORNER=tt` | the line rows and the loop model's parameters measured at the corner on one line train, then its cases, lock and relock sweeps and the bring-up run, update by update |
 | `make bringup CORNER=tt` | the C bring-up code compiled with g++ against the loop model and run at the corner |
 | `make test` | unit tests, lint, the register-generation check, the logic benches, the Icarus reset test on a copy of the logic with its planted reset bug, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
