@@ -566,3 +566,11 @@ at coarse 0 read tt within 0.6 ps of bench stage's 700 ps, but at ss the third e
 code 0 with the vernier unit just before the step to fine 31, was lost in ``xs0`` (43 edges on its
 output for 44 input edges). The fine node is slowest at ss (fine-edge-ss in signoff/pending). Fix: 400 ps at tt and ff only, and 700 ps at ss and at every moved corner.
 
+
+**Bench stage stopped at ff: the walk at 600 MHz went past the bands it read.** Bench stage read its own
+codes at fine 0 of bands 0 to 3, on the plan that the walk at 600 MHz ends by band 3 at every corner.
+At ff fine 0 of band 3 reads 1.498 ns, under the 1.667 ns period, so the walk steps on to band 4, and
+in the sign-off run of d15d6e8 the bench refused its margin plan at ff and printed no figure (tt and ss
+had been the only corners run since the bench took its own codes). Fix: the bench reads fine 0 of bands
+0 to 4 and fine 31 of bands 0 to 3 (d8c9de9), and a unit test holds an ff-like line whose walk ends in
+band 4.

@@ -121,7 +121,9 @@ The train of bench model's 38 points, as the sign-off run of d15d6e8 ran it insi
 
 Every low time now outlasts a stage delay and the pulse's shrink at its code, so the train is longer
 than the 50a165a schedule at ss and ff (129 and 93 ns then) and takes about 6.0 to 7.1 s of wall time a
-simulated ns. At ss the racing train had read bands 3/4 at 4.30 codes, where the race-free train reads
+simulated ns with eight runs at once on eight cores. In the clean-clone CI of 1086f92 on two cores the
+same train read the same figures to the last printed digit in 515, 485 and 375 s at tt, ss and ff,
+about 3.6 to 4.4 s a simulated ns. At ss the racing train had read bands 3/4 at 4.30 codes, where the race-free train reads
 4.60.
 
 Both sweeps take ``CORNER`` and write under ``build/stage``. ``make stage-table-full`` empties its

@@ -52,9 +52,9 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-The figures below come from the sign-off run of commit d15d6e8 (`make test` on eight cores, before
-its CI), schematic, with bench stage at ff from a `signoff sim` of bench stage on d8c9de9, unless a row
-names another run.
+The figures below come from the sign-off run of the clean-clone CI of commit 1086f92 (two cores,
+`taskset -c 0,1`), schematic, unless a row names another run. The sign-off run of d15d6e8 before it gave
+the same figures, but for bench stage, whose reads changed between the two.
 
 The line (bench `model`: the whole line in one race-free code train, fine 0 and fine 31 of every band,
 band 1's fine bits and the vernier unit, each figure a 0°-to-360° delay; the same train builds the loop
@@ -161,39 +161,43 @@ passes its 246 checks, the four DR3 drift cases among them, and the register ben
 
 CI runs `make test` on a clean clone. The sign-off runs one bench a core, and runs each fault as a
 nested run of its row at every corner after every other check, so on two cores its wall time is about
-half the CPU of the benches plus the faults. Every ngspice run of a CI takes a slot of one pool with a
-slot a core, so benches that run several decks at once (model, and lock's detector beside its closed
-loop) use a core that would otherwise wait. Every deck runs with KLU and device bypass
-(doc/lock_runs.rst). Each bench's `minutes` in `signoff/drover.toml` is about twice its measured time.
+half the CPU of the benches plus the faults. Every ngspice run of a CI takes a slot of a pool of that
+run alone with a slot a core (DR69), so benches that run several decks at once (model's line train
+beside its detector, and lock's detector beside its closed loop) use a core that would otherwise wait.
+Every deck runs with KLU and device bypass (doc/lock_runs.rst). Each bench's `minutes` in
+`signoff/drover.toml` is about twice its time in the CI named here. The shares are those of the
+simulation budget in the plan, about 180 CPU-minutes for the whole specification.
 
-| Bench | What CI runs | Time a corner, tt / ss / ff | `minutes` | CPU total |
-|---|---|---|---|---|
-| build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | | 1.2 min |
-| stage | one stage at fine 0 and 31 of every band, the line's ends and the least-overlap pair in one train, switch margins, fine edge, fine switch | 576 / 619 / 546 s | 22 | 29 min |
-| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 116 / 123 / 118 s | 5 | 6.0 min |
-| model | one stage at 43 codes in one train beside the detector, the tap duty, the model's cases and rows | 422 / 514 / 393 s of wall time | 18 | 22 min |
-| lock | one stage at the band ends near a quarter period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with their spacings, the detector beside them, and the model | 1150 / 1142 / 1241 s of CPU | 40 | 59 min |
-| sampler | true lock, 2T and T/2, one case each | 15 / 16 / 14 s | 2 | 0.7 min |
-| stopped | the core with the reference stopped 20 us high and 20 us low | 54 / 51 / 58 s | 8 | 2.7 min |
-| hold | the line at power-up and at three holds | 78 / 71 / 84 s | 3 | 3.9 min |
-| logic | the logic bench around the model and the Icarus reset test | 8 s (no corners) | 3 | 0.1 min |
-| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 410, 166 and 27 s of wall time | | 10 min |
-| total | | | | 134 min |
-| line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst) | 49 to 93 s a sample | 4 a sample | about 88 min |
+| Bench | What CI runs | Time a corner, tt / ss / ff | Share a corner | `minutes` | CPU total |
+|---|---|---|---|---|---|
+| build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | 2 in all | | 1.3 min |
+| model | the whole line in one train beside the detector, the tap duty at the lock code, the model's cases and rows | 573 / 531 / 417 s of wall time; the detector, train and duty runs take 628 / 560 / 479 s | 10 min | 20 | 28 min |
+| stage | the line at its own codes in one train, the switch margins at 40 and 60 % duty, the fine edge, the fine switch | 269 / 282 / 288 s | 4 min | 10 | 14 min |
+| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 105 / 108 / 110 s | 2 min | 4 | 5.4 min |
+| lock | the line train at the band ends near one period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with pd_en low and their spacings, the detector beside them, and the model | 1366 / 1486 / 1314 s of CPU | 16 min | 50 | 69 min |
+| sampler | true lock, 2T and T/2, one case each | 10 / 13 / 12 s | 3 min for the three short benches | 2 | 0.6 min |
+| stopped | the core with the reference stopped 20 us high and 20 us low | 42 / 35 / 43 s | | 8 | 2.0 min |
+| hold | the line at power-up and at three holds | 57 / 57 / 63 s | | 3 | 3.0 min |
+| logic | the logic bench around the model and the Icarus reset test | 7 s (no corners) | | 3 | 0.1 min |
+| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 567, 252 and 22 s of wall time, 568 s in all | 12 in all | | 14 min |
+| total | | | about 180 in all | | 134 min |
+| line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst) | 49 to 93 s a sample | 10.5 min | 4 a sample | about 88 min |
 
-The run named here is the clean-clone CI of commit c04715c (`taskset -c 0,1 /usr/bin/time bash
+The run named here is the clean-clone CI of commit 1086f92 (`taskset -c 0,1 /usr/bin/time bash
 .ci/run`, with ../shared beside the clone, an empty HOME and nothing else running on the machine): exit
-0, SIGNOFF OPEN, 26 of 36 spec items, faults 3 of 3 caught, 1 h 12 min of wall time (4,349 s) and 134
-minutes of CPU (7,931 s user and 134 s system), against the plan's 80 minutes and 160 CPU-minutes for
-the whole specification. Its sign-off table matches that of the CI of 483bc02 to within 0.001 codes
-and 0.001 ns. The CI of 483bc02 took 1 h 20 min and 148 CPU-minutes with other runs on the machine's other six
-cores. Each bench's time is the wall time of its runs in the sign-off folders (from the
-command file to the end of its log), which for benches that run one ngspice deck at a time is about
-their CPU, and the lock bench's own CPU count. The model bench runs its train beside the detector, so
-its wall time includes waits for a slot. Bench stage is over the plan's 9 CPU-minutes a corner and
-bench line far over its 15 s a sample; both are listed in `signoff/pending` (stage-bench-cpu,
-line-bench-cpu). With the benches still to come (ripple, noise, flow and the drawn stage) the whole
-specification will not fit in 160 CPU-minutes until bench stage and bench lock are cut.
+0, SIGNOFF OPEN, 26 of 36 spec items, faults 3 of 3 caught, 1 h 11 min of wall time (4,281 s) and 134
+minutes of CPU (7,876 s user and 159 s system), against the plan's 95 minutes on two cores. Each bench's
+time is the wall time of its runs in the sign-off folders (from the command file to the end of its log),
+which for benches that run one ngspice deck at a time is about their CPU, and the lock bench's own CPU
+count. The same benches ran 1.1 to 1.7 times as long in the sign-off run of d15d6e8 with eight of them
+at once on eight cores (bench model's line train 822 s at tt against 515 s here).
+
+Bench stage is over its share of 4 CPU-minutes a corner, bench lock over its 16 and bench model at tt
+over its 10 (pending stage-bench-cpu, lock-bench-cpu, model-bench-cpu); bench line takes 49 to 93 s a
+sample against about 21 (line-bench-cpu). Bench line in CI, ripple, noise, the flow and the drawn stage
+are not built, so CI does not yet show that the whole specification fits (pending budget-rest): the
+built part takes 134 CPU-minutes against its shares' 119, and with the rest's shares of about 54 the
+whole would come to about 188, so the built benches must come down to their shares first.
 
 The sweeps that left CI are make targets whose runs are recorded in `doc/stage_sweeps.rst`,
 `doc/peripheral_sweeps.rst` and `doc/lock_runs.rst`: the whole line table at every code
