@@ -193,25 +193,33 @@ def line_estimate(cor, code):
     return 4 * stage_estimate(cor, code)
 
 
-def base_lines(cor, title, source, code_sources):
-    """The line between inbuf and the phase loads, div8 and codecap on the clock, and the code
-    entering stage 1 through codecap with its enable held."""
-    lines = [title] + common.header_lines(cor) + common.netlist_lines(CELLS) + common.parent_lines(PARENTS)
-    lines += [
+def clock_lines(source):
+    """The supply, the 50 ohm source and inbuf onto the clock node."""
+    return [
         ".option method=trap klu",
         "vsup vdd 0 {vdd}",
         source,
         "rsrc src ref 50",
         "xin ref clk vdd 0 inbuf",
         "cwclk clk 0 6f",
-        "xdiv8 clk clk_loop load sample vdd 0 div8",
     ]
-    lines += enable_lines()
-    lines += [
-        "xcodecap clk en " + " ".join(f"d{bit}" for bit in range(13)) + " "
-        + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 codecap",
-    ]
-    lines += [f"cwc{bit} c{bit} 0 3f" for bit in range(13)]
+
+
+def codecap_lines():
+    """Codecap on the clock with its enable held, its outputs c0 to c12 on their wires."""
+    lines = enable_lines()
+    lines.append("xcodecap clk en " + " ".join(f"d{bit}" for bit in range(13)) + " "
+                 + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 codecap")
+    return lines + [f"cwc{bit} c{bit} 0 3f" for bit in range(13)]
+
+
+def base_lines(cor, title, source, code_sources):
+    """The line between inbuf and the phase loads, div8 and codecap on the clock, and the code
+    entering stage 1 through codecap with its enable held."""
+    lines = [title] + common.header_lines(cor) + common.netlist_lines(CELLS) + common.parent_lines(PARENTS)
+    lines += clock_lines(source)
+    lines.append("xdiv8 clk clk_loop load sample vdd 0 div8")
+    lines += codecap_lines()
     lines.append("xline clk ph0 ph90 ph180 ph270 ph360 " + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 line")
     # each phase buffer drives 40 fF and one sampler input, idle with its clock low
     lines.append("xvref vmid vdd 0 vref")
@@ -382,20 +390,7 @@ def stage_lines(cor, title, source, code_sources, fed):
     div8. Every stage node carries a phase buffer into 40 fF."""
     first = "in" if fed else "clk"
     lines = [title] + common.header_lines(cor) + common.netlist_lines(CELLS)
-    lines += [
-        ".option method=trap klu",
-        "vsup vdd 0 {vdd}",
-        source,
-        "rsrc src ref 50",
-        "xin ref clk vdd 0 inbuf",
-        "cwclk clk 0 6f",
-    ]
-    lines += enable_lines()
-    lines += [
-        "xcodecap clk en " + " ".join(f"d{bit}" for bit in range(13)) + " "
-        + " ".join(f"c{bit}" for bit in range(13)) + " vdd 0 codecap",
-    ]
-    lines += [f"cwc{bit} c{bit} 0 3f" for bit in range(13)]
+    lines += clock_lines(source) + codecap_lines()
     codes = [f"c{bit}" for bit in range(13)]
     if fed:
         # xs0 drives xs1 as stage 1 drives stage 2, so xs1 takes the slow edge of a fine node at its
