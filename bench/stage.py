@@ -339,13 +339,22 @@ def main():
                         help="run folder (default: signoff's, else build/stage/<corner>)")
     parser.add_argument("--table-full", metavar="BANDS", nargs="?", const="0-15",
                         help="the line at every code of the bands (first-last), outside CI")
+    parser.add_argument("--train-high", metavar="NS", type=float,
+                        help="high time of the table's line trains before the shrink estimate (default "
+                             "0.7 ns); at ss the top codes of band 15 shrink a 1 ns pulse to nothing")
     parser.add_argument("--margins-full", action="store_true",
                         help="every walk step and band crossing on the line, outside CI")
     args = parser.parse_args()
     cor = common.corner()
     folder = Path(args.folder) if args.folder else common.workdir("stage")
     folder.mkdir(parents=True, exist_ok=True)
+    if args.train_high is not None and not args.table_full:
+        raise BenchError("--train-high is for --table-full only")
     if args.table_full:
+        if args.train_high is not None:
+            if not 0.3 <= args.train_high <= 5:
+                raise BenchError(f"--train-high {args.train_high} ns is outside 0.3 to 5 ns")
+            decks.LINE_TRAIN_HIGH = args.train_high * 1e-9
         first, _, last = args.table_full.partition("-")
         table_full(folder, cor, range(int(first), int(last or first) + 1))
         return

@@ -120,8 +120,65 @@ What fails or is short, and stays listed in ``signoff/pending``:
 
 - The fine node edge is over DR15's 200 ps at every crossing that measured it, the miss listed as
   fine-edge; ph360 keeps all its edges.
-- The down-step margin at ss_25c (-37 ps) and ss_rclow (-32 ps) is the DR45 miss of row switch_down, listed under
-  drover:spec:switch_down.
+- The down-step margin at ss_25c (-37 ps) and ss_rclow (-32 ps) was the DR45 miss of row switch_down, then listed under
+  drover:spec:switch_down; after the mux change it reads -1.2 and +6.8 ps (the section below).
 - The sampler's T/2 margin at ff_rchigh (90.7 ps) is the same as at ff, listed as sampler-half-ff.
 - The stopped power at ff, 110 C and 1.71 V (75.3 uW) is over the stretch row's 20 uW, as at 1.89 V
   (stopped-power-hot).
+
+Bench stage and the hold after the mux change
+---------------------------------------------
+
+After mux16's leaves were decoded by group (DR55), bench stage and the hold ran again at the four
+crossings, ``make -k -j8`` of the eight targets ``crossing-stage-NAME`` and ``crossing-hold-NAME``,
+schematic, on the working tree that became the commit giving mux16 its decode by group. They shared
+one pool of eight ngspice slots with three ``make stage-table-full`` runs, so their CPU times are
+long. The sampler and the stopped reference were not run again: neither deck's figures depend on
+which leaves of the mux are open beyond the line's delay. Bench stage no longer prints the line
+rows, which bench model reads, and bench model was not run at the crossings, so the line figures of
+the first table are from the earlier stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_25c
+     - ff_110c_1.71v
+     - ss_rclow
+     - ff_rchigh
+   * - old / new select gate margin, ps (positive)
+     - 130 / 518
+     - 247 / 384
+     - 102 / 516
+     - 319 / 310
+   * - ``edges_lost`` at fine 31 (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - fine node edge, ps (DR15, under 200); partial swings
+     - 482; 12
+     - 356; 0
+     - 542; 0
+     - 280; 0
+   * - down-step margin at 40 % duty, ps (row switch_down at the sign-off corners)
+     - -1.2
+     - 182.9
+     - 6.8
+     - 253.0
+   * - ``hold_runts`` (0); ``powerup_missing_edges`` (0); ``hold_missing_edges``
+     - 0; 0; 0
+     - 0; 0; 0
+     - 0; 0; 0
+     - 0; 0; 0
+   * - CPU of stage / hold, s
+     - 417 / 87
+     - 460 / 94
+     - 404 / 81
+     - 409 / 86
+
+The power-up hold and the holds read no runt and no missing edge at any crossing, with the unselected
+group nodes now held by their pfets. The band-crossing down step moved from -37 to -1.2 ps at ss and
+25 C and from -32 to +6.8 ps at ss_rclow; which part of the change moved it (the decode's gate in the
+select path, or the three taps that no longer carry an open leaf) was not run apart. The -1.2 ps at ss and 25 C is listed in ``signoff/pending`` (switch-down-rest) with the walk
+step down of DR59. The fine node edge is still over 200 ps at every crossing (fine-edge).

@@ -424,16 +424,21 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
        gate, a group node and a restoring inverter, and every Gray step that adds a loaded tap to the
        path is a slow cell. The least band overlap at ss is about 4.4 codes against the row's 4.
      - serious
-     - A leaf opens only in the selected group, decoded after the register's latches, with each
-       unselected group node held high by a small pfet. Not built yet (pending mux-leaves-by-group).
-     - band_overlap on every pair of bands at every corner, and the switch margins (*later*).
+     - A leaf opens only in the selected group: mux16 decodes each leaf's gate lines from the leaf
+       and group lines after the register's latches (e as nor(fa, fb), f as nand(ea, eb), each one
+       gate after its line), and a minimum pfet on eb holds each unselected group node high. The
+       empty-select defaults are unchanged, and the register's e-line inverters are 1.5/3 for the
+       nand inputs. ``signoff sim`` of bench model at ss on the change read the least overlap at
+       bands 0/1, 8.32 codes, and bench stage at ss kept every switch margin (doc/stage_sweeps.rst).
+     - band_overlap on every pair of bands at every corner, the switch margins, hold_runts and
+       powerup_edges, and the mux16 leaf-order fault on lock_time_typical.
    * - DR56
      - The wire estimates on the stage's nodes lie below any floor plan that can be drawn (none on t0 or
        dcell's inner node, 2 fF on a fine capacitor row of about 40 um), so the drawn stage will miss
        the room targets at ss.
      - serious
      - Floor-plan estimates on every node, with the room targets met on that schematic before
-       drawing. Not built yet (pending stage-room, floor-plan-wires).
+       drawing. Not built yet (pending floor-plan-wires).
      - The stage rows on the extracted stage, and a recorded comparison of extracted and estimated
        capacitance (*later*).
    * - DR57
@@ -455,7 +460,7 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
        -35 ps at tt in the same bench, and the drawn clk and ckb wires add 10 to 20 ps.
      - moderate
      - The row takes the worst of walk steps and band crossings, with the clk and ckb inverters sized
-       for the drawn wire. Not built yet (pending switch_down).
+       for the drawn wire. Not built yet (pending switch-down-rest).
      - switch_down and bench downstep.
    * - DR60
      - Bench lock compared the closed loop with a model built from the line, while bench model built

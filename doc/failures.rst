@@ -574,3 +574,16 @@ in the sign-off run of d15d6e8 the bench refused its margin plan at ff and print
 had been the only corners run since the bench took its own codes). Fix: the bench reads fine 0 of bands
 0 to 4 and fine 31 of bands 0 to 3 (d8c9de9), and a unit test holds an ff-like line whose walk ends in
 band 4.
+
+**The whole-line table at ss lost edges in band 15 after the mux change.** ``make stage-table-full
+CORNER=ss`` on the stage whose mux16 leaves are decoded by group stopped in band 15 with '65 edges on
+ph0 and 63 on ph360 for 65 input edges'. Each train edge there loads the next fine code, and the
+pulse behind a loading edge shrank over the line from 1018 ps on ph0 to 124 ps on ph360 before one
+vanished; the train's high time is 0.7 ns plus an estimated shrink of 0.04 of a cell a band a stage
+(0.27 ns at band 15 at ss), taken from a fixed code at tt. The table of the earlier mux read band 15
+at ss with the same train. Bands 0 to 14 of the run were read again from their saved waveforms (each
+deck checked to be the one the train builds). Fix: ``--train-high`` (make's ``TRAIN_HIGH``) lengthens
+the table's trains, and band 15 at ss was read with 1.5 ns. The line benches of CI keep their trains,
+which read band 15 at ss on fine 0 and fine 31 only. The real line does not run there at ss: 300 MHz
+locks near code 139 at ss (3.341 ns on the new table), and a pulse that shrinks at high codes is the jump-ss miss in
+``signoff/pending``.

@@ -842,3 +842,59 @@ The band overlaps, in fine codes of the upper band, follow the pattern of tt at 
 
 The three tables are kept, merged by band, in sizing/tables/line_tt.csv, line_ss.csv and line_ff.csv,
 from which ``sizing/landing.py`` takes the logic's band landings (doc/design_review.rst, S1).
+
+Whole line tables with mux16's leaves decoded by group
+------------------------------------------------------
+
+After mux16's leaves were decoded by group (DR55), the line at every code ran again at tt, ss and ff,
+``make stage-table-full CORNER=c`` for the three corners at once on one pool of eight ngspice slots,
+beside the crossings of doc/crossings.rst (17,115 s, 19,424 s and 14,765 s of CPU at tt, ss and ff,
+each with its one-stage sweep; the machine was fully loaded, so these are long). At ss the run stopped
+in band 15, and the top codes of bands 11 to 14 read fine steps that fell to 18.7, 15.0, 6.6 and
+-19.9 ps at fine 31: the trains' pulses shrank to nothing over the line there (doc/failures.rst).
+Bands 9 to 15 at ss were read again with 1.5 ns high times (``--train-high 1.5``; 1,468 to 1,776 s a
+band side by side, 1,662 s for band 15 alone). Band 9, where the old train's steps were even, read the
+same within 0.15 ps, and band 14's fine 30 moved by 40.4 ps. The ss table takes bands 0 to 8 from the
+first run, read again from its saved trains, and bands 9 to 15 from the second and third. Every band
+is monotonic at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line, codes 0 and 511
+     - Largest coarse cell
+     - Fine steps
+     - Least overlap
+   * - tt
+     - 0.934 and 6.037 ns
+     - 101.8 ps (0 to 32)
+     - 16.0 to 25.5 ps
+     - 13.12 codes (bands 0/1)
+   * - ss
+     - 1.263 and 8.407 ns
+     - 141.0 ps (0 to 32)
+     - 19.1 to 29.3 ps
+     - 9.11 codes (bands 0/1)
+   * - ff
+     - 0.720 and 4.719 ns
+     - 79.4 ps (0 to 32)
+     - 13.5 to 20.4 ps
+     - 13.64 codes (bands 0/1)
+
+Every coarse cell now carries one loaded tap, so the overlaps are even: 13.72 to 13.82 codes at tt,
+11.57 to 11.65 at ss and 15.04 to 15.16 at ff from bands 1/2 to 14/15, with the least at bands 0/1,
+where t1 is the only tap of leaf 1 and the step from code 0 to 32 keeps its load (DR70). Against the
+earlier mux the least overlap at ss rose from 4.27 (bands 3/4) to 9.11 codes and the maximum line fell
+from 8.773 to 8.407 ns at ss and from 4.939 to 4.719 ns at ff. The band landings that
+``sizing/landing.py`` takes from these tables are 12 after a skip up from band 0 and 14 after every
+other (tt 13/14, ss 9/12, ff 14/15), where the earlier tables gave 7 to 19. The logic bench's
+parameter sets (``bench/logic_params.py``) and the RTL bench's line (tb/line_model.sv, its stage,
+mean cell, span and band starts) are taken from the same tables.
+
+``signoff sim`` of bench model at ss on the same stage read the line rows from its own train:
+line_min 1.263 ns, line_max 8.4065 ns, band overlap 8.32 codes at bands 0/1, coarse cell 141.0 ps,
+lock in 160 cycles and relock in 112, with no model case missed. Bench stage at ss read old and new
+gate margins of 101.8 and 516.2 ps, a down-step margin of 6.88 ps (-22.87 ps before), a fine node
+edge of 542.1 ps with no partial swing (6 before) and no lost edge; bench hold at ss read no runt.
+These three runs shared the machine with each other.

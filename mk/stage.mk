@@ -15,10 +15,10 @@ stage-bench:
 	CORNER=$(CORNER) $(PYTHON) bench/stage.py --folder $(STAGE_RUN)/$(CORNER)
 
 # sweeps outside CI, recorded in doc/stage_sweeps.rst; the table starts from an empty folder, and its
-# bands run side by side over NGSPICE_SLOTS
+# bands run side by side over NGSPICE_SLOTS; TRAIN_HIGH (ns) lengthens the trains' high time
 stage-table-full:
 	rm -rf $(STAGE_RUN)/table-full/$(CORNER)
-	CORNER=$(CORNER) $(PYTHON) bench/stage.py --folder $(STAGE_RUN)/table-full/$(CORNER) --table-full $(STAGE_BANDS)
+	CORNER=$(CORNER) $(PYTHON) bench/stage.py --folder $(STAGE_RUN)/table-full/$(CORNER) --table-full $(STAGE_BANDS) $(if $(TRAIN_HIGH),--train-high $(TRAIN_HIGH))
 
 stage-margins:
 	CORNER=$(CORNER) $(PYTHON) bench/stage.py --folder $(STAGE_RUN)/margins/$(CORNER) --margins-full

@@ -4,6 +4,6 @@
 namespace drover {
 
 // fine code after a skip up from band k; a skip down to band k lands on 31 minus it
-constexpr unsigned LANDING[15] = {11, 13, 14, 7, 14, 14, 19, 7, 9, 14, 14, 8, 14, 14, 19};
+constexpr unsigned LANDING[15] = {12, 14, 14, 14, 14, 14, 14, 14, 14, 14, 14, 14, 14, 14, 14};
 
 }  // namespace drover

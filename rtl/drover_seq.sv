@@ -59,21 +59,21 @@ module drover_seq (
     // lower lands on 31 minus it, so either skip moves the line by about one code
     function automatic logic [4:0] landing(input logic [3:0] lower);
         case (lower)
-            4'd0: return 5'd11;
-            4'd1: return 5'd13;
+            4'd0: return 5'd12;
+            4'd1: return 5'd14;
             4'd2: return 5'd14;
-            4'd3: return 5'd7;
+            4'd3: return 5'd14;
             4'd4: return 5'd14;
             4'd5: return 5'd14;
-            4'd6: return 5'd19;
-            4'd7: return 5'd7;
-            4'd8: return 5'd9;
+            4'd6: return 5'd14;
+            4'd7: return 5'd14;
+            4'd8: return 5'd14;
             4'd9: return 5'd14;
             4'd10: return 5'd14;
-            4'd11: return 5'd8;
+            4'd11: return 5'd14;
             4'd12: return 5'd14;
             4'd13: return 5'd14;
-            4'd14: return 5'd19;
+            4'd14: return 5'd14;
             default: return 5'd0;
         endcase
     endfunction

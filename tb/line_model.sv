@@ -1,7 +1,7 @@
 package line_pkg;
 
-    // per-stage delay table, linear in fine, with the coarse cells of the schematic line: an open
-    // leaf gate loads its tap, so a band's start moves with the open taps ahead of it
+    // per-stage delay table, linear in fine, with the coarse cells of the schematic line: a leaf opens
+    // only in the selected group, so the cells are even but for band 0 to 1, whose tap t1 is loaded
     typedef struct {
         string name;
         real   stage_ps;     // stage at the minimum code
@@ -10,14 +10,14 @@ package line_pkg;
         real   vernier_ps;   // vernier unit on one stage
     } table_t;
 
-    // stage, mean cell and span of the schematic tables of the CI of d2cba4d (bench model)
+    // stage, mean cell and span of the whole-line tables in sizing/tables (make stage-table-full)
     function automatic table_t corner_table(input string name);
         table_t t;
         t.name = name;
         case (name)
-            "ss": begin t.stage_ps = 320.4; t.cell_ps = 113.9; t.span_ps = 169.8; end
-            "ff": begin t.stage_ps = 183.6; t.cell_ps = 62.8;  t.span_ps = 109.6; end
-            default: begin t.stage_ps = 237.7; t.cell_ps = 80.6; t.span_ps = 133.1; end
+            "ss": begin t.stage_ps = 315.8; t.cell_ps = 107.8; t.span_ps = 169.8; end
+            "ff": begin t.stage_ps = 180.0; t.cell_ps = 59.2;  t.span_ps = 113.2; end
+            default: begin t.stage_ps = 233.5; t.cell_ps = 76.2; t.span_ps = 135.0; end
         endcase
         t.vernier_ps = t.span_ps / 31.0;
         return t;
@@ -26,10 +26,10 @@ package line_pkg;
     // start of band k in mean coarse cells, from the same typical table
     function automatic real band_start(input logic [3:0] band);
         case (band)
-            0: return 0.000;  1: return 1.263;  2: return 2.201;  3: return 3.125;
-            4: return 4.406;  5: return 5.327;  6: return 6.231;  7: return 6.921;
-            8: return 8.210;  9: return 9.357;  10: return 10.296;  11: return 11.224;
-            12: return 12.483;  13: return 13.399;  14: return 14.303;  default: return 14.999;
+            0: return 0.000;  1: return 1.337;  2: return 2.312;  3: return 3.288;
+            4: return 4.264;  5: return 5.240;  6: return 6.216;  7: return 7.192;
+            8: return 8.168;  9: return 9.144;  10: return 10.120;  11: return 11.096;
+            12: return 12.072;  13: return 13.048;  14: return 14.024;  default: return 15.000;
         endcase
     endfunction
 

@@ -32,7 +32,7 @@ ref_in -> inbuf -+-> lgate -+-> stage 1 -+-> stage 2 -+-> stage 3 -+-> stage 4 -
 |---|---|---|
 | inbuf | spice/inbuf.spice | input buffer from the 50 ohm source to lgate, div8 and codecap |
 | lgate | spice/lgate.spice | line gate in front of stage 1 and pbuf0; holds the line high while the code jumps, with line_en retimed on the falling reference edge |
-| stage | spice/stage.spice | 16 inverter-pair cells (dcell), a 4-bit Gray-ordered transmission-gate mux (mux16), five binary-weighted switched MOS capacitors plus the vernier unit (fine), and the stage register with the select decode ahead of its latches (stagereg) |
+| stage | spice/stage.spice | 16 inverter-pair cells (dcell), a 4-bit Gray-ordered transmission-gate mux whose leaves open only in the selected group (mux16), five binary-weighted switched MOS capacitors plus the vernier unit (fine), and the stage register with the select decode ahead of its latches (stagereg) |
 | pbuf | spice/pbuf.spice | phase buffers, each driving 40 fF and one sampler input |
 | saff | spice/saff.spice | StrongARM latch, equal output inverters and a NOR set-reset latch; pd on 360°, h90 and h270 |
 | hcheck | spice/hcheck.spice | harmonic check on rising edges only: ph90 and ph270 divided by two, sampled at the rising 0° and 180° edges |
