@@ -52,9 +52,10 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-The figures below come from the sign-off run of the clean-clone CI of commit 1086f92 (two cores,
-`taskset -c 0,1`), schematic, unless a row names another run. The sign-off run of d15d6e8 before it gave
-the same figures, but for bench stage, whose reads changed between the two.
+The figures below come from the sign-off run of the clean-clone CI of commit 8ed4c34 (eight cores,
+`taskset -c 0-7`, stopped after its benches), schematic, unless a row names another run. Its
+bench stage at tt ran out of its time beside seven other benches (CI budget below), so the stage's tt
+column is from `signoff sim signoff/drover.toml stage --corner tt` on the same commit.
 
 The line (bench `model`: the whole line in one race-free code train, fine 0 and fine 31 of every band,
 band 1's fine bits and the vernier unit, each figure a 0°-to-360° delay; the same train builds the loop
@@ -62,16 +63,18 @@ model's table, doc/stage_sweeps.rst):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| line at the minimum code (line_min) | at most 1.50 ns | 0.932 ns | 1.257 ns | 0.719 ns |
-| line at the maximum code (line_max) | at least 3.67 ns | 6.289 ns | 8.748 ns | 4.928 ns |
-| least band overlap of the fifteen pairs (band_overlap), and its pair | at least 4 codes | 7.29 (7/8) | 4.43 (7/8) | 8.79 (7/8) |
-| largest coarse cell (coarse_cell) | at most 200 ps | 101.9 ps | 143.9 ps | 80.4 ps |
-| mean cell, line LSB, vernier step | | 80.4, 17.43, 5.55 ps | 113.7, 21.89, 7.05 ps | 62.7, 14.62, 4.48 ps |
+| line at the minimum code (line_min) | at most 1.50 ns | 0.934 ns | 1.263 ns | 0.720 ns |
+| line at the maximum code (line_max) | at least 3.67 ns | 6.037 ns | 8.406 ns | 4.719 ns |
+| least band overlap of the fifteen pairs (band_overlap), and its pair | at least 4 codes | 13.11 (0/1) | 8.32 (0/1) | 13.64 (0/1) |
+| largest coarse cell (coarse_cell) | at most 200 ps | 101.8 ps | 141.0 ps | 79.4 ps |
+| mean cell, line LSB, vernier step | | 76.2, 17.41, 5.57 ps | 107.8, 21.87, 7.04 ps | 59.2, 14.61, 4.52 ps |
 
-Before the stage is drawn the schematic should keep a code of room at ss (overlap at least 5 codes,
-line_min at most 1.30 ns, coarse cell under 170 ps, ff line_max at least 3.9 ns); the overlap at ss is
-short of it, and none of these figures is read yet on wire estimates of a floor plan (pending
-stage-room, floor-plan-wires).
+mux16 opens a leaf only in the selected group (DR55), so every coarse cell carries one loaded tap and
+the least overlap is at bands 0/1 at every corner, where the step from code 0 to 32 keeps its loaded
+tap (DR70). Before the stage is drawn the schematic should keep a code of room at ss (overlap at least
+5 codes, line_min at most 1.30 ns, coarse cell under 170 ps, ff line_max at least 3.9 ns). These
+figures meet it, but none of them is read yet on wire estimates of a floor plan (pending
+floor-plan-wires).
 
 Delay stage (bench `stage`: the line at its own codes, fine 0 of bands 0 to 4 and fine 31 of bands 0 to
 3, in one train; the switch margins at the walk steps at 600 MHz and the band crossing at the shortest
@@ -79,14 +82,14 @@ band-top period, at 40 and 60 % duty; the fine node's edge; the fine switch afte
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| old select gate before the old tap's edge (switch_old_gate, DR16) | at least 0 | 236 ps | 109 ps | 323 ps |
-| new select gate after the new tap's edge (switch_new_gate, DR16) | at least 0 | 383 ps | 503 ps | 281 ps |
-| down-step margin at 40 % duty, band crossings (switch_down, DR9, DR45) | at least 0 | 200 ps | -23 ps (missed) | 261 ps |
-| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 543 ps, 6 partial swings | 280 ps |
+| old select gate before the old tap's edge (switch_old_gate, DR16) | at least 0 | 229.6 ps | 101.8 ps | 319.1 ps |
+| new select gate after the new tap's edge (switch_new_gate, DR16) | at least 0 | 391.8 ps | 516.2 ps | 309.8 ps |
+| down-step margin at 40 % duty, band crossings (switch_down, DR9, DR45) | at least 0 | 190.6 ps | 6.9 ps | 252.9 ps |
+| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 542 ps, no partial swing | 280 ps |
 | ph360 edges lost at fine 31, 600 MHz, 40 % duty (fine_edges, DR15) | 0 | 0 | 0 | 0 |
-| fine node minimum after fine 0 to 31 (DR10) | | 1.620 V | 1.539 V | 1.704 V |
+| fine node minimum after fine 0 to 31 (DR10) | | 1.622 V | 1.544 V | 1.708 V |
 | runts and lost edges on ph0 to ph360 as the line steps down at the band-top period, 40 % duty (bench `downstep`) | 0 and 0 | 0, 0 | 0, 0 | 0, 0 |
-| worst down step of bench `downstep`, its walk step down among them (no row yet, DR59) | | -36 ps | -107 ps | 83 ps |
+| worst down step of bench `downstep`, its walk step down among them (no row yet, DR59) | | -14 ps | -73 ps | 75 ps |
 
 `make stage-margins` ran every walk step and band crossing on the whole line at every corner on an
 earlier cut of the bench (doc/stage_sweeps.rst).
@@ -101,16 +104,16 @@ model, built from the same line reads, is compared with the closed loop, doc/loc
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock code of the line train's table | 51 | 17 | 107 |
+| lock code of the line train's table | 50 | 16 | 107 |
 | lock code of the line alone; start code | 50; 48 | 15; 13 | 107; 105 |
-| line alone less the train's table near lock | 8.6 ps | 44.3 ps | 0.0 ps |
+| line alone less the train's table near lock | 8.1 ps | 42.9 ps | 0.1 ps |
 | closed loop: update of the declared lock | 7 | 7 | 7 |
 | `locked` (row lock_typical at tt, lock_corners) | 1 | 1 | 1 |
 | frozen code and vernier bits of the settling run | 50, 0000 | 15, 0000 | 107, 0000 |
-| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 7.95 ps | 8.16 ps | 10.12 ps |
-| largest open-loop spacing error against a quarter of the 0° to 360° delay (`quad_nominal_ps`, no mismatch) | 6.31 ps | 9.17 ps | 5.27 ps |
-| core power, closed loop / open loop with pd_en low (logic not included) | 5.50 / 5.07 mW | 5.11 / 4.65 mW | 5.89 / 5.39 mW |
-| model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.39 % | 0 % / 0.90 % | 0 % / 1.13 % |
+| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 4.89 ps | 1.59 ps | 8.62 ps |
+| largest open-loop spacing error against a quarter of the 0° to 360° delay (`quad_nominal_ps`, no mismatch) | 6.27 ps | 9.03 ps | 5.28 ps |
+| core power, closed loop / open loop with pd_en low (logic not included) | 5.02 / 4.59 mW | 4.65 / 4.20 mW | 5.36 / 4.85 mW |
+| model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.21 % | 0 % / 0.86 % | 0 % / 1.16 % |
 
 The model is built from the bench's line reads alone, and the closed loop's readings are only compared
 with it (doc/lock_runs.rst defines both figures). The closed loop visits only codes that the line alone
@@ -141,14 +144,15 @@ offset and gate delay and the tap duties measured in the same run; 13 frequencie
 | relock from a binary preload within 2 codes, band edges included | at most 160 cycles | 112 | 112 | 112 |
 | 50 MHz reference ends in FAIL | 1 | 1 | 1 | 1 |
 | failed bring-up steps | 0 | 0 | 0 | 0 |
-| model cases missed | | 0 | 0 | 0 |
+| model cases missed | | 0 | 2 (band_drift, fast_drift) | 0 |
 
 Every case that ends frozen checks the frozen line against the period, and the cases include PRELOAD
 511, a preload at two periods and the band-edge preloads 62, 63 (600 MHz) and 318, 319 (300 MHz). A
 preload within 2 codes relocks in 112 cycles at every corner: the handshake, the held jump, the fine
 search in the preload's band and the track to four reversals. On the line's own table the drift cases
-at ss cross bands 0 and 1 within the 4 LSB they allow (3.87 LSB in band_drift), where one stage times
-four had put band 0's fine span 115 ps under the line (doc/design_review.rst, DR60).
+at ss cross bands 0 and 1 with a move of 4.96 LSB against the 4 they allow, in band_drift and
+fast_drift: the logic keeps one landing for all corners (12 after a skip up from band 0), where the
+whole-line tables put it at 13, 9 and 14 at tt, ss and ff (pending model-cases).
 
 Logic: the logic bench around the loop model passes its 38 cases on fixed parameter sets that carry the
 whole-line tables of tt, ss and ff (`logic.failures = 0`), among them a closed-loop drift of one LSB in
@@ -165,15 +169,16 @@ half the CPU of the benches plus the faults. Every ngspice run of a CI takes a s
 run alone with a slot a core (DR69), so benches that run several decks at once (model's line train
 beside its detector, and lock's detector beside its closed loop) use a core that would otherwise wait.
 Every deck runs with KLU and device bypass (doc/lock_runs.rst). Each bench's `minutes` in
-`signoff/drover.toml` is about twice its time in the CI named here. The shares are those of the
+`signoff/drover.toml` is about twice its time in the CI named here or, for bench stage, model and
+downstep, in the eight-core CI of 8ed4c34 below, where they ran longest. The shares are those of the
 simulation budget in the plan, about 180 CPU-minutes for the whole specification.
 
 | Bench | What CI runs | Time a corner, tt / ss / ff | Share a corner | `minutes` | CPU total |
 |---|---|---|---|---|---|
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | 2 in all | | 1.3 min |
-| model | the whole line in one train beside the detector, the tap duty at the lock code, the model's cases and rows | 573 / 531 / 417 s of wall time; the detector, train and duty runs take 628 / 560 / 479 s | 10 min | 20 | 28 min |
-| stage | the line at its own codes in one train, the switch margins at 40 and 60 % duty, the fine edge, the fine switch | 269 / 282 / 288 s | 4 min | 10 | 14 min |
-| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 105 / 108 / 110 s | 2 min | 4 | 5.4 min |
+| model | the whole line in one train beside the detector, the tap duty at the lock code, the model's cases and rows | 573 / 531 / 417 s of wall time; the detector, train and duty runs take 628 / 560 / 479 s | 10 min | 40 | 28 min |
+| stage | the line at its own codes in one train, the switch margins at 40 and 60 % duty, the fine edge, the fine switch | 269 / 282 / 288 s | 4 min | 16 | 14 min |
+| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 105 / 108 / 110 s | 2 min | 7 | 5.4 min |
 | lock | the line train at the band ends near one period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with pd_en low and their spacings, the detector beside them, and the model | 1366 / 1486 / 1314 s of CPU | 16 min | 50 | 69 min |
 | sampler | true lock, 2T and T/2, one case each | 10 / 13 / 12 s | 3 min for the three short benches | 2 | 0.6 min |
 | stopped | the core with the reference stopped 20 us high and 20 us low | 42 / 35 / 43 s | | 8 | 2.0 min |
@@ -191,6 +196,16 @@ time is the wall time of its runs in the sign-off folders (from the command file
 which for benches that run one ngspice deck at a time is about their CPU, and the lock bench's own CPU
 count. The same benches ran 1.1 to 1.7 times as long in the sign-off run of d15d6e8 with eight of them
 at once on eight cores (bench model's line train 822 s at tt against 515 s here).
+
+The commit that decodes mux16's leaves by group (8ed4c34) adds 512 transistors to the line and was
+not timed on two cores. Its clean-clone CI ran on eight cores (`taskset -c 0-7`, empty HOME) and was
+stopped after the benches, once bench stage at tt had run out of its 10 minutes (times three): its
+fine-edge deck was written 8 minutes into the bench and had left no log 22 minutes later, while bench
+lock and bench model held most of the eight ngspice slots (whether it waited for a slot or ran slowly
+was not read); the same deck alone ran in about 100 s. With
+eight benches at once each bench took about twice its two-core time (bench model 1144 / 1149 / 981 s
+and bench lock 1468 / 1429 / 1489 s of wall time at tt / ss / ff, bench stage 495 s at ss and 473 s at
+ff), so these times are not a budget figure, and the table above stays that of 1086f92.
 
 Bench stage is over its share of 4 CPU-minutes a corner, bench lock over its 16 and bench model at tt
 over its 10 (pending stage-bench-cpu, lock-bench-cpu, model-bench-cpu); bench line takes 49 to 93 s a
