@@ -627,7 +627,7 @@ def register_nodesets(code, vernier, vdd):
             for start in range(0, len(guesses), 8)]
 
 
-def line_train_deck(cor, steps, tmax=LINE_TRAIN_TMAX):
+def line_train_deck(cor, steps, tmax=LINE_TRAIN_TMAX, high=LINE_TRAIN_HIGH):
     """Train edge n reads step n - 2 and loads step n - 1 into codecap; the first three edges read
     step 0, which a preload pulse loads ahead of the train. Returns the deck and the train's (fall,
     rise) times."""
@@ -645,7 +645,7 @@ def line_train_deck(cor, steps, tmax=LINE_TRAIN_TMAX):
         low = max(STAGE_LOW, stage_estimate(cor, code) + line_shrink(cor, code) + LINE_TRAIN_MARGIN)
         rise = fall + low
         train.append((fall, rise))
-        fall = rise + LINE_TRAIN_HIGH + line_shrink(cor, code) + line_drop(cor, code, crossing(edge + 1)[0])
+        fall = rise + high + line_shrink(cor, code) + line_drop(cor, code, crossing(edge + 1)[0])
     changes = [(0, steps[0][0], steps[0][1])]
     for index in range(1, count):
         if steps[index][:2] != steps[index - 1][:2]:
@@ -680,13 +680,13 @@ def line_train_reads(delays, steps):
     return found
 
 
-def line_train(points, folder, cor=None, repeat=REPEAT_CODE):
+def line_train(points, folder, cor=None, repeat=REPEAT_CODE, high=LINE_TRAIN_HIGH):
     """Line delay (ns) from inbuf to the phase buffers at (code, vernier) points, in one train."""
     cor = cor or common.corner()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     steps = line_steps(points, repeat)
-    text, edges = line_train_deck(cor, steps)
+    text, edges = line_train_deck(cor, steps, high=high)
     run_deck(text, folder, "train")
     delays = edge_delays(Waveforms(folder / "train.txt", ["ph0", "ph360"]), cor["vdd"], edges,
                          low=0.5 * STAGE_LOW)

@@ -266,7 +266,7 @@ def read_table(path):
     return table
 
 
-def table_full(folder, cor, bands):
+def table_full(folder, cor, bands, train_high=decks.LINE_TRAIN_HIGH):
     """The line at every code of the given bands, one run a band, against four times one stage. The
     runs share the ngspice pool, so as many run at once as it has slots, and the folder must be new
     or empty."""
@@ -277,7 +277,7 @@ def table_full(folder, cor, bands):
 
     def band_run(band):
         codes = range(band * decks.FINE_CODES, (band + 1) * decks.FINE_CODES)
-        measured = decks.line_train([(code, 0) for code in codes], folder / f"band{band}", cor)
+        measured = decks.line_train([(code, 0) for code in codes], folder / f"band{band}", cor, high=train_high)
         print(f"band {band}: {time.time() - started:.0f} s from the start", flush=True)
         return {code: delay for (code, _), delay in measured.items()}
 
@@ -351,12 +351,13 @@ def main():
     if args.train_high is not None and not args.table_full:
         raise BenchError("--train-high is for --table-full only")
     if args.table_full:
+        train_high = decks.LINE_TRAIN_HIGH
         if args.train_high is not None:
             if not 0.3 <= args.train_high <= 5:
                 raise BenchError(f"--train-high {args.train_high} ns is outside 0.3 to 5 ns")
-            decks.LINE_TRAIN_HIGH = args.train_high * 1e-9
+            train_high = args.train_high * 1e-9
         first, _, last = args.table_full.partition("-")
-        table_full(folder, cor, range(int(first), int(last or first) + 1))
+        table_full(folder, cor, range(int(first), int(last or first) + 1), train_high)
         return
     if args.margins_full:
         margins_full(folder, cor)

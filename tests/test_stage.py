@@ -543,6 +543,15 @@ class TestLineTrain(unittest.TestCase):
         self.assertIn("set num_threads=1", text)
         self.assertIn("v(xline.xs4.xreg.x12)=0", text)
 
+    def test_a_longer_high_time_lengthens_every_high_pulse(self):
+        steps = decks.line_steps([(0, 0), (31, 0), (32, 0)])
+        _, short = decks.line_train_deck(self.cor, steps)
+        _, long = decks.line_train_deck(self.cor, steps, high=decks.LINE_TRAIN_HIGH + 0.8e-9)
+        for (fall, rise), (long_fall, long_rise) in zip(short[1:], long[1:]):
+            self.assertAlmostEqual(rise - fall, long_rise - long_fall, delta=1e-15)
+        for before, after, long_before, long_after in zip(short, short[1:], long, long[1:]):
+            self.assertAlmostEqual((long_after[0] - long_before[1]) - (after[0] - before[1]), 0.8e-9, delta=1e-15)
+
     def test_code_changes_between_the_loading_edges(self):
         steps = decks.line_steps([(0, 0), (31, 0), (32, 0)])
         self.assertEqual(steps, [(0, 0, True), (32, 0, True), (32, 0, False), (31, 0, True)])
@@ -578,7 +587,7 @@ class TestTableFull(unittest.TestCase):
     def setUp(self):
         self.saved = decks.line_train, decks.stage_sweep
 
-        def line_train(points, folder, cor=None, repeat=decks.REPEAT_CODE):
+        def line_train(points, folder, cor=None, repeat=decks.REPEAT_CODE, high=decks.LINE_TRAIN_HIGH):
             return {(code, 0): 1.0 + code * 0.01 for code, _ in points}
 
         def stage_sweep(points, folder, cor=None, saved=False, high=decks.STAGE_HIGH):
@@ -609,7 +618,7 @@ class TestTableFull(unittest.TestCase):
     def test_a_failed_band_fails_the_table(self):
         import tempfile
 
-        def line_train(points, folder, cor=None, repeat=decks.REPEAT_CODE):
+        def line_train(points, folder, cor=None, repeat=decks.REPEAT_CODE, high=decks.LINE_TRAIN_HIGH):
             if points[0][0] == 256:
                 raise BenchError("31 edges on ph0 for 33 input edges")
             return {(code, 0): 1.0 for code, _ in points}
