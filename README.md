@@ -170,7 +170,9 @@ run alone with a slot a core (DR69), so benches that run several decks at once (
 beside its detector, and lock's detector beside its closed loop) use a core that would otherwise wait.
 Every deck runs with KLU and device bypass (doc/lock_runs.rst). Each bench's `minutes` in
 `signoff/drover.toml` is about twice its time in the CI named here or, for bench stage, model and
-downstep, in the eight-core CI of 8ed4c34 below, where they ran longest. The shares are those of the
+downstep, in the eight-core CI of 8ed4c34 below, where they ran longest. Bench lock's 40 is about 1.6
+times its longest time there (1489 s at ff), because signoff triples every time-out and a longer one
+could hold CI past its two hours. The shares are those of the
 simulation budget in the plan, about 180 CPU-minutes for the whole specification.
 
 | Bench | What CI runs | Time a corner, tt / ss / ff | Share a corner | `minutes` | CPU total |
@@ -179,7 +181,7 @@ simulation budget in the plan, about 180 CPU-minutes for the whole specification
 | model | the whole line in one train beside the detector, the tap duty at the lock code, the model's cases and rows | 573 / 531 / 417 s of wall time; the detector, train and duty runs take 628 / 560 / 479 s | 10 min | 40 | 28 min |
 | stage | the line at its own codes in one train, the switch margins at 40 and 60 % duty, the fine edge, the fine switch | 269 / 282 / 288 s | 4 min | 16 | 14 min |
 | downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 105 / 108 / 110 s | 2 min | 7 | 5.4 min |
-| lock | the line train at the band ends near one period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with pd_en low and their spacings, the detector beside them, and the model | 1366 / 1486 / 1314 s of CPU | 16 min | 50 | 69 min |
+| lock | the line train at the band ends near one period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with pd_en low and their spacings, the detector beside them, and the model | 1366 / 1486 / 1314 s of CPU | 16 min | 40 | 69 min |
 | sampler | true lock, 2T and T/2, one case each | 10 / 13 / 12 s | 3 min for the three short benches | 2 | 0.6 min |
 | stopped | the core with the reference stopped 20 us high and 20 us low | 42 / 35 / 43 s | | 8 | 2.0 min |
 | hold | the line at power-up and at three holds | 57 / 57 / 63 s | | 3 | 3.0 min |
