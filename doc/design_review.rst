@@ -341,8 +341,9 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
      - The margin is row switch_down of the project's configuration, and bench downstep steps the
        whole line down at the band-top period with 40 % duty and counts runts and lost edges on
        every phase output. The stage mend (dcell's first nfet at 0.48 um, the fine driver's nfet at
-       1.75 um and the register clock pfet at 5.2 um, +22 ps at ss) was made on the schematic with
-       floor-plan wire estimates, which is not yet the landed one, so the row is listed.
+       1.75 um and the register clock pfet at 5.2 um, +22 ps at ss) was tried on an earlier
+       floor-plan variant and not landed. The floor-plan schematic now landed meets the row at the
+       band crossing with the clk inverter at 1.5/4.5 and ckb's at 2.25/4.5 (DR59).
      - Rows switch_down, downstep_runts and downstep_lost_edges at every corner.
    * - DR46
      - The Icarus reset test sampled from 12 loop edges after the release, so an unknown line_en during
@@ -437,8 +438,12 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
        dcell's inner node, 2 fF on a fine capacitor row of about 40 um), so the drawn stage will miss
        the room targets at ss.
      - serious
-     - Floor-plan estimates on every node, with the room targets met on that schematic before
-       drawing. Not built yet (pending floor-plan-wires).
+     - Floor-plan estimates on every node, each with the length it stands for (doc/floorplan.rst), and
+       the shared-diffusion pairs marked for drawing. The room at ss came back with wider dcell,
+       leaf and restoring devices, a 2.4/7.2 fine driver and wider clock inverters (doc/failures.rst):
+       bench model at ss reads the minimum line, the least overlap and the largest cell within the
+       room targets, and bench stage keeps every switch margin. The whole-line tables and the band
+       landings are not yet taken again on this schematic (pending line-tables).
      - The stage rows on the extracted stage, and a recorded comparison of extracted and estimated
        capacitance (*later*).
    * - DR57
@@ -460,7 +465,9 @@ transistor loop at ss and 500 MHz and at ff and 450 MHz, the bring-up at ff, and
        -35 ps at tt in the same bench, and the drawn clk and ckb wires add 10 to 20 ps.
      - moderate
      - The row takes the worst of walk steps and band crossings, with the clk and ckb inverters sized
-       for the drawn wire. Not built yet (pending switch-down-rest).
+       for the drawn wire. The clk inverter is 1.5/4.5 and ckb's 2.25/4.5 for 8 fF of wire each, which
+       put the band crossing's margin at ss from -19.5 to 10.8 ps; the walk step down is in no row yet
+       (pending switch-down-rest).
      - switch_down and bench downstep.
    * - DR60
      - Bench lock compared the closed loop with a model built from the line, while bench model built

@@ -587,3 +587,39 @@ the table's trains, and band 15 at ss was read with 1.5 ns. The line benches of 
 which read band 15 at ss on fine 0 and fine 31 only. The real line does not run there at ss: 300 MHz
 locks near code 139 at ss (3.341 ns on the new table), and a pulse that shrinks at high codes is the jump-ss miss in
 ``signoff/pending``.
+
+
+**The floor-plan schematic lost the ss room and then the fine node's swing (DR56).** With the wire
+estimates of doc/floorplan.rst on every node of the stage whose mux16 leaves are decoded by group, and
+the second cut's sizes, a line train over fine 0 and fine 31 of bands 0 to 2 at ss (``decks.line_train``
+as bench model builds it, schematic) read a 1.452 ns minimum line, 5.52 codes of overlap at bands 0/1
+and a 151 ps coarse cell a stage, and bench stage at ss stopped at its fine-edge deck with 'no full rise
+on xline.o2'. The ff maximum line read 5.047 ns. Attempts, each on the same train at ss:
+
+1. mux16's leaves at 0.84/1.68 and restoring inverters at 1.95/5.85, for the 2.5 fF group and
+   restoring wires, and every dcell device 1.5 times wider for the 2 fF taps: 1.288 ns, 9.32 codes and
+   118.8 ps, ff maximum 4.598 ns, and bench stage at ss met every row (down margin 21.3 ps, fine edge
+   578 ps, 5 of 5 edges). The wider devices still carried the diffusion of the narrower ones.
+2. The same with the fine driver at 2.6/7.8: 1.239 ns, but 4.88 codes; with the fine units at
+   l = 0.42 instead: 8.64 codes. A 3/9 driver cut the band 0 span by about 28 %.
+3. Attempt 1 with each widened device's diffusion at its own width (area 0.29 w, perimeter 2 w + 0.58):
+   1.318 ns and 8.59 codes, and at fine 31, 600 MHz and 40 % duty the fine nodes of stages 2 and 3
+   peaked at 0.897 and 0.894 of vdd, under the 90 % that an edge needs, so bench stage stopped again.
+4. The fine driver at 2.4/7.2: 1.283 ns, 5.69 codes and 124 ps, the fine nodes peaking at 0.950 of
+   vdd or more with 416 to 469 ps edges (a pfet of 7.2 or 8.4 alone skewed the duty, and the line train
+   lost an edge). Bench stage at ss then read a down margin of -19.54 ps at the band crossing: the
+   shorter band 0 span shortens the band-top period, and with it the 40 % high time within which the
+   select change must end.
+
+5. Attempt 4 with the clk and ckb inverters 1.5 times wider (1.95/5.85 and 2.25/4.5) for the 8 fF of
+   drawn clk and ckb wire (DR59): bench stage at ss read a down margin of 38.36 ps (wider latch pass
+   gates at 1.26 um added nothing, 38.02 ps), but the clk inverter's gate on mout put bench model's ss
+   minimum line at 1.328 ns, and the closed loop at tt and ss still met every row. With only ckb's
+   inverter wider the margin read -6.76 ps, and at 3/6 -5.05 ps.
+
+Fix: attempt 4 with the clk inverter at 1.5/4.5 and ckb's at 2.25/4.5. Bench stage at ss read a down
+margin of 10.84 ps, a 471 ps fine edge and 5 of 5 edges, and the train at ss a 1.297 ns minimum line
+and 5.80 codes at bands 0/1. The walk step down of bench downstep at ss, which no row holds, read
+-32.43 ps with the 1.3/3.9 clk inverter and -27.73 ps with 1.95/5.85 (switch-down-rest in
+signoff/pending). Each run is ``signoff sim signoff/drover.toml BENCH --corner ss`` (or the train) on a
+copy of the tree with the change, schematic.

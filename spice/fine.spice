@@ -1,14 +1,17 @@
 .subckt fine in out f0 f1 f2 f3 f4 v vdd vss
 
 * output driver, the fine capacitors hang on its output
-xnd out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives 32 units and the next stage
-xpd out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xnd out in vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38 $ drives 32 units, the 8.5 fF row and the next stage;
+* 2/6 left the fine node at 0.894 of vdd at fine 31 at ss, 600 MHz, 40 % duty, and 2.4/7.2 brings it to
+* 0.950 with the ss band 0/1 overlap at 5.69 codes (doc/failures.rst); a larger pfet alone skews the duty
+xpd out in vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 as=2.088 ad=2.088 ps=14.98 pd=14.98
 
 * switched capacitors: transmission-gate switch, an off plate held at vdd (the output level when
 * the code changes, so no charge is shared), and an n and a p mos capacitor that are large on
 * opposite halves of the swing, so both edges see about the same load
 * each pair of switches shares its output diffusion (half ad and pd), which halves the fixed
-* junction on the output
+* junction on the output; they are drawn so, xsn0 with xsnv, xsp0 with xspv, and the units of each
+* larger bit two by two
 
 xnb0 fb0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ complement for 1 switch gate
 xpb0 fb0 f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -58,6 +61,20 @@ xh4 x4 f4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1
 xcn4 vss x4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16
 xcp4 vdd x4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=16
 
-* wire estimate, the capacitor row is about 20 um long
-cwout out vss 2f
+* floor-plan wire estimates (doc/floorplan.rst), met1 at 0.17 fF/um
+* output along the capacitor row, 33 columns at about 1.2 um with a contact stub to each
+cwout out vss 8.5f
+* bit lines along their own units, about 1.2 um a unit and 2 um from the complement
+cwl0 f0 vss 0.6f
+cwb0 fb0 vss 0.6f
+cwlv v vss 0.6f
+cwbv fbv vss 0.6f
+cwl1 f1 vss 0.8f
+cwb1 fb1 vss 0.8f
+cwl2 f2 vss 1.2f
+cwb2 fb2 vss 1.2f
+cwl3 f3 vss 2f
+cwb3 fb3 vss 2f
+cwl4 f4 vss 3.6f
+cwb4 fb4 vss 3.6f
 .ends

@@ -29,47 +29,58 @@ xfine mout out cout0 cout1 cout2 cout3 cout4 cout9 vdd vss fine
 
 * register clock from the selected tap ahead of the fine load, so the switch time leaves out
 * the fine span that the output edge carries
-xnck clk mout vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ drives 21 nfet pass gates, 21 feedback gates and the ckb inverter directly
-xpck clk mout vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 as=1.131 ad=1.131 ps=8.38 pd=8.38
+xnck clk mout vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ drives 21 nfet pass gates, 21 feedback gates, the ckb inverter and 8 fF of drawn clk wire;
+* at 1.3/3.9 a down step's select change at ss ended 6.8 ps after the new tap's fall even with ckb's
+* inverter at 2.25/4.5, at 1.95/5.85 38.4 ps before it but with mout's load the ss minimum line
+* went to 1.328 ns; 1.5/4.5 gives 10.8 ps and 1.297 ns (doc/failures.rst)
+xpck clk mout vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58
 xreg clk cin0 cin1 cin2 cin3 cin4 cin5 cin6 cin7 cin8 cin9 cin10 cin11 cin12 cout0 cout1 cout2 cout3 cout4 cout5 cout6 cout7 cout8 cout9 cout10 cout11 cout12 ea0 ea1 ea2 ea3 fa0 fa1 fa2 fa3 eb0 eb1 eb2 eb3 fb0 fb1 fb2 fb3 vdd vss stagereg
 
-* wire estimates: taps 15 um each to the mux, fine bits 10 um, select lines 25 um across the mux
-cw1 t1 vss 1.5f
-cw2 t2 vss 1.5f
-cw3 t3 vss 1.5f
-cw4 t4 vss 1.5f
-cw5 t5 vss 1.5f
-cw6 t6 vss 1.5f
-cw7 t7 vss 1.5f
-cw8 t8 vss 1.5f
-cw9 t9 vss 1.5f
-cw10 t10 vss 1.5f
-cw11 t11 vss 1.5f
-cw12 t12 vss 1.5f
-cw13 t13 vss 1.5f
-cw14 t14 vss 1.5f
-cw15 t15 vss 1.5f
-cwf0 cout0 vss 1f
-cwf1 cout1 vss 1f
-cwf2 cout2 vss 1f
-cwf3 cout3 vss 1f
-cwf4 cout4 vss 1f
-cwf9 cout9 vss 1f
-cwea0 ea0 vss 2.5f
-cwea1 ea1 vss 2.5f
-cwea2 ea2 vss 2.5f
-cwea3 ea3 vss 2.5f
-cwfa0 fa0 vss 2.5f
-cwfa1 fa1 vss 2.5f
-cwfa2 fa2 vss 2.5f
-cwfa3 fa3 vss 2.5f
-cweb0 eb0 vss 2.5f
-cweb1 eb1 vss 2.5f
-cweb2 eb2 vss 2.5f
-cweb3 eb3 vss 2.5f
-cwfb0 fb0 vss 2.5f
-cwfb1 fb1 vss 2.5f
-cwfb2 fb2 vss 2.5f
-cwfb3 fb3 vss 2.5f
-cwclk clk vss 4f
+* floor-plan wire estimates (doc/floorplan.rst), met1 at 0.17 fF/um
+* stage input, about 12 um down to leaf 0 and 1 um to cell 1
+cwin in vss 2f
+* taps, about 12 um each from the cell down to its leaf and on to the next cell
+cw1 t1 vss 2f
+cw2 t2 vss 2f
+cw3 t3 vss 2f
+cw4 t4 vss 2f
+cw5 t5 vss 2f
+cw6 t6 vss 2f
+cw7 t7 vss 2f
+cw8 t8 vss 2f
+cw9 t9 vss 2f
+cw10 t10 vss 2f
+cw11 t11 vss 2f
+cw12 t12 vss 2f
+cw13 t13 vss 2f
+cw14 t14 vss 2f
+cw15 t15 vss 2f
+* mux output, about 8 um to the fine driver and 12 um on to the register clock inverter
+cwmout mout vss 3.4f
+* fine bits, about 10 um from the register to the fine row
+cwf0 cout0 vss 1.7f
+cwf1 cout1 vss 1.7f
+cwf2 cout2 vss 1.7f
+cwf3 cout3 vss 1.7f
+cwf4 cout4 vss 1.7f
+cwf9 cout9 vss 1.7f
+* select lines, about 40 um from the register across the four groups
+cwea0 ea0 vss 6.5f
+cwea1 ea1 vss 6.5f
+cwea2 ea2 vss 6.5f
+cwea3 ea3 vss 6.5f
+cwfa0 fa0 vss 6.5f
+cwfa1 fa1 vss 6.5f
+cwfa2 fa2 vss 6.5f
+cwfa3 fa3 vss 6.5f
+cweb0 eb0 vss 6.5f
+cweb1 eb1 vss 6.5f
+cweb2 eb2 vss 6.5f
+cweb3 eb3 vss 6.5f
+cwfb0 fb0 vss 6.5f
+cwfb1 fb1 vss 6.5f
+cwfb2 fb2 vss 6.5f
+cwfb3 fb3 vss 6.5f
+* register clock, about 45 um along both latch rows
+cwclk clk vss 8f
 .ends

@@ -1,8 +1,9 @@
 .subckt stagereg clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 ea0 ea1 ea2 ea3 fa0 fa1 fa2 fa3 eb0 eb1 eb2 eb3 fb0 fb1 fb2 fb3 vdd vss
 
 * clk opens the nfet side of every pass gate, ckb the pfet side one inverter later
-xnk1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ carries 21 pass and 21 feedback gates
-xpk1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xnk1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 as=0.6525 ad=0.6525 ps=5.08 pd=5.08 $ carries 21 pass and 21 feedback gates and 8 fF of drawn ckb wire, 1.5 times the
+* earlier 1.5/3 (stage.spice gives the down-step margins it was chosen on)
+xpk1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58
 
 * pass-gate latches, open while clk is high, with clocked feedback that is off while open
 * the q inverter drives the fine switches or the next stage's decode and latch, and 60 um of wire
@@ -263,6 +264,6 @@ xnfb3a nfb3 fb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.121
 xnqb3 eb3 fb3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xpqb3 eb3 fb3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* wire estimate: ckb runs 40 um along the 21 latches
-cwckb ckb vss 4f
+* floor-plan wire estimate (doc/floorplan.rst): ckb runs about 45 um along both latch rows
+cwckb ckb vss 8f
 .ends

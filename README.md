@@ -71,10 +71,11 @@ model's table, doc/stage_sweeps.rst):
 
 mux16 opens a leaf only in the selected group (DR55), so every coarse cell carries one loaded tap and
 the least overlap is at bands 0/1 at every corner, where the step from code 0 to 32 keeps its loaded
-tap (DR70). Before the stage is drawn the schematic should keep a code of room at ss (overlap at least
-5 codes, line_min at most 1.30 ns, coarse cell under 170 ps, ff line_max at least 3.9 ns). These
-figures meet it, but none of them is read yet on wire estimates of a floor plan (pending
-floor-plan-wires).
+tap (DR70). Every node of the stage carries the wire estimate of a floor plan, with the length it
+stands for (doc/floorplan.rst), and the schematic keeps a code of room at ss before the stage is drawn
+(overlap at least 5 codes, line_min at most 1.30 ns, coarse cell under 170 ps, ff line_max at least
+3.9 ns). The whole-line tables that the band landings come from are still those of the stage before
+the floor-plan estimates (pending line-tables).
 
 Delay stage (bench `stage`: the line at its own codes, fine 0 of bands 0 to 4 and fine 31 of bands 0 to
 3, in one train; the switch margins at the walk steps at 600 MHz and the band crossing at the shortest
@@ -263,5 +264,6 @@ model and the bench against `python3 sizing/landing.py`, which writes them from 
 - doc/design_review.rst: the review findings, their fixes and the tests that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/crossings.rst: each block's shortest bench at the crossings of the ranges
+- doc/floorplan.rst: the stage's floor plan, the wire estimate on each node and the sizes that carry them
 - doc/lock_runs.rst, doc/stage_sweeps.rst, doc/peripheral_sweeps.rst: the runs and sweeps kept outside
   CI, with their CPU time and results
