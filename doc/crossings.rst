@@ -182,3 +182,47 @@ group nodes now held by their pfets. The band-crossing down step moved from -37 
 25 C and from -32 to +6.8 ps at ss_rclow; which part of the change moved it (the decode's gate in the
 select path, or the three taps that no longer carry an open leaf) was not run apart. The -1.2 ps at ss and 25 C is listed in ``signoff/pending`` (switch-down-rest) with the walk
 step down of DR59. The fine node edge is still over 200 ps at every crossing (fine-edge).
+
+Floor-plan schematic at ss and 25 C and at ss_rclow
+---------------------------------------------------
+
+After the floor-plan wire estimates and the sizes that carry them (doc/floorplan.rst, commit 149dbfd),
+bench stage ran again at the two crossings where it had been closest, each alone on one core with other
+benches sharing the machine (``CORNER=ss TEMP=25 bench/stage.py`` and ``CORNER=ss RC=low
+bench/stage.py``), and the hold at ss and 25 C (``CORNER=ss TEMP=25 bench/stopped.py --only line``).
+Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_25c
+     - ss_rclow
+   * - ``old_gate_margin_ps`` (at least 0)
+     - 100.0
+     - 74.67
+   * - ``new_gate_margin_ps`` (at least 0)
+     - 535.6
+     - 539.5
+   * - down-step margin at 40 % duty, ps (row switch_down at the sign-off corners)
+     - 23.94
+     - 10.58
+   * - fine node edge, ps (DR15, under 200); partial swings
+     - 415.3; 0
+     - 470.6; 0
+   * - ph360 edges lost at fine 31, 600 MHz, 40 % duty
+     - 0
+     - 0
+   * - fine node minimum after fine 0 to 31, V
+     - 1.541
+     - 1.541
+   * - ``hold_runts``; ``powerup_missing_edges``; ``hold_missing_edges``
+     - 0; 0; 0
+     - not run
+   * - CPU of stage / hold, s
+     - 367 / 99
+     - 341 / not run
+
+The band-crossing down step at ss and 25 C moved from -1.2 to 23.94 ps, and the fine node no longer
+turns back short of 90 % there (12 partial swings before). ff_110c_1.71v and ff_rchigh were not run
+again on this schematic.
