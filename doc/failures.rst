@@ -623,3 +623,10 @@ and 5.80 codes at bands 0/1. The walk step down of bench downstep at ss, which n
 -32.43 ps with the 1.3/3.9 clk inverter and -27.73 ps with 1.95/5.85 (switch-down-rest in
 signoff/pending). Each run is ``signoff sim signoff/drover.toml BENCH --corner ss`` (or the train) on a
 copy of the tree with the change, schematic.
+
+**The mux16 leaf-order fault no longer applied.** The clean-clone CI of 149dbfd ran every bench and
+then failed in its faults: the planted leaf-order patch was cut on mux16's 0.65/1.3 leaves, and
+``patch`` refused both hunks on the floor-plan mux16, whose leaves are 0.84/1.68. Fix: the patch cut
+again on the new mux16 (81cf2b1). On a patched copy, ``signoff sim`` of bench model at tt read no lock
+in any case (``lock_time_typical`` 99999, with lock_time, relock_time, band_overlap and bringup missed
+too; 821 s of CPU on cores beside the next CI).

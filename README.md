@@ -52,10 +52,9 @@ which runs `signoff run signoff/drover.toml`) repeats every bench at tt, ss and 
 `build/signoff/drover/spec/table.md`. Rows that it does not meet are listed in `signoff/pending` with
 their figures.
 
-The figures below come from the sign-off run of the clean-clone CI of commit 8ed4c34 (eight cores,
-`taskset -c 0-7`, stopped after its benches), schematic, unless a row names another run. Its
-bench stage at tt ran out of its time beside seven other benches (CI budget below), so the stage's tt
-column is from `signoff sim signoff/drover.toml stage --corner tt` on the same commit.
+The figures below come from the sign-off run of the clean-clone CI of commit 81cf2b1 (two cores,
+`taskset -c 0,1`, CI budget below; the CI of 149dbfd, with the same circuits, printed the same figures), schematic with the floor-plan wire estimates, unless a row names
+another run.
 
 The line (bench `model`: the whole line in one race-free code train, fine 0 and fine 31 of every band,
 band 1's fine bits and the vernier unit, each figure a 0°-to-360° delay; the same train builds the loop
@@ -63,11 +62,11 @@ model's table, doc/stage_sweeps.rst):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| line at the minimum code (line_min) | at most 1.50 ns | 0.934 ns | 1.263 ns | 0.720 ns |
-| line at the maximum code (line_max) | at least 3.67 ns | 6.037 ns | 8.406 ns | 4.719 ns |
-| least band overlap of the fifteen pairs (band_overlap), and its pair | at least 4 codes | 13.11 (0/1) | 8.32 (0/1) | 13.64 (0/1) |
-| largest coarse cell (coarse_cell) | at most 200 ps | 101.8 ps | 141.0 ps | 79.4 ps |
-| mean cell, line LSB, vernier step | | 76.2, 17.41, 5.57 ps | 107.8, 21.87, 7.04 ps | 59.2, 14.61, 4.52 ps |
+| line at the minimum code (line_min) | at most 1.50 ns | 0.973 ns | 1.297 ns | 0.758 ns |
+| line at the maximum code (line_max) | at least 3.67 ns | 5.818 ns | 7.776 ns | 4.580 ns |
+| least band overlap of the fifteen pairs (band_overlap), and its pair | at least 4 codes | 10.04 (0/1) | 6.55 (0/1) | 11.27 (0/1) |
+| largest coarse cell (coarse_cell) | at most 200 ps | 92.6 ps | 123.8 ps | 71.7 ps |
+| mean cell, line LSB, vernier step | | 73.4, 14.40, 4.41 ps | 99.0, 17.51, 5.48 ps | 57.3, 12.44, 3.61 ps |
 
 mux16 opens a leaf only in the selected group (DR55), so every coarse cell carries one loaded tap and
 the least overlap is at bands 0/1 at every corner, where the step from code 0 to 32 keeps its loaded
@@ -83,14 +82,14 @@ band-top period, at 40 and 60 % duty; the fine node's edge; the fine switch afte
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| old select gate before the old tap's edge (switch_old_gate, DR16) | at least 0 | 229.6 ps | 101.8 ps | 319.1 ps |
-| new select gate after the new tap's edge (switch_new_gate, DR16) | at least 0 | 391.8 ps | 516.2 ps | 309.8 ps |
-| down-step margin at 40 % duty, band crossings (switch_down, DR9, DR45) | at least 0 | 190.6 ps | 6.9 ps | 252.9 ps |
-| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 334 ps | 542 ps, no partial swing | 280 ps |
+| old select gate before the old tap's edge (switch_old_gate, DR16) | at least 0 | 214.2 ps | 74.7 ps | 309.7 ps |
+| new select gate after the new tap's edge (switch_new_gate, DR16) | at least 0 | 397.8 ps | 539.5 ps | 315.1 ps |
+| down-step margin at 40 % duty, band crossings (switch_down, DR9, DR45) | at least 0 | 153.1 ps | 10.8 ps | 314.9 ps |
+| fine node edge, fine 31 with the vernier (DR15) | under 200 ps | 300 ps | 471 ps, no partial swing | 254 ps |
 | ph360 edges lost at fine 31, 600 MHz, 40 % duty (fine_edges, DR15) | 0 | 0 | 0 | 0 |
-| fine node minimum after fine 0 to 31 (DR10) | | 1.622 V | 1.544 V | 1.708 V |
+| fine node minimum after fine 0 to 31 (DR10) | | 1.621 V | 1.541 V | 1.710 V |
 | runts and lost edges on ph0 to ph360 as the line steps down at the band-top period, 40 % duty (bench `downstep`) | 0 and 0 | 0, 0 | 0, 0 | 0, 0 |
-| worst down step of bench `downstep`, its walk step down among them (no row yet, DR59) | | -14 ps | -73 ps | 75 ps |
+| worst down step of bench `downstep`, its walk step down among them (no row yet, DR59) | | 8.5 ps | -30.4 ps | 172.7 ps |
 
 `make stage-margins` ran every walk step and band crossing on the whole line at every corner on an
 earlier cut of the bench (doc/stage_sweeps.rst).
@@ -105,16 +104,16 @@ model, built from the same line reads, is compared with the closed loop, doc/loc
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock code of the line train's table | 50 | 16 | 107 |
-| lock code of the line alone; start code | 50; 48 | 15; 13 | 107; 105 |
-| line alone less the train's table near lock | 8.1 ps | 42.9 ps | 0.1 ps |
+| lock code of the line train's table | 54 | 18 | 109 |
+| lock code of the line alone; start code | 54; 52 | 17; 15 | 110; 108 |
+| line alone less the train's table near lock | 4.4 ps | 30.6 ps | -0.9 ps |
 | closed loop: update of the declared lock | 7 | 7 | 7 |
 | `locked` (row lock_typical at tt, lock_corners) | 1 | 1 | 1 |
-| frozen code and vernier bits of the settling run | 50, 0000 | 15, 0000 | 107, 0000 |
-| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 4.89 ps | 1.59 ps | 8.62 ps |
-| largest open-loop spacing error against a quarter of the 0° to 360° delay (`quad_nominal_ps`, no mismatch) | 6.27 ps | 9.03 ps | 5.28 ps |
-| core power, closed loop / open loop with pd_en low (logic not included) | 5.02 / 4.59 mW | 4.65 / 4.20 mW | 5.36 / 4.85 mW |
-| model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.21 % | 0 % / 0.86 % | 0 % / 1.16 % |
+| frozen code and vernier bits of the settling run | 54, 0000 | 17, 0000 | 109, 0111 |
+| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 4.74 ps | 4.38 ps | 5.24 ps |
+| largest open-loop spacing error against a quarter of the 0° to 360° delay (`quad_nominal_ps`, no mismatch) | 6.85 ps | 15.43 ps | 9.72 ps |
+| core power, closed loop / open loop with pd_en low (logic not included) | 6.27 / 5.84 mW | 5.70 / 5.30 mW | 6.68 / 6.20 mW |
+| model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.17 % | 0 % / 0.54 % | 0 % / 1.83 % |
 
 The model is built from the bench's line reads alone, and the closed loop's readings are only compared
 with it (doc/lock_runs.rst defines both figures). The closed loop visits only codes that the line alone
@@ -141,7 +140,7 @@ offset and gate delay and the tap duties measured in the same run; 13 frequencie
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| cold lock, worst from the ACTIVATE write | at most 255 cycles | 184 | 160 | 208 |
+| cold lock, worst from the ACTIVATE write | at most 255 cycles | 184 | 160 | 216 |
 | relock from a binary preload within 2 codes, band edges included | at most 160 cycles | 112 | 112 | 112 |
 | 50 MHz reference ends in FAIL | 1 | 1 | 1 | 1 |
 | failed bring-up steps | 0 | 0 | 0 | 0 |
@@ -151,9 +150,10 @@ Every case that ends frozen checks the frozen line against the period, and the c
 511, a preload at two periods and the band-edge preloads 62, 63 (600 MHz) and 318, 319 (300 MHz). A
 preload within 2 codes relocks in 112 cycles at every corner: the handshake, the held jump, the fine
 search in the preload's band and the track to four reversals. On the line's own table the drift cases
-at ss cross bands 0 and 1 with a move of 4.96 LSB against the 4 they allow, in band_drift and
-fast_drift: the logic keeps one landing for all corners (12 after a skip up from band 0), where the
-whole-line tables put it at 13, 9 and 14 at tt, ss and ff (pending model-cases).
+at ss cross bands 0 and 1 with a move of 6.96 LSB against the 4 they allow, in band_drift and
+fast_drift: the logic keeps one landing for all corners (12 after a skip up from band 0), taken from
+whole-line tables of the stage before the floor-plan estimates, where the bench's own tables of that
+run put it at 11, 7 and 12 at tt, ss and ff (pending model-cases, line-tables).
 
 Logic: the logic bench around the loop model passes its 38 cases on fixed parameter sets that carry the
 whole-line tables of tt, ss and ff (`logic.failures = 0`), among them a closed-loop drift of one LSB in
@@ -170,52 +170,46 @@ half the CPU of the benches plus the faults. Every ngspice run of a CI takes a s
 run alone with a slot a core (DR69), so benches that run several decks at once (model's line train
 beside its detector, and lock's detector beside its closed loop) use a core that would otherwise wait.
 Every deck runs with KLU and device bypass (doc/lock_runs.rst). Each bench's `minutes` in
-`signoff/drover.toml` is about twice its time in the CI named here or, for bench stage, model and
-downstep, in the eight-core CI of 8ed4c34 below, where they ran longest. Bench lock's 40 is about 1.6
-times its longest time there (1489 s at ff), because signoff triples every time-out and a longer one
-could hold CI past its two hours. The shares are those of the
-simulation budget in the plan, about 180 CPU-minutes for the whole specification.
+`signoff/drover.toml` is about twice its time in the CI named here, except bench model's 40, about
+twice its time in the eight-core CI of 8ed4c34 where it ran longest, and bench lock's 40, about 1.4
+times its longest time here (1613 s at ff, 1680 s in the CI of 149dbfd), because signoff triples every time-out and a longer one
+could hold CI past its two hours. The shares are those of the simulation budget in the plan, about 180
+CPU-minutes for the whole specification.
 
 | Bench | What CI runs | Time a corner, tt / ss / ff | Share a corner | `minutes` | CPU total |
 |---|---|---|---|---|---|
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | | 2 in all | | 1.3 min |
-| model | the whole line in one train beside the detector, the tap duty at the lock code, the model's cases and rows | 573 / 531 / 417 s of wall time; the detector, train and duty runs take 628 / 560 / 479 s | 10 min | 40 | 28 min |
-| stage | the line at its own codes in one train, the switch margins at 40 and 60 % duty, the fine edge, the fine switch | 269 / 282 / 288 s | 4 min | 16 | 14 min |
-| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 105 / 108 / 110 s | 2 min | 7 | 5.4 min |
-| lock | the line train at the band ends near one period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with pd_en low and their spacings, the detector beside them, and the model | 1366 / 1486 / 1314 s of CPU | 16 min | 40 | 69 min |
-| sampler | true lock, 2T and T/2, one case each | 10 / 13 / 12 s | 3 min for the three short benches | 2 | 0.6 min |
-| stopped | the core with the reference stopped 20 us high and 20 us low | 42 / 35 / 43 s | | 8 | 2.0 min |
-| hold | the line at power-up and at three holds | 57 / 57 / 63 s | | 3 | 3.0 min |
-| logic | the logic bench around the model and the Icarus reset test | 7 s (no corners) | | 3 | 0.1 min |
-| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 567, 252 and 22 s of wall time, 568 s in all | 12 in all | | 14 min |
-| total | | | about 180 in all | | 134 min |
-| line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst) | 49 to 93 s a sample | 10.5 min | 4 a sample | about 88 min |
+| model | the whole line in one train beside the detector, the tap duty at the lock code, the model's cases and rows | 749 / 870 / 590 s of wall time; the detector, train and duty runs take 793 / 949 / 621 s | 10 min | 40 | 39 min |
+| stage | the line at its own codes in one train, the switch margins at 40 and 60 % duty, the fine edge, the fine switch | 377 / 352 / 384 s | 4 min | 16 | 18.6 min |
+| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 152 / 175 / 187 s | 2 min | 7 | 8.6 min |
+| lock | the line train at the band ends near one period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with pd_en low and their spacings, the detector beside them, and the model | 1390 / 1490 / 1613 s of CPU | 16 min | 40 | 75 min |
+| sampler | true lock, 2T and T/2, one case each | 12 / 14 / 14 s | 3 min for the three short benches | 2 | 0.7 min |
+| stopped | the core with the reference stopped 20 us high and 20 us low | 59 / 58 / 58 s | | 8 | 2.9 min |
+| hold | the line at power-up and at three holds | 101 / 76 / 90 s | | 3 | 4.5 min |
+| logic | the logic bench around the model and the Icarus reset test | 8 s (no corners) | | 3 | 0.1 min |
+| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 802, 216 and 31 s of wall time, 1049 s in all | 12 in all | | 17 min |
+| total | | | about 180 in all | | 166 min |
+| line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst, on the stage before the floor-plan estimates) | 49 to 93 s a sample | 10.5 min | 4 a sample | about 88 min |
 
-The run named here is the clean-clone CI of commit 1086f92 (`taskset -c 0,1 /usr/bin/time bash
-.ci/run`, with ../shared beside the clone, an empty HOME and nothing else running on the machine): exit
-0, SIGNOFF OPEN, 26 of 36 spec items, faults 3 of 3 caught, 1 h 11 min of wall time (4,281 s) and 134
-minutes of CPU (7,876 s user and 159 s system), against the plan's 95 minutes on two cores. Each bench's
+The run named here is the clean-clone CI of commit 81cf2b1 (`taskset -c 0,1 /usr/bin/time bash
+.ci/run`, with ../shared beside the clone and an empty HOME): exit 0, SIGNOFF OPEN, 27 of 36 spec items, faults 3 of 3 caught, 1 h 29 min of wall
+time (5,320 s) and 166 minutes of CPU (9,791 s user and 176 s system), against the plan's
+95 minutes on two cores. For its first 14 minutes a check of the planted mux16 fault (bench model at
+tt on a patched copy) ran beside it on two of the machine's other cores; nothing else ran. Each bench's
 time is the wall time of its runs in the sign-off folders (from the command file to the end of its log),
 which for benches that run one ngspice deck at a time is about their CPU, and the lock bench's own CPU
-count. The same benches ran 1.1 to 1.7 times as long in the sign-off run of d15d6e8 with eight of them
-at once on eight cores (bench model's line train 822 s at tt against 515 s here).
+count. The CI of 149dbfd, the same circuits with the earlier fault patch, ran the same benches alone on
+the machine (model 787 / 790 / 725 s of wall time, lock 1533 / 1447 / 1680 s of CPU), and its whole run took 1 h 21 min and 158 CPU-minutes before it stopped at the fault patch.
 
-The commit that decodes mux16's leaves by group (8ed4c34) adds 512 transistors to the line and was
-not timed on two cores. Its clean-clone CI ran on eight cores (`taskset -c 0-7`, empty HOME) and was
-stopped after the benches, once bench stage at tt had run out of its 10 minutes (times three): its
-fine-edge deck was written 8 minutes into the bench and had left no log 22 minutes later, while bench
-lock and bench model held most of the eight ngspice slots (whether it waited for a slot or ran slowly
-was not read); the same deck alone ran in about 100 s. With
-eight benches at once each bench took about twice its two-core time (bench model 1144 / 1149 / 981 s
-and bench lock 1468 / 1429 / 1489 s of wall time at tt / ss / ff, bench stage 495 s at ss and 473 s at
-ff), so these times are not a budget figure, and the table above stays that of 1086f92.
-
-Bench stage is over its share of 4 CPU-minutes a corner, bench lock over its 16 and bench model at tt
-over its 10 (pending stage-bench-cpu, lock-bench-cpu, model-bench-cpu); bench line takes 49 to 93 s a
-sample against about 21 (line-bench-cpu). Bench line in CI, ripple, noise, the flow and the drawn stage
-are not built, so CI does not yet show that the whole specification fits (pending budget-rest): the
-built part takes 134 CPU-minutes against its shares' 119, and with the rest's shares of about 54 the
-whole would come to about 188, so the built benches must come down to their shares first.
+The floor-plan schematic is slower to simulate than the stage before it (bench stage 377 s at tt
+against 269 s in the two-core CI of 1086f92, bench model's train 676 s against 515 s), and CI is over
+the plan's 95 minutes on two cores. Bench stage is over its share of 4 CPU-minutes a corner, bench lock
+over its 16 and bench model over its 10 (pending stage-bench-cpu, lock-bench-cpu, model-bench-cpu);
+bench line takes 49 to 93 s a sample against about 21 (line-bench-cpu). Bench line in CI, ripple,
+noise, the flow and the drawn stage are not built, so CI does not yet show that the whole specification
+fits (pending budget-rest): the built part takes 166 CPU-minutes against its shares' 119, and with
+the rest's shares of about 54 the whole would come to about 220, so the built benches must come
+down to their shares first.
 
 The sweeps that left CI are make targets whose runs are recorded in `doc/stage_sweeps.rst`,
 `doc/peripheral_sweeps.rst` and `doc/lock_runs.rst`: the whole line table at every code
