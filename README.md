@@ -193,8 +193,9 @@ CPU-minutes for the whole specification.
 
 The run named here is the clean-clone CI of commit 81cf2b1 (`taskset -c 0,1 /usr/bin/time bash
 .ci/run`, with ../shared beside the clone and an empty HOME): exit 0, SIGNOFF OPEN, 27 of 36 spec items, faults 3 of 3 caught, 1 h 29 min of wall
-time (5,320 s) and 166 minutes of CPU (9,791 s user and 176 s system), against the plan's
-95 minutes on two cores. For its first 14 minutes a check of the planted mux16 fault (bench model at
+time (5,320 s) and 166 minutes of CPU (9,791 s user and 176 s system), within the plan's
+95 minutes and 180 CPU-minutes on two cores; at 1.6 times as long, as a loaded two-core machine may
+take, it would need about 142 minutes, over CI's two hours. For its first 13 minutes a check of the planted mux16 fault (bench model at
 tt on a patched copy) ran beside it on two of the machine's other cores; nothing else ran. Each bench's
 time is the wall time of its runs in the sign-off folders (from the command file to the end of its log),
 which for benches that run one ngspice deck at a time is about their CPU, and the lock bench's own CPU
@@ -202,8 +203,8 @@ count. The CI of 149dbfd, the same circuits with the earlier fault patch, ran th
 the machine (model 787 / 790 / 725 s of wall time, lock 1533 / 1447 / 1680 s of CPU), and its whole run took 1 h 21 min and 158 CPU-minutes before it stopped at the fault patch.
 
 The floor-plan schematic is slower to simulate than the stage before it (bench stage 377 s at tt
-against 269 s in the two-core CI of 1086f92, bench model's train 676 s against 515 s), and CI is over
-the plan's 95 minutes on two cores. Bench stage is over its share of 4 CPU-minutes a corner, bench lock
+against 269 s in the two-core CI of 1086f92, bench model's train 676 s against 515 s), and CI on two cores took 88.7 of the plan's 95 minutes
+with five parts of the specification still to add. Bench stage is over its share of 4 CPU-minutes a corner, bench lock
 over its 16 and bench model over its 10 (pending stage-bench-cpu, lock-bench-cpu, model-bench-cpu);
 bench line takes 49 to 93 s a sample against about 21 (line-bench-cpu). Bench line in CI, ripple,
 noise, the flow and the drawn stage are not built, so CI does not yet show that the whole specification
