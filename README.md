@@ -5,8 +5,9 @@ loop that takes a 300 to 600 MHz core clock and delivers 0°, 90°, 180° and 27
 period, so dynamic datapath stages keep their timing at every operating point. Four identical delay
 stages are locked to one reference period by a sense-amplifier bang-bang detector and a 9-bit code
 that synthesisable logic computes at one eighth of the reference. After lock the code is averaged,
-refined to a quarter step with a per-stage vernier and frozen, and the line runs open loop. The IP
-ships with an APB3 register block, its C header, C bring-up code and a C++ loop model.
+refined to a quarter step with a per-stage vernier and frozen, and the line runs open loop. The
+frozen setting holds only at the temperature and supply where it was frozen. The IP ships with an
+APB3 register block, its C header, C bring-up code and a C++ loop model.
 
 ## Block diagram
 
@@ -110,7 +111,7 @@ model, built from the same line reads, is compared with the closed loop, doc/loc
 | closed loop: update of the declared lock | 7 | 7 | 7 |
 | `locked` (row lock_typical at tt, lock_corners) | 1 | 1 | 1 |
 | frozen code and vernier bits of the settling run | 54, 0000 | 17, 0000 | 109, 0111 |
-| frozen 0° to 360° error, open loop (row frozen_error, at most 40 ps) | 4.74 ps | 4.38 ps | 5.24 ps |
+| frozen 0° to 360° error, open loop at the corner of the freeze (row frozen_error, at most 40 ps) | 4.74 ps | 4.38 ps | 5.24 ps |
 | largest open-loop spacing error against a quarter of the 0° to 360° delay (`quad_nominal_ps`, no mismatch) | 6.85 ps | 15.43 ps | 9.72 ps |
 | core power, closed loop / open loop with pd_en low (logic not included) | 6.27 / 5.84 mW | 5.70 / 5.30 mW | 6.68 / 6.20 mW |
 | model against transistors, code trajectory / edge error (at most 20 %) | 0 % / 1.17 % | 0 % / 0.54 % | 0 % / 1.83 % |
