@@ -635,9 +635,10 @@ too; 821 s of CPU on cores beside the next CI).
 3,748 s, and the clean-clone CI of the same commit on this eight-core machine failed the same way
 (``/usr/bin/time bash .ci/run``, empty HOME, 60 min of wall time, 274 CPU-minutes): bench lock at ff
 had not finished after its 40 minutes, so lock_corners, frozen_error, model_trajectory and model_edge
-had no ff value. With a bench on every core each ngspice run takes about 1.7 times the CPU that it
-takes on two cores (bench lock 2,445 and 2,451 s of CPU at tt and ss against 1,390 and 1,490 s; bench
+had no ff value. With a bench on every core the benches took about 1.6 to 1.9 times what they
+take on two cores (bench lock 2,445 and 2,451 s of CPU at tt and ss against 1,390 and 1,490 s; bench
 stage 632 to 732 s of wall time against 352 to 384 s), and bench hold at ff ran 161 s against its
 3 minutes. The 40 minutes had been set from two-core times, on the belief that signoff triples each
 time-out; it does so only with ``patience = 3``. Fix: each bench's ``minutes`` set from its time in
-the eight-core CI (the README's CI budget), bench lock's at 80.
+the eight-core CI (the README's CI budget), bench lock's at 80. The clean-clone CI of e5be053 on
+the same machine then exited 0 in 59.8 minutes, bench lock at ff taking 2,366 s.
