@@ -173,9 +173,13 @@ ngspice run of a CI takes a slot of a pool of that run alone with a slot a core 
 run several decks at once (model's line train beside its detector, and lock's detector beside its
 closed loop) use a core that would otherwise wait. Every deck runs with KLU and device bypass
 (doc/lock_runs.rst). With a bench on each of eight cores most benches take about 1.3 to 1.7 times the
-time that they take on two cores, so the eight-core times below are the ones that set each bench's
-`minutes` in `signoff/drover.toml`, about twice its longest time there (a bench past its `minutes`
-fails; doc/failures.rst). The shares a corner are those that the plan gave each bench on two cores
+time that they take on two cores, so each bench's `minutes` in `signoff/drover.toml` is about twice
+its longest time in the eight-core CIs of 2076c88 and e5be053 (model 1503 s, stage 732 s, downstep
+278 s and hold 161 s in the first, lock 2366 s in the second; a bench past its `minutes` fails,
+doc/failures.rst). Benches lock (80) and model (50) have time-outs over 40 minutes. A lock bench
+held to 80 still ends CI in about 100 minutes, because the faults after it rerun benches model,
+stopped and logic only, which took 19 minutes; CI would pass 120 minutes only if the model fault's
+rerun also ran to its 50. The shares a corner are those that the plan gave each bench on two cores
 before it set the budget at 60 minutes of wall time on eight cores for the whole specification
 (DR78); the pending CPU rows still name them.
 
