@@ -55,8 +55,9 @@ their figures.
 
 The figures below come from the sign-off run of the clean-clone CI of commit 81cf2b1 (two cores,
 `taskset -c 0,1`; the CI of 149dbfd, with the same circuits, printed the same figures), schematic with
-the floor-plan wire estimates, unless a row names another run. The eight-core CI of e5be053 (CI budget
-below), with the same circuits, printed the same 28 worst figures in its sign-off report.
+the floor-plan wire estimates, unless a row names another run. The eight-core CIs of e5be053 and
+6d1563e (CI budget below), with the same circuits, printed the same 28 worst figures in their sign-off
+reports.
 
 The line (bench `model`: the whole line in one race-free code train, fine 0 and fine 31 of every band,
 band 1's fine bits and the vernier unit, each figure a 0°-to-360° delay; the same train builds the loop
@@ -172,10 +173,10 @@ the benches over the cores, or the longest bench where that is longer, plus the 
 ngspice run of a CI takes a slot of a pool of that run alone with a slot a core (DR69), so benches that
 run several decks at once (model's line train beside its detector, and lock's detector beside its
 closed loop) use a core that would otherwise wait. Every deck runs with KLU and device bypass
-(doc/lock_runs.rst). With a bench on each of eight cores most benches take about 1.3 to 1.7 times the
+(doc/lock_runs.rst). With a bench on each of eight cores most benches take about 1.4 to 1.9 times the
 time that they take on two cores, so each bench's `minutes` in `signoff/drover.toml` is about twice
-its longest time in the eight-core CIs of 2076c88 and e5be053 (model 1503 s, stage 732 s, downstep
-278 s and hold 161 s in the first, lock 2366 s in the second; a bench past its `minutes` fails,
+its longest time in the eight-core CIs of 2076c88, e5be053 and 6d1563e (model 1503 s, stage 732 s and
+hold 161 s in the first, lock 2366 s in the second, downstep 282 s in the third; a bench past its `minutes` fails,
 doc/failures.rst). Benches lock (80) and model (50) have time-outs over 40 minutes. A lock bench
 held to 80 still ends CI in about 100 minutes, because the faults after it rerun benches model,
 stopped and logic only, which took 19 minutes; CI would pass 120 minutes only if the model fault's
@@ -183,28 +184,29 @@ rerun also ran to its 50. The shares a corner are those that the plan gave each 
 before it set the budget at 60 minutes of wall time on eight cores for the whole specification
 (DR78); the pending CPU rows still name them.
 
-| Bench | What CI runs | Eight cores (e5be053), tt / ss / ff | Two cores (81cf2b1), tt / ss / ff | Share a corner | `minutes` |
+| Bench | What CI runs | Eight cores (6d1563e), tt / ss / ff | Two cores (81cf2b1), tt / ss / ff | Share a corner | `minutes` |
 |---|---|---|---|---|---|
 | build and logic | unit tests, lint, register generation check, register bench, SystemVerilog logic bench, reset test with its planted bug, model tests | 1.4 min in all | 1.3 CPU-minutes in all | 2 in all | |
-| model | the whole line in one train beside the detector, the tap duty at the lock code, the model's cases and rows | 1162 / 1329 / 1304 s of wall time | 749 / 870 / 590 s of wall time; the detector, train and duty runs take 793 / 949 / 621 s of CPU | 10 min | 50 |
-| stage | the line at its own codes in one train, the switch margins at 40 and 60 % duty, the fine edge, the fine switch | 652 / 605 / 561 s | 377 / 352 / 384 s | 4 min | 24 |
-| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 232 / 225 / 257 s | 152 / 175 / 187 s | 2 min | 10 |
-| lock | the line train at the band ends near one period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with pd_en low and their spacings, the detector beside them, and the model | 2290 / 2147 / 2366 s of wall time, 2263 / 2245 / 2464 s of CPU | 1390 / 1490 / 1613 s of CPU | 16 min | 80 |
-| sampler | true lock, 2T and T/2, one case each | 27 / 24 / 27 s | 12 / 14 / 14 s | 3 min for the three short benches | 2 |
-| stopped | the core with the reference stopped 20 us high and 20 us low | 109 / 168 / 94 s | 59 / 58 / 58 s | | 8 |
-| hold | the line at power-up and at three holds | 137 / 121 / 149 s | 101 / 76 / 90 s | | 6 |
-| logic | the logic bench around the model and the Icarus reset test | 13 s (no corners) | 8 s (no corners) | | 3 |
-| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 1129 s, 89 to 99 s a corner and 19 s of wall time, 1131 s in all | 802, 216 and 31 s of wall time, 1049 s in all | 12 in all | |
-| total | | 59.8 min of wall time, 258 CPU-minutes | 88.7 min of wall time, 166 CPU-minutes | about 180 CPU-minutes in all | |
+| model | the whole line in one train beside the detector, the tap duty at the lock code, the model's cases and rows | 1322 / 1363 / 1149 s of wall time | 749 / 870 / 590 s of wall time; the detector, train and duty runs take 793 / 949 / 621 s of CPU | 10 min | 50 |
+| stage | the line at its own codes in one train, the switch margins at 40 and 60 % duty, the fine edge, the fine switch | 607 / 588 / 606 s | 377 / 352 / 384 s | 4 min | 24 |
+| downstep | the line stepped down at the band-top period with 40 % duty, runts and lost edges on every phase | 265 / 242 / 282 s | 152 / 175 / 187 s | 2 min | 10 |
+| lock | the line train at the band ends near one period, the line alone near lock, the closed loop from TRACK (7 ps step), the settling run, ten open-loop cycles (5 ps) with pd_en low and their spacings, the detector beside them, and the model | 2142 / 2141 / 2284 s of wall time, 2209 / 2213 / 2382 s of CPU | 1390 / 1490 / 1613 s of CPU | 16 min | 80 |
+| sampler | true lock, 2T and T/2, one case each | 29 / 28 / 33 s | 12 / 14 / 14 s | 3 min for the three short benches | 2 |
+| stopped | the core with the reference stopped 20 us high and 20 us low | 110 / 175 / 95 s | 59 / 58 / 58 s | | 8 |
+| hold | the line at power-up and at three holds | 138 / 128 / 158 s | 101 / 76 / 90 s | | 6 |
+| logic | the logic bench around the model and the Icarus reset test | 15 s (no corners) | 8 s (no corners) | | 3 |
+| faults | the mux16 leaf-order fault reruns bench model at tt, the divider fault bench stopped at every corner, the unheld-jump fault bench logic | 1098 s, 85 to 109 s a corner and 21 s of wall time, 1100 s in all | 802, 216 and 31 s of wall time, 1049 s in all | 12 in all | |
+| total | | 57.9 min of wall time, 257 CPU-minutes | 88.7 min of wall time, 166 CPU-minutes | about 180 CPU-minutes in all | |
 | line (not in CI) | 30 mismatch samples of the line alone at each corner (`make line-signoff`, doc/line_runs.rst, on the stage before the floor-plan estimates) | | 49 to 93 s a sample | 10.5 min | 4 a sample |
 
-The eight-core run is the clean-clone CI of commit e5be053 (`/usr/bin/time bash .ci/run` with an
-empty HOME and nothing else on the machine, no ../shared beside the clone): exit 0, SIGNOFF OPEN, 27 of
-36 spec items, faults 3 of 3 caught, 59 min 47 s of wall time (3,587 s), 258 minutes of CPU (15,183 s
-user and 312 s system) and a largest resident size of 2.68 GB. The sign-off took 3,499 s, its spec
-check 2,367 s (bench lock at ff, the longest) and its faults 1,131 s after it. That is at the 60
-minutes of wall time on eight cores that the plan allows the whole specification, with five of its
-parts still to add (pending budget-rest). Its parent 2076c88, with the `minutes` set from two-core
+The eight-core run is the clean-clone CI of commit 6d1563e (`/usr/bin/time bash .ci/run` with an
+empty HOME, nothing beside the clone but ../shared and nothing else on the machine): exit 0, LOCK
+PASS, SIGNOFF OPEN, 27 of 36 spec items, faults 3 of 3 caught, 57 min 54 s of wall time (3,474 s), 257
+minutes of CPU (15,141 s user and 291 s system) and a largest resident size of 2.68 GB. The sign-off
+took 3,385 s, its spec check 2,284 s (bench lock at ff, the longest) and its faults 1,100 s after it.
+The clean-clone CI of e5be053, with no ../shared beside it, took 59 min 47 s and 258 CPU-minutes. That
+is just within the 60 minutes of wall time on eight cores that the plan allows the whole
+specification, with five of its parts still to add (pending budget-rest). Its parent 2076c88, with the `minutes` set from two-core
 times, failed there when bench lock at ff passed its 40 minutes. The two-core run is the clean-clone CI of commit 81cf2b1
 (`taskset -c 0,1 /usr/bin/time bash .ci/run`, with ../shared beside the clone and an empty HOME):
 exit 0, SIGNOFF OPEN, 27 of 36, faults 3 of 3, 1 h 29 min of wall time (5,320 s) and 166 minutes of
@@ -215,7 +217,7 @@ deck at a time is about their CPU, and the lock bench's own CPU count.
 
 The floor-plan schematic is slower to simulate than the stage before it (bench stage 377 s at tt
 against 269 s in the two-core CI of 1086f92, bench model's train 676 s against 515 s). On eight cores
-CI took 59.8 of the plan's 60 minutes with five parts of the specification still to add: bench line in
+CI took 57.9 of the plan's 60 minutes with five parts of the specification still to add: bench line in
 CI, ripple, noise, the flow and the drawn stage (pending budget-rest). Bench stage is over its share of
 4 CPU-minutes a corner, bench lock over its 16 and bench model over its 10 (pending stage-bench-cpu,
 lock-bench-cpu, model-bench-cpu); bench line takes 49 to 93 s a sample against about 21
